@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from solidquad import measure_ac, measure_clock, ngspice, plots  # noqa: E402
+from solidquad.measure_ac import MeasurementError  # noqa: E402
+
+TEMPLATE = ngspice.ROOT / "benches" / "ring.sp"
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_4"]
+
+VMID = 1.4
+VCTRL_RANGE = (1.0, 1.8)
+KVCO_STEP = 0.1
+TARGET_GHZ = 2.5
+
+# The operating point is solved with ring_en high, because the forced state of stage 0 stalls its
+# convergence. ring_en then falls for HOLD and the ring restarts from the kick. Each control voltage
+# is held for one window, the first after START and the others after SETTLE, and frequency is taken
+# from the differential ph0 over the last MEASURE of each window.
+HOLD = 0.2e-9
+START = 1.1e-9
+SETTLE = 0.4e-9
+MEASURE = 2.0e-9
+EDGE = 30e-12
+STEP = 6e-12
+
+# the ends and every pair around a binary carry
+BANDS = [0, 1, 7, 8, 15, 16, 31, 32, 47, 48, 62, 63]
+
+# Neither the bias cell nor out_buffer yet reaches an operating point together with the ring (the
+# solution goes to NaN), so the ring runs from the stand-in in bias() and the estimated loads in
+# outputs() until they do.
+BIAS_CELL = False
+BUFFER_CELL = False
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+NPN_MODELS = ("npn13g2",)
+
+
+def log(*parts):
+    print(*parts, file=sys.stderr, flush=True)
+
+
+def is_stub(cells, name):
+    """True for a placeholder subcircuit, one that holds no device instance."""
+    return name not in cells or not cells[name]["instances"]
+
+
+# stand-in reference currents as multiples of the 80 uA Vbe/R current
+STANDIN_PINS = {"iref_ring": 0.625, "iref_main0": 1, "iref_mode0": 1, "iref_bufi": 0.5, "iref_bufq": 0.5}
+
+
+def bias(use_cell, pins=tuple(STANDIN_PINS)):
+    if use_cell:
+        return "\n".join([
+            "Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2",
+            "+ iref_bufi iref_bufq iref_detect vmid vswing vcc 0 bias",
+            "* pins that no block in this bench takes end in diodes like their own",
+            *[f"XN{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
+              for pin in ["iref_pump", "iref_main1", "iref_main2", "iref_mode1", "iref_mode2", "iref_detect"]],
+        ])
+
+    # A Vbe/R current from a diode-connected npn13G2 across an rppd resistor is mirrored into each
+    # reference pin, and the same current across a second rppd sets the swing, as the bias block does.
+    return "\n".join([
+        "Rfeed vcc vbe 15k",
+        "XQvbe vbe vbe 0 0 npn13G2 Nx=1",
+        "vsense vbe rvbe 0",
+        "XRvbe rvbe 0 0 rppd w=1u l=41u",
+        *[f"F{pin} vcc {pin} vsense {STANDIN_PINS[pin]:g}" for pin in pins],
+        "Fswing vswing 0 vsense 0.625",
+        "XRswing vcc vswing 0 rppd w=1u l=22.8u",
+        "Cswing vswing 0 1p",
+        "vvmid vmid 0 1.4",
+    ])
+
+
+def outputs(use_cell):
+    if not use_cell:
+        return "\n".join(
+            f"XC{tap} {tap} 0 cparasitic c=30f ; estimated buffer input and wire" for tap in ["ph0p", "ph0n", "ph2p", "ph2n"]
+        )
+    lines = ["vclk clk 0 pulse(0 {vdd} 1n 50p 50p 6.35n 12.8n)"]
+    for name, inp, inn in (("i", "ph0p", "ph0n"), ("q", "ph2p", "ph2n")):
+        lines.append(f"X{name}buf {inp} {inn} {name}_p {name}_n vdd 0 0 0 0 clk dc_{name} iref_buf{name} vcc vdd 0 out_buffer")
+        for side in ("p", "n"):
+            for k in range(4):
+                lines.append(f"X{name}{side}load{k} {name}{side}y{k} {name}_{side} vdd 0 sg13g2_inv_4")
+            lines.append(f"XC{name}{side} {name}_{side} 0 cparasitic c=50f")
+    return "\n".join(lines)
+
+
+def subcircuits(text):
+    """Ports and instance lines of every subcircuit in a netlist, names in lower case."""
+    text = re.sub(r"\n\+", " ", text.lower())
+    cells = {}
+    current = None
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": [w for w in words[2:] if "=" not in w], "instances": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            cells[current]["instances"].append((words[0], nodes[:-1], nodes[-1]))
+    return cells
+
+
+def devices(cells, top, nets, path=""):
+    """(model, terminal node names) of every kit device under top, as ngspice names them."""
+    found = []
+    local = dict(zip(cells[top]["ports"], nets))
+    for name, nodes, model in cells[top]["instances"]:
+        mapped = [local.get(node, f"{path}{node}") for node in nodes]
+        if model in cells:
+            found += devices(cells, model, mapped, f"{path}{name}.")
+        else:
+            found.append((model, mapped))
+    return found
+
+
+def stress_nodes(netlist_text):
+    """Terminal nodes of the ring's low-voltage MOS devices and of its npn13G2 (collector, emitter)."""
+    cells = subcircuits(netlist_text)
+    ring_nets = "vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en " \
+        "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc_ring vdd 0".split()
+    found = devices(cells, "ring", ring_nets, "xring.")
+    lv = [nodes[:4] for model, nodes in found if model in LV_MODELS]
+    npn = [nodes[0:3:2] for model, nodes in found if model in NPN_MODELS]
+    if not lv or not npn:
+        raise ngspice.SimulationError("no low-voltage MOS or npn13G2 found in the ring")
+    return lv, npn
+
+
+def node_vector(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def windows(count):
+    """(start, stop) of the measured part of each control-voltage window."""
+    stops = START + MEASURE + np.arange(count) * (SETTLE + MEASURE)
+    return [(stop - MEASURE, stop) for stop in stops]
+
+
+def vctrl_pwl(vctrl_values):
+    points = [(0.0, vctrl_values[0])]
+    for (_, stop), value in zip(windows(len(vctrl_values)), vctrl_values[1:]):
+        points += [(stop, points[-1][1]), (stop + EDGE, value)]
+    return " ".join(f"{t:.5g} {v:.4f}" for t, v in points)
+
+
+def simulate(corner, band, vctrl_values, folder):
+    """One transient of the loaded ring in one band, stepping vctrl through vctrl_values.
+
+    Returns one dict a control voltage: frequency (GHz), ring current (mA), tap swing (V), and
+    the largest low-voltage MOS terminal difference and npn13G2 Vce (V) seen in the whole run.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = corner["netlist"].read_text()
+    kitcells = folder / "kitcells.spice"
+    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist_text, re.IGNORECASE | re.MULTILINE)))
+    kitcells.write_text(ngspice.kit_cells(sorted(set(KIT_CELLS) | set(used)), netlist_text))
+    lv, npn = stress_nodes(netlist_text + kitcells.read_text())
+    cells = subcircuits(netlist_text)
+    save = sorted({node_vector(n) for nodes in lv + npn for n in nodes} - {"0", "v(ph0p)", "v(ph0n)"})
+
+    use_bias = BIAS_CELL and not is_stub(cells, "bias")
+    use_buffer = BUFFER_CELL and not is_stub(cells, "out_buffer")
+    spans = windows(len(vctrl_values))
+    bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
+    deck = ngspice.render(TEMPLATE, {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": kitcells,
+        "hold": f"{HOLD:.3g}",
+        "vctrl": vctrl_pwl(vctrl_values),
+        **bits,
+        "bias": bias(use_bias, STANDIN_PINS if use_buffer else ["iref_ring", "iref_main0", "iref_mode0"]),
+        "outputs": outputs(use_buffer),
+        "step": f"{STEP:.3g}",
+        "stop": f"{spans[-1][1]:.5g}",
+        "data": "ring.dat",
+        "vectors": "v(ph0p) v(ph0n) i(vring) " + " ".join(save),
+    })
+    ngspice.run(deck, folder, "ring")
+    log(f"band {band}: bias {'cell' if use_bias else 'stand-in'}, out_buffer {'cell' if use_buffer else 'estimated load'}")
+
+    wave = ngspice.read_wrdata(folder / "ring.dat")
+    t = wave["time"]
+
+    def volts(node):
+        return np.zeros_like(t) if node == "0" else wave[f"v({node})"]
+
+    lv_max = max(
+        np.max(np.abs(volts(a) - volts(b)))
+        for nodes in lv for i, a in enumerate(nodes) for b in nodes[i + 1:]
+    )
+    vce_max = max(np.max(volts(c) - volts(e)) for c, e in npn)
+
+    results = []
+    differential = wave["v(ph0p)"] - wave["v(ph0n)"]
+    for vctrl, (begin, end) in zip(vctrl_values, spans):
+        inside = (t >= begin) & (t <= end)
+        try:
+            ghz = measure_ac.edge_frequency(t[inside], differential[inside]) / 1e9
+        except MeasurementError as error:
+            raise MeasurementError(f"band {band} at vctrl {vctrl} V: {error}") from error
+        results.append({
+            "band": int(band),
+            "vctrl": float(vctrl),
+            "ghz": float(ghz),
+            "ring_ma": 1e3 * measure_clock.mean_current(t, wave["i(vring)"], (begin, end)),
+            "tap_swing_v": float(np.ptp(wave["v(ph0p)"][inside])),
+            "lv_max_v": float(lv_max),
+            "vce_max_v": float(vce_max),
+        })
+    return results
+
+
+def sweep(corner, plan, folder, processes=2):
+    """simulate() for every (band, vctrl values) of plan, two ngspice processes at a time."""
+    with concurrent.futures.ThreadPoolExecutor(processes) as pool:
+        parts = pool.map(lambda item: simulate(corner, item[0], item[1], pathlib.Path(folder) / f"band{item[0]}"), plan)
+        return [result for part in parts for result in part]
+
+
+def frequency(corner, band, vctrl_values, folder):
+    """Oscillation frequency (GHz) of the loaded ring in one band at each control voltage."""
+    return [result["ghz"] for result in simulate(corner, band, list(vctrl_values), folder)]
+
+
+def target_vctrl(vctrl_values, ghz, target_ghz):
+    """Control voltage of target_ghz on a rising tuning curve, or None outside it."""
+    ghz = np.asarray(ghz)
+    if np.any(np.diff(ghz) <= 0):
+        raise MeasurementError(f"tuning curve does not rise: {ghz}")
+    if not ghz[0] <= target_ghz <= ghz[-1]:
+        return None
+    return float(np.interp(target_ghz, ghz, vctrl_values))
+
+
+def lock_point(corner, folder, target_ghz=TARGET_GHZ):
+    """Band whose target_ghz point lies nearest vmid, and the vctrl of that point."""
+    folder = pathlib.Path(folder)
+    ends = frequency(corner, 0, [VMID], folder / "band0") + frequency(corner, 63, [VMID], folder / "band63")
+    guess = int(np.clip(round((target_ghz - ends[0]) / (ends[1] - ends[0]) * 63), 0, 63))
+
+    volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
+    curves = {}
+    for _ in range(8):
+        for band in {max(guess - 1, 0), guess, min(guess + 1, 63)} - set(curves):
+            curves[band] = frequency(corner, band, volts, folder / f"band{band}")
+        nearest = min(curves, key=lambda band: abs(curves[band][1] - target_ghz))
+        if nearest == guess or nearest in (0, 63):
+            break
+        guess = nearest
+
+    best = None
+    for band, ghz in sorted(curves.items()):
+        v = target_vctrl(volts, ghz, target_ghz)
+        if v is not None and (best is None or abs(v - VMID) < abs(best[1] - VMID)):
+            best = (band, v)
+    if best is None:
+        raise MeasurementError(f"no band reaches {target_ghz} GHz between {VCTRL_RANGE[0]} and {VCTRL_RANGE[1]} V")
+    log(f"lock point: band {best[0]} at {best[1]:.3f} V")
+    return best
+
+
+def tuning_figures(results):
+    """Range, overlap, fine range and band step from runs at both ends of the control range."""
+    low, high = VCTRL_RANGE
+    f = {(r["band"], r["vctrl"]): r["ghz"] for r in results}
+    bands = sorted({band for band, _ in f})
+    for band in bands:
+        if (band, low) not in f or (band, high) not in f:
+            raise MeasurementError(f"band {band} lacks a run at {low} or {high} V")
+    pairs = [band for band in bands if band + 1 in bands]
+    if 0 not in bands or 63 not in bands or not pairs:
+        raise MeasurementError("bands 0, 63 and at least one adjacent pair are needed")
+
+    fine = [(f[b, high] - f[b, low]) / (0.5 * (f[b, high] + f[b, low])) * 100 for b in bands]
+    step = [(f[b + 1, v] / f[b, v] - 1) * 100 for b in pairs for v in (low, high)]
+    return {
+        "fmin_ghz": f[0, low],
+        "fmax_ghz": f[63, high],
+        "overlap_mhz": min((f[b, high] - f[b + 1, low]) * 1e3 for b in pairs),
+        "fine_range_pct": min(fine),
+        "band_step_pct": max(step),
+    }
+
+
+def nearest_band(results, target_ghz):
+    """Band whose mid-range frequency, interpolated from the runs, is nearest target_ghz."""
+    by_band = {}
+    for r in results:
+        by_band.setdefault(r["band"], []).append(r["ghz"])
+    bands = np.array(sorted(by_band))
+    middle = np.array([np.mean(by_band[b]) for b in bands])
+    falls = bands[1:][np.diff(middle) <= 0]
+    if falls.size:
+        log(f"frequency falls at band {', '.join(str(b) for b in falls)}")
+    envelope = np.maximum.accumulate(middle)
+    return int(np.clip(round(np.interp(target_ghz, envelope, bands)), 0, 63))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = ngspice.corner()
+    folder = corner["dir"] / "ring"
+
+    log(f"bands run: {' '.join(str(b) for b in BANDS)}")
+    tuning = sweep(corner, [(band, list(VCTRL_RANGE)) for band in BANDS], folder / "sweep")
+    figures = tuning_figures(tuning)
+
+    # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid
+    band = nearest_band(tuning, TARGET_GHZ)
+    volts = [VMID - KVCO_STEP, VMID, VMID + KVCO_STEP]
+    lock = simulate(corner, band, volts, folder / "lock")
+    low, at_mid, high = lock
+    figures["kvco_mhz_v"] = (high["ghz"] - low["ghz"]) * 1e3 / (2 * KVCO_STEP)
+    figures["ring_ma"] = at_mid["ring_ma"]
+
+    everything = tuning + lock
+    figures["lv_max_v"] = max(r["lv_max_v"] for r in everything)
+    figures["vce_max_v"] = max(r["vce_max_v"] for r in everything)
+
+    log(f"lock band {band}: {at_mid['ghz']:.4f} GHz at {VMID} V, tap ph0p swing {at_mid['tap_swing_v'] * 1e3:.0f} mV, "
+        f"ring {at_mid['ring_ma']:.3f} mA ({at_mid['ring_ma'] * corner['vcc']:.2f} mW)")
+    for r in tuning:
+        log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA")
+
+    plots.tuning_curves(
+        BANDS, list(VCTRL_RANGE),
+        [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in VCTRL_RANGE] for b in BANDS],
+        corner["dir"] / "tuning.png",
+    )
+    log(f"ring: ngspice CPU {children_cpu():.0f} s")
+
+    for name in ["fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_mhz_v", "fine_range_pct", "band_step_pct",
+                 "lv_max_v", "vce_max_v", "ring_ma"]:
+        print(f"{name} = {figures[name]:.5g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        log(f"ring: {error}")
+        sys.exit(1)

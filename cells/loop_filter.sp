@@ -1,0 +1,32 @@
+.subckt loop_filter vctrl vmid preset vcc vdd gnd
+
+* zero resistor and integrating capacitor
+XR vctrl zero gnd rppd w=1u l=132u b=0 ; 34 k at 260 ohm/sq with the contact resistance
+XC1A zero gnd cap_cmim w=68.26u l=68.26u ; four 7 pF plates make C1 = 28 pF
+XC1B zero gnd cap_cmim w=68.26u l=68.26u
+XC1C zero gnd cap_cmim w=68.26u l=68.26u
+XC1D zero gnd cap_cmim w=68.26u l=68.26u
+
+* ripple capacitor
+XC2 vctrl gnd cap_cmim w=19.95u l=19.95u ; 0.6 pF, the vctrl wiring and the pump and ring inputs make up the rest of 0.7 pF
+
+* preset level shifter
+XPI1 preset_b preset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPI2 preset_b preset gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XLA1 la preset gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLA2 ps_lo vdd la gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cascode at vdd holds the lv pull-down below 0.6 V
+XLB1 lb preset_b gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLB2 ps_hi vdd lb gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLP1 ps_lo ps_hi vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XLP2 ps_hi ps_lo vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* preset switch
+XSN vctrl ps_hi vmid gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSP vctrl ps_lo vmid vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; carries most of the preset near 1.4 V, where the nmos body effect bites
+
+* wire loads
+XW1 vctrl gnd cparasitic c=50f
+XW2 zero gnd cparasitic c=20f
+XW3 ps_hi gnd cparasitic c=3f
+XW4 ps_lo gnd cparasitic c=3f
+.ends loop_filter

@@ -1,0 +1,123 @@
+.subckt out_buffer inp inn outp outn trim4 trim3 trim2 trim1 trim0 clk dc ibias vcc vdd gnd
+
+* bias reference and tail
+XQref ibias ibias eref gnd npn13G2 Nx=1 ; 40 uA diode, pin near 1.0 V
+XRref eref gnd gnd rppd w=1u l=17u ; 4.4 k, 0.18 V of degeneration
+XQtail tail ibias etail gnd npn13G2 Nx=10 ; ten times the reference at equal density
+XRtail etail gnd gnd rppd w=10u l=17u ; a tenth of the reference resistor
+
+* preamplifier
+XQ1 cp inp tail gnd npn13G2 Nx=1 ; 0.4 mA switched, below peak ft current
+XQ2 cn inn tail gnd npn13G2 Nx=1
+XRL1 vcc cp gnd rppd w=2u l=9.4u ; 1.25 k, 0.5 V swing at tt and 0.4 V at ss_hot where the current falls
+XRL2 vcc cn gnd rppd w=2u l=9.4u
+XCpc cp gnd cparasitic c=6f
+XCpn cn gnd cparasitic c=6f
+XCpt tail gnd cparasitic c=4f
+
+* ac coupling into the cmos domain
+XCcp gp cn cap_cmim w=8.2u l=8.2u ; 100 fF against about 12 fF of gate load
+XCcn gn cp cap_cmim w=8.2u l=8.2u
+XRbp gp ctlp gnd rhigh w=0.5u l=46u ; 150 k against the 50 k self-bias sets the corrector's reach
+XRbn gn ctln gnd rhigh w=0.5u l=46u
+XRfp gp p1 gnd rhigh w=0.5u l=15u ; 50 k self-bias holds the first stage near its trip point
+XRfn gn n1 gnd rhigh w=0.5u l=15u
+XCgp gp gnd cparasitic c=3f
+XCgn gn gnd cparasitic c=3f
+
+* true chain
+XMp1n p1 gp gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; gain at ss_hot, the 100 fF coupling carries its gate
+XMp1p p1 gp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u ; 1.5 ratio puts the trip point near vdd/2
+XMp2n p2 p1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u ; taper of 2, and it also drives the trim
+XMp2p p2 p1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u
+XMp3n p3 p2 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.44p as=2.4p pd=8.6u ps=17.2u
+XMp3p p3 p2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.16p as=3.6p pd=12.6u ps=25.2u
+XMp4n outp p3 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.16p as=2.88p pd=13.6u ps=20.4u ; about 100 fF of lane load
+XMp4p outp p3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.24p as=4.32p pd=19.6u ps=29.4u
+XCp1 p1 gnd cparasitic c=2f
+XCp2 p2 gnd cparasitic c=3f
+XCp3 p3 gnd cparasitic c=5f
+
+* complement chain
+XMn1n n1 gn gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMn1p n1 gn vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XMn2n n2 n1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u
+XMn2p n2 n1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u
+XMn3n n3 n2 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.44p as=2.4p pd=8.6u ps=17.2u
+XMn3p n3 n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.16p as=3.6p pd=12.6u ps=25.2u
+XMn4n outn n3 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.16p as=2.88p pd=13.6u ps=20.4u
+XMn4p outn n3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.24p as=4.32p pd=19.6u ps=29.4u
+XCn1 n1 gnd cparasitic c=2f
+XCn2 n2 gnd cparasitic c=3f
+XCn3 n3 gnd cparasitic c=5f
+
+* delay trim
+* The gate sits on the signal and the channel ends on the trim bit, so a high bit
+* lets the channel form while p2 is low and adds gate capacitance.
+XTp0 trim0 p2 trim0 vdd sg13_lv_pmos w=0.55u l=0.13u m=1 ad=0.165p as=0.165p pd=1.7u ps=1.7u ; binary units for about 8 degrees in all
+XTp1 trim1 p2 trim1 vdd sg13_lv_pmos w=0.55u l=0.13u m=2 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTp2 trim2 p2 trim2 vdd sg13_lv_pmos w=0.55u l=0.13u m=4 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTp3 trim3 p2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTp4 trim4 p2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTn0 trim0 n2 trim0 vdd sg13_lv_pmos w=0.55u l=0.13u m=1 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTn1 trim1 n2 trim1 vdd sg13_lv_pmos w=0.55u l=0.13u m=2 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTn2 trim2 n2 trim2 vdd sg13_lv_pmos w=0.55u l=0.13u m=4 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTn3 trim3 n2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTn4 trim4 n2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+
+* output averages and half-supply reference
+XRap outp avgp gnd rhigh w=0.5u l=12.5u ; 40 k with 1 pF, 40 ns
+XRan outn avgn gnd rhigh w=0.5u l=12.5u
+XCap avgp gnd cap_cmim w=26u l=26u ; large against comparator kickback
+XCan avgn gnd cap_cmim w=26u l=26u
+XRh1 vdd half gnd rhigh w=0.5u l=68u ; 220 k pair, 3 uA
+XRh2 half gnd gnd rhigh w=0.5u l=68u
+XCh half gnd cap_cmim w=26u l=26u
+
+* integrator bias
+XRnb vdd nbias gnd rhigh w=0.5u l=60u ; about 4 uA
+XMnb nbias nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCnb nbias gnd cparasitic c=2f
+
+* duty integrators
+* The first stage only charges the integrating capacitor, and a second stage
+* drives the control resistor, so the DC current it draws costs no offset.
+XMtp otap nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; 0.25 uA tail sets integrator gain
+XMip1 mirp avgp otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; weak inversion for gm
+XMip2 intp half otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; wide so the diode sits near the output level
+XMlp2 intp mirp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XRzp intp zerop gnd rhigh w=0.5u l=15u ; 50 k zero for phase margin
+XCip zerop gnd cap_cmim w=26u l=26u ; 1 pF
+XMgp ctlp intp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; gain near 7 into the control resistor
+XMsp ctlp nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA sink
+XCfp ctlp gnd cap_cmim w=3.7u l=3.7u ; 20 fF keeps the clock off the second stage
+XMtn otan nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMin1 mirn avgn otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMin2 intn half otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMln1 mirn mirn vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMln2 intn mirn vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XRzn intn zeron gnd rhigh w=0.5u l=15u
+XCin zeron gnd cap_cmim w=26u l=26u
+XMgn ctln intn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMsn ctln nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCfn ctln gnd cap_cmim w=3.7u l=3.7u
+
+* duty comparator
+XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; fast decision within a few hundred ps
+XMc1 cx1 avgp ctail gnd sg13_lv_nmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small gate keeps kickback on the averages low
+XMc2 cx2 half ctail gnd sg13_lv_nmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
+XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMc6 cb ca vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMc7 ca clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
+XMc8 cb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMc9 cx1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMc10 cx2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XCca ca gnd cparasitic c=2f
+XCcb cb gnd cparasitic c=2f
+XLs dc dcb ca vdd gnd sg13g2_nand2_1 ; holds the decision while the latch resets
+XLr dcb dc cb vdd gnd sg13g2_nand2_1
+
+.ends out_buffer

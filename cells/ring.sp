@@ -1,0 +1,126 @@
+.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd
+
+* stages, main from k-1 and auxiliary from k-2, crossed once on the wrap
+X0 s3n s3p s2n s2p s0p s0n im0 ia0 vload vcc gnd ring_stage
+X1 s0p s0n s3n s3p s1p s1n im1 ia1 vload vcc gnd ring_stage
+X2 s1p s1n s0p s0n s2p s2n im2 ia2 vload vcc gnd ring_stage
+X3 s2p s2n s1p s1n s3p s3n im3 ia3 vload vcc gnd ring_stage
+
+* tails
+XT0 im0 ia0 vctrl vmid vbn gnd ring_tail
+XT1 im1 ia1 vctrl vmid vbn gnd ring_tail
+XT2 im2 ia2 vctrl vmid vbn gnd ring_tail
+XT3 im3 ia3 vctrl vmid vbn gnd ring_tail
+
+* band dac and load replica
+XD iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd ring_dac
+XR vswing vload vbn vmid vcc gnd ring_replica
+
+* taps
+XP0 s0p s0n ph0p ph0n vload vbn vmid vcc gnd ring_tap
+XP1 s1p s1n ph1p ph1n vload vbn vmid vcc gnd ring_tap
+XP2 s2p s2n ph2p ph2n vload vbn vmid vcc gnd ring_tap
+XP3 s3p s3n ph3p ph3n vload vbn vmid vcc gnd ring_tap
+XM phmid vload vbn vmid vcc gnd ring_midlevel
+
+* start kick
+XI ring_enb ring_en vdd gnd sg13g2_inv_1
+XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; 0.36 mA unbalances stage 0 from any state
+XK1 s0p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; off copies keep every ring node equally loaded
+XK2 s1p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK3 s1n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK4 s2p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK5 s2n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK6 s3p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK7 s3n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+
+* wire
+XC1 vbn gnd cparasitic c=20f
+XC2 vload gnd cparasitic c=20f
+XC3 ring_enb gnd cparasitic c=2f
+
+.ends ring
+
+.subckt ring_tail imain iaux vctrl vmid vbn gnd
+XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed main share, 18.5 uA a unit at band 26
+XS2 na vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed auxiliary share
+XS3 ns vbn gnd gnd sg13_lv_nmos w=3.6u l=1u m=4 ad=1.22p as=1.22p pd=7.88u ps=7.88u ; steered share
+XC1 imain vmid nm gnd sg13_hv_nmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u ; cascode keeps the tail impedance high for common mode
+XC2 iaux vmid na gnd sg13_hv_nmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XF1 imain vmid ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u ; steering pair, thick oxide because vctrl reaches 1.8 V
+XF2 iaux vctrl ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u
+.ends ring_tail
+
+.subckt ring_dac iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd
+
+* reference and unit legs
+XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
+XREF gref gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=25 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 2 uA a leg unit, long for matching
+XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=48 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL5 d5 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL2 d2 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL1 d1 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL0 d0 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* band switches
+XW5 dsum band5 d5 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW4 dsum band4 d4 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW3 dsum band3 d3 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW2 dsum band2 d2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW1 dsum band1 d1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* fold to the tail bias
+XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
+XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u
+XPM vbn dfold vcc vcc sg13_hv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.7u ps=10.7u ; a quarter of the dac current
+XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two tail units
+XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
+.ends ring_dac
+
+.subckt ring_replica vswing vload vbn vmid vcc gnd
+
+* half-stage copy
+XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
+XQR rep vcc er gnd npn13G2 Nx=1
+XCR er vmid nr gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
+XSR nr vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half the stage current
+XCW rep gnd cparasitic c=8f
+
+* level shift, keeps the amplifier pair out of saturation
+XF1 vcc rep lrep gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; MOS followers draw no current from the filtered vswing
+XF2 vcc vswing lsw gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* amplifier, vload follows rep
+XQA oa lrep eo gnd npn13G2 Nx=1
+XQB vload lsw eo gnd npn13G2 Nx=1
+XPA oa oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPB vload oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSO eo vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCV vload vcc cap_cmim w=20u l=20u ; dominant pole, also filters the load bias
+.ends ring_replica
+
+.subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
+XQ1 outn inp e gnd npn13G2 Nx=1
+XQ2 outp inn e gnd npn13G2 Nx=1
+XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
+XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XC e vmid n gnd sg13_hv_nmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCP outp gnd cparasitic c=10f
+XCN outn gnd cparasitic c=10f
+.ends ring_tap
+
+.subckt ring_midlevel phmid vload vbn vmid vcc gnd
+XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
+XQ phmid vcc e gnd npn13G2 Nx=1
+XC e vmid n gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCD phmid vcc cap_cmim w=10u l=10u
+.ends ring_midlevel

@@ -1,0 +1,92 @@
+"""Duty cycle, edge spacing, supply current and clocked decisions of delivered clocks."""
+
+import numpy as np
+
+from solidquad.measure import MeasurementError, _window_mean, crossings, edge_times
+
+
+def _window(window, t):
+    try:
+        start, stop = (float(value) for value in window)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasurementError(f"window {window!r} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
+    return start, stop
+
+
+def duty_cycle_pct(t, v, level, window):
+    """High time over period (%), from whole cycles that start on a rising edge inside window."""
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(window, t)
+    rising = edge_times(t, v, level, rising=True, start=start, stop=stop)
+    falling = crossings(t, v, level, rising=False)
+    if rising.size < 2:
+        raise MeasurementError("fewer than two rising edges in the window, no whole cycle")
+
+    # each cycle must hold exactly one falling edge
+    index = np.searchsorted(falling, rising)
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("rising and falling edges do not alternate")
+    high = falling[index[:-1]] - rising[:-1]
+    return 100 * np.sum(high) / (rising[-1] - rising[0])
+
+
+def edge_spacing_deg(t, first, second, level, window):
+    """Mean delay from each rising edge of first to the next rising edge of second,
+    in degrees of the period of first (0 to 360)."""
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(window, t)
+    leading = edge_times(t, first, level, rising=True, start=start, stop=stop)
+    following = crossings(t, second, level, rising=True)
+    if leading.size < 2:
+        raise MeasurementError("fewer than two rising edges of the first clock in the window")
+    period = (leading[-1] - leading[0]) / (leading.size - 1)
+    if np.any(np.abs(np.diff(leading) - period) > 0.25 * period):
+        raise MeasurementError("the first clock's period varies by more than 25% in the window")
+
+    # a second clock that stops before the window ends has no next edge
+    index = np.searchsorted(following, leading)
+    if index[-1] >= following.size:
+        raise MeasurementError("the second clock has no rising edge after the last one of the first")
+    delay = following[index] - leading
+    return 360 * float(np.mean(delay)) / period
+
+
+def mean_current(t, current, window):
+    """Mean current (A) that a supply source delivers over window; ngspice reports it negative."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or current.shape != t.shape:
+        raise MeasurementError("time and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasurementError("NaN or infinity in the current")
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasurementError("time does not increase")
+    start, stop = _window(window, t)
+    delivered = _window_mean(t, -current, start, stop)
+    if delivered < -1e-9:
+        raise MeasurementError(f"the supply absorbs {-delivered:.3g} A; check the sign of its current")
+    return delivered
+
+
+def decisions(t, clock, data, high, window, count, setup=1e-9):
+    """Logic values (0 or 1) of data a setup time before each of the last count
+    rising edges of clock inside window, for levels of 0 and high."""
+    t = np.asarray(t, dtype=float)
+    data = np.asarray(data, dtype=float)
+    if data.shape != t.shape:
+        raise MeasurementError("time and data must be of equal length")
+    start, stop = _window(window, t)
+    edges = crossings(t, clock, 0.5 * high)
+    edges = edges[(edges > start + setup) & (edges < stop)]
+    if edges.size < count:
+        raise MeasurementError(f"{edges.size} clock edges in the window, {count} needed")
+    samples = np.interp(edges[-count:] - setup, t, data)
+
+    # a decision still moving when sampled is no decision
+    if np.any((samples > 0.2 * high) & (samples < 0.8 * high)):
+        raise MeasurementError("data between logic levels when sampled")
+    return (samples > 0.5 * high).astype(int)

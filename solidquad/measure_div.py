@@ -1,0 +1,56 @@
+"""Division ratio of a divider from the rising edges at its input and output."""
+
+import numpy as np
+
+from solidquad.measure import MeasurementError
+
+
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError(f"{name} edges must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"NaN or infinity in the {name} edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges are not in time order")
+    return edges
+
+
+def cycles_per_period(input_edges, output_edges):
+    """Input edges e with output[k] <= e < output[k + 1], for each pair of successive output edges."""
+    input_edges = _edges("input", input_edges)
+    output_edges = _edges("output", output_edges)
+    if output_edges.size < 2:
+        raise MeasurementError(f"{output_edges.size} output edges, at least 2 are needed")
+
+    # an output period that the input record does not cover would be undercounted
+    if input_edges.size == 0 or input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
+        raise MeasurementError("the input edges do not span the output periods")
+
+    positions = np.searchsorted(input_edges, output_edges, side="left")
+    return np.diff(positions)
+
+
+def division_ratio(input_edges, output_edges, periods):
+    """Mean input cycles per output cycle over the last `periods` output periods."""
+    if int(periods) != periods or periods < 1:
+        raise MeasurementError(f"periods must be a whole number of at least 1, not {periods!r}")
+    counts = cycles_per_period(input_edges, output_edges)
+    if counts.size < periods:
+        raise MeasurementError(f"{counts.size} output periods, {periods} are needed")
+    return float(np.mean(counts[-int(periods):]))
+
+
+def divides_exactly(input_edges, output_edges, ratio, periods):
+    """True when each of the last `periods` output periods holds exactly `ratio` input cycles.
+
+    An output with too few edges is a divider that stopped, so it gives False;
+    a garbled edge list still fails.
+    """
+    if int(periods) != periods or periods < 1:
+        raise MeasurementError(f"periods must be a whole number of at least 1, not {periods!r}")
+    _edges("input", input_edges)
+    if _edges("output", output_edges).size < periods + 1:
+        return False
+    counts = cycles_per_period(input_edges, output_edges)
+    return bool(np.all(counts[-int(periods):] == ratio))

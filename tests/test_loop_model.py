@@ -1,0 +1,172 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from solidquad import loop_model
+
+PLANNED = dict(Icp=50e-6, Kvco=150e6, R=34e3, C1=28e-12, C2=0.7e-12, N=16)
+F_REF = 156.25e6
+
+
+def spread(Icp, Kvco, R, C1, C2, N, gains=(0.65, 1.35), resistors=(0.89, 1.11), capacitors=(0.9, 1.1)):
+    for gain, r, c in itertools.product(gains, resistors, capacitors):
+        yield loop_model.bandwidth_peaking(Icp * gain, Kvco, R * r, C1 * c, C2 * c, N)
+
+
+# planned loop at typical
+
+def test_planned_loop_figures():
+    figures = loop_model.bandwidth_peaking(**PLANNED)
+    assert figures.unity_gain_hz == pytest.approx(2.35e6, rel=0.02)
+    assert figures.bandwidth_hz == pytest.approx(3.56e6, rel=0.02)
+    assert figures.phase_margin_deg == pytest.approx(67.0, abs=1.0)
+    assert figures.peaking_db == pytest.approx(0.51, abs=0.05)
+
+
+def test_open_loop_is_unity_at_crossover():
+    figures = loop_model.bandwidth_peaking(**PLANNED)
+    L = loop_model.open_loop(figures.unity_gain_hz, **PLANNED)
+    assert abs(L) == pytest.approx(1, rel=1e-6)
+    H = loop_model.closed_loop(figures.bandwidth_hz, **PLANNED)
+    assert 20 * np.log10(abs(H)) == pytest.approx(-3.01, abs=0.01)
+
+
+def test_slips_move_the_figures():
+    planned = loop_model.bandwidth_peaking(**PLANNED)
+    slips = [
+        dict(PLANNED, Icp=2 * PLANNED["Icp"]),
+        dict(PLANNED, Kvco=PLANNED["Kvco"] / 2),
+        dict(PLANNED, Kvco=2 * np.pi * PLANNED["Kvco"]),
+        dict(PLANNED, C1=PLANNED["C2"], C2=PLANNED["C1"]),
+    ]
+    for slip in slips:
+        figures = loop_model.bandwidth_peaking(**slip)
+        moved_fc = figures.unity_gain_hz != pytest.approx(planned.unity_gain_hz, rel=0.02)
+        moved_peaking = figures.peaking_db != pytest.approx(planned.peaking_db, abs=0.05)
+        assert moved_fc or moved_peaking
+
+
+def test_planned_step_settles():
+    step = 0.4e-9
+    error = loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=step, cycles=640)
+    assert error[0] == pytest.approx(step, rel=1e-9)
+    assert loop_model.settling_time(error, step, F_REF, 0.05) == pytest.approx(0.44e-6, abs=0.01e-6)
+    assert loop_model.settling_time(error, step, F_REF, 0.01) == pytest.approx(1.87e-6, abs=0.05e-6)
+    assert np.min(error) == pytest.approx(-0.072 * step, abs=0.005 * step)
+
+
+def test_control_voltage_after_steps():
+    vctrl = loop_model.control_step(**PLANNED, f_ref=F_REF, step_s=0.4e-9, cycles=640)
+    assert vctrl[0] == 0
+    assert np.max(vctrl) == pytest.approx(0.0734, abs=0.002)
+    assert abs(vctrl[-1]) < 0.001
+
+    # an output 1 MHz fast ends with vctrl lower by 1 MHz / Kvco
+    vctrl = loop_model.control_step(**PLANNED, f_ref=F_REF, step_s=0, freq_error_hz=1e6, cycles=640)
+    assert vctrl[-1] == pytest.approx(-1e6 / PLANNED["Kvco"], rel=0.01)
+
+
+def test_step_sign_follows_the_step():
+    up = loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=0.4e-9, cycles=64)
+    down = loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=-0.4e-9, cycles=64)
+    np.testing.assert_allclose(up, -down, atol=1e-20)
+
+
+def test_frequency_error_starts_as_a_ramp():
+    # fb of an output 1 MHz fast gains 2.56 ps a reference cycle at first
+    error = loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=0, freq_error_hz=1e6, cycles=400)
+    assert error[0] == 0
+    assert error[1] == pytest.approx(-1e6 / 2.5e9 / F_REF, rel=0.02)
+    assert abs(error[-1]) < 0.1 * np.max(np.abs(error))
+
+
+def test_step_matches_a_discrete_loop():
+    # a charge-pump loop integrated in small steps, with the pump current averaged over a cycle
+    step = 0.4e-9
+    model = loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=step, cycles=100)
+    Icp, Kvco, R, C1, C2, N = (PLANNED[key] for key in ("Icp", "Kvco", "R", "C1", "C2", "N"))
+    dt = 1 / F_REF / 200
+    v1 = v2 = 0.0
+    fb_delay = 0.0
+    sampled = []
+    for n in range(100 * 200):
+        if n % 200 == 0:
+            sampled.append(fb_delay + step)
+        current = Icp * F_REF * (fb_delay + step)
+        through_r = (v2 - v1) / R
+        v1 += dt * through_r / C1
+        v2 += dt * (current - through_r) / C2
+        fb_delay -= dt * Kvco * v2 / (N * F_REF)
+    np.testing.assert_allclose(sampled, model, atol=0.01 * step)
+
+
+# spread of Icp Kvco, rppd and cap_cmim
+
+def test_planned_filter_over_the_spread():
+    figures = list(spread(**PLANNED))
+    assert max(f.peaking_db for f in figures) == pytest.approx(0.91, abs=0.02)
+    assert min(f.bandwidth_hz for f in figures) == pytest.approx(1.93e6, rel=0.02)
+    assert max(f.bandwidth_hz for f in figures) == pytest.approx(5.34e6, rel=0.02)
+
+
+def test_narrow_filter_misses_peaking_at_ff_cold():
+    narrow = dict(PLANNED, R=37e3, C1=12.5e-12, C2=0.6e-12)
+    figures = next(spread(**narrow, gains=(0.65,), resistors=(0.89,), capacitors=(0.9,)))
+    assert figures.peaking_db > 1.5
+    assert figures.peaking_db == pytest.approx(1.59, abs=0.03)
+
+
+# model agreement
+
+def test_model_error_pct():
+    modelled = np.array([-0.4e-9, -0.3e-9, -0.1e-9, 0.0])
+    measured = modelled + np.array([0, 20e-12, -40e-12, 10e-12])
+    assert loop_model.model_error_pct(measured, modelled, 0.4e-9) == pytest.approx(10.0)
+    assert loop_model.model_error_pct(modelled, measured, -0.4e-9) == pytest.approx(10.0)
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(ValueError):
+        loop_model.model_error_pct([], [], 0.4e-9)
+    with pytest.raises(ValueError):
+        loop_model.model_error_pct([0.1, 0.2], [0.1], 0.4e-9)
+    with pytest.raises(ValueError):
+        loop_model.model_error_pct([0.1, np.nan], [0.1, 0.2], 0.4e-9)
+    with pytest.raises(ValueError):
+        loop_model.model_error_pct([0.1], [0.1], 0.0)
+    with pytest.raises(ValueError):
+        loop_model.bandwidth_peaking(**dict(PLANNED, Icp=0))
+    with pytest.raises(ValueError):
+        loop_model.bandwidth_peaking(**dict(PLANNED, C2=np.nan))
+    with pytest.raises(ValueError):
+        loop_model.phase_step(**PLANNED, f_ref=F_REF, step_s=0.4e-9, cycles=0)
+
+
+# behavioural ring parameters
+
+def test_ring_fit_recovers_the_curve():
+    vctrl = np.linspace(1.0, 1.8, 9)
+    dv = vctrl - 1.4
+    f = 31.2e6 * (48 + 29) * (1 + 0.058 * dv - 0.012 * dv**2)
+    fit = loop_model.ring_fit(29, vctrl, f)
+    assert fit["funit"] == pytest.approx(31.2e6, rel=1e-9)
+    assert fit["kt1"] == pytest.approx(0.058, rel=1e-6)
+    assert fit["kt2"] == pytest.approx(-0.012, rel=1e-6)
+    falling = loop_model.ring_fit(29, vctrl, 31.2e6 * (48 + 29) * (1 - 0.058 * dv))
+    assert falling["kt1"] == pytest.approx(-0.058, rel=1e-6)
+
+
+def test_ring_fit_garbled_fails():
+    vctrl = np.linspace(1.0, 1.8, 5)
+    f = np.full(5, 2.5e9)
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(64, vctrl, f)
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(27, vctrl[:2], f[:2])
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(27, vctrl, f[:4])
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(27, vctrl, np.where(vctrl > 1.5, np.nan, f))
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(27, np.full(5, 1.4), f)

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from solidquad import measure_clock
+from solidquad.measure import MeasurementError
+
+PERIOD = 400e-12
+
+
+def trapezoid(t, delay, duty, edge=30e-12, high=1.2, period=PERIOD):
+    # 50% points of the edges sit at delay and delay + duty * period
+    phase = np.mod(t - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * period) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+@pytest.fixture
+def time():
+    return np.linspace(0, 20e-9, 200001)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
+def test_duty_of_known_trapezoid(time, duty):
+    v = trapezoid(time, 37e-12, duty)
+    assert measure_clock.duty_cycle_pct(time, v, 0.6, (2e-9, 18e-9)) == pytest.approx(100 * duty, abs=0.01)
+
+
+def test_duty_of_complement_is_the_rest(time):
+    v = trapezoid(time, 37e-12, 0.3)
+    assert measure_clock.duty_cycle_pct(time, 1.2 - v, 0.6, (2e-9, 18e-9)) == pytest.approx(70, abs=0.01)
+
+
+def test_duty_of_slower_clock(time):
+    slow = trapezoid(time, 0, 0.4, period=2 * PERIOD)
+    assert measure_clock.duty_cycle_pct(time, slow, 0.6, (2e-9, 18e-9)) == pytest.approx(40, abs=0.01)
+
+
+def test_duty_garbled_fails(time):
+    v = trapezoid(time, 0, 0.5)
+    with pytest.raises(MeasurementError):
+        measure_clock.duty_cycle_pct(time, np.full_like(time, 1.2), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.duty_cycle_pct(time[:-1], v, 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.duty_cycle_pct(time, np.where(time > 5e-9, np.nan, v), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.duty_cycle_pct(time, v, 0.6, (2e-9, 30e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.duty_cycle_pct(time, v, 0.6, (2e-9, 2.1e-9))
+
+
+# edge spacing
+
+def test_quadrature_spacing(time):
+    i = trapezoid(time, 20e-12, 0.5)
+    q = trapezoid(time, 120e-12, 0.5)
+    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(90, abs=0.01)
+
+
+def test_spacing_in_both_orders(time):
+    i = trapezoid(time, 20e-12, 0.5)
+    q = trapezoid(time, 125.56e-12, 0.5)
+    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(95, abs=0.01)
+    assert measure_clock.edge_spacing_deg(time, q, i, 0.6, (2e-9, 18e-9)) == pytest.approx(265, abs=0.01)
+
+
+def test_spacing_uses_rising_edges_only(time):
+    # Q's duty moves its falling edge, never its rising one
+    i = trapezoid(time, 20e-12, 0.5)
+    q = trapezoid(time, 120e-12, 0.4)
+    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(90, abs=0.01)
+
+
+def test_spacing_garbled_fails(time):
+    i = trapezoid(time, 20e-12, 0.5)
+    q = trapezoid(time, 120e-12, 0.5)
+    with pytest.raises(MeasurementError):
+        measure_clock.edge_spacing_deg(time, i, np.zeros_like(time), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.edge_spacing_deg(time, i, np.where(time < 10e-9, q, 0.0), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.edge_spacing_deg(time, i, q[::2], 0.6, (2e-9, 18e-9))
+
+
+# supply current
+
+def test_mean_current_of_pulsed_draw(time):
+    draw = np.where(np.mod(time, PERIOD) < PERIOD / 4, -2e-3, 0.0) - 1e-3
+    assert measure_clock.mean_current(time, draw, (2e-9, 18e-9)) == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_mean_current_garbled_fails(time):
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_current(time, np.full_like(time, 1e-3), (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_current(time, np.full(time.size - 1, -1e-3), (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_current(time, np.full_like(time, -1e-3), (18e-9, 2e-9))
+
+
+# clocked decisions
+
+def clocked(time, period, levels, high=1.2, delay=2e-9):
+    # data changes 1 ns after each rising clock edge to the next listed level
+    clock = trapezoid(time, delay, 0.5, edge=50e-12, high=high, period=period)
+    index = np.clip(np.floor((time - delay - 1e-9) / period).astype(int) + 1, 0, len(levels) - 1)
+    data = high * np.asarray(levels, dtype=float)[index]
+    return clock, data
+
+
+def test_decisions_follow_the_data():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    np.testing.assert_array_equal(measure_clock.decisions(time, clock, data, 1.2, (0, 100e-9), 7), [1, 1, 0, 1, 0, 0, 1])
+    np.testing.assert_array_equal(measure_clock.decisions(time, clock, data, 1.2, (0, 60e-9), 3), [1, 0, 1])
+
+
+def test_decisions_of_inverted_data():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    np.testing.assert_array_equal(measure_clock.decisions(time, clock, 1.2 - data, 1.2, (0, 60e-9), 3), [0, 1, 0])
+
+
+def test_decisions_garbled_fail():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions(time, clock, data, 1.2, (0, 20e-9), 3)
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions(time, clock, np.full_like(time, 0.6), 1.2, (0, 60e-9), 3)
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions(time, clock, data[:-1], 1.2, (0, 60e-9), 3)
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions(time, np.zeros_like(time), data, 1.2, (0, 60e-9), 1)
