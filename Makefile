@@ -23,7 +23,7 @@ test: unit
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches/bias.py
 
 signoff: setup
 	signoff run $(CONFIG)

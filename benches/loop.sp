@@ -15,9 +15,9 @@ Vlane vlane 0 {vdd}
 Vref refsource 0 PULSE(0 {vdd} {{ref_delay}} 40p 40p {{ref_high}} {{ref_period}})
 Rref refsource ref 50
 
-* controls as static levels, ring_en and cp_en stepped
-Vring_en ring_en_source 0 PWL(0 0 {{ring_on}} 0 {{ring_on_end}} {vdd})
-Rring_en ring_en_source ring_en 1k
+* controls as static levels, ring_en pulsed low once to kick the ring, cp_en stepped
+Vring_en ring_en_source 0 PULSE({vdd} 0 20p 30p 30p {{kick}} 1)
+Rring_en ring_en_source ring_en 50
 Vcp_en cp_en_source 0 PWL(0 0 {{pump_on}} 0 {{pump_on_end}} {vdd})
 Rcp_en cp_en_source cp_en 1k
 Rband5 band5 {{band5}} 1k
@@ -61,13 +61,13 @@ XCw_in i_n 0 cparasitic c=50f
 XCw_qp q_p 0 cparasitic c=50f
 XCw_qn q_n 0 cparasitic c=50f
 
-.ic {{initial}}
+{{initial}}
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control
-save v(ref) v(fb) v(i_p) v(i_n) v(xdut.refin) v(xdut.vctrl) i(vcc) i(vdd)
+save v(fb) v(i_p) v(i_n) v(xdut.ph1p) v(xdut.ph1n) v(xdut.refin) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
 run
-wrdata {{waves}} v(xdut.refin) v(fb) v(i_p) v(i_n) v(xdut.vctrl) i(vcc) i(vdd)
+wrdata {{waves}} v(xdut.refin) v(fb) v(i_p) v(i_n) v(xdut.ph1p) v(xdut.ph1n) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
 .endc
 .end

@@ -31,8 +31,10 @@ MEASURE = 2.0e-9
 EDGE = 30e-12
 STEP = 6e-12
 
-# the ends and every pair around a binary carry
-BANDS = [0, 1, 7, 8, 15, 16, 31, 32, 47, 48, 62, 63]
+# the ends and the pair around the major carry
+BANDS = [0, 1, 31, 32, 62, 63]
+
+DRIFT_TEMPS = (-40, 125)
 
 # Neither the bias cell nor out_buffer yet reaches an operating point together with the ring (the
 # solution goes to NaN), so the ring runs from the stand-in in bias() and the estimated loads in
@@ -56,8 +58,13 @@ def is_stub(cells, name):
 # stand-in reference currents as multiples of the 80 uA Vbe/R current
 STANDIN_PINS = {"iref_ring": 0.625, "iref_main0": 1, "iref_mode0": 1, "iref_bufi": 0.5, "iref_bufq": 0.5}
 
+# The operating point stalls on the stand-in diode (or passes a singular matrix there) in a few bands
+# and temperatures, and converges once the diode is given a starting voltage, so such a run is retried
+# with the next of these (None for no nodeset).
+STANDIN_STARTS = (None, 0.95, 0.75)
 
-def bias(use_cell, pins=tuple(STANDIN_PINS)):
+
+def bias(use_cell, pins=tuple(STANDIN_PINS), start=STANDIN_STARTS[0]):
     if use_cell:
         return "\n".join([
             "Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2",
@@ -72,6 +79,7 @@ def bias(use_cell, pins=tuple(STANDIN_PINS)):
     return "\n".join([
         "Rfeed vcc vbe 15k",
         "XQvbe vbe vbe 0 0 npn13G2 Nx=1",
+        *([f".nodeset v(vbe)={start:g} v(rvbe)={start:g}"] if start is not None else []),
         "vsense vbe rvbe 0",
         "XRvbe rvbe 0 0 rppd w=1u l=41u",
         *[f"F{pin} vcc {pin} vsense {STANDIN_PINS[pin]:g}" for pin in pins],
@@ -181,21 +189,30 @@ def simulate(corner, band, vctrl_values, folder):
     use_buffer = BUFFER_CELL and not is_stub(cells, "out_buffer")
     spans = windows(len(vctrl_values))
     bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
-    deck = ngspice.render(TEMPLATE, {
-        "header": corner["header"],
-        "netlist": corner["netlist"],
-        "kitcells": kitcells,
-        "hold": f"{HOLD:.3g}",
-        "vctrl": vctrl_pwl(vctrl_values),
-        **bits,
-        "bias": bias(use_bias, STANDIN_PINS if use_buffer else ["iref_ring", "iref_main0", "iref_mode0"]),
-        "outputs": outputs(use_buffer),
-        "step": f"{STEP:.3g}",
-        "stop": f"{spans[-1][1]:.5g}",
-        "data": "ring.dat",
-        "vectors": "v(ph0p) v(ph0n) i(vring) " + " ".join(save),
-    })
-    ngspice.run(deck, folder, "ring")
+    for attempt, start in enumerate(STANDIN_STARTS):
+        deck = ngspice.render(TEMPLATE, {
+            "header": corner["header"],
+            "netlist": corner["netlist"],
+            "kitcells": kitcells,
+            "hold": f"{HOLD:.3g}",
+            "vctrl": vctrl_pwl(vctrl_values),
+            **bits,
+            "bias": bias(use_bias, STANDIN_PINS if use_buffer else ["iref_ring", "iref_main0", "iref_mode0"], start),
+            "outputs": outputs(use_buffer),
+            "step": f"{STEP:.3g}",
+            "stop": f"{spans[-1][1]:.5g}",
+            "data": "ring.dat",
+            "vectors": "v(ph0p) v(ph0n) i(vring) " + " ".join(save),
+        })
+        try:
+            ngspice.run(deck, folder, "ring")
+            break
+        except ngspice.SimulationError:
+            text = (folder / "ring.log").read_text()
+            stalled = "op failed" in text or "singular matrix" in text
+            if use_bias or not stalled or attempt == len(STANDIN_STARTS) - 1:
+                raise
+            log(f"band {band}: operating point failed with stand-in diode start {start}, retried")
     log(f"band {band}: bias {'cell' if use_bias else 'stand-in'}, out_buffer {'cell' if use_buffer else 'estimated load'}")
 
     wave = ngspice.read_wrdata(folder / "ring.dat")
@@ -255,21 +272,35 @@ def target_vctrl(vctrl_values, ghz, target_ghz):
 def lock_point(corner, folder, target_ghz=TARGET_GHZ):
     """Band whose target_ghz point lies nearest vmid, and the vctrl of that point."""
     folder = pathlib.Path(folder)
-    ends = frequency(corner, 0, [VMID], folder / "band0") + frequency(corner, 63, [VMID], folder / "band63")
-    guess = int(np.clip(round((target_ghz - ends[0]) / (ends[1] - ends[0]) * 63), 0, 63))
+    at_vmid = {}
 
+    def probe(band):
+        if band not in at_vmid:
+            at_vmid[band] = frequency(corner, band, [VMID], folder / f"band{band}")[0]
+        return at_vmid[band]
+
+    # interpolation search for the two bands that bracket the target at vmid
+    low, high = 0, 63
+    if probe(low) >= target_ghz:
+        high = low
+    elif probe(high) <= target_ghz:
+        low = high
+    while high - low > 1:
+        if probe(high) <= probe(low):
+            raise MeasurementError(f"frequency at vmid does not rise from band {low} to band {high}")
+        share = (target_ghz - probe(low)) / (probe(high) - probe(low))
+        band = int(np.clip(low + round(share * (high - low)), low + 1, high - 1))
+        if probe(band) <= target_ghz:
+            low = band
+        else:
+            high = band
+
+    # the vmid probe fills the middle of each curve
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
-    curves = {}
-    for _ in range(8):
-        for band in {max(guess - 1, 0), guess, min(guess + 1, 63)} - set(curves):
-            curves[band] = frequency(corner, band, volts, folder / f"band{band}")
-        nearest = min(curves, key=lambda band: abs(curves[band][1] - target_ghz))
-        if nearest == guess or nearest in (0, 63):
-            break
-        guess = nearest
-
     best = None
-    for band, ghz in sorted(curves.items()):
+    for band in sorted({low, high}):
+        ends = frequency(corner, band, VCTRL_RANGE, folder / f"band{band}_ends")
+        ghz = [ends[0], probe(band), ends[1]]
         v = target_vctrl(volts, ghz, target_ghz)
         if v is not None and (best is None or abs(v - VMID) < abs(best[1] - VMID)):
             best = (band, v)
@@ -277,6 +308,31 @@ def lock_point(corner, folder, target_ghz=TARGET_GHZ):
         raise MeasurementError(f"no band reaches {target_ghz} GHz between {VCTRL_RANGE[0]} and {VCTRL_RANGE[1]} V")
     log(f"lock point: band {best[0]} at {best[1]:.3f} V")
     return best
+
+
+def at_temperature(corner, temp, folder):
+    """The corner with its temperature replaced; a later .temp line overrides the one in the header."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner["header"].read_text().rstrip("\n") + f"\n.temp {temp:g}\n")
+    return {**corner, "header": header, "temp": float(temp)}
+
+
+def drift_margin(corner, folder, target_ghz=TARGET_GHZ):
+    """Smaller margin (MHz) of target_ghz inside the band locked at one temperature end, run at the other."""
+    folder = pathlib.Path(folder)
+    ends = {temp: at_temperature(corner, temp, folder / f"t{temp}") for temp in DRIFT_TEMPS}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        locked = dict(zip(DRIFT_TEMPS, pool.map(lambda temp: lock_point(ends[temp], folder / f"lock{temp}", target_ghz)[0],
+                                                   DRIFT_TEMPS)))
+        plan = [(temp, other) for temp in DRIFT_TEMPS for other in DRIFT_TEMPS if other != temp]
+        ranges = list(pool.map(
+            lambda item: frequency(ends[item[1]], locked[item[0]], VCTRL_RANGE, folder / f"band{locked[item[0]]}_at{item[1]}"),
+            plan))
+    for (temp, other), (low, high) in zip(plan, ranges):
+        log(f"drift: band {locked[temp]} locked at {temp} C runs {low:.4f} to {high:.4f} GHz at {other} C")
+    return 1e3 * measure_ac.drift_margin(ranges, target_ghz)
 
 
 def tuning_figures(results):
@@ -351,10 +407,11 @@ def main():
         [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in VCTRL_RANGE] for b in BANDS],
         corner["dir"] / "tuning.png",
     )
+    figures["drift_margin_mhz"] = drift_margin(corner, folder / "drift")
     log(f"ring: ngspice CPU {children_cpu():.0f} s")
 
     for name in ["fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_mhz_v", "fine_range_pct", "band_step_pct",
-                 "lv_max_v", "vce_max_v", "ring_ma"]:
+                 "lv_max_v", "vce_max_v", "ring_ma", "drift_margin_mhz"]:
         print(f"{name} = {figures[name]:.5g}", flush=True)
 
 

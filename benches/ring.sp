@@ -43,7 +43,9 @@ XCm2n m2n 0 cparasitic c=20f
 XCph3p ph3p 0 cparasitic c=10f
 XCph3n ph3n 0 cparasitic c=10f
 
-.options method=trap
+* A 1 pS shunt on every node lets the operating point converge at ff_cold in the lowest bands,
+* where gmin and source stepping both fail.
+.options method=trap rshunt=1e12
 
 * The ring's operating point does not converge from zero at every band, so it starts from its balanced
 * state. Emitters are set with the bases so that no npn13G2 starts with Vbe near vcc.

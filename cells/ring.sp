@@ -42,11 +42,11 @@ XC3 ring_enb gnd cparasitic c=2f
 .ends ring
 
 .subckt ring_tail imain iaux vctrl vmid vbn gnd
-XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed main share, 18.5 uA a unit at band 26
+XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed main share, 16.6 uA a unit at band 24
 XS2 na vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed auxiliary share
 XS3 ns vbn gnd gnd sg13_lv_nmos w=3.6u l=1u m=4 ad=1.22p as=1.22p pd=7.88u ps=7.88u ; steered share
-XC1 imain vmid nm gnd sg13_hv_nmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u ; cascode keeps the tail impedance high for common mode
-XC2 iaux vmid na gnd sg13_hv_nmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XC1 imain vmid nm gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; holds the tail drain at the diode voltage up to band 63
+XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
 XF1 imain vmid ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u ; steering pair, thick oxide because vctrl reaches 1.8 V
 XF2 iaux vctrl ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u
 .ends ring_tail
@@ -55,8 +55,8 @@ XF2 iaux vctrl ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.4
 
 * reference and unit legs
 XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
-XREF gref gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=25 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 2 uA a leg unit, long for matching
-XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=48 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XREF gref gref gnd gnd sg13_lv_nmos w=0.305u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u ; 2.46 uA a leg unit, width trims the unit so both corner ends clear
+XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=30 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 30 units gives a 3.1 to 1 span
 XL5 d5 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -64,13 +64,13 @@ XL2 d2 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=4 ad=0.102p as=0.102p pd=1.28u ps
 XL1 d1 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL0 d0 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* band switches
-XW5 dsum band5 d5 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW4 dsum band4 d4 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW3 dsum band3 d3 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW2 dsum band2 d2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW1 dsum band1 d1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* band switches, widths follow the bit weight so every leg sees the same drop
+XW5 dsum band5 d5 gnd sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=5.44p pd=32.7u ps=32.7u
+XW4 dsum band4 d4 gnd sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.72p pd=16.7u ps=16.7u
+XW3 dsum band3 d3 gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=8.68u ps=8.68u
+XW2 dsum band2 d2 gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XW1 dsum band1 d1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * fold to the tail bias
 XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
@@ -85,7 +85,7 @@ XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
 * half-stage copy
 XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
 XQR rep vcc er gnd npn13G2 Nx=1
-XCR er vmid nr gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
+XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
 XSR nr vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half the stage current
 XCW rep gnd cparasitic c=8f
 
@@ -111,7 +111,7 @@ XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
 XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
 XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XC e vmid n gnd sg13_hv_nmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XC e vmid n gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCP outp gnd cparasitic c=10f
 XCN outn gnd cparasitic c=10f
@@ -120,7 +120,7 @@ XCN outn gnd cparasitic c=10f
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
 XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
 XQ phmid vcc e gnd npn13G2 Nx=1
-XC e vmid n gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCD phmid vcc cap_cmim w=10u l=10u
 .ends ring_midlevel

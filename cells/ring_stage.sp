@@ -1,7 +1,7 @@
 .subckt ring_stage inp inn auxp auxn outp outn imain iaux vload vcc gnd
 
 * main pair
-XQ1 outn inp imain gnd npn13G2 Nx=1 ; 0.33 mA at band 26, well below peak ft current, least collector capacitance
+XQ1 outn inp imain gnd npn13G2 Nx=1 ; 0.27 mA at band 24, well below peak ft current, least collector capacitance
 XQ2 outp inn imain gnd npn13G2 Nx=1
 
 * auxiliary pair
@@ -13,7 +13,7 @@ XM1 outp vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u
 XM2 outn vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 
 * delay capacitors
-XCL1 outp vcc cap_cmim w=11u l=11u ; 180 fF puts 2.5 GHz near band 26 at 0.51 mA
+XCL1 outp vcc cap_cmim w=11u l=11u ; 180 fF puts 2.5 GHz near band 24 at 0.47 mA
 XCL2 outn vcc cap_cmim w=11u l=11u
 
 * wire

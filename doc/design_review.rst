@@ -45,7 +45,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R7
      - At ss_hot the tail current falls to x0.76, so a 32 + band DAC topped out at 2.61 GHz.
      - blocks range_high
-     - DAC as I_unit (48 + band) and vswing from the same Vbe as the currents.
+     - vswing from the same Vbe as the currents. The planned DAC of I_unit (48 + band) still fell short on the schematic, because frequency spreads 1.93 to 1 between ss_hot and ff_cold at a fixed code, so the DAC is now I_unit (30 + band) with steps of about 2.6% (doc/failures/ring-corner-range-2.rst).
      - ring bench rows range_low, range_high and band_overlap at every corner
    * - R8
      - Bias noise is frequency noise, up to 10 ps with mirror noise.
@@ -90,5 +90,5 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - D5
      - The band is fixed at start-up. A chip locked at -40 C and warmed to 125 C keeps about 22 MHz of fine range for 165 degrees of drift, so lock can be lost under live traffic.
      - risks lock over temperature
-     - The band chosen at either temperature end must still reach 2.5 GHz within vctrl 1.0 to 1.8 V at the other end, and the fine range and the loop are sized for it.
-     - ring bench figure drift_margin_mhz (project row drift)
+     - The band chosen at either temperature end must still reach 2.5 GHz within vctrl 1.0 to 1.8 V at the other end. The case holds for the first-cut ring: frequency falls about 16% from -40 to 125 C at a fixed code against a fine range of 3.4 to 5.7%, so the margin is -290 to -460 MHz (doc/failures/ring-temperature-drift.rst).
+     - ring bench figure drift_margin_mhz; open and listed in signoff/pending

@@ -95,3 +95,21 @@ def edge_frequency(t, v, level=0.0):
     if halves < 2:
         raise MeasurementError(f"{times.size} crossings, at least 3 are needed")
     return (halves / 2) / (times[halves] - times[0])
+
+
+def tuning_margin(low, high, target):
+    """How far target lies inside the tuning range low to high, in their unit, negative outside."""
+    values = np.array([low, high, target], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"NaN or infinity in range {low} to {high} or target {target}")
+    if high <= low:
+        raise MeasurementError(f"tuning range {low} to {high} does not rise")
+    return float(min(target - low, high - target))
+
+
+def drift_margin(ranges, target):
+    """Smallest tuning_margin of target over (low, high) ranges, one for each temperature a locked band drifted to."""
+    ranges = list(ranges)
+    if not ranges:
+        raise MeasurementError("no tuning range")
+    return min(tuning_margin(low, high, target) for low, high in ranges)

@@ -145,3 +145,38 @@ def test_edge_frequency_needs_a_whole_period():
 def test_edge_frequency_garbled_input_fails(t, v):
     with pytest.raises(MeasurementError):
         measure_ac.edge_frequency(t, v)
+
+
+# tuning and drift margins
+
+def test_margin_is_the_nearer_end():
+    assert measure_ac.tuning_margin(2.4, 2.7, 2.5) == pytest.approx(0.1)
+    assert measure_ac.tuning_margin(2.3, 2.55, 2.5) == pytest.approx(0.05)
+
+
+def test_margin_outside_the_range_is_negative():
+    assert measure_ac.tuning_margin(2.6, 2.9, 2.5) == pytest.approx(-0.1)
+    assert measure_ac.tuning_margin(2.1, 2.3, 2.5) == pytest.approx(-0.2)
+
+
+def test_drift_margin_picks_the_smaller_in_either_order():
+    cold, hot = (2.4, 2.7), (2.45, 2.9)
+    assert measure_ac.drift_margin([cold, hot], 2.5) == pytest.approx(0.05)
+    assert measure_ac.drift_margin([hot, cold], 2.5) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("low, high, target", [
+    (2.7, 2.4, 2.5),
+    (2.5, 2.5, 2.5),
+    (np.nan, 2.7, 2.5),
+    (2.4, np.inf, 2.5),
+    (2.4, 2.7, None),
+])
+def test_garbled_range_fails(low, high, target):
+    with pytest.raises((MeasurementError, TypeError)):
+        measure_ac.tuning_margin(low, high, target)
+
+
+def test_drift_margin_without_ranges_fails():
+    with pytest.raises(MeasurementError):
+        measure_ac.drift_margin([], 2.5)

@@ -1,0 +1,8 @@
+Static ref-to-fb offset in the settling run
+===========================================
+
+The settling run of the loop testbench at tt (behavioural ring and divider fitted at tt, transistor bias, pfd, cp, loop_filter and refdiv, 1.5 us from vctrl preset to 1.455 V with the reference 0.4 ns late, 20 ps longest step) settled with fb leading the reference by 19.0 to 22.4 ps over the last 64 reference cycles (20.7 ps mean), so it does not meet the 20 ps lock window. Every one of those cycles held exactly 16 ring cycles.
+
+The offset is not in the logic or in the dc currents. In lock the pfd's UP and DN outputs rise 230 ps after their own clock edges (refin and fb), the same delay on both sides, and both fall together, so the DN pulse is 19.5 ps wider than the UP pulse (486 ps against 467 ps). The pump's dc currents at 1.455 V differ by 0.17 % (50.73 uA up, 50.64 uA down), which accounts for under 1 ps over a 470 ps overlap. The pump therefore delivers more charge through its UP path than through its DN path for equal pulses during the overlap, most likely because the UP switch is driven through the high-voltage level shifter and switches differently from the DN switch, and the loop pays for the difference with fb early. The pump's own testbench gave about 11 ps at 1.4 V with its bench bias; at the lock point and with the bias block the offset is about twice that.
+
+The fix belongs to the cp (matched switching of the UP and DN paths, or a shorter overlap once the level shifter allows it). The lock criterion is unchanged.

@@ -1,0 +1,20 @@
+Locked band does not hold 2.5 GHz from -40 to 125 C
+===================================================
+
+The ring testbench prints drift_margin_mhz. At the corner's process and supply, the band that lock_point() chooses at -40 C is run at 125 C, and the band chosen at 125 C is run at -40 C. The figure is the smaller distance of 2.5 GHz inside either band's range over vctrl 1.0 to 1.8 V, negative when outside. It is not a locked row.
+
+The temperature of these runs is set by a second ``.temp`` line after the header. A diode-connected npn13G2 at 10 uA gave 0.810 V with ``.temp -40`` and 0.615 V with ``.temp 125`` behind the ss_hot header, so the later line takes effect. ``.options temp=`` does not override the header's ``.temp``.
+
+==========  ====================  =============================  ====================  =============================  ================
+Corner      band locked at -40 C  its range at 125 C (GHz)       band locked at 125 C  its range at -40 C (GHz)       drift_margin_mhz
+==========  ====================  =============================  ====================  =============================  ================
+tt          18                    2.034 to 2.174                 31                    2.873 to 3.096                 -373.02
+ss_hot      37                    2.115 to 2.214                 51                    2.789 to 2.967                 -288.49
+ff_cold     3                     1.970 to 2.138                 14                    2.958 to 3.236                 -457.74
+==========  ====================  =============================  ====================  =============================  ================
+
+Command: ``signoff sim signoff/solidquad.toml ring --corner C``, schematic.
+
+At a fixed band and control voltage the frequency falls by about 16 % from -40 to 125 C, while the fine range is 3.4 to 5.7 %.
+The stand-in bias keeps I/vswing flat over temperature (both follow the same Vbe over rppd), so the drift comes from the devices of the ring.
+A chip that locks at one end of the range and drifts to the other therefore leaves the control range. Holding one band would need either a fine range above 20 %, or a ring temperature coefficient about four times smaller (for example a swing reference that rises with temperature), or a controller that steps the band while the loop stays locked.
