@@ -21,7 +21,28 @@ Results
 
 The table holds the rows of the specification with the figure that the run named in the last column gave. Every figure in this version comes from the schematic (no block is drawn yet). Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+The runs are `signoff sim signoff/solidquad.toml BENCH --corner C` of 2026-12-20 on this version, except where a row names a scratch run of benches/loop.py. A scratch figure is not a sign-off figure. `signoff run` repeats every bench at every corner in CI.
+
+| row | figure | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.581 | 1.148 | 2.240 | schematic, ring bench |
+| range_high | ring.fmax_ghz | at least 2.70 GHz | 3.835 | 2.818 | 5.374 | schematic, ring bench |
+| band_overlap | ring.overlap_mhz | at least 1 MHz | 104.4 | 70.7 | 191.3 | schematic, ring bench |
+| mode_ratio | cell.gain_ratio | at least 5 | 4.05e5 | 1.70e5 | 7.32e5 | schematic, cell bench |
+| divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench (top of its ladder) |
+| divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench (bottom of its ladder) |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 5.32 | not measured | 9.54, missed | model, model bench |
+| peaking | model.peaking_db | at most 1.5 dB | 0.44 | not measured | 0.91 | model, model bench |
+| jitter | model.jitter_ps | at most 5 ps at tt | not built | | | |
+| spur | loop.spur_dbc | at most -32 dBc | -51.9 | not run | not run | scratch settling run, behavioural ring |
+| power | loop.power_mw | at most 40 mW at tt | 27.7 | | | scratch ten-cycle transistor run, not in lock |
+| lock_typical, lock | loop.locked | 1 | 0, missed | not run | not run | scratch settling run: fb leads ref by 19.0 to 22.4 ps against 20 ps |
+| model_agreement | loop.model_error_pct | at most 20% | 9.45 | not run | not run | scratch settling run against the model |
+| quadrature, duty, selftest | | | not built | | | |
+| logic, reset, flow rows | | | not built | | | |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | -373, missed | -288, missed | -458, missed | schematic, ring bench |
+
+The ring and cell benches still feed the ring from a bench-side Vbe/R bias and load I and Q with 30 fF, and the divider bench feeds its reference pins from ideal currents, because the real bias and out_buffer cells stop those benches' operating points. signoff/pending lists both.
 
 Sign-off
 --------
@@ -56,7 +77,10 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 
 benches/pump.py and benches/outputs.py are block checks of the pump path and of the output buffers and quadrature detector, run by hand and not yet part of the configuration.
 
-LOOP_TIME
+Closed-loop run time
+--------------------
+
+The whole transistor loop runs at about 30 ms of CPU a time step of 8 ps at tt (a 30 ns run took 116 s), so the 1.5 us run that the plan calls for would take about 95 CPU-minutes, over the 30 minutes a corner that the specification allows. The loop bench therefore uses the two-run form at every corner: a settling run with the behavioural ring and dividers of models/, fitted at the corner to the ring measurements, and ten reference cycles on transistors alone. The whole deck starts from starting values merged from smaller operating points, because it has no DC solution from scratch (doc/failures/top-operating-point.rst). In scratch runs at tt the two-run form itself took about 44 CPU-minutes (20 for the settling run, 5 for the transistor start-up and 14.5 for the ten cycles), so the sign-off run stops it at 30 minutes and its rows stay in signoff/pending. The whole 1.5 us transistor run is not yet a make target.
 
 Repository
 ----------
