@@ -21,7 +21,7 @@ Results
 
 The table holds the rows of the specification with the figure that the run named in the last column gave. Every figure in this version comes from the schematic (no block is drawn yet). Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons.
 
-The runs are `signoff sim signoff/solidquad.toml BENCH --corner C` of 2026-12-20 on this version, except where a row names a scratch run of benches/loop.py. A scratch figure is not a sign-off figure. `signoff run` repeats every bench at every corner in CI.
+The ring, cell, divider and drift figures come from `make test` (`signoff run signoff/solidquad.toml`) on a clean clone of this version on 2026-12-20, which ended in SIGNOFF OPEN after 2110 s. The model figures come from `signoff sim signoff/solidquad.toml model --corner C` on the same day, because the sign-off run judges a row only when every corner gives a value, and the model bench stops at ss_hot. Rows marked scratch come from runs of benches/loop.py outside signoff, which are not sign-off figures; the sign-off run stops the loop bench at 30 minutes.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures |
+| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (it needs about 44 CPU-minutes and is stopped at 30, so it does not finish yet) |
 | `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml`, then signoff/pending |
 
 `make plots` remakes the tuning curves (doc/tuning_curves.png). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
