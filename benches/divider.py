@@ -1,7 +1,5 @@
 import pathlib
-import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -48,33 +46,8 @@ REFERENCE_CURRENTS = [80e-6, 50e-6, 30e-6]
 BIAS_SCALE = {"tt": 1.0, "ss_hot": 0.77, "ff_cold": 1.2}
 
 
-# ngspice.run rejects every "singular matrix" line, but gmin stepping prints one on the way to a
-# converged operating point in this deck. Such lines are let through here, and every transient is
-# checked instead for having reached its stop time.
-FATAL = re.compile(ngspice.FATAL.pattern.replace("singular matrix|", ""), ngspice.FATAL.flags)
-
-
 def log(*parts):
     print(*parts, file=sys.stderr)
-
-
-def run(deck_text, folder, name, timeout=1800):
-    """ngspice.run with the singular-matrix warnings of gmin stepping allowed."""
-    ngspice.write_spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ngspice.SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    bad = FATAL.search(text)
-    if bad:
-        raise ngspice.SimulationError(f"{name}: '{bad.group(0).strip()}' in {folder / name}.log")
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / name}.log")
-    return text
 
 
 def gate_levels(vcc):
@@ -141,7 +114,7 @@ def simulate(corner, folder, plan):
         for attempt in range(2):
             deck = ngspice.render(TEMPLATE, values | {"control": control(name, frequency, drive, corner["vcc"], step)})
             try:
-                run(deck, folder, name)
+                ngspice.run(deck, folder, name, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
                 break
             except ngspice.SimulationError as error:
                 record = folder / f"{name}.log"

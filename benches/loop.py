@@ -3,7 +3,6 @@ import concurrent.futures
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -79,28 +78,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run(deck_text, folder, name, timeout=3600):
-    """ngspice.run with the singular-matrix warnings of gmin stepping let through.
-
-    Every transient is checked instead for having reached its stop time (completed_waves).
-    """
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ngspice.SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    bad = divider.FATAL.search(text)
-    if bad:
-        raise ngspice.SimulationError(f"{name}: '{bad.group(0).strip()}' in {folder / name}.log")
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / name}.log")
-    return text
+def run(deck_text, folder, name):
+    """ngspice.run with gmin stepping's singular-matrix warnings let through, each transient then checked by completed_waves."""
+    return ngspice.run(deck_text, folder, name, timeout=3600, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
 
 
 def completed_waves(path, stop):

@@ -16,6 +16,11 @@ FATAL = re.compile(
 )
 
 
+# Gmin stepping prints "singular matrix" on its way to a converged operating point, so decks that
+# rely on it use this pattern and check instead that every transient reached its stop time.
+FATAL_AFTER_GMIN_STEPPING = re.compile(FATAL.pattern.replace("singular matrix|", ""), FATAL.flags)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -57,7 +62,7 @@ def render(template, substitutions):
     return text
 
 
-def run(deck_text, folder, name, timeout=1800):
+def run(deck_text, folder, name, timeout=1800, fatal=FATAL):
     """Runs one deck in batch mode in folder and returns its log; any failure raises."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,7 +80,7 @@ def run(deck_text, folder, name, timeout=1800):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    bad = FATAL.search(text)
+    bad = fatal.search(text)
     if bad:
         raise SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
     return text
