@@ -1,6 +1,7 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -9,20 +10,39 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from solidquad import ngspice  # noqa: E402
+from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
-from solidquad.measure_pump import cycle_charge, mismatch_pct, pulse_widths, window_mean, worst  # noqa: E402
+from solidquad.measure_pump import (  # noqa: E402
+    charge_line, cycle_charges, mismatch_pct, pulses_from, static_offset, window_mean, worst)
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_tiehi", "sg13g2_tielo"]
+BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
 OTHER_IREFS = ["iref_ring", "iref_main0", "iref_main1", "iref_main2", "iref_mode0", "iref_mode1",
                "iref_mode2", "iref_bufi", "iref_bufq", "iref_detect"]
 VMID = 1.4
+ENDS = (1.0, 1.8)
 PERIOD = 6.4e-9
-BENCH_BIAS = False
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+
+# fb delay of each step of the ladder; each is held for some cycles and the last is measured
+LADDER_PS = [0.0, -40.0, -20.0, 0.0, 20.0, 40.0]
+REPEAT = 2
+IDLE_CYCLES = 2
+SETTLE_CYCLES = 2
+MAX_STEP = 20e-12
+
+# None feeds ibias from the bias block, a number from a bench current source of that many uA
+BENCH_IBIAS_UA = None
 
 
 def log(message):
     print(message, file=sys.stderr)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def bias_is_stub(netlist_text):
@@ -34,9 +54,12 @@ def bias_is_stub(netlist_text):
 
 
 def bias_lines(netlist_text):
-    """The pump's bias: the bias block once it is designed, otherwise a 50 uA bench source."""
-    if BENCH_BIAS or bias_is_stub(netlist_text):
-        return "ibias_bench vcc ibias 50u\nvmid_bench vmid 0 " + str(VMID) + "\n", "bench 50 uA source"
+    """The pump's bias: the bias block's iref_pump, or a bench current when one is asked for."""
+    if BENCH_IBIAS_UA is not None:
+        return (f"ibias_bench vcc ibias {BENCH_IBIAS_UA}u\nvmid_bench vmid 0 {VMID}\n",
+                f"bench source of {BENCH_IBIAS_UA} uA")
+    if bias_is_stub(netlist_text):
+        raise ngspice.SimulationError("the netlist has no bias block to feed the pump")
     ports = ["iref_ring", "ibias"] + OTHER_IREFS[1:] + ["vmid", "vswing", "vcc", "0"]
     lines = ["XBIAS " + " ".join(ports) + " bias"]
     # other branches end in 1 V sinks, the middle of every receiving pin's range
@@ -76,86 +99,118 @@ def filter_values(corner, folder):
     return {"r_ohm": fitted["r_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"]}
 
 
-def pump_lock(corner, offset_ps, folder, vctrl=VMID, cycles=4):
-    """PFD and pump at a fixed feedback offset: charge a cycle, pulse widths and supply current."""
-    folder = pathlib.Path(folder)
-    stop = 1.0 + (cycles + 2) * PERIOD * 1e9
-    text = deck("pump_lock.sp", corner, vctrl=f"{vctrl:.4f}", fb_delay=f"{1e-9 + offset_ps * 1e-12:.6e}",
-                stop=f"{stop:.3f}")
-    ngspice.run(text, folder, "pump_lock")
-    wave = ngspice.read_wrdata(folder / "pump_lock.txt")
-    time = wave["time"]
+def square_wave(edges, high, vdd):
+    """PWL text of a clock that rises at each edge and stays high for the given time."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + high, vdd), (edge + high + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
 
-    # the first two cycles settle the level shifters and the follower
-    start = 1e-9 + 2 * PERIOD - 0.5e-9
-    up = pulse_widths(time, wave["v(up)"], 0.5 * corner["vdd"])
-    down = pulse_widths(time, wave["v(dn)"], 0.5 * corner["vdd"])
+
+def ladder_schedule():
+    """fb delay of every cycle, and the index of each measured cycle with its delay."""
+    delays = [0.0] * (IDLE_CYCLES + SETTLE_CYCLES)
+    measured = [(len(delays) - 1, 0.0)]
+    for delay in LADDER_PS:
+        delays += [delay] * REPEAT
+        measured.append((len(delays) - 1, delay))
+    return [1e-12 * d for d in delays], [(index, 1e-12 * d) for index, d in measured]
+
+
+def ladder(corner, vctrl, folder):
+    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
+    folder = pathlib.Path(folder)
+    delays, measured = ladder_schedule()
+    ref_edges = FIRST_EDGE + PERIOD * np.arange(len(delays))
+    fb_edges = ref_edges + np.array(delays)
+    enable = ref_edges[IDLE_CYCLES - 1] + 0.5 * PERIOD
+    stop = ref_edges[-1] + 0.75 * PERIOD
+    text = deck("pump_offset.sp", corner, vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=f"{MAX_STEP:.3e}",
+                ref_pwl=square_wave(ref_edges, 0.5 * PERIOD, corner["vdd"]),
+                fb_pwl=square_wave(fb_edges, 0.5 * PERIOD, corner["vdd"]),
+                enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}")
+    ngspice.run(text, folder, "pump_offset", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    wave = ngspice.read_wrdata(folder / "pump_offset.txt")
+    time = wave["time"]
+    if time[-1] < 0.999 * stop:
+        raise ngspice.SimulationError(f"pump_offset stopped at {time[-1]:.4g} s of {stop:.4g} s")
+
+    indices = [index for index, _ in measured]
+    offsets = np.array([delay for _, delay in measured])
+    charges = cycle_charges(time, wave["isense"], ref_edges[indices], PERIOD)
+    slope, _, residual = charge_line(offsets, charges)
+    in_phase = float(np.mean(charges[offsets == 0]))
+
+    # pulse widths at the pfd outputs in the in-phase cycles
+    level = 0.5 * corner["vdd"]
+    in_phase_edges = ref_edges[[index for index, delay in measured if delay == 0]]
+    widths = {}
+    for name in ("up", "dn"):
+        starts, pulses = pulses_from(time, wave[f"v({name})"], level)
+        widths[name] = float(np.mean([pulses[np.argmin(np.abs(starts - edge))] for edge in in_phase_edges]))
     return {
-        "charge_fc": 1e15 * cycle_charge(time, wave["ihold"], start, PERIOD, cycles),
-        "up_ps": 1e12 * float(np.mean(up[2:])),
-        "down_ps": 1e12 * float(np.mean(down[2:])),
-        "supply_ma": 1e3 * window_mean(time, wave["ipump"], start, start + cycles * PERIOD),
-        "pfd_ma": 1e3 * window_mean(time, wave["ipfd"], start, start + cycles * PERIOD),
+        "offsets": offsets,
+        "charges": charges,
+        "in_phase_c": in_phase,
+        "slope_a": slope,
+        "residual_c": residual,
+        "offset_s": static_offset(in_phase, slope),
+        "up_s": widths["up"],
+        "dn_s": widths["dn"],
+        "vctrl_drift_v": float(np.ptp(wave["v(vctrl)"][time > ref_edges[IDLE_CYCLES]])),
+        "supply_a": window_mean(time, wave["ipump"], ref_edges[IDLE_CYCLES], ref_edges[-1]),
     }
 
 
-def phase_gain(corner, folder, offsets=(-40.0, -20.0, 20.0, 40.0)):
-    """Charge a cycle against feedback offset: in-phase charge and the effective pump current of each offset."""
-    folder = pathlib.Path(folder)
-    centre = pump_lock(corner, 0.0, folder / "offset_0")["charge_fc"]
-    gains = {}
-    for offset in offsets:
-        charge = pump_lock(corner, offset, folder / f"offset_{offset:+.0f}")["charge_fc"]
-        gains[offset] = (charge - centre) / offset * 1e3
-    return {"charge_fc": centre, "gain_ua": gains}
+def charge_slope(corner, vctrl, folder):
+    """Charge slope of the pump at the in-lock width at this control voltage, in amperes."""
+    return ladder(corner, vctrl, folder)["slope_a"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--deadzone", action="store_true", help="also sweep the feedback offset by +-20 and 40 ps")
-    parser.add_argument("--bench-bias", action="store_true", help="feed the pump from a 50 uA bench source")
+    parser.add_argument("--ibias", type=float, help="feed ibias from a bench current of this many uA")
     arguments = parser.parse_args()
-    global BENCH_BIAS
-    BENCH_BIAS = arguments.bench_bias
+    global BENCH_IBIAS_UA
+    BENCH_IBIAS_UA = arguments.ibias
 
     corner = ngspice.corner()
     folder = corner["dir"] / "pump"
     log(f"pump bias: {bias_lines(corner['netlist'].read_text())[1]}")
 
-    currents = {}
-    for vctrl in (1.0, VMID, 1.8):
-        currents[vctrl] = pump_current(corner, vctrl, folder / f"current_{vctrl:.1f}")
-        log(f"vctrl {vctrl:.1f} V: up {currents[vctrl]['up_ua']:.2f} uA, down {currents[vctrl]['down_ua']:.2f} uA, "
-            f"mismatch {currents[vctrl]['mismatch_pct']:+.2f}%")
-    filter_fit = filter_values(corner, folder / "filter")
-    lock = pump_lock(corner, 0.0, folder / "lock_0")
-    log(f"in phase: up {lock['up_ps']:.0f} ps, down {lock['down_ps']:.0f} ps, charge {lock['charge_fc']:+.3f} fC a cycle, "
-        f"pfd supply {1e3 * lock['pfd_ma']:.1f} uA")
+    results = {}
+    for vctrl in ENDS:
+        result = ladder(corner, vctrl, folder / f"ladder_{vctrl:.1f}")
+        results[vctrl] = result
+        charges = ", ".join(f"{1e12 * d:+.0f} ps {1e15 * q:+.3f} fC"
+                            for d, q in zip(result["offsets"], result["charges"]))
+        log(f"vctrl {vctrl:.1f} V: {charges}")
+        log(f"vctrl {vctrl:.1f} V: in phase {1e15 * result['in_phase_c']:+.3f} fC, slope {1e6 * result['slope_a']:.2f} uA, "
+            f"largest residual {1e15 * result['residual_c']:.3f} fC, up {1e12 * result['up_s']:.0f} ps, "
+            f"down {1e12 * result['dn_s']:.0f} ps, vctrl moved {1e3 * result['vctrl_drift_v']:.2f} mV, "
+            f"pump supply {1e6 * result['supply_a']:.0f} uA")
 
-    if arguments.deadzone:
-        sweep = phase_gain(corner, folder / "offset")
-        for offset, gain in sweep["gain_ua"].items():
-            log(f"fb offset {offset:+.0f} ps: {gain:.1f} uA effective")
-
+    low, high = results[ENDS[0]], results[ENDS[1]]
     figures = {
-        "icp_up_ua": currents[VMID]["up_ua"],
-        "icp_down_ua": currents[VMID]["down_ua"],
-        "mismatch_pct": worst([entry["mismatch_pct"] for entry in currents.values()]),
-        "r_kohm": filter_fit["r_ohm"] / 1e3,
-        "c1_pf": filter_fit["c1_f"] * 1e12,
-        "c2_pf": filter_fit["c2_f"] * 1e12,
-        "pfd_reset_ps": 0.5 * (lock["up_ps"] + lock["down_ps"]),
-        "pump_ma": lock["supply_ma"],
+        "offset_ps": 1e12 * abs(worst([low["offset_s"], high["offset_s"]])),
+        "offset_low_ps": 1e12 * low["offset_s"],
+        "offset_high_ps": 1e12 * high["offset_s"],
+        # vmid lies midway between the ends, so the mean of the two slopes stands for the lock point
+        "slope_ua": 0.5e6 * (low["slope_a"] + high["slope_a"]),
+        "slope_low_ua": 1e6 * low["slope_a"],
+        "slope_high_ua": 1e6 * high["slope_a"],
+        "overlap_ps": 0.25e12 * (low["up_s"] + low["dn_s"] + high["up_s"] + high["dn_s"]),
     }
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise ngspice.SimulationError(f"{name} is not a number")
+            raise MeasurementError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
+    log(f"cpu {children_cpu():.1f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, MeasurementError, ValueError, KeyError) as error:
         log(f"pump: {error}")
         sys.exit(1)

@@ -1,19 +1,24 @@
 .subckt cp up upb dn dnb cp_en vctrl ibias vcc vdd gnd
 
-* bias mirrors
-XMREF nref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; long channel for matching, pin at 1.0 V
+* input current and nmos mirror
+XMREF nref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; long channel for matching, pin at 0.7 to 1.1 V from 30 to 80 uA
 XMREFC ibias vdd nref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; gate at vdd holds nref at the sinks' drain level
 XMDN ndn ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; down current, 1:1
-XMDNC tail_dn vdd ndn gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; cascode keeps the down current flat over vctrl
-XMNP npref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 25 uA into the pmos reference
-XMNPC pref vdd npref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMPREF pref pref vcc vcc sg13_hv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=5 ; 5 uA a unit, 0.25 V overdrive
-XMUP tail_up pref vcc vcc sg13_hv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=10 ; up current, 50 uA, with 0.5 V headroom at vctrl 1.8 V and ss_hot
-XMPS lsgate pref vcc vcc sg13_hv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA into the shifter cascode bias
-XMS1 lsgate lsgate lsmid gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two hv thresholds, about 1.7 V
-XMS2 lsmid lsmid gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCS lsgate gnd cap_cmim w=10u l=10u ; 0.15 pF keeps lsgate quiet while the shifters switch
-XMPF fref pref vcc vcc sg13_hv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; 10 uA for the follower
+XMDNC tail_dn vdd ndn gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; down cascode
+XMNP npref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; 1:1 into the pmos reference
+XMNPC pref vdd npref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2
+XMNC npc ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half the input current sets the pmos cascode bias
+XMNCC pcas vdd npc gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* pmos mirror, wide-swing cascode
+XMPREF pref_s pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=10 ; low overdrive leaves room for the cascode and switch at vctrl 1.8 V
+XMPREFC pref pcas pref_s vcc sg13_hv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4
+XMUP up_s pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=10 ; up current, 1:1
+XMUPC tail_up pcas up_s vcc sg13_hv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 ; up cascode
+XMPC pcas pcas vcc vcc sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; narrow diode puts pcas below the mirror gate by a saturation voltage
+XMPF fref pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; 10 uA for the follower
+XCPREF pref vcc cap_cmim w=10u l=10u ; 0.15 pF holds the mirror gate while the switches kick tail_up
+XCPCAS pcas vcc cap_cmim w=10u l=10u
 
 * dump-node follower
 XMFD fref fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -25,7 +30,11 @@ XMFL2 dump fmir vcc vcc sg13_hv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=
 XCDUMP dump gnd cap_cmim w=14u l=14u ; 0.3 pF holds dump through the steering transients
 
 * steering switches
-XMPUV vctrl gu_v tail_up vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; under 0.3 V across it at 50 uA
+* Each pair takes one gate from the pulse and the other from its complement, through identical
+* drivers, so up and down see the same edges. In both pairs the switch being turned on leads the one
+* being turned off: a pair that opens both switches at once parks its current on the tail node and
+* hands it to the wrong side.
+XMPUV vctrl gu_v tail_up vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; under 0.1 V across it at 50 uA
 XMPUD dump gu_d tail_up vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNDV vctrl gd_v tail_dn gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; driven to vcc, so 2 um is enough
 XMNDD dump gd_d tail_dn gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -34,37 +43,74 @@ XMNDD dump gd_d tail_dn gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u
 XEN1 cp_enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XEN2 cp_enb cp_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* up level shifter and drivers
-* The dump switch gate follows the vctrl switch gate through one inverter, so only the fast falling edge
-* of each shifter output times the pulse and the slow latched edge never reaches a switch.
-XUA1 ua_low up ua_en gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 4 um so the cascode, not the input, limits the pull-down
-XUA2 ua_en cp_en gnd gnd sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; twice the input width because it is in series
-XUA3 ls_upb lsgate ua_low gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; lsgate leaves the lv drain at about 1.0 V and gives a strong pull-down
-XUB1 ub_low upb gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XUB2 ub_low cp_enb gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XUB3 ls_up lsgate ub_low gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XUP1 ls_upb ls_up vcc vcc sg13_hv_pmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; weak enough for the pull-down to win within 100 ps
-XUP2 ls_up ls_upb vcc vcc sg13_hv_pmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XUI1 gu_v1 ls_upb gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XUI2 gu_v1 ls_upb vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XUI3 gu_v gu_v1 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XUI4 gu_v gu_v1 vcc vcc sg13_hv_pmos w=2.5u l=0.45u ad=0.85p as=0.85p pd=5.68u ps=5.68u ; wider pmos so up turns off as fast as down
-XUI5 gu_d gu_v gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XUI6 gu_d gu_v vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gate drivers
+* Four identical non-latching shifters (a current-mirror shifter and two inverters), so every
+* switch gate is the same depth from the pfd. The enable sits at the foot of each pulldown, where
+* it holds the inner node at ground and no node is left to drift between pulses.
 
-* down level shifter and drivers
-XDA1 da_low dn da_en gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XDA2 da_en cp_en gnd gnd sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XDA3 ls_dnb lsgate da_low gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XDB1 db_low dnb gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XDB2 db_low cp_enb gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XDB3 ls_dn lsgate db_low gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XDP1 ls_dnb ls_dn vcc vcc sg13_hv_pmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XDP2 ls_dn ls_dnb vcc vcc sg13_hv_pmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XDI1 gd_v ls_dnb gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDI2 gd_v ls_dnb vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XDI3 gd_d gd_v gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDI4 gd_d gd_v vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* up dump gate, from up
+XMudIN d_ud up s1_ud gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input sets the shifter current, about 50 uA
+XMudEN s1_ud cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; held on while enabled
+XMudDI d_ud d_ud vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMudKA d_ud ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 2 uA keeps the diode awake, so d starts every pulse from one level
+XMudDF d_ud gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMudMI o_ud d_ud vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; three times the diode current pulls o up
+XMudPD o_ud upb s2_ud gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XCudK upb d_ud cap_cmim w=4.5u l=4.5u ; 30 fF from the complement kicks d through its swing on both edges
+XMudPE s2_ud cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMudOF o_ud cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; with cp_en low, up and down both steer to dump
+XMudB1 b_ud o_ud gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMudB2 b_ud o_ud vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMudB3 gu_d b_ud gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos gates fall ahead of their rise
+XMudB4 gu_d b_ud vcc vcc sg13_hv_pmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* up vctrl gate, from upb
+XMuvIN d_uv upb s1_uv gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuvEN s1_uv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMuvDI d_uv d_uv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuvKA d_uv ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMuvDF d_uv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMuvMI o_uv d_uv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMuvPD o_uv up s2_uv gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XCuvK up d_uv cap_cmim w=4.5u l=4.5u
+XMuvPE s2_uv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMuvOF o_uv gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMuvB1 b_uv o_uv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuvB2 b_uv o_uv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMuvB3 gu_v b_uv gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMuvB4 gu_v b_uv vcc vcc sg13_hv_pmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* down vctrl gate, from dn
+XMdvIN d_dv dn s1_dv gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdvEN s1_dv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdvDI d_dv d_dv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdvKA d_dv ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdvDF d_dv gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdvMI o_dv d_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdvPD o_dv dnb s2_dv gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XCdvK dnb d_dv cap_cmim w=4.5u l=4.5u
+XMdvPE s2_dv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdvOF o_dv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdvB1 b_dv o_dv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdvB2 b_dv o_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdvB3 gd_v b_dv gnd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; nmos gates rise ahead of their fall
+XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* down dump gate, from dnb
+XMddIN d_dd dnb s1_dd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMddEN s1_dd cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMddDI d_dd d_dd vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMddKA d_dd ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMddDF d_dd cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMddMI o_dd d_dd vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMddPD o_dd dn s2_dd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XCddK dn d_dd cap_cmim w=4.5u l=4.5u
+XMddPE s2_dd cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMddOF o_dd gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMddB1 b_dd o_dd gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMddB2 b_dd o_dd vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMddB3 gd_d b_dd gnd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMddB4 gd_d b_dd vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * wire loads
 XW1 vctrl gnd cparasitic c=15f
@@ -77,4 +123,8 @@ XW7 gu_v gnd cparasitic c=3f
 XW8 gu_d gnd cparasitic c=3f
 XW9 gd_v gnd cparasitic c=3f
 XW10 gd_d gnd cparasitic c=3f
+XW11 o_ud gnd cparasitic c=2f
+XW12 o_uv gnd cparasitic c=2f
+XW13 o_dv gnd cparasitic c=2f
+XW14 o_dd gnd cparasitic c=2f
 .ends cp

@@ -1,5 +1,7 @@
 import numpy as np
 
+from solidquad.measure import MeasurementError
+
 
 def _checked(time, values):
     time = np.asarray(time, dtype=float)
@@ -46,6 +48,21 @@ def pulse_widths(time, values, level):
     return np.array(widths)
 
 
+def pulses_from(time, values, level):
+    """Start times and widths of the complete high pulses of a waveform."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    starts, widths = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            starts.append(rise)
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("waveform has no complete high pulse")
+    return np.array(starts), np.array(widths)
+
+
 def mismatch_pct(up, down):
     """Up current less down current, in percent of their mean."""
     if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
@@ -66,3 +83,58 @@ def cycle_charge(time, current, start, period, cycles):
     if cycles < 1 or period <= 0:
         raise ValueError("need at least one cycle of positive period")
     return window_mean(time, current, start, start + cycles * period) * period
+
+
+def cycle_charges(time, current, centres, period):
+    """Charge carried by a current in one period around each of the given times."""
+    time, current = _measured(time, current)
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
+        raise MeasurementError("no cycle times to measure")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasurementError(f"period {period} must be positive")
+    charges = []
+    for centre in centres:
+        start, stop = centre - 0.5 * period, centre + 0.5 * period
+        if start < time[0] or stop > time[-1]:
+            raise MeasurementError(f"cycle around {centre:g} s lies outside the waveform")
+        grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return np.array(charges)
+
+
+def charge_line(offsets, charges):
+    """Least-squares line of charge a cycle against the feedback delay: slope (A), intercept (C) and the
+    largest residual (C). The pump must add charge as fb falls behind ref, so a falling line fails."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
+        raise MeasurementError("need at least three offsets, each with a charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("NaN or infinity among the offsets or charges")
+    if not (np.any(offsets < 0) and np.any(offsets > 0)):
+        raise MeasurementError("the offsets must lie on both sides of zero")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise MeasurementError(f"charge falls as fb lags ({slope:.3g} A): up and down are swapped")
+    residual = charges - (intercept + slope * offsets)
+    return float(slope), float(intercept), float(np.max(np.abs(residual)))
+
+
+def static_offset(charge, slope):
+    """Net charge a cycle in phase over the charge slope, in seconds. Positive when the net charge is up,
+    so that fb settles ahead of ref in lock."""
+    charge = float(charge)
+    slope = float(slope)
+    if not (np.isfinite(charge) and np.isfinite(slope)):
+        raise MeasurementError("charge and slope must be finite")
+    if slope <= 0:
+        raise MeasurementError(f"charge slope {slope:.3g} A must be positive")
+    return charge / slope
+
+
+def _measured(time, values):
+    try:
+        return _checked(time, values)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from error

@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from solidquad.measure_pump import crossings, cycle_charge, mismatch_pct, pulse_widths, window_mean, worst
+from solidquad.measure import MeasurementError
+from solidquad.measure_pump import (
+    charge_line, crossings, cycle_charge, cycle_charges, mismatch_pct, pulse_widths, pulses_from, static_offset,
+    window_mean, worst)
 
 TIME = np.linspace(0, 100e-9, 10001)
 
@@ -57,3 +60,70 @@ def test_cycle_charge_of_a_pulse_train():
 def test_garbled_waveforms_fail(time, values):
     with pytest.raises(ValueError):
         window_mean(time, values, 1e-9, 2e-9)
+
+
+PERIOD = 6.4e-9
+LADDER = np.array([-40e-12, -20e-12, 0.0, 20e-12, 40e-12])
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    # 50 uA for 400 ps in the first cycles, then 30 uA for 200 ps in the last
+    phase = time % PERIOD
+    current = np.where(time < 2 * PERIOD, np.where(phase < 0.4e-9, 50e-6, 0.0), np.where(phase < 0.2e-9, 30e-6, 0.0))
+    charges = cycle_charges(time, current, [1.0 * PERIOD, 2.0 * PERIOD, 3.0 * PERIOD], PERIOD)
+    assert charges == pytest.approx([20e-15, 10e-15, 6e-15], rel=0.01)
+
+
+def test_cycle_charges_outside_the_waveform_fail():
+    time = np.linspace(0, 2 * PERIOD, 1001)
+    with pytest.raises(MeasurementError):
+        cycle_charges(time, np.zeros_like(time), [1.8 * PERIOD], PERIOD)
+    with pytest.raises(MeasurementError):
+        cycle_charges(time, np.zeros_like(time), [], PERIOD)
+
+
+def test_charge_line_of_a_width_ladder():
+    charges = 0.5e-15 + 50e-6 * LADDER
+    slope, intercept, residual = charge_line(LADDER, charges)
+    assert slope == pytest.approx(50e-6, rel=1e-9)
+    assert intercept == pytest.approx(0.5e-15, rel=1e-9)
+    assert residual == pytest.approx(0.0, abs=1e-21)
+    assert static_offset(charges[2], slope) == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_charge_line_reports_a_bent_ladder():
+    charges = 50e-6 * LADDER + np.array([0.0, 0.0, 0.0, 0.0, 0.4e-15])
+    _, _, residual = charge_line(LADDER, charges)
+    assert residual == pytest.approx(0.16e-15, rel=1e-6)
+
+
+def test_swapped_up_and_down_fail():
+    with pytest.raises(MeasurementError):
+        charge_line(LADDER, -50e-6 * LADDER)
+    with pytest.raises(MeasurementError):
+        static_offset(0.5e-15, -50e-6)
+
+
+def test_static_offset_sign():
+    assert static_offset(-0.25e-15, 50e-6) == pytest.approx(-5e-12)
+    assert static_offset(0.25e-15, 50e-6) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize(
+    "offsets, charges",
+    [(LADDER[:2], LADDER[:2]), (LADDER[2:], 50e-6 * LADDER[2:]), (LADDER, np.full(5, np.nan)), (LADDER, LADDER[:4])],
+    ids=["two points", "one side", "nan", "length"],
+)
+def test_garbled_ladders_fail(offsets, charges):
+    with pytest.raises(MeasurementError):
+        charge_line(offsets, charges)
+
+
+def test_pulses_from_gives_starts_and_widths():
+    wave = np.where(((TIME > 10e-9) & (TIME < 10.3e-9)) | ((TIME > 30e-9) & (TIME < 30.5e-9)), 1.2, 0.0)
+    starts, widths = pulses_from(TIME, wave, 0.6)
+    assert starts == pytest.approx([10e-9, 30e-9], abs=2e-11)
+    assert widths == pytest.approx([0.3e-9, 0.5e-9], abs=2e-11)
+    with pytest.raises(MeasurementError):
+        pulses_from(TIME, np.zeros_like(TIME), 0.6)

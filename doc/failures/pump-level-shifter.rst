@@ -11,4 +11,5 @@ Level shifters too slow for the reset pulse
 3. With that delay the offset sweep of ``python3 benches/pump.py --deadzone`` (feedback 20 and 40 ps either side of ref) shows no dead zone, and the charge a cycle is linear within 3 %.
    Its slope is 57.6 uA at tt, 43.2 uA at ss_hot and 72.5 uA at ff_cold, which is 13 to 16 % above the static pump current at each corner.
    The longer sg13g2_dlygate4sd3_1 (720 ps at tt) brought the tt slope down only to 54.5 uA and stretched the ss_hot overlap to 1.04 ns, so it was not kept.
-   The loop model must take the slope (phase_gain in benches/pump.py) rather than the static current as the phase detector gain.
+   The loop model must take the slope rather than the static current as the phase detector gain (charge_slope in benches/pump.py).
+4. The cross-coupled shifters were replaced by non-latching ones (see pump-static-offset.rst).
