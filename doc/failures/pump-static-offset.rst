@@ -8,6 +8,24 @@ fb is then stepped through -40, -20, 0, +20 and +40 ps, two cycles at each step,
 The charge slope is the least-squares slope over the ladder and the offset is the in-phase charge over that slope.
 A positive offset means net up charge in phase, so fb settles ahead of ref in lock.
 
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - offset_ps
+     - larger magnitude of the two offsets below, the figure of the static_offset row
+   * - offset_low_ps, offset_high_ps
+     - signed offset at vctrl 1.0 V and 1.8 V
+   * - slope_low_ua, slope_high_ua
+     - charge slope at 1.0 V and 1.8 V
+   * - slope_ua
+     - mean of the two slopes, which stands for the lock point at vmid
+   * - overlap_ps
+     - width of the up and down pulses at the pfd outputs in phase
+
+The loop testbench can take the slope at its lock point from charge_slope(corner, vctrl, folder) in benches/pump.py.
+
 What was seen
 -------------
 
@@ -164,6 +182,7 @@ The configured testbench (``signoff sim signoff/solidquad.toml pump --corner C -
      - build/pump/final_ff_cold
 
 The margin is thinnest at ff_cold and 1.8 V (0.7 ps).
+The testbench takes 20 ps as its longest step; at tt a 10 ps step gave +3.93 ps and +4.92 ps (scratch runs step10a and step10b).
 
 Open points
 -----------
