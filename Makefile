@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/solidquad.toml
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff pending loop plots corners clean
+.PHONY: all setup test unit signoff pending loop full_loop plots corners clean
 
 all: loop
 
@@ -33,9 +33,17 @@ pending:
 
 # the typical closed loop with its plot and results table
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt
-	@cp build/signoff/solidquad.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
-	@cat build/signoff/solidquad.sim.loop/spec/table.md
+	signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop_tt
+	@cp build/loop_tt/spec/loop/tt/lock_transient.png doc/lock_transient.png
+	@cat build/loop_tt/spec/table.md
+
+# The whole 1.5 us transistor loop at tt, about 95 CPU-minutes, too long for a bench. The model bench's
+# run provides the corner's header and netlist. FULL_STOP shortens the run for a try.
+FULL_STOP ?= 1.5e-6
+full_loop: setup
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/full_loop/model
+	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
+	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
 
 plots: setup
 	signoff sim $(CONFIG) ring --corner tt

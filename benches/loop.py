@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import os
 import pathlib
 import re
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -18,17 +20,34 @@ import pump  # noqa: E402
 import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
+TOP = BENCHES.parent / "cells" / "solidquad.sp"
 F_REF = 156.25e6
 T_REF = 1 / F_REF
 RATIO = 16
 STEP = 0.4e-9
 VMID = 1.4
 RUN = 1.5e-6
-RING_ON = 2e-9
-PUMP_ON = 60e-9
 HELD = 64
 LOCK_WINDOW = 20e-12
-MAX_STEP = 20e-12
+PROCESSES = 3
+
+# settling run: phase-domain ring and divider, pump enabled once the pfd runs steadily
+PUMP_ON = 60e-9
+SETTLING_STEP = 20e-12
+FB_EDGE = 40e-12
+FB_ROUT = 500
+FB_COUT = 10e-15
+
+# whole deck: lock-point runs either side of the ring bench's lock point, then ten cycles from the deck's own
+DECK_STEPS = [8e-12, 4e-12]
+PROBE_SPAN = 0.05
+PROBE_STOP = 36e-9
+FB_STEADY = 12e-9
+FIRST_FB = 0.5e-9
+TRANSISTOR_CYCLES = 10
+OFFSETS = (30e-12, -30e-12)
+START_TOLERANCE = 10e-12
+FULL_TIMEOUT = 4 * 3600
 
 # receiving diodes of the bias block's pins in its own operating point: emitter resistor of each
 BIAS_LOADS = {
@@ -40,28 +59,11 @@ BIAS_LOADS = {
 # nets and instances of the lane loads, which sit outside the top cell
 LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")
 
-# transistor run: pump enabled once fb runs steadily, ten cycles with fb 30 ps early
-TRANSISTOR_PUMP_ON = 16e-9
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEPS = [8e-12, 4e-12]
-CORRECTION_OFFSET = 30e-12
-START_TOLERANCE = 10e-12
+# groups of the starting state in merge order (a later group's value of a shared net wins, so fb comes
+# from the dividers)
+CUT_GROUPS = ("ring", "pump", "dividers", "outputs")
 
-TAPS = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n", "phmid"]
-
-# groups of the cut operating point, each with the bias pins it takes and any bench part it needs, in
-# merge order (a later group's value of a shared net wins, so fb comes from the dividers)
-REFERENCE_SIDE = [r"xrefbuf[12]", r"xcw_ref", r"xrefdiv"]
-CUT_GROUPS = {
-    "ring": ([r"xring", r"xcw_ph\d[pn]"], ["iref_ring"], []),
-    "pump": (REFERENCE_SIDE + [r"xpfd", r"xcp", r"xfilter"], ["iref_pump"], ["Rcut_fb fb 0 1k"]),
-    "dividers": ([r"xdivmain", r"xdivmode"], ["iref_main0", "iref_main1", "iref_main2", "iref_mode0", "iref_mode1",
-                                            "iref_mode2"], []),
-    "outputs": (REFERENCE_SIDE + [r"xbufi", r"xbufq", r"xdetect", r"xload_\w+", r"xcw_[iq][pn]"],
-                ["iref_bufi", "iref_bufq", "iref_detect"], []),
-}
-
-# main-chain reference currents that the divider model's own supply current leaves out
+# main-chain reference currents that the divider bench feeds from ideal sources
 MAIN_IREFS = sum(divider.REFERENCE_CURRENTS)
 
 
@@ -74,13 +76,14 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def figure(name, value):
+def figure(name, value, source):
     print(f"{name} = {value:.6g}", flush=True)
+    log(f"{name} = {value:.6g} from {source}")
 
 
-def run(deck_text, folder, name):
+def run(deck_text, folder, name, timeout=3600):
     """ngspice.run with gmin stepping's singular-matrix warnings let through, each transient then checked by completed_waves."""
-    return ngspice.run(deck_text, folder, name, timeout=3600, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    return ngspice.run(deck_text, folder, name, timeout=timeout, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
 
 
 def completed_waves(path, stop):
@@ -90,26 +93,43 @@ def completed_waves(path, stop):
     return waves
 
 
+def kitcells(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "kitcells.sp"
+    path.write_text(ngspice.kit_cells(["sg13g2_inv_2", "sg13g2_inv_4"], corner["netlist"].read_text()))
+    return path
+
+
+def bits(band):
+    return {f"b{b}": int(band >> b & 1) for b in range(6)}
+
+
+# block parameters and the model
+
 def division(corner, folder):
-    """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, with the chain's delay and current."""
+    """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, and fb's delay after a rising ph1 edge."""
     frequency = divider.BALANCED_GHZ * 1e9
     wave = divider.simulate(corner, folder, [("balanced", frequency, "balanced")])["balanced"]
     taps, outputs = divider.chains(wave, corner["vdd"], frequency)["main"]
     ratio = divider.count(taps, outputs)
     if ratio <= 0:
         raise MeasurementError(f"fb stopped with the taps driven at {frequency / 1e9:g} GHz")
+    delays = [edge - taps[taps < edge][-1] for edge in outputs if np.any(taps < edge)]
+    if not delays:
+        raise MeasurementError("no fb edge after a ph1 edge")
+    return ratio, float(np.median(delays))
 
-    # fb rises a fixed time after the ph1p edge before it, counted from the falling ph1 crossing
-    falls = taps - 0.5 / frequency
-    delays = [edge - falls[falls < edge][-1] for edge in outputs if np.any(falls < edge)]
-    window = (divider.SETTLE, wave["time"][-1])
-    icc = measure_clock.mean_current(wave["time"], wave["i(vmain)"], window)
-    icc -= MAIN_IREFS * divider.BIAS_SCALE[corner["name"]]
-    return ratio, float(np.median(delays)), float(icc)
+
+def pump_icp(corner, vctrl, folder):
+    """Icp (A) of the model at the lock point."""
+    # Switch point: once benches/pump.py has charge_slope, this call becomes
+    # pump.charge_slope(corner, vctrl, folder), the charge slope at the in-lock width in amperes.
+    current = pump.pump_current(corner, vctrl, folder)
+    return 0.5 * (current["up_ua"] + current["down_ua"]) * 1e-6
 
 
 def loop_parameters(corner, folder):
-    """Kvco, Icp, R, C and N of this corner, from block simulations."""
+    """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band."""
     band, v_lock = ring.lock_point(corner, folder / "lock_point")
 
     # kvco at the lock point and where band search can leave it
@@ -117,8 +137,8 @@ def loop_parameters(corner, folder):
     tuning = ring.simulate(corner, band, list(volts), folder / "tuning")
     curve = np.array([point["ghz"] for point in tuning]) * 1e9
     above = np.array(ring.frequency(corner, min(band + 1, 63), [VMID], folder / "above"))[0] * 1e9
-    band_step = abs(above - np.interp(VMID, volts, curve))
     f_mid = np.interp(VMID, volts, curve)
+    band_step = abs(above - f_mid)
     window = [np.interp(f_mid - band_step, curve, volts), v_lock, np.interp(f_mid + band_step, curve, volts)]
     kvco = []
     for v in window:
@@ -126,22 +146,20 @@ def loop_parameters(corner, folder):
         pair = ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
         kvco.append((pair[1] - pair[0]) * 1e9 / 0.1)
 
-    current = pump.pump_current(corner, v_lock, folder / "pump")
     filt = pump.filter_values(corner, folder / "filter")
-    ratio, divider_delay, divider_icc = division(corner, folder / "division")
+    ratio, divider_delay = division(corner, folder / "division")
     return {
         "band": band,
         "v_lock": v_lock,
+        "window": window,
         "kvco": kvco,
-        "icp": 0.5 * (current["up_ua"] + current["down_ua"]) * 1e-6,
+        "icp": pump_icp(corner, v_lock, folder / "pump"),
         "R": filt["r_ohm"],
         "C1": filt["c1_f"],
         "C2": filt["c2_f"],
         "N": ratio,
-        "tuning": (volts, curve),
-        "ring_icc": 1e-3 * float(np.interp(v_lock, volts, [point["ring_ma"] for point in tuning])),
+        "fit": loop_model.ring_fit(band, volts, curve, VMID),
         "divider_delay": divider_delay,
-        "divider_icc": divider_icc,
     }
 
 
@@ -156,55 +174,34 @@ def model(params):
     return measure.worst(bandwidths, limit_min=1.5, limit_max=6.0), max(peakings), results
 
 
-def bits(band):
-    return {f"band{b}": ("vdd" if band >> b & 1 else "0") for b in range(6)}
+# settling run
 
-
-def behavioural_fit(params):
-    """Instance parameters of the ring and divider models from this corner's block runs."""
-    volts, curve = params["tuning"]
-    fit = loop_model.ring_fit(params["band"], volts, curve, VMID)
-
-    # the model's fb follows the falling ph1 crossing by about 5 tau
-    tau = params["divider_delay"] / 5
-    ring_text = f"funit={fit['funit']:.6e} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} icc={params['ring_icc']:.4e}"
-    divider_text = f"tau={tau:.4e} icc={params['divider_icc']:.4e}"
-    return ring_text, divider_text
-
-
-def sources(params, ref_delay, stop, waves, kitcells):
-    v0 = params["v_lock"]
-    return {
-        "kitcells": kitcells,
-        "ref_delay": f"{ref_delay:.6e}",
-        "ref_high": f"{T_REF / 2 - 40e-12:.6e}",
-        "ref_period": f"{T_REF:.6e}",
-        "ring_on": f"{RING_ON:.3e}",
-        "ring_on_end": f"{RING_ON + 50e-12:.3e}",
-        "pump_on": f"{PUMP_ON:.3e}",
-        "pump_on_end": f"{PUMP_ON + 50e-12:.3e}",
-        "initial": f"v(vctrl)={v0:.4f} v(xfilter.zero)={v0:.4f}",
-        "step": "2p",
-        "stop": f"{stop:.4e}",
-        "max_step": f"{MAX_STEP:.3g}",
-        "waves": waves,
-        **bits(params["band"]),
-    }
+def phase_fit(params):
+    """Instance parameters of the phase-domain ring and divider from this corner's block runs."""
+    fit = params["fit"]
+    delay = params["divider_delay"] - FB_ROUT * FB_COUT
+    return (f"funit={fit['funit']:.9e} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
+            f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO}")
 
 
 def settling_deck(corner, params, ref_delay, stop, waves):
-    netlist_text = corner["netlist"].read_text()
-    kitcells = waves.parent / "kitcells.sp"
-    kitcells.write_text(ngspice.kit_cells(["sg13g2_inv_2", "sg13g2_inv_4"], netlist_text))
-    ring_text, divider_text = behavioural_fit(params)
-    values = {
+    return ngspice.render(BENCHES / "loop_settling.sp", {
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "ring_fit": ring_text,
-        "divider_fit": divider_text,
-        **sources(params, ref_delay, stop, waves, kitcells),
-    }
-    return ngspice.render(BENCHES / "loop_settling.sp", values)
+        "kitcells": kitcells(corner, waves.parent),
+        "phase_fit": phase_fit(params),
+        "ref_delay": f"{ref_delay:.6e}",
+        "ref_high": f"{T_REF / 2 - 40e-12:.6e}",
+        "ref_period": f"{T_REF:.6e}",
+        "pump_on": f"{PUMP_ON:.3e}",
+        "pump_on_end": f"{PUMP_ON + 50e-12:.3e}",
+        "initial": f"v(vctrl)={params['v_lock']:.5f} v(xfilter.zero)={params['v_lock']:.5f}",
+        "step": "2p",
+        "stop": f"{stop:.4e}",
+        "max_step": f"{SETTLING_STEP:.3g}",
+        "waves": waves,
+        **{f"band{b}": ("vdd" if params["band"] >> b & 1 else "0") for b in range(6)},
+    })
 
 
 def settling_run(corner, params, ref_delay, stop, folder, name):
@@ -215,23 +212,28 @@ def settling_run(corner, params, ref_delay, stop, folder, name):
 
 
 def settle(corner, params, folder):
-    """The settling run: where fb lands with the pump off, then 1.5 us from a stepped reference."""
-    vdd = corner["vdd"]
+    """The settling run: where fb lands with the pump off, then RUN from a stepped reference."""
     pre = settling_run(corner, params, 0.0, PUMP_ON + 3 * T_REF, folder / "pre", "pre")
-    fb_edges = measure.edge_times(pre["time"], pre["v(fb)"], vdd / 2, rising=True)
-    fb_first = fb_edges[fb_edges > PUMP_ON][0]
-    fb_period = np.median(np.diff(fb_edges[fb_edges > PUMP_ON - 4 * T_REF]))
-    freq_error = params["N"] / fb_period - params["N"] * F_REF
-    log(f"settling: fb at {fb_first * 1e9:.4f} ns with the pump off, {freq_error / 1e3:.1f} kHz off 2.5 GHz")
+    t = pre["time"]
+    fb = measure.edge_times(t, pre["v(fb)"], corner["vdd"] / 2, rising=True)
+    later = fb[fb > PUMP_ON]
+    if later.size == 0:
+        raise MeasurementError("no fb edge after the pump is enabled in the settling run")
+    fb_first = float(later[0])
+    late = t > PUMP_ON - 2 * T_REF
+    freq_error = float(np.polyfit(t[late], pre["v(phase)"][late], 1)[0]) - RATIO * F_REF
+    vmid = float(pre["v(vmid)"][-1])
+    log(f"settling run: fb at {fb_first * 1e9:.4f} ns with the pump off, ring {freq_error / 1e3:.1f} kHz off "
+        f"{RATIO * F_REF / 1e9:g} GHz at vctrl {params['v_lock']:.4f} V, vmid {vmid:.4f} V")
 
     # a reference lagging fb pulls vctrl down, a leading one pulls it up
-    sign = 1.0 if params["v_lock"] > VMID else -1.0
+    sign = 1.0 if params["v_lock"] > vmid else -1.0
     ref_first = fb_first + sign * STEP
     waves = settling_run(corner, params, ref_first % T_REF, RUN, folder / "full", "full")
     return waves, ref_first, freq_error
 
 
-def lock_figures(t, ref_wave, fb_wave, out_wave, vdd, ref_first):
+def lock_figures(t, ref_wave, fb_wave, ring_edges, vdd, ref_first):
     """Per-cycle ref-to-fb error from ref_first on, and the lock figures of the last HELD cycles."""
     ref = measure.edge_times(t, ref_wave, vdd / 2, rising=True)
     fb = measure.edge_times(t, fb_wave, vdd / 2, rising=True)
@@ -242,42 +244,39 @@ def lock_figures(t, ref_wave, fb_wave, out_wave, vdd, ref_first):
 
     held_ref = ref[-HELD - 1 :]
     held_error = error[-HELD - 1 :]
-    out = measure.edge_times(t, out_wave, 0.0, rising=True)
-    counts = cycles_per_period(out, held_ref)
+    counts = cycles_per_period(ring_edges, held_ref)
     locked = int(np.all(np.abs(held_error) <= LOCK_WINDOW) and np.all(counts == RATIO))
-    in_window = out[(out >= held_ref[0]) & (out <= held_ref[-1])]
+    in_window = ring_edges[(ring_edges >= held_ref[0]) & (ring_edges <= held_ref[-1])]
     return ref, error, held_error, counts, locked, in_window
 
 
-def judge_settling(corner, params, waves, ref_first, freq_error, folder):
-    vdd = corner["vdd"]
-    t = waves["time"]
-    out_wave = waves["v(ph0p)"] - waves["v(ph0n)"]
-    ref, error, held_error, counts, locked, in_window = lock_figures(
-        t, waves["v(refin)"], waves["v(fb)"], out_wave, vdd, ref_first
-    )
-    log(f"settling: last {HELD} cycles, ref-to-fb {held_error.min() * 1e12:.1f} to {held_error.max() * 1e12:.1f} ps, "
+def judge_lock(params, t, ref_wave, fb_wave, vctrl_wave, ring_edges, vdd, ref_first, freq_error, plot, name):
+    """Lock, spur and agreement with the model of one run from a stepped reference."""
+    ref, error, held_error, counts, locked, in_window = lock_figures(t, ref_wave, fb_wave, ring_edges, vdd, ref_first)
+    log(f"{name}: last {HELD} cycles, ref-to-fb {held_error.min() * 1e12:.1f} to {held_error.max() * 1e12:.1f} ps, "
         f"{counts.min()} to {counts.max()} ring cycles a reference cycle")
     spur = measure.spur_dbc(in_window, F_REF, RATIO * F_REF)
 
-    # model against the run over the step response
+    # the model over the step response, started from the run's own first error
     response = error[: len(error) - HELD]
-    kvco = params["kvco"][1]
     predicted = loop_model.phase_step(
-        params["icp"], kvco, params["R"], params["C1"], params["C2"], params["N"],
+        params["icp"], params["kvco"][1], params["R"], params["C1"], params["C2"], params["N"],
         F_REF, error[0], freq_error, len(response),
     )
     model_error = loop_model.model_error_pct(response, predicted, abs(error[0]))
+    plots.lock_transient(t, vctrl_wave, (ref, error), predicted, plot)
+    return {"locked": locked, "spur_dbc": spur, "model_error_pct": model_error,
+            "settled_error_ps": float(np.mean(held_error)) * 1e12}
 
-    plots.lock_transient(t, waves["v(vctrl)"], (ref, error), predicted, folder / "lock_transient.png")
-    return {
-        "locked": locked,
-        "spur_dbc": spur,
-        "model_error_pct": model_error,
-        "settled_error_ps": float(np.mean(held_error)) * 1e12,
-        "final_error": float(np.mean(held_error[-8:])),
-    }
 
+def judge_settling(corner, params, waves, ref_first, freq_error, folder):
+    t = waves["time"]
+    edges = loop_model.ring_edges(t, waves["v(phase)"])
+    return judge_lock(params, t, waves["v(refin)"], waves["v(fb)"], waves["v(vctrl)"], edges, corner["vdd"],
+                      ref_first, freq_error, folder / "lock_transient.png", "settling run")
+
+
+# starting state of the whole deck
 
 def solution(path):
     """Node voltages of an operating point written by print all, device-internal nodes left out."""
@@ -322,240 +321,300 @@ def bias_point(corner, folder):
     return solution(path), {pin: currents[f"vsense_{pin}"] for pin in BIAS_LOADS}
 
 
-def ring_nodeset():
-    """The ring bench's balanced-state nodeset, for a ring instance named xring."""
-    text = (BENCHES / "ring.sp").read_text()
-    found = re.search(r"^\.nodeset.*?(?=^\s*$)", text, re.MULTILINE | re.DOTALL)
-    if not found:
-        raise ngspice.SimulationError("benches/ring.sp has no .nodeset block")
-    return found.group(0)
+def top_ports(text=None):
+    """Ports of the solidquad subcircuit, in order."""
+    text = TOP.read_text() if text is None else text
+    header = re.search(r"^\.subckt\s+solidquad\s+(.*?)^(?!\+)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not header:
+        raise ngspice.SimulationError(f"{TOP} has no solidquad subcircuit")
+    return header.group(1).replace("+", " ").lower().split()
 
 
-def cut_point(corner, params, bias, currents, folder):
-    """Every block but the bias, fed from the bias operating point, with the taps cut, one group a run."""
-    netlist_text = corner["netlist"].read_text()
-    kitcells = folder / "kitcells.sp"
-    kitcells.write_text(ngspice.kit_cells(["sg13g2_inv_2", "sg13g2_inv_4"], netlist_text))
-    template = ngspice.render(BENCHES / "loop_cut.sp", {
+def top_instances(text=None):
+    text = TOP.read_text() if text is None else text
+    return {line.split()[0].lower() for line in text.splitlines() if line[:1] in ("x", "X")}
+
+
+def dut_line(ports):
+    nets = ["0" if port == "gnd" else port for port in ports]
+    lines = [" ".join(nets[k : k + 12]) for k in range(0, len(nets), 12)]
+    return "Xdut " + "\n+ ".join(lines) + " solidquad"
+
+
+def group_instances(group):
+    """Instances of a starting-state group that must carry the top's names, so that their nodes merge."""
+    text = (BENCHES / f"loop_cut_{group}.sp").read_text()
+    names = {line.split()[0].lower() for line in text.splitlines() if line[:1] in ("x", "X")}
+    return {name for name in names if not LANE_NAMES.fullmatch(name)}
+
+
+def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CUT_GROUPS):
+    """Each group of blocks alone from the bias operating point, merged in order."""
+    known = top_instances()
+    values = {
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "kitcells": kitcells,
-        "vctrl": f"{params['v_lock']:.5f}",
+        "kitcells": kitcells(corner, folder),
+        "vctrl": f"{vctrl:.5f}",
         "vmid": f"{bias['vmid']:.6f}",
         "vswing": f"{bias['vswing']:.6f}",
-        "sources": "@sources@",
-        "solution": "@solution@",
-        **bits(params["band"]),
-    })
-
-    # Dividers and buffers take the taps driven apart, because the buffers' self-biased chain and duty
-    # integrators, and the first divider latch, have no operating point Newton finds with balanced inputs.
-    vcc = corner["vcc"]
-    apart = {tap: vcc if tap.endswith("p") else vcc - 0.3 for tap in TAPS}
-    apart["phmid"] = vcc - 0.15
+        "pump": pump_level,
+        "currents": " ".join(f"i_{pin}={current:.6e}" for pin, current in currents.items()),
+        **bits(band),
+    }
     found = {}
-    for group, (instances, pins, extra) in CUT_GROUPS.items():
-        lines = [f"I{pin} vcc {pin} {currents[pin]:.6e}" for pin in pins] + extra
-        if group == "ring":
-            lines.append(ring_nodeset())
-        deck = keep_instances(template, instances).replace("@sources@", "\n".join(lines))
-        for tap, value in apart.items():
-            deck = deck.replace(f"@{tap}@", f"{value:.6f}")
-        path = folder / f"cut_{group}.txt"
-        run(deck.replace("@solution@", path.name), folder, f"cut_{group}")
+    for group in groups:
+        missing = group_instances(group) - known
+        if missing:
+            raise ngspice.SimulationError(f"benches/loop_cut_{group}.sp: {sorted(missing)} not in {TOP.name}")
+        name = f"cut_{group}_{pump_level}" if group == "pump" else f"cut_{group}"
+        path = folder / f"{name}.txt"
+        run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
         found.update(solution(path))
     return found
 
 
-def keep_instances(text, instances):
-    """text without the instance lines (and their continuations) of blocks not in instances."""
-    kept = []
-    dropping = False
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not dropping:
-                kept.append(line)
-            continue
-        name = line.split()[0].lower() if line.strip() else ""
-        dropping = name.startswith("x") and not any(re.fullmatch(pattern, name) for pattern in instances)
-        if not dropping:
-            kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
-def top_ports():
-    text = (BENCHES.parent / "cells" / "solidquad.sp").read_text()
-    header = re.search(r"^\.subckt\s+solidquad\s+(.*?)^(?!\+)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    return set(header.group(1).replace("+", " ").lower().split())
-
-
-def start_state(corner, params, folder):
-    """Initial conditions of every net of the whole transistor deck, merged from the two cut operating points."""
-    folder.mkdir(parents=True, exist_ok=True)
-    bias, currents = bias_point(corner, folder)
-    cut = cut_point(corner, params, bias, currents, folder)
-    ports = top_ports()
+def merged_state(bias, cut, vctrl, ports):
+    """Node voltages of every net of the whole deck, named as in benches/loop.sp."""
     skipped = {"vcc", "vdd", "vlane", "0", "refsource"}
-
     state = {}
     for name, value in bias.items():
         if name.startswith("xbias.") or name in ("vmid", "vswing"):
             state[f"xdut.{name}"] = value
     for name, value in cut.items():
-        if name in skipped or name.startswith("cut_"):
+        if name in skipped or name.startswith("cut_") or name.endswith("_source"):
             continue
         top = name.split(".")[0]
         if top in ports or LANE_NAMES.fullmatch(top):
             state[name] = value
         else:
             state[f"xdut.{name}"] = value
-    state["xdut.vctrl"] = params["v_lock"]
-    state["xdut.xfilter.zero"] = params["v_lock"]
+    state["xdut.vctrl"] = vctrl
+    state["xdut.xfilter.zero"] = vctrl
     return state
 
 
-def ic_lines(state):
+def start_states(corner, band, vctrl, folder):
+    """Starting states of the whole deck at vctrl with the pump off and on, and the bias's vmid."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bias, currents = bias_point(corner, folder)
+    off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
+    # fb stays the dividers' value, because the pump group ties it low
+    on = dict(off)
+    pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",))
+    pump_on.pop("fb", None)
+    on.update(pump_on)
+    ports = set(top_ports())
+    return merged_state(bias, off, vctrl, ports), merged_state(bias, on, vctrl, ports), bias["vmid"]
+
+
+def write_initial(state, vctrl, path):
+    state = {**state, "xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl}
     items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
-    return "\n".join(".ic " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
+    path.write_text("\n".join(".ic " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6)) + "\n")
+    return path
 
 
-def transistor_deck(corner, params, state, ref_delay, stop, waves, step, pump_on):
-    netlist_text = corner["netlist"].read_text()
-    kitcells = waves.parent / "kitcells.sp"
-    kitcells.write_text(ngspice.kit_cells(["sg13g2_inv_2", "sg13g2_inv_4"], netlist_text))
-    values = sources(params, ref_delay, stop, waves, kitcells)
-    values.update({
-        "header": corner["header"],
-        "netlist": corner["netlist"],
-        "kick": f"{ring.HOLD:.3g}",
-        "pump_on": f"{pump_on:.3e}",
-        "pump_on_end": f"{pump_on + 50e-12:.3e}",
-        "initial": ic_lines(state),
-        "max_step": f"{step:.3g}",
-    })
-    return ngspice.render(BENCHES / "loop.sp", values)
+# whole transistor deck
 
-
-def transistor_run(corner, params, state, ref_delay, stop, folder, name, pump_on=TRANSISTOR_PUMP_ON):
+def deck_run(corner, band, state, vctrl, pump_level, ref_first, stop, folder, name, timeout=3600):
+    """One run of the whole deck from state with vctrl set; the reference's first edge at ref_first."""
     folder.mkdir(parents=True, exist_ok=True)
     waves = folder / f"{name}.txt"
+    values = {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": kitcells(corner, folder),
+        "dut": dut_line(top_ports()),
+        "ref_first": f"{ref_first:.6e}",
+        "ref_high": f"{T_REF / 2 - 40e-12:.6e}",
+        "ref_period": f"{T_REF:.6e}",
+        "kick": f"{ring.HOLD:.3g}",
+        "pump": pump_level,
+        "initial": write_initial(state, vctrl, folder / f"{name}_initial.sp"),
+        "step": "2p",
+        "stop": f"{stop:.4e}",
+        "waves": waves,
+        **bits(band),
+    }
 
     # a run that dies on a NaN in the npn13G2 thermal limiting gets one more try with shorter steps
-    for step in TRANSISTOR_STEPS:
+    for step in DECK_STEPS:
         try:
-            run(transistor_deck(corner, params, state, ref_delay, stop, waves, step, pump_on), folder, name)
+            run(ngspice.render(BENCHES / "loop.sp", values | {"max_step": f"{step:.3g}"}), folder, name, timeout)
             return completed_waves(waves, stop)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == TRANSISTOR_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == DECK_STEPS[-1]:
                 raise
-            log(f"{name}: {error}, again with {TRANSISTOR_STEPS[-1]:.3g} s steps")
+            log(f"{name}: {error}, again with {DECK_STEPS[-1]:.3g} s steps")
 
 
-def transistor_start(corner, params, folder):
-    """Initial conditions of the whole transistor deck, and where fb lands in it with the pump off."""
-    state = start_state(corner, params, folder / "start")
-    # the pump stays off here, so that a misplaced reference cannot move vctrl
-    stop = TRANSISTOR_PUMP_ON + 2 * T_REF
-    pre = transistor_run(corner, params, state, 0.0, stop, folder / "pre", "pre", pump_on=2 * stop)
-    fb = measure.edge_times(pre["time"], pre["v(fb)"], corner["vdd"] / 2, rising=True)
-    later = fb[fb > TRANSISTOR_PUMP_ON]
-    if later.size == 0:
-        raise MeasurementError("no fb edge after the pump is enabled in the transistor start-up")
-    return state, float(later[0])
+def fb_edges(corner, waves):
+    return measure.edge_times(waves["time"], waves["v(fb)"], corner["vdd"] / 2, rising=True, start=FIRST_FB)
 
 
-def transistors(corner, params, state, fb_first, offset, folder):
-    """Ten reference cycles started in lock, with the reference CORRECTION_OFFSET later than the settled offset."""
-    ref_first = fb_first - offset + CORRECTION_OFFSET
-    stop = ref_first + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    waves = transistor_run(corner, params, state, ref_first % T_REF, stop, folder / "full", "full")
-    return waves, ref_first
+def probe(corner, band, state, vctrl, folder):
+    """fb edges and ring frequency of the whole deck at vctrl, pump off and no reference."""
+    waves = deck_run(corner, band, state, vctrl, 0, 2 * PROBE_STOP, PROBE_STOP, folder, "probe")
+    edges = fb_edges(corner, waves)
+    steady = edges[edges > FB_STEADY]
+    if steady.size < 2:
+        raise MeasurementError(f"{steady.size} fb edges after {FB_STEADY * 1e9:g} ns at vctrl {vctrl:.4f} V")
+    return edges, RATIO / float(np.mean(np.diff(steady)))
+
+
+def deck_lock(corner, params, state, folder, pool):
+    """Lock point of the whole deck from two probe runs, and where its first fb edge lands there."""
+    volts = (params["v_lock"] - PROBE_SPAN, params["v_lock"] + PROBE_SPAN)
+    jobs = [pool.submit(probe, corner, params["band"], state, v, folder / f"probe_{v:.4f}") for v in volts]
+    (edges_low, f_low), (edges_high, f_high) = (job.result() for job in jobs)
+    v_deck, gain = loop_model.deck_lock_point(volts[0], f_low, volts[1], f_high, RATIO * F_REF)
+    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {volts[0]:.4f} V, {f_high / 1e9:.5f} GHz at {volts[1]:.4f} V, "
+        f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {params['v_lock']:.4f} V")
+
+    # the first fb edge of both probes, which start alike, taken to the lock point
+    first = np.array([edges_low[0], edges_high[0]])
+    if abs(first[1] - first[0]) > T_REF / 4:
+        raise MeasurementError(f"first fb edges of the probes {first * 1e9} ns apart by more than a quarter cycle")
+    fb_first = float(first[0] + (v_deck - volts[0]) / (volts[1] - volts[0]) * (first[1] - first[0]))
+    return v_deck, fb_first
 
 
 def judge_transistors(corner, params, waves, ref_first, offset):
-    vdd = corner["vdd"]
+    """Ring cycles a reference cycle, and the net pump charge against the sign that corrects the offset."""
     t = waves["time"]
     ring_edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
-    fb = measure.edge_times(t, waves["v(fb)"], vdd / 2, rising=True)
-    ref = measure.edge_times(t, waves["v(xdut.refin)"], vdd / 2, rising=True)
-    ref = ref[ref >= ref_first - 1e-12]
-    fb = fb[fb >= ref[0] - T_REF / 2]
-    if fb.size < TRANSISTOR_CYCLES + 1:
-        raise MeasurementError(f"{fb.size} fb edges in the transistor run, {TRANSISTOR_CYCLES + 1} are needed")
-    counts = cycles_per_period(ring_edges, fb[: TRANSISTOR_CYCLES + 1])
-    error = measure.ref_to_fb(ref, fb)
-    log(f"transistor run: ring cycles a fb period {counts.tolist()}, ref-to-fb {np.round(error * 1e12, 1).tolist()} ps")
+    ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
+    ref = ref[ref >= ref_first - 1e-12][: TRANSISTOR_CYCLES + 1]
+    if ref.size < TRANSISTOR_CYCLES + 1:
+        raise MeasurementError(f"{ref.size} reference edges in the transistor run, {TRANSISTOR_CYCLES + 1} are needed")
+    counts = cycles_per_period(ring_edges, ref)
+    error = measure.ref_to_fb(ref, fb_edges(corner, waves))
 
-    # the charge only shows the offset's correction when the run really started in lock
-    intended = offset - CORRECTION_OFFSET
-    drift = np.max(np.abs(np.diff(error[: TRANSISTOR_CYCLES + 1])))
-    in_lock = abs(error[0] - intended) <= START_TOLERANCE and drift <= START_TOLERANCE
-    if not in_lock:
-        log(f"transistor run: not started in lock, first ref-to-fb {error[0] * 1e12:.1f} ps against "
-            f"{intended * 1e12:.1f} ps, up to {drift * 1e12:.1f} ps drift a cycle")
-
-    # Net pump charge over the cycles, from the filter's two capacitors just before each reference edge.
-    # Charge that enabling the pump injects is already in place at the first edge, so it does not count.
-    charge = params["C1"] * waves["v(xdut.xfilter.zero)"] + params["C2"] * waves["v(xdut.vctrl)"]
-    before = ref[: TRANSISTOR_CYCLES + 1] - 0.1 * T_REF
-    net = np.interp(before[-1], t, charge) - np.interp(before[0], t, charge)
-    expected = -np.sign(CORRECTION_OFFSET) * params["icp"] * abs(CORRECTION_OFFSET) * TRANSISTOR_CYCLES
-    log(f"transistor run: net pump charge {net * 1e15:.2f} fC over {TRANSISTOR_CYCLES} cycles, "
-        f"{expected * 1e15:.2f} fC expected from the {CORRECTION_OFFSET * 1e12:.0f} ps offset alone")
+    # fb placed offset ahead of the reference, so a positive offset needs charge taken off the filter
+    intended = -offset
+    started = abs(error[0] - intended) <= START_TOLERANCE
+    charge = loop_model.net_charge(t, waves["v(xdut.xfilter.zero)"], waves["v(xdut.vctrl)"], params["C1"],
+                                   params["C2"], ref, 0.1 * T_REF)
+    expected = -np.sign(offset)
+    log(f"transistor run, fb {offset * 1e12:+.0f} ps ahead: ring cycles a reference cycle {counts.tolist()}, "
+        f"ref-to-fb {np.round(error * 1e12, 1).tolist()} ps, net pump charge {charge * 1e15:.2f} fC over "
+        f"{TRANSISTOR_CYCLES} cycles ({params['icp'] * abs(offset) * TRANSISTOR_CYCLES * 1e15 * expected:.2f} fC "
+        "from the offset alone)")
+    if not started:
+        log(f"transistor run, fb {offset * 1e12:+.0f} ps ahead: first ref-to-fb {error[0] * 1e12:.1f} ps, not within "
+            f"{START_TOLERANCE * 1e12:.0f} ps of {intended * 1e12:.0f} ps")
 
     window = (ref[-6], ref[-1])
-    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], vdd, window)
+    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], window)
     return {
         "count_ok": int(np.all(counts == RATIO)),
-        "correction_ok": int(in_lock and np.sign(net) == np.sign(expected)),
+        "correction_ok": int(started and np.sign(charge) == expected),
         "power_mw": power * 1e3,
     }
 
 
+def transistors(corner, params, folder, pool):
+    """Lock point of the whole deck, then ten reference cycles from it with fb placed either side of the reference."""
+    state_off, state_on, _ = start_states(corner, params["band"], params["v_lock"], folder / "start")
+    v_deck, fb_first = deck_lock(corner, params, state_off, folder, pool)
+    jobs = {}
+    for offset in OFFSETS:
+        ref_first = fb_first + offset
+        stop = ref_first + (TRANSISTOR_CYCLES + 0.5) * T_REF
+        name = f"cycles_{offset * 1e12:+.0f}ps"
+        jobs[offset] = (ref_first, pool.submit(deck_run, corner, params["band"], state_on, v_deck, 1, ref_first, stop,
+                                               folder / name, "cycles"))
+    return {offset: judge_transistors(corner, params, job.result(), ref_first, offset)
+            for offset, (ref_first, job) in jobs.items()}
+
+
+# whole 1.5 us transistor loop, a make target and not a bench
+
+def full_loop(corner, params, folder, stop):
+    """The whole deck from its own lock point with the reference stepped STEP toward vmid, pump on from the start."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        state_off, state_on, vmid = start_states(corner, params["band"], params["v_lock"], folder / "start")
+        v_deck, fb_first = deck_lock(corner, params, state_off, folder, pool)
+    sign = 1.0 if v_deck > vmid else -1.0
+    ref_first = fb_first + sign * STEP
+    waves = deck_run(corner, params["band"], state_on, v_deck, 1, ref_first, stop, folder / "full", "full",
+                     timeout=FULL_TIMEOUT)
+    t = waves["time"]
+    edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
+    ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
+    ref = ref[ref >= ref_first - 1e-12]
+    error = measure.ref_to_fb(ref, fb_edges(corner, waves))
+    counts = cycles_per_period(edges, ref)
+    log(f"full transistor loop: {ref.size - 1} reference cycles, ring cycles a reference cycle {counts.min()} to "
+        f"{counts.max()}, ref-to-fb {np.round(error * 1e12, 1).tolist()} ps")
+    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], (ref[-6], ref[-1]))
+    source = f"the full transistor loop at {corner['name']} ({stop * 1e6:g} us)"
+    figure("power_mw", power * 1e3, source)
+    figure("count_ok", int(np.all(counts == RATIO)), source)
+    if stop < RUN:
+        log(f"full transistor loop stopped at {stop * 1e9:g} ns, shorter than {RUN * 1e6:g} us, so lock is not judged")
+        return
+    lock = judge_lock(params, t, waves["v(xdut.refin)"], waves["v(fb)"], waves["v(xdut.vctrl)"], edges,
+                      corner["vdd"], ref_first, 0.0, folder / "lock_transient.png", "full transistor loop")
+    for name in ("locked", "spur_dbc", "model_error_pct"):
+        figure(name, lock[name], source)
+
+
 def main():
     which = sys.argv[1] if len(sys.argv) > 1 else "model"
-    if which not in ("model", "loop"):
-        raise SystemExit(f"usage: loop.py model|loop, not {which}")
-    corner = ngspice.corner()
+    if which not in ("model", "loop", "full"):
+        raise SystemExit(f"usage: loop.py model|loop|full [signoff run folder] [output folder], not {which}")
+    began = time.monotonic()
+    if which == "full":
+        corner = ngspice.corner_from(pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3]))
+    else:
+        corner = ngspice.corner()
     folder = corner["dir"]
 
     params = loop_parameters(corner, folder)
     log(f"{corner['name']}: {params}")
-    bandwidth, peaking, results = model(params)
-    figure("bandwidth_mhz", bandwidth)
-    figure("peaking_db", peaking)
-    figure("kvco_mhz_v", params["kvco"][1] / 1e6)
-    figure("icp_ua", params["icp"] * 1e6)
-    figure("lock_band", params["band"])
-    figure("lock_vctrl_v", params["v_lock"])
+    bandwidth, peaking, _ = model(params)
+    blocks = f"the model at {corner['name']} (ring, pump, filter and divider block runs)"
+    figure("bandwidth_mhz", bandwidth, blocks)
+    figure("peaking_db", peaking, blocks)
+    figure("kvco_mhz_v", params["kvco"][1] / 1e6, f"the ring bench's loaded ring at {corner['name']}")
+    figure("kvco_low_mhz_v", min(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
+    figure("kvco_high_mhz_v", max(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
+    figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}")
+    figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
+    figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
     if which == "model":
         return
+    if which == "full":
+        stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
+        full_loop(corner, params, folder / "full_loop", stop)
+        log(f"full transistor loop: {children_cpu() / 60:.1f} CPU-minutes, {(time.monotonic() - began) / 60:.1f} minutes")
+        return
 
-    # the transistor start-up runs beside the settling run, two ngspice processes at a time
+    # the settling run beside the whole-deck runs, at most PROCESSES ngspice processes at a time
     begin = children_cpu()
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
         settling_job = pool.submit(settle, corner, params, folder / "settling")
-        start_job = pool.submit(transistor_start, corner, params, folder / "transistors")
+        checks = transistors(corner, params, folder / "transistors", pool)
         waves, ref_first, freq_error = settling_job.result()
-        state, fb_first = start_job.result()
     settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
-    log(f"{corner['name']}: settling run and transistor start-up took {(children_cpu() - begin) / 60:.1f} CPU-minutes, "
-        f"settled ref-to-fb {settling['settled_error_ps']:.1f} ps")
-    log(f"locked {settling['locked']}, spur_dbc and model_error_pct from the settling run "
-        "(behavioural ring and divider, transistor bias, pfd, cp, loop_filter and refdiv)")
 
-    start = children_cpu()
-    waves, ref_first = transistors(corner, params, state, fb_first, settling["final_error"], folder / "transistors")
-    checks = judge_transistors(corner, params, waves, ref_first, settling["final_error"])
-    log(f"{corner['name']}: transistor run took {(children_cpu() - start) / 60:.1f} CPU-minutes; "
-        "count_ok, correction_ok and power_mw from the transistor run (whole deck, lane-load rail excluded)")
-    for name in ("count_ok", "correction_ok", "power_mw"):
-        figure(name, checks[name])
-
-    figure("locked", int(settling["locked"] and checks["count_ok"] and checks["correction_ok"]))
-    figure("spur_dbc", settling["spur_dbc"])
-    figure("model_error_pct", settling["model_error_pct"])
-    figure("loop_cpu_min", (children_cpu() - begin) / 60)
+    settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
+                       "loop_filter and refdiv)")
+    deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
+    count_ok = int(all(check["count_ok"] for check in checks.values()))
+    correction_ok = int(all(check["correction_ok"] for check in checks.values()))
+    figure("settled_error_ps", settling["settled_error_ps"], settling_source)
+    figure("count_ok", count_ok, deck_source)
+    figure("correction_ok", correction_ok, deck_source)
+    figure("power_mw", checks[OFFSETS[0]]["power_mw"], f"{deck_source}, fb {OFFSETS[0] * 1e12:+.0f} ps ahead")
+    figure("locked", int(settling["locked"] and count_ok and correction_ok), f"{settling_source} and {deck_source}")
+    figure("spur_dbc", settling["spur_dbc"], settling_source)
+    figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
+    log(f"loop part: {(children_cpu() - begin) / 60:.1f} CPU-minutes")
+    figure("loop_cpu_min", children_cpu() / 60, "every ngspice run of the bench, block runs included")
+    log(f"loop bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
 
 if __name__ == "__main__":

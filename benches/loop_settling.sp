@@ -1,9 +1,8 @@
-solidquad settling loop, behavioural oscillator and divider
+solidquad settling loop, phase-domain ring and divider
 .include {{header}}
 .include {{netlist}}
 .include {{kitcells}}
-.include $ROOT/models/ring_behavioural.sp
-.include $ROOT/models/divider_behavioural.sp
+.include $ROOT/models/ring_divider_phase.sp
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -16,8 +15,7 @@ Xrefbuf2 refin refb vdd 0 sg13g2_inv_4
 XCw_ref refin 0 cparasitic c=15f
 
 * controls
-Vring_en ring_en_source 0 PWL(0 0 {{ring_on}} 0 {{ring_on_end}} {vdd})
-Rring_en ring_en_source ring_en 1k
+Rring_en ring_en vdd 1k
 Vcp_en cp_en_source 0 PWL(0 0 {{pump_on}} 0 {{pump_on_end}} {vdd})
 Rcp_en cp_en_source cp_en 1k
 Rband5 band5 {{band5}} 1k
@@ -31,6 +29,7 @@ Rpreset preset 0 1k
 * bias, the branches of the left-out blocks end in 1 V sinks
 Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2
 + iref_bufi iref_bufq iref_detect vmid vswing vcc 0 bias
+XCw_vswing vswing 0 cparasitic c=0.1p
 Vsink_mode0 iref_mode0 0 1.0
 Vsink_mode1 iref_mode1 0 1.0
 Vsink_mode2 iref_mode2 0 1.0
@@ -38,12 +37,9 @@ Vsink_bufi iref_bufi 0 1.0
 Vsink_bufq iref_bufq 0 1.0
 Vsink_detect iref_detect 0 1.0
 
-* oscillator and divider models, fitted at this corner
-Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd 0 ring_behavioural {{ring_fit}}
-XCw_ph1p ph1p 0 cparasitic c=10f
-XCw_ph1n ph1n 0 cparasitic c=10f
-Xdivmain ph1p ph1n fb iref_main0 iref_main1 iref_main2 vcc vdd 0 divider_behavioural {{divider_fit}}
+* ring and main divider as one phase integrator, fitted at this corner
+Xphase vctrl vmid iref_ring iref_main0 iref_main1 iref_main2 band5 band4 band3 band2 band1 band0 ring_en
++ fb phase vcc vdd 0 ring_divider_phase {{phase_fit}}
 
 * loop
 Xpfd refin fb up upb dn dnb vdd 0 pfd
@@ -56,8 +52,8 @@ Xrefdiv refin clk vdd 0 refdiv
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control
-save v(refin) v(fb) v(ph0p) v(ph0n) v(vctrl) v(up) v(dn) i(vcc) i(vdd)
+save v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn)
 run
-wrdata {{waves}} v(refin) v(fb) v(ph0p) v(ph0n) v(vctrl) v(up) v(dn) i(vcc) i(vdd)
+wrdata {{waves}} v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn)
 .endc
 .end

@@ -191,9 +191,9 @@ def model_error_pct(measured_s, modelled_s, step_s):
 
 
 def ring_fit(band, vctrl, f_hz, vmid=1.4):
-    """Parameters of models/ring_behavioural.sp from one band's tuning curve.
+    """Parameters of models/ring_divider_phase.sp from one band's tuning curve.
 
-    f = funit (48 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid,
+    f = funit (30 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid,
     fitted by least squares. Returns funit (Hz), kt1 (1/V) and kt2 (1/V^2).
     """
     vctrl = np.asarray(vctrl, dtype=float)
@@ -209,4 +209,57 @@ def ring_fit(band, vctrl, f_hz, vmid=1.4):
         raise ValueError("need at least 3 distinct control voltages")
 
     c2, c1, c0 = np.polyfit(dv, f_hz, 2)
-    return {"funit": c0 / (48 + band), "kt1": c1 / c0, "kt2": c2 / c0}
+    return {"funit": c0 / (30 + band), "kt1": c1 / c0, "kt2": c2 / c0}
+
+
+def ring_edges(t, phase):
+    """Times (s) at which a ring phase in cycles passes each whole number, interpolated."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.shape != phase.shape or t.size < 2:
+        raise ValueError("need a time and a phase of the same length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase))):
+        raise ValueError("NaN or infinity in the phase")
+    if np.any(np.diff(t) < 0) or np.any(np.diff(phase) < 0):
+        raise ValueError("time or phase runs backwards")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    if whole.size == 0:
+        raise ValueError("the phase passes no whole cycle")
+
+    # a held phase or a repeated time point at a breakpoint gives repeated values, and np.interp needs
+    # them strictly rising
+    keep = np.concatenate(([True], np.diff(phase) > 0))
+    return np.interp(whole, phase[keep], t[keep])
+
+
+def deck_lock_point(v_low, f_low, v_high, f_high, target):
+    """Control voltage (V) of target (Hz) interpolated between two runs, and the gain between them (Hz/V)."""
+    values = np.array([v_low, f_low, v_high, f_high, target], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[[1, 3, 4]] <= 0):
+        raise ValueError("NaN, infinity or a frequency of zero")
+    if v_high <= v_low:
+        raise ValueError("the second control voltage must be the higher")
+    gain = (f_high - f_low) / (v_high - v_low)
+    if gain <= 0:
+        raise ValueError(f"frequency does not rise with vctrl ({f_low:.6g} to {f_high:.6g} Hz)")
+    return v_low + (target - f_low) / gain, gain
+
+
+def net_charge(t, v_zero, v_ctrl, c1, c2, edges, before):
+    """Charge (C) added to the filter between the first and the last of edges, each taken before it by before (s).
+
+    The filter's charge is C1 v(zero) + C2 v(vctrl); taking it just ahead of each reference edge leaves out
+    the pump pulse of that edge.
+    """
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("need at least two reference edges")
+    charge = c1 * np.asarray(v_zero, dtype=float) + c2 * np.asarray(v_ctrl, dtype=float)
+    if charge.shape != t.shape or not np.all(np.isfinite(charge)):
+        raise ValueError("filter voltages missing or not finite")
+    points = edges[[0, -1]] - before
+    if points[0] < t[0] or points[1] > t[-1]:
+        raise ValueError("the edges lie outside the waveform")
+    start, stop = np.interp(points, t, charge)
+    return float(stop - start)

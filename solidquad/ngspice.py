@@ -43,6 +43,38 @@ def corner():
     }
 
 
+def corner_from(run_folder, folder):
+    """The corner of a finished signoff run, read from the header and netlist in run_folder, to work in folder.
+
+    This serves runs that are too long for a bench, such as the whole transistor loop.
+    """
+    run_folder = pathlib.Path(run_folder)
+    header, netlist = run_folder / "header.spice", run_folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.exists():
+            raise SimulationError(f"{path} was not written by signoff")
+    text = header.read_text()
+    found = {}
+    for key, pattern in (("name", r"^\*\s*(\S+)"), ("temp", r"^\.temp\s+(\S+)"), ("vdd", r"^\.param\s+vdd\s*=\s*(\S+)"),
+                         ("vcc", r"^\.param\s+vcc\s*=\s*(\S+)")):
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise SimulationError(f"{header}: no {key}")
+        found[key] = match.group(1)
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return {
+        "name": found["name"],
+        "header": header.resolve(),
+        "netlist": netlist.resolve(),
+        "dir": folder,
+        "vdd": float(found["vdd"]),
+        "vcc": float(found["vcc"]),
+        "temp": float(found["temp"]),
+        "seed": "",
+    }
+
+
 def write_spiceinit(folder):
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ngbehavior=hsa", "set wr_singlescale", "set wr_vecnames"]

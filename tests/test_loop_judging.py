@@ -13,11 +13,11 @@ F_REF = 156.25e6
 
 
 def clocks(delay, cycles=80, ratio=16, step=5e-12):
-    """Reference and fb square waves, fb late by delay, and an output sine at ratio times the reference."""
+    """Reference and fb sines, fb late by delay, and ring edges at ratio times the reference, a quarter ring cycle off."""
     t = np.arange(0, cycles / F_REF, step)
     ref = 0.6 + 0.6 * np.sin(2 * np.pi * F_REF * t)
     fb = 0.6 + 0.6 * np.sin(2 * np.pi * F_REF * (t - delay))
-    out = np.sin(2 * np.pi * ratio * F_REF * t - np.pi / 2)
+    out = (np.arange(cycles * ratio) + 0.25) / (ratio * F_REF)
     return t, ref, fb, out
 
 
@@ -54,6 +54,53 @@ def test_stopped_fb_fails():
     t, ref, _, out = clocks(0.0)
     with pytest.raises(MeasurementError):
         loop.lock_figures(t, ref, np.zeros_like(t), out, 1.2, 2 / F_REF)
+
+
+def test_missing_ring_edges_fail():
+    t, ref, fb, out = clocks(0.0)
+    with pytest.raises(MeasurementError):
+        loop.lock_figures(t, ref, fb, out[: out.size // 2], 1.2, 2 / F_REF)
+
+
+TOP_TEXT = """.subckt solidquad ref band5 ring_en
++ cp_en fb vcc vdd gnd
+Xring vctrl vmid ring
+XCw_ref refin gnd cparasitic c=15f
+Rpull a b 1k
+.ends solidquad
+"""
+
+
+def test_top_ports_and_instances():
+    ports = loop.top_ports(TOP_TEXT)
+    assert ports == ["ref", "band5", "ring_en", "cp_en", "fb", "vcc", "vdd", "gnd"]
+    assert loop.top_instances(TOP_TEXT) == {"xring", "xcw_ref"}
+    line = loop.dut_line(ports)
+    assert line.split()[0] == "Xdut" and line.split()[-1] == "solidquad"
+    assert line.split()[-2] == "0" and "gnd" not in line
+
+
+def test_top_without_the_subcircuit_fails():
+    with pytest.raises(Exception):
+        loop.top_ports(".subckt other a b\n.ends\n")
+
+
+def test_cut_groups_carry_top_names():
+    known = loop.top_instances()
+    for group in loop.CUT_GROUPS:
+        assert loop.group_instances(group)
+        assert loop.group_instances(group) <= known
+
+
+def test_merged_state_names():
+    bias = {"xbias.core": 0.8, "vmid": 1.39, "vcc": 2.5}
+    cut = {"vctrl": 1.45, "xring.s0p": 2.39, "fb": 0.0, "i_p": 1.2, "li1": 0.0, "cut_ph1p": 2.5, "vdd": 1.2,
+           "cut_ph1p_source": 2.5}
+    state = loop.merged_state(bias, cut, 1.43, {"fb", "i_p", "vcc", "vdd"})
+    assert state == {
+        "xdut.xbias.core": 0.8, "xdut.vmid": 1.39, "xdut.vctrl": 1.43, "xdut.xring.s0p": 2.39, "fb": 0.0,
+        "i_p": 1.2, "li1": 0.0, "xdut.xfilter.zero": 1.43,
+    }
 
 
 def test_solution_reads_node_voltages_only(tmp_path):

@@ -148,12 +148,12 @@ def test_garbled_inputs_fail():
 def test_ring_fit_recovers_the_curve():
     vctrl = np.linspace(1.0, 1.8, 9)
     dv = vctrl - 1.4
-    f = 31.2e6 * (48 + 29) * (1 + 0.058 * dv - 0.012 * dv**2)
+    f = 31.2e6 * (30 + 29) * (1 + 0.058 * dv - 0.012 * dv**2)
     fit = loop_model.ring_fit(29, vctrl, f)
     assert fit["funit"] == pytest.approx(31.2e6, rel=1e-9)
     assert fit["kt1"] == pytest.approx(0.058, rel=1e-6)
     assert fit["kt2"] == pytest.approx(-0.012, rel=1e-6)
-    falling = loop_model.ring_fit(29, vctrl, 31.2e6 * (48 + 29) * (1 - 0.058 * dv))
+    falling = loop_model.ring_fit(29, vctrl, 31.2e6 * (30 + 29) * (1 - 0.058 * dv))
     assert falling["kt1"] == pytest.approx(-0.058, rel=1e-6)
 
 
@@ -170,3 +170,70 @@ def test_ring_fit_garbled_fails():
         loop_model.ring_fit(27, vctrl, np.where(vctrl > 1.5, np.nan, f))
     with pytest.raises(ValueError):
         loop_model.ring_fit(27, np.full(5, 1.4), f)
+
+
+# ring edges, deck lock point and pump charge
+
+def test_ring_edges_of_a_known_phase():
+    t = np.linspace(0, 10e-9, 2001)
+    phase = 0.3 + 2.5e9 * t
+    edges = loop_model.ring_edges(t, phase)
+    assert edges.size == 25
+    assert edges[0] == pytest.approx(0.7 / 2.5e9, abs=1e-15)
+    assert np.allclose(np.diff(edges), 0.4e-9, atol=1e-15)
+
+
+def test_ring_edges_with_a_held_phase():
+    t = np.array([0, 1, 2, 3, 4], dtype=float) * 1e-9
+    phase = np.array([0.5, 0.5, 0.5, 1.5, 2.5])
+    assert np.allclose(loop_model.ring_edges(t, phase), [2.5e-9, 3.5e-9])
+
+
+def test_ring_edges_garbled_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        loop_model.ring_edges(t, np.linspace(0, 3, 10))
+    with pytest.raises(ValueError):
+        loop_model.ring_edges(t, np.linspace(3, 0, 11))
+    with pytest.raises(ValueError):
+        loop_model.ring_edges(t, np.full(11, 0.5))
+    with pytest.raises(ValueError):
+        loop_model.ring_edges(t, np.where(t > 5e-10, np.nan, t))
+
+
+def test_deck_lock_point_interpolates():
+    v, gain = loop_model.deck_lock_point(1.40, 2.49e9, 1.50, 2.52e9, 2.5e9)
+    assert v == pytest.approx(1.40 + 0.1 / 3, abs=1e-9)
+    assert gain == pytest.approx(300e6, rel=1e-9)
+
+
+def test_deck_lock_point_falling_or_garbled_fails():
+    with pytest.raises(ValueError):
+        loop_model.deck_lock_point(1.40, 2.52e9, 1.50, 2.49e9, 2.5e9)
+    with pytest.raises(ValueError):
+        loop_model.deck_lock_point(1.50, 2.49e9, 1.40, 2.52e9, 2.5e9)
+    with pytest.raises(ValueError):
+        loop_model.deck_lock_point(1.40, np.nan, 1.50, 2.52e9, 2.5e9)
+
+
+def test_net_charge_sign_and_size():
+    t = np.linspace(0, 70e-9, 7001)
+    c1, c2 = 28e-12, 0.7e-12
+    # 5 fC taken off each cycle, as a slow ramp on both capacitors
+    volts = 1.4 - 5e-15 / (c1 + c2) * t / 6.4e-9
+    edges = 5e-9 + 6.4e-9 * np.arange(11)
+    charge = loop_model.net_charge(t, volts, volts, c1, c2, edges, 0.64e-9)
+    assert charge == pytest.approx(-50e-15, rel=1e-6)
+    rising = loop_model.net_charge(t, volts[::-1], volts[::-1], c1, c2, edges, 0.64e-9)
+    assert rising == pytest.approx(50e-15, rel=1e-6)
+
+
+def test_net_charge_outside_or_garbled_fails():
+    t = np.linspace(0, 70e-9, 701)
+    volts = np.full_like(t, 1.4)
+    with pytest.raises(ValueError):
+        loop_model.net_charge(t, volts, volts, 28e-12, 0.7e-12, [5e-9], 0.0)
+    with pytest.raises(ValueError):
+        loop_model.net_charge(t, volts, volts, 28e-12, 0.7e-12, [5e-9, 80e-9], 0.0)
+    with pytest.raises(ValueError):
+        loop_model.net_charge(t, volts[:-1], volts, 28e-12, 0.7e-12, [5e-9, 60e-9], 0.0)

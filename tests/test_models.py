@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from solidquad import measure, ngspice
+from solidquad import loop_model, measure, ngspice
 from solidquad.ngspice import ROOT
 
-F_UNIT, KT1, KT2, CODE = 33.3e6, 0.06, 0.01, 27
+F_UNIT, KT1, KT2, CODE, DELAY, PHASE0 = 40e6, 0.06, 0.01, 27, 100e-12, 4.0
 
 
 @pytest.fixture(scope="module")
@@ -16,50 +16,43 @@ def waves(tmp_path_factory):
     return ngspice.read_wrdata(path)
 
 
-def tap(waves, k):
-    return waves[f"v(p{k}p)"] - waves[f"v(p{k}n)"]
+def slope(t, phase, start, stop):
+    inside = (t >= start) & (t <= stop)
+    return np.polyfit(t[inside], phase[inside], 1)[0]
 
 
-def test_ring_follows_band_and_vctrl(waves):
-    t = waves["time"]
-    early = t < 40e-9
-    assert measure.frequency(t[early], tap(waves, 0)[early], 0.0, start=5e-9) == pytest.approx(
-        F_UNIT * (48 + CODE), rel=1e-5
-    )
+def test_frequency_follows_band_and_vctrl(waves):
+    t, phase = waves["time"], waves["v(phase)"]
+    assert slope(t, phase, 5e-9, 95e-9) == pytest.approx(F_UNIT * (30 + CODE), rel=1e-6)
     dv = 0.2
-    assert measure.frequency(t, tap(waves, 0), 0.0, start=45e-9) == pytest.approx(
-        F_UNIT * (48 + CODE) * (1 + KT1 * dv + KT2 * dv**2), rel=1e-5
-    )
+    assert slope(t, phase, 110e-9, 200e-9) == pytest.approx(F_UNIT * (30 + CODE) * (1 + KT1 * dv + KT2 * dv**2), rel=1e-6)
 
 
-def test_ring_enabled_in_the_operating_point(waves):
+def test_phase_starts_at_phase0_and_holds_while_disabled(waves):
     t = waves["time"]
-    ring = waves["v(q0p)"] - waves["v(q0n)"]
-    assert measure.frequency(t, ring, 0.0) == pytest.approx(F_UNIT * (48 + CODE), rel=1e-5)
-    assert measure.crossings(t, ring, 0.0)[0] < 1.5 / (F_UNIT * (48 + CODE))
+    assert waves["v(phase)"][0] == pytest.approx(PHASE0, abs=1e-6)
+    assert np.ptp(waves["v(phase2)"][t < 19.9e-9]) == pytest.approx(0, abs=1e-6)
+    assert waves["v(phase2)"][-1] == pytest.approx(F_UNIT * (30 + CODE) * 180e-9, rel=1e-3)
 
 
-def test_taps_are_45_degrees_apart(waves):
-    t = waves["time"]
-    first = measure.edge_times(t, tap(waves, 0), 0.0, start=10e-9, stop=30e-9)
-    period = np.mean(np.diff(first))
-    for k in (1, 2, 3):
-        edges = measure.edge_times(t, tap(waves, k), 0.0, start=first[0], stop=first[-1])
-        assert np.mean(edges - first[: edges.size]) / period * 360 == pytest.approx(45 * k, abs=0.5)
+def test_fb_divides_by_16_after_the_delay(waves):
+    t, phase = waves["time"], waves["v(phase)"]
+    fb = measure.edge_times(t, waves["v(fb)"], 0.6, stop=95e-9)
+    ring = loop_model.ring_edges(t, phase)
+    f = F_UNIT * (30 + CODE)
+    assert np.allclose(np.diff(fb), 16 / f, rtol=1e-4)
+
+    # every fb edge follows a ring edge at a multiple of 16 cycles by the delay and the 5 ps output RC
+    late = np.interp(fb, t, phase) - f * (DELAY + 5e-12)
+    assert np.allclose(late, 16 * np.round(late / 16), atol=0.004)
+    counts = np.diff(np.searchsorted(ring, fb))
+    assert np.all(counts == 16)
 
 
-def test_levels_follow_vswing(waves):
-    t = waves["time"]
-    running = t > 10e-9
-    assert np.max(waves["v(p0p)"][running]) == pytest.approx(2.5, abs=0.01)
-    assert np.min(waves["v(p0p)"][running]) == pytest.approx(2.2, abs=0.01)
-    assert waves["v(pmid)"][-1] == pytest.approx(2.35, abs=0.005)
-
-
-def test_divider_divides_by_16(waves):
-    t = waves["time"]
-    fb = measure.edge_times(t, waves["v(fb)"], 0.6, start=5e-9, stop=40e-9)
-    ring = measure.edge_times(t, tap(waves, 1), 0.0, start=fb[0] - 1e-12, stop=fb[-1] - 1e-12)
-    assert ring.size == 16 * (fb.size - 1)
-    assert np.min(waves["v(fb)"][t > 10e-9]) == pytest.approx(0, abs=0.01)
-    assert np.max(waves["v(fb)"][t > 10e-9]) == pytest.approx(1.2, abs=0.01)
+def test_fb_levels_and_edge(waves):
+    t, fb = waves["time"], waves["v(fb)"]
+    assert np.max(fb) == pytest.approx(1.2, abs=0.01)
+    assert np.min(fb) == pytest.approx(0.0, abs=0.01)
+    rise = measure.edge_times(t, fb, 0.12, stop=95e-9)
+    top = measure.edge_times(t, fb, 1.08, stop=95e-9)
+    assert np.median(top - rise) == pytest.approx(40e-12, rel=0.3)
