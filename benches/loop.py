@@ -40,10 +40,12 @@ FB_COUT = 10e-15
 
 # whole deck: lock-point runs either side of the ring bench's lock point, then ten cycles from the deck's own
 DECK_STEPS = [8e-12, 4e-12]
-PROBE_SPAN = 0.05
-PROBE_STOP = 36e-9
-FB_STEADY = 12e-9
+PROBE_SPAN = 0.1
+PROBE_STOP = 28e-9
+PROBE_REF = 2e-9
+FB_STEADY = 5e-9
 FIRST_FB = 0.5e-9
+REF_EDGE = 40e-12
 TRANSISTOR_CYCLES = 10
 OFFSETS = (30e-12, -30e-12)
 START_TOLERANCE = 10e-12
@@ -128,15 +130,16 @@ def pump_icp(corner, vctrl, folder):
     return 0.5 * (current["up_ua"] + current["down_ua"]) * 1e-6
 
 
-def loop_parameters(corner, folder):
-    """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band."""
-    band, v_lock = ring.lock_point(corner, folder / "lock_point")
-
-    # kvco at the lock point and where band search can leave it
+def tuning_fit(corner, band, folder):
+    """The lock band's tuning curve from the ring bench's loaded ring, and its fit for the phase-domain block."""
     volts = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
-    tuning = ring.simulate(corner, band, list(volts), folder / "tuning")
-    curve = np.array([point["ghz"] for point in tuning]) * 1e9
-    above = np.array(ring.frequency(corner, min(band + 1, 63), [VMID], folder / "above"))[0] * 1e9
+    curve = np.array(ring.frequency(corner, band, list(volts), folder / "tuning")) * 1e9
+    return volts, curve, loop_model.ring_fit(band, volts, curve, VMID)
+
+
+def gains(corner, band, v_lock, volts, curve, folder):
+    """Kvco (Hz/V) at the lock point and where band search can leave it (vmid plus and minus one band step)."""
+    above = ring.frequency(corner, min(band + 1, 63), [VMID], folder / "above")[0] * 1e9
     f_mid = np.interp(VMID, volts, curve)
     band_step = abs(above - f_mid)
     window = [np.interp(f_mid - band_step, curve, volts), v_lock, np.interp(f_mid + band_step, curve, volts)]
@@ -145,22 +148,51 @@ def loop_parameters(corner, folder):
         v = float(np.clip(v, 1.05, 1.75))
         pair = ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
         kvco.append((pair[1] - pair[0]) * 1e9 / 0.1)
+    return [float(v) for v in window], kvco
 
-    filt = pump.filter_values(corner, folder / "filter")
+
+def fit_shape(fit, band):
+    """The fitted tuning curve of the lock band, f(vctrl) in Hz."""
+    return lambda v: fit["funit"] * (30 + band) * (1 + fit["kt1"] * (v - VMID) + fit["kt2"] * (v - VMID) ** 2)
+
+
+def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
+    """Every parameter of the model and of the phase-domain block, one ngspice process at a time.
+
+    settling, if given, is called with the parameters of the settling run as soon as they are known, and its
+    result is returned beside the parameters. shape, a Future, gets the fitted tuning curve.
+    """
+    try:
+        volts, curve, fit = tuning_fit(corner, band, folder)
+    except Exception as error:
+        if shape:
+            shape.set_exception(error)
+        raise
+    if shape:
+        shape.set_result(fit_shape(fit, band))
     ratio, divider_delay = division(corner, folder / "division")
-    return {
+    filt = pump.filter_values(corner, folder / "filter")
+    params = {
         "band": band,
         "v_lock": v_lock,
-        "window": window,
-        "kvco": kvco,
-        "icp": pump_icp(corner, v_lock, folder / "pump"),
+        "v_start": loop_model.ring_fit_vctrl(fit, band, RATIO * F_REF, VMID),
+        "fit": fit,
+        "divider_delay": divider_delay,
+        "N": ratio,
         "R": filt["r_ohm"],
         "C1": filt["c1_f"],
         "C2": filt["c2_f"],
-        "N": ratio,
-        "fit": loop_model.ring_fit(band, volts, curve, VMID),
-        "divider_delay": divider_delay,
     }
+    result = settling(params) if settling else None
+    params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
+    params["icp"] = pump_icp(corner, v_lock, folder / "pump")
+    return params, result
+
+
+def loop_parameters(corner, folder):
+    """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band."""
+    band, v_lock = ring.lock_point(corner, folder / "lock_point")
+    return block_parameters(corner, band, v_lock, folder)[0]
 
 
 def model(params):
@@ -184,7 +216,7 @@ def phase_fit(params):
             f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO}")
 
 
-def settling_deck(corner, params, ref_delay, stop, waves):
+def settling_deck(corner, params, ref_delay, stop, waves, max_step=SETTLING_STEP):
     return ngspice.render(BENCHES / "loop_settling.sp", {
         "header": corner["header"],
         "netlist": corner["netlist"],
@@ -195,10 +227,10 @@ def settling_deck(corner, params, ref_delay, stop, waves):
         "ref_period": f"{T_REF:.6e}",
         "pump_on": f"{PUMP_ON:.3e}",
         "pump_on_end": f"{PUMP_ON + 50e-12:.3e}",
-        "initial": f"v(vctrl)={params['v_lock']:.5f} v(xfilter.zero)={params['v_lock']:.5f}",
+        "initial": f"v(vctrl)={params['v_start']:.5f} v(xfilter.zero)={params['v_start']:.5f}",
         "step": "2p",
         "stop": f"{stop:.4e}",
-        "max_step": f"{SETTLING_STEP:.3g}",
+        "max_step": f"{max_step:.3g}",
         "waves": waves,
         **{f"band{b}": ("vdd" if params["band"] >> b & 1 else "0") for b in range(6)},
     })
@@ -224,10 +256,11 @@ def settle(corner, params, folder):
     freq_error = float(np.polyfit(t[late], pre["v(phase)"][late], 1)[0]) - RATIO * F_REF
     vmid = float(pre["v(vmid)"][-1])
     log(f"settling run: fb at {fb_first * 1e9:.4f} ns with the pump off, ring {freq_error / 1e3:.1f} kHz off "
-        f"{RATIO * F_REF / 1e9:g} GHz at vctrl {params['v_lock']:.4f} V, vmid {vmid:.4f} V")
+        f"{RATIO * F_REF / 1e9:g} GHz at vctrl {params['v_start']:.4f} V (the fit's lock point in band {params['band']}, "
+        f"where the ring bench interpolated {params['v_lock']:.4f} V), vmid {vmid:.4f} V")
 
     # a reference lagging fb pulls vctrl down, a leading one pulls it up
-    sign = 1.0 if params["v_lock"] > vmid else -1.0
+    sign = 1.0 if params["v_start"] > vmid else -1.0
     ref_first = fb_first + sign * STEP
     waves = settling_run(corner, params, ref_first % T_REF, RUN, folder / "full", "full")
     return waves, ref_first, freq_error
@@ -237,7 +270,7 @@ def lock_figures(t, ref_wave, fb_wave, ring_edges, vdd, ref_first):
     """Per-cycle ref-to-fb error from ref_first on, and the lock figures of the last HELD cycles."""
     ref = measure.edge_times(t, ref_wave, vdd / 2, rising=True)
     fb = measure.edge_times(t, fb_wave, vdd / 2, rising=True)
-    ref = ref[ref >= ref_first - 1e-12]
+    ref = ref[ref >= ref_first - T_REF / 4]
     error = measure.ref_to_fb(ref, fb)
     if ref.size < HELD + 8:
         raise MeasurementError(f"{ref.size} reference edges after the step, {HELD + 8} are needed")
@@ -409,7 +442,15 @@ def start_states(corner, band, vctrl, folder):
 
 
 def write_initial(state, vctrl, path):
-    state = {**state, "xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl}
+    """The state as .ic lines, with the filter moved to vctrl.
+
+    Every filter node that sits at the solved vctrl moves with it, the capacitors' own internal nodes too,
+    because those hold the charge.
+    """
+    solved = state["xdut.vctrl"]
+    state = {name: (vctrl if name.startswith("xdut.xfilter.") and abs(value - solved) < 1e-3 else value)
+             for name, value in state.items()}
+    state.update({"xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl})
     items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
     path.write_text("\n".join(".ic " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6)) + "\n")
     return path
@@ -417,8 +458,27 @@ def write_initial(state, vctrl, path):
 
 # whole transistor deck
 
-def deck_run(corner, band, state, vctrl, pump_level, ref_first, stop, folder, name, timeout=3600):
-    """One run of the whole deck from state with vctrl set; the reference's first edge at ref_first."""
+def reference_pwl(edges, stop):
+    """PWL points of a reference source that rises through half its swing at each of edges, high for half a cycle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) < T_REF / 2 + REF_EDGE) or edges[0] < REF_EDGE:
+        raise MeasurementError("reference edges closer than half a cycle, or before the start")
+    points = [(0.0, "0")]
+    for edge in edges[edges < stop]:
+        points += [(edge - REF_EDGE / 2, "0"), (edge + REF_EDGE / 2, "{vdd}"),
+                   (edge + T_REF / 2 - REF_EDGE / 2, "{vdd}"), (edge + T_REF / 2 + REF_EDGE / 2, "0")]
+    text = [f"{t:.6e} {v}" for t, v in points]
+    return "\n+ ".join(" ".join(text[k : k + 4]) for k in range(0, len(text), 4))
+
+
+def reference_edges(first, steady, stop):
+    """Edges at first (if not None) and then every reference cycle from steady up to stop."""
+    grid = steady + T_REF * np.arange(int((stop - steady) / T_REF) + 1)
+    return grid if first is None else np.concatenate(([first], grid))
+
+
+def deck_run(corner, band, state, vctrl, pump_level, ref_edges, stop, folder, name, timeout=3600):
+    """One run of the whole deck from state with vctrl set, the reference source rising at ref_edges."""
     folder.mkdir(parents=True, exist_ok=True)
     waves = folder / f"{name}.txt"
     values = {
@@ -426,9 +486,7 @@ def deck_run(corner, band, state, vctrl, pump_level, ref_first, stop, folder, na
         "netlist": corner["netlist"],
         "kitcells": kitcells(corner, folder),
         "dut": dut_line(top_ports()),
-        "ref_first": f"{ref_first:.6e}",
-        "ref_high": f"{T_REF / 2 - 40e-12:.6e}",
-        "ref_period": f"{T_REF:.6e}",
+        "ref_wave": reference_pwl(ref_edges, stop),
         "kick": f"{ring.HOLD:.3g}",
         "pump": pump_level,
         "initial": write_initial(state, vctrl, folder / f"{name}_initial.sp"),
@@ -454,30 +512,46 @@ def fb_edges(corner, waves):
 
 
 def probe(corner, band, state, vctrl, folder):
-    """fb edges and ring frequency of the whole deck at vctrl, pump off and no reference."""
-    waves = deck_run(corner, band, state, vctrl, 0, 2 * PROBE_STOP, PROBE_STOP, folder, "probe")
+    """fb edges and ring frequency of the whole deck at vctrl with the pump off, and the reference buffer's delay."""
+    source = reference_edges(None, PROBE_REF, PROBE_STOP)
+    waves = deck_run(corner, band, state, vctrl, 0, source, PROBE_STOP, folder, "probe")
     edges = fb_edges(corner, waves)
     steady = edges[edges > FB_STEADY]
-    if steady.size < 2:
+    if steady.size < 3:
         raise MeasurementError(f"{steady.size} fb edges after {FB_STEADY * 1e9:g} ns at vctrl {vctrl:.4f} V")
-    return edges, RATIO / float(np.mean(np.diff(steady)))
+    refin = measure.edge_times(waves["time"], waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
+    delay = float(np.median(refin[: source.size] - source[source < waves["time"][-1]][: refin.size]))
+    vctrl_end = float(waves["v(xdut.vctrl)"][-1])
+    if abs(vctrl_end - vctrl) > 2e-3:
+        raise MeasurementError(f"vctrl moved from {vctrl:.4f} V to {vctrl_end:.4f} V with the pump off")
+    return edges, RATIO / float(np.mean(np.diff(steady))), delay
 
 
-def deck_lock(corner, params, state, folder, pool):
+def deck_lock(corner, band, v_lock, state, folder, pool, shape=None):
     """Lock point of the whole deck from two probe runs, and where its first fb edge lands there."""
-    volts = (params["v_lock"] - PROBE_SPAN, params["v_lock"] + PROBE_SPAN)
-    jobs = [pool.submit(probe, corner, params["band"], state, v, folder / f"probe_{v:.4f}") for v in volts]
-    (edges_low, f_low), (edges_high, f_high) = (job.result() for job in jobs)
-    v_deck, gain = loop_model.deck_lock_point(volts[0], f_low, volts[1], f_high, RATIO * F_REF)
+    volts = (v_lock - PROBE_SPAN, v_lock + PROBE_SPAN)
+    jobs = [pool.submit(probe, corner, band, state, v, folder / f"probe_{v:.4f}") for v in volts]
+    (edges_low, f_low, delay), (edges_high, f_high, _) = (job.result() for job in jobs)
+    if isinstance(shape, concurrent.futures.Future):
+        shape = shape.result()
+    v_deck, gain = loop_model.deck_lock_point(volts[0], f_low, volts[1], f_high, RATIO * F_REF, shape=shape)
     log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {volts[0]:.4f} V, {f_high / 1e9:.5f} GHz at {volts[1]:.4f} V, "
-        f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {params['v_lock']:.4f} V")
+        f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {v_lock:.4f} V")
 
-    # the first fb edge of both probes, which start alike, taken to the lock point
-    first = np.array([edges_low[0], edges_high[0]])
-    if abs(first[1] - first[0]) > T_REF / 4:
-        raise MeasurementError(f"first fb edges of the probes {first * 1e9} ns apart by more than a quarter cycle")
-    fb_first = float(first[0] + (v_deck - volts[0]) / (volts[1] - volts[0]) * (first[1] - first[0]))
-    return v_deck, fb_first
+    # The first fb edge and the first steady one of both probes, which start alike, taken to the lock point.
+    # The first comes from the divider's starting state, so its period is not yet the ring's.
+    picked = []
+    for edges in (edges_low, edges_high):
+        picked.append([edges[0], edges[edges > FB_STEADY][0]])
+    picked = np.array(picked)
+    if np.any(np.abs(picked[1] - picked[0]) > T_REF / 4):
+        raise MeasurementError(f"fb edges of the two probes {picked * 1e9} ns differ by more than a quarter cycle")
+    periods = [1 / f_low, 1 / f_high]
+    first, steady = (loop_model.edge_at(periods[0], picked[0][k], periods[1], picked[1][k], 1 / (RATIO * F_REF))
+                     for k in range(2))
+    log(f"whole-deck probes: reference buffer {delay * 1e12:.1f} ps, fb first at {first * 1e9:.4f} ns and steady from "
+        f"{steady * 1e9:.4f} ns at the lock point")
+    return v_deck, float(first), float(steady), delay
 
 
 def judge_transistors(corner, params, waves, ref_first, offset):
@@ -485,7 +559,7 @@ def judge_transistors(corner, params, waves, ref_first, offset):
     t = waves["time"]
     ring_edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
     ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
-    ref = ref[ref >= ref_first - 1e-12][: TRANSISTOR_CYCLES + 1]
+    ref = ref[ref >= ref_first - T_REF / 4][: TRANSISTOR_CYCLES + 1]
     if ref.size < TRANSISTOR_CYCLES + 1:
         raise MeasurementError(f"{ref.size} reference edges in the transistor run, {TRANSISTOR_CYCLES + 1} are needed")
     counts = cycles_per_period(ring_edges, ref)
@@ -514,19 +588,21 @@ def judge_transistors(corner, params, waves, ref_first, offset):
     }
 
 
-def transistors(corner, params, folder, pool):
-    """Lock point of the whole deck, then ten reference cycles from it with fb placed either side of the reference."""
-    state_off, state_on, _ = start_states(corner, params["band"], params["v_lock"], folder / "start")
-    v_deck, fb_first = deck_lock(corner, params, state_off, folder, pool)
+def transistor_runs(corner, band, v_lock, folder, pool, shape):
+    """Lock point of the whole deck, then ten reference cycles from it with fb placed either side of the reference.
+
+    Returns the reference edge that starts the ten cycles (at the pfd) and the waves, for each offset.
+    """
+    state_off, state_on, _ = start_states(corner, band, v_lock, folder / "start")
+    v_deck, first, steady, delay = deck_lock(corner, band, v_lock, state_off, folder, pool, shape)
     jobs = {}
     for offset in OFFSETS:
-        ref_first = fb_first + offset
-        stop = ref_first + (TRANSISTOR_CYCLES + 0.5) * T_REF
+        stop = steady + offset + (TRANSISTOR_CYCLES + 0.5) * T_REF
+        edges = reference_edges(first + offset - delay, steady + offset - delay, stop)
         name = f"cycles_{offset * 1e12:+.0f}ps"
-        jobs[offset] = (ref_first, pool.submit(deck_run, corner, params["band"], state_on, v_deck, 1, ref_first, stop,
-                                               folder / name, "cycles"))
-    return {offset: judge_transistors(corner, params, job.result(), ref_first, offset)
-            for offset, (ref_first, job) in jobs.items()}
+        jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, v_deck, 1, edges, stop,
+                                                     folder / name, "cycles"))
+    return {offset: (ref_first, job.result()) for offset, (ref_first, job) in jobs.items()}
 
 
 # whole 1.5 us transistor loop, a make target and not a bench
@@ -535,17 +611,19 @@ def full_loop(corner, params, folder, stop):
     """The whole deck from its own lock point with the reference stepped STEP toward vmid, pump on from the start."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         state_off, state_on, vmid = start_states(corner, params["band"], params["v_lock"], folder / "start")
-        v_deck, fb_first = deck_lock(corner, params, state_off, folder, pool)
+        v_deck, first, steady, delay = deck_lock(corner, params["band"], params["v_lock"], state_off, folder, pool,
+                                                 fit_shape(params["fit"], params["band"]))
     sign = 1.0 if v_deck > vmid else -1.0
-    ref_first = fb_first + sign * STEP
-    waves = deck_run(corner, params["band"], state_on, v_deck, 1, ref_first, stop, folder / "full", "full",
+    ref_first = steady + sign * STEP
+    edges = reference_edges(first + sign * STEP - delay, ref_first - delay, stop)
+    waves = deck_run(corner, params["band"], state_on, v_deck, 1, edges, stop, folder / "full", "full",
                      timeout=FULL_TIMEOUT)
     t = waves["time"]
-    edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
+    ring_edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
     ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
-    ref = ref[ref >= ref_first - 1e-12]
+    ref = ref[ref >= ref_first - T_REF / 4]
     error = measure.ref_to_fb(ref, fb_edges(corner, waves))
-    counts = cycles_per_period(edges, ref)
+    counts = cycles_per_period(ring_edges, ref)
     log(f"full transistor loop: {ref.size - 1} reference cycles, ring cycles a reference cycle {counts.min()} to "
         f"{counts.max()}, ref-to-fb {np.round(error * 1e12, 1).tolist()} ps")
     power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], (ref[-6], ref[-1]))
@@ -555,7 +633,7 @@ def full_loop(corner, params, folder, stop):
     if stop < RUN:
         log(f"full transistor loop stopped at {stop * 1e9:g} ns, shorter than {RUN * 1e6:g} us, so lock is not judged")
         return
-    lock = judge_lock(params, t, waves["v(xdut.refin)"], waves["v(fb)"], waves["v(xdut.vctrl)"], edges,
+    lock = judge_lock(params, t, waves["v(xdut.refin)"], waves["v(fb)"], waves["v(xdut.vctrl)"], ring_edges,
                       corner["vdd"], ref_first, 0.0, folder / "lock_transient.png", "full transistor loop")
     for name in ("locked", "spur_dbc", "model_error_pct"):
         figure(name, lock[name], source)
@@ -572,7 +650,18 @@ def main():
         corner = ngspice.corner()
     folder = corner["dir"]
 
+    if which == "loop":
+        loop_bench(corner, folder, began)
+        return
     params = loop_parameters(corner, folder)
+    model_figures(corner, params)
+    if which == "full":
+        stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
+        full_loop(corner, params, folder / "full_loop", stop)
+        log(f"full transistor loop: {children_cpu() / 60:.1f} CPU-minutes, {(time.monotonic() - began) / 60:.1f} minutes")
+
+
+def model_figures(corner, params):
     log(f"{corner['name']}: {params}")
     bandwidth, peaking, _ = model(params)
     blocks = f"the model at {corner['name']} (ring, pump, filter and divider block runs)"
@@ -584,22 +673,23 @@ def main():
     figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}")
     figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
     figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
-    if which == "model":
-        return
-    if which == "full":
-        stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
-        full_loop(corner, params, folder / "full_loop", stop)
-        log(f"full transistor loop: {children_cpu() / 60:.1f} CPU-minutes, {(time.monotonic() - began) / 60:.1f} minutes")
-        return
 
-    # the settling run beside the whole-deck runs, at most PROCESSES ngspice processes at a time
-    begin = children_cpu()
+
+def loop_bench(corner, folder, began):
+    # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
+    # run (one at a time), so at most PROCESSES ngspice processes run together.
+    band, v_lock = ring.lock_point(corner, folder / "lock_point")
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-        settling_job = pool.submit(settle, corner, params, folder / "settling")
-        checks = transistors(corner, params, folder / "transistors", pool)
-        waves, ref_first, freq_error = settling_job.result()
+        shape = concurrent.futures.Future()
+        deck_job = pool.submit(transistor_runs, corner, band, v_lock, folder / "transistors", pool, shape)
+        params, (waves, ref_first, freq_error) = block_parameters(
+            corner, band, v_lock, folder, lambda partial: settle(corner, partial, folder / "settling"), shape)
+        runs = deck_job.result()
     settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
+    checks = {offset: judge_transistors(corner, params, cycle_waves, start, offset)
+              for offset, (start, cycle_waves) in runs.items()}
 
+    model_figures(corner, params)
     settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
                        "loop_filter and refdiv)")
     deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
@@ -612,7 +702,6 @@ def main():
     figure("locked", int(settling["locked"] and count_ok and correction_ok), f"{settling_source} and {deck_source}")
     figure("spur_dbc", settling["spur_dbc"], settling_source)
     figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
-    log(f"loop part: {(children_cpu() - begin) / 60:.1f} CPU-minutes")
     figure("loop_cpu_min", children_cpu() / 60, "every ngspice run of the bench, block runs included")
     log(f"loop bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 

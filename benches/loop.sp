@@ -11,8 +11,8 @@ Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vlane vlane 0 {vdd}
 
-* reference through 50 ohm, its first rising edge at ref_first
-Vref refsource 0 PULSE(0 {vdd} {{ref_first}} 40p 40p {{ref_high}} {{ref_period}})
+* reference through 50 ohm, its edges placed against fb
+Vref refsource 0 PWL({{ref_wave}})
 Rref refsource ref 50
 
 * controls as static levels, ring_en pulsed low once to kick the ring, cp_en held for the whole run

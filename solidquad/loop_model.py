@@ -212,6 +212,18 @@ def ring_fit(band, vctrl, f_hz, vmid=1.4):
     return {"funit": c0 / (30 + band), "kt1": c1 / c0, "kt2": c2 / c0}
 
 
+def ring_fit_vctrl(fit, band, f_hz, vmid=1.4):
+    """Control voltage (V) at which the fitted ring runs at f_hz, the root nearest vmid."""
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise ValueError("the frequency must be a positive number")
+    c0 = fit["funit"] * (30 + band)
+    roots = np.roots([c0 * fit["kt2"], c0 * fit["kt1"], c0 - f_hz]) if fit["kt2"] else np.array([(f_hz / c0 - 1) / fit["kt1"]])
+    real = roots[np.abs(np.imag(roots)) < 1e-12].real
+    if real.size == 0:
+        raise ValueError(f"the fitted ring never reaches {f_hz:.6g} Hz")
+    return float(vmid + real[np.argmin(np.abs(real))])
+
+
 def ring_edges(t, phase):
     """Times (s) at which a ring phase in cycles passes each whole number, interpolated."""
     t = np.asarray(t, dtype=float)
@@ -232,17 +244,44 @@ def ring_edges(t, phase):
     return np.interp(whole, phase[keep], t[keep])
 
 
-def deck_lock_point(v_low, f_low, v_high, f_high, target):
-    """Control voltage (V) of target (Hz) interpolated between two runs, and the gain between them (Hz/V)."""
+def deck_lock_point(v_low, f_low, v_high, f_high, target, shape=None, span=(1.0, 1.8)):
+    """Control voltage (V) of target (Hz) between or beyond two runs, and the gain there (Hz/V).
+
+    Without shape the frequency is taken as linear in vctrl. With shape, a tuning curve f(v) from
+    another bench, the ratio of the runs to that curve is taken as linear instead, which keeps the curve's
+    bend when the target lies beyond the two runs. The answer must lie within span.
+    """
     values = np.array([v_low, f_low, v_high, f_high, target], dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values[[1, 3, 4]] <= 0):
         raise ValueError("NaN, infinity or a frequency of zero")
     if v_high <= v_low:
         raise ValueError("the second control voltage must be the higher")
-    gain = (f_high - f_low) / (v_high - v_low)
-    if gain <= 0:
+    if f_high <= f_low:
         raise ValueError(f"frequency does not rise with vctrl ({f_low:.6g} to {f_high:.6g} Hz)")
-    return v_low + (target - f_low) / gain, gain
+    shape = shape or (lambda v: 1.0)
+    ratio_low, ratio_high = f_low / shape(v_low), f_high / shape(v_high)
+
+    def frequency(v):
+        return shape(v) * (ratio_low + (v - v_low) / (v_high - v_low) * (ratio_high - ratio_low))
+
+    grid = np.linspace(span[0], span[1], 801)
+    above = np.flatnonzero(np.diff(np.sign(np.array([frequency(v) for v in grid]) - target)) != 0)
+    if above.size != 1:
+        raise ValueError(f"{target:.6g} Hz is crossed {above.size} times between {span[0]} and {span[1]} V")
+    v = optimize.brentq(lambda x: frequency(x) - target, grid[above[0]], grid[above[0] + 1], xtol=1e-9)
+    gain = (frequency(v + 1e-3) - frequency(v - 1e-3)) / 2e-3
+    return float(v), float(gain)
+
+
+def edge_at(period_low, edge_low, period_high, edge_high, period):
+    """Time (s) of an edge at period, from the same edge at two ring periods, taken as linear in the period.
+
+    An edge that lies a fixed number of ring cycles after a fixed start moves in proportion to the period.
+    """
+    values = np.array([period_low, edge_low, period_high, edge_high, period], dtype=float)
+    if not np.all(np.isfinite(values)) or period_low == period_high:
+        raise ValueError("two distinct finite periods are needed")
+    return float(edge_low + (period - period_low) / (period_high - period_low) * (edge_high - edge_low))
 
 
 def net_charge(t, v_zero, v_ctrl, c1, c2, edges, before):

@@ -120,3 +120,23 @@ def test_solution_missing_or_garbled_fails(tmp_path):
     bad_number.write_text("vctrl = one volt\n")
     with pytest.raises(ValueError):
         loop.solution(bad_number)
+
+
+def test_reference_edges_and_source():
+    edges = loop.reference_edges(1e-9, 7.5e-9, 30e-9)
+    assert np.allclose(edges, [1e-9, 7.5e-9, 13.9e-9, 20.3e-9, 26.7e-9])
+    points = loop.reference_pwl(edges, 30e-9).replace("\n+", " ").split()
+    times = np.array([float(value) for value in points[::2]])
+    levels = points[1::2]
+    assert np.all(np.diff(times) > 0)
+
+    # each edge passes half the swing at its own time: the mean of its low and high points
+    rising = [(times[k] + times[k + 1]) / 2 for k in range(len(levels) - 1) if levels[k] == "0" and levels[k + 1] == "{vdd}"]
+    assert np.allclose(rising, edges, atol=1e-15)
+
+
+def test_reference_too_close_or_too_early_fails():
+    with pytest.raises(MeasurementError):
+        loop.reference_pwl(np.array([1e-9, 3e-9]), 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.reference_pwl(np.array([0.0, 6.4e-9]), 10e-9)

@@ -157,6 +157,17 @@ def test_ring_fit_recovers_the_curve():
     assert falling["kt1"] == pytest.approx(-0.058, rel=1e-6)
 
 
+def test_ring_fit_vctrl_inverts_the_fit():
+    fit = {"funit": 31.2e6, "kt1": 0.058, "kt2": 0.05}
+    for v in (1.2, 1.4, 1.55):
+        dv = v - 1.4
+        f = 31.2e6 * (30 + 29) * (1 + 0.058 * dv + 0.05 * dv**2)
+        assert loop_model.ring_fit_vctrl(fit, 29, f) == pytest.approx(v, abs=1e-9)
+    assert loop_model.ring_fit_vctrl({**fit, "kt2": 0.0}, 29, 31.2e6 * 59 * 1.0058) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(ValueError):
+        loop_model.ring_fit_vctrl({**fit, "kt2": 10.0}, 29, 31.2e6 * 59 * 0.5)
+
+
 def test_ring_fit_garbled_fails():
     vctrl = np.linspace(1.0, 1.8, 5)
     f = np.full(5, 2.5e9)
@@ -207,6 +218,28 @@ def test_deck_lock_point_interpolates():
     assert gain == pytest.approx(300e6, rel=1e-9)
 
 
+def test_deck_lock_point_keeps_the_bend_beyond_the_runs():
+    def bench(v):
+        return 2.5e9 * (1 + 0.09 * (v - 1.4) + 0.05 * (v - 1.4) ** 2)
+
+    def deck(v):
+        return 1.013 * bench(v)
+
+    # the deck runs 1.3% fast, so its lock point lies below both runs
+    v, gain = loop_model.deck_lock_point(1.34, deck(1.34), 1.44, deck(1.44), 2.5e9, shape=bench)
+    assert deck(v) == pytest.approx(2.5e9, rel=1e-9)
+    assert gain == pytest.approx(1.013 * 2.5e9 * (0.09 + 0.1 * (v - 1.4)), rel=1e-4)
+    linear, _ = loop_model.deck_lock_point(1.34, deck(1.34), 1.44, deck(1.44), 2.5e9)
+    assert abs(deck(linear) - 2.5e9) > 1e6
+
+
+def test_edge_at_a_period():
+    assert loop_model.edge_at(400e-12, 7.6e-9, 390e-12, 7.4e-9, 395e-12) == pytest.approx(7.5e-9, rel=1e-12)
+    assert loop_model.edge_at(390e-12, 7.4e-9, 400e-12, 7.6e-9, 410e-12) == pytest.approx(7.8e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        loop_model.edge_at(400e-12, 7.6e-9, 400e-12, 7.4e-9, 395e-12)
+
+
 def test_deck_lock_point_falling_or_garbled_fails():
     with pytest.raises(ValueError):
         loop_model.deck_lock_point(1.40, 2.52e9, 1.50, 2.49e9, 2.5e9)
@@ -214,6 +247,8 @@ def test_deck_lock_point_falling_or_garbled_fails():
         loop_model.deck_lock_point(1.50, 2.49e9, 1.40, 2.52e9, 2.5e9)
     with pytest.raises(ValueError):
         loop_model.deck_lock_point(1.40, np.nan, 1.50, 2.52e9, 2.5e9)
+    with pytest.raises(ValueError):
+        loop_model.deck_lock_point(1.40, 3.0e9, 1.50, 3.1e9, 2.5e9)
 
 
 def test_net_charge_sign_and_size():

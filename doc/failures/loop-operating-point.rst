@@ -3,6 +3,29 @@ Operating point of the whole transistor loop
 
 The whole transistor deck of the loop testbench (benches/loop.sp at tt) found no DC operating point. Plain Newton, gmin stepping, source stepping and the transient operating point all ended in a NaN from the npn13G2 temperature limiting, first reported at the bias block's core diode.
 
-The testbench now starts the deck from initial conditions on every net, merged from smaller operating points that do converge: the bias block alone with its pins loaded by diodes like the receiving ones, and then four groups fed from that solution by ideal currents and by vmid, vswing and vctrl sources (the ring with the balanced-state nodeset of the ring testbench, the pfd and pump with the filter, the two dividers, and the two out_buffers with the quad_detector and the lane loads). The transient operating point then holds every net at its merged value.
+The testbench therefore starts the deck from initial conditions on every net, merged from smaller operating points that do converge. The bias block is solved alone with its pins loaded by diodes like the receiving ones. Four groups are then solved one at a time, each fed from that solution by ideal currents and by vmid, vswing and vctrl sources:
 
-The first cut of these groups failed as well. With all blocks in one deck the ring diverged (NaN at xring.x0.xq1). With the dividers' tap inputs on ideal voltage sources the first cml_div2 reference diode diverged (xdivmain.xhalf.xqref), with and without ``noopiter``, and the same happened with the pfd and pump in the same deck as the dividers. The taps are now driven apart (one side at vcc, the other 0.3 V below) through 300 ohm like a CML load, the decks set ``noopiter``, and the pump group is run apart from the dividers with fb tied low. All four groups and the bias then converge at tt in 13 s of CPU in total.
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - deck
+     - blocks
+   * - ring
+     - benches/loop_cut_ring.sp
+     - ring and its tap wires, started from benches/loop_ring_nodeset.sp
+   * - pump
+     - benches/loop_cut_pump.sp
+     - reference buffer, pfd, cp, loop_filter and refdiv, with ref and fb low
+   * - dividers
+     - benches/loop_cut_dividers.sp
+     - main and mode divider chains, taps driven apart
+   * - outputs
+     - benches/loop_cut_outputs.sp
+     - both out_buffers, quad_detector, lane loads and the reference side for clk
+
+Each group file is a plain netlist that benches/loop_cut.sp includes with the corner's models and the bias solution as parameters, so a group can be solved by hand. Its instances carry the names of cells/solidquad.sp, which the testbench checks, so their nodes map onto the whole deck. The pump group is solved twice, with cp_en low for the lock-point probes and high for the runs that start with the pump enabled. The ring's starting voltages sit in benches/loop_ring_nodeset.sp, which the ring testbench can include in place of its own copy.
+
+The first cut of these groups failed as well. With all blocks in one deck the ring diverged (NaN at xring.x0.xq1). With the dividers' tap inputs on ideal voltage sources the first cml_div2 reference diode diverged (xdivmain.xhalf.xqref), with and without ``noopiter``, and the same happened with the pfd and pump in the same deck as the dividers. The taps are now driven apart (one side at vcc, the other 0.3 V below) through 300 ohm like a CML load, the decks set ``noopiter``, and the pump group is solved apart from the dividers with fb tied low. The bias and the four groups converge at tt in about 13 s of CPU in total.
+
+A starting state moved to another control voltage must move every filter node that sits at vctrl, the internal nodes of the cap_cmim plates included. A whole-deck run at tt started 50 mV below the solved vctrl with only vctrl and the zero node moved drifted back by 48 mV within 36 ns with the pump off, because the plates' internal nodes still held the old charge.
