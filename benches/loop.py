@@ -622,11 +622,14 @@ def full_loop(corner, params, folder, stop):
     ring_edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)
     ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
     ref = ref[ref >= ref_first - T_REF / 4]
+    if ref.size < 2:
+        raise MeasurementError(f"{ref.size} reference edges in the full transistor loop, at least 2 are needed")
     error = measure.ref_to_fb(ref, fb_edges(corner, waves))
     counts = cycles_per_period(ring_edges, ref)
     log(f"full transistor loop: {ref.size - 1} reference cycles, ring cycles a reference cycle {counts.min()} to "
         f"{counts.max()}, ref-to-fb {np.round(error * 1e12, 1).tolist()} ps")
-    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], (ref[-6], ref[-1]))
+    window = (ref[max(0, ref.size - 6)], ref[-1])
+    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], window)
     source = f"the full transistor loop at {corner['name']} ({stop * 1e6:g} us)"
     figure("power_mw", power * 1e3, source)
     figure("count_ok", int(np.all(counts == RATIO)), source)

@@ -6,3 +6,24 @@ The settling run of the loop testbench at tt (behavioural ring and divider fitte
 The offset is not in the logic or in the dc currents. In lock the pfd's UP and DN outputs rise 230 ps after their own clock edges (refin and fb), the same delay on both sides, and both fall together, so the DN pulse is 19.5 ps wider than the UP pulse (486 ps against 467 ps). The pump's dc currents at 1.455 V differ by 0.17 % (50.73 uA up, 50.64 uA down), which accounts for under 1 ps over a 470 ps overlap. The pump therefore delivers more charge through its UP path than through its DN path for equal pulses during the overlap, most likely because the UP switch is driven through the high-voltage level shifter and switches differently from the DN switch, and the loop pays for the difference with fb early. The pump's own testbench gave about 11 ps at 1.4 V with its bench bias; at the lock point and with the bias block the offset is about twice that.
 
 The fix belongs to the cp (matched switching of the UP and DN paths, or a shorter overlap once the level shifter allows it). The lock criterion is unchanged.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - settling run
+     - result
+   * - 1
+     - scratch, behavioural ring and divider at 2.5 GHz
+     - from 1.455 V, reference 0.4 ns late
+     - fb ahead by 19.0 to 22.4 ps over the last 64 cycles, 16 ring cycles each, lock missed
+   * - 2
+     - scratch (build/loop/dev), phase-domain ring and divider
+     - from 1.3927 V, the ring testbench's lock point, where the fitted ring ran 5.74 MHz fast, reference 0.4 ns early
+     - fb ahead by 32.5 to 37.8 ps at the end and still settling, lock missed; UP pulses 465 ps and DN pulses 500 ps wide in the last cycles, spur -53.6 dBc, model error 8.8 %
+
+The second attempt showed that the static offset of the present pump depends on vctrl (about 20 ps at 1.455 V, about 33 ps near 1.37 V), and that a start away from the fitted ring's own 2.5 GHz point adds a frequency step whose tail, set by the filter zero at R C1 = 0.95 us, outlasts the run. The settling run now starts at the fitted ring's own lock point.

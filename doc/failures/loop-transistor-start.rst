@@ -1,10 +1,12 @@
 Transistor loop run not started in lock
 =======================================
 
-The ten-cycle run of the whole transistor deck at tt (benches/loop.sp from the merged initial conditions, 8 ps longest step, pump enabled at 16 ns, reference placed from the fb edges of a first run) held exactly 16 ring cycles in each of its ten fb periods, and the pump took 90.7 fC off the filter over the ten cycles. The run did not start in lock, so the check of the correction's sign fails.
+The first ten-cycle run of the whole transistor deck at tt (benches/loop.sp from the merged initial conditions, 8 ps longest step, pump enabled at 16 ns, reference placed from the fb edges of a first run) held exactly 16 ring cycles in each of its ten fb periods, and the pump took 90.7 fC off the filter over the ten cycles. The run did not start in lock, so the check of the correction's sign failed.
 
-Two causes were found. The ring in the whole deck runs at 2.514 GHz at the lock point of the ring testbench (vctrl 1.455 V, fb period 6.363 ns with the pump off), 0.57 % fast, because the ring testbench uses a bias stand-in with an ideal 1.4 V vmid and estimated tap loads. fb then gains 20 to 34 ps a cycle on the reference. In addition, enabling the pump injects charge onto vctrl, which moved the first fb edge about 80 ps earlier than in the first run with the pump off (the settling run shows the same step at its own enable).
+Two causes were found. The ring in the whole deck ran at 2.514 GHz at the lock point of the ring testbench (vctrl 1.455 V, fb period 6.363 ns with the pump off), 0.57 % fast, because the ring testbench uses a bias stand-in with an ideal 1.4 V vmid and estimated tap loads. fb then gained 20 to 34 ps a cycle on the reference. In addition, enabling the pump injected charge onto vctrl, which moved the first fb edge about 80 ps earlier than in the first run with the pump off.
 
-A second run with the reference a further 22 ps later (fb 52 ps early instead of 30 ps at the intended start) took 98.2 fC off the filter, 7.5 fC more than the first, where the pump current predicts 11 fC. The pump therefore corrects with the right sign on top of the frequency error, but the testbench's own check cannot show it from one run.
+The lock point now comes from the whole deck. Two probe runs of 28 ns, with the pump off, start from the merged state at the ring testbench's lock point plus and minus 0.1 V, and their fb periods give the deck's frequency at both. The lock point is where the ratio of these frequencies to the ring testbench's fitted tuning curve, taken as linear in vctrl, gives 2.5 GHz. The pump is enabled from the start in the ten-cycle runs, from a starting state solved with cp_en high, so no enable step reaches vctrl. The reference's edges are placed against fb at the pfd, after the reference buffer's delay measured in the probes. The first edge follows the first fb edge, which comes from the divider's starting state, and the ten judged cycles start at the first steady fb edge. One run places fb 30 ps ahead of the reference and one 30 ps behind it.
 
-The lock point for the transistor run must come from the whole deck itself (the fb period of the first run), and the first run must enable the pump at the same time as the second, with the reference kept from acting on it, before the correction can be judged.
+Two scratch attempts at tt (build/loop/dev, outside signoff) showed what the lock point must hold. The probes at 1.3427 V and 1.4427 V ran at 2.52258 GHz and 2.54369 GHz, so the whole deck ran 1.3 % faster than the ring testbench, whose lock point was 1.3927 V. A straight line through the two probes put the lock point at 1.2358 V, outside them, and fb then drifted 7 to 12 ps a cycle ahead in the ten-cycle runs (first ref-to-fb -36.8 ps and +21.9 ps against -30 ps and +30 ps intended). The net pump charge was -33.2 fC with fb ahead, the sign that corrects it, and -11.2 fC with fb behind, the wrong sign, because the drift outweighed the offset. The tuning curve bends (kt2 = 0.053 /V^2 in band 24), and along the fitted curve the same probes give 1.218 V. The probes are now 0.1 V either side, so that a deck 1.3 % off the ring testbench still lies between them.
+
+The offset must also exceed the pump's static offset. In the settling run at tt the present pump balances with fb about 33 ps ahead of the reference, so a 30 ps offset with fb ahead leaves the pump near balance. The pump's static offset is to be brought within 10 ps, and the 30 ps offset is kept for that pump.
