@@ -25,5 +25,9 @@ Attempts
      - scratch (build/loop/dev), phase-domain ring and divider
      - from 1.3927 V, the ring testbench's lock point, where the fitted ring ran 5.74 MHz fast, reference 0.4 ns early
      - fb ahead by 32.5 to 37.8 ps at the end and still settling, lock missed; UP pulses 465 ps and DN pulses 500 ps wide in the last cycles, spur -53.6 dBc, model error 8.8 %
+   * - 3
+     - ``signoff sim signoff/solidquad.toml loop --corner tt -j 1`` (build/loop/loop1), phase-domain ring and divider
+     - from 1.3683 V, the fitted ring's lock point, where it ran 1.34 MHz fast, reference 0.4 ns early
+     - fb ahead by 12.2 to 14.0 ps over the last 64 cycles, 16 ring cycles each, lock held; spur -54.3 dBc, model error 4.4 %
 
-The second attempt showed that the static offset of the present pump depends on vctrl (about 20 ps at 1.455 V, about 33 ps near 1.37 V), and that a start away from the fitted ring's own 2.5 GHz point adds a frequency step whose tail, set by the filter zero at R C1 = 0.95 us, outlasts the run. The settling run now starts at the fitted ring's own lock point.
+The third attempt meets the lock window at tt with the present pump. Its margin rests on the pump's static offset at the lock point, which the pump's redesign is to bring within 10 ps at every corner and at both ends of vctrl. The second attempt showed that the static offset of the present pump depends on vctrl (about 20 ps at 1.455 V, about 33 ps near 1.37 V), and that a start away from the fitted ring's own 2.5 GHz point adds a frequency step whose tail, set by the filter zero at R C1 = 0.95 us, outlasts the run. The settling run now starts at the fitted ring's own lock point.

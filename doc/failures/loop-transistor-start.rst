@@ -9,4 +9,6 @@ The lock point now comes from the whole deck. Two probe runs of 28 ns, with the 
 
 Two scratch attempts at tt (build/loop/dev, outside signoff) showed what the lock point must hold. The probes at 1.3427 V and 1.4427 V ran at 2.52258 GHz and 2.54369 GHz, so the whole deck ran 1.3 % faster than the ring testbench, whose lock point was 1.3927 V. A straight line through the two probes put the lock point at 1.2358 V, outside them, and fb then drifted 7 to 12 ps a cycle ahead in the ten-cycle runs (first ref-to-fb -36.8 ps and +21.9 ps against -30 ps and +30 ps intended). The net pump charge was -33.2 fC with fb ahead, the sign that corrects it, and -11.2 fC with fb behind, the wrong sign, because the drift outweighed the offset. The tuning curve bends (kt2 = 0.053 /V^2 in band 24), and along the fitted curve the same probes give 1.218 V. The probes are now 0.1 V either side, so that a deck 1.3 % off the ring testbench still lies between them.
 
+The testbench at tt (``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, build/loop/loop1) put the lock point at 1.2182 V from probes at 1.2927 V (2.51299 GHz) and 1.4927 V (2.55516 GHz). Both ten-cycle runs started where they were placed (ref-to-fb -29.5 ps and +29.1 ps against -30 ps and +30 ps), held exactly 16 ring cycles in every reference cycle, and drew a net pump charge of the correcting sign: -16.6 fC with fb ahead and +6.6 fC with fb behind, against 15.2 fC from the offset alone. fb still gained about 4 to 9 ps a cycle in the last cycles of both runs, so the lock point lies a few MHz off, and a deck further from the ring testbench would need probes nearer its lock point.
+
 The offset must also exceed the pump's static offset. In the settling run at tt the present pump balances with fb about 33 ps ahead of the reference, so a 30 ps offset with fb ahead leaves the pump near balance. The pump's static offset is to be brought within 10 ps, and the 30 ps offset is kept for that pump.
