@@ -33,15 +33,17 @@ pending:
 
 # the typical closed loop with its plot and results table
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop_tt
-	@cp build/loop_tt/spec/loop/tt/lock_transient.png doc/lock_transient.png
-	@cat build/loop_tt/spec/table.md
+	@status=0; signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop_tt || status=$$?; \
+	  cp build/loop_tt/spec/loop/tt/lock_transient.png doc/lock_transient.png && \
+	  cat build/loop_tt/spec/table.md; exit $$status
 
 # The whole 1.5 us transistor loop at tt, about 95 CPU-minutes, too long for a bench. The model bench's
-# run provides the corner's header and netlist. FULL_STOP shortens the run for a try.
+# run provides the corner's header and netlist; it fails on the rows it does not print yet (jitter), so
+# only its header is required here. FULL_STOP shortens the run for a try.
 FULL_STOP ?= 1.5e-6
 full_loop: setup
-	signoff sim $(CONFIG) model --corner tt -j 1 --out build/full_loop/model
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/full_loop/model || \
+	  test -f build/full_loop/model/spec/model/tt/header.spice
 	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
 	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
 

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import loop_model, measure, measure_clock, ngspice, plots  # noqa: E402
+from solidquad import loop_model, measure, ngspice, plots  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period  # noqa: E402
 import divider  # noqa: E402
@@ -64,9 +64,6 @@ LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")
 # groups of the starting state in merge order (a later group's value of a shared net wins, so fb comes
 # from the dividers)
 CUT_GROUPS = ("ring", "pump", "dividers", "outputs")
-
-# main-chain reference currents that the divider bench feeds from ideal sources
-MAIN_IREFS = sum(divider.REFERENCE_CURRENTS)
 
 
 def log(*text):
