@@ -191,9 +191,9 @@ def model_error_pct(measured_s, modelled_s, step_s):
 
 
 def ring_fit(band, vctrl, f_hz, vmid=1.4):
-    """Parameters of models/ring_behavioural.sp from one band's tuning curve.
+    """Parameters of models/ring_divider_phase.sp from one band's tuning curve.
 
-    f = funit (48 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid,
+    f = funit (30 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid,
     fitted by least squares. Returns funit (Hz), kt1 (1/V) and kt2 (1/V^2).
     """
     vctrl = np.asarray(vctrl, dtype=float)
@@ -209,4 +209,96 @@ def ring_fit(band, vctrl, f_hz, vmid=1.4):
         raise ValueError("need at least 3 distinct control voltages")
 
     c2, c1, c0 = np.polyfit(dv, f_hz, 2)
-    return {"funit": c0 / (48 + band), "kt1": c1 / c0, "kt2": c2 / c0}
+    return {"funit": c0 / (30 + band), "kt1": c1 / c0, "kt2": c2 / c0}
+
+
+def ring_fit_vctrl(fit, band, f_hz, vmid=1.4):
+    """Control voltage (V) at which the fitted ring runs at f_hz, the root nearest vmid."""
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise ValueError("the frequency must be a positive number")
+    c0 = fit["funit"] * (30 + band)
+    roots = np.roots([c0 * fit["kt2"], c0 * fit["kt1"], c0 - f_hz]) if fit["kt2"] else np.array([(f_hz / c0 - 1) / fit["kt1"]])
+    real = roots[np.abs(np.imag(roots)) < 1e-12].real
+    if real.size == 0:
+        raise ValueError(f"the fitted ring never reaches {f_hz:.6g} Hz")
+    return float(vmid + real[np.argmin(np.abs(real))])
+
+
+def ring_edges(t, phase):
+    """Times (s) at which a ring phase in cycles passes each whole number, interpolated."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.shape != phase.shape or t.size < 2:
+        raise ValueError("need a time and a phase of the same length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase))):
+        raise ValueError("NaN or infinity in the phase")
+    if np.any(np.diff(t) < 0) or np.any(np.diff(phase) < 0):
+        raise ValueError("time or phase runs backwards")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    if whole.size == 0:
+        raise ValueError("the phase passes no whole cycle")
+
+    # a held phase or a repeated time point at a breakpoint gives repeated values, and np.interp needs
+    # them strictly rising
+    keep = np.concatenate(([True], np.diff(phase) > 0))
+    return np.interp(whole, phase[keep], t[keep])
+
+
+def deck_lock_point(v_low, f_low, v_high, f_high, target, shape=None, span=(1.0, 1.8)):
+    """Control voltage (V) of target (Hz) between or beyond two runs, and the gain there (Hz/V).
+
+    Without shape the frequency is taken as linear in vctrl. With shape, a tuning curve f(v) from
+    another bench, the ratio of the runs to that curve is taken as linear instead, which keeps the curve's
+    bend when the target lies beyond the two runs. The answer must lie within span.
+    """
+    values = np.array([v_low, f_low, v_high, f_high, target], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[[1, 3, 4]] <= 0):
+        raise ValueError("NaN, infinity or a frequency of zero")
+    if v_high <= v_low:
+        raise ValueError("the second control voltage must be the higher")
+    if f_high <= f_low:
+        raise ValueError(f"frequency does not rise with vctrl ({f_low:.6g} to {f_high:.6g} Hz)")
+    shape = shape or (lambda v: 1.0)
+    ratio_low, ratio_high = f_low / shape(v_low), f_high / shape(v_high)
+
+    def frequency(v):
+        return shape(v) * (ratio_low + (v - v_low) / (v_high - v_low) * (ratio_high - ratio_low))
+
+    grid = np.linspace(span[0], span[1], 801)
+    above = np.flatnonzero(np.diff(np.sign(np.array([frequency(v) for v in grid]) - target)) != 0)
+    if above.size != 1:
+        raise ValueError(f"{target:.6g} Hz is crossed {above.size} times between {span[0]} and {span[1]} V")
+    v = optimize.brentq(lambda x: frequency(x) - target, grid[above[0]], grid[above[0] + 1], xtol=1e-9)
+    gain = (frequency(v + 1e-3) - frequency(v - 1e-3)) / 2e-3
+    return float(v), float(gain)
+
+
+def edge_at(period_low, edge_low, period_high, edge_high, period):
+    """Time (s) of an edge at period, from the same edge at two ring periods, taken as linear in the period.
+
+    An edge that lies a fixed number of ring cycles after a fixed start moves in proportion to the period.
+    """
+    values = np.array([period_low, edge_low, period_high, edge_high, period], dtype=float)
+    if not np.all(np.isfinite(values)) or period_low == period_high:
+        raise ValueError("two distinct finite periods are needed")
+    return float(edge_low + (period - period_low) / (period_high - period_low) * (edge_high - edge_low))
+
+
+def net_charge(t, v_zero, v_ctrl, c1, c2, edges, before):
+    """Charge (C) added to the filter between the first and the last of edges, each taken before it by before (s).
+
+    The filter's charge is C1 v(zero) + C2 v(vctrl); taking it just ahead of each reference edge leaves out
+    the pump pulse of that edge.
+    """
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("need at least two reference edges")
+    charge = c1 * np.asarray(v_zero, dtype=float) + c2 * np.asarray(v_ctrl, dtype=float)
+    if charge.shape != t.shape or not np.all(np.isfinite(charge)):
+        raise ValueError("filter voltages missing or not finite")
+    points = edges[[0, -1]] - before
+    if points[0] < t[0] or points[1] > t[-1]:
+        raise ValueError("the edges lie outside the waveform")
+    start, stop = np.interp(points, t, charge)
+    return float(stop - start)
