@@ -120,11 +120,8 @@ def division(corner, folder):
 
 
 def pump_icp(corner, vctrl, folder):
-    """Icp (A) of the model at the lock point."""
-    # Switch point: once benches/pump.py has charge_slope, this call becomes
-    # pump.charge_slope(corner, vctrl, folder), the charge slope at the in-lock width in amperes.
-    current = pump.pump_current(corner, vctrl, folder)
-    return 0.5 * (current["up_ua"] + current["down_ua"]) * 1e-6
+    """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width."""
+    return pump.charge_slope(corner, vctrl, folder)
 
 
 def tuning_fit(corner, band, folder):
