@@ -201,6 +201,11 @@ def main():
         "slope_high_ua": 1e6 * high["slope_a"],
         "overlap_ps": 0.25e12 * (low["up_s"] + low["dn_s"] + high["up_s"] + high["dn_s"]),
     }
+
+    # static currents at vmid, against which the slope is read
+    static = pump_current(corner, 1.4, folder / "static")
+    figures["static_up_ua"] = static["up_ua"]
+    figures["static_down_ua"] = static["down_ua"]
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not a number")
