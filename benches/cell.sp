@@ -1,15 +1,13 @@
 * solidquad ring stage, opened, small-signal testbench
 .include {{header}}
 .include {{netlist}}
-.include {{parts}}
+{{parts}}
 
 vbench vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* bias
+* bias cell, dac and load replica of the ring
 {{bias}}
-
-* tail currents and load bias as in the ring
 vb5 band5 0 {{band5}}
 vb4 band4 0 {{band4}}
 vb3 band3 0 {{band3}}
@@ -21,47 +19,72 @@ XR vswing vload vbn vmid vcc 0 ring_replica
 XCvbn vbn 0 cparasitic c=20f
 XCvload vload 0 cparasitic c=20f
 
-* inputs at the balanced output level of a stage
-vinp inp 0 dc {{level}} ac 0.5 0
-vinn inn 0 dc {{level}} ac 0.5 180
-vauxp auxp 0 dc {{level}} ac 0.5 {{lead}}
-vauxn auxn 0 dc {{level}} ac 0.5 {{lead_n}}
-vquiet quiet 0 dc {{level}}
+* Every input that no stage drives here is held at its own stage's balanced output by a 1 H choke
+* and grounded for ac by 1 uF, so the operating point is the ring's and the loop stays open.
+.subckt quiet inp inn fromp fromn
+Lp fromn inp 1
+Ln fromp inn 1
+Cp inp 0 1u
+Cn inn 0 1u
+.ends quiet
 
-* stage under test
-Xdut inp inn auxp auxn outp outn im0 ia0 vload vcc 0 ring_stage
-XT0 im0 ia0 vmid vmid vbn 0 ring_tail
+* drivers: the stage before (main) and the stage two before (auxiliary)
+* The signal is a current into the driver's outputs, as its own pair would give. Driving the
+* driver's inputs instead moves the shared bias nets far more than its outputs in common mode.
+Xdrvm dmp dmn dxp dxn inp inn imdm iadm vload vcc 0 ring_stage
+XTdm imdm iadm vmid vmid vbn 0 ring_tail
+XQdm dmp dmn inp inn quiet
+XQdx dxp dxn inp inn quiet
+Xdrva dap dan dyp dyn auxp auxn imda iada vload vcc 0 ring_stage
+XTda imda iada vmid vmid vbn 0 ring_tail
+XQda dap dan auxp auxn quiet
+XQdy dyp dyn auxp auxn quiet
+ismp 0 inp dc 0 ac 0
+ismn 0 inn dc 0 ac 0
+isap 0 auxp dc 0 ac 0
+isan 0 auxn dc 0 ac 0
 
-* its loads: the next stage's main pair, the auxiliary pair two stages on, a tap and the kick devices
-Xnext outp outn quiet quiet n1p n1n im1 ia1 vload vcc 0 ring_stage
-XT1 im1 ia1 vmid vmid vbn 0 ring_tail
-Xafter quiet quiet outp outn n2p n2n im2 ia2 vload vcc 0 ring_stage
-XT2 im2 ia2 vmid vmid vbn 0 ring_tail
-Xtap outp outn tapp tapn vload vbn vmid vcc 0 ring_tap
-XCtapp tapp 0 cparasitic c=30f ; estimated buffer or divider input and wire
-XCtapn tapn 0 cparasitic c=30f
-XKp outp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XKn outn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+* the drivers' other loads: the auxiliary pair two on, a main pair, taps and kick devices
+Xlm lmp lmn inp inn lmop lmon imlm ialm vload vcc 0 ring_stage
+XTlm imlm ialm vmid vmid vbn 0 ring_tail
+XQlm lmp lmn lmop lmon quiet
+Xla auxp auxn lap lan laop laon imla iala vload vcc 0 ring_stage
+XTla imla iala vmid vmid vbn 0 ring_tail
+XQla lap lan laop laon quiet
+XPdm inp inn tdmp tdmn vload vbn vmid vcc 0 ring_tap
+XPda auxp auxn tdap tdan vload vbn vmid vcc 0 ring_tap
+XCtdmp tdmp 0 cparasitic c=10f
+XCtdmn tdmn 0 cparasitic c=10f
+XCtdap tdap 0 cparasitic c=10f
+XCtdan tdan 0 cparasitic c=10f
+XKinp inp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKinn inn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKauxp auxp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKauxn auxn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 
-* the first Newton pass from zero fails at ss_hot, and gmin stepping then reports a singular matrix
-.nodeset v(vbe)={{vbe}} v(rvbe)={{vbe}} v(vload)={vcc-0.9} v(vbn)=0.38 v(outp)={vcc-0.11} v(outn)={vcc-0.11}
-+ v(im0)={vcc-0.9} v(ia0)={vcc-0.9} v(im1)={vcc-0.9} v(ia1)={vcc-0.9} v(im2)={vcc-0.9} v(ia2)={vcc-0.9}
+* stage under test, in the place of stage 1
+Xdut inp inn auxp auxn outp outn imain iaux vload vcc 0 ring_stage
+XT imain iaux vmid vmid vbn 0 ring_tail
+
+* its loads: the next stage's main pair, the auxiliary pair two on, the tap into the main divider
+Xnext outp outn nqp nqn nop non imnx ianx vload vcc 0 ring_stage
+XTnx imnx ianx vmid vmid vbn 0 ring_tail
+XQnx nqp nqn nop non quiet
+Xafter aqp aqn outp outn aop aon imaf iaaf vload vcc 0 ring_stage
+XTaf imaf iaaf vmid vmid vbn 0 ring_tail
+XQaf aqp aqn aop aon quiet
+XPdut outp outn ph1p ph1n vload vbn vmid vcc 0 ring_tap
+XCph1p ph1p 0 cparasitic c=10f
+XCph1n ph1n 0 cparasitic c=10f
+Xhalf ph1p ph1n d2p d2n iref_main0 vcc 0 cml_div2
+XCd2p d2p 0 cparasitic c=8f
+XCd2n d2n 0 cparasitic c=8f
+XKoutp outp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKoutn outn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+
+{{nodeset}}
 
 .control
-op
-print v(outp) v(outn) v(vload) v(vbn) v(im0) v(ia0)
-ac dec {{points}} {{fstart}} {{fstop}}
-let dm = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let dm_re = real(dm)
-let dm_im = imag(dm)
-wrdata dm.dat dm_re dm_im
-alter @vinn[acphase] = 0
-alter @vauxp[acphase] = 0
-alter @vauxn[acphase] = 0
-ac dec {{points}} {{fstart}} {{fstop}}
-let cm = (v(outp) + v(outn)) / (v(inp) + v(inn))
-let cm_re = real(cm)
-let cm_im = imag(cm)
-wrdata cm.dat cm_re cm_im
+{{control}}
 .endc
 .end

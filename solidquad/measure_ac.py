@@ -2,9 +2,7 @@
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from solidquad.measure import MeasurementError  # noqa: F401
 
 
 def _sweep(frequency, gain):
@@ -67,6 +65,92 @@ def ring_loop_gains(frequency, dm_gain, cm_gain, stages=4, fmin=10e6, fmax=10e9)
         "dm_loop_gain": dm_loop,
         "cm_loop_gain_peak": cm_peak,
         "gain_ratio": dm_loop / cm_peak,
+    }
+
+
+def input_responses(out, first, second):
+    """Transfers of a two-input stage from each input, solved from two excitations.
+
+    Each argument holds one node voltage from both runs, shape (2, points):
+    out = h_first * first + h_second * second holds in every run.
+    """
+    arrays = [np.asarray(a, dtype=complex) for a in (out, first, second)]
+    if any(a.ndim != 2 or a.shape[0] != 2 for a in arrays) or len({a.shape for a in arrays}) != 1:
+        raise MeasurementError("each response needs two runs of one sweep")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasurementError("NaN or infinity in a response")
+    out, first, second = arrays
+    determinant = first[0] * second[1] - first[1] * second[0]
+    scale = np.maximum(np.abs(first[0] * second[1]), np.abs(first[1] * second[0]))
+    if np.any(np.abs(determinant) <= 1e-6 * scale) or np.any(scale == 0):
+        raise MeasurementError("the two excitations do not drive the inputs independently")
+    h_first = (out[0] * second[1] - out[1] * second[0]) / determinant
+    h_second = (first[0] * out[1] - first[1] * out[0]) / determinant
+    return h_first, h_second
+
+
+def loop_closures(frequency, gain, stages, tolerance_deg=5.0):
+    """(frequency, |gain|**stages) wherever the phase of gain**stages passes a whole turn.
+
+    The lowest point counts as the dc closure when its loop phase lies within
+    tolerance_deg of a whole turn, so a sweep must start well below every pole.
+    """
+    frequency, gain = _sweep(frequency, gain)
+    if int(stages) != stages or stages < 1:
+        raise MeasurementError(f"{stages!r} stages")
+    turns = stages * np.unwrap(np.angle(gain)) / (2 * np.pi)
+    magnitude = np.abs(gain) ** stages
+    found = []
+    if abs(turns[0] - np.round(turns[0])) * 360 <= tolerance_deg:
+        found.append((float(frequency[0]), float(magnitude[0])))
+    for k in range(frequency.size - 1):
+        low, high = sorted((turns[k], turns[k + 1]))
+        for whole in range(int(np.floor(low)) + 1, int(np.ceil(high))):
+            fraction = (whole - turns[k]) / (turns[k + 1] - turns[k])
+            log_f = np.log(frequency[k]) + fraction * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+            found.append((float(np.exp(log_f)), float(magnitude[k] + fraction * (magnitude[k + 1] - magnitude[k]))))
+    return found
+
+
+def strongest_closure(frequency, gain, stages):
+    """The closure of loop_closures with the largest loop gain, as (frequency, gain)."""
+    found = loop_closures(frequency, gain, stages)
+    if not found:
+        raise MeasurementError(f"the {stages}-stage loop never closes in the sweep")
+    return max(found, key=lambda item: item[1])
+
+
+def dual_path_loop_gains(frequency, dm_main, dm_aux, cm_main, cm_aux, stages=4):
+    """Differential loop gain at the oscillation frequency against the common-mode loops of a dual-path ring.
+
+    dm_main and dm_aux are the stage's differential output over its main and its
+    auxiliary input alone, cm_main and cm_aux the same for common mode. In the
+    differential ring the auxiliary input leads the main one by 180/stages degrees,
+    and the ring oscillates where the summed stage lags its main input by as much.
+    In common mode the auxiliary pairs close a two-stage loop and the main pairs
+    a loop of every stage, and the larger of the two is the peak.
+    """
+    if int(stages) != stages or stages < 4 or stages % 2:
+        raise MeasurementError(f"{stages!r} stages, a dual-path ring needs an even number of 4 or more")
+    frequency, dm_main = _sweep(frequency, dm_main)
+    lead = np.exp(1j * np.pi / stages)
+    summed = dm_main + _sweep(frequency, dm_aux)[1] * lead
+    fosc, magnitude = phase_crossing(frequency, summed, -180.0 / stages)
+    dm_loop = magnitude**stages
+    aux_hz, aux_loop = strongest_closure(frequency, _sweep(frequency, cm_aux)[1], 2)
+    main_hz, main_loop = strongest_closure(frequency, _sweep(frequency, cm_main)[1], stages)
+    peak = max(aux_loop, main_loop)
+    if peak <= 0:
+        raise MeasurementError("the common-mode loop gain is zero")
+    return {
+        "fosc_hz": fosc,
+        "dm_loop_gain": dm_loop,
+        "cm_aux_loop_gain": aux_loop,
+        "cm_aux_hz": aux_hz,
+        "cm_main_loop_gain": main_loop,
+        "cm_main_hz": main_hz,
+        "cm_loop_gain_peak": peak,
+        "gain_ratio": dm_loop / peak,
     }
 
 

@@ -180,3 +180,101 @@ def test_garbled_range_fails(low, high, target):
 def test_drift_margin_without_ranges_fails():
     with pytest.raises(MeasurementError):
         measure_ac.drift_margin([], 2.5)
+
+
+# two-input stage
+
+def test_input_responses_recover_both_transfers():
+    h_main, h_aux = single_pole(2.0, 2.5e9), 0.7 * single_pole(1.0, 1e9)
+    first = np.array([np.ones_like(F), 0.01 * np.ones_like(F)])
+    second = np.array([0.02j * np.ones_like(F), np.exp(0.3j) * np.ones_like(F)])
+    out = h_main * first + h_aux * second
+    found_main, found_aux = measure_ac.input_responses(out, first, second)
+    np.testing.assert_allclose(found_main, h_main, rtol=1e-9)
+    np.testing.assert_allclose(found_aux, h_aux, rtol=1e-9)
+    swapped_aux, swapped_main = measure_ac.input_responses(out, second, first)
+    np.testing.assert_allclose(swapped_main, h_main, rtol=1e-9)
+    np.testing.assert_allclose(swapped_aux, h_aux, rtol=1e-9)
+
+
+def test_input_responses_of_dependent_runs_fail():
+    first = np.array([np.ones_like(F), 2 * np.ones_like(F)])
+    second = 3 * first
+    with pytest.raises(MeasurementError):
+        measure_ac.input_responses(first + second, first, second)
+
+
+@pytest.mark.parametrize("bad", ["nan", "one run", "short"])
+def test_input_responses_of_garbled_runs_fail(bad):
+    first = np.array([np.ones_like(F), 0.01 * np.ones_like(F)])
+    second = np.array([0.01 * np.ones_like(F), np.ones_like(F)])
+    out = first + second
+    if bad == "nan":
+        out[1, 7] = np.nan
+    elif bad == "one run":
+        out = out[:1]
+    else:
+        out = out[:, :-1]
+    with pytest.raises(MeasurementError):
+        measure_ac.input_responses(out, first, second)
+
+
+# loop closures
+
+def test_three_pole_inverting_stage_closes_at_dc_and_at_root_three():
+    found = measure_ac.loop_closures(F, -single_pole(0.3, 1e8) / (1 + 1j * F / 1e8) ** 2, 2)
+    assert len(found) == 2
+    assert found[0] == (F[0], pytest.approx(0.09, rel=1e-3))
+    assert found[1][0] == pytest.approx(np.sqrt(3) * 1e8, rel=2e-3)
+    assert found[1][1] == pytest.approx(0.09 / 64, rel=2e-3)
+
+
+def test_loop_that_never_closes_fails():
+    with pytest.raises(MeasurementError):
+        measure_ac.strongest_closure(F, 0.5j * np.ones_like(F), 2)
+
+
+# dual-path ring
+
+def cubic(a0, fp, f=F):
+    return -a0 / (1 + 1j * f / fp) ** 3
+
+
+def test_dual_path_ring_of_known_stages():
+    result = measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(0.3, 1e9),
+                                             cubic(0.5, 2e9))
+    summed = 2.0 + np.exp(1j * np.pi / 4)
+    angle = np.pi / 4 + np.angle(summed)
+    assert result["fosc_hz"] == pytest.approx(1e9 * np.tan(angle), rel=2e-3)
+    assert result["dm_loop_gain"] == pytest.approx((abs(summed) * np.cos(angle)) ** 4, rel=5e-3)
+    assert result["cm_aux_loop_gain"] == pytest.approx(0.25, rel=1e-3)
+    assert result["cm_main_loop_gain"] == pytest.approx(0.3**4, rel=1e-3)
+    assert result["cm_loop_gain_peak"] == pytest.approx(0.25, rel=1e-3)
+    assert result["gain_ratio"] == pytest.approx(result["dm_loop_gain"] / result["cm_loop_gain_peak"], rel=1e-12)
+    assert result["gain_ratio"] == pytest.approx(16.0, rel=5e-3)
+
+
+def test_auxiliary_lagging_the_main_input_gives_another_answer():
+    right = measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(0.3, 1e9),
+                                            cubic(0.5, 2e9))
+    lagging = measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), -1j * single_pole(1.0, 1e9),
+                                              cubic(0.3, 1e9), cubic(0.5, 2e9))
+    assert lagging["fosc_hz"] < 0.8 * right["fosc_hz"]
+
+
+@pytest.mark.parametrize("aux, main, larger", [(0.5, 0.3, "aux"), (0.2, 0.7, "main")])
+def test_peak_is_the_larger_common_mode_loop_in_either_order(aux, main, larger):
+    result = measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(main, 1e9),
+                                             cubic(aux, 2e9))
+    expected = {"aux": aux**2, "main": main**4}
+    assert result["cm_loop_gain_peak"] == pytest.approx(expected[larger], rel=1e-3)
+    assert result["cm_loop_gain_peak"] == pytest.approx(max(expected.values()), rel=1e-3)
+
+
+def test_dual_path_ring_needs_an_even_ring_and_equal_sweeps():
+    with pytest.raises(MeasurementError):
+        measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(0.3, 1e9),
+                                        cubic(0.5, 2e9), stages=3)
+    with pytest.raises(MeasurementError):
+        measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(0.3, 1e9),
+                                        cubic(0.5, 2e9, F[:-1]))
