@@ -17,7 +17,7 @@ PARTS = ["ring_tail", "ring_dac", "ring_replica", "ring_tap"]
 
 STAGES = 4
 TARGET_GHZ = 2.5
-PROBE_BANDS = [0, 21, 42, 63]
+PROBE_BANDS = [0, 63]
 POINTS = 40
 FSTART = 1e3
 FSTOP = 20e9
@@ -34,12 +34,12 @@ RING_NODES = ["inp", "inn", "auxp", "auxn", "outp", "outn", "dmp", "dmn", "dxp",
 TAIL_NODES = ["imain", "iaux", "imdm", "iadm", "imda", "iada", "imlm", "ialm", "imla", "iala", "imnx", "ianx", "imaf",
               "iaaf"]
 
-# excitations: (name, sources at 0.1 mA, source turned by 180 degrees)
+# Each sweep drives one input pair differentially and the other in common mode, because the symmetric
+# bench keeps the two modes apart and every operating point before a sweep costs seconds at ss_hot.
+# (name, sources at 0.1 mA, source turned by 180 degrees)
 RUNS = [
-    ("dm_main", ["ismp", "ismn"], "ismn"),
-    ("dm_aux", ["isap", "isan"], "isan"),
-    ("cm_main", ["ismp", "ismn"], None),
-    ("cm_aux", ["isap", "isan"], None),
+    ("main_dm", ["ismp", "ismn", "isap", "isan"], "ismn"),
+    ("aux_dm", ["ismp", "ismn", "isap", "isan"], "isan"),
 ]
 SOURCES = ["ismp", "ismn", "isap", "isan"]
 PROBES = {"main": ("inp", "inn"), "aux": ("auxp", "auxn"), "out": ("outp", "outn")}
@@ -56,11 +56,11 @@ def subcircuit_ports(text, name):
     return match.group(1).replace("+", " ").lower().split()
 
 
-def parts_text(netlist_text):
-    """The ring's tail, dac, replica and tap, copied from cells/ring.sp unless the netlist has them."""
+def parts_text(netlist_text, names=tuple(PARTS)):
+    """Subcircuits of cells/ring.sp that the netlist lacks, copied from that file."""
     text = (CELLS / "ring.sp").read_text()
     blocks = []
-    for name in PARTS:
+    for name in names:
         if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
             continue
         match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -70,34 +70,35 @@ def parts_text(netlist_text):
     return "\n\n".join(blocks)
 
 
-def bias_text(netlist_text):
-    """The bias cell, its pins that no block here takes ending in diodes like their own."""
+def bias_text(netlist_text, pins=None):
+    """The bias cell with pins (port: net), its pins that no block here takes ending in diodes like their own."""
+    pins = BIAS_PINS if pins is None else pins
     ports = subcircuit_ports(netlist_text, "bias")
     nets, loads = [], []
     for port in ports:
-        if port in BIAS_PINS:
-            nets.append(BIAS_PINS[port])
+        if port in pins:
+            nets.append(pins[port])
         elif port.startswith("iref_"):
             nets.append(port)
             loads.append(f"XN{port} {port} {port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u")
         else:
-            raise ngspice.SimulationError(f"the bias cell has a pin {port} that the cell bench does not know")
-    missing = set(BIAS_PINS) - set(ports)
+            raise ngspice.SimulationError(f"the bias cell has a pin {port} that the bench does not know")
+    missing = set(pins) - set(ports)
     if missing:
         raise ngspice.SimulationError(f"the bias cell lacks {sorted(missing)}")
     return "\n".join(["Xbias " + " ".join(nets) + " bias", *loads])
 
 
-def bias_nodeset(corner, folder):
-    """Node voltages of the bias cell solved alone, as .nodeset lines for a deck that holds it as Xbias.
-
-    Decks with the bias cell and ring or divider blocks find no operating point from scratch, while the
-    bias cell alone converges at once, and from its solution the whole deck does too.
-    """
+def bias_solution(corner, folder):
+    """The bias cell solved alone: its node voltages, named as in a deck that holds it as Xbias, and the
+    current out of each reference pin into a diode load."""
     netlist_text = corner["netlist"].read_text()
     ports = subcircuit_ports(netlist_text, "bias")
-    loads = [f"XN{port} {port} {port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
-             for port in ports if port.startswith("iref_")]
+    loads = []
+    for port in ports:
+        if port.startswith("iref_"):
+            loads += [f"Vsense_{port} {port} load_{port} 0",
+                      f"XN{port} load_{port} load_{port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"]
     nets = ["0" if port == "gnd" else port for port in ports]
     deck = "\n".join([
         "solidquad bias cell alone, starting values",
@@ -114,16 +115,50 @@ def bias_nodeset(corner, folder):
     ]) + "\n"
     folder = pathlib.Path(folder)
     ngspice.run(deck, folder, "bias_op")
-    values = {}
+    values, currents = {}, {}
     for line in (folder / "bias_op.txt").read_text().splitlines():
         name, _, value = line.partition("=")
         name = name.strip().lower()
-        if value and (name.startswith("xbias.") or name in ("vmid", "vswing")) and "#" not in name:
+        if not value:
+            continue
+        if name.startswith("vsense_") and name.endswith("#branch"):
+            currents[name[len("vsense_"):-len("#branch")]] = float(value)
+        elif (name.startswith("xbias.") or name in ("vmid", "vswing")) and "#" not in name:
             values[name] = float(value)
-    if "vmid" not in values:
+    if "vmid" not in values or "vswing" not in values:
         raise ngspice.SimulationError(f"{folder / 'bias_op.txt'} holds no bias solution")
-    items = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
+    return values, currents
+
+
+def bias_stand_in(values, currents, pins):
+    """Sources at the bias cell's own solution, for solving the rest of a deck on its own."""
+    lines = [f"Vhold_{name} {pins[name]} 0 {values[name]:.6f}" for name in ("vmid", "vswing")]
+    for port, net in pins.items():
+        if port.startswith("iref_"):
+            if port not in currents:
+                raise ngspice.SimulationError(f"the bias solution has no current for {port}")
+            lines.append(f"Ihold_{port} vcc {net} {currents[port]:.6e}")
+    return "\n".join(lines)
+
+
+def nodeset_lines(values):
+    items = [f"v({name})={value:.8g}" for name, value in sorted(values.items())]
     return "\n".join(".nodeset " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
+
+
+def merged_start(corner, folder, render, pins, guess=""):
+    """A nodeset for a deck with the bias cell, merged from the bias cell solved alone and the rest of
+    the deck solved with the bias cell's pins held at that solution.
+
+    Such decks find no operating point from scratch, nor from the bias solution alone at ff_cold,
+    while both halves converge. render(bias, nodeset, control) gives the deck's text.
+    """
+    folder = pathlib.Path(folder)
+    values, currents = bias_solution(corner, folder)
+    ngspice.run(render(bias_stand_in(values, currents, pins), guess, "op\nprint all > rest_op.txt"), folder,
+                "rest_op")
+    rest = solution(folder / "rest_op.txt")
+    return nodeset_lines({**rest, **values})
 
 
 def nodeset(vcc):
@@ -143,24 +178,24 @@ def control():
         lines.append(sweep)
         columns = []
         for probe, (positive, negative) in PROBES.items():
-            if name.startswith("dm"):
-                lines.append(f"let {probe} = v({positive}) - v({negative})")
-            else:
-                lines.append(f"let {probe} = (v({positive}) + v({negative})) / 2")
-            lines.append(f"let {probe}_re = real({probe})")
-            lines.append(f"let {probe}_im = imag({probe})")
-            columns += [f"{probe}_re", f"{probe}_im"]
+            lines.append(f"let dm_{probe} = v({positive}) - v({negative})")
+            lines.append(f"let cm_{probe} = (v({positive}) + v({negative})) / 2")
+            for mode in ("dm", "cm"):
+                lines.append(f"let {mode}_{probe}_re = real({mode}_{probe})")
+                lines.append(f"let {mode}_{probe}_im = imag({mode}_{probe})")
+                columns += [f"{mode}_{probe}_re", f"{mode}_{probe}_im"]
         lines.append(f"wrdata {name}.dat " + " ".join(columns))
     return "\n".join(lines)
 
 
 def read_run(path):
     data = ngspice.read_wrdata(path)
-    return data["frequency"], {probe: data[f"{probe}_re"] + 1j * data[f"{probe}_im"] for probe in PROBES}
+    return data["frequency"], {f"{mode}_{probe}": data[f"{mode}_{probe}_re"] + 1j * data[f"{mode}_{probe}_im"]
+                               for mode in ("dm", "cm") for probe in PROBES}
 
 
-def solution_nodeset(path):
-    """Every named node of a 'print all' operating point, as .nodeset lines.
+def solution(path):
+    """Every named node of a 'print all' operating point.
 
     The dac's leg drains are left out, because they sit at 0 or 0.45 V by their band bit, and a start
     with every bit the other way sends Newton into gmin stepping.
@@ -168,26 +203,32 @@ def solution_nodeset(path):
     path = pathlib.Path(path)
     if not path.exists():
         raise ngspice.SimulationError(f"{path} was not written")
-    items = []
+    values = {}
     for line in path.read_text().splitlines():
         name, _, value = line.partition("=")
         name = name.strip().lower()
-        if not value or not name or "#" in name or name in ("vcc", "vdd") or name.startswith("band"):
+        if not value or not name or "#" in name or name in ("vcc", "vdd", "0") or name.startswith("band"):
             continue
-        if not re.fullmatch(r"xd\.d\d", name):
-            items.append(f"v({name})={float(value):.8g}")
-    if not items:
+        if not re.fullmatch(r"(xd\.)?d\d", name):
+            values[name] = float(value)
+    if not values:
         raise ngspice.SimulationError(f"{path} holds no node voltages")
-    return "\n".join(".nodeset " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
+    return values
 
 
-def deck(corner, band, start, control_text):
+def deck(corner, band, start, control_text, bias=None):
+    """The bench deck; with bias given (a stand-in for the bias cell) it keeps ngspice's own gmin stepping.
+
+    Newton from a complete nodeset fails at ss_hot on the npn13G2 thermal limit, and gmin stepping fails
+    after it, while source stepping converges, so the whole deck skips gmin stepping.
+    """
     netlist_text = corner["netlist"].read_text()
     return ngspice.render(TEMPLATE, {
+        "options": ".options gminsteps=0" if bias is None else "",
         "header": corner["header"],
         "netlist": corner["netlist"],
         "parts": parts_text(netlist_text),
-        "bias": bias_text(netlist_text),
+        "bias": bias_text(netlist_text) if bias is None else bias,
         **{f"band{k}": corner["vdd"] if (band >> k) & 1 else 0 for k in range(6)},
         "nodeset": start,
         "control": control_text,
@@ -195,11 +236,12 @@ def deck(corner, band, start, control_text):
 
 
 def first_point(corner, band, folder):
-    """The whole bench's operating point, from the bias cell's own solution and the ring's balanced state."""
+    """The whole bench's operating point, from merged starting values."""
     folder = pathlib.Path(folder)
-    start = bias_nodeset(corner, folder) + "\n" + nodeset(corner["vcc"])
+    start = merged_start(corner, folder, lambda bias, guess, text: deck(corner, band, guess, text, bias),
+                            BIAS_PINS, nodeset(corner["vcc"]))
     ngspice.run(deck(corner, band, start, "op\nprint all > op.txt"), folder, "first_point")
-    return solution_nodeset(folder / "op.txt")
+    return nodeset_lines(solution(folder / "op.txt"))
 
 
 def simulate(corner, band, folder, start):
@@ -219,13 +261,12 @@ def simulate(corner, band, folder, start):
         frequency = f
     gains = {}
     for mode in ("dm", "cm"):
-        runs = [responses[f"{mode}_main"], responses[f"{mode}_aux"]]
-        stacked = {probe: np.array([run[probe] for run in runs]) for probe in PROBES}
+        stacked = {probe: np.array([responses[name][f"{mode}_{probe}"] for name, _, _ in RUNS]) for probe in PROBES}
         gains[f"{mode}_main"], gains[f"{mode}_aux"] = measure_ac.input_responses(
             stacked["out"], stacked["main"], stacked["aux"])
     result = measure_ac.dual_path_loop_gains(frequency, gains["dm_main"], gains["dm_aux"], gains["cm_main"],
                                              gains["cm_aux"], stages=STAGES)
-    return result, solution_nodeset(folder / "op.txt")
+    return result, nodeset_lines(solution(folder / "op.txt"))
 
 
 def main():

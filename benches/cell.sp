@@ -84,6 +84,8 @@ XKoutn outn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=1
 
 {{nodeset}}
 
+{{options}}
+
 .control
 {{control}}
 .endc
