@@ -132,7 +132,7 @@ def bias_solution(corner, folder):
 
 def bias_stand_in(values, currents, pins):
     """Sources at the bias cell's own solution, for solving the rest of a deck on its own."""
-    lines = [f"Vhold_{name} {pins[name]} 0 {values[name]:.6f}" for name in ("vmid", "vswing")]
+    lines = [f"Vhold_{name} {pins[name]} 0 {values[name]:.6f}" for name in ("vmid", "vswing") if name in pins]
     for port, net in pins.items():
         if port.startswith("iref_"):
             if port not in currents:
@@ -141,9 +141,9 @@ def bias_stand_in(values, currents, pins):
     return "\n".join(lines)
 
 
-def nodeset_lines(values):
+def nodeset_lines(values, card=".nodeset"):
     items = [f"v({name})={value:.8g}" for name, value in sorted(values.items())]
-    return "\n".join(".nodeset " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
+    return "\n".join(f"{card} " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
 
 
 def merged_start(corner, folder, render, pins, guess=""):

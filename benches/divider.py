@@ -1,17 +1,21 @@
 import pathlib
+import re
 import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError, crossings  # noqa: E402
 from solidquad.measure_div import division_ratio, divides_exactly  # noqa: E402
+import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "divider.sp"
 KIT_CELLS = ["sg13g2_inv_1"]
+RING_PARTS = ["ring_dac", "ring_replica", "ring_tap", "ring_midlevel"]
 
 LADDER_GHZ = [1.2, 2.3, 2.5, 2.7, 4.5]
 BALANCED_GHZ = 2.5
@@ -29,38 +33,66 @@ STEPS_PER_CYCLE = 50
 
 # With steps above 8 ps a NaN reaches the npn13G2 thermal limiting and the transient dies with a
 # time step too small, so the step is capped there even where 50 a cycle would allow more. The
-# common-mode point does so at ff_cold even at 8 ps and runs at 5 ps everywhere. A point that
-# still stops is run once more at RETRY_STEP.
+# common-mode point runs at 5 ps, because the mode chain there counts a tap swing of tens of mV
+# about its threshold, and at 8 ps its count at tt moved from 8 to 10. A point that still stops
+# is run once more at RETRY_STEP.
 LONGEST_STEP = 8e-12
 COMMON_MODE_STEP = 5e-12
 RETRY_STEP = 4e-12
 
-# driver gate drive, around vbase = vcc - 0.5 V
+# ring-node clock edges; the tap currents follow the band that puts the ring near 2.5 GHz at tt
 EDGE = 30e-12
-GATE_SWING = 0.4
+BAND = 28
 
-TAPS = ["ph1p", "ph1n", "ph3p", "ph3n"]
+CLOCKS = ["src1p", "src1n", "src3p", "src3n"]
+BIAS_PINS = {"iref_ring": "iref_ring", "vmid": "vmid", "vswing": "vswing", "vcc": "vcc", "gnd": "0",
+             **{f"iref_{chain}{k}": f"iref_{chain}{k}" for chain in ("main", "mode") for k in range(3)}}
+SENSES = [f"vs{chain}{k}" for chain in ("main", "mode") for k in range(3)]
 
-# bias stand-in, the reference currents of one chain scaled like a Vbe/R current
-REFERENCE_CURRENTS = [80e-6, 50e-6, 30e-6]
-BIAS_SCALE = {"tt": 1.0, "ss_hot": 0.77, "ff_cold": 1.2}
+# instances of the deck on either side of the taps, for solving each side alone
+RING_SIDE = r"(xd|xr|xcvbn|xcvload|vb\d|vsrc\w+|rs\w+|xcin\w+|xp\d|xm)"
+CHAIN_SIDE = r"(vmain|vmode|vs(main|mode)\d|xmain|xmode|xload\w+|xcfb|xcmode)"
+HELD_TAPS = ["ph1p", "ph1n", "ph3p", "ph3n", "phmid"]
 
 
 def log(*parts):
     print(*parts, file=sys.stderr)
 
 
-def gate_levels(vcc):
-    centre = vcc - 0.5
-    return centre - GATE_SWING / 2, centre + GATE_SWING / 2
+def without(text, pattern):
+    """Deck text less the element lines whose names match pattern."""
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if not (words and re.fullmatch(pattern, words[0].lower())):
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
-def pulse(frequency, vcc, inverted=False):
-    low, high = gate_levels(vcc)
-    if inverted:
-        low, high = high, low
-    period = 1 / frequency
-    return f"[ {low:.4f} {high:.4f} 0 {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g} ]"
+def starting_values(corner, folder, render, solved):
+    """Initial conditions merged from three solutions: the bias cell alone, the ring side (dac, replica,
+    taps and mid-level) fed from the bias solution, and the chains fed from both with their taps held.
+
+    The whole deck has no operating point from scratch, nor with these values as a nodeset, while each
+    of the three parts converges, and so does the whole with them held as initial conditions.
+    render(bias, nodeset, control) gives the deck's text, and solved is the bias cell's own solution.
+    """
+    values, currents = solved
+    chain_pins = {pin: net for pin, net in BIAS_PINS.items() if pin.startswith(("iref_main", "iref_mode"))}
+    ring_pins = {pin: net for pin, net in BIAS_PINS.items() if pin not in chain_pins}
+    guess = f".nodeset v(vload)={corner['vcc'] - 0.9:.4f} v(vbn)=0.38"
+    ring_deck = without(render(cell.bias_stand_in(values, currents, ring_pins), guess, "op\nprint all > ring_op.txt"),
+                        CHAIN_SIDE)
+    ngspice.run(ring_deck, folder, "ring_op")
+    ring = cell.solution(folder / "ring_op.txt")
+
+    # every pin left without its receiver would float under its current source
+    holds = [f"Vhold_{tap} {tap} 0 {ring[tap]:.6f}" for tap in HELD_TAPS]
+    chain_deck = render(cell.bias_stand_in(values, currents, chain_pins) + "\n" + "\n".join(holds), "",
+                        "op\nprint all > chain_op.txt")
+    ngspice.run(without(chain_deck, RING_SIDE), folder, "chain_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    chains = cell.solution(folder / "chain_op.txt")
+    return cell.nodeset_lines({**chains, **ring, **values}, ".ic")
 
 
 def stop_time(frequency):
@@ -74,45 +106,62 @@ def runs():
     return plan
 
 
-def control(name, frequency, drive, vcc, step):
+def clock_sources(frequency, drive, swing):
+    """Pulse sources between vcc and vcc - swing, the n clocks inverted unless in common mode."""
+    period = 1 / frequency
     lines = []
-    for tap in TAPS:
-        # in common mode every tap moves with ph1p
-        inverted = drive == "balanced" and tap.endswith("n")
-        lines.append(f"alter @v{tap}[pulse] = {pulse(frequency, vcc, inverted)}")
-    lines.append(f"tran {step:.4g} {stop_time(frequency):.6g} 0 {step:.4g}")
-    lines.append(f"wrdata {name}.dat v(ph1p) v(ph3p) v(phmid) v(fb) v(mode) i(vmain) i(vmode)")
+    for source in CLOCKS:
+        low, high = f"{{vcc-{swing:.4f}}}", "{vcc}"
+        if drive == "balanced" and source.endswith("n"):
+            low, high = high, low
+        lines.append(f"v{source} {source} 0 pulse({low} {high} 0 {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} "
+                     f"{period:.6g})")
     return "\n".join(lines)
+
+
+def control(name, frequency, step):
+    currents = " ".join(f"i({source})" for source in ["vmain", "vmode", *SENSES])
+    return "\n".join([
+        f"tran {step:.4g} {stop_time(frequency):.6g} 0 {step:.4g}",
+        f"wrdata {name}.dat v(ph1p) v(ph3p) v(phmid) v(fb) v(mode) v(in1p) v(in3p) {currents}",
+    ])
 
 
 def simulate(corner, folder, plan):
     """Waveforms of every run in plan, each from its own ngspice session."""
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    netlist_text = corner["netlist"].read_text()
     kitcells = folder / "kitcells.spice"
-    kitcells.write_text(ngspice.kit_cells(KIT_CELLS, corner["netlist"].read_text()))
-    low, high = gate_levels(corner["vcc"])
-    period = 1 / (BALANCED_GHZ * 1e9)
+    kitcells.write_text(ngspice.kit_cells(KIT_CELLS, netlist_text))
     values = {
         "header": corner["header"],
         "netlist": corner["netlist"],
+        "parts": cell.parts_text(netlist_text, RING_PARTS),
         "kitcells": kitcells,
-        "low": f"{low:.4f}",
-        "high": f"{high:.4f}",
-        "edge": f"{EDGE:.3g}",
-        "width": f"{period / 2 - EDGE:.6g}",
-        "period": f"{period:.6g}",
+        **{f"band{k}": corner["vdd"] if (BAND >> k) & 1 else 0 for k in range(6)},
     }
-    for index, current in enumerate(REFERENCE_CURRENTS):
-        values[f"iref{index}"] = f"{current * BIAS_SCALE[corner['name']]:.4g}"
+
+    def render(bias, nodeset, control_text, clocks):
+        return ngspice.render(TEMPLATE, values | {
+            "bias": bias, "nodeset": nodeset, "control": control_text, "clocks": clocks,
+        })
+
+    # starting values with the clocks at rest at their first levels, p low and n high
+    solved = cell.bias_solution(corner, folder)
+    swing = corner["vcc"] - solved[0]["vswing"]
+    start = starting_values(corner, folder, lambda bias, nodeset, text: render(
+        bias, nodeset, text, clock_sources(BALANCED_GHZ * 1e9, "balanced", swing)), solved)
+    bias = cell.bias_text(netlist_text, BIAS_PINS)
 
     waves = {}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, frequency, drive in plan:
         step = min(1 / (STEPS_PER_CYCLE * frequency), COMMON_MODE_STEP if drive == "common" else LONGEST_STEP)
 
         # a run that dies on a NaN gets one more try at RETRY_STEP
         for attempt in range(2):
-            deck = ngspice.render(TEMPLATE, values | {"control": control(name, frequency, drive, corner["vcc"], step)})
+            deck = render(bias, start, control(name, frequency, step), clock_sources(frequency, drive, swing))
             try:
                 ngspice.run(deck, folder, name, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
                 break
@@ -167,6 +216,39 @@ def chains(wave, vdd, frequency):
     return edges
 
 
+def clock_edges(wave, node, frequency):
+    """Rising edges of a clock at a tap input, against the middle of its own swing."""
+    t = wave["time"]
+    v = wave[f"v({node})"]
+    low, high = float(np.min(v)), float(np.max(v))
+    edges = crossings(t, v, (low + high) / 2, hysteresis=0.3 * (high - low))
+    expected = (t[-1] - t[0]) * frequency
+    if abs(edges.size - expected) > 2:
+        raise MeasurementError(f"{node}: {edges.size} rising edges where about {expected:.0f} were driven")
+    return edges
+
+
+def common_chains(wave, vdd, frequency):
+    """(clock edges, output edges) of the main and the mode chain with the taps driven in common mode.
+
+    The ring's tap rejects common mode, so the cycles are counted at the tap inputs.
+    """
+    edges = {}
+    for chain, node, output in [("main", "in1p", "fb"), ("mode", "in3p", "mode")]:
+        clocks = clock_edges(wave, node, frequency)
+        edges[chain] = (clocks, output_edges(wave, output, vdd, clocks))
+    return edges
+
+
+def chain_current(wave, chain, window):
+    """Mean vcc current (A) of a chain with its three reference currents."""
+    t = wave["time"]
+    total = measure_clock.mean_current(t, wave[f"i(v{chain})"], window)
+    for k in range(3):
+        total += measure_clock.mean_current(t, wave[f"i(vs{chain}{k})"], window)
+    return total
+
+
 def ladder_range(passed):
     """Lowest and highest ladder frequency of the unbroken passing run through BALANCED_GHZ."""
     centre = LADDER_GHZ.index(BALANCED_GHZ)
@@ -199,13 +281,12 @@ def main():
             figures["mode_count"] = count(*edges["mode"])
             t = waves[name]["time"]
             window = (SETTLE, t[-1])
-            figures["divider_ma"] = 1e3 * measure_clock.mean_current(t, waves[name]["i(vmain)"], window)
-            mode_ma = 1e3 * measure_clock.mean_current(t, waves[name]["i(vmode)"], window)
-            log(f"mode chain vcc current {mode_ma:.3f} mA")
+            figures["divider_ma"] = 1e3 * chain_current(waves[name], "main", window)
+            log(f"mode chain vcc current {1e3 * chain_current(waves[name], 'mode', window):.3f} mA")
 
     figures["fmin_ghz"], figures["fmax_ghz"] = ladder_range(passed)
 
-    edges = chains(waves["common"], vdd, COMMON_MODE_GHZ * 1e9)
+    edges = common_chains(waves["common"], vdd, COMMON_MODE_GHZ * 1e9)
     figures["cm_count_main"] = count(*edges["main"])
     figures["cm_count_mode"] = count(*edges["mode"])
 

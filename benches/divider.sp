@@ -1,6 +1,7 @@
 * solidquad divider testbench
 .include {{header}}
 .include {{netlist}}
+{{parts}}
 .include $ROOT/cells/divider_main.sp
 .include $ROOT/cells/divider_mode.sp
 .include {{kitcells}}
@@ -11,53 +12,58 @@ vmode vcc_mode 0 {vcc}
 vbench vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* bias currents, scaled for the corner like the bias block's Vbe/R currents
-imain0 vcc_main iref_main0 {{iref0}}
-imain1 vcc_main iref_main1 {{iref1}}
-imain2 vcc_main iref_main2 {{iref2}}
-imode0 vcc_mode iref_mode0 {{iref0}}
-imode1 vcc_mode iref_mode1 {{iref1}}
-imode2 vcc_mode iref_mode2 {{iref2}}
+* bias cell, the ring's dac and load replica
+{{bias}}
+vb5 band5 0 {{band5}}
+vb4 band4 0 {{band4}}
+vb3 band3 0 {{band3}}
+vb2 band2 0 {{band2}}
+vb1 band1 0 {{band1}}
+vb0 band0 0 {{band0}}
+XD iref_ring band5 band4 band3 band2 band1 band0 vbn vmid vcc 0 ring_dac
+XR vswing vload vbn vmid vcc 0 ring_replica
+XCvbn vbn 0 cparasitic c=20f
+XCvload vload 0 cparasitic c=20f
 
-* tap drivers
-* Each tap comes from its own CML pair, so that the bench can drive a tap pair differentially or in
-* common mode. Loads and tail give the ring's 0.3 V swing below vcc. The gates sit 0.5 V below vcc
-* to keep the off device under 1.6 V Vce.
-vbase vbase 0 {vcc-0.5}
-vph1p gph1p 0 pulse({{low}} {{high}} 0 {{edge}} {{edge}} {{width}} {{period}})
-vph1n gph1n 0 pulse({{high}} {{low}} 0 {{edge}} {{edge}} {{width}} {{period}})
-vph3p gph3p 0 pulse({{low}} {{high}} 0 {{edge}} {{edge}} {{width}} {{period}})
-vph3n gph3n 0 pulse({{high}} {{low}} 0 {{edge}} {{edge}} {{width}} {{period}})
-.subckt tapdriver gate tap vbase vcc gnd
-rsource gate base 50
-XQtap tap base tail gnd npn13G2 Nx=2
-XQother other vbase tail gnd npn13G2 Nx=2
-rtap vcc tap 375
-rother vcc other 375
-itail tail gnd 0.8m
-.ends tapdriver
-Xdph1p gph1p ph1p vbase vcc 0 tapdriver
-Xdph1n gph1n ph1n vbase vcc 0 tapdriver
-Xdph3p gph3p ph3p vbase vcc 0 tapdriver
-Xdph3n gph3n ph3n vbase vcc 0 tapdriver
+* reference currents into the chains, each through a current sense
+vsmain0 main_ref0 iref_main0 0
+vsmain1 main_ref1 iref_main1 0
+vsmain2 main_ref2 iref_main2 0
+vsmode0 mode_ref0 iref_mode0 0
+vsmode1 mode_ref1 iref_mode1 0
+vsmode2 mode_ref2 iref_mode2 0
 
-* replica mid-level, half the tail through the same load
-rmid vcc phmid 375
-imid phmid 0 0.4m
-cmid phmid 0 0.5p
+* clocks at the level and swing of a ring node, through the 0.6 k of a stage load at full current
+{{clocks}}
+rs1p src1p in1p 620
+rs1n src1n in1n 620
+rs3p src3p in3p 620
+rs3n src3n in3n 620
+XCin1p in1p 0 cparasitic c=20f
+XCin1n in1n 0 cparasitic c=20f
+XCin3p in3p 0 cparasitic c=20f
+XCin3n in3n 0 cparasitic c=20f
+
+* the ring's own tap drivers and mid-level
+XP1 in1p in1n ph1p ph1n vload vbn vmid vcc 0 ring_tap
+XP3 in3p in3n ph3p ph3n vload vbn vmid vcc 0 ring_tap
+XM phmid vload vbn vmid vcc 0 ring_midlevel
+XCph1p ph1p 0 cparasitic c=10f
+XCph1n ph1n 0 cparasitic c=10f
+XCph3p ph3p 0 cparasitic c=10f
+XCph3n ph3n 0 cparasitic c=10f
 
 * chains and their loads
-Xmain ph1p ph1n fb iref_main0 iref_main1 iref_main2 vcc_main vdd 0 divider_main
-Xmode ph3p ph3n phmid mode vdd iref_mode0 iref_mode1 iref_mode2 vcc_mode vdd 0 divider_mode
+Xmain ph1p ph1n fb main_ref0 main_ref1 main_ref2 vcc_main vdd 0 divider_main
+Xmode ph3p ph3n phmid mode vdd mode_ref0 mode_ref1 mode_ref2 vcc_mode vdd 0 divider_mode
 Xloadfb fbload fb vdd 0 sg13g2_inv_1
 Xloadmode modeload mode vdd 0 sg13g2_inv_1
 XCfb fb 0 cparasitic c=10f
 XCmode mode 0 cparasitic c=10f
 
-* A first Newton pass from zero lands on NaN in this deck and can leave the operating point
-* unsolved, so the operating point starts with gmin stepping.
-.options method=trap noopiter
+{{nodeset}}
 
+.options method=trap
 .control
 {{control}}
 .endc
