@@ -168,9 +168,9 @@ def nodeset(vcc):
     return "\n".join(".nodeset " + " ".join(items[k : k + 8]) for k in range(0, len(items), 8))
 
 
-def control():
+def control(keep_point):
     sweep = f"ac dec {POINTS} {FSTART:g} {FSTOP:g}"
-    lines = ["op", "print all > op.txt"]
+    lines = ["op", "print all > op.txt"] if keep_point else []
     for name, driven, turned in RUNS:
         for source in SOURCES:
             lines.append(f"alter @{source}[acmag] = {1e-4 if source in driven else 0}")
@@ -235,22 +235,20 @@ def deck(corner, band, start, control_text, bias=None):
     })
 
 
-def first_point(corner, band, folder):
-    """The whole bench's operating point, from merged starting values."""
-    folder = pathlib.Path(folder)
-    start = merged_start(corner, folder, lambda bias, guess, text: deck(corner, band, guess, text, bias),
-                            BIAS_PINS, nodeset(corner["vcc"]))
-    ngspice.run(deck(corner, band, start, "op\nprint all > op.txt"), folder, "first_point")
-    return nodeset_lines(solution(folder / "op.txt"))
+def first_start(corner, band, folder):
+    """Starting values merged from the bias cell alone and the rest of the bench fed from its solution."""
+    return merged_start(corner, folder, lambda bias, guess, text: deck(corner, band, guess, text, bias),
+                        BIAS_PINS, nodeset(corner["vcc"]))
 
 
-def simulate(corner, band, folder, start):
-    """Loop gains of the stage in its ring surroundings at one band, with vctrl at vmid, and its operating point.
+def simulate(corner, band, folder, start, keep_point=True):
+    """Loop gains of the stage in its ring surroundings at one band, with vctrl at vmid, and with keep_point
+    its operating point as a nodeset for the next band.
 
     start is a nodeset near the solution, so that the operating point before each sweep converges directly.
     """
     folder = pathlib.Path(folder)
-    ngspice.run(deck(corner, band, start, control()), folder, "cell")
+    ngspice.run(deck(corner, band, start, control(keep_point)), folder, "cell")
 
     responses = {}
     frequency = None
@@ -266,7 +264,7 @@ def simulate(corner, band, folder, start):
             stacked["out"], stacked["main"], stacked["aux"])
     result = measure_ac.dual_path_loop_gains(frequency, gains["dm_main"], gains["dm_aux"], gains["cm_main"],
                                              gains["cm_aux"], stages=STAGES)
-    return result, nodeset_lines(solution(folder / "op.txt"))
+    return result, nodeset_lines(solution(folder / "op.txt")) if keep_point else None
 
 
 def main():
@@ -274,7 +272,7 @@ def main():
     folder = corner["dir"] / "cell"
 
     # each band starts from the solution of the one before
-    start = first_point(corner, PROBE_BANDS[0], folder / "start")
+    start = first_start(corner, PROBE_BANDS[0], folder / "start")
     probes = []
     for band in PROBE_BANDS:
         result, start = simulate(corner, band, folder / f"band{band}", start)
@@ -283,7 +281,7 @@ def main():
     if np.any(np.diff(probes) <= 0):
         raise MeasurementError("small-signal fosc does not rise with band")
     band = int(np.clip(round(np.interp(TARGET_GHZ, probes, PROBE_BANDS)), 0, 63))
-    result, _ = simulate(corner, band, folder / "lock", start)
+    result, _ = simulate(corner, band, folder / "lock", start, keep_point=False)
     log(f"band {band}, vctrl at vmid")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -33,9 +33,8 @@ STEPS_PER_CYCLE = 50
 
 # With steps above 8 ps a NaN reaches the npn13G2 thermal limiting and the transient dies with a
 # time step too small, so the step is capped there even where 50 a cycle would allow more. The
-# common-mode point runs at 5 ps, because the mode chain there counts a tap swing of tens of mV
-# about its threshold, and at 8 ps its count at tt moved from 8 to 10. A point that still stops
-# is run once more at RETRY_STEP.
+# common-mode point runs at 5 ps, which the first cut needed at ff_cold to avoid that NaN. A point
+# that still stops is run once more at RETRY_STEP.
 LONGEST_STEP = 8e-12
 COMMON_MODE_STEP = 5e-12
 RETRY_STEP = 4e-12

@@ -25,7 +25,7 @@ cm_aux_ghz          4.84      4.29      5.00
 cm_main_loop_gain   2.63e-6   1.60e-6   4.02e-6
 cm_main_ghz         5.86      5.22      6.16
 gain_ratio          17472     5382      39576
-ngspice CPU         15.4 s    59.6 s    16.7 s
+ngspice CPU         13.7 s    51.6 s    19.1 s
 ==================  ========  ========  ========
 
 The two-stage loop through the auxiliary pairs is the larger common-mode loop at every corner, about 30 times the first bench's figure, and gain_ratio is 23 times smaller at tt. The row mode_ratio (at least 5) is met at every corner.

@@ -14,21 +14,21 @@ Results
 
 Schematic, from `signoff sim signoff/solidquad.toml divider --corner C -j 1` on this version.
 
-=================  ======  ======  =======
-figure             tt      ss_hot  ff_cold
-=================  ======  ======  =======
-fmin_ghz           1.2     1.2   1.2
-fmax_ghz           4.5     4.5   4.5
-count              16      16  16
-mode_count         16      16   16
-cm_count_main      0       0    0
-cm_count_mode      8       0    4
-divider_ma         1.953   1.458     2.393
-ngspice CPU        403 s   395 s    442 s
-=================  ======  ======  =======
+=================  =======  =======  =======
+figure             tt       ss_hot   ff_cold
+=================  =======  =======  =======
+fmin_ghz           1.2      1.2      1.2
+fmax_ghz           4.5      4.5      4.5
+count              16       16       16
+mode_count         16       16       16
+cm_count_main      0        0        0
+cm_count_mode      10       0        5
+divider_ma         1.953    1.458    2.393
+ngspice CPU        401 s    436 s    452 s
+=================  =======  =======  =======
 
-fmin_ghz and fmax_ghz are the ends of the ladder (1.2 to 4.5 GHz), so the chains divide exactly by 16 over all of it. divider_ma holds the main chain's three reference currents.
+fmin_ghz and fmax_ghz are the ends of the ladder (1.2 to 4.5 GHz), so both chains divide exactly by 16 over all of it. divider_ma includes the main chain's three reference currents.
 
-With the taps driven in common mode, ph3p moves by about 65 mV about the mid-level at tt, on both clock edges, so the mode chain counts 8 clock cycles an output period while fb stops. The two counts differ, as the mode check needs.
+With the taps driven in common mode, ph3p moves by about 65 mV about the mid-level at tt, once on each clock edge, while fb stops. Whether the mode chain counts that swing depends on the corner, and cm_count_mode is a marginal figure: two earlier tt runs of this deck gave 8 (the same deck with starting values 0.5 mV apart) and 10 (the common-mode point at 8 ps). At ss_hot both counts are 0, and the mode check then fails only because 0 lies outside the ring's range.
 
-The tt run took 403 s of CPU against the 5 minutes a corner that the testbench should need. The common-mode point then ran at 5 ps steps, and now runs at 8 ps like the others.
+Every point costs about 15 s of CPU for its operating point (gmin stepping from the held values) besides its transient, and the testbench needs 6.5 to 7.5 CPU-minutes a corner, over the 5 minutes that the plan gives it. The first cut, with ideal references and tap drivers, needed 3.5 minutes at tt.
