@@ -7,88 +7,281 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure_ac, ngspice  # noqa: E402
-from solidquad.measure_ac import MeasurementError  # noqa: E402
-import ring  # noqa: E402
+from solidquad.measure import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "cell.sp"
-RING = ngspice.ROOT / "cells" / "ring.sp"
+CELLS = ngspice.ROOT / "cells"
 PARTS = ["ring_tail", "ring_dac", "ring_replica", "ring_tap"]
 
 STAGES = 4
 TARGET_GHZ = 2.5
-PROBE_BANDS = [0, 21, 42, 63]
-POINTS = 100
-FSTART = 10e6
-FSTOP = 10e9
+PROBE_BANDS = [0, 63]
+POINTS = 40
+FSTART = 1e3
+FSTOP = 20e9
+
+# bias pins that a block of this bench takes
+BIAS_PINS = {"iref_ring": "iref_ring", "iref_main0": "iref_main0", "vmid": "vmid", "vswing": "vswing",
+             "vcc": "vcc", "gnd": "0"}
 
 # half the tail current in each load drops about 0.11 V
 LEVEL_BELOW_VCC = 0.11
+RING_NODES = ["inp", "inn", "auxp", "auxn", "outp", "outn", "dmp", "dmn", "dxp", "dxn", "dap", "dan", "dyp", "dyn",
+              "lmp", "lmn", "lmop", "lmon", "lap", "lan", "laop", "laon", "nqp", "nqn", "nop", "non", "aqp", "aqn",
+              "aop", "aon"]
+TAIL_NODES = ["imain", "iaux", "imdm", "iadm", "imda", "iada", "imlm", "ialm", "imla", "iala", "imnx", "ianx", "imaf",
+              "iaaf"]
+
+# Each sweep drives one input pair differentially and the other in common mode, because the symmetric
+# bench keeps the two modes apart and every operating point before a sweep costs seconds at ss_hot.
+# (name, sources at 0.1 mA, source turned by 180 degrees)
+RUNS = [
+    ("main_dm", ["ismp", "ismn", "isap", "isan"], "ismn"),
+    ("aux_dm", ["ismp", "ismn", "isap", "isan"], "isan"),
+]
+SOURCES = ["ismp", "ismn", "isap", "isan"]
+PROBES = {"main": ("inp", "inn"), "aux": ("auxp", "auxn"), "out": ("outp", "outn")}
 
 
 def log(*parts):
     print(*parts, file=sys.stderr, flush=True)
 
 
-def parts_text():
-    """The ring's own tail, dac, replica and tap subcircuits, copied so the stage sees the ring's bias."""
-    text = RING.read_text()
+def subcircuit_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^(?!\+)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ngspice.SimulationError(f"no subcircuit {name}")
+    return match.group(1).replace("+", " ").lower().split()
+
+
+def parts_text(netlist_text, names=tuple(PARTS)):
+    """Subcircuits of cells/ring.sp that the netlist lacks, copied from that file."""
+    text = (CELLS / "ring.sp").read_text()
     blocks = []
-    for name in PARTS:
+    for name in names:
+        if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+            continue
         match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
         if not match:
-            raise ngspice.SimulationError(f"{RING} has no subcircuit {name}")
+            raise ngspice.SimulationError(f"cells/ring.sp has no subcircuit {name}")
         blocks.append(match.group(0))
-    return "\n\n".join(blocks) + "\n"
+    return "\n\n".join(blocks)
 
 
-def read_gain(path, name):
-    data = ngspice.read_wrdata(path)
-    return data["frequency"], data[f"{name}_re"] + 1j * data[f"{name}_im"]
+def bias_text(netlist_text, pins=None):
+    """The bias cell with pins (port: net), its pins that no block here takes ending in diodes like their own."""
+    pins = BIAS_PINS if pins is None else pins
+    ports = subcircuit_ports(netlist_text, "bias")
+    nets, loads = [], []
+    for port in ports:
+        if port in pins:
+            nets.append(pins[port])
+        elif port.startswith("iref_"):
+            nets.append(port)
+            loads.append(f"XN{port} {port} {port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u")
+        else:
+            raise ngspice.SimulationError(f"the bias cell has a pin {port} that the bench does not know")
+    missing = set(pins) - set(ports)
+    if missing:
+        raise ngspice.SimulationError(f"the bias cell lacks {sorted(missing)}")
+    return "\n".join(["Xbias " + " ".join(nets) + " bias", *loads])
 
 
-def simulate(corner, band, folder):
-    """Differential and common-mode gain of the loaded stage in one band, at vctrl = vmid."""
+def bias_solution(corner, folder):
+    """The bias cell solved alone: its node voltages, named as in a deck that holds it as Xbias, and the
+    current out of each reference pin into a diode load."""
+    netlist_text = corner["netlist"].read_text()
+    ports = subcircuit_ports(netlist_text, "bias")
+    loads = []
+    for port in ports:
+        if port.startswith("iref_"):
+            loads += [f"Vsense_{port} {port} load_{port} 0",
+                      f"XN{port} load_{port} load_{port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"]
+    nets = ["0" if port == "gnd" else port for port in ports]
+    deck = "\n".join([
+        "solidquad bias cell alone, starting values",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "vbench vcc 0 {vcc}",
+        "Xbias " + " ".join(nets) + " bias",
+        *loads,
+        ".control",
+        "op",
+        "print all > bias_op.txt",
+        ".endc",
+        ".end",
+    ]) + "\n"
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    parts = folder / "ring_parts.spice"
-    parts.write_text(parts_text())
-    lead = 180.0 / STAGES
-    deck = ngspice.render(TEMPLATE, {
+    ngspice.run(deck, folder, "bias_op")
+    values, currents = {}, {}
+    for line in (folder / "bias_op.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip().lower()
+        if not value:
+            continue
+        if name.startswith("vsense_") and name.endswith("#branch"):
+            currents[name[len("vsense_"):-len("#branch")]] = float(value)
+        elif (name.startswith("xbias.") or name in ("vmid", "vswing")) and "#" not in name:
+            values[name] = float(value)
+    if "vmid" not in values or "vswing" not in values:
+        raise ngspice.SimulationError(f"{folder / 'bias_op.txt'} holds no bias solution")
+    return values, currents
+
+
+def bias_stand_in(values, currents, pins):
+    """Sources at the bias cell's own solution, for solving the rest of a deck on its own."""
+    lines = [f"Vhold_{name} {pins[name]} 0 {values[name]:.6f}" for name in ("vmid", "vswing") if name in pins]
+    for port, net in pins.items():
+        if port.startswith("iref_"):
+            if port not in currents:
+                raise ngspice.SimulationError(f"the bias solution has no current for {port}")
+            lines.append(f"Ihold_{port} vcc {net} {currents[port]:.6e}")
+    return "\n".join(lines)
+
+
+def nodeset_lines(values, card=".nodeset"):
+    items = [f"v({name})={value:.8g}" for name, value in sorted(values.items())]
+    return "\n".join(f"{card} " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
+
+
+def merged_start(corner, folder, render, pins, guess=""):
+    """A nodeset for a deck with the bias cell, merged from the bias cell solved alone and the rest of
+    the deck solved with the bias cell's pins held at that solution.
+
+    Such decks find no operating point from scratch, nor from the bias solution alone at ff_cold,
+    while both halves converge. render(bias, nodeset, control) gives the deck's text.
+    """
+    folder = pathlib.Path(folder)
+    values, currents = bias_solution(corner, folder)
+    ngspice.run(render(bias_stand_in(values, currents, pins), guess, "op\nprint all > rest_op.txt"), folder,
+                "rest_op")
+    rest = solution(folder / "rest_op.txt")
+    return nodeset_lines({**rest, **values})
+
+
+def nodeset(vcc):
+    items = [f"v({node})={vcc - LEVEL_BELOW_VCC:.4f}" for node in RING_NODES]
+    items += [f"v({node})={vcc - 0.9:.4f}" for node in TAIL_NODES]
+    items += [f"v(vload)={vcc - 0.9:.4f}", "v(vbn)=0.38"]
+    return "\n".join(".nodeset " + " ".join(items[k : k + 8]) for k in range(0, len(items), 8))
+
+
+def control(keep_point):
+    sweep = f"ac dec {POINTS} {FSTART:g} {FSTOP:g}"
+    lines = ["op", "print all > op.txt"] if keep_point else []
+    for name, driven, turned in RUNS:
+        for source in SOURCES:
+            lines.append(f"alter @{source}[acmag] = {1e-4 if source in driven else 0}")
+            lines.append(f"alter @{source}[acphase] = {180 if source == turned else 0}")
+        lines.append(sweep)
+        columns = []
+        for probe, (positive, negative) in PROBES.items():
+            lines.append(f"let dm_{probe} = v({positive}) - v({negative})")
+            lines.append(f"let cm_{probe} = (v({positive}) + v({negative})) / 2")
+            for mode in ("dm", "cm"):
+                lines.append(f"let {mode}_{probe}_re = real({mode}_{probe})")
+                lines.append(f"let {mode}_{probe}_im = imag({mode}_{probe})")
+                columns += [f"{mode}_{probe}_re", f"{mode}_{probe}_im"]
+        lines.append(f"wrdata {name}.dat " + " ".join(columns))
+    return "\n".join(lines)
+
+
+def read_run(path):
+    data = ngspice.read_wrdata(path)
+    return data["frequency"], {f"{mode}_{probe}": data[f"{mode}_{probe}_re"] + 1j * data[f"{mode}_{probe}_im"]
+                               for mode in ("dm", "cm") for probe in PROBES}
+
+
+def solution(path):
+    """Every named node of a 'print all' operating point.
+
+    The dac's leg drains are left out, because they sit at 0 or 0.45 V by their band bit, and a start
+    with every bit the other way sends Newton into gmin stepping.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip().lower()
+        if not value or not name or "#" in name or name in ("vcc", "vdd", "0") or name.startswith("band"):
+            continue
+        if not re.fullmatch(r"(xd\.)?d\d", name):
+            values[name] = float(value)
+    if not values:
+        raise ngspice.SimulationError(f"{path} holds no node voltages")
+    return values
+
+
+def deck(corner, band, start, control_text, bias=None):
+    """The bench deck; with bias given (a stand-in for the bias cell) it keeps ngspice's own gmin stepping.
+
+    Newton from a complete nodeset fails at ss_hot on the npn13G2 thermal limit, and gmin stepping fails
+    after it, while source stepping converges, so the whole deck skips gmin stepping.
+    """
+    netlist_text = corner["netlist"].read_text()
+    return ngspice.render(TEMPLATE, {
+        "options": ".options gminsteps=0" if bias is None else "",
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "parts": parts,
-        "bias": ring.bias(False, ["iref_ring"]),
+        "parts": parts_text(netlist_text),
+        "bias": bias_text(netlist_text) if bias is None else bias,
         **{f"band{k}": corner["vdd"] if (band >> k) & 1 else 0 for k in range(6)},
-        "level": f"{corner['vcc'] - LEVEL_BELOW_VCC:.4f}",
-        "vbe": f"{0.8 - 0.0017 * (corner['temp'] - 27):.3f}",
-        "lead": f"{lead:g}",
-        "lead_n": f"{lead + 180:g}",
-        "points": POINTS,
-        "fstart": f"{FSTART:g}",
-        "fstop": f"{FSTOP:g}",
+        "nodeset": start,
+        "control": control_text,
     })
-    ngspice.run(deck, folder, "cell")
-    frequency, dm = read_gain(folder / "dm.dat", "dm")
-    frequency_cm, cm = read_gain(folder / "cm.dat", "cm")
-    if not np.array_equal(frequency, frequency_cm):
-        raise MeasurementError("the two sweeps have different frequencies")
-    return measure_ac.ring_loop_gains(frequency, dm, cm, stages=STAGES, fmin=FSTART, fmax=FSTOP)
+
+
+def first_start(corner, band, folder):
+    """Starting values merged from the bias cell alone and the rest of the bench fed from its solution."""
+    return merged_start(corner, folder, lambda bias, guess, text: deck(corner, band, guess, text, bias),
+                        BIAS_PINS, nodeset(corner["vcc"]))
+
+
+def simulate(corner, band, folder, start, keep_point=True):
+    """Loop gains of the stage in its ring surroundings at one band, with vctrl at vmid, and with keep_point
+    its operating point as a nodeset for the next band.
+
+    start is a nodeset near the solution, so that the operating point before each sweep converges directly.
+    """
+    folder = pathlib.Path(folder)
+    ngspice.run(deck(corner, band, start, control(keep_point)), folder, "cell")
+
+    responses = {}
+    frequency = None
+    for name, _, _ in RUNS:
+        f, responses[name] = read_run(folder / f"{name}.dat")
+        if frequency is not None and not np.array_equal(f, frequency):
+            raise MeasurementError(f"{name} has other frequencies than the first sweep")
+        frequency = f
+    gains = {}
+    for mode in ("dm", "cm"):
+        stacked = {probe: np.array([responses[name][f"{mode}_{probe}"] for name, _, _ in RUNS]) for probe in PROBES}
+        gains[f"{mode}_main"], gains[f"{mode}_aux"] = measure_ac.input_responses(
+            stacked["out"], stacked["main"], stacked["aux"])
+    result = measure_ac.dual_path_loop_gains(frequency, gains["dm_main"], gains["dm_aux"], gains["cm_main"],
+                                             gains["cm_aux"], stages=STAGES)
+    return result, nodeset_lines(solution(folder / "op.txt")) if keep_point else None
 
 
 def main():
     corner = ngspice.corner()
     folder = corner["dir"] / "cell"
 
-    # the band whose small-signal oscillation frequency is nearest the target
-    probes = [simulate(corner, band, folder / f"band{band}")["fosc_hz"] / 1e9 for band in PROBE_BANDS]
+    # each band starts from the solution of the one before
+    start = first_start(corner, PROBE_BANDS[0], folder / "start")
+    probes = []
+    for band in PROBE_BANDS:
+        result, start = simulate(corner, band, folder / f"band{band}", start)
+        probes.append(result["fosc_hz"] / 1e9)
     log("small-signal fosc: " + ", ".join(f"band {b} {f:.3f} GHz" for b, f in zip(PROBE_BANDS, probes)))
     if np.any(np.diff(probes) <= 0):
         raise MeasurementError("small-signal fosc does not rise with band")
     band = int(np.clip(round(np.interp(TARGET_GHZ, probes, PROBE_BANDS)), 0, 63))
-    result = simulate(corner, band, folder / "lock")
+    result, _ = simulate(corner, band, folder / "lock", start, keep_point=False)
     log(f"band {band}, vctrl at vmid")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -96,8 +289,13 @@ def main():
 
     print(f"gain_ratio = {result['gain_ratio']:.5g}")
     print(f"dm_loop_gain = {result['dm_loop_gain']:.5g}")
-    print(f"cm_loop_gain_peak = {result['cm_loop_gain_peak']:.5g}")
     print(f"fosc_ghz = {result['fosc_hz'] / 1e9:.5g}")
+    print(f"cm_aux_loop_gain = {result['cm_aux_loop_gain']:.5g}")
+    print(f"cm_aux_ghz = {result['cm_aux_hz'] / 1e9:.5g}")
+    print(f"cm_main_loop_gain = {result['cm_main_loop_gain']:.5g}")
+    print(f"cm_main_ghz = {result['cm_main_hz'] / 1e9:.5g}")
+    print(f"cm_loop_gain_peak = {result['cm_loop_gain_peak']:.5g}")
+    print(f"band = {band}")
 
 
 if __name__ == "__main__":
