@@ -12,7 +12,6 @@ from solidquad import ngspice  # noqa: E402
 
 OUTPUTS = {
     "ring": 50,
-    "pump": 50,
     "main0": 80,
     "main1": 50,
     "main2": 30,
@@ -303,14 +302,15 @@ def measure_bias(corner, folder):
     results["swing_v"] = point["v(vcc)"] - point["v(vswing)"]
     results["bias_ma"] = (-point["i(vcc)"] - total) * 1e3
 
+    # the ptat mirror into the swing resistor is the unfiltered twin of the ring's reference
     results["ring_filter_khz"] = filter_response(
-        corner, folder / "ac", "core_p", "i(vsense_ring)", "i(vsense_pump)", "ring_filter") / 1e3
+        corner, folder / "ac", "ptat_p", "i(vsense_ring)", "v(xdut.swing_raw)-v(vcc)", "ring_filter") / 1e3
     results["swing_filter_khz"] = filter_response(
         corner, folder / "ac", "swing_raw", "v(vswing)-v(vcc)", "v(xdut.swing_raw)-v(vcc)", "swing_filter") / 1e3
 
     wave = startup(corner, folder / "startup")
     results["startup_ok"] = started(wave, point)
-    for name, label in (("pump", "startup_us"), ("ring", "ring_settle_us")):
+    for name, label in (("main0", "startup_us"), ("ring", "ring_settle_us")):
         target = point[f"i(vsense_{name})"]
         results[label] = settling_time(wave["time"], wave[f"i(vsense_{name})"], target, CURRENT_TOLERANCE * target) * 1e6
 

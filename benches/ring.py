@@ -34,12 +34,24 @@ STEP = 6e-12
 # the ends and the pair around the major carry
 BANDS = [0, 1, 31, 32, 62, 63]
 
+# tuning curves, every eighth band
+PLOT_BANDS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+PLOT_VCTRL = tuple(float(v) for v in np.round(np.linspace(VCTRL_RANGE[0], VCTRL_RANGE[1], 9), 3))
+
+# band step with the ring held still
+STEP_TEMPLATE = ngspice.ROOT / "benches" / "ring_step.sp"
+BAND_STEP_AT = 0.5e-6
+BAND_STEP_STOP = 3e-6
+BAND_STEP_MAXSTEP = 2e-9
+BALANCED_BELOW_VCC = 0.11
+
 DRIFT_TEMPS = (-40, 125)
 
-# Neither the bias cell nor out_buffer yet reaches an operating point together with the ring (the
-# solution goes to NaN), so the ring runs from the stand-in in bias() and the estimated loads in
-# outputs() until they do.
-BIAS_CELL = False
+# Neither the bias cell nor out_buffer reaches an operating point inside the ring deck (NaN on every
+# node, even from a nodeset of both operating points merged). The bias cell is therefore solved alone
+# at the corner and temperature, and its reference current, vmid and vswing enter the ring deck as
+# sources (bias_point), while ph0 and ph2 carry the estimated loads in outputs().
+BIAS_CELL = True
 BUFFER_CELL = False
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -58,21 +70,15 @@ def is_stub(cells, name):
 # stand-in reference currents as multiples of the 80 uA Vbe/R current
 STANDIN_PINS = {"iref_ring": 0.625, "iref_main0": 1, "iref_mode0": 1, "iref_bufi": 0.5, "iref_bufq": 0.5}
 
-# The operating point stalls on the stand-in diode (or passes a singular matrix there) in a few bands
-# and temperatures, and converges once the diode is given a starting voltage, so such a run is retried
-# with the next of these (None for no nodeset).
+# The stand-in's diode stalls the operating point in a few bands unless it is given a starting
+# voltage (None for no nodeset).
 STANDIN_STARTS = (None, 0.95, 0.75)
 
 
 def bias(use_cell, pins=tuple(STANDIN_PINS), start=STANDIN_STARTS[0]):
+    """The Vbe/R stand-in that the cell bench still runs from; the ring bench takes bias_point()."""
     if use_cell:
-        return "\n".join([
-            "Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2",
-            "+ iref_bufi iref_bufq iref_detect vmid vswing vcc 0 bias",
-            "* pins that no block in this bench takes end in diodes like their own",
-            *[f"XN{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
-              for pin in ["iref_pump", "iref_main1", "iref_main2", "iref_mode1", "iref_mode2", "iref_detect"]],
-        ])
+        raise ngspice.SimulationError("the bias cell enters the ring deck through bias_point()")
 
     # A Vbe/R current from a diode-connected npn13G2 across an rppd resistor is mirrored into each
     # reference pin, and the same current across a second rppd sets the swing, as the bias block does.
@@ -142,7 +148,7 @@ def devices(cells, top, nets, path=""):
 def stress_nodes(netlist_text):
     """Terminal nodes of the ring's low-voltage MOS devices and of its npn13G2 (collector, emitter)."""
     cells = subcircuits(netlist_text)
-    ring_nets = "vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en " \
+    ring_nets = "vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp " \
         "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc_ring vdd 0".split()
     found = devices(cells, "ring", ring_nets, "xring.")
     lv = [nodes[:4] for model, nodes in found if model in LV_MODELS]
@@ -169,50 +175,132 @@ def vctrl_pwl(vctrl_values):
     return " ".join(f"{t:.5g} {v:.4f}" for t, v in points)
 
 
+STAGE_NODES = [(f"xring.s{k}p", f"xring.s{k}n") for k in range(4)]
+REPLICA_NODE = "xring.xr.rep"
+TAIL_NODES = [f"xring.xt{k}.sa" for k in range(4)]
+
+
+SHUNTS = ("1e12", "1e9")
+
+
+def deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder, enable=None, bits=None, maxstep=STEP,
+              shunt=SHUNTS[0]):
+    """The ring bench deck for one band (or band waveforms in bits) and vctrl values."""
+    cells = subcircuits(corner["netlist"].read_text())
+    use_bias = BIAS_CELL and not is_stub(cells, "bias")
+    use_buffer = BUFFER_CELL and not is_stub(cells, "out_buffer")
+    if bits is None:
+        bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
+    if use_bias:
+        supply = bias_sources(bias_point(corner, folder))
+    else:
+        supply = bias(False, ["iref_ring", "iref_main0", "iref_mode0"])
+    return ngspice.render(TEMPLATE, {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": kitcells,
+        "enable": enable or f"pulse({{vdd}} 0 20p 30p 30p {HOLD:.3g} 1)",
+        "vctrl": vctrl_pwl(vctrl_values),
+        **bits,
+        "bias": supply,
+        "outputs": outputs(use_buffer),
+        "step": f"{STEP:.3g}",
+        "maxstep": f"{maxstep:.3g}",
+        "rshunt": shunt,
+        "stop": f"{stop:.5g}",
+        "data": "ring.dat",
+        "vectors": vectors,
+    }), use_bias, use_buffer
+
+
+BIAS_PINS = "iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2 iref_bufi iref_bufq iref_detect".split()
+
+# the ring's reference diode, the dividers' and the rest on small diodes
+BIAS_LOADS = {
+    "iref_ring": ["XRload iref_ring_s ring_ref 0 rppd w=1u l=18u",
+                  "XNload ring_ref ring_ref 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u"],
+}
+
+
+def bias_point(corner, folder):
+    """Currents of iref_ring, iref_main0 and iref_mode0 (A) and the voltages vmid and vswing (V)
+    of the bias cell alone at the corner, with iref_ring on a copy of the ring's reference."""
+    lines = [
+        "* solidquad bias alone for the ring bench",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "vcc vcc 0 {vcc}",
+        f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias",
+    ]
+    for pin in BIAS_PINS:
+        lines.append(f"vs_{pin} {pin} {pin}_s 0")
+        lines += BIAS_LOADS.get(pin, [f"XN{pin} {pin}_s {pin}_s 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"])
+    lines += [".control", "op", "print i(vs_iref_ring) i(vs_iref_main0) i(vs_iref_mode0) v(vmid) v(vswing)", ".endc", ".end"]
+    text = ngspice.run("\n".join(lines) + "\n", folder, "bias_op")
+    found = {name.lower(): float(value) for name, value in
+             re.findall(r"^\s*([iv]\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+    names = {"iref_ring": "i(vs_iref_ring)", "iref_main0": "i(vs_iref_main0)", "iref_mode0": "i(vs_iref_mode0)",
+             "vmid": "v(vmid)", "vswing": "v(vswing)"}
+    missing = [key for key in names.values() if key not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the bias operating point lacks {missing}")
+    return {name: found[key] for name, key in names.items()}
+
+
+def bias_sources(point):
+    """The bias cell's operating point carried into the ring deck."""
+    return "\n".join([
+        "* the bias cell, solved alone at this corner and temperature (bias_point)",
+        f"Iref_ring vcc iref_ring dc {point['iref_ring']:.6g}",
+        f"Iref_main0 vcc iref_main0 dc {point['iref_main0']:.6g}",
+        f"Iref_mode0 vcc iref_mode0 dc {point['iref_mode0']:.6g}",
+        f"Vvmid vmid 0 {point['vmid']:.6f}",
+        f"Vvswing vswing 0 {point['vswing']:.6f}",
+        "XCswing vswing vcc cap_cmim w=73u l=73u",
+    ])
+
+
+def kit_file(corner, folder):
+    netlist_text = corner["netlist"].read_text()
+    kitcells = pathlib.Path(folder) / "kitcells.spice"
+    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist_text, re.IGNORECASE | re.MULTILINE)))
+    kitcells.write_text(ngspice.kit_cells(sorted(set(KIT_CELLS) | set(used)), netlist_text))
+    return kitcells
+
+
+def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **options):
+    """Runs the deck, again with the larger node shunt when the operating point fails."""
+    for shunt in SHUNTS:
+        deck, use_bias, use_buffer = deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder,
+                                               shunt=shunt, **options)
+        try:
+            ngspice.run(deck, folder, "ring")
+            return use_bias, use_buffer
+        except ngspice.SimulationError:
+            text = (pathlib.Path(folder) / "ring.log").read_text()
+            if "initial timepoint" not in text or shunt == SHUNTS[-1]:
+                raise
+            log(f"band {band}: operating point failed with node shunts of {shunt} ohm, retried")
+
+
 def simulate(corner, band, vctrl_values, folder):
     """One transient of the loaded ring in one band, stepping vctrl through vctrl_values.
 
-    Returns one dict a control voltage: frequency (GHz), ring current (mA), tap swing (V), and
-    the largest low-voltage MOS terminal difference and npn13G2 Vce (V) seen in the whole run.
+    Returns one dict a control voltage: frequency (GHz), ring current (mA), tap swing (V), the
+    smallest stage swing over the replica's, the lowest vctrl-side steering tail (V), the pump
+    current copy (uA), and the largest low-voltage MOS terminal difference and npn13G2 Vce (V)
+    seen in the whole run.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = corner["netlist"].read_text()
-    kitcells = folder / "kitcells.spice"
-    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist_text, re.IGNORECASE | re.MULTILINE)))
-    kitcells.write_text(ngspice.kit_cells(sorted(set(KIT_CELLS) | set(used)), netlist_text))
-    lv, npn = stress_nodes(netlist_text + kitcells.read_text())
-    cells = subcircuits(netlist_text)
-    save = sorted({node_vector(n) for nodes in lv + npn for n in nodes} - {"0", "v(ph0p)", "v(ph0n)"})
-
-    use_bias = BIAS_CELL and not is_stub(cells, "bias")
-    use_buffer = BUFFER_CELL and not is_stub(cells, "out_buffer")
+    kitcells = kit_file(corner, folder)
+    lv, npn = stress_nodes(corner["netlist"].read_text() + kitcells.read_text())
+    watched = [node for pair in STAGE_NODES for node in pair] + [REPLICA_NODE] + TAIL_NODES
+    save = sorted({node_vector(n) for nodes in lv + npn for n in nodes} - {"0", "v(ph0p)", "v(ph0n)"}
+                  | {node_vector(n) for n in watched})
     spans = windows(len(vctrl_values))
-    bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
-    for attempt, start in enumerate(STANDIN_STARTS):
-        deck = ngspice.render(TEMPLATE, {
-            "header": corner["header"],
-            "netlist": corner["netlist"],
-            "kitcells": kitcells,
-            "hold": f"{HOLD:.3g}",
-            "vctrl": vctrl_pwl(vctrl_values),
-            **bits,
-            "bias": bias(use_bias, STANDIN_PINS if use_buffer else ["iref_ring", "iref_main0", "iref_mode0"], start),
-            "outputs": outputs(use_buffer),
-            "step": f"{STEP:.3g}",
-            "stop": f"{spans[-1][1]:.5g}",
-            "data": "ring.dat",
-            "vectors": "v(ph0p) v(ph0n) i(vring) " + " ".join(save),
-        })
-        try:
-            ngspice.run(deck, folder, "ring")
-            break
-        except ngspice.SimulationError:
-            text = (folder / "ring.log").read_text()
-            stalled = "op failed" in text or "singular matrix" in text
-            if use_bias or not stalled or attempt == len(STANDIN_STARTS) - 1:
-                raise
-            log(f"band {band}: operating point failed with stand-in diode start {start}, retried")
+    use_bias, use_buffer = run_deck(corner, band, vctrl_values, kitcells,
+                                    "v(ph0p) v(ph0n) i(vring) i(vicp) " + " ".join(save), spans[-1][1], folder)
     log(f"band {band}: bias {'cell' if use_bias else 'stand-in'}, out_buffer {'cell' if use_buffer else 'estimated load'}")
 
     wave = ngspice.read_wrdata(folder / "ring.dat")
@@ -233,7 +321,10 @@ def simulate(corner, band, vctrl_values, folder):
         inside = (t >= begin) & (t <= end)
         try:
             ghz = measure_ac.edge_frequency(t[inside], differential[inside]) / 1e9
-        except MeasurementError as error:
+            swings = [measure_clock.amplitude(t, volts(p) - volts(n), (begin, end)) for p, n in STAGE_NODES]
+            replica = corner["vcc"] - float(np.mean(volts(REPLICA_NODE)[inside]))
+            ratio = measure_clock.smallest_ratio(swings, [replica] * len(swings))
+        except ValueError as error:
             raise MeasurementError(f"band {band} at vctrl {vctrl} V: {error}") from error
         results.append({
             "band": int(band),
@@ -241,6 +332,10 @@ def simulate(corner, band, vctrl_values, folder):
             "ghz": float(ghz),
             "ring_ma": 1e3 * measure_clock.mean_current(t, wave["i(vring)"], (begin, end)),
             "tap_swing_v": float(np.ptp(wave["v(ph0p)"][inside])),
+            "swing_ratio": ratio,
+            "replica_swing_v": replica,
+            "tail_v": float(min(np.mean(volts(node)[inside]) for node in TAIL_NODES)),
+            "icp_ua": 1e6 * float(np.mean(wave["i(vicp)"][inside])),
             "lv_max_v": float(lv_max),
             "vce_max_v": float(vce_max),
         })
@@ -320,19 +415,24 @@ def at_temperature(corner, temp, folder):
 
 
 def drift_margin(corner, folder, target_ghz=TARGET_GHZ):
-    """Smaller margin (MHz) of target_ghz inside the band locked at one temperature end, run at the other."""
+    """Smaller margin (MHz) of target_ghz inside the band locked at one temperature end, run at the
+    other, and the vctrl-side steering tails (V) of the runs at 1.0 V and the cold end."""
     folder = pathlib.Path(folder)
     ends = {temp: at_temperature(corner, temp, folder / f"t{temp}") for temp in DRIFT_TEMPS}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         locked = dict(zip(DRIFT_TEMPS, pool.map(lambda temp: lock_point(ends[temp], folder / f"lock{temp}", target_ghz)[0],
                                                    DRIFT_TEMPS)))
         plan = [(temp, other) for temp in DRIFT_TEMPS for other in DRIFT_TEMPS if other != temp]
-        ranges = list(pool.map(
-            lambda item: frequency(ends[item[1]], locked[item[0]], VCTRL_RANGE, folder / f"band{locked[item[0]]}_at{item[1]}"),
+        runs = list(pool.map(
+            lambda item: simulate(ends[item[1]], locked[item[0]], list(VCTRL_RANGE),
+                                  folder / f"band{locked[item[0]]}_at{item[1]}"),
             plan))
+    ranges = [(low["ghz"], high["ghz"]) for low, high in runs]
     for (temp, other), (low, high) in zip(plan, ranges):
         log(f"drift: band {locked[temp]} locked at {temp} C runs {low:.4f} to {high:.4f} GHz at {other} C")
-    return 1e3 * measure_ac.drift_margin(ranges, target_ghz)
+    cold = min(DRIFT_TEMPS)
+    tails = [low["tail_v"] for (_, other), (low, _) in zip(plan, runs) if other == cold]
+    return 1e3 * measure_ac.drift_margin(ranges, target_ghz), tails
 
 
 def tuning_figures(results):
@@ -377,41 +477,81 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def band_settle(corner, folder, start_band=16, end_band=48):
+    """Time constant (s) of the ring current and of the load bias after a band step, with the stages
+    held at their balanced level as ring_en low would hold a still ring."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = {}
+    for k in range(6):
+        before, after = ((band >> k) & 1 for band in (start_band, end_band))
+        levels = [corner["vdd"] * before, corner["vdd"] * after]
+        bits[f"band{k}"] = f"pwl(0 {levels[0]:g} {BAND_STEP_AT:g} {levels[0]:g} {BAND_STEP_AT + EDGE:g} {levels[1]:g})"
+    cells = subcircuits(corner["netlist"].read_text())
+    supply = bias_sources(bias_point(corner, folder)) if BIAS_CELL and not is_stub(cells, "bias") \
+        else bias(False, ["iref_ring"])
+    deck = ngspice.render(STEP_TEMPLATE, {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "vctrl": f"{VMID:g}",
+        **bits,
+        "bias": supply,
+        "level": f"{corner['vcc'] - BALANCED_BELOW_VCC:.4f}",
+        "step": f"{BAND_STEP_MAXSTEP / 10:.3g}",
+        "stop": f"{BAND_STEP_STOP:.4g}",
+        "maxstep": f"{BAND_STEP_MAXSTEP:.3g}",
+        "data": "step.dat",
+    })
+    ngspice.run(deck, folder, "step")
+    wave = ngspice.read_wrdata(folder / "step.dat")
+    return max(measure_clock.step_time_constant(wave["time"], wave[name], BAND_STEP_AT)
+               for name in ("i(vring)", "v(vload)"))
+
+
 def main():
     corner = ngspice.corner()
     folder = corner["dir"] / "ring"
 
-    log(f"bands run: {' '.join(str(b) for b in BANDS)}")
-    tuning = sweep(corner, [(band, list(VCTRL_RANGE)) for band in BANDS], folder / "sweep")
-    figures = tuning_figures(tuning)
+    plan = [(band, list(PLOT_VCTRL) if band in PLOT_BANDS else list(VCTRL_RANGE))
+            for band in sorted(set(BANDS) | set(PLOT_BANDS))]
+    log(f"bands run: {' '.join(str(band) for band, _ in plan)}")
+    tuning = sweep(corner, plan, folder / "sweep")
+    ends = [r for r in tuning if r["vctrl"] in VCTRL_RANGE]
+    figures = tuning_figures(ends)
 
     # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid
-    band = nearest_band(tuning, TARGET_GHZ)
+    band = nearest_band(ends, TARGET_GHZ)
     volts = [VMID - KVCO_STEP, VMID, VMID + KVCO_STEP]
     lock = simulate(corner, band, volts, folder / "lock")
     low, at_mid, high = lock
     figures["kvco_mhz_v"] = (high["ghz"] - low["ghz"]) * 1e3 / (2 * KVCO_STEP)
     figures["ring_ma"] = at_mid["ring_ma"]
+    figures["icp_ua"] = at_mid["icp_ua"]
 
     everything = tuning + lock
     figures["lv_max_v"] = max(r["lv_max_v"] for r in everything)
     figures["vce_max_v"] = max(r["vce_max_v"] for r in everything)
+    figures["swing_ratio"] = min(r["swing_ratio"] for r in everything)
 
     log(f"lock band {band}: {at_mid['ghz']:.4f} GHz at {VMID} V, tap ph0p swing {at_mid['tap_swing_v'] * 1e3:.0f} mV, "
-        f"ring {at_mid['ring_ma']:.3f} mA ({at_mid['ring_ma'] * corner['vcc']:.2f} mW)")
+        f"ring {at_mid['ring_ma']:.3f} mA ({at_mid['ring_ma'] * corner['vcc']:.2f} mW), icp {at_mid['icp_ua']:.1f} uA")
     for r in tuning:
-        log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA")
+        log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA, "
+            f"swing {r['swing_ratio']:.3f} of {r['replica_swing_v'] * 1e3:.0f} mV, tail {r['tail_v']:.3f} V")
 
     plots.tuning_curves(
-        BANDS, list(VCTRL_RANGE),
-        [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in VCTRL_RANGE] for b in BANDS],
+        PLOT_BANDS, list(PLOT_VCTRL),
+        [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in PLOT_VCTRL] for b in PLOT_BANDS],
         corner["dir"] / "tuning.png",
     )
-    figures["drift_margin_mhz"] = drift_margin(corner, folder / "drift")
+    figures["drift_margin_mhz"], cold_tails = drift_margin(corner, folder / "drift")
+    figures["tail_min_v"] = min([r["tail_v"] for r in everything if r["vctrl"] == VCTRL_RANGE[0]] + cold_tails)
+    figures["band_settle_ns"] = band_settle(corner, folder / "band_step") * 1e9
     log(f"ring: ngspice CPU {children_cpu():.0f} s")
 
     for name in ["fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_mhz_v", "fine_range_pct", "band_step_pct",
-                 "lv_max_v", "vce_max_v", "ring_ma", "drift_margin_mhz"]:
+                 "lv_max_v", "vce_max_v", "ring_ma", "drift_margin_mhz", "swing_ratio", "tail_min_v",
+                 "band_settle_ns", "icp_ua"]:
         print(f"{name} = {figures[name]:.5g}", flush=True)
 
 

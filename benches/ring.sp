@@ -16,14 +16,18 @@ vb3 band3 0 {{band3}}
 vb2 band2 0 {{band2}}
 vb1 band1 0 {{band1}}
 vb0 band0 0 {{band0}}
-ven enable 0 pulse({vdd} 0 20p 30p 30p {{hold}} 1)
+ven enable 0 {{enable}}
 ren enable ring_en 50
 
 * bias
 {{bias}}
 
-Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en
+Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc_ring vdd 0 ring
+
+* pump reference diode, as in cp
+vicp icp icp_pin 0
+XNicp icp_pin icp_pin 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * I and Q
 {{outputs}}
@@ -44,8 +48,8 @@ XCph3p ph3p 0 cparasitic c=10f
 XCph3n ph3n 0 cparasitic c=10f
 
 * A 1 pS shunt on every node lets the operating point converge at ff_cold in the lowest bands,
-* where gmin and source stepping both fail.
-.options method=trap rshunt=1e12
+* where gmin and source stepping both fail. Where even that fails, the run is repeated with 1 nS.
+.options method=trap rshunt={{rshunt}}
 
 * The ring's operating point does not converge from zero at every band, so it starts from its balanced
 * state. Emitters are set with the bases so that no npn13G2 starts with Vbe near vcc.
@@ -57,9 +61,14 @@ XCph3n ph3n 0 cparasitic c=10f
 + v(xring.im0)={vcc-0.9} v(xring.im1)={vcc-0.9} v(xring.im2)={vcc-0.9} v(xring.im3)={vcc-0.9}
 + v(xring.ia0)={vcc-0.9} v(xring.ia1)={vcc-0.9} v(xring.ia2)={vcc-0.9} v(xring.ia3)={vcc-0.9}
 + v(xring.xp0.e)={vcc-0.95} v(xring.xp1.e)={vcc-0.95} v(xring.xp2.e)={vcc-0.95} v(xring.xp3.e)={vcc-0.95}
++ v(xring.nfold)={vcc-0.9} v(xring.ni)=0.5 v(xring.xt0.sa)=0.4 v(xring.xt1.sa)=0.4 v(xring.xt2.sa)=0.4
++ v(xring.xt3.sa)=0.4 v(xring.xt0.sm)=0.6 v(xring.xt1.sm)=0.6 v(xring.xt2.sm)=0.6 v(xring.xt3.sm)=0.6
+
+* the bench's own pins: reference inputs and the pump current's diode
+.nodeset v(iref_ring)=0.88 v(iref_main0)=0.88 v(iref_mode0)=0.88 v(icp)=1.0 v(icp_pin)=1.0
 
 .control
-tran {{step}} {{stop}} 0 {{step}}
+tran {{step}} {{stop}} 0 {{maxstep}}
 wrdata {{data}} {{vectors}}
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2 iref_bufi iref_bufq iref_detect vmid vswing vcc gnd
+.subckt bias iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2 iref_bufi iref_bufq iref_detect vmid vswing vcc gnd
 
 * vbe/r core
 XQ1 core_a core_a gnd gnd npn13G2 Nx=1 ; vbe reference diode at 20 uA
@@ -66,21 +66,22 @@ XC2 vmid gnd cap_cmim w=40u l=40u ; 2.4 pF keeps the output pole dominant with n
 Xmid_wire vmid gnd cparasitic c=50f
 
 * swing reference
-XR6 vcc swing_raw gnd rppd w=1u l=115u ; 30 kohm, swing = vbe x R6/R7
-XM17 swing_raw core_g swing_b gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half of XM2 at half its current
-XR7 swing_b gnd gnd rppd w=1u l=286u ; twice R1, 10 uA
+* ptat current into rppd, so swing/vt holds
+XM17 swing_d ptat_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 9 uA
+XM18 swing_d swing_d gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM19 swing_raw swing_d gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XR6 vcc swing_raw gnd rppd w=1u l=145u ; 38 kohm, 0.36 V at tt
 XR8 swing_raw vswing gnd rhigh w=0.5u l=368u ; 1 Mohm
 XC3 vswing vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR8
 Xswing_wire vswing vcc cparasitic c=50f
 
 * ring reference filter
-XR9 core_p ring_gate gnd rhigh w=0.5u l=368u ; 1 Mohm
+XR9 ptat_p ring_gate gnd rhigh w=0.5u l=368u ; 1 Mohm
 XC4 ring_gate vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR9
 
-* outputs, 10 uA a unit
+* outputs, 10 uA a unit, the ring's 4.5 uA ptat units
 * thick-oxide mirrors take the 1.9 V from vcc down to a 0.7 V pin at ff_cold
-XM20 iref_ring ring_gate vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM21 iref_pump core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM20 iref_ring ring_gate vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=11 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM22 iref_main0 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM23 iref_main1 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM24 iref_main2 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u

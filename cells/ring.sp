@@ -1,4 +1,4 @@
-.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd
+.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en icp ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd
 
 * stages, main from k-1 and auxiliary from k-2, crossed once on the wrap
 X0 s3n s3p s2n s2p s0p s0n im0 ia0 vload vcc gnd ring_stage
@@ -15,6 +15,12 @@ XT3 im3 ia3 vctrl vmid vbn gnd ring_tail
 * band dac and load replica
 XD iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd ring_dac
 XR vswing vload vbn vmid vcc gnd ring_replica
+
+* pump current, a copy of the band current
+XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; three tail units, 50 uA at the lock band
+XI2 nfold vmid ni gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u ; keeps the unit drains below 1 V
+XI3 nfold nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
+XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u ; the pin sits near 1 V on the pump's diode
 
 * taps
 XP0 s0p s0n ph0p ph0n vload vbn vmid vcc gnd ring_tap
@@ -38,25 +44,33 @@ XK7 s3n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps
 XC1 vbn gnd cparasitic c=20f
 XC2 vload gnd cparasitic c=20f
 XC3 ring_enb gnd cparasitic c=2f
+XC4 icp gnd cparasitic c=10f
 
 .ends ring
 
 .subckt ring_tail imain iaux vctrl vmid vbn gnd
-XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed main share, 16.6 uA a unit at band 24
-XS2 na vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fixed auxiliary share
-XS3 ns vbn gnd gnd sg13_lv_nmos w=3.6u l=1u m=4 ad=1.22p as=1.22p pd=7.88u ps=7.88u ; steered share
+
+* fixed shares
+XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=23 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16.6 uA a unit at band 24
+XS2 na vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small feed-forward share, so the stages switch further
 XC1 imain vmid nm gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; holds the tail drain at the diode voltage up to band 63
 XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
-XF1 imain vmid ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u ; steering pair, thick oxide because vctrl reaches 1.8 V
-XF2 iaux vctrl ns gnd sg13_hv_nmos w=0.9u l=2u ad=0.31p as=0.31p pd=2.48u ps=2.48u
+
+* steering pair, degenerated between split tail halves
+* thick oxide because vctrl reaches 1.8 V; wide so that the vctrl side keeps its source above 0.3 V at 1.0 V and -40 C
+XF1 imain vmid sm gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
+XF2 iaux vctrl sa gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
+XRD sm sa gnd rppd w=1u l=280u ; 73 kohm sets the steered current, so kvco/f goes as 1/(band current)
+XH1 sm vbn gnd gnd sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half unit a side
+XH2 sa vbn gnd gnd sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends ring_tail
 
 .subckt ring_dac iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd
 
 * reference and unit legs
 XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
-XREF gref gref gnd gnd sg13_lv_nmos w=0.305u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u ; 2.46 uA a leg unit, width trims the unit so both corner ends clear
-XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=30 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 30 units gives a 3.1 to 1 span
+XREF gref gref gnd gnd sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p pd=1.32u ps=1.32u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
+XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=37 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 37 units keeps steps within 2.6% now that frequency follows current
 XL5 d5 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -84,9 +98,10 @@ XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
 
 * half-stage copy
 XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
+XRL rep vcc gnd rppd w=1u l=15.4u ; half a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
-XSR nr vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half the stage current
+XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of the 25 stage units at vctrl = vmid
 XCW rep gnd cparasitic c=8f
 
 * level shift, keeps the amplifier pair out of saturation
@@ -111,6 +126,8 @@ XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
 XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
 XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRL1 outp vcc gnd rppd w=1u l=15.4u
+XRL2 outn vcc gnd rppd w=1u l=15.4u
 XC e vmid n gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCP outp gnd cparasitic c=10f
@@ -119,6 +136,7 @@ XCN outn gnd cparasitic c=10f
 
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
 XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
+XRL phmid vcc gnd rppd w=1u l=38.5u ; 0.4 of a tap load
 XQ phmid vcc e gnd npn13G2 Nx=1
 XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -1,7 +1,7 @@
 .subckt ring_stage inp inn auxp auxn outp outn imain iaux vload vcc gnd
 
 * main pair
-XQ1 outn inp imain gnd npn13G2 Nx=1 ; 0.27 mA at band 24, well below peak ft current, least collector capacitance
+XQ1 outn inp imain gnd npn13G2 Nx=1 ; 0.36 mA at band 24, well below peak ft current, least collector capacitance
 XQ2 outp inn imain gnd npn13G2 Nx=1
 
 * auxiliary pair
@@ -11,10 +11,12 @@ XQ4 outp auxn iaux gnd npn13G2 Nx=1
 * loads
 XM1 outp vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u ; triode, 0.3 V drop at the full tail current
 XM2 outn vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+XRL1 outp vcc gnd rppd w=1u l=7.7u ; 2 kohm carries half the current at the lock band, so the load stays near linear over the swing
+XRL2 outn vcc gnd rppd w=1u l=7.7u
 
 * delay capacitors
-XCL1 outp vcc cap_cmim w=11u l=11u ; 180 fF puts 2.5 GHz near band 24 at 0.47 mA
-XCL2 outn vcc cap_cmim w=11u l=11u
+XCL1 outp vcc cap_cmim w=7.1u l=7.1u ; 76 fF puts 2.5 GHz near band 21 at tt
+XCL2 outn vcc cap_cmim w=7.1u l=7.1u
 
 * wire
 XC1 outp gnd cparasitic c=8f

@@ -8,11 +8,11 @@ Xrefbuf2 refin refb vdd gnd sg13g2_inv_4
 XCw_ref refin gnd cparasitic c=15f ; route to pfd and refdiv
 
 * bias
-Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2
+Xbias iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2
 + iref_bufi iref_bufq iref_detect vmid vswing vcc gnd bias
 
 * oscillator
-Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en
+Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd ring
 XCw_ph1p ph1p gnd cparasitic c=10f ; tap to divider
 XCw_ph1n ph1n gnd cparasitic c=10f
@@ -25,7 +25,7 @@ Xdivmode ph3p ph3n phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd g
 
 * loop
 Xpfd refin fb up upb dn dnb vdd gnd pfd
-Xcp up upb dn dnb cp_en vctrl iref_pump vcc vdd gnd cp
+Xcp up upb dn dnb cp_en vctrl icp vcc vdd gnd cp
 Xfilter vctrl vmid preset vcc vdd gnd loop_filter
 Xrefdiv refin clk vdd gnd refdiv
 

@@ -90,3 +90,63 @@ def decisions(t, clock, data, high, window, count, setup=1e-9):
     if np.any((samples > 0.2 * high) & (samples < 0.8 * high)):
         raise MeasurementError("data between logic levels when sampled")
     return (samples > 0.5 * high).astype(int)
+
+
+def amplitude(t, v, window):
+    """Half the peak-to-peak value of v inside window."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasurementError("time and wave must be one-dimensional and of equal length")
+    start, stop = _window(window, t)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three points in the window")
+    if not np.all(np.isfinite(v[inside])):
+        raise MeasurementError("NaN or infinity in the wave")
+    return float(np.ptp(v[inside]) / 2)
+
+
+def smallest_ratio(values, references):
+    """Smallest value over its own reference, for pairs given in the same order."""
+    values = np.asarray(values, dtype=float)
+    references = np.asarray(references, dtype=float)
+    if values.ndim != 1 or values.size == 0 or values.shape != references.shape:
+        raise MeasurementError("values and references must be equal, non-empty lists")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(references))):
+        raise MeasurementError("NaN or infinity among the values")
+    if np.any(references <= 0):
+        raise MeasurementError("a reference is not positive")
+    return float(np.min(values / references))
+
+
+def step_time_constant(t, v, step, settled=0.1):
+    """Time (s) after step for v to cover 1 - 1/e of its change, the final value taken as the
+    mean of the last settled share of the record, which must hold within 2% of the change."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 10:
+        raise MeasurementError("time and wave must be equal vectors of ten or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasurementError("the wave must be finite on a rising time axis")
+    if not t[0] < step < t[-1]:
+        raise MeasurementError(f"step at {step:g} s lies outside the record")
+    tail = t >= t[-1] - settled * (t[-1] - step)
+    before = float(np.interp(step, t, v))
+    final = float(np.mean(v[tail]))
+    change = final - before
+    if abs(change) <= 1e-12 or abs(change) < 1e-6 * max(abs(before), abs(final)):
+        raise MeasurementError("the wave does not change after the step")
+    if np.ptp(v[tail]) > 0.02 * abs(change):
+        raise MeasurementError("the wave has not settled by the end of the record")
+    after = t > step
+    remaining = (final - v[after]) / change
+    below = np.flatnonzero(remaining <= np.exp(-1))
+    if below.size == 0:
+        raise MeasurementError("the wave never covers 1 - 1/e of its change")
+    k = below[0]
+    times = t[after]
+    if k == 0:
+        return float(times[0] - step)
+    fraction = (remaining[k - 1] - np.exp(-1)) / (remaining[k - 1] - remaining[k])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - step)

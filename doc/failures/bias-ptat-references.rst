@@ -1,0 +1,22 @@
+Ring references from the PTAT core
+==================================
+
+The first bias block fed the ring's reference (iref_ring) from the Vbe/R core and set vswing as Vbe times a resistor ratio.
+The ring's frequency at a fixed code then fell 16% from -40 to 125 C, because the stage gain fell with temperature while I/vswing stayed flat.
+
+Both ring references now come from the PTAT core (delta Vbe over rppd, 4.5 uA a unit at tt):
+
+==========  =====================================================  ======================
+Output      Circuit                                                Value at tt
+==========  =====================================================  ======================
+iref_ring   11 PTAT units through the 1 Mohm, 8 pF filter          49.5 uA
+vswing      2 PTAT units folded into a 38 kohm rppd from vcc       vcc - 0.36 V
+==========  =====================================================  ======================
+
+Because the tail current and the swing follow the same PTAT current, I/vswing goes as 1/R of the swing resistor, and swing/Vt holds.
+The plan expected the rppd coefficient (170 ppm/K) to be left over, 3% slower at 125 C, and to cancel it with a share of rhigh in the swing resistor.
+With the ring's stages switching further, the devices now add about as much as rppd takes away. A first try with 7% of the resistor in rhigh ran 4% fast at 125 C (drift_margin_mhz -63 at tt, run build/osc/run_tt1), and with the resistor all in rppd band 21 runs 2.380 GHz at -40 C and 2.366 GHz at 125 C at vctrl = 1.4 V (-0.6%, scratch run, tt process).
+The swing resistor is therefore rppd alone.
+
+iref_pump is gone. The charge pump takes its current from the ring's icp pin, a copy of the band current.
+The bias testbench measures the ring filter against the unfiltered PTAT mirror into the swing resistor, and the start-up time on iref_main0.
