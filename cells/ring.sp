@@ -70,7 +70,7 @@ XH2 sa vbn gnd gnd sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * reference and unit legs
 XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
 XREF gref gref gnd gnd sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p pd=1.32u ps=1.32u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
-XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=37 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 37 units keeps steps within 2.6% now that frequency follows current
+XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=36 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 36 units, the largest that keeps both corner ends of the range
 XL5 d5 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -98,7 +98,7 @@ XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
 
 * half-stage copy
 XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
-XRL rep vcc gnd rppd w=1u l=15.4u ; half a stage load
+XRL rep vcc gnd rppd w=1u l=10.8u ; half a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
 XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of the 25 stage units at vctrl = vmid
@@ -126,8 +126,8 @@ XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
 XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
 XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRL1 outp vcc gnd rppd w=1u l=15.4u
-XRL2 outn vcc gnd rppd w=1u l=15.4u
+XRL1 outp vcc gnd rppd w=1u l=10.8u
+XRL2 outn vcc gnd rppd w=1u l=10.8u
 XC e vmid n gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCP outp gnd cparasitic c=10f
@@ -136,7 +136,7 @@ XCN outn gnd cparasitic c=10f
 
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
 XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
-XRL phmid vcc gnd rppd w=1u l=38.5u ; 0.4 of a tap load
+XRL phmid vcc gnd rppd w=1u l=26.9u ; 0.4 of a tap load
 XQ phmid vcc e gnd npn13G2 Nx=1
 XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
 XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
