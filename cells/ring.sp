@@ -61,8 +61,8 @@ XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps
 XF1 imain vmid sm gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
 XF2 iaux vctrl sa gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
 XRD sm sa gnd rppd w=1u l=280u ; 73 kohm sets the steered current, so kvco/f goes as 1/(band current)
-XH1 sm vbn gnd gnd sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half unit a side
-XH2 sa vbn gnd gnd sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XH1 sm vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u ; 0.4 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
+XH2 sa vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u
 .ends ring_tail
 
 .subckt ring_dac iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd

@@ -35,19 +35,18 @@ as above, no fixed auxiliary share                           21      1.97       
 same, ss_hot, band 63                                        63      2.79       0.682
 same with 4 um loads (replica and taps scaled), ss_hot       63      2.76       0.699
 same with 6 um loads and a 308 mV swing at tt, ss_hot        63      2.57       0.697
+1.6 kohm, 308 mV swing at tt, ss_hot                         63      2.78       0.705
+1.4 kohm, 290 mV swing at tt, 89 fF, ss_hot (the design)     63      2.81       0.717
+same, ff_cold, band 0                                         0       2.18       0.820
 =========================================================  ======  =========  ===========
 
 The 1.2 kohm resistor gave 0.72 to 0.79 at every corner end but left the swing unregulated in the lowest bands (360 mV against 475 mV at ss_hot, band 0), where the resistor alone drops less than the replica asks for, and the replica amplifier's npn13G2 then saw 1.99 V collector to emitter.
-The 2.0 kohm resistor keeps the PMOS conducting at band 0 at every corner.
+The resistor must stay above the load that band 0 needs (about 1.3 kohm at every corner, because the load follows the swing resistor over the PTAT resistor), so that the PMOS still conducts and the replica regulates.
+At ss_hot the top bands were the last to miss. There the swing is largest (PTAT, 475 mV at 125 C for 360 mV at tt), which drives the collector-base junction of the on transistor toward forward bias, and the resistor carries the smallest share of the current.
+A smaller swing (290 mV at tt, 383 mV at ss_hot) with a 1.4 kohm resistor brought ss_hot, band 63 to 0.708 at vctrl = 1.8 V.
 
 Design
 ------
 
-Each stage has 23 main and 1 auxiliary tail units with the steering pair's two half units, 76 fF delay capacitors, and a 2.0 kohm rppd beside each PMOS load. The replica, the taps and the mid-level carry the same resistor at their own scale.
-The figures of the three corners are in the ring testbench results below.
-
-Results
--------
-
-See the table in ring-steering-pair.rst. swing_ratio is still below 0.7 at ss_hot, where the top bands run 0.68 with a 475 mV swing at 125 C.
-The resistor helps least there, because it carries only a quarter of the current at band 63.
+Each stage has 23 main and 1 auxiliary tail units with the steering pair's two half units, 89 fF delay capacitors, and a 1.4 kohm rppd beside each PMOS load. The replica, the taps and the mid-level carry the same resistor at their own scale. The swing is 290 mV at tt.
+The figures of the three corners are in the table of ring-steering-pair.rst.

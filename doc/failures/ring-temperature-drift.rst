@@ -18,3 +18,12 @@ Command: ``signoff sim signoff/solidquad.toml ring --corner C``, schematic.
 At a fixed band and control voltage the frequency falls by about 16 % from -40 to 125 C, while the fine range is 3.4 to 5.7 %.
 The stand-in bias keeps I/vswing flat over temperature (both follow the same Vbe over rppd), so the drift comes from the devices of the ring.
 A chip that locks at one end of the range and drifts to the other therefore leaves the control range. Holding one band would need either a fine range above 20 %, or a ring temperature coefficient about four times smaller (for example a swing reference that rises with temperature), or a controller that steps the band while the loop stays locked.
+
+Attempt 2
+---------
+
+The tail current and the swing now both come from the bias block's PTAT core, and the stages switch further (swing_ratio 0.71 to 0.82, see ring-stage-swing.rst).
+A swing resistor with 7% of rhigh overcompensated: at tt a fixed code ran about 4% faster at 125 C than at -40 C, and drift_margin_mhz was -63 (run build/osc/run_tt1, ring testbench, schematic).
+With the swing resistor all in rppd, the frequency at a fixed code moves by less than 1% over temperature, because the devices now add about what rppd's coefficient takes away.
+
+Results are in the table of ring-steering-pair.rst (drift_margin_mhz).
