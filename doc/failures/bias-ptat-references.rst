@@ -10,13 +10,15 @@ Both ring references now come from the PTAT core (delta Vbe over rppd, 4.5 uA a 
 Output      Circuit                                                Value at tt
 ==========  =====================================================  ======================
 iref_ring   11 PTAT units through the 1 Mohm, 8 pF filter          49.5 uA
-vswing      2 PTAT units folded into a 38 kohm rppd from vcc       vcc - 0.36 V
+vswing      2 PTAT units folded into 29 kohm rppd and 1.4 kohm rhigh  vcc - 0.29 V
 ==========  =====================================================  ======================
 
 Because the tail current and the swing follow the same PTAT current, I/vswing goes as 1/R of the swing resistor, and swing/Vt holds.
 The plan expected the rppd coefficient (170 ppm/K) to be left over, 3% slower at 125 C, and to cancel it with a share of rhigh in the swing resistor.
-With the ring's stages switching further, the devices now add about as much as rppd takes away. A first try with 7% of the resistor in rhigh ran 4% fast at 125 C (drift_margin_mhz -63 at tt, run build/osc/run_tt1), and with the resistor all in rppd band 21 runs 2.380 GHz at -40 C and 2.366 GHz at 125 C at vctrl = 1.4 V (-0.6%, scratch run, tt process).
-The swing resistor is therefore rppd alone.
+With the ring's stages switching further, the devices take back most of what rppd takes away, so the share is smaller than planned.
+A first try with 7% of the resistor in rhigh ran about 4% fast at 125 C (drift_margin_mhz -63 at tt, run build/osc/run_tt1).
+With the resistor all in rppd a fixed code ran 0.9% slow at 125 C at tt and 2.7% slow at ss_hot (drift_margin_mhz 18 and -30, runs build/osc/final_tt and final_ss of that design).
+About 4% of rhigh (1.4 kohm) splits the difference: band 43 at the ss process runs 2.452 GHz at -40 C and 2.425 GHz at 125 C at vctrl = 1.4 V (-1.1%, scratch run).
 
 iref_pump is gone. The charge pump takes its current from the ring's icp pin, a copy of the band current.
 The bias testbench measures the ring filter against the unfiltered PTAT mirror into the swing resistor, and the start-up time on iref_main0.

@@ -27,3 +27,21 @@ A swing resistor with 7% of rhigh overcompensated: at tt a fixed code ran about 
 With the swing resistor all in rppd, the frequency at a fixed code moves by less than 1% over temperature, because the devices now add about what rppd's coefficient takes away.
 
 Results are in the table of ring-steering-pair.rst (drift_margin_mhz).
+
+Attempt 3
+---------
+
+With the swing resistor all in rppd, drift_margin_mhz was 18.2 at tt and -29.7 at ss_hot (runs build/osc/final_tt and final_ss of that design): at the ss process a fixed code ran 2.7% slower at 125 C than at -40 C.
+About 4% of the swing resistor was then put in rhigh, and the steering sinks were made lighter (see ring-steering-pair.rst).
+
+==========  ====================  ==========================  ====================  ==========================  ================
+Corner      band locked at -40 C  its range at 125 C (GHz)    band locked at 125 C  its range at -40 C (GHz)    drift_margin_mhz
+==========  ====================  ==========================  ====================  ==========================  ================
+ss_hot      45                    2.4229 to 2.4933            47                    2.4941 to 2.6043            -6.73
+ff_cold     5                     2.4054 to 2.4935            6                     2.4808 to 2.6218            -6.51
+==========  ====================  ==========================  ====================  ==========================  ================
+
+Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1``, runs build/osc/final_ss and final_ff, schematic.
+
+The band locked cold still falls about 1% short of reaching 2.5 GHz when hot, by 7 MHz at both corners, while the band locked hot reaches it cold with room.
+The fine range of the band locked cold is 2.9% (ss_hot) and 3.6% (ff_cold) at 125 C, so a slightly larger rhigh share (about 5% of the resistor) should bring both margins above zero, at the cost of the tt margin. That run has not been made.
