@@ -22,3 +22,20 @@ About 4% of rhigh (1.4 kohm) splits the difference: band 43 at the ss process ru
 
 iref_pump is gone. The charge pump takes its current from the ring's icp pin, a copy of the band current.
 The bias testbench measures the ring filter against the unfiltered PTAT mirror into the swing resistor, and the start-up time on iref_main0.
+
+Bias testbench results (``signoff sim signoff/solidquad.toml bias --corner C -j 1``, runs build/osc/bias_tt, bias_ss and bias_ff, schematic):
+
+==================  ========  ========  ========
+Figure              tt        ss_hot    ff_cold
+==================  ========  ========  ========
+iref_ring_ua        50.34     60.54     43.44
+swing_v             0.2908    0.3838    0.2277
+vmid_v              1.3998    1.3946    1.3972
+ring_filter_khz     12.51     11.86     15.30
+swing_filter_khz    16.54     15.13     21.05
+startup_us          1.52      2.05      1.22
+ring_settle_us      85.8      87.9      72.1
+bias_ma             0.229     0.229     0.235
+==================  ========  ========  ========
+
+The ring reference now settles through its 1 Mohm, 8 pF filter from a PTAT mirror that starts last, so ring_settle_us is near 86 us at tt.
