@@ -38,4 +38,4 @@ ring_settle_us      85.8      87.9      72.1
 bias_ma             0.229     0.229     0.235
 ==================  ========  ========  ========
 
-The ring reference now settles through its 1 Mohm, 8 pF filter from a PTAT mirror that starts last, so ring_settle_us is near 86 us at tt.
+The ring reference settles through its 1 Mohm, 8 pF filter in 72 to 88 us after the supply ramp (ring_settle_us).
