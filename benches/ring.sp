@@ -61,7 +61,7 @@ XCph3n ph3n 0 cparasitic c=10f
 + v(xring.im0)={vcc-0.9} v(xring.im1)={vcc-0.9} v(xring.im2)={vcc-0.9} v(xring.im3)={vcc-0.9}
 + v(xring.ia0)={vcc-0.9} v(xring.ia1)={vcc-0.9} v(xring.ia2)={vcc-0.9} v(xring.ia3)={vcc-0.9}
 + v(xring.xp0.e)={vcc-0.95} v(xring.xp1.e)={vcc-0.95} v(xring.xp2.e)={vcc-0.95} v(xring.xp3.e)={vcc-0.95}
-+ v(xring.nfold)={vcc-0.9} v(xring.ni)=0.5 v(xring.xt0.sa)=0.4 v(xring.xt1.sa)=0.4 v(xring.xt2.sa)=0.4
++ v(xring.xpc.nfold)={vcc-0.9} v(xring.xpc.ni)=0.5 v(xring.xt0.sa)=0.4 v(xring.xt1.sa)=0.4 v(xring.xt2.sa)=0.4
 + v(xring.xt3.sa)=0.4 v(xring.xt0.sm)=0.6 v(xring.xt1.sm)=0.6 v(xring.xt2.sm)=0.6 v(xring.xt3.sm)=0.6
 
 * the bench's own pins: reference inputs and the pump current's diode

@@ -17,10 +17,7 @@ XD iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd ring_dac
 XR vswing vload vbn vmid vcc gnd ring_replica
 
 * pump current, a copy of the band current
-XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; three tail units, 50 uA at the lock band
-XI2 nfold vmid ni gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u ; keeps the unit drains below 1 V
-XI3 nfold nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
-XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u ; the pin sits near 1 V on the pump's diode
+XPC icp vbn vmid vcc gnd ring_pump_copy
 
 * taps
 XP0 s0p s0n ph0p ph0n vload vbn vmid vcc gnd ring_tap
@@ -64,6 +61,13 @@ XRD sm sa gnd rppd w=1u l=280u ; 73 kohm sets the steered current, so kvco/f goe
 XH1 sm vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u ; 0.4 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
 XH2 sa vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u
 .ends ring_tail
+
+.subckt ring_pump_copy icp vbn vmid vcc gnd
+XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; three tail units, 50 uA at the lock band
+XI2 nfold vmid ni gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u ; keeps the unit drains below 1 V
+XI3 nfold nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
+XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u ; the pin sits near 1 V on the pump's diode
+.ends ring_pump_copy
 
 .subckt ring_dac iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd
 
