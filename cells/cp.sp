@@ -2,13 +2,13 @@
 
 * input current and nmos mirror
 XMREF nref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; long channel for matching, pin at 0.7 to 1.1 V from 30 to 80 uA
-XMREFC ibias vdd nref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; gate at vdd holds nref at the sinks' drain level
+XMREFC ibias vdd nref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; gate at vdd holds nref at the sinks' drain level, and the low overdrive keeps the sinks out of triode at 80 uA
 XMDN ndn ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; down current, 1:1
-XMDNC tail_dn vdd ndn gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2 ; down cascode
+XMDNC tail_dn vdd ndn gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; down cascode
 XMNP npref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; 1:1 into the pmos reference
-XMNPC pref vdd npref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2
+XMNPC pref vdd npref gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6
 XMNC npc ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half the input current sets the pmos cascode bias
-XMNCC pcas vdd npc gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMNCC pcas vdd npc gnd sg13_hv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=3
 
 * pmos mirror, wide-swing cascode
 XMPREF pref_s pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=10 ; low overdrive leaves room for the cascode and switch at vctrl 1.8 V

@@ -144,6 +144,13 @@ Offsets are at vctrl 1.0 V and 1.8 V.
      - +1.0 ps, +9.3 ps
      - met
 
+   * - v23
+     - nmos cascodes three times wider (m=6, m=3 for the half-current one)
+     - +3.60 ps, +3.22 ps
+     - -1.18 ps, -8.52 ps
+     - +1.08 ps, +9.70 ps
+     - met, kept (input current range below)
+
 Result
 ------
 
@@ -160,37 +167,153 @@ The configured testbench (``signoff sim signoff/solidquad.toml pump --corner C -
      - overlap_ps
      - run
    * - tt
-     - +3.64
-     - +4.39
-     - 62.15
-     - 56.86
+     - +3.60
+     - +3.22
+     - 60.81
+     - 56.67
      - 481.7
-     - build/pump/final_tt
+     - build/pump2/final_tt
    * - ss_hot
-     - +3.14
-     - -4.42
-     - 62.38
-     - 56.75
-     - 677.5
-     - build/pump/final_ss_hot
+     - -1.18
+     - -8.52
+     - 60.30
+     - 55.38
+     - 677.6
+     - build/pump2/final_ss_hot
    * - ff_cold
-     - +0.98
-     - +9.26
-     - 75.42
-     - 65.40
+     - +1.08
+     - +9.70
+     - 73.79
+     - 65.62
      - 354.2
-     - build/pump/final_ff_cold
+     - build/pump2/final_ff_cold
 
-The margin is thinnest at ff_cold and 1.8 V (0.7 ps).
+The margin is thinnest at ff_cold and 1.8 V (0.3 ps) and at ss_hot and 1.8 V (1.5 ps).
+Before the wider cascodes (v22) the same testbench gave +4.39 ps, -4.42 ps and +9.26 ps at the three corners (runs build/pump/final_*).
 The testbench takes 20 ps as its longest step; at tt a 10 ps step gave +3.93 ps and +4.92 ps (scratch runs step10a and step10b).
+
+Input current range
+-------------------
+
+The pump current follows the band current of the ring (architecture, section Oscillator and Loop), so ibias can lie anywhere from 30 to 80 uA and the static_offset row must hold over that range.
+The testbench checks it with ibias fed from a bench current source instead of the bias block (``python3 benches/pump.py --ibias 30`` in the environment of a ``signoff sim`` run of the pump).
+The figures below come from the schematic, from the ladder of that testbench at each end of vctrl, in scratch runs named build/pump2/s/<run>_<corner>_<ibias>_<vctrl>.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ibias
+     - offset at 1.0 V
+     - offset at 1.8 V
+     - slope at 1.0 V
+     - slope at 1.8 V
+   * - tt
+     - 30 uA
+     - +3.05 ps
+     - +16.06 ps
+     - 37.7 uA
+     - 31.8 uA
+   * - tt
+     - 80 uA
+     - +6.87 ps
+     - +0.87 ps
+     - 94.0 uA
+     - 91.2 uA
+   * - ss_hot
+     - 30 uA
+     - -3.97 ps
+     - -3.89 ps
+     - 47.7 uA
+     - 42.3 uA
+   * - ss_hot
+     - 80 uA
+     - -8.06 ps
+     - -26.72 ps
+     - 146.0 uA
+     - 142.2 uA
+   * - ff_cold
+     - 30 uA
+     - +7.72 ps
+     - +66.29 ps
+     - 37.5 uA
+     - 30.0 uA
+   * - ff_cold
+     - 80 uA
+     - -0.08 ps
+     - +1.95 ps
+     - 92.9 uA
+     - 85.1 uA
+
+The row is missed at 1.8 V at tt and ff_cold with 30 uA and at ss_hot with 80 uA.
+
+Three effects set the dependence on the input current.
+
+* At 80 uA and vctrl 1.0 V the down sink left saturation.
+  The nmos mirrors take their drain level from cascodes with their gates at vdd, and at 80 uA the gate-source voltage of the narrow cascodes left the sinks too little drain voltage, so the down current fell with vctrl.
+  Static currents at tt and 80 uA were 80.70 uA up and 79.26 uA down at 1.0 V (1.8 %), which over the 480 ps overlap is about 0.7 fC of net up charge.
+  Cascodes three times wider bring this to 80.28 uA and 79.76 uA (0.65 %), and the offset at tt from +11.0 ps to +6.9 ps.
+  Mirrors three times wider as well brought the mismatch to 0.25 % and the offset to +3.4 ps, but raised the offset at 30 uA and 1.8 V to +24.6 ps, so they were not kept.
+* The keep-alive current of the shifters is a copy of ibias (1/24 of it).
+  At tt and 30 uA and 1.8 V the offset went from +57.6 ps with a third of the keep-alive current to +15.4 ps with the present one and to +11.4 ps with three times as much, but a larger fixed keep-alive current pushed ss_hot at 1.8 V to -13.8 ps at the nominal current.
+  A keep-alive current from a resistor, which does not follow ibias, changed the worst points by less than 3 ps (run n).
+* The remaining error at 1.8 V is a charge that does not scale with the pump current, about 0.5 fC at tt and 2 fC at ff_cold with 30 uA, so it grows as 1/ibias in picoseconds.
+  The down switch has only about 1 V of gate drive at vctrl 1.8 V (tail_dn sits 0.2 to 0.5 V below vctrl), and a three times wider switch brought tt at 30 uA and 1.8 V to +11.6 ps but raised tt at 30 uA and 1.0 V to +19.1 ps and ff_cold at 30 uA and 1.8 V to +49.7 ps.
+  At ss_hot with 80 uA the charge slope is 1.7 times the static current, so the gate chain stretches the width difference, and the in-phase charge is -3.8 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - change, from v22
+     - worst figures
+     - what was wrong
+   * - base
+     - none
+     - tt: +1.5, +15.4 ps at 30 uA, +11.0, +3.6 ps at 80 uA; ss_hot 80 uA 1.8 V: -39.6 ps; ff_cold 30 uA 1.8 V: +63.3 ps
+     - missed at both ends of the range
+   * - c
+     - keep-alive from a resistor-fed diode, about 1.5 uA
+     - tt 30 uA 1.8 V: +18.3 ps
+     - too little keep-alive current
+   * - d
+     - follower reference from a resistor instead of pref
+     - tt 30 uA 1.8 V: +13.9 ps
+     - follower bias is not the cause
+   * - e, f
+     - nmos mirrors three times wider (e also with cascodes), keep-alive ratio kept
+     - tt 80 uA 1.0 V: +3.4 ps and +4.4 ps; tt 30 uA 1.8 V: +24.3 ps and +24.6 ps
+     - low-current end worse
+   * - f3, f4
+     - keep-alive a third and three times the present one
+     - tt 30 uA 1.8 V: +57.6 ps and +11.4 ps
+     - keep-alive sets the low-current error
+   * - g4, g8
+     - wide mirrors, fixed keep-alive of about 3.9 uA and 7.2 uA
+     - tt 30 uA 1.8 V: +11.2 ps and +13.5 ps; g4 at nominal current: ss_hot 1.8 V -13.8 ps
+     - nominal row missed at ss_hot
+   * - h
+     - g4 with down switches 6 um wide
+     - tt within 7.1 ps over the range; nominal current: ss_hot 1.8 V -12.5 ps, ff_cold 1.0 V +12.2 ps; ss_hot 80 uA 1.8 V -32.3 ps; ff_cold 30 uA +29.8 ps
+     - nominal row missed at ss_hot and ff_cold
+   * - k (v23, kept)
+     - nmos cascodes three times wider
+     - table above
+     - missed at tt and ff_cold with 30 uA and 1.8 V, ss_hot with 80 uA and 1.8 V
+   * - m
+     - k with down switches 6 um wide
+     - nominal ss_hot 1.8 V -7.5 ps; tt 30 uA: +19.1, +11.6 ps; ff_cold 30 uA 1.8 V +49.7 ps; ss_hot 80 uA 1.8 V -31.5 ps
+     - worse at 30 uA
+   * - n
+     - k with a keep-alive of about 2 uA from a resistor
+     - ss_hot 80 uA 1.8 V -24.9 ps; ff_cold 30 uA 1.8 V +62.5 ps
+     - the worst points are not set by the keep-alive
 
 Open points
 -----------
 
-The charge is linear over the ladder (largest residual 0.17 fC), but its slope runs above the static pump current: 57 to 62 uA against about 50.7 uA at tt, and 65 to 75 uA against 62.3 uA at ff_cold (scratch run v22f, static current at 1.4 V).
+The charge is linear over the ladder at the nominal current (largest residual 0.20 fC), but its slope runs above the static pump current: 56 to 61 uA against about 50.6 uA at tt, and 66 to 74 uA against 62.3 uA at ff_cold (runs build/pump2/final_*).
+At ss_hot the slope is 55 to 60 uA against 38.2 uA static, and at 80 uA it is 142 to 146 uA, with a largest residual of 0.78 fC at 1.8 V.
 The reset delay of the pfd is unchanged (sg13g2_dlygate4sd1_1), and no shorter overlap has been tried with the new shifters.
 
-The offset holds at the nominal input current only.
-With ibias fed from a bench current at tt (``--ibias``, scratch runs ib30 and ib80), it is +1.5 ps and +15.4 ps at 30 uA and +11.0 ps and +3.6 ps at 80 uA (1.0 V and 1.8 V), so the row is missed at both ends of the 30 to 80 uA range that the ring's icp port may deliver.
-
-The pump draws about 0.40 mA at tt against 0.24 mA for the first cut, because the two shifters fed by upb and dnb carry their 50 uA input current between pulses.
+The pump draws about 0.40 mA at tt (0.40 and 0.41 mA in run build/pump2/final_tt) against 0.24 mA for the first cut, because the two shifters fed by upb and dnb carry their 50 uA input current between pulses.
