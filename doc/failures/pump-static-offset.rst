@@ -308,12 +308,16 @@ Three effects set the dependence on the input current.
      - k with a keep-alive of about 2 uA from a resistor
      - ss_hot 80 uA 1.8 V -24.9 ps; ff_cold 30 uA 1.8 V +62.5 ps
      - the worst points are not set by the keep-alive
+   * - ob
+     - k with sg13g2_buf_1 in place of the reset delay of the pfd (overlap 410 ps at tt, 578 ps at ss_hot)
+     - tt 30 uA 1.8 V +13.1 ps; ss_hot 80 uA 1.8 V -79.1 ps with a slope of 364 uA and a largest residual of 6.5 fC
+     - the gate chain needs the longer overlap at ss_hot
 
 Open points
 -----------
 
 The charge is linear over the ladder at the nominal current (largest residual 0.20 fC), but its slope runs above the static pump current: 56 to 61 uA against about 50.6 uA at tt, and 66 to 74 uA against 62.3 uA at ff_cold (runs build/pump2/final_*).
 At ss_hot the slope is 55 to 60 uA against 38.2 uA static, and at 80 uA it is 142 to 146 uA, with a largest residual of 0.78 fC at 1.8 V.
-The reset delay of the pfd is unchanged (sg13g2_dlygate4sd1_1), and no shorter overlap has been tried with the new shifters.
+The reset delay of the pfd is unchanged (sg13g2_dlygate4sd1_1), because the one shorter delay tried (run ob) lost linearity at ss_hot with 80 uA.
 
 The pump draws about 0.40 mA at tt (0.40 and 0.41 mA in run build/pump2/final_tt) against 0.24 mA for the first cut, because the two shifters fed by upb and dnb carry their 50 uA input current between pulses.
