@@ -119,9 +119,10 @@ def division(corner, folder):
     return ratio, float(np.median(delays))
 
 
-def pump_icp(corner, vctrl, folder):
-    """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width."""
-    return pump.charge_slope(corner, vctrl, folder)
+def pump_icp(corner, vctrl, band, folder):
+    """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width, on the band's own
+    copy of the band current."""
+    return pump.charge_slope(corner, vctrl, band, folder)
 
 
 def tuning_fit(corner, band, folder):
@@ -179,7 +180,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
     }
     result = settling(params) if settling else None
     params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
-    params["icp"] = pump_icp(corner, v_lock, folder / "pump")
+    params["icp"] = pump_icp(corner, v_lock, band, folder / "pump")
     return params, result
 
 

@@ -14,6 +14,7 @@ from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
 from solidquad.measure_pump import (  # noqa: E402
     charge_line, cycle_charges, mismatch_pct, pulses_from, static_offset, window_mean, worst)
+import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
@@ -53,33 +54,54 @@ def bias_is_stub(netlist_text):
     return len(body) < 5 or any(line.lower().startswith("rstub") for line in body)
 
 
-def bias_lines(netlist_text):
-    """The pump's bias: the bias block's iref_pump, or a bench current when one is asked for."""
+def bias_ports(netlist_text):
+    """Port names of the bias block, in order."""
+    match = re.search(r"^\.subckt\s+bias\s+(.*)$", netlist_text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ngspice.SimulationError("the netlist has no bias block to feed the pump")
+    return match.group(1).lower().split()
+
+
+def bias_lines(netlist_text, band):
+    """The pump's input current: the ring's own copy of the band current, from the bias block through the
+    band DAC, or a bench current when one is asked for. With band None only the bias block is placed."""
     if BENCH_IBIAS_UA is not None:
         return (f"ibias_bench vcc ibias {BENCH_IBIAS_UA}u\nvmid_bench vmid 0 {VMID}\n",
                 f"bench source of {BENCH_IBIAS_UA} uA")
     if bias_is_stub(netlist_text):
         raise ngspice.SimulationError("the netlist has no bias block to feed the pump")
-    ports = ["iref_ring", "ibias"] + OTHER_IREFS[1:] + ["vmid", "vswing", "vcc", "0"]
-    lines = ["XBIAS " + " ".join(ports) + " bias"]
+    ports = bias_ports(netlist_text)
+    if ports[-4:] != ["vmid", "vswing", "vcc", "gnd"] or "iref_ring" not in ports:
+        raise ngspice.SimulationError(f"unexpected bias ports: {' '.join(ports)}")
+    others = [name for name in ports if name.startswith("iref_") and name != "iref_ring"]
+    bits = " ".join(f"band{b}" for b in range(5, -1, -1))
+    lines = ["XBIAS " + " ".join(ports[:-1]) + " 0 bias"]
+
     # other branches end in 1 V sinks, the middle of every receiving pin's range
-    lines += [f"vsink_{name} {name} 0 1.0" for name in OTHER_IREFS]
+    lines += [f"vsink_{name} {name} 0 1.0" for name in others]
     lines += ["XVMIDLOAD vmid 0 cparasitic c=0.1p", "XVSWINGLOAD vswing 0 cparasitic c=0.1p"]
-    return "\n".join(lines) + "\n", "bias block iref_pump"
+
+    if band is None:
+        return "\n".join(lines) + "\n", "bias block alone"
+
+    # band dac and pump copy of the ring, without the running ring
+    lines += [f"rband{b} band{b} {'vdd' if band >> b & 1 else '0'} 1k" for b in range(6)]
+    lines += [f"XDAC iref_ring {bits} vbn vmid vcc 0 ring_dac", "XPUMPCOPY ibias vbn vmid vcc 0 ring_pump_copy"]
+    return "\n".join(lines) + "\n", f"ring pump copy at band {band}"
 
 
-def deck(template, corner, **values):
+def deck(template, corner, band, **values):
     netlist_text = corner["netlist"].read_text()
-    bias, _ = bias_lines(netlist_text)
+    bias, _ = bias_lines(netlist_text, band)
     values.update(header=corner["header"], netlist=corner["netlist"], bias=bias,
                   kit=ngspice.kit_cells(BENCH_CELLS, netlist_text))
     return ngspice.render(BENCHES / template, values)
 
 
-def pump_current(corner, vctrl, folder):
+def pump_current(corner, vctrl, band, folder):
     """Up and down current into vctrl held at the given voltage, in uA."""
     folder = pathlib.Path(folder)
-    ngspice.run(deck("pump_current.sp", corner, vctrl=f"{vctrl:.4f}"), folder, "pump_current")
+    ngspice.run(deck("pump_current.sp", corner, band, vctrl=f"{vctrl:.4f}"), folder, "pump_current")
     wave = ngspice.read_wrdata(folder / "pump_current.txt")
     time, current = wave["time"], wave["ihold"]
 
@@ -93,7 +115,7 @@ def pump_current(corner, vctrl, folder):
 def filter_values(corner, folder):
     """R, C1 and C2 of loop_filter fitted from its impedance at vctrl, preset low."""
     folder = pathlib.Path(folder)
-    ngspice.run(deck("pump_filter.sp", corner), folder, "pump_filter")
+    ngspice.run(deck("pump_filter.sp", corner, None), folder, "pump_filter")
     wave = ngspice.read_wrdata(folder / "pump_filter.txt")
     fitted = fit_filter(wave["frequency"], wave["zr"] + 1j * wave["zi"])
     return {"r_ohm": fitted["r_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"]}
@@ -117,7 +139,7 @@ def ladder_schedule():
     return [1e-12 * d for d in delays], [(index, 1e-12 * d) for index, d in measured]
 
 
-def ladder(corner, vctrl, folder):
+def ladder(corner, vctrl, band, folder):
     """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
     folder = pathlib.Path(folder)
     delays, measured = ladder_schedule()
@@ -125,7 +147,7 @@ def ladder(corner, vctrl, folder):
     fb_edges = ref_edges + np.array(delays)
     enable = ref_edges[IDLE_CYCLES - 1] + 0.5 * PERIOD
     stop = ref_edges[-1] + 0.75 * PERIOD
-    text = deck("pump_offset.sp", corner, vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=f"{MAX_STEP:.3e}",
+    text = deck("pump_offset.sp", corner, band, vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=f"{MAX_STEP:.3e}",
                 ref_pwl=square_wave(ref_edges, 0.5 * PERIOD, corner["vdd"]),
                 fb_pwl=square_wave(fb_edges, 0.5 * PERIOD, corner["vdd"]),
                 enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}")
@@ -162,9 +184,9 @@ def ladder(corner, vctrl, folder):
     }
 
 
-def charge_slope(corner, vctrl, folder):
-    """Charge slope of the pump at the in-lock width at this control voltage, in amperes."""
-    return ladder(corner, vctrl, folder)["slope_a"]
+def charge_slope(corner, vctrl, band, folder):
+    """Charge slope of the pump at the in-lock width at this control voltage and band, in amperes."""
+    return ladder(corner, vctrl, band, folder)["slope_a"]
 
 
 def main():
@@ -176,11 +198,15 @@ def main():
 
     corner = ngspice.corner()
     folder = corner["dir"] / "pump"
-    log(f"pump bias: {bias_lines(corner['netlist'].read_text())[1]}")
+
+    # the pump runs on the lock band's copy of the band current
+    band, _ = ring.lock_point(corner, folder / "lock_point")
+    log(f"pump bias: {bias_lines(corner['netlist'].read_text(), band)[1]}")
+    print(f"lock_band = {band}")
 
     results = {}
     for vctrl in ENDS:
-        result = ladder(corner, vctrl, folder / f"ladder_{vctrl:.1f}")
+        result = ladder(corner, vctrl, band, folder / f"ladder_{vctrl:.1f}")
         results[vctrl] = result
         charges = ", ".join(f"{1e12 * d:+.0f} ps {1e15 * q:+.3f} fC"
                             for d, q in zip(result["offsets"], result["charges"]))
@@ -203,7 +229,7 @@ def main():
     }
 
     # static currents at vmid, against which the slope is read
-    static = pump_current(corner, 1.4, folder / "static")
+    static = pump_current(corner, VMID, band, folder / "static")
     figures["static_up_ua"] = static["up_ua"]
     figures["static_down_ua"] = static["down_ua"]
     for name, value in figures.items():
