@@ -1,7 +1,7 @@
 Static offset of the pump at the ends of vctrl
 ==============================================
 
-The specification's static_offset row limits the static phase offset of the pump to 10 ps at every corner and at both ends of vctrl.
+The project's static_offset row limits the static phase offset of the pump to 10 ps at every corner and at both ends of vctrl.
 The pump testbench (benches/pump.py) measures it with the real pfd, cp, loop_filter and bias.
 ref and fb reach the pfd through the reference buffer of the top cell, and the filter is preset to the end under test and released as the pump is enabled.
 fb is then stepped through -40, -20, 0, +20 and +40 ps, two cycles at each step, and the net charge into vctrl is taken from the second cycle.
@@ -191,6 +191,53 @@ The configured testbench (``signoff sim signoff/solidquad.toml pump --corner C -
 The margin is thinnest at ff_cold and 1.8 V (0.3 ps) and at ss_hot and 1.8 V (1.5 ps).
 Before the wider cascodes (v22) the same testbench gave +4.39 ps, -4.42 ps and +9.26 ps at the three corners (runs build/pump/final_*).
 The testbench takes 20 ps as its longest step; at tt a 10 ps step gave +3.93 ps and +4.92 ps (scratch runs step10a and step10b).
+
+On the ring's own pump copy
+---------------------------
+
+The results above were taken with 50 uA from a bias pin.
+The testbench now feeds ibias from the ring's own copy of the band current (the bias cell, the band DAC ring_dac and ring_pump_copy of cells/ring.sp, without the running ring) at the band that the ring testbench finds for 2.5 GHz nearest vmid at the corner.
+That current is 52.7 uA at tt (band 20), 75.9 uA at ss_hot (band 47) and 37.8 uA at ff_cold (band 5), so the corners move to the ends of the input current range below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lock band
+     - offset_low_ps
+     - offset_high_ps
+     - slope_low_ua
+     - slope_high_ua
+     - static up, down (uA)
+     - run
+   * - tt
+     - 20
+     - +3.82
+     - +3.02
+     - 63.13
+     - 59.26
+     - 52.76, 52.68
+     - build/main/pump_tt2
+   * - ss_hot
+     - 47
+     - -8.53
+     - -29.47
+     - 137.52
+     - 129.63
+     - 75.95, 74.91
+     - build/main/pump_corners
+   * - ff_cold
+     - 5
+     - +5.02
+     - +41.21
+     - 46.51
+     - 38.17
+     - 37.82, 37.80
+     - build/main/pump_corners
+
+Command: ``signoff sim signoff/solidquad.toml pump --corner C -j 1`` (ss_hot and ff_cold with ``-j 2`` in one call), schematic.
+The static_offset row is met at tt and missed at ss_hot and ff_cold at the 1.8 V end.
+At ss_hot the charge slope is 1.7 times the static current, so the pulse is stretched between the pfd and the switches, as in the 80 uA scratch runs below.
 
 Input current range
 -------------------
