@@ -1,6 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/solidquad.toml
+
+# The loop bench runs three ngspice processes of its own, so three benches at a time keep its three
+# corners within their 30 minutes on eight cores.
+JOBS ?= 3
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all setup test unit signoff pending loop full_loop plots corners clean
@@ -19,14 +23,14 @@ build/.setup: pyproject.toml
 
 # tests, then the whole sign-off, then what is still open
 test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: setup
 	$(PYTHON) -m pytest -q tests benches/bias.py
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
