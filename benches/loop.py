@@ -21,6 +21,7 @@ import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 TOP = BENCHES.parent / "cells" / "solidquad.sp"
+RING = BENCHES.parent / "cells" / "ring.sp"
 F_REF = 156.25e6
 T_REF = 1 / F_REF
 RATIO = 16
@@ -49,11 +50,14 @@ REF_EDGE = 40e-12
 TRANSISTOR_CYCLES = 10
 OFFSETS = (30e-12, -30e-12)
 START_TOLERANCE = 10e-12
+
+# the pump's ibias pin, where the ring's copy is measured and the ring group's operating point holds icp
+ICP_PIN = 1.0
 FULL_TIMEOUT = 4 * 3600
 
 # receiving diodes of the bias block's pins in its own operating point: emitter resistor of each
 BIAS_LOADS = {
-    "iref_ring": 2000, "iref_pump": 2000, "iref_main0": 1250, "iref_main1": 2000, "iref_main2": 3333,
+    "iref_ring": 2000, "iref_main0": 1250, "iref_main1": 2000, "iref_main2": 3333,
     "iref_mode0": 1250, "iref_mode1": 2000, "iref_mode2": 3333, "iref_bufi": 2500, "iref_bufq": 2500,
     "iref_detect": 2000,
 }
@@ -105,6 +109,38 @@ def bits(band):
 
 # block parameters and the model
 
+def dac_base(text=None):
+    """Fixed units of the ring's band DAC: the base leg's multiplier over the least significant leg's."""
+    text = RING.read_text() if text is None else text
+    body = re.search(r"^\.subckt\s+ring_dac\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ngspice.SimulationError(f"{RING} has no ring_dac subcircuit")
+    legs = {}
+    for name in ("xl6", "xl0"):
+        line = re.search(rf"^{name}\s.*?\bm=(\d+)", body.group(0), re.IGNORECASE | re.MULTILINE)
+        if not line:
+            raise ngspice.SimulationError(f"ring_dac in {RING} has no {name.upper()} leg with a multiplier")
+        legs[name] = int(line.group(1))
+    if legs["xl6"] % legs["xl0"]:
+        raise ngspice.SimulationError(f"ring_dac base leg of {legs['xl6']} is not a whole number of units")
+    return legs["xl6"] // legs["xl0"]
+
+
+def copy_current(corner, band, folder):
+    """Current (A) of the ring's pump copy at this band, from the bias block through the band DAC."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "copy.txt"
+    deck = ngspice.render(BENCHES / "loop_copy.sp", {
+        "header": corner["header"], "netlist": corner["netlist"], "icp_pin": ICP_PIN, "solution": path.name,
+        **bits(band),
+    })
+    run(deck, folder, "copy")
+    current = branch_currents(path).get("vsense_icp")
+    if current is None or not current > 0:
+        raise MeasurementError(f"the ring's pump copy gives {current} A at band {band}")
+    return current
+
+
 def division(corner, folder):
     """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, and fb's delay after a rising ph1 edge."""
     frequency = divider.BALANCED_GHZ * 1e9
@@ -119,6 +155,15 @@ def division(corner, folder):
     return ratio, float(np.median(delays))
 
 
+def feed_pump(corner, band, folder):
+    """Set the pump bench's ibias to the ring's copy at the lock band, and return that copy (A)."""
+    # the pump bench's own bias lines still name the bias block's old pump pin, so it gets the copy as a
+    # bench current
+    current = copy_current(corner, band, folder)
+    pump.BENCH_IBIAS_UA = round(current * 1e6, 3)
+    return current
+
+
 def pump_icp(corner, vctrl, folder):
     """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width."""
     return pump.charge_slope(corner, vctrl, folder)
@@ -128,7 +173,7 @@ def tuning_fit(corner, band, folder):
     """The lock band's tuning curve from the ring bench's loaded ring, and its fit for the phase-domain block."""
     volts = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
     curve = np.array(ring.frequency(corner, band, list(volts), folder / "tuning")) * 1e9
-    return volts, curve, loop_model.ring_fit(band, volts, curve, VMID)
+    return volts, curve, loop_model.ring_fit(band, volts, curve, dac_base(), VMID)
 
 
 def gains(corner, band, v_lock, volts, curve, folder):
@@ -147,7 +192,7 @@ def gains(corner, band, v_lock, volts, curve, folder):
 
 def fit_shape(fit, band):
     """The fitted tuning curve of the lock band, f(vctrl) in Hz."""
-    return lambda v: fit["funit"] * (30 + band) * (1 + fit["kt1"] * (v - VMID) + fit["kt2"] * (v - VMID) ** 2)
+    return lambda v: loop_model.ring_fit_frequency(fit, band, v, VMID)
 
 
 def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
@@ -165,6 +210,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
     if shape:
         shape.set_result(fit_shape(fit, band))
     ratio, divider_delay = division(corner, folder / "division")
+    icp_copy = feed_pump(corner, band, folder / "copy")
     filt = pump.filter_values(corner, folder / "filter")
     params = {
         "band": band,
@@ -176,6 +222,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
         "R": filt["r_ohm"],
         "C1": filt["c1_f"],
         "C2": filt["c2_f"],
+        "icp_copy": icp_copy,
     }
     result = settling(params) if settling else None
     params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
@@ -206,7 +253,7 @@ def phase_fit(params):
     """Instance parameters of the phase-domain ring and divider from this corner's block runs."""
     fit = params["fit"]
     delay = params["divider_delay"] - FB_ROUT * FB_COUT
-    return (f"funit={fit['funit']:.9e} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
+    return (f"funit={fit['funit']:.9e} base={fit['base']} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
             f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO}")
 
 
@@ -386,11 +433,12 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
         "vmid": f"{bias['vmid']:.6f}",
         "vswing": f"{bias['vswing']:.6f}",
         "pump": pump_level,
-        "currents": " ".join(f"i_{pin}={current:.6e}" for pin, current in currents.items()),
+        "icp_pin": ICP_PIN,
         **bits(band),
     }
     found = {}
     for group in groups:
+        values["currents"] = " ".join(f"i_{pin}={current:.6e}" for pin, current in currents.items())
         missing = group_instances(group) - known
         if missing:
             raise ngspice.SimulationError(f"benches/loop_cut_{group}.sp: {sorted(missing)} not in {TOP.name}")
@@ -398,6 +446,8 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
         path = folder / f"{name}.txt"
         run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
         found.update(solution(path))
+        if group == "ring":
+            currents["icp"] = branch_currents(path)["vsense_icp"]
     return found
 
 
@@ -425,6 +475,7 @@ def start_states(corner, band, vctrl, folder):
     """Starting states of the whole deck at vctrl with the pump off and on, and the bias's vmid."""
     folder.mkdir(parents=True, exist_ok=True)
     bias, currents = bias_point(corner, folder)
+    # the ring group adds icp, its copy into the pump's pin, for the pump group
     off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
     # fb stays the dividers' value, because the pump group ties it low
     on = dict(off)
@@ -667,7 +718,8 @@ def model_figures(corner, params):
     figure("kvco_mhz_v", params["kvco"][1] / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_low_mhz_v", min(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_high_mhz_v", max(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
-    figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}")
+    figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}, ibias the ring's copy")
+    figure("icp_copy_ua", params["icp_copy"] * 1e6, f"the ring's band DAC and pump copy at {corner['name']}")
     figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
     figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
 

@@ -1,7 +1,7 @@
 * reference side, pfd, pump and filter, reference and fb low
 Vvmid vmid 0 {vmid_hold}
 Vhold vctrl 0 {vhold}
-Iiref_pump vcc iref_pump {i_iref_pump}
+Iicp vcc icp {i_icp}
 Vref refsource 0 0
 Rref refsource ref 50
 Rcut_fb fb 0 1k
@@ -12,6 +12,6 @@ Xrefbuf1 refb ref vdd 0 sg13g2_inv_2
 Xrefbuf2 refin refb vdd 0 sg13g2_inv_4
 XCw_ref refin 0 cparasitic c=15f
 Xpfd refin fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb cp_en vctrl iref_pump vcc vdd 0 cp
+Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv

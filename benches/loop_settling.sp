@@ -27,7 +27,7 @@ Rband0 band0 {{band0}} 1k
 Rpreset preset 0 1k
 
 * bias, the branches of the left-out blocks end in 1 V sinks
-Xbias iref_ring iref_pump iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2
+Xbias iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2
 + iref_bufi iref_bufq iref_detect vmid vswing vcc 0 bias
 XCw_vswing vswing 0 cparasitic c=0.1p
 Vsink_mode0 iref_mode0 0 1.0
@@ -37,13 +37,17 @@ Vsink_bufi iref_bufi 0 1.0
 Vsink_bufq iref_bufq 0 1.0
 Vsink_detect iref_detect 0 1.0
 
+* the ring's band dac and pump copy on iref_ring, so icp is the ring's own
+Xdac iref_ring band5 band4 band3 band2 band1 band0 vbn vmid vcc 0 ring_dac
+Xcopy icp vbn vmid vcc 0 ring_pump_copy
+
 * ring and main divider as one phase integrator, fitted at this corner
-Xphase vctrl vmid iref_ring iref_main0 iref_main1 iref_main2 band5 band4 band3 band2 band1 band0 ring_en
+Xphase vctrl vmid iref_main0 iref_main1 iref_main2 band5 band4 band3 band2 band1 band0 ring_en
 + fb phase vcc vdd 0 ring_divider_phase {{phase_fit}}
 
 * loop
 Xpfd refin fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb cp_en vctrl iref_pump vcc vdd 0 cp
+Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv
 
@@ -52,8 +56,8 @@ Xrefdiv refin clk vdd 0 refdiv
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control
-save v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn)
+save v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
 run
-wrdata {{waves}} v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn)
+wrdata {{waves}} v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
 .endc
 .end

@@ -1,14 +1,14 @@
 * behavioural stand-in for the ring and the main divider, for the settling run of the two-run loop form only
-* The ring is a phase integrator: f = funit (30 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, fitted
-* to the ring bench at the same corner (solidquad.loop_model.ring_fit). fb rises when the ring phase, delayed
+* The ring is a phase integrator: f = funit (base + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, fitted
+* to the ring bench at the same corner (solidquad.loop_model.ring_fit), base being the fixed units of the ring's
+* band DAC (ring_dac in cells/ring.sp, which the loop bench reads). fb rises when the ring phase, delayed
 * by the divider's measured delay, passes a multiple of 16 cycles, so no node runs at the ring frequency.
 
-.subckt ring_divider_phase vctrl vmid iref_ring iref_main0 iref_main1 iref_main2
+.subckt ring_divider_phase vctrl vmid iref_main0 iref_main1 iref_main2
 + band5 band4 band3 band2 band1 band0 ring_en fb phase vcc vdd gnd
-+ funit=50e6 kt1=0.06 kt2=0 fnom=2.5e9 delay=0 phase0=0 edge=40p rout=500 cout=10f ratio=16
++ funit=50e6 base=36 kt1=0.06 kt2=0 fnom=2.5e9 delay=0 phase0=0 edge=40p rout=500 cout=10f ratio=16
 
 * bias pins, each near 1 V at its typical current
-Riref iref_ring gnd 20k
 Riref0 iref_main0 gnd 12.5k
 Riref1 iref_main1 gnd 20k
 Riref2 iref_main2 gnd 33k
@@ -18,7 +18,7 @@ Bcode code gnd V = 32*u(v(band5,gnd)-v(vdd,gnd)/2) + 16*u(v(band4,gnd)-v(vdd,gnd
 + + 4*u(v(band2,gnd)-v(vdd,gnd)/2) + 2*u(v(band1,gnd)-v(vdd,gnd)/2) + u(v(band0,gnd)-v(vdd,gnd)/2)
 Ben enable gnd V = u(v(ring_en,gnd)-v(vdd,gnd)/2)
 Cvctrl vctrl gnd 30f
-Bfreq freq gnd V = v(enable,gnd) * funit * (30 + v(code,gnd))
+Bfreq freq gnd V = v(enable,gnd) * funit * (base + v(code,gnd))
 + * (1 + kt1*v(vctrl,vmid) + kt2*v(vctrl,vmid)*v(vctrl,vmid)) / fnom
 
 * excess phase in cycles

@@ -190,11 +190,17 @@ def model_error_pct(measured_s, modelled_s, step_s):
     return float(np.max(np.abs(measured - modelled)) / abs(step_s) * 100)
 
 
-def ring_fit(band, vctrl, f_hz, vmid=1.4):
+def ring_fit_frequency(fit, band, vctrl, vmid=1.4):
+    """Frequency (Hz) of the fitted ring at vctrl."""
+    dv = np.asarray(vctrl, dtype=float) - vmid
+    return fit["funit"] * (fit["base"] + band) * (1 + fit["kt1"] * dv + fit["kt2"] * dv**2)
+
+
+def ring_fit(band, vctrl, f_hz, base, vmid=1.4):
     """Parameters of models/ring_divider_phase.sp from one band's tuning curve.
 
-    f = funit (30 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid,
-    fitted by least squares. Returns funit (Hz), kt1 (1/V) and kt2 (1/V^2).
+    f = funit (base + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, base the band DAC's fixed units,
+    fitted by least squares. Returns funit (Hz), kt1 (1/V), kt2 (1/V^2) and base.
     """
     vctrl = np.asarray(vctrl, dtype=float)
     f_hz = np.asarray(f_hz, dtype=float)
@@ -208,15 +214,17 @@ def ring_fit(band, vctrl, f_hz, vmid=1.4):
     if np.unique(dv).size < 3:
         raise ValueError("need at least 3 distinct control voltages")
 
+    if int(base) != base or base < 1:
+        raise ValueError(f"DAC base {base!r} is not a positive unit count")
     c2, c1, c0 = np.polyfit(dv, f_hz, 2)
-    return {"funit": c0 / (30 + band), "kt1": c1 / c0, "kt2": c2 / c0}
+    return {"funit": c0 / (base + band), "kt1": c1 / c0, "kt2": c2 / c0, "base": int(base)}
 
 
 def ring_fit_vctrl(fit, band, f_hz, vmid=1.4):
     """Control voltage (V) at which the fitted ring runs at f_hz, the root nearest vmid."""
     if not (np.isfinite(f_hz) and f_hz > 0):
         raise ValueError("the frequency must be a positive number")
-    c0 = fit["funit"] * (30 + band)
+    c0 = fit["funit"] * (fit["base"] + band)
     roots = np.roots([c0 * fit["kt2"], c0 * fit["kt1"], c0 - f_hz]) if fit["kt2"] else np.array([(f_hz / c0 - 1) / fit["kt1"]])
     real = roots[np.abs(np.imag(roots)) < 1e-12].real
     if real.size == 0:

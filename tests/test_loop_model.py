@@ -148,17 +148,20 @@ def test_garbled_inputs_fail():
 def test_ring_fit_recovers_the_curve():
     vctrl = np.linspace(1.0, 1.8, 9)
     dv = vctrl - 1.4
-    f = 31.2e6 * (30 + 29) * (1 + 0.058 * dv - 0.012 * dv**2)
-    fit = loop_model.ring_fit(29, vctrl, f)
+    f = 31.2e6 * (36 + 29) * (1 + 0.058 * dv - 0.012 * dv**2)
+    fit = loop_model.ring_fit(29, vctrl, f, 36)
     assert fit["funit"] == pytest.approx(31.2e6, rel=1e-9)
+    assert fit["base"] == 36
+    assert loop_model.ring_fit(29, vctrl, f, 18)["funit"] == pytest.approx(31.2e6 * 65 / 47, rel=1e-9)
+    assert loop_model.ring_fit_frequency(fit, 29, vctrl) == pytest.approx(f, rel=1e-9)
     assert fit["kt1"] == pytest.approx(0.058, rel=1e-6)
     assert fit["kt2"] == pytest.approx(-0.012, rel=1e-6)
-    falling = loop_model.ring_fit(29, vctrl, 31.2e6 * (30 + 29) * (1 - 0.058 * dv))
+    falling = loop_model.ring_fit(29, vctrl, 31.2e6 * (36 + 29) * (1 - 0.058 * dv), 36)
     assert falling["kt1"] == pytest.approx(-0.058, rel=1e-6)
 
 
 def test_ring_fit_vctrl_inverts_the_fit():
-    fit = {"funit": 31.2e6, "kt1": 0.058, "kt2": 0.05}
+    fit = {"funit": 31.2e6, "kt1": 0.058, "kt2": 0.05, "base": 30}
     for v in (1.2, 1.4, 1.55):
         dv = v - 1.4
         f = 31.2e6 * (30 + 29) * (1 + 0.058 * dv + 0.05 * dv**2)
@@ -172,15 +175,17 @@ def test_ring_fit_garbled_fails():
     vctrl = np.linspace(1.0, 1.8, 5)
     f = np.full(5, 2.5e9)
     with pytest.raises(ValueError):
-        loop_model.ring_fit(64, vctrl, f)
+        loop_model.ring_fit(64, vctrl, f, 36)
     with pytest.raises(ValueError):
-        loop_model.ring_fit(27, vctrl[:2], f[:2])
+        loop_model.ring_fit(27, vctrl[:2], f[:2], 36)
     with pytest.raises(ValueError):
-        loop_model.ring_fit(27, vctrl, f[:4])
+        loop_model.ring_fit(27, vctrl, f[:4], 36)
     with pytest.raises(ValueError):
-        loop_model.ring_fit(27, vctrl, np.where(vctrl > 1.5, np.nan, f))
+        loop_model.ring_fit(27, vctrl, np.where(vctrl > 1.5, np.nan, f), 36)
     with pytest.raises(ValueError):
-        loop_model.ring_fit(27, np.full(5, 1.4), f)
+        loop_model.ring_fit(27, np.full(5, 1.4), f, 36)
+    with pytest.raises(ValueError):
+        loop_model.ring_fit(27, vctrl, f, 0)
 
 
 # ring edges, deck lock point and pump charge

@@ -4,7 +4,7 @@ import pytest
 from solidquad import loop_model, measure, ngspice
 from solidquad.ngspice import ROOT
 
-F_UNIT, KT1, KT2, CODE, DELAY, PHASE0 = 40e6, 0.06, 0.01, 27, 100e-12, 4.0
+F_UNIT, BASE, KT1, KT2, CODE, DELAY, PHASE0 = 40e6, 36, 0.06, 0.01, 27, 100e-12, 4.0
 
 
 @pytest.fixture(scope="module")
@@ -23,23 +23,23 @@ def slope(t, phase, start, stop):
 
 def test_frequency_follows_band_and_vctrl(waves):
     t, phase = waves["time"], waves["v(phase)"]
-    assert slope(t, phase, 5e-9, 95e-9) == pytest.approx(F_UNIT * (30 + CODE), rel=1e-6)
+    assert slope(t, phase, 5e-9, 95e-9) == pytest.approx(F_UNIT * (BASE + CODE), rel=1e-6)
     dv = 0.2
-    assert slope(t, phase, 110e-9, 200e-9) == pytest.approx(F_UNIT * (30 + CODE) * (1 + KT1 * dv + KT2 * dv**2), rel=1e-6)
+    assert slope(t, phase, 110e-9, 200e-9) == pytest.approx(F_UNIT * (BASE + CODE) * (1 + KT1 * dv + KT2 * dv**2), rel=1e-6)
 
 
 def test_phase_starts_at_phase0_and_holds_while_disabled(waves):
     t = waves["time"]
     assert waves["v(phase)"][0] == pytest.approx(PHASE0, abs=1e-6)
     assert np.ptp(waves["v(phase2)"][t < 19.9e-9]) == pytest.approx(0, abs=1e-6)
-    assert waves["v(phase2)"][-1] == pytest.approx(F_UNIT * (30 + CODE) * 180e-9, rel=1e-3)
+    assert waves["v(phase2)"][-1] == pytest.approx(F_UNIT * (20 + CODE) * 180e-9, rel=1e-3)
 
 
 def test_fb_divides_by_16_after_the_delay(waves):
     t, phase = waves["time"], waves["v(phase)"]
     fb = measure.edge_times(t, waves["v(fb)"], 0.6, stop=95e-9)
     ring = loop_model.ring_edges(t, phase)
-    f = F_UNIT * (30 + CODE)
+    f = F_UNIT * (BASE + CODE)
     assert np.allclose(np.diff(fb), 16 / f, rtol=1e-4)
 
     # every fb edge follows a ring edge at a multiple of 16 cycles by the delay and the 5 ps output RC

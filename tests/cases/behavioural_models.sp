@@ -12,15 +12,13 @@ Vb2 b2 0 0
 Vb1 b1 0 {vdd}
 Vb0 b0 0 {vdd}
 Ven en 0 PWL(0 0 20n 0 20.05n {vdd})
-Iref vcc iref 50u
 Im0 vcc im0 80u
 Im1 vcc im1 50u
 Im2 vcc im2 30u
-XP vctrl vmid iref im0 im1 im2 b5 b4 b3 b2 b1 b0 vdd fb phase vcc vdd 0 ring_divider_phase
-+ funit=40e6 kt1=0.06 kt2=0.01 delay=100p phase0=4
-XL vmid vmid iref2 jm0 jm1 jm2 b5 b4 b3 b2 b1 b0 en fb2 phase2 vcc vdd 0 ring_divider_phase
-+ funit=40e6 kt1=0.06 kt2=0.01
-Iref2 vcc iref2 50u
+XP vctrl vmid im0 im1 im2 b5 b4 b3 b2 b1 b0 vdd fb phase vcc vdd 0 ring_divider_phase
++ funit=40e6 base=36 kt1=0.06 kt2=0.01 delay=100p phase0=4
+XL vmid vmid jm0 jm1 jm2 b5 b4 b3 b2 b1 b0 en fb2 phase2 vcc vdd 0 ring_divider_phase
++ funit=40e6 base=20 kt1=0.06 kt2=0.01
 Im0b vcc jm0 80u
 Im1b vcc jm1 50u
 Im2b vcc jm2 30u
