@@ -51,7 +51,11 @@ Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv
 
+* the dac's operating point is started near its own so that Newton does not leave the bias core, and gmin
+* stepping runs first because plain Newton diverged at tt with the dac on iref_ring
+.nodeset v(xdac.gref)=0.61 v(xdac.dfold)={vcc-1.0} v(vbn)=0.38 v(icp)=1.0
 .ic {{initial}}
+.options noopiter
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
 .tran {{step}} {{stop}} 0 {{max_step}}
 
