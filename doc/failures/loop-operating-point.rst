@@ -29,3 +29,12 @@ Each group file is a plain netlist that benches/loop_cut.sp includes with the co
 The first cut of these groups failed as well. With all blocks in one deck the ring diverged (NaN at xring.x0.xq1). With the dividers' tap inputs on ideal voltage sources the first cml_div2 reference diode diverged (xdivmain.xhalf.xqref), with and without ``noopiter``, and the same happened with the pfd and pump in the same deck as the dividers. The taps are now driven apart (one side at vcc, the other 0.3 V below) through 300 ohm like a CML load, the decks set ``noopiter``, and the pump group is solved apart from the dividers with fb tied low. The bias and the four groups converge at tt in about 13 s of CPU in total.
 
 A starting state moved to another control voltage must move every filter node that sits at vctrl, the internal nodes of the cap_cmim plates included. A whole-deck run at tt started 50 mV below the solved vctrl with only vctrl and the zero node moved drifted back by 48 mV within 36 ns with the pump off, because the plates' internal nodes still held the old charge.
+
+Settling run with the ring's band DAC
+-------------------------------------
+
+The pump's ibias now comes from the ring's icp port, a copy of the band current. In the settling run the ring itself is the phase-domain block, so the deck carries ring_dac and ring_pump_copy from the ring cell on the bias block's iref_ring with the lock band's code. The first settling run at tt in this form (``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, build/loop2/loop_tt) found no operating point. Plain Newton, gmin stepping, source stepping and the transient operating point each ended with every node at NaN, first reported at the bias block's core diode (xbias.xq1).
+
+The deck now sets the DAC's nodes near their solution (gref 0.61 V, dfold vcc - 1.0 V, vbn 0.38 V, icp 1.0 V, the ring testbench's starting values) and runs gmin stepping first (``noopiter``). Each change alone converged at tt, to the same point (vmid 1.3998 V, icp 1.0405 V), and both are kept.
+
+In the whole deck's ring group the icp port is held at 1.0 V by a source whose current (52.66 uA at tt, the same as benches/loop_copy.sp gives) feeds the pump group's ibias. The pump group then puts icp at 1.0405 V at tt.
