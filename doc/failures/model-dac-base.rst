@@ -5,4 +5,4 @@ The phase-domain block of the settling run (models/ring_divider_phase.sp) gives 
 
 At the lock band the fit puts the base into funit, so the settling run's frequency did not change. funit itself, and the block's frequency at any other code, were off by (36 + band) / (30 + band), 20 % at band 0.
 
-The loop testbench now reads the base from the ring cell, as the multiplier of ring_dac's fixed leg (XL6) over that of its least significant leg (XL0), and fails if either leg is missing or the ratio is not whole. ring_fit takes the base as an argument and returns it with the fit, and the block gets it as its parameter base. At tt, ss_hot and ff_cold the testbench read 36.
+The loop testbench now reads the base from the ring cell, as the multiplier of ring_dac's fixed leg (XL6) over that of its least significant leg (XL0), and fails if either leg is missing or the ratio is not whole. ring_fit takes the base as an argument and returns it with the fit, and the block gets it as its parameter base. It reads 36 from the present ring.
