@@ -155,18 +155,10 @@ def division(corner, folder):
     return ratio, float(np.median(delays))
 
 
-def feed_pump(corner, band, folder):
-    """Set the pump bench's ibias to the ring's copy at the lock band, and return that copy (A)."""
-    # the pump bench's own bias lines still name the bias block's old pump pin, so it gets the copy as a
-    # bench current
-    current = copy_current(corner, band, folder)
-    pump.BENCH_IBIAS_UA = round(current * 1e6, 3)
-    return current
-
-
-def pump_icp(corner, vctrl, folder):
-    """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width."""
-    return pump.charge_slope(corner, vctrl, folder)
+def pump_icp(corner, vctrl, band, folder):
+    """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width, on the band's own
+    copy of the band current."""
+    return pump.charge_slope(corner, vctrl, band, folder)
 
 
 def tuning_fit(corner, band, folder):
@@ -210,7 +202,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
     if shape:
         shape.set_result(fit_shape(fit, band))
     ratio, divider_delay = division(corner, folder / "division")
-    icp_copy = feed_pump(corner, band, folder / "copy")
+    icp_copy = copy_current(corner, band, folder / "copy")
     filt = pump.filter_values(corner, folder / "filter")
     params = {
         "band": band,
@@ -226,7 +218,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
     }
     result = settling(params) if settling else None
     params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
-    params["icp"] = pump_icp(corner, v_lock, folder / "pump")
+    params["icp"] = pump_icp(corner, v_lock, band, folder / "pump")
     return params, result
 
 
