@@ -44,6 +44,7 @@ DECK_STEPS = [8e-12, 4e-12]
 PROBE_SPAN = 0.1
 PROBE_STOP = 28e-9
 PROBE_REF = 2e-9
+PROBE_DRIFT = 0.05
 FB_STEADY = 5e-9
 FIRST_FB = 0.5e-9
 REF_EDGE = 40e-12
@@ -549,7 +550,8 @@ def fb_edges(corner, waves):
 
 
 def probe(corner, band, state, vctrl, folder):
-    """fb edges and ring frequency of the whole deck at vctrl with the pump off, and the reference buffer's delay."""
+    """fb edges and ring frequency of the whole deck started at vctrl with the pump off, the mean vctrl over the
+    steady fb edges, and the reference buffer's delay."""
     source = reference_edges(None, PROBE_REF, PROBE_STOP)
     waves = deck_run(corner, band, state, vctrl, 0, source, PROBE_STOP, folder, "probe")
     edges = fb_edges(corner, waves)
@@ -558,21 +560,30 @@ def probe(corner, band, state, vctrl, folder):
         raise MeasurementError(f"{steady.size} fb edges after {FB_STEADY * 1e9:g} ns at vctrl {vctrl:.4f} V")
     refin = measure.edge_times(waves["time"], waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
     delay = float(np.median(refin[: source.size] - source[source < waves["time"][-1]][: refin.size]))
-    vctrl_end = float(waves["v(xdut.vctrl)"][-1])
-    if abs(vctrl_end - vctrl) > 2e-3:
-        raise MeasurementError(f"vctrl moved from {vctrl:.4f} V to {vctrl_end:.4f} V with the pump off")
-    return edges, RATIO / float(np.mean(np.diff(steady))), delay
+
+    # The disabled pump still moves vctrl at every pfd pulse, so the frequency is taken at the mean vctrl
+    # over the counted fb periods, and only a small drift there is accepted.
+    t = waves["time"]
+    inside = (t >= steady[0]) & (t <= steady[-1])
+    held = waves["v(xdut.vctrl)"][inside]
+    v_mean = float(np.trapezoid(held, t[inside]) / (steady[-1] - steady[0]))
+    log(f"probe from {vctrl:.4f} V with the pump off: vctrl {held.min():.4f} to {held.max():.4f} V over the counted "
+        f"fb periods, mean {v_mean:.4f} V")
+    if np.ptp(held) > PROBE_DRIFT:
+        raise MeasurementError(f"vctrl moved by {np.ptp(held) * 1e3:.1f} mV over the counted fb periods with the "
+                               f"pump off, more than {PROBE_DRIFT * 1e3:.0f} mV")
+    return edges, RATIO / float(np.mean(np.diff(steady))), delay, v_mean
 
 
 def deck_lock(corner, band, v_lock, state, folder, pool, shape=None):
     """Lock point of the whole deck from two probe runs, and where its first fb edge lands there."""
     volts = (v_lock - PROBE_SPAN, v_lock + PROBE_SPAN)
     jobs = [pool.submit(probe, corner, band, state, v, folder / f"probe_{v:.4f}") for v in volts]
-    (edges_low, f_low, delay), (edges_high, f_high, _) = (job.result() for job in jobs)
+    (edges_low, f_low, delay, v_low), (edges_high, f_high, _, v_high) = (job.result() for job in jobs)
     if isinstance(shape, concurrent.futures.Future):
         shape = shape.result()
-    v_deck, gain = loop_model.deck_lock_point(volts[0], f_low, volts[1], f_high, RATIO * F_REF, shape=shape)
-    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {volts[0]:.4f} V, {f_high / 1e9:.5f} GHz at {volts[1]:.4f} V, "
+    v_deck, gain = loop_model.deck_lock_point(v_low, f_low, v_high, f_high, RATIO * F_REF, shape=shape)
+    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {v_low:.4f} V, {f_high / 1e9:.5f} GHz at {v_high:.4f} V, "
         f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {v_lock:.4f} V")
 
     # The first fb edge and the first steady one of both probes, which start alike, taken to the lock point.
