@@ -731,29 +731,32 @@ def loop_bench(corner, folder, began):
     # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
     # run (one at a time), so at most PROCESSES ngspice processes run together.
     band, v_lock = ring.lock_point(corner, folder / "lock_point")
+    settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
+                       "loop_filter and refdiv)")
+    deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
         shape = concurrent.futures.Future()
         deck_job = pool.submit(transistor_runs, corner, band, v_lock, folder / "transistors", pool, shape)
         params, (waves, ref_first, freq_error) = block_parameters(
             corner, band, v_lock, folder, lambda partial: settle(corner, partial, folder / "settling"), shape)
+
+        # the model and the settling run are printed before the whole-deck runs are awaited, so that a
+        # failure there still leaves them
+        settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
+        model_figures(corner, params)
+        figure("settled_error_ps", settling["settled_error_ps"], settling_source)
+        figure("spur_dbc", settling["spur_dbc"], settling_source)
+        figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
         runs = deck_job.result()
-    settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
     checks = {offset: judge_transistors(corner, params, cycle_waves, start, offset)
               for offset, (start, cycle_waves) in runs.items()}
 
-    model_figures(corner, params)
-    settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
-                       "loop_filter and refdiv)")
-    deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
     count_ok = int(all(check["count_ok"] for check in checks.values()))
     correction_ok = int(all(check["correction_ok"] for check in checks.values()))
-    figure("settled_error_ps", settling["settled_error_ps"], settling_source)
     figure("count_ok", count_ok, deck_source)
     figure("correction_ok", correction_ok, deck_source)
     figure("power_mw", checks[OFFSETS[0]]["power_mw"], f"{deck_source}, fb {OFFSETS[0] * 1e12:+.0f} ps ahead")
     figure("locked", int(settling["locked"] and count_ok and correction_ok), f"{settling_source} and {deck_source}")
-    figure("spur_dbc", settling["spur_dbc"], settling_source)
-    figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
     figure("loop_cpu_min", children_cpu() / 60, "every ngspice run of the bench, block runs included")
     log(f"loop bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
