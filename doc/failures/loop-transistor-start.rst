@@ -19,3 +19,29 @@ Disabled pump moving vctrl
 With the pump's ibias on the ring's copy, the probes found vctrl moving with cp_en low. In the loop testbench at tt on the pump with widened cascodes (``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, build/loop2/loop_tt3), the probes started at 1.4350 V and 1.6350 V ended at 1.3732 V and 1.5787 V after 28 ns, while the filter's zero node moved by under 2 mV. At ss_hot on the earlier pump (build/loop2/loop_ss_hot) they fell from 1.3146 V to 0.997 V and from 1.5146 V to 1.213 V. The settling run shows the same before its pump is enabled. Every pfd pulse with cp_en low takes charge off vctrl within about 2 ns of the pulse (about 25 mV on the 0.66 pF ripple capacitor at tt, 90 mV at ss_hot, both in build/loop2/loop_tt3 and loop_ss_hot2), and vctrl then recovers toward the zero node through R. The disabled pump is therefore not a high impedance while the pfd runs, and the probes' former check (vctrl within 2 mV of its start) failed.
 
 The cause lies in the cp's disabled state. The fix belongs there: with cp_en low no switch on the vctrl side may turn on, not even briefly on a pulse edge. Until then the probes take the deck's frequency at the mean vctrl over the counted fb periods and accept at most 100 mV of movement over those periods (the frequency error of taking the mean is of second order, kt2 times the variance). The ten-cycle runs start with the pump enabled and are not affected.
+
+.. list-table:: Probes with the pump off, vctrl over the counted fb periods
+   :header-rows: 1
+
+   * - run
+     - start (V)
+     - vctrl range (V)
+     - mean (V)
+   * - tt, build/loop2/loop_tt4
+     - 1.4350
+     - 1.3625 to 1.4022
+     - 1.3763
+   * - tt, build/loop2/loop_tt4
+     - 1.6350
+     - 1.5688 to 1.6266
+     - 1.5898
+   * - ss_hot, build/loop2/loop_ss_hot3
+     - 1.3146
+     - 1.0600 to 1.2286
+     - 1.1317
+   * - ss_hot, build/loop2/loop_ss_hot3
+     - 1.5146
+     - 1.2650 to 1.4525
+     - 1.3451
+
+The 58 mV at tt exceeded a first bound of 50 mV. The ss_hot probes move by 169 and 188 mV, so the loop testbench cannot find the whole deck's lock point at ss_hot until the disabled pump holds vctrl.
