@@ -3,7 +3,7 @@ Loop bandwidth and peaking at ss_hot
 
 The pump current is the ring's copy of its band current (ring_pump_copy on the ring's icp port), so that Icp x Kvco holds over corners while the band current changes. The model testbench (``python3 benches/loop.py model``) takes Icp as the pump's charge slope at the in-lock width, measured with ibias set to the copy that the ring's band DAC gives at the lock band. That copy comes from benches/loop_copy.sp (bias block, ring_dac and ring_pump_copy, icp held at 1.0 V), because the pump testbench's own bias lines still name the bias block's former pump pin.
 
-On the repaired ring and the pump of main, the model meets both rows at tt and ff_cold and misses both at ss_hot. The figures are from the model of block runs on the schematic (``signoff sim signoff/solidquad.toml model --corner C -j 1``, runs build/loop2/model_tt, model_ss_hot and model_ff_cold):
+On the repaired ring and the pump before its cascodes were widened (four times the nmos cascode width), the model meets both rows at tt and ff_cold and misses both at ss_hot. The figures are from the model of block runs on the schematic (``signoff sim signoff/solidquad.toml model --corner C -j 1``, runs build/loop2/model_tt, model_ss_hot and model_ff_cold):
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ On the repaired ring and the pump of main, the model meets both rows at tt and f
      - 3.51
      - 0.59
 
-The copy does its part. Copy x Kvco at the lock point is 8.09, 6.84 and 8.14 uA GHz/V at tt, ss_hot and ff_cold. The miss comes from the pump's charge slope at ss_hot, 2.3 times its ibias against 1.17 and 1.10 times at tt and ff_cold. The ladder of that run (net charge a cycle against fb delay, vctrl 1.415 V, ibias 75.8 uA) is not a line: -10.5, -7.85, -3.9, -0.22 and +3.31 fC at -40, -20, 0, +20 and +40 ps, so the slope runs from 132 uA on the early side to 200 uA on the late side, and the pump balances with fb about 23 ps late. The pump of main holds its static offset at 50 uA only, and its range of ibias (30 to 80 uA, the span of the copy over corners) is being extended in the pump itself. With a charge slope of 1.1 to 1.2 times ibias at ss_hot the model would give about the tt bandwidth.
+The copy does its part. Copy x Kvco at the lock point is 8.09, 6.84 and 8.14 uA GHz/V at tt, ss_hot and ff_cold. The miss comes from the pump's charge slope at ss_hot, 2.3 times its ibias against 1.17 and 1.10 times at tt and ff_cold. The ladder of that run (net charge a cycle against fb delay, vctrl 1.415 V, ibias 75.8 uA) is not a line: -10.5, -7.85, -3.9, -0.22 and +3.31 fC at -40, -20, 0, +20 and +40 ps, so the slope runs from 132 uA on the early side to 200 uA on the late side, and the pump balances with fb about 23 ps late. That pump held its static offset at 50 uA only. The pump now on the branch has wider nmos cascodes so that the down sink stays saturated at 80 uA, and the model has not yet been run on it at ss_hot. With a charge slope of 1.1 to 1.2 times ibias at ss_hot the model would give about the tt bandwidth.
 
 Attempts
 --------
@@ -49,5 +49,5 @@ Attempts
      - run
      - result
    * - 1
-     - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/loop2/model_ss_hot), pump of main, ibias 75.8 uA from the ring's copy
+     - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/loop2/model_ss_hot), pump before the cascode widening, ibias 75.8 uA from the ring's copy
      - bandwidth 7.64 MHz, peaking 1.61 dB, Icp 176.3 uA, both rows missed
