@@ -646,7 +646,9 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
     jobs = {}
     for offset in OFFSETS:
         stop = steady + offset + (TRANSISTOR_CYCLES + 0.5) * T_REF
-        edges = reference_edges(first + offset - delay, steady + offset - delay, stop)
+        # at ff_cold the divider's first fb edge is already a steady one, and it then gets no edge of its own
+        lead = first + offset - delay if steady - first > T_REF / 2 else None
+        edges = reference_edges(lead, steady + offset - delay, stop)
         name = f"cycles_{offset * 1e12:+.0f}ps"
         jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, v_deck, 1, edges, stop,
                                                      folder / name, "cycles"))
@@ -663,7 +665,8 @@ def full_loop(corner, params, folder, stop):
                                                  fit_shape(params["fit"], params["band"]))
     sign = 1.0 if v_deck > vmid else -1.0
     ref_first = steady + sign * STEP
-    edges = reference_edges(first + sign * STEP - delay, ref_first - delay, stop)
+    lead = first + sign * STEP - delay if steady - first > T_REF / 2 else None
+    edges = reference_edges(lead, ref_first - delay, stop)
     waves = deck_run(corner, params["band"], state_on, v_deck, 1, edges, stop, folder / "full", "full",
                      timeout=FULL_TIMEOUT)
     t = waves["time"]
