@@ -29,5 +29,9 @@ Attempts
      - ``signoff sim signoff/solidquad.toml loop --corner tt -j 1`` (build/loop/loop1), phase-domain ring and divider
      - from 1.3683 V, the fitted ring's lock point, where it ran 1.34 MHz fast, reference 0.4 ns early
      - fb ahead by 12.2 to 14.0 ps over the last 64 cycles, 16 ring cycles each, lock held; spur -54.3 dBc, model error 4.4 %
+   * - 4
+     - ``signoff sim signoff/solidquad.toml loop --corner ff_cold -j 1`` (build/loop2/loop_ff_cold), repaired ring and pump, ibias from the ring's copy (37.8 uA)
+     - from 1.4288 V, the fitted ring's lock point in band 5, where it ran 0.44 MHz fast, reference 0.4 ns early
+     - fb behind by 4.1 to 8.2 ps over the last 64 cycles (mean 6.4 ps), 16 ring cycles each, within the window; spur -69.1 dBc, model error 16.0 %
 
 The third attempt meets the lock window at tt with the present pump. Its margin rests on the pump's static offset at the lock point, which the pump's redesign is to bring within 10 ps at every corner and at both ends of vctrl. The second attempt showed that the static offset of the present pump depends on vctrl (about 20 ps at 1.455 V, about 33 ps near 1.37 V), and that a start away from the fitted ring's own 2.5 GHz point adds a frequency step whose tail, set by the filter zero at R C1 = 0.95 us, outlasts the run. The settling run now starts at the fitted ring's own lock point.

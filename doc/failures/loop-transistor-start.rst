@@ -45,3 +45,5 @@ The cause lies in the cp's disabled state. The fix belongs there: with cp_en low
      - 1.3451
 
 The 58 mV at tt exceeded a first bound of 50 mV. The ss_hot probes move by 169 and 188 mV, so the loop testbench cannot find the whole deck's lock point at ss_hot until the disabled pump holds vctrl.
+
+At ff_cold (``signoff sim signoff/solidquad.toml loop --corner ff_cold -j 1``, build/loop2/loop_ff_cold) the probes held vctrl within 6 mV and put the deck's lock point at 1.5644 V (2.46211 GHz at 1.3610 V, 2.50179 GHz at 1.5738 V, ring testbench 1.4696 V). The divider's first fb edge at 6.288 ns was already a steady one, so the reference source got two edges at the same time and the ten-cycle runs were not started. The reference source now gets no separate first edge when the first fb edge lies within half a cycle of the first steady one. The ten-cycle runs at ff_cold have not been run since.
