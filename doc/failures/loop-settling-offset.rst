@@ -30,6 +30,10 @@ Attempts
      - from 1.3683 V, the fitted ring's lock point, where it ran 1.34 MHz fast, reference 0.4 ns early
      - fb ahead by 12.2 to 14.0 ps over the last 64 cycles, 16 ring cycles each, lock held; spur -54.3 dBc, model error 4.4 %
    * - 4
+     - ``signoff sim signoff/solidquad.toml loop --corner tt -j 1`` (build/loop2/loop_tt5), repaired ring and pump, ibias from the ring's copy (52.7 uA)
+     - from 1.5031 V, the fitted ring's lock point in band 20, where it ran 7.4 MHz slow after the disabled pump pulled vctrl down, reference 0.4 ns early
+     - fb ahead by 8.5 to 14.1 ps over the last 64 cycles (mean 11.2 ps), 16 ring cycles each, within the window; spur -71.6 dBc, model error 36.1 %
+   * - 5
      - ``signoff sim signoff/solidquad.toml loop --corner ff_cold -j 1`` (build/loop2/loop_ff_cold), repaired ring and pump, ibias from the ring's copy (37.8 uA)
      - from 1.4288 V, the fitted ring's lock point in band 5, where it ran 0.44 MHz fast, reference 0.4 ns early
      - fb behind by 4.1 to 8.2 ps over the last 64 cycles (mean 6.4 ps), 16 ring cycles each, within the window; spur -69.1 dBc, model error 16.0 %
