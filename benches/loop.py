@@ -21,6 +21,7 @@ import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 TOP = BENCHES.parent / "cells" / "solidquad.sp"
+RING = BENCHES.parent / "cells" / "ring.sp"
 F_REF = 156.25e6
 T_REF = 1 / F_REF
 RATIO = 16
@@ -43,17 +44,21 @@ DECK_STEPS = [8e-12, 4e-12]
 PROBE_SPAN = 0.1
 PROBE_STOP = 28e-9
 PROBE_REF = 2e-9
+PROBE_DRIFT = 0.1
 FB_STEADY = 5e-9
 FIRST_FB = 0.5e-9
 REF_EDGE = 40e-12
 TRANSISTOR_CYCLES = 10
 OFFSETS = (30e-12, -30e-12)
 START_TOLERANCE = 10e-12
+
+# the pump's ibias pin, where the ring's copy is measured and the ring group's operating point holds icp
+ICP_PIN = 1.0
 FULL_TIMEOUT = 4 * 3600
 
 # receiving diodes of the bias block's pins in its own operating point: emitter resistor of each
 BIAS_LOADS = {
-    "iref_ring": 2000, "iref_pump": 2000, "iref_main0": 1250, "iref_main1": 2000, "iref_main2": 3333,
+    "iref_ring": 2000, "iref_main0": 1250, "iref_main1": 2000, "iref_main2": 3333,
     "iref_mode0": 1250, "iref_mode1": 2000, "iref_mode2": 3333, "iref_bufi": 2500, "iref_bufq": 2500,
     "iref_detect": 2000,
 }
@@ -105,6 +110,38 @@ def bits(band):
 
 # block parameters and the model
 
+def dac_base(text=None):
+    """Fixed units of the ring's band DAC: the base leg's multiplier over the least significant leg's."""
+    text = RING.read_text() if text is None else text
+    body = re.search(r"^\.subckt\s+ring_dac\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ngspice.SimulationError(f"{RING} has no ring_dac subcircuit")
+    legs = {}
+    for name in ("xl6", "xl0"):
+        line = re.search(rf"^{name}\s.*?\bm=(\d+)", body.group(0), re.IGNORECASE | re.MULTILINE)
+        if not line:
+            raise ngspice.SimulationError(f"ring_dac in {RING} has no {name.upper()} leg with a multiplier")
+        legs[name] = int(line.group(1))
+    if legs["xl6"] % legs["xl0"]:
+        raise ngspice.SimulationError(f"ring_dac base leg of {legs['xl6']} is not a whole number of units")
+    return legs["xl6"] // legs["xl0"]
+
+
+def copy_current(corner, band, folder):
+    """Current (A) of the ring's pump copy at this band, from the bias block through the band DAC."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "copy.txt"
+    deck = ngspice.render(BENCHES / "loop_copy.sp", {
+        "header": corner["header"], "netlist": corner["netlist"], "icp_pin": ICP_PIN, "solution": path.name,
+        **bits(band),
+    })
+    run(deck, folder, "copy")
+    current = branch_currents(path).get("vsense_icp")
+    if current is None or not current > 0:
+        raise MeasurementError(f"the ring's pump copy gives {current} A at band {band}")
+    return current
+
+
 def division(corner, folder):
     """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, and fb's delay after a rising ph1 edge."""
     frequency = divider.BALANCED_GHZ * 1e9
@@ -129,7 +166,7 @@ def tuning_fit(corner, band, folder):
     """The lock band's tuning curve from the ring bench's loaded ring, and its fit for the phase-domain block."""
     volts = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
     curve = np.array(ring.frequency(corner, band, list(volts), folder / "tuning")) * 1e9
-    return volts, curve, loop_model.ring_fit(band, volts, curve, VMID)
+    return volts, curve, loop_model.ring_fit(band, volts, curve, dac_base(), VMID)
 
 
 def gains(corner, band, v_lock, volts, curve, folder):
@@ -148,7 +185,7 @@ def gains(corner, band, v_lock, volts, curve, folder):
 
 def fit_shape(fit, band):
     """The fitted tuning curve of the lock band, f(vctrl) in Hz."""
-    return lambda v: fit["funit"] * (30 + band) * (1 + fit["kt1"] * (v - VMID) + fit["kt2"] * (v - VMID) ** 2)
+    return lambda v: loop_model.ring_fit_frequency(fit, band, v, VMID)
 
 
 def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
@@ -166,6 +203,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
     if shape:
         shape.set_result(fit_shape(fit, band))
     ratio, divider_delay = division(corner, folder / "division")
+    icp_copy = copy_current(corner, band, folder / "copy")
     filt = pump.filter_values(corner, folder / "filter")
     params = {
         "band": band,
@@ -177,6 +215,7 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
         "R": filt["r_ohm"],
         "C1": filt["c1_f"],
         "C2": filt["c2_f"],
+        "icp_copy": icp_copy,
     }
     result = settling(params) if settling else None
     params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
@@ -207,7 +246,7 @@ def phase_fit(params):
     """Instance parameters of the phase-domain ring and divider from this corner's block runs."""
     fit = params["fit"]
     delay = params["divider_delay"] - FB_ROUT * FB_COUT
-    return (f"funit={fit['funit']:.9e} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
+    return (f"funit={fit['funit']:.9e} base={fit['base']} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
             f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO}")
 
 
@@ -387,11 +426,12 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
         "vmid": f"{bias['vmid']:.6f}",
         "vswing": f"{bias['vswing']:.6f}",
         "pump": pump_level,
-        "currents": " ".join(f"i_{pin}={current:.6e}" for pin, current in currents.items()),
+        "icp_pin": ICP_PIN,
         **bits(band),
     }
     found = {}
     for group in groups:
+        values["currents"] = " ".join(f"i_{pin}={current:.6e}" for pin, current in currents.items())
         missing = group_instances(group) - known
         if missing:
             raise ngspice.SimulationError(f"benches/loop_cut_{group}.sp: {sorted(missing)} not in {TOP.name}")
@@ -399,6 +439,8 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
         path = folder / f"{name}.txt"
         run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
         found.update(solution(path))
+        if group == "ring":
+            currents["icp"] = branch_currents(path)["vsense_icp"]
     return found
 
 
@@ -426,6 +468,7 @@ def start_states(corner, band, vctrl, folder):
     """Starting states of the whole deck at vctrl with the pump off and on, and the bias's vmid."""
     folder.mkdir(parents=True, exist_ok=True)
     bias, currents = bias_point(corner, folder)
+    # the ring group adds icp, its copy into the pump's pin, for the pump group
     off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
     # fb stays the dividers' value, because the pump group ties it low
     on = dict(off)
@@ -507,7 +550,8 @@ def fb_edges(corner, waves):
 
 
 def probe(corner, band, state, vctrl, folder):
-    """fb edges and ring frequency of the whole deck at vctrl with the pump off, and the reference buffer's delay."""
+    """fb edges and ring frequency of the whole deck started at vctrl with the pump off, the mean vctrl over the
+    steady fb edges, and the reference buffer's delay."""
     source = reference_edges(None, PROBE_REF, PROBE_STOP)
     waves = deck_run(corner, band, state, vctrl, 0, source, PROBE_STOP, folder, "probe")
     edges = fb_edges(corner, waves)
@@ -516,21 +560,30 @@ def probe(corner, band, state, vctrl, folder):
         raise MeasurementError(f"{steady.size} fb edges after {FB_STEADY * 1e9:g} ns at vctrl {vctrl:.4f} V")
     refin = measure.edge_times(waves["time"], waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
     delay = float(np.median(refin[: source.size] - source[source < waves["time"][-1]][: refin.size]))
-    vctrl_end = float(waves["v(xdut.vctrl)"][-1])
-    if abs(vctrl_end - vctrl) > 2e-3:
-        raise MeasurementError(f"vctrl moved from {vctrl:.4f} V to {vctrl_end:.4f} V with the pump off")
-    return edges, RATIO / float(np.mean(np.diff(steady))), delay
+
+    # The disabled pump still moves vctrl at every pfd pulse, so the frequency is taken at the mean vctrl
+    # over the counted fb periods, and only a small drift there is accepted.
+    t = waves["time"]
+    inside = (t >= steady[0]) & (t <= steady[-1])
+    held = waves["v(xdut.vctrl)"][inside]
+    v_mean = float(np.trapezoid(held, t[inside]) / (steady[-1] - steady[0]))
+    log(f"probe from {vctrl:.4f} V with the pump off: vctrl {held.min():.4f} to {held.max():.4f} V over the counted "
+        f"fb periods, mean {v_mean:.4f} V")
+    if np.ptp(held) > PROBE_DRIFT:
+        raise MeasurementError(f"vctrl moved by {np.ptp(held) * 1e3:.1f} mV over the counted fb periods with the "
+                               f"pump off, more than {PROBE_DRIFT * 1e3:.0f} mV")
+    return edges, RATIO / float(np.mean(np.diff(steady))), delay, v_mean
 
 
 def deck_lock(corner, band, v_lock, state, folder, pool, shape=None):
     """Lock point of the whole deck from two probe runs, and where its first fb edge lands there."""
     volts = (v_lock - PROBE_SPAN, v_lock + PROBE_SPAN)
     jobs = [pool.submit(probe, corner, band, state, v, folder / f"probe_{v:.4f}") for v in volts]
-    (edges_low, f_low, delay), (edges_high, f_high, _) = (job.result() for job in jobs)
+    (edges_low, f_low, delay, v_low), (edges_high, f_high, _, v_high) = (job.result() for job in jobs)
     if isinstance(shape, concurrent.futures.Future):
         shape = shape.result()
-    v_deck, gain = loop_model.deck_lock_point(volts[0], f_low, volts[1], f_high, RATIO * F_REF, shape=shape)
-    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {volts[0]:.4f} V, {f_high / 1e9:.5f} GHz at {volts[1]:.4f} V, "
+    v_deck, gain = loop_model.deck_lock_point(v_low, f_low, v_high, f_high, RATIO * F_REF, shape=shape)
+    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {v_low:.4f} V, {f_high / 1e9:.5f} GHz at {v_high:.4f} V, "
         f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {v_lock:.4f} V")
 
     # The first fb edge and the first steady one of both probes, which start alike, taken to the lock point.
@@ -593,7 +646,9 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
     jobs = {}
     for offset in OFFSETS:
         stop = steady + offset + (TRANSISTOR_CYCLES + 0.5) * T_REF
-        edges = reference_edges(first + offset - delay, steady + offset - delay, stop)
+        # at ff_cold the divider's first fb edge is already a steady one, and it then gets no edge of its own
+        lead = first + offset - delay if steady - first > T_REF / 2 else None
+        edges = reference_edges(lead, steady + offset - delay, stop)
         name = f"cycles_{offset * 1e12:+.0f}ps"
         jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, v_deck, 1, edges, stop,
                                                      folder / name, "cycles"))
@@ -610,7 +665,8 @@ def full_loop(corner, params, folder, stop):
                                                  fit_shape(params["fit"], params["band"]))
     sign = 1.0 if v_deck > vmid else -1.0
     ref_first = steady + sign * STEP
-    edges = reference_edges(first + sign * STEP - delay, ref_first - delay, stop)
+    lead = first + sign * STEP - delay if steady - first > T_REF / 2 else None
+    edges = reference_edges(lead, ref_first - delay, stop)
     waves = deck_run(corner, params["band"], state_on, v_deck, 1, edges, stop, folder / "full", "full",
                      timeout=FULL_TIMEOUT)
     t = waves["time"]
@@ -668,7 +724,8 @@ def model_figures(corner, params):
     figure("kvco_mhz_v", params["kvco"][1] / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_low_mhz_v", min(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_high_mhz_v", max(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
-    figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}")
+    figure("icp_ua", params["icp"] * 1e6, f"the pump bench at {corner['name']}, ibias the ring's copy")
+    figure("icp_copy_ua", params["icp_copy"] * 1e6, f"the ring's band DAC and pump copy at {corner['name']}")
     figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
     figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
 
@@ -677,29 +734,32 @@ def loop_bench(corner, folder, began):
     # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
     # run (one at a time), so at most PROCESSES ngspice processes run together.
     band, v_lock = ring.lock_point(corner, folder / "lock_point")
+    settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
+                       "loop_filter and refdiv)")
+    deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
         shape = concurrent.futures.Future()
         deck_job = pool.submit(transistor_runs, corner, band, v_lock, folder / "transistors", pool, shape)
         params, (waves, ref_first, freq_error) = block_parameters(
             corner, band, v_lock, folder, lambda partial: settle(corner, partial, folder / "settling"), shape)
+
+        # the model and the settling run are printed before the whole-deck runs are awaited, so that a
+        # failure there still leaves them
+        settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
+        model_figures(corner, params)
+        figure("settled_error_ps", settling["settled_error_ps"], settling_source)
+        figure("spur_dbc", settling["spur_dbc"], settling_source)
+        figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
         runs = deck_job.result()
-    settling = judge_settling(corner, params, waves, ref_first, freq_error, folder)
     checks = {offset: judge_transistors(corner, params, cycle_waves, start, offset)
               for offset, (start, cycle_waves) in runs.items()}
 
-    model_figures(corner, params)
-    settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
-                       "loop_filter and refdiv)")
-    deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
     count_ok = int(all(check["count_ok"] for check in checks.values()))
     correction_ok = int(all(check["correction_ok"] for check in checks.values()))
-    figure("settled_error_ps", settling["settled_error_ps"], settling_source)
     figure("count_ok", count_ok, deck_source)
     figure("correction_ok", correction_ok, deck_source)
     figure("power_mw", checks[OFFSETS[0]]["power_mw"], f"{deck_source}, fb {OFFSETS[0] * 1e12:+.0f} ps ahead")
     figure("locked", int(settling["locked"] and count_ok and correction_ok), f"{settling_source} and {deck_source}")
-    figure("spur_dbc", settling["spur_dbc"], settling_source)
-    figure("model_error_pct", settling["model_error_pct"], f"{settling_source} against the model")
     figure("loop_cpu_min", children_cpu() / 60, "every ngspice run of the bench, block runs included")
     log(f"loop bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
