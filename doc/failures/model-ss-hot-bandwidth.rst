@@ -1,7 +1,7 @@
 Loop bandwidth and peaking at ss_hot
 ====================================
 
-The pump current is the ring's copy of its band current (ring_pump_copy on the ring's icp port), so that Icp x Kvco holds over corners while the band current changes. The model testbench (``python3 benches/loop.py model``) takes Icp as the pump's charge slope at the in-lock width, measured with ibias set to the copy that the ring's band DAC gives at the lock band. That copy comes from benches/loop_copy.sp (bias block, ring_dac and ring_pump_copy, icp held at 1.0 V), because the pump testbench's own bias lines still name the bias block's former pump pin.
+The pump current is the ring's copy of its band current (ring_pump_copy on the ring's icp port), so that Icp x Kvco holds over corners while the band current changes. The model testbench (``python3 benches/loop.py model``) takes Icp as the pump's charge slope at the in-lock width, measured with ibias set to the copy that the ring's band DAC gives at the lock band. That copy is printed as icp_copy_ua from benches/loop_copy.sp (bias block, ring_dac and ring_pump_copy, icp held at 1.0 V), and the pump testbench feeds its ibias from the same two subcircuits at the same band.
 
 On the repaired ring and the pump before its cascodes were widened (three times the nmos cascode width), the model meets both rows at tt and ff_cold and misses both at ss_hot. The figures are from the model of block runs on the schematic (``signoff sim signoff/solidquad.toml model --corner C -j 1``, runs build/loop2/model_tt, model_ss_hot and model_ff_cold):
 
