@@ -6,7 +6,7 @@ With cp_en low the pump must hold vctrl, because the loop testbench finds the wh
 Cause
 -----
 
-Read from cells/cp.sp, not yet confirmed by a simulation of the pump alone. In the down vctrl gate driver the enable holds the driver's output o_dv low through a single 0.5/0.45 um thick-oxide pull-down (XMdvOF), while the driver's input stage is disabled at its foot. The pfd still produces dn and dnb pulses while the pump is disabled, and each falling edge of dnb kicks the driver's diode node d_dv down through its 30 fF kick capacitor (XCdvK). The 3 um pmos mirror (XMdvMI) then outdrives the small pull-down, o_dv rises for a moment, gd_v follows, and the down switch on vctrl conducts for the length of the kick. The up vctrl driver is safe, because its enable pulls its diode node low (XMudDF) and its output has no pull-down path while disabled. The two dump drivers steer their currents to the dump node as intended.
+Read from cells/cp.sp, not yet confirmed by a simulation of the pump alone. In the down vctrl gate driver the enable holds the driver's output o_dv low through a single 0.5/0.45 um thick-oxide pull-down (XMdvOF), while the driver's input stage is disabled at its foot. The pfd still produces dn and dnb pulses while the pump is disabled, and each falling edge of dnb kicks the driver's diode node d_dv down through its 30 fF kick capacitor (XCdvK). The 3 um pmos mirror (XMdvMI) then outdrives the small pull-down, o_dv rises for a moment, gd_v follows, and the down switch on vctrl conducts for the length of the kick. The up vctrl driver is safe, because its enable pulls its diode node low (XMuvDF), so its mirror holds the output high, and that output has no pull-down path while disabled. The two dump drivers steer their currents to the dump node as intended.
 
 Fix
 ---
