@@ -51,3 +51,6 @@ Attempts
    * - 1
      - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/loop2/model_ss_hot), pump before the cascode widening, ibias 75.8 uA from the ring's copy
      - bandwidth 7.64 MHz, peaking 1.61 dB, Icp 176.3 uA, both rows missed
+   * - 2
+     - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/main/model_ss), pump with the wider nmos cascodes, ibias 75.8 uA from the ring's copy
+     - bandwidth 6.44 MHz (missed), peaking 1.01 dB (met), Icp 139.7 uA
