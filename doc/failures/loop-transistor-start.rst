@@ -50,5 +50,5 @@ At ff_cold (``signoff sim signoff/solidquad.toml loop --corner ff_cold -j 1``, b
 
 At tt on the repaired ring and pump (``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, build/loop2/loop_tt5) the probes ran at 2.46055 GHz at a mean 1.3763 V and 2.48847 GHz at 1.5898 V, so the lock point of 1.6789 V lay beyond both. Both ten-cycle runs held 16 ring cycles in every reference cycle, but neither started where it was placed (first ref-to-fb -18.1 ps and +40.9 ps against -30 ps and +30 ps), so correction_ok and locked are 0 at tt. The fb phase of a probe, taken at a vctrl that moves, no longer predicts the run with the pump enabled. A fix is to hold vctrl in the probes (the disabled pump's fix) and to put the probes either side of the deck's own lock point.
 
-In ``make test`` on a clean clone (2026-12-20) the ten-cycle runs at ff_cold ran for the first time. With fb placed 30 ps ahead the first ref-to-fb was -6.8 ps, and with fb placed 30 ps behind it was +53.1 ps. Both then slipped by about 300 ps over the ten cycles, and the first run held 15 ring cycles in its first reference cycle, so count_ok and correction_ok are 0 at ff_cold. The probes held vctrl within 6 mV there, so the lock point that they give (1.5644 V, from 2.46211 GHz at 1.3610 V and 2.50179 GHz at 1.5738 V, extrapolated past the upper probe along the fitted curve) is itself off. Probes placed either side of the deck's own lock point, rather than of the ring bench's, are the next step.
+In ``make test`` on a clean clone (2026-12-20) the ten-cycle runs at ff_cold ran for the first time. With fb placed 30 ps ahead the first ref-to-fb was -6.8 ps, and with fb placed 30 ps behind it was +53.1 ps. Both then slipped by about 300 ps over the ten cycles, and the first run held 15 ring cycles in its first reference cycle, so count_ok and correction_ok are 0 at ff_cold. The probes held vctrl within 6 mV there, and the lock point that they give (1.5644 V) lies between them (2.46211 GHz at 1.3610 V and 2.50179 GHz at 1.5738 V), so the slip does not come from a drifting probe. Its cause is not found yet. A slip of about 30 ps a cycle is 0.2% of frequency, so the pump's enabling step on vctrl, which the probes do not see, is the first suspect.
 

@@ -93,7 +93,7 @@ The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, wit
 
 The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp). Two short probe runs with the pump disabled give the deck's own lock point, and two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed.
 
-At tt the loop bench took 24.3 minutes of wall time and 66.3 CPU-minutes (build/loop2/loop_tt5, beside the ff_cold bench). The settling run held fb 8.5 to 14.1 ps ahead of the reference with 16 ring cycles in every cycle, and both ten-cycle runs held 16 ring cycles with a correction of the right sign (-6.7 fC and +19.0 fC), but they started at -18.1 and +40.9 ps instead of -30 and +30 ps. The probes had lost 58 mV of vctrl, because the disabled pump takes charge off vctrl on every pfd cycle (doc/failures/pump-disable-leak.rst), so lock_typical is not met yet. At ss_hot the probes lose 169 to 188 mV and the bench stops. At ff_cold the probes hold vctrl, but the lock point that they give is off, so the ten-cycle runs slip up to 350 ps over ten cycles and one cycle holds 15 ring cycles. In `make test` on a clean clone of this version (2026-12-20, SIGNOFF OPEN after 3000 s) the loop bench took 27.3 minutes of wall time and 74.4 CPU-minutes at tt and 28.7 minutes and 81.0 CPU-minutes at ff_cold, beside each other, and gave the same tt figures as the scratch run. `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+At tt the loop bench took 24.3 minutes of wall time and 66.3 CPU-minutes (build/loop2/loop_tt5, beside the ff_cold bench). The settling run held fb 8.5 to 14.1 ps ahead of the reference with 16 ring cycles in every cycle, and both ten-cycle runs held 16 ring cycles with a correction of the right sign (-6.7 fC and +19.0 fC), but they started at -18.1 and +40.9 ps instead of -30 and +30 ps. The probes had lost 58 mV of vctrl, because the disabled pump takes charge off vctrl on every pfd cycle (doc/failures/pump-disable-leak.rst), so lock_typical is not met yet. At ss_hot the probes lose 169 to 188 mV and the bench stops. At ff_cold the probes hold vctrl, but the ten-cycle runs slip up to 350 ps over ten cycles and one cycle holds 15 ring cycles, for a reason not found yet (doc/failures/loop-transistor-start.rst). In `make test` on a clean clone of this version (2026-12-20, SIGNOFF OPEN after 3000 s) the loop bench took 27.3 minutes of wall time and 74.4 CPU-minutes at tt and 28.7 minutes and 81.0 CPU-minutes at ff_cold, beside each other, and gave the same tt figures as the scratch run. `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Repository
 ----------
