@@ -18,8 +18,6 @@ import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
-OTHER_IREFS = ["iref_ring", "iref_main0", "iref_main1", "iref_main2", "iref_mode0", "iref_mode1",
-               "iref_mode2", "iref_bufi", "iref_bufq", "iref_detect"]
 VMID = 1.4
 ENDS = (1.0, 1.8)
 PERIOD = 6.4e-9
