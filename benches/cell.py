@@ -195,22 +195,14 @@ def read_run(path):
 
 
 def solution(path):
-    """Every named node of a 'print all' operating point.
+    """Every named node of a 'print all' operating point but the supplies and band inputs.
 
     The dac's leg drains are left out, because they sit at 0 or 0.45 V by their band bit, and a start
     with every bit the other way sends Newton into gmin stepping.
     """
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise ngspice.SimulationError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip().lower()
-        if not value or not name or "#" in name or name in ("vcc", "vdd", "0") or name.startswith("band"):
-            continue
-        if not re.fullmatch(r"(xd\.)?d\d", name):
-            values[name] = float(value)
+    values = {name: value for name, value in ngspice.operating_point(path).items()
+              if name not in ("vcc", "vdd", "0") and not name.startswith("band")
+              and not re.fullmatch(r"(xd\.)?d\d", name)}
     if not values:
         raise ngspice.SimulationError(f"{path} holds no node voltages")
     return values

@@ -345,22 +345,6 @@ def judge_settling(corner, params, waves, ref_first, freq_error, folder):
 
 # starting state of the whole deck
 
-def solution(path):
-    """Node voltages of an operating point written by print all, device-internal nodes left out."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise ngspice.SimulationError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip().lower()
-        if value and name and "#" not in name:
-            values[name] = float(value)
-    if not values:
-        raise ngspice.SimulationError(f"{path} holds no node voltages")
-    return values
-
-
 def branch_currents(path):
     currents = {}
     for line in pathlib.Path(path).read_text().splitlines():
@@ -385,7 +369,7 @@ def bias_point(corner, folder):
     })
     run(deck, folder, "bias")
     currents = branch_currents(path)
-    return solution(path), {pin: currents[f"vsense_{pin}"] for pin in BIAS_LOADS}
+    return ngspice.operating_point(path), {pin: currents[f"vsense_{pin}"] for pin in BIAS_LOADS}
 
 
 def top_ports(text=None):
@@ -438,7 +422,7 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
         name = f"cut_{group}_{pump_level}" if group == "pump" else f"cut_{group}"
         path = folder / f"{name}.txt"
         run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
-        found.update(solution(path))
+        found.update(ngspice.operating_point(path))
         if group == "ring":
             currents["icp"] = branch_currents(path)["vsense_icp"]
     return found

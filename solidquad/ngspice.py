@@ -139,6 +139,22 @@ def read_wrdata(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
+def operating_point(path):
+    """Node voltages of an operating point written by print all, device-internal nodes left out."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip().lower()
+        if value and name and "#" not in name:
+            values[name] = float(value)
+    if not values:
+        raise SimulationError(f"{path} holds no node voltages")
+    return values
+
+
 def kit_cells(names, netlist_text=""):
     """Subcircuits of the kit's standard cells that a bench loads with, less those already in netlist_text."""
     library = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from solidquad import ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 
 F_REF = 156.25e6
@@ -106,20 +107,20 @@ def test_merged_state_names():
 def test_solution_reads_node_voltages_only(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text("vctrl = 1.400000e+00\nxdut.xq1#base = 0.8\nv1#branch = -1e-3\nxdut.vmid = 1.39\n")
-    assert loop.solution(path) == {"vctrl": 1.4, "xdut.vmid": 1.39}
+    assert ngspice.operating_point(path) == {"vctrl": 1.4, "xdut.vmid": 1.39}
 
 
 def test_solution_missing_or_garbled_fails(tmp_path):
     with pytest.raises(Exception):
-        loop.solution(tmp_path / "absent.txt")
+        ngspice.operating_point(tmp_path / "absent.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("no operating point here\n")
     with pytest.raises(Exception):
-        loop.solution(garbled)
+        ngspice.operating_point(garbled)
     bad_number = tmp_path / "bad.txt"
     bad_number.write_text("vctrl = one volt\n")
     with pytest.raises(ValueError):
-        loop.solution(bad_number)
+        ngspice.operating_point(bad_number)
 
 
 def test_reference_edges_and_source():
