@@ -36,38 +36,6 @@ def phase_crossing(frequency, gain, phase_deg):
     return float(np.exp(log_f)), float(magnitude)
 
 
-def peak_loop_gain(frequency, gain, stages, fmin, fmax):
-    """Largest |gain|**stages with fmin <= f <= fmax."""
-    frequency, gain = _sweep(frequency, gain)
-    inside = (frequency >= fmin) & (frequency <= fmax)
-    if not np.any(inside):
-        raise MeasurementError(f"no point between {fmin:g} and {fmax:g} Hz")
-    return float(np.max(np.abs(gain[inside]) ** stages))
-
-
-def ring_loop_gains(frequency, dm_gain, cm_gain, stages=4, fmin=10e6, fmax=10e9):
-    """Differential loop gain at the oscillation frequency against the peak common-mode loop gain.
-
-    dm_gain is the stage's output over its main input with the auxiliary input
-    leading by 180/stages degrees, cm_gain the output common mode over the
-    input common mode with every input in phase. The ring oscillates where the
-    stage lags its main input by 180/stages degrees.
-    """
-    if int(stages) != stages or stages < 2:
-        raise MeasurementError(f"{stages!r} stages")
-    fosc, magnitude = phase_crossing(frequency, dm_gain, -180.0 / stages)
-    dm_loop = magnitude**stages
-    cm_peak = peak_loop_gain(frequency, cm_gain, stages, fmin, fmax)
-    if cm_peak <= 0:
-        raise MeasurementError("the common-mode gain is zero")
-    return {
-        "fosc_hz": fosc,
-        "dm_loop_gain": dm_loop,
-        "cm_loop_gain_peak": cm_peak,
-        "gain_ratio": dm_loop / cm_peak,
-    }
-
-
 def input_responses(out, first, second):
     """Transfers of a two-input stage from each input, solved from two excitations.
 

@@ -11,12 +11,6 @@ def single_pole(a0, fp, f=F):
     return a0 / (1 + 1j * f / fp)
 
 
-def band_pass(a0, f0, f=F):
-    # peak a0 / 2 at f0, phase +90 degrees below and -90 above
-    x = 1j * f / f0
-    return a0 * x / (1 + x) ** 2
-
-
 # phase crossing
 
 def test_single_pole_crosses_45_degrees_at_its_pole():
@@ -41,53 +35,6 @@ def test_phase_that_never_falls_far_enough_fails():
         measure_ac.phase_crossing(F, single_pole(2.0, 2.5e9), -95)
 
 
-# peak
-
-def test_peak_of_band_pass():
-    peak = measure_ac.peak_loop_gain(F, band_pass(0.8, 1.2e9), 4, 10e6, 10e9)
-    assert peak == pytest.approx(0.4**4, rel=1e-3)
-
-
-def test_peak_picks_the_larger_of_two_in_either_order():
-    low_high = band_pass(0.4, 50e6) + band_pass(0.8, 3e9)
-    high_low = band_pass(0.8, 50e6) + band_pass(0.4, 3e9)
-    assert measure_ac.peak_loop_gain(F, low_high, 4, 10e6, 10e9) == pytest.approx(0.4**4, rel=0.02)
-    assert measure_ac.peak_loop_gain(F, high_low, 4, 10e6, 10e9) == pytest.approx(0.4**4, rel=0.02)
-
-
-def test_peak_outside_the_window_is_ignored():
-    gain = band_pass(0.4, 1e9) + band_pass(4.0, 80e9)
-    assert 0.2**4 < measure_ac.peak_loop_gain(F, gain, 4, 10e6, 1.5e9) < 0.22**4
-    assert measure_ac.peak_loop_gain(F, gain, 4, 10e6, 1e11) == pytest.approx(2.0**4, rel=0.01)
-
-
-def test_empty_window_fails():
-    with pytest.raises(MeasurementError):
-        measure_ac.peak_loop_gain(F, band_pass(0.4, 1e9), 4, 2e11, 3e11)
-
-
-# both modes
-
-def test_ring_loop_gains_of_known_stages():
-    result = measure_ac.ring_loop_gains(F, single_pole(2.0, 2.5e9), band_pass(0.8, 1.2e9))
-    assert result["fosc_hz"] == pytest.approx(2.5e9, rel=1e-3)
-    assert result["dm_loop_gain"] == pytest.approx(4.0, rel=4e-3)
-    assert result["cm_loop_gain_peak"] == pytest.approx(0.0256, rel=1e-3)
-    assert result["gain_ratio"] == pytest.approx(4.0 / 0.0256, rel=5e-3)
-
-
-def test_swapped_modes_give_another_answer():
-    right = measure_ac.ring_loop_gains(F, single_pole(2.0, 2.5e9), band_pass(0.8, 1.2e9))
-    swapped = measure_ac.ring_loop_gains(F, band_pass(0.8, 1.2e9), single_pole(2.0, 2.5e9))
-    assert swapped["gain_ratio"] < right["gain_ratio"] / 100
-
-
-def test_three_stage_ring_uses_60_degrees():
-    result = measure_ac.ring_loop_gains(F, single_pole(2.0, 1e9), band_pass(0.8, 1.2e9), stages=3)
-    assert result["fosc_hz"] == pytest.approx(1e9 * np.sqrt(3), rel=1e-3)
-    assert result["dm_loop_gain"] == pytest.approx(1.0, rel=4e-3)
-
-
 # garbled input
 
 @pytest.mark.parametrize(
@@ -103,16 +50,6 @@ def test_three_stage_ring_uses_60_degrees():
 def test_garbled_sweep_fails(frequency, gain):
     with pytest.raises(MeasurementError):
         measure_ac.phase_crossing(frequency, gain, -45)
-
-
-def test_common_mode_sweep_of_another_length_fails():
-    with pytest.raises(MeasurementError):
-        measure_ac.ring_loop_gains(F, single_pole(2.0, 2.5e9), band_pass(0.8, 1.2e9, F[:-1]))
-
-
-def test_bad_stage_count_fails():
-    with pytest.raises(MeasurementError):
-        measure_ac.ring_loop_gains(F, single_pole(2.0, 2.5e9), band_pass(0.8, 1.2e9), stages=1)
 
 
 # frequency from both edges
