@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import loop_model, measure, ngspice, plots  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
-from solidquad.measure_div import cycles_per_period  # noqa: E402
+from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 import divider  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
@@ -44,7 +44,7 @@ DECK_STEPS = [8e-12, 4e-12]
 PROBE_SPAN = 0.1
 PROBE_STOP = 28e-9
 PROBE_REF = 2e-9
-PROBE_DRIFT = 0.1
+PROBE_DRIFT = 0.01
 FB_STEADY = 5e-9
 FIRST_FB = 0.5e-9
 REF_EDGE = 40e-12
@@ -150,10 +150,7 @@ def division(corner, folder):
     ratio = divider.count(taps, outputs)
     if ratio <= 0:
         raise MeasurementError(f"fb stopped with the taps driven at {frequency / 1e9:g} GHz")
-    delays = [edge - taps[taps < edge][-1] for edge in outputs if np.any(taps < edge)]
-    if not delays:
-        raise MeasurementError("no fb edge after a ph1 edge")
-    return ratio, float(np.median(delays))
+    return ratio, output_delay(taps, outputs)
 
 
 def pump_icp(corner, vctrl, band, folder):
@@ -545,8 +542,7 @@ def probe(corner, band, state, vctrl, folder):
     refin = measure.edge_times(waves["time"], waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
     delay = float(np.median(refin[: source.size] - source[source < waves["time"][-1]][: refin.size]))
 
-    # The disabled pump still moves vctrl at every pfd pulse, so the frequency is taken at the mean vctrl
-    # over the counted fb periods, and only a small drift there is accepted.
+    # the frequency belongs to the mean vctrl over the counted fb periods, which the disabled pump must hold
     t = waves["time"]
     inside = (t >= steady[0]) & (t <= steady[-1])
     held = waves["v(xdut.vctrl)"][inside]

@@ -137,23 +137,43 @@ def ladder_schedule():
     return [1e-12 * d for d in delays], [(index, 1e-12 * d) for index, d in measured]
 
 
-def ladder(corner, vctrl, band, folder):
-    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
+def ladder_run(corner, vctrl, band, folder, enabled=True):
+    """The ladder deck at a control voltage, the pump enabled after the idle cycles or kept off, and its
+    reference edges and measured cycles."""
     folder = pathlib.Path(folder)
     delays, measured = ladder_schedule()
     ref_edges = FIRST_EDGE + PERIOD * np.arange(len(delays))
     fb_edges = ref_edges + np.array(delays)
-    enable = ref_edges[IDLE_CYCLES - 1] + 0.5 * PERIOD
+    release = ref_edges[IDLE_CYCLES - 1] + 0.5 * PERIOD
     stop = ref_edges[-1] + 0.75 * PERIOD
+    enable = release if enabled else 2 * stop
     text = deck("pump_offset.sp", corner, band, vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=f"{MAX_STEP:.3e}",
                 ref_pwl=square_wave(ref_edges, 0.5 * PERIOD, corner["vdd"]),
                 fb_pwl=square_wave(fb_edges, 0.5 * PERIOD, corner["vdd"]),
-                enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}")
+                enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}",
+                release=f"{release:.6e}", release_end=f"{release + EDGE:.6e}")
     ngspice.run(text, folder, "pump_offset", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     wave = ngspice.read_wrdata(folder / "pump_offset.txt")
+    if wave["time"][-1] < 0.999 * stop:
+        raise ngspice.SimulationError(f"pump_offset stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s")
+    return wave, ref_edges, measured
+
+
+def off_charge(corner, vctrl, band, folder):
+    """Mean charge a cycle into vctrl with cp_en low and the pfd running through the ladder, and how far vctrl
+    moved after the filter's release."""
+    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder, enabled=False)
     time = wave["time"]
-    if time[-1] < 0.999 * stop:
-        raise ngspice.SimulationError(f"pump_offset stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    indices = [index for index, _ in measured]
+    charges = cycle_charges(time, wave["isense"], ref_edges[indices], PERIOD)
+    return {"charge_c": float(np.mean(charges)),
+            "vctrl_drift_v": float(np.ptp(wave["v(vctrl)"][time > ref_edges[IDLE_CYCLES]]))}
+
+
+def ladder(corner, vctrl, band, folder):
+    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
+    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder)
+    time = wave["time"]
 
     indices = [index for index, _ in measured]
     offsets = np.array([delay for _, delay in measured])
@@ -225,6 +245,13 @@ def main():
         "slope_high_ua": 1e6 * high["slope_a"],
         "overlap_ps": 0.25e12 * (low["up_s"] + low["dn_s"] + high["up_s"] + high["dn_s"]),
     }
+
+    # pump held off with the pfd running, as the loop bench's probe runs have it
+    off = {vctrl: off_charge(corner, vctrl, band, folder / f"off_{vctrl:.1f}") for vctrl in ENDS}
+    for vctrl, result in off.items():
+        log(f"vctrl {vctrl:.1f} V, pump off: {1e15 * result['charge_c']:+.4f} fC a cycle, "
+            f"vctrl moved {1e3 * result['vctrl_drift_v']:.2f} mV")
+    figures["off_charge_fc"] = 1e15 * abs(worst([result["charge_c"] for result in off.values()]))
 
     # static currents at vmid, against which the slope is read
     static = pump_current(corner, VMID, band, folder / "static")

@@ -26,7 +26,8 @@ XFBBUF1 fbb fb_drive vdd 0 sg13g2_inv_2
 XFBBUF2 fb fbb vdd 0 sg13g2_inv_4
 XCWFB fb 0 cparasitic c=15f
 
-* pump held off until the pfd has seen a pair of edges, while the filter is preset
+* pump held off until the pfd has seen a pair of edges, while the filter is preset; the off case
+* keeps it off for the whole run
 ven en_src 0 pwl(0 {vdd} {{enable}} {vdd} {{enable_end}} 0)
 ren en_src en_drive 50
 XENBUF cp_en en_drive vdd 0 sg13g2_inv_1
@@ -34,11 +35,11 @@ XENBUF cp_en en_drive vdd 0 sg13g2_inv_1
 XPFD ref fb up upb dn dnb vdd 0 pfd
 XCP up upb dn dnb cp_en pump_out ibias pump_vcc pump_vdd 0 cp
 
-* The filter is preset to the end under test and released with the pump, and its 28 pF keeps it
-* there within a few millivolts.
+* The filter is preset to the end under test and released as the pump is enabled, and its 28 pF keeps
+* it there within a few millivolts.
 vsense pump_out vctrl 0
 vstart start 0 {{vctrl}}
-vpreset preset_src 0 pwl(0 0 {{enable}} 0 {{enable_end}} {vdd})
+vpreset preset_src 0 pwl(0 0 {{release}} 0 {{release_end}} {vdd})
 rpreset preset_src preset_drive 50
 XPRESETBUF preset preset_drive vdd 0 sg13g2_inv_1
 XLF vctrl start preset vcc vdd 0 loop_filter

@@ -54,3 +54,14 @@ def divides_exactly(input_edges, output_edges, ratio, periods):
         return False
     counts = cycles_per_period(input_edges, output_edges)
     return bool(np.all(counts[-int(periods):] == ratio))
+
+
+def output_delay(input_edges, output_edges):
+    """Median time from each output edge's last preceding input edge to the output edge."""
+    input_edges = _edges("input", input_edges)
+    output_edges = _edges("output", output_edges)
+    preceding = np.searchsorted(input_edges, output_edges, side="left") - 1
+    delays = output_edges[preceding >= 0] - input_edges[preceding[preceding >= 0]]
+    if delays.size == 0:
+        raise MeasurementError("no output edge follows an input edge")
+    return float(np.median(delays))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from solidquad.measure import MeasurementError
-from solidquad.measure_div import cycles_per_period, division_ratio, divides_exactly
+from solidquad.measure_div import cycles_per_period, division_ratio, divides_exactly, output_delay
 
 PERIOD = 400e-12
 
@@ -123,3 +123,39 @@ def test_periods_must_be_whole(periods):
         division_ratio(inputs, outputs, periods)
     with pytest.raises(MeasurementError):
         divides_exactly(inputs, outputs, 16, periods)
+
+
+# delay of the output after the input edge that caused it
+
+def test_output_delay_known():
+    inputs = clock(200)
+    outputs = divided(inputs, [16] * 5, delay=0.3 * PERIOD)
+    assert output_delay(inputs, outputs) == pytest.approx(0.3 * PERIOD, rel=1e-9)
+
+
+def test_output_delay_is_from_the_last_input_edge():
+    # a delay longer than an input period is read modulo the input period, from the nearest preceding edge
+    inputs = clock(200)
+    outputs = divided(inputs, [16] * 5, delay=1.25 * PERIOD)
+    assert output_delay(inputs, outputs) == pytest.approx(0.25 * PERIOD, rel=1e-9)
+
+
+def test_output_delay_median_picks_the_typical_edge():
+    inputs = clock(200)
+    outputs = divided(inputs, [16] * 4, delay=0.2 * PERIOD)
+    outputs[0] += 0.5 * PERIOD
+    assert output_delay(inputs, outputs) == pytest.approx(0.2 * PERIOD, rel=1e-9)
+    shifted = outputs.copy()
+    shifted[0] -= 0.5 * PERIOD
+    shifted[-1] += 0.5 * PERIOD
+    assert output_delay(inputs, shifted) == pytest.approx(0.2 * PERIOD, rel=1e-9)
+
+
+def test_output_delay_needs_an_earlier_input():
+    inputs = clock(10, offset=1e-9)
+    with pytest.raises(MeasurementError):
+        output_delay(inputs, [0.5e-9])
+    with pytest.raises(MeasurementError):
+        output_delay(inputs, [2e-9, np.nan])
+    with pytest.raises(MeasurementError):
+        output_delay([], [2e-9])
