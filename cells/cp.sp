@@ -61,12 +61,12 @@ XMudEN s1_ud cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 XMudDI d_ud d_ud vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMudKA d_ud ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 2 uA keeps the diode awake, so d starts every pulse from one level
 XMudDF d_ud gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMudPU d_ud en_hv vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; recovers the diode node within the kick's edge
+XMudPU d_ud en_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the mirror off with the pump off, small so that its load on d does not slow the enabled edges
 XMudMI o_ud d_ud vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; three times the diode current pulls o up
 XMudPD o_ud upb s2_ud gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XCudK upb d_ud cap_cmim w=4.5u l=4.5u ; 30 fF from the complement kicks d through its swing on both edges
 XMudPE s2_ud cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMudOF o_ud cp_enb gnd gnd sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=4.08u ps=4.08u ; with cp_en low, up and down both steer to dump, and the 1.5 um outdrives the mirror's residue of a kick
+XMudOF o_ud cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; with cp_en low, up and down both steer to dump
 XMudB1 b_ud o_ud gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMudB2 b_ud o_ud vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMudB3 gu_d b_ud gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos gates fall ahead of their rise
@@ -78,12 +78,12 @@ XMuvEN s1_uv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 XMuvDI d_uv d_uv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMuvKA d_uv ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMuvDF d_uv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMuvPU d_uv vcc vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; load only
+XMuvPU d_uv vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; load only
 XMuvMI o_uv d_uv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMuvPD o_uv up s2_uv gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XCuvK up d_uv cap_cmim w=4.5u l=4.5u
 XMuvPE s2_uv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMuvOF o_uv gnd gnd gnd sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=4.08u ps=4.08u
+XMuvOF o_uv gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMuvB1 b_uv o_uv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMuvB2 b_uv o_uv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMuvB3 gu_v b_uv gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -95,12 +95,12 @@ XMdvEN s1_dv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 XMdvDI d_dv d_dv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvKA d_dv ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMdvDF d_dv gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdvPU d_dv en_hv vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdvPU d_dv en_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvMI o_dv d_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdvPD o_dv dnb s2_dv gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XCdvK dnb d_dv cap_cmim w=4.5u l=4.5u
 XMdvPE s2_dv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMdvOF o_dv cp_enb gnd gnd sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=4.08u ps=4.08u
+XMdvOF o_dv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMdvB1 b_dv o_dv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvB2 b_dv o_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdvB3 gd_v b_dv gnd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; nmos gates rise ahead of their fall
@@ -112,12 +112,12 @@ XMddEN s1_dd cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 XMddDI d_dd d_dd vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMddKA d_dd ibias gnd gnd sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMddDF d_dd cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMddPU d_dd vcc vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMddPU d_dd vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMddMI o_dd d_dd vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMddPD o_dd dn s2_dd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XCddK dn d_dd cap_cmim w=4.5u l=4.5u
 XMddPE s2_dd cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMddOF o_dd gnd gnd gnd sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=4.08u ps=4.08u
+XMddOF o_dd gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMddB1 b_dd o_dd gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMddB2 b_dd o_dd vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMddB3 gd_d b_dd gnd gnd sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u

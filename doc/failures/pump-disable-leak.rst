@@ -19,38 +19,62 @@ Fix
 ---
 
 A cross-coupled shifter brings cp_en to the vcc level (en_hv, enb_hv).
-With the pump off, a 2/0.45 um pmos (XMudPU, XMdvPU) holds the diode node of the up dump and down vctrl drivers at vcc, so the mirror stays off through a kick, and every off-pulldown is 1.5 um wide.
+With the pump off, a 1/0.45 um pmos (XMudPU, XMdvPU) holds the diode node of the up dump and down vctrl drivers at vcc, so the mirror stays off through a kick.
 The up vctrl and down dump drivers carry the same pmos with its gate at vcc, so all four drivers keep equal loads.
-A first try gated each mirror's supply through a series pmos instead.
-It held vctrl as well, but it slowed the mirror edge, which turns the down switch on and the up switch off, and so added net up charge (offset 11.5 ps at 1.8 V with a 6 um pmos, 5.0 ps with 24 um, against 3.8 ps before).
 
-.. list-table:: Pump testbench at tt, schematic, scratch runs under build/
+Two other forms held vctrl as well but moved the pump's balance.
+A series pmos in each mirror's supply slowed the mirror edge, which turns the down switch on and the up switch off, and so added net up charge.
+A 2 um pull-up with 1.5 um off-pulldowns loaded the drivers' inner nodes enough to raise the charge slope at ss_hot from 1.8 to 2.2 times the pump current, which pushed the model's peaking there past 1.5 dB (1.516 dB, ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1``, scratch run build/model_ss1).
+
+.. list-table:: Pump testbench, schematic, ``signoff sim signoff/solidquad.toml pump --corner C -j 1``, scratch runs under build/
    :header-rows: 1
 
    * - cp
-     - run
+     - corner, run
      - off_charge_fc
      - offset_low_ps, offset_high_ps
      - slope_low_ua, slope_high_ua
    * - before
-     - oldcp_tt
+     - tt, oldcp_tt
      - 15.26
      - 3.82, 3.02
      - 63.1, 59.3
    * - series pmos 6 um
-     - pumpfix_tt
+     - tt, pumpfix_tt
      - 0.020
      - 7.13, 11.53
      - 63.3, 55.0
    * - series pmos 24 um
-     - pumpfix2_tt
+     - tt, pumpfix2_tt
      - 0.020
      - 3.66, 5.00
      - 63.0, 57.5
-   * - diode pull-up (kept)
-     - pullup_tt
+   * - pull-up 2 um, off-pulldowns 1.5 um
+     - tt, pullup_tt
      - 0.020
      - 1.05, 1.82
      - 65.0, 60.0
+   * - pull-up 2 um, off-pulldowns 1.5 um
+     - ss_hot, pump_ss
+     - 0.020
+     - -17.53, -36.67
+     - 166.3, 158.3
+   * - pull-up 2 um, off-pulldowns 1.5 um
+     - ff_cold, pump_ff
+     - 0.020
+     - 0.39, 48.59
+     - 46.1, 38.7
+   * - pull-up 1 um, off-pulldowns 0.5 um (kept)
+     - tt, pu1_tt
+     - 0.020
+     - 3.15, 3.00
+     - 63.1, 58.8
+   * - pull-up 1 um, off-pulldowns 0.5 um (kept)
+     - ss_hot, pu1_ss
+     - 0.020
+     - -8.84, -30.86
+     - 139.8, 131.9
 
+The pump's offset at ss_hot and ff_cold and its charge slope at ss_hot are those of the pump before the fix within a few picoseconds and microamperes, and stay with the static_offset row.
 The project's off_charge row holds the charge with the pump off at 0.5 fC a cycle, the charge of a 10 ps pulse at 50 uA.
+With the fix the loop testbench's settling run at tt agrees with the model within 9.5% (model_error_pct, against 36.1% before; ``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, scratch run build/loop_tt1 on the 2 um pull-up), because its pump no longer loses charge while it is disabled before the settling step.
