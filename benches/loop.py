@@ -41,8 +41,13 @@ FB_COUT = 10e-15
 
 # whole deck: lock-point runs either side of the ring bench's lock point, then ten cycles from the deck's own
 DECK_STEPS = [8e-12, 4e-12]
-PROBE_SPAN = 0.1
-PROBE_STOP = 28e-9
+# The whole deck runs 1 to 1.5% slower than the ring bench at one vctrl (its taps drive the real out_buffer
+# and dividers), so its lock point lies 0.1 to 0.22 V above the ring bench's, and the probes are centred
+# above it.
+PROBE_SHIFT = 0.1
+PROBE_SPAN = 0.15
+PROBE_STOP = 16e-9
+PROBE_LIMITS = (1.05, 1.78)
 PROBE_REF = 2e-9
 PROBE_DRIFT = 0.01
 FB_STEADY = 5e-9
@@ -460,16 +465,8 @@ def start_states(corner, band, vctrl, folder):
     return merged_state(bias, off, vctrl, ports), merged_state(bias, on, vctrl, ports), bias["vmid"]
 
 
-def write_initial(state, vctrl, path):
-    """The state as .ic lines, with the filter moved to vctrl.
-
-    Every filter node that sits at the solved vctrl moves with it, the capacitors' own internal nodes too,
-    because those hold the charge.
-    """
-    solved = state["xdut.vctrl"]
-    state = {name: (vctrl if name.startswith("xdut.xfilter.") and abs(value - solved) < 1e-3 else value)
-             for name, value in state.items()}
-    state.update({"xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl})
+def write_initial(state, path):
+    """The state as .ic lines."""
     items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
     path.write_text("\n".join(".ic " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6)) + "\n")
     return path
@@ -496,8 +493,8 @@ def reference_edges(first, steady, stop):
     return grid if first is None else np.concatenate(([first], grid))
 
 
-def deck_run(corner, band, state, vctrl, pump_level, ref_edges, stop, folder, name, timeout=3600):
-    """One run of the whole deck from state with vctrl set, the reference source rising at ref_edges."""
+def deck_run(corner, band, state, pump_level, ref_edges, stop, folder, name, timeout=3600):
+    """One run of the whole deck from state, the reference source rising at ref_edges."""
     folder.mkdir(parents=True, exist_ok=True)
     waves = folder / f"{name}.txt"
     values = {
@@ -508,7 +505,7 @@ def deck_run(corner, band, state, vctrl, pump_level, ref_edges, stop, folder, na
         "ref_wave": reference_pwl(ref_edges, stop),
         "kick": f"{ring.HOLD:.3g}",
         "pump": pump_level,
-        "initial": write_initial(state, vctrl, folder / f"{name}_initial.sp"),
+        "initial": write_initial(state, folder / f"{name}_initial.sp"),
         "step": "2p",
         "stop": f"{stop:.4e}",
         "waves": waves,
@@ -530,14 +527,16 @@ def fb_edges(corner, waves):
     return measure.edge_times(waves["time"], waves["v(fb)"], corner["vdd"] / 2, rising=True, start=FIRST_FB)
 
 
-def probe(corner, band, state, vctrl, folder):
+def probe(corner, band, vctrl, folder):
     """fb edges and ring frequency of the whole deck started at vctrl with the pump off, the mean vctrl over the
     steady fb edges, and the reference buffer's delay."""
+    # every node starts where it sits at this vctrl, so that no node moving to it kicks vctrl
+    state, _, _ = start_states(corner, band, vctrl, folder / "start")
     source = reference_edges(None, PROBE_REF, PROBE_STOP)
-    waves = deck_run(corner, band, state, vctrl, 0, source, PROBE_STOP, folder, "probe")
+    waves = deck_run(corner, band, state, 0, source, PROBE_STOP, folder, "probe")
     edges = fb_edges(corner, waves)
     steady = edges[edges > FB_STEADY]
-    if steady.size < 3:
+    if steady.size < 2:
         raise MeasurementError(f"{steady.size} fb edges after {FB_STEADY * 1e9:g} ns at vctrl {vctrl:.4f} V")
     refin = measure.edge_times(waves["time"], waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
     delay = float(np.median(refin[: source.size] - source[source < waves["time"][-1]][: refin.size]))
@@ -555,28 +554,41 @@ def probe(corner, band, state, vctrl, folder):
     return edges, RATIO / float(np.mean(np.diff(steady))), delay, v_mean
 
 
-def deck_lock(corner, band, v_lock, state, folder, pool, shape=None):
-    """Lock point of the whole deck from two probe runs, and where its first fb edge lands there."""
-    volts = (v_lock - PROBE_SPAN, v_lock + PROBE_SPAN)
-    jobs = [pool.submit(probe, corner, band, state, v, folder / f"probe_{v:.4f}") for v in volts]
-    (edges_low, f_low, delay, v_low), (edges_high, f_high, _, v_high) = (job.result() for job in jobs)
+def deck_lock(corner, band, v_lock, folder, pool, shape=None):
+    """Lock point of the whole deck from probe runs, and where its first fb edge lands there.
+
+    Two probes sit either side of a point above the ring bench's lock point. When the deck's lock point lies
+    outside them, a third probe runs there, and the two probes that bracket it (or lie nearest) give the answer.
+    """
+    def run_probes(volts):
+        jobs = [pool.submit(probe, corner, band, v, folder / f"probe_{v:.4f}") for v in volts]
+        return [dict(zip(("edges", "f", "delay", "v"), job.result())) for job in jobs]
+
+    centre = v_lock + PROBE_SHIFT
+    probes = run_probes(tuple(float(np.clip(v, *PROBE_LIMITS)) for v in (centre - PROBE_SPAN, centre + PROBE_SPAN)))
     if isinstance(shape, concurrent.futures.Future):
         shape = shape.result()
-    v_deck, gain = loop_model.deck_lock_point(v_low, f_low, v_high, f_high, RATIO * F_REF, shape=shape)
-    log(f"whole-deck probes: {f_low / 1e9:.5f} GHz at {v_low:.4f} V, {f_high / 1e9:.5f} GHz at {v_high:.4f} V, "
-        f"lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {v_lock:.4f} V")
+    low, high = probes
+    v_deck, gain = loop_model.deck_lock_point(low["v"], low["f"], high["v"], high["f"], RATIO * F_REF, shape=shape)
+    log(f"whole-deck probes: {low['f'] / 1e9:.5f} GHz at {low['v']:.4f} V, {high['f'] / 1e9:.5f} GHz at "
+        f"{high['v']:.4f} V, lock point {v_deck:.4f} V ({gain / 1e6:.1f} MHz/V); the ring bench gave {v_lock:.4f} V")
+    if not low["v"] <= v_deck <= high["v"]:
+        probes += run_probes((float(np.clip(v_deck, *PROBE_LIMITS)),))
+        low, high = loop_model.nearest_pair([p["v"] for p in probes], v_deck, probes)
+        v_deck, gain = loop_model.deck_lock_point(low["v"], low["f"], high["v"], high["f"], RATIO * F_REF,
+                                                  shape=shape)
+        log(f"whole-deck probes: third at {probes[-1]['v']:.4f} V ({probes[-1]['f'] / 1e9:.5f} GHz), lock point "
+            f"{v_deck:.4f} V ({gain / 1e6:.1f} MHz/V) from the probes at {low['v']:.4f} and {high['v']:.4f} V")
 
     # The first fb edge and the first steady one of both probes, which start alike, taken to the lock point.
     # The first comes from the divider's starting state, so its period is not yet the ring's.
-    picked = []
-    for edges in (edges_low, edges_high):
-        picked.append([edges[0], edges[edges > FB_STEADY][0]])
-    picked = np.array(picked)
+    picked = np.array([[p["edges"][0], p["edges"][p["edges"] > FB_STEADY][0]] for p in (low, high)])
     if np.any(np.abs(picked[1] - picked[0]) > T_REF / 4):
         raise MeasurementError(f"fb edges of the two probes {picked * 1e9} ns differ by more than a quarter cycle")
-    periods = [1 / f_low, 1 / f_high]
+    periods = [1 / low["f"], 1 / high["f"]]
     first, steady = (loop_model.edge_at(periods[0], picked[0][k], periods[1], picked[1][k], 1 / (RATIO * F_REF))
                      for k in range(2))
+    delay = low["delay"]
     log(f"whole-deck probes: reference buffer {delay * 1e12:.1f} ps, fb first at {first * 1e9:.4f} ns and steady from "
         f"{steady * 1e9:.4f} ns at the lock point")
     return v_deck, float(first), float(steady), delay
@@ -621,8 +633,8 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
 
     Returns the reference edge that starts the ten cycles (at the pfd) and the waves, for each offset.
     """
-    state_off, state_on, _ = start_states(corner, band, v_lock, folder / "start")
-    v_deck, first, steady, delay = deck_lock(corner, band, v_lock, state_off, folder, pool, shape)
+    v_deck, first, steady, delay = deck_lock(corner, band, v_lock, folder, pool, shape)
+    _, state_on, _ = start_states(corner, band, v_deck, folder / "start")
     jobs = {}
     for offset in OFFSETS:
         stop = steady + offset + (TRANSISTOR_CYCLES + 0.5) * T_REF
@@ -630,7 +642,7 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
         lead = first + offset - delay if steady - first > T_REF / 2 else None
         edges = reference_edges(lead, steady + offset - delay, stop)
         name = f"cycles_{offset * 1e12:+.0f}ps"
-        jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, v_deck, 1, edges, stop,
+        jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, 1, edges, stop,
                                                      folder / name, "cycles"))
     return {offset: (ref_first, job.result()) for offset, (ref_first, job) in jobs.items()}
 
@@ -640,14 +652,14 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
 def full_loop(corner, params, folder, stop):
     """The whole deck from its own lock point with the reference stepped STEP toward vmid, pump on from the start."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        state_off, state_on, vmid = start_states(corner, params["band"], params["v_lock"], folder / "start")
-        v_deck, first, steady, delay = deck_lock(corner, params["band"], params["v_lock"], state_off, folder, pool,
+        v_deck, first, steady, delay = deck_lock(corner, params["band"], params["v_lock"], folder, pool,
                                                  fit_shape(params["fit"], params["band"]))
+    _, state_on, vmid = start_states(corner, params["band"], v_deck, folder / "start")
     sign = 1.0 if v_deck > vmid else -1.0
     ref_first = steady + sign * STEP
     lead = first + sign * STEP - delay if steady - first > T_REF / 2 else None
     edges = reference_edges(lead, ref_first - delay, stop)
-    waves = deck_run(corner, params["band"], state_on, v_deck, 1, edges, stop, folder / "full", "full",
+    waves = deck_run(corner, params["band"], state_on, 1, edges, stop, folder / "full", "full",
                      timeout=FULL_TIMEOUT)
     t = waves["time"]
     ring_edges = measure.edge_times(t, waves["v(xdut.ph1p)"] - waves["v(xdut.ph1n)"], 0.0, rising=True)

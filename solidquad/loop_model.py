@@ -281,6 +281,25 @@ def deck_lock_point(v_low, f_low, v_high, f_high, target, shape=None, span=(1.0,
     return float(v), float(gain)
 
 
+def nearest_pair(volts, target, items):
+    """The two items whose control voltages bracket target most closely, or the two nearest it when none
+    bracket it, in rising order of voltage."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.size != len(items) or not np.all(np.isfinite(volts)):
+        raise ValueError("at least two finite control voltages, one for each item, are needed")
+    if not np.isfinite(target):
+        raise ValueError("the target voltage is not finite")
+    order = np.argsort(volts)
+    below, above = order[volts[order] <= target], order[volts[order] >= target]
+    if below.size and above.size and below[-1] != above[0]:
+        pair = [below[-1], above[0]]
+    else:
+        pair = sorted(np.argsort(np.abs(volts - target))[:2], key=lambda k: volts[k])
+    if volts[pair[0]] == volts[pair[1]]:
+        raise ValueError(f"two probes at the same control voltage {volts[pair[0]]:.6g} V")
+    return items[pair[0]], items[pair[1]]
+
+
 def edge_at(period_low, edge_low, period_high, edge_high, period):
     """Time (s) of an edge at period, from the same edge at two ring periods, taken as linear in the period.
 

@@ -277,3 +277,29 @@ def test_net_charge_outside_or_garbled_fails():
         loop_model.net_charge(t, volts, volts, 28e-12, 0.7e-12, [5e-9, 80e-9], 0.0)
     with pytest.raises(ValueError):
         loop_model.net_charge(t, volts[:-1], volts, 28e-12, 0.7e-12, [5e-9, 60e-9], 0.0)
+
+
+# choice of the probes around the deck's lock point
+
+def test_nearest_pair_brackets_the_target_in_either_order():
+    items = ["a", "b", "c"]
+    assert loop_model.nearest_pair([1.3, 1.5, 1.64], 1.6, items) == ("b", "c")
+    assert loop_model.nearest_pair([1.64, 1.5, 1.3], 1.6, items) == ("b", "a")
+    assert loop_model.nearest_pair([1.3, 1.5, 1.64], 1.4, items) == ("a", "b")
+
+
+def test_nearest_pair_beyond_every_probe_takes_the_two_nearest():
+    items = ["a", "b", "c"]
+    assert loop_model.nearest_pair([1.3, 1.5, 1.6], 1.7, items) == ("b", "c")
+    assert loop_model.nearest_pair([1.6, 1.3, 1.5], 1.1, items) == ("b", "c")
+
+
+def test_nearest_pair_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop_model.nearest_pair([1.3], 1.4, ["a"])
+    with pytest.raises(ValueError):
+        loop_model.nearest_pair([1.3, np.nan], 1.4, ["a", "b"])
+    with pytest.raises(ValueError):
+        loop_model.nearest_pair([1.3, 1.5], 1.4, ["a"])
+    with pytest.raises(ValueError):
+        loop_model.nearest_pair([1.5, 1.5], 1.4, ["a", "b"])
