@@ -34,7 +34,7 @@ PROCESSES = 3
 
 # settling run: phase-domain ring and divider, pump enabled once the pfd runs steadily
 PUMP_ON = 60e-9
-SETTLING_STEP = 20e-12
+SETTLING_STEP = 40e-12
 FB_EDGE = 40e-12
 FB_ROUT = 500
 FB_COUT = 10e-15

@@ -52,3 +52,22 @@ At tt on the repaired ring and pump (``signoff sim signoff/solidquad.toml loop -
 
 In ``make test`` on a clean clone (2026-12-20) the ten-cycle runs at ff_cold ran for the first time. With fb placed 30 ps ahead the first ref-to-fb was -6.8 ps, and with fb placed 30 ps behind it was +53.1 ps. Both then slipped by about 300 ps over the ten cycles, and the first run held 15 ring cycles in its first reference cycle, so count_ok and correction_ok are 0 at ff_cold. The probes held vctrl within 6 mV there, and the lock point that they give (1.5644 V) lies between them (2.46211 GHz at 1.3610 V and 2.50179 GHz at 1.5738 V), so the slip does not come from a drifting probe. Its cause is not found yet. A slip of about 30 ps a cycle is 0.2% of frequency, so the pump's enabling step on vctrl, which the probes do not see, is the first suspect.
 
+
+Probes started away from their own operating point
+---------------------------------------------------
+
+With the disabled pump fixed (doc/failures/pump-disable-leak.rst), the probes at tt still moved vctrl by 10.7 mV (``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, scratch run build/loop_tt1, schematic).
+The probe at 1.635 V rose by 28 mV within the first nanosecond and then relaxed toward the filter's zero node through R, while the one at 1.435 V fell by 6 mV.
+Both probes had started from one merged state, solved at the ring testbench's lock point (1.535 V), with only the filter's nodes moved to the probe's vctrl.
+The steering pair's source and the ring's other nodes then moved to their new operating point within the first nanosecond and coupled charge into vctrl through the pair's gate capacitance, so each probe ran at a vctrl other than its start.
+
+Each probe and the ten-cycle runs now start from a state solved at their own vctrl (four group decks, about 14 s).
+The probes then held vctrl within 1.5 mV (scratch run build/loop_tt2).
+
+The whole deck ran slower than the ring testbench at every corner, and its lock point lay 0.15 V above the ring testbench's at tt (1.686 V against 1.535 V), 0.22 V at ss_hot and 0.09 V at ff_cold, so a lock point taken beyond both probes was an extrapolation.
+The probes are now placed 0.15 V either side of a point 0.1 V above the ring testbench's lock point, and when the deck's lock point still lies outside them, a third probe runs at it and the two probes that bracket it give the answer.
+In build/loop_tt2 the third probe ran at 1.689 V (2.50039 GHz), and both ten-cycle runs started within 1.5 ps of where they were placed (-30.7 and +28.5 ps), held 16 ring cycles in every reference cycle and drew a net charge of the correcting sign (-9.25 and +17.46 fC), so locked was 1 at tt.
+With the probes shortened to 16 ns and centred above the ring testbench's lock point (scratch run build/loop_tt3, 26.8 minutes of wall time beside a second loop run), the lock point of 1.6826 V lay between the probes, the ten-cycle runs started at -30.3 and +28.9 ps with the same counts and signs (-5.94 and +20.58 fC), and the settling run held fb 6.9 to 11.1 ps ahead (model_error_pct 7.63, spur -71.97 dBc).
+The settling run then took 20.7 of those minutes, so its longest time step went from 20 to 40 ps.
+The same bench with 40 ps steps, run beside it on a copy of the project (scratch run loop_tt3b), took 23.2 minutes and gave the same transistor runs, fb 7.1 to 10.8 ps ahead, model_error_pct 7.90 and spur -71.72 dBc.
+The ring testbench's stand-in loads (ring_bench_loads in signoff/pending) are the likely cause of the difference between the two lock points.

@@ -54,3 +54,5 @@ Attempts
    * - 2
      - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/main/model_ss), pump with the wider nmos cascodes, ibias 75.8 uA from the ring's copy
      - bandwidth 6.44 MHz (missed), peaking 1.01 dB (met), Icp 139.7 uA
+
+After the pump's disable fix (doc/failures/pump-disable-leak.rst), which was not aimed at this row, the model bench at ss_hot gave 6.53 MHz and 1.05 dB with Icp 142.3 uA (``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1``, scratch run build/model_ss2, schematic).
