@@ -71,9 +71,9 @@ BIAS_LOADS = {
 # nets and instances of the lane loads, which sit outside the top cell
 LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")
 
-# groups of the starting state in merge order (a later group's value of a shared net wins, so fb comes
-# from the dividers)
-CUT_GROUPS = ("ring", "pump", "dividers", "outputs")
+# groups of the starting state in merge order; the pump group holds fb at the level the dividers solved it to,
+# because a pfd solved with fb low and started with fb high sees a rising fb edge at once
+CUT_GROUPS = ("ring", "dividers", "pump", "outputs")
 
 
 def log(*text):
@@ -401,8 +401,9 @@ def group_instances(group):
     return {name for name in names if not LANE_NAMES.fullmatch(name)}
 
 
-def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CUT_GROUPS):
-    """Each group of blocks alone from the bias operating point, merged in order."""
+def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CUT_GROUPS, fb_level=None):
+    """Each group of blocks alone from the bias operating point, merged in order. fb_level (V) holds fb in the
+    pump group when the dividers group is not run."""
     known = top_instances()
     values = {
         "header": corner["header"],
@@ -423,6 +424,10 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
             raise ngspice.SimulationError(f"benches/loop_cut_{group}.sp: {sorted(missing)} not in {TOP.name}")
         name = f"cut_{group}_{pump_level}" if group == "pump" else f"cut_{group}"
         path = folder / f"{name}.txt"
+        level = found.get("fb", fb_level)
+        if group == "pump" and level is None:
+            raise ngspice.SimulationError("the pump group needs fb's level from the dividers group")
+        values["fb_level"] = f"{0.0 if level is None else level:.6f}"
         run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
         found.update(ngspice.operating_point(path))
         if group == "ring":
@@ -456,10 +461,14 @@ def start_states(corner, band, vctrl, folder):
     bias, currents = bias_point(corner, folder)
     # the ring group adds icp, its copy into the pump's pin, for the pump group
     off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
-    # fb stays the dividers' value, because the pump group ties it low
+    # fb stays the dividers' value, which the pump group holds through 1k
     on = dict(off)
-    pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",))
+    pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",), fb_level=off["fb"])
     pump_on.pop("fb", None)
+    set_flops = [name for name in ("xpfd.qu", "xpfd.qd") if pump_on.get(name, 0.0) > corner["vdd"] / 2]
+    if set_flops:
+        raise MeasurementError(f"the pump group's operating point at {vctrl:.4f} V has {', '.join(set_flops)} set, "
+                               "so the run would begin inside a pump pulse")
     on.update(pump_on)
     ports = set(top_ports())
     return merged_state(bias, off, vctrl, ports), merged_state(bias, on, vctrl, ports), bias["vmid"]
