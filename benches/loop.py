@@ -190,12 +190,9 @@ def fit_shape(fit, band):
     return lambda v: loop_model.ring_fit_frequency(fit, band, v, VMID)
 
 
-def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
-    """Every parameter of the model and of the phase-domain block, one ngspice process at a time.
-
-    settling, if given, is called with the parameters of the settling run as soon as they are known, and its
-    result is returned beside the parameters. shape, a Future, gets the fitted tuning curve.
-    """
+def early_parameters(corner, band, v_lock, folder, shape=None):
+    """The tuning curve of the lock band, its fit, and every parameter of the phase-domain block, one ngspice
+    process at a time. shape, a Future, gets the fitted tuning curve."""
     try:
         volts, curve, fit = tuning_fit(corner, band, folder)
     except Exception as error:
@@ -219,16 +216,22 @@ def block_parameters(corner, band, v_lock, folder, settling=None, shape=None):
         "C2": filt["c2_f"],
         "icp_copy": icp_copy,
     }
-    result = settling(params) if settling else None
-    params["window"], params["kvco"] = gains(corner, band, v_lock, volts, curve, folder)
-    params["icp"] = pump_icp(corner, v_lock, band, folder / "pump")
-    return params, result
+    return params, (volts, curve)
+
+
+def late_parameters(corner, params, tuning, folder):
+    """Kvco over the band-search window and Icp at the lock point, which the model needs and the settling run
+    does not."""
+    window, kvco = gains(corner, params["band"], params["v_lock"], *tuning, folder)
+    icp = pump_icp(corner, params["v_lock"], params["band"], folder / "pump")
+    return {"window": window, "kvco": kvco, "icp": icp}
 
 
 def loop_parameters(corner, folder):
     """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band."""
     band, v_lock = ring.lock_point(corner, folder / "lock_point")
-    return block_parameters(corner, band, v_lock, folder)[0]
+    params, tuning = early_parameters(corner, band, v_lock, folder)
+    return params | late_parameters(corner, params, tuning, folder)
 
 
 def model(params):
@@ -733,16 +736,20 @@ def model_figures(corner, params):
 
 def loop_bench(corner, folder, began):
     # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
-    # run (one at a time), so at most PROCESSES ngspice processes run together.
+    # run, and the late block runs follow whichever of the two ends first, so at most PROCESSES ngspice
+    # processes run together. The deck's own thread only waits on its runs, hence one thread more.
     band, v_lock = ring.lock_point(corner, folder / "lock_point")
     settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
                        "loop_filter and refdiv)")
     deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"
-    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES + 1) as pool:
         shape = concurrent.futures.Future()
         deck_job = pool.submit(transistor_runs, corner, band, v_lock, folder / "transistors", pool, shape)
-        params, (waves, ref_first, freq_error) = block_parameters(
-            corner, band, v_lock, folder, lambda partial: settle(corner, partial, folder / "settling"), shape)
+        params, tuning = early_parameters(corner, band, v_lock, folder, shape)
+        settling_job = pool.submit(settle, corner, params, folder / "settling")
+        concurrent.futures.wait([deck_job, settling_job], return_when=concurrent.futures.FIRST_COMPLETED)
+        params |= late_parameters(corner, params, tuning, folder)
+        waves, ref_first, freq_error = settling_job.result()
 
         # the model and the settling run are printed before the whole-deck runs are awaited, so that a
         # failure there still leaves them
