@@ -53,6 +53,7 @@ PROBE_DRIFT = 0.01
 FB_STEADY = 5e-9
 FIRST_FB = 0.5e-9
 REF_EDGE = 40e-12
+START_EDGE = 2 * REF_EDGE
 TRANSISTOR_CYCLES = 10
 OFFSETS = (30e-12, -30e-12)
 START_TOLERANCE = 10e-12
@@ -71,9 +72,9 @@ BIAS_LOADS = {
 # nets and instances of the lane loads, which sit outside the top cell
 LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")
 
-# groups of the starting state in merge order; the pump group holds fb at the level the dividers solved it to,
-# because a pfd solved with fb low and started with fb high sees a rising fb edge at once
-CUT_GROUPS = ("ring", "dividers", "pump", "outputs")
+# groups of the starting state in merge order (a later group's value of a shared net wins, so fb comes
+# from the dividers)
+CUT_GROUPS = ("ring", "pump", "dividers", "outputs")
 
 
 def log(*text):
@@ -404,9 +405,8 @@ def group_instances(group):
     return {name for name in names if not LANE_NAMES.fullmatch(name)}
 
 
-def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CUT_GROUPS, fb_level=None):
-    """Each group of blocks alone from the bias operating point, merged in order. fb_level (V) holds fb in the
-    pump group when the dividers group is not run."""
+def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CUT_GROUPS):
+    """Each group of blocks alone from the bias operating point, merged in order."""
     known = top_instances()
     values = {
         "header": corner["header"],
@@ -427,10 +427,6 @@ def cut_point(corner, band, vctrl, bias, currents, folder, pump_level, groups=CU
             raise ngspice.SimulationError(f"benches/loop_cut_{group}.sp: {sorted(missing)} not in {TOP.name}")
         name = f"cut_{group}_{pump_level}" if group == "pump" else f"cut_{group}"
         path = folder / f"{name}.txt"
-        level = found.get("fb", fb_level)
-        if group == "pump" and level is None:
-            raise ngspice.SimulationError("the pump group needs fb's level from the dividers group")
-        values["fb_level"] = f"{0.0 if level is None else level:.6f}"
         run(ngspice.render(BENCHES / "loop_cut.sp", values | {"group": group, "solution": path.name}), folder, name)
         found.update(ngspice.operating_point(path))
         if group == "ring":
@@ -464,14 +460,10 @@ def start_states(corner, band, vctrl, folder):
     bias, currents = bias_point(corner, folder)
     # the ring group adds icp, its copy into the pump's pin, for the pump group
     off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
-    # fb stays the dividers' value, which the pump group holds through 1k
+    # fb stays the dividers' value, because the pump group ties it low
     on = dict(off)
-    pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",), fb_level=off["fb"])
+    pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",))
     pump_on.pop("fb", None)
-    set_flops = [name for name in ("xpfd.qu", "xpfd.qd") if pump_on.get(name, 0.0) > corner["vdd"] / 2]
-    if set_flops:
-        raise MeasurementError(f"the pump group's operating point at {vctrl:.4f} V has {', '.join(set_flops)} set, "
-                               "so the run would begin inside a pump pulse")
     on.update(pump_on)
     ports = set(top_ports())
     return merged_state(bias, off, vctrl, ports), merged_state(bias, on, vctrl, ports), bias["vmid"]
@@ -640,6 +632,22 @@ def judge_transistors(corner, params, waves, ref_first, offset):
     }
 
 
+def lead_edge(state, first, steady, offset, delay, vdd):
+    """The reference edge ahead of the judged cycles, or None.
+
+    The pump group is solved with fb low, so when the dividers start fb high the pfd sees an fb edge at once, and
+    a reference edge at the start ends the down pulse that it begins. Otherwise the divider's first fb edge, when
+    it comes more than half a cycle ahead of the steady ones, gets a reference edge of its own.
+    """
+    fb_high = state["fb"] > vdd / 2
+    early = steady - first > T_REF / 2
+    if fb_high and early:
+        raise MeasurementError(f"fb starts high and rises again at {first * 1e9:.3f} ns, ahead of the steady edges")
+    if fb_high:
+        return START_EDGE
+    return first + offset - delay if early else None
+
+
 def transistor_runs(corner, band, v_lock, folder, pool, shape):
     """Lock point of the whole deck, then ten reference cycles from it with fb placed either side of the reference.
 
@@ -650,8 +658,7 @@ def transistor_runs(corner, band, v_lock, folder, pool, shape):
     jobs = {}
     for offset in OFFSETS:
         stop = steady + offset + (TRANSISTOR_CYCLES + 0.5) * T_REF
-        # at ff_cold the divider's first fb edge is already a steady one, and it then gets no edge of its own
-        lead = first + offset - delay if steady - first > T_REF / 2 else None
+        lead = lead_edge(state_on, first, steady, offset, delay, corner["vdd"])
         edges = reference_edges(lead, steady + offset - delay, stop)
         name = f"cycles_{offset * 1e12:+.0f}ps"
         jobs[offset] = (steady + offset, pool.submit(deck_run, corner, band, state_on, 1, edges, stop,
@@ -669,7 +676,7 @@ def full_loop(corner, params, folder, stop):
     _, state_on, vmid = start_states(corner, params["band"], v_deck, folder / "start")
     sign = 1.0 if v_deck > vmid else -1.0
     ref_first = steady + sign * STEP
-    lead = first + sign * STEP - delay if steady - first > T_REF / 2 else None
+    lead = lead_edge(state_on, first, steady, sign * STEP, delay, corner["vdd"])
     edges = reference_edges(lead, ref_first - delay, stop)
     waves = deck_run(corner, params["band"], state_on, 1, edges, stop, folder / "full", "full",
                      timeout=FULL_TIMEOUT)

@@ -9,7 +9,7 @@ solidquad loop start, one group of blocks fed from the bias operating point
 .param vhold={{vctrl}} vmid_hold={{vmid}} vswing_hold={{vswing}} pump={{pump}}
 .param b5={{b5}} b4={{b4}} b3={{b3}} b2={{b2}} b1={{b1}} b0={{b0}}
 .param {{currents}}
-.param icp_pin={{icp_pin}} fb_level={{fb_level}}
+.param icp_pin={{icp_pin}}
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -71,3 +71,14 @@ With the probes shortened to 16 ns and centred above the ring testbench's lock p
 The settling run then took 20.7 of those minutes, so its longest time step went from 20 to 40 ps.
 The same bench with 40 ps steps, run beside it on a copy of the project (scratch run loop_tt3b), took 23.2 minutes and gave the same transistor runs, fb 7.1 to 10.8 ps ahead, model_error_pct 7.90 and spur -71.72 dBc.
 The ring testbench's stand-in loads (ring_bench_loads in signoff/pending) are the likely cause of the difference between the two lock points.
+
+Ten-cycle runs at ff_cold starting inside a down pulse
+------------------------------------------------------
+
+At ff_cold the ten-cycle runs slipped by about 300 ps over ten cycles and held 15 ring cycles in one reference cycle (scratch run build/loop_ff2, schematic, the same as in ``make test``).
+vctrl fell from the lock point of 1.5717 V to 1.3465 V within the first 8 ns and then recovered toward the filter's zero node, so the ring ran up to 1.6% slow at the start.
+The starting state had fb high, the level at which the dividers group solved it, while the pump group had been solved with fb tied low.
+The pfd's fb flip-flop therefore saw a rising edge at the start of the run and held dn high until the first reference edge at 6.3 ns, about 250 fC of down charge.
+At tt the dividers group solves fb low, so the runs there started clean.
+
+The pump group is now solved after the dividers group with fb held at the dividers' level, both pfd flip-flops are started clear by .nodeset, and the bench stops with an error if the operating point still has either flip-flop set.
