@@ -81,4 +81,7 @@ The starting state had fb high, the level at which the dividers group solved it,
 The pfd's fb flip-flop therefore saw a rising edge at the start of the run and held dn high until the first reference edge at 6.3 ns, about 250 fC of down charge.
 At tt the dividers group solves fb low, so the runs there started clean.
 
-The pump group is now solved after the dividers group with fb held at the dividers' level, both pfd flip-flops are started clear by .nodeset, and the bench stops with an error if the operating point still has either flip-flop set.
+A first fix solved the pump group with fb held at the dividers' level and both pfd flip-flops set clear by .nodeset.
+With fb high the flip-flop is bistable in an operating point, and at ff_cold and 1.7196 V the solution still had qd set (scratch run build/trio_ff_cold), so that fix was dropped.
+The pump group is again solved with fb low, where both flip-flops come out clear, and a ten-cycle run whose dividers start fb high gets a reference edge 80 ps after its start.
+That edge ends the down pulse within about 0.2 ns, a few femtocoulombs against the 250 fC before.
