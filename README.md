@@ -19,7 +19,7 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet), from `signoff sim signoff/solidquad.toml BENCH --corner C` runs of this version made on 2026-12-20, named in the last column. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet), from `signoff sim signoff/solidquad.toml BENCH --corner C` runs made on 2026-12-20, named in the last column. The ring, cell and divider figures come from runs before the pump's disable fix, which does not touch those benches. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
@@ -29,22 +29,23 @@ Every figure comes from the schematic, with estimated wire loads (no block is dr
 | mode_ratio | cell.gain_ratio | at least 5 | 4228 | 3498 | 5755 | schematic, cell bench (build/main/cell) |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder (build/main/divider) |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder (build/main/divider) |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.49 | 6.44, missed | 3.46 | model from block runs, model figures of the loop bench (build/loop2/loop_tt5, loop_ff_cold) and the model bench (build/main/model_ss) |
-| peaking | model.peaking_db | at most 1.5 dB | 0.47 | 1.01 | 0.59 | as bandwidth |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.47 | 6.53, missed | 3.44 | model from block runs, model figures of the loop bench (build/trio_tt, build/trio_ss_hot, build/trio2_ff_cold) |
+| peaking | model.peaking_db | at most 1.5 dB | 0.48 | 1.05 | 0.60 | as bandwidth |
 | jitter | model.jitter_ps | at most 5 ps at tt | not built | | | |
-| spur | loop.spur_dbc | at most -32 dBc | -71.6 | not measured | -69.1 | settling run of the loop bench (build/loop2/loop_tt5, loop_ff_cold) |
-| power | loop.power_mw | at most 40 mW at tt | 27.9 | | | ten-cycle run of the whole transistor deck (build/loop2/loop_tt5) |
-| lock_typical, lock | loop.locked | 1 | 0, missed | not measured | 0, missed | loop bench (build/loop2/loop_tt5; ff_cold from `make test` on a clean clone): the settling runs hold, the ten-cycle runs start off their placed offsets |
-| model_agreement | loop.model_error_pct | at most 20% | 36.1, missed | not measured | 16.0 | settling run against the model (build/loop2/loop_tt5, loop_ff_cold) |
+| spur | loop.spur_dbc | at most -32 dBc | -71.7 | -93.8 | -68.9 | settling run of the loop bench (build/trio_tt, build/trio_ss_hot, build/trio2_ff_cold) |
+| power | loop.power_mw | at most 40 mW at tt | 27.9 | | | ten-cycle run of the whole transistor deck with fb 30 ps ahead (build/trio_tt) |
+| lock_typical, lock | loop.locked | 1 | 1 | 0, missed | 1 | loop bench (build/trio_tt, build/trio_ss_hot, build/trio2_ff_cold): settling run and both ten-cycle runs; at ss_hot the settling run holds fb 19.5 to 21.5 ps ahead against the 20 ps window |
+| model_agreement | loop.model_error_pct | at most 20% | 7.90 | 24.8, missed | 13.8 | settling run against the model (build/trio_tt, build/trio_ss_hot, build/trio2_ff_cold) |
 | quadrature, duty, selftest | | | not built | | | |
 | logic, reset, flow rows | | | not built | | | |
 | drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 35.4 | -6.73, missed | -6.51, missed | schematic, ring bench (build/osc/final_*) |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 3.82 | 29.5, missed | 41.2, missed | schematic, pump bench (build/main/pump_tt2, pump_corners) |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 3.15 | 30.9, missed | 44.5, missed | schematic, pump bench (build/pu1_tt, pu1_ss, pu1_ff) |
+| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.020 | 0.020 | 0.020 | schematic, pump bench with cp_en low (build/pu1_tt, pu1_ss, pu1_ff) |
 | lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.249 | 1.192 | 1.305 | schematic, ring bench (build/osc/final_*) |
 | swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.739 | 0.701 | 0.755 | schematic, ring bench (build/osc/final_*) |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.304 | 0.399 | schematic, ring bench (build/osc/final_*), -40 C included |
 
-The model's Kvco at the lock point is 153.6 MHz/V at tt, 90.2 at ss_hot and 215.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 61.1, 139.7 and 41.2 uA on copies of 52.7, 75.8 and 37.8 uA. The pump's charge slope at ss_hot is 1.8 times its static current, which is what moves the bandwidth there, and the same pulse stretching sets the pump's static offset at ss_hot.
+The model's Kvco at the lock point is 153.6 MHz/V at tt, 90.2 at ss_hot and 215.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 60.8, 142.3 and 41.0 uA on copies of 52.7, 75.8 and 37.8 uA (loop bench runs as above). The pump's charge slope at ss_hot is 1.9 times its static current, which is what moves the bandwidth there, and the same pulse stretching sets the pump's static offset at ss_hot.
 
 The ring draws 3.24 mA at tt's lock band, 4.71 mA at ss_hot (against a budget of 3.8 mA, because the PTAT tail runs about 1.3 times tt's current at 125 C) and 2.30 mA at ff_cold. Its band step is 2.57, 2.87 and 2.55% and its fine range 2.66, 2.41 and 3.06% at the three corners. The pump draws about 0.40 mA at tt against its budget of 0.25 mA.
 
@@ -53,7 +54,7 @@ The ring bench still feeds the ring from the bias cell's own operating point sol
 Sign-off
 --------
 
-The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, lv_max, swing, steering_tail) at the end of signoff/solidquad.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, off_charge, lv_max, swing, steering_tail) at the end of signoff/solidquad.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set-up and use
 --------------
@@ -77,7 +78,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | cell | ring_stage in its ring surroundings (neighbour stages, tap, divider input) on the real bias cell, DAC and replica | gain_ratio, dm_loop_gain, cm_aux_loop_gain, cm_main_loop_gain and their frequencies, cm_loop_gain_peak, fosc_ghz |
 | ring | ring with the bias cell's operating point and divider loads | fmin_ghz, fmax_ghz, overlap_mhz, kvco_mhz_v, fine_range_pct, band_step_pct, lv_max_v, vce_max_v, ring_ma, drift_margin_mhz, swing_ratio, tail_min_v, band_settle_ns, icp_ua |
 | divider | both chains driven from ring_tap cells on the real bias cell | fmin_ghz, fmax_ghz, count, mode_count, cm_count_main, cm_count_mode, divider_ma |
-| pump | pfd, cp and loop_filter on the ring's own pump copy (bias cell, ring_dac, ring_pump_copy) at the corner's lock band | offset_ps, offset_low_ps, offset_high_ps, slope_ua, slope_low_ua, slope_high_ua, overlap_ps, static_up_ua, static_down_ua, lock_band |
+| pump | pfd, cp and loop_filter on the ring's own pump copy (bias cell, ring_dac, ring_pump_copy) at the corner's lock band, enabled and with cp_en low | offset_ps, offset_low_ps, offset_high_ps, slope_ua, slope_low_ua, slope_high_ua, overlap_ps, off_charge_fc, static_up_ua, static_down_ua, lock_band |
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, lock_band, lock_vctrl_v |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
@@ -91,9 +92,9 @@ The whole transistor loop costs about 30 ms of CPU for each 8 ps time step at tt
 
 The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, with the ring and main divider replaced by one phase-domain block (models/ring_divider_phase.sp) that integrates the fitted f(vctrl) of the lock band into a phase and gives fb from it, so the simulator never resolves 2.5 GHz. The pump's current comes from the ring's own band DAC and pump copy at the lock band. The run starts at the fit's lock point with the reference stepped 0.4 ns toward vmid and lasts 1.5 us, and lock needs every one of the last 64 reference cycles within 20 ps and 16 ring cycles.
 
-The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp). Two short probe runs with the pump disabled give the deck's own lock point, and two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed.
+The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of a point 0.1 V above the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-At tt the loop bench took 24.3 minutes of wall time and 66.3 CPU-minutes (build/loop2/loop_tt5, beside the ff_cold bench). The settling run held fb 8.5 to 14.1 ps ahead of the reference with 16 ring cycles in every cycle, and both ten-cycle runs held 16 ring cycles with a correction of the right sign (-6.7 fC and +19.0 fC), but they started at -18.1 and +40.9 ps instead of -30 and +30 ps. The probes had lost 58 mV of vctrl, because the disabled pump takes charge off vctrl on every pfd cycle (doc/failures/pump-disable-leak.rst), so lock_typical is not met yet. At ss_hot the probes lose 169 to 188 mV and the bench stops. At ff_cold the probes hold vctrl, but the ten-cycle runs slip up to 350 ps over ten cycles and one cycle holds 15 ring cycles, for a reason not found yet (doc/failures/loop-transistor-start.rst). In `make test` on a clean clone of this version (2026-12-20, SIGNOFF OPEN after 3000 s) the loop bench took 27.3 minutes of wall time and 74.4 CPU-minutes at tt and 28.7 minutes and 81.0 CPU-minutes at ff_cold, beside each other, and gave the same tt figures as the scratch run. `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+The three corners of the loop bench ran side by side on this version, as `make test` runs them (build/trio_tt, build/trio_ss_hot and build/trio2_ff_cold, `signoff sim signoff/solidquad.toml loop --corner C -j 1`, schematic; ff_cold started 10 minutes after the other two). At tt the bench took 23.9 minutes of wall time and 64.0 CPU-minutes. The settling run held fb 7.1 to 10.8 ps ahead of the reference with 16 ring cycles in every cycle, and the ten-cycle runs started at -30.5 and +28.7 ps, held 16 ring cycles in every reference cycle and drew -6.20 and +20.28 fC, so lock_typical is met. At ss_hot (23.4 minutes, 56.1 CPU-minutes) the ten-cycle runs pass, but the settling run holds fb 19.5 to 21.5 ps ahead, outside the 20 ps window, because of the pump's static offset there. At ff_cold (24.8 minutes, 65.0 CPU-minutes) the settling run held fb 4.1 to 8.3 ps behind, and the ten-cycle runs started at -30.3 and +29.7 ps with 16 ring cycles in every reference cycle and charges of -2.99 and +15.21 fC, so lock is met there too. The causes of the earlier misses (the disabled pump's charge, probes started away from their own operating point, a run at ff_cold that began inside a down pulse) are in doc/failures/pump-disable-leak.rst and doc/failures/loop-transistor-start.rst. `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Repository
 ----------
