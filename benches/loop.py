@@ -39,7 +39,7 @@ FB_EDGE = 40e-12
 FB_ROUT = 500
 FB_COUT = 10e-15
 
-# whole deck: lock-point runs either side of the ring bench's lock point, then ten cycles from the deck's own
+# whole deck: lock-point probes, then ten cycles from the deck's own lock point
 DECK_STEPS = [8e-12, 4e-12]
 # The whole deck runs 1 to 1.5% slower than the ring bench at one vctrl (its taps drive the real out_buffer
 # and dividers), so its lock point lies 0.1 to 0.22 V above the ring bench's, and the probes are centred
