@@ -7,7 +7,7 @@ CONFIG := signoff/solidquad.toml
 JOBS ?= 3
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff pending loop full_loop plots corners clean
+.PHONY: all setup test unit signoff pending loop full_loop plots crossings clean
 
 all: loop
 
@@ -50,6 +50,14 @@ full_loop: setup
 	  test -f build/full_loop/model/spec/model/tt/header.spice
 	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
 	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
+
+# Each block's shortest bench at the four crossing corners of benches/crossings.toml, outside CI. The
+# results are recorded in doc/crossings.rst; a miss fails the target and is recorded too.
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
+CROSSING_BENCHES ?= cell ring divider pump bias
+crossings: setup
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
+	  --out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 plots: setup
 	signoff sim $(CONFIG) ring --corner tt
