@@ -1,0 +1,730 @@
+`timescale 1ns / 1ps
+
+module pll_ctrl #(
+  // Five band-step time constants before every count that follows a band
+  // change. The ring bench measures 11 to 19 ns over the corners, so 5 x 19 ns
+  // is 95 ns, 8 cycles of 12.8 ns.
+  parameter int SETTLE_CYCLES    = 8,
+  parameter int SEARCH_WINDOW    = 512,
+  parameter int LOCK_WINDOW      = 1024,
+  parameter int LOCK_WINDOWS     = 4,
+  parameter int ACK_TIMEOUT      = 16,
+  // the target counts as out of reach at a band end beyond 1.2%, about half
+  // the smallest fine range
+  parameter int END_MARGIN       = 12,
+  // duty correctors settle within 150 ns
+  parameter int DUTY_SETTLE      = 12,
+  // detector average (15 ns), comparator clock and input synchroniser
+  parameter int DECISION_CYCLES  = 4,
+  parameter int MAX_RETRIES      = 3,
+  parameter int DEFAULT_WINDOW   = 64
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic       mode,
+  input  logic       qd_out,
+  input  logic       dc_i,
+  input  logic       dc_q,
+  output logic [5:0] band,
+  output logic [4:0] qtrim,
+  output logic       ring_en,
+  output logic       mode_en,
+  output logic       cp_en,
+  output logic       preset,
+  output logic       qd_swap,
+  output logic [1:0] dc_shift,
+  output logic       ready,
+  output logic       locked,
+  output logic       fault,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata
+);
+
+  localparam int COUNT_BITS = 14;
+  localparam int TIMER_BITS = 11;
+  localparam logic [COUNT_BITS-1:0] SEARCH_TARGET = COUNT_BITS'(2 * SEARCH_WINDOW);
+  localparam logic [COUNT_BITS-1:0] LOCK_TARGET   = COUNT_BITS'(2 * LOCK_WINDOW);
+  localparam logic [COUNT_BITS-1:0] SEARCH_HIGH   = COUNT_BITS'(2 * SEARCH_WINDOW + END_MARGIN);
+  localparam logic [COUNT_BITS-1:0] SEARCH_LOW    = COUNT_BITS'(2 * SEARCH_WINDOW - END_MARGIN);
+
+  // failing step codes
+  localparam logic [2:0] STEP_NONE     = 3'd0;
+  localparam logic [2:0] STEP_MODE     = 3'd1;
+  localparam logic [2:0] STEP_SEARCH   = 3'd2;
+  localparam logic [2:0] STEP_CAL      = 3'd3;
+  localparam logic [2:0] STEP_LOCK     = 3'd4;
+  localparam logic [2:0] STEP_MONITOR  = 3'd5;
+
+  // sequencer states
+  localparam logic [4:0] ST_IDLE         = 5'd0;
+  localparam logic [4:0] ST_OFF          = 5'd1;
+  localparam logic [4:0] ST_MODE         = 5'd2;
+  localparam logic [4:0] ST_SEARCH_START = 5'd3;
+  localparam logic [4:0] ST_SEARCH_WAIT  = 5'd4;
+  localparam logic [4:0] ST_SEARCH_COUNT = 5'd5;
+  localparam logic [4:0] ST_SEARCH_END   = 5'd6;
+  localparam logic [4:0] ST_LOCK_START   = 5'd7;
+  localparam logic [4:0] ST_LOCK_COUNT   = 5'd8;
+  localparam logic [4:0] ST_TRIM_START   = 5'd9;
+  localparam logic [4:0] ST_TRIM_WAIT    = 5'd10;
+  localparam logic [4:0] ST_MON_START    = 5'd11;
+  localparam logic [4:0] ST_MON_COUNT    = 5'd12;
+  localparam logic [4:0] ST_MON_QUAD     = 5'd13;
+  localparam logic [4:0] ST_MON_DUTY     = 5'd14;
+  localparam logic [4:0] ST_MON_END      = 5'd15;
+  localparam logic [4:0] ST_RUN          = 5'd16;
+  localparam logic [4:0] ST_RELOCK       = 5'd17;
+  localparam logic [4:0] ST_FAIL         = 5'd18;
+  localparam logic [4:0] ST_HALT         = 5'd19;
+
+  // count engine states
+  localparam logic [2:0] CE_IDLE  = 3'd0;
+  localparam logic [2:0] CE_PREP  = 3'd1;
+  localparam logic [2:0] CE_CLEAR = 3'd2;
+  localparam logic [2:0] CE_RUN   = 3'd3;
+  localparam logic [2:0] CE_STOP  = 3'd4;
+
+  // comparator inputs
+  logic qd_sync, dc_i_sync, dc_q_sync;
+
+  pll_ctrl_sync qd_in   (.clk(clk), .rst_n(rst_n), .in(qd_out), .out(qd_sync));
+  pll_ctrl_sync dc_i_in (.clk(clk), .rst_n(rst_n), .in(dc_i),   .out(dc_i_sync));
+  pll_ctrl_sync dc_q_in (.clk(clk), .rst_n(rst_n), .in(dc_q),   .out(dc_q_sync));
+
+  // fb and mode counters
+  logic                  count_clear, count_run;
+  logic                  fb_clear_ack, fb_run_ack, mode_clear_ack, mode_run_ack;
+  logic [COUNT_BITS-1:0] fb_value, mode_value;
+
+  pll_ctrl_count #(.WIDTH(COUNT_BITS)) fb_counter (
+    .clk(clk), .rst_n(rst_n), .count_clk(fb), .clear(count_clear), .run(count_run),
+    .clear_ack(fb_clear_ack), .run_ack(fb_run_ack), .value(fb_value)
+  );
+
+  pll_ctrl_count #(.WIDTH(COUNT_BITS)) mode_counter (
+    .clk(clk), .rst_n(rst_n), .count_clk(mode), .clear(count_clear), .run(count_run),
+    .clear_ack(mode_clear_ack), .run_ack(mode_run_ack), .value(mode_value)
+  );
+
+  // registers
+  logic       start_pending, monitor_pending, band_override, trim_override;
+  logic [5:0] band_reg;
+  logic [4:0] qtrim_reg;
+  logic [7:0] window;
+  logic [2:0] fail_step;
+  logic [1:0] retries;
+  logic [4:0] monitor_bits;
+
+  // sequencer
+  logic [4:0]            state;
+  logic [TIMER_BITS-1:0] wait_count;
+  logic [2:0]            bit_index;
+  logic                  zero_trial;
+  logic [5:0]            best_band;
+  logic [COUNT_BITS-1:0] best_count, best_distance;
+  logic [2:0]            lock_tries;
+  logic                  relock, stepping, too_fast;
+  logic [1:0]            band_steps;
+  logic [4:0]            trim_low, trim_high;
+  logic [1:0]            nudge;
+  logic [3:0]            nudge_decisions;
+  logic                  duty_i_up, duty_q_up;
+
+  // count engine interface
+  logic                  count_go, count_with_mode, count_abort;
+  logic [TIMER_BITS-1:0] count_window;
+  logic                  count_done, count_ok;
+  logic [COUNT_BITS-1:0] fb_count, mode_count;
+
+  logic [2:0]            engine;
+  logic [TIMER_BITS-1:0] engine_timer;
+  logic                  engine_mode, fb_seen, mode_seen;
+
+  // helpers
+  logic [COUNT_BITS-1:0] fb_mode_difference, lock_distance, search_distance;
+  logic                  fb_in_range, decision, fb_acks_low, mode_acks_low;
+  logic [TIMER_BITS-1:0] short_window;
+  logic [COUNT_BITS-1:0] short_target;
+  logic [5:0]            trim_sum;
+  logic [4:0]            trim_mean;
+
+  assign short_window = TIMER_BITS'(window);
+  assign short_target = COUNT_BITS'({window, 1'b0});
+
+  assign fb_mode_difference = (fb_count > mode_count) ? fb_count - mode_count : mode_count - fb_count;
+  assign lock_distance      = (fb_count > LOCK_TARGET) ? fb_count - LOCK_TARGET : LOCK_TARGET - fb_count;
+  assign search_distance    = (fb_count > SEARCH_TARGET) ? fb_count - SEARCH_TARGET : SEARCH_TARGET - fb_count;
+
+  // between 7/8 and 9/2 counts a cycle covers the ring's range at every corner
+  assign fb_in_range = ({fb_count, 3'b000} >= 17'(window) * 17'd7) &&
+                       ({2'b00, fb_count, 1'b0} <= 17'(window) * 17'd9);
+
+  // the logic undoes the detector's inversion in the swapped state
+  assign decision = qd_sync ^ qd_swap;
+
+  assign trim_sum  = {1'b0, trim_low} + {1'b0, trim_high};
+  assign trim_mean = 5'((trim_sum + 6'd1) >> 1);
+
+  assign fb_acks_low   = !fb_clear_ack && !fb_run_ack;
+  assign mode_acks_low = !mode_clear_ack && !mode_run_ack;
+
+  assign count_abort = start_pending;
+
+  // count engine
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      engine       <= CE_IDLE;
+      engine_timer <= '0;
+      engine_mode  <= 1'b0;
+      fb_seen      <= 1'b0;
+      mode_seen    <= 1'b0;
+      count_clear  <= 1'b0;
+      count_run    <= 1'b0;
+      count_done   <= 1'b0;
+      count_ok     <= 1'b0;
+      fb_count     <= '0;
+      mode_count   <= '0;
+    end else begin
+      count_done <= 1'b0;
+      if (count_abort) begin
+        engine      <= CE_IDLE;
+        count_clear <= 1'b0;
+        count_run   <= 1'b0;
+      end else begin
+        case (engine)
+          CE_IDLE: if (count_go) begin
+            engine       <= CE_PREP;
+            engine_mode  <= count_with_mode;
+            engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+          end
+
+          // the previous handshake must have ended in both domains
+          CE_PREP: begin
+            if (fb_acks_low && (!engine_mode || mode_acks_low)) begin
+              engine       <= CE_CLEAR;
+              count_clear  <= 1'b1;
+              engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+            end else if (engine_timer == '0) begin
+              engine     <= CE_IDLE;
+              count_done <= 1'b1;
+              count_ok   <= 1'b0;
+            end else begin
+              engine_timer <= engine_timer - 1'b1;
+            end
+          end
+
+          CE_CLEAR: begin
+            if (fb_clear_ack && (!engine_mode || mode_clear_ack)) begin
+              engine       <= CE_RUN;
+              count_clear  <= 1'b0;
+              count_run    <= 1'b1;
+              engine_timer <= count_window;
+              fb_seen      <= 1'b0;
+              mode_seen    <= 1'b0;
+            end else if (engine_timer == '0) begin
+              engine      <= CE_IDLE;
+              count_clear <= 1'b0;
+              count_done  <= 1'b1;
+              count_ok    <= 1'b0;
+            end else begin
+              engine_timer <= engine_timer - 1'b1;
+            end
+          end
+
+          CE_RUN: begin
+            fb_seen   <= fb_seen | fb_run_ack;
+            mode_seen <= mode_seen | mode_run_ack;
+            if (engine_timer <= TIMER_BITS'(1)) begin
+              engine       <= CE_STOP;
+              count_run    <= 1'b0;
+              engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+            end else begin
+              engine_timer <= engine_timer - 1'b1;
+            end
+          end
+
+          // the count is read only after the stop has crossed back
+          CE_STOP: begin
+            fb_seen   <= fb_seen | fb_run_ack;
+            mode_seen <= mode_seen | mode_run_ack;
+            if (fb_seen && !fb_run_ack && (!engine_mode || (mode_seen && !mode_run_ack))) begin
+              engine     <= CE_IDLE;
+              count_done <= 1'b1;
+              count_ok   <= 1'b1;
+              fb_count   <= fb_value;
+              mode_count <= engine_mode ? mode_value : '0;
+            end else if (engine_timer == '0) begin
+              engine     <= CE_IDLE;
+              count_done <= 1'b1;
+              count_ok   <= 1'b0;
+            end else begin
+              engine_timer <= engine_timer - 1'b1;
+            end
+          end
+
+          default: engine <= CE_IDLE;
+        endcase
+      end
+    end
+  end
+
+  // sequencer and register writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= ST_IDLE;
+      start_pending   <= 1'b1;
+      monitor_pending <= 1'b0;
+      band_override   <= 1'b0;
+      trim_override   <= 1'b0;
+      band_reg        <= 6'd32;
+      qtrim_reg       <= 5'd16;
+      window          <= 8'(DEFAULT_WINDOW);
+      fail_step       <= STEP_NONE;
+      retries         <= 2'd0;
+      monitor_bits    <= 5'd0;
+      band            <= 6'd32;
+      qtrim           <= 5'd16;
+      ring_en         <= 1'b0;
+      mode_en         <= 1'b0;
+      cp_en           <= 1'b0;
+      preset          <= 1'b1;
+      qd_swap         <= 1'b0;
+      dc_shift        <= 2'b00;
+      ready           <= 1'b0;
+      locked          <= 1'b0;
+      fault           <= 1'b0;
+      wait_count      <= '0;
+      bit_index       <= 3'd0;
+      zero_trial      <= 1'b0;
+      best_band       <= 6'd0;
+      best_count      <= '0;
+      best_distance   <= '1;
+      lock_tries      <= 3'd0;
+      relock          <= 1'b0;
+      stepping        <= 1'b0;
+      too_fast        <= 1'b0;
+      band_steps      <= 2'd0;
+      trim_low    <= 5'd16;
+      trim_high    <= 5'd16;
+      nudge           <= 2'd0;
+      nudge_decisions <= 4'd0;
+      duty_i_up       <= 1'b0;
+      duty_q_up       <= 1'b0;
+      count_go        <= 1'b0;
+      count_with_mode <= 1'b0;
+      count_window    <= '0;
+    end else begin
+      count_go <= 1'b0;
+
+      if (start_pending) begin
+        // start or restart from the top with the retries cleared
+        start_pending <= 1'b0;
+        state         <= ST_OFF;
+        wait_count    <= TIMER_BITS'(SETTLE_CYCLES);
+        retries       <= 2'd0;
+        fail_step     <= STEP_NONE;
+        fault         <= 1'b0;
+        monitor_bits  <= 5'd0;
+        relock        <= 1'b0;
+        stepping      <= 1'b0;
+        band          <= band_override ? band_reg : 6'd32;
+        ring_en       <= 1'b0;
+        mode_en       <= 1'b0;
+        cp_en         <= 1'b0;
+        preset        <= 1'b1;
+        qd_swap       <= 1'b0;
+        dc_shift      <= 2'b00;
+        ready         <= 1'b0;
+        locked        <= 1'b0;
+      end else begin
+        case (state)
+          ST_IDLE: ;
+
+          // ring held off, then started with the mode divider on
+          ST_OFF: begin
+            if (wait_count == '0) begin
+              state           <= ST_MODE;
+              ring_en         <= 1'b1;
+              mode_en         <= 1'b1;
+              count_go        <= 1'b1;
+              count_with_mode <= 1'b1;
+              count_window    <= short_window;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          // mode check, no settle wait: both counts come from the same ring
+          ST_MODE: if (count_done) begin
+            if (count_ok && fb_mode_difference <= 1 && fb_in_range) begin
+              mode_en <= 1'b0;
+              if (band_override) begin
+                state <= ST_LOCK_START;
+                wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+              end else begin
+                state <= ST_SEARCH_START;
+              end
+            end else begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_MODE;
+            end
+          end
+
+          // band search, binary from the top bit
+          ST_SEARCH_START: begin
+            state         <= ST_SEARCH_WAIT;
+            wait_count    <= TIMER_BITS'(SETTLE_CYCLES);
+            band          <= 6'b100000;
+            bit_index     <= 3'd5;
+            zero_trial    <= 1'b0;
+            best_distance <= '1;
+            best_band     <= 6'd0;
+            best_count    <= '0;
+            preset        <= 1'b1;
+            cp_en         <= 1'b0;
+            mode_en       <= 1'b0;
+          end
+
+          ST_SEARCH_WAIT: begin
+            if (wait_count == '0) begin
+              state           <= ST_SEARCH_COUNT;
+              count_go        <= 1'b1;
+              count_with_mode <= 1'b0;
+              count_window    <= TIMER_BITS'(SEARCH_WINDOW);
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          ST_SEARCH_COUNT: if (count_done) begin
+            if (!count_ok) begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_SEARCH;
+            end else begin
+              if (search_distance < best_distance) begin
+                best_distance <= search_distance;
+                best_band     <= band;
+                best_count    <= fb_count;
+              end
+              if (zero_trial) begin
+                state <= ST_SEARCH_END;
+              end else begin
+                // too fast: drop the bit just tried
+                if (fb_count > SEARCH_TARGET)
+                  band[bit_index] <= 1'b0;
+                if (bit_index == 3'd0) begin
+                  // band 0 is never tried by the binary steps
+                  if (fb_count > SEARCH_TARGET && band == 6'b000001) begin
+                    zero_trial <= 1'b1;
+                    state      <= ST_SEARCH_WAIT;
+                    wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+                  end else begin
+                    state <= ST_SEARCH_END;
+                  end
+                end else begin
+                  bit_index            <= bit_index - 1'b1;
+                  band[bit_index - 1'b1] <= 1'b1;
+                  state                <= ST_SEARCH_WAIT;
+                  wait_count           <= TIMER_BITS'(SETTLE_CYCLES);
+                end
+              end
+            end
+          end
+
+          // keep the nearer of the last two bands
+          ST_SEARCH_END: begin
+            band <= best_band;
+            if ((best_band == 6'd0 && best_count > SEARCH_HIGH) ||
+                (best_band == 6'd63 && best_count < SEARCH_LOW)) begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_CAL;
+            end else begin
+              state      <= ST_LOCK_START;
+              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+            end
+          end
+
+          // lock: preset released and the pump on
+          ST_LOCK_START: begin
+            preset <= 1'b0;
+            cp_en  <= 1'b1;
+            if (wait_count == '0) begin
+              state           <= ST_LOCK_COUNT;
+              lock_tries      <= 3'(LOCK_WINDOWS);
+              count_go        <= 1'b1;
+              count_with_mode <= 1'b0;
+              count_window    <= TIMER_BITS'(LOCK_WINDOW);
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          ST_LOCK_COUNT: if (count_done) begin
+            if (count_ok && lock_distance <= 1) begin
+              locked   <= 1'b1;
+              stepping <= 1'b0;
+              if (relock) begin
+                relock <= 1'b0;
+                ready  <= 1'b1;
+                state  <= ST_RUN;
+                count_go <= 1'b1;
+              end else begin
+                state      <= ST_TRIM_START;
+                wait_count <= TIMER_BITS'(DUTY_SETTLE);
+              end
+            end else if (lock_tries > 3'd1) begin
+              lock_tries <= lock_tries - 1'b1;
+              count_go   <= 1'b1;
+            end else if (stepping) begin
+              state    <= ST_RELOCK;
+              too_fast <= fb_count > LOCK_TARGET;
+            end else begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_LOCK;
+            end
+          end
+
+          // quadrature trim, once in each swap state
+          ST_TRIM_START: begin
+            if (wait_count == '0) begin
+              if (trim_override) begin
+                trim_low <= qtrim_reg;
+                trim_high <= qtrim_reg;
+                qtrim        <= qtrim_reg;
+                state        <= ST_MON_START;
+              end else begin
+                state      <= ST_TRIM_WAIT;
+                qd_swap    <= 1'b0;
+                qtrim      <= 5'b10000;
+                bit_index  <= 3'd4;
+                wait_count <= TIMER_BITS'(DECISION_CYCLES);
+              end
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          ST_TRIM_WAIT: begin
+            if (wait_count != '0) begin
+              wait_count <= wait_count - 1'b1;
+            end else begin
+              wait_count <= TIMER_BITS'(DECISION_CYCLES);
+              if (bit_index != 3'd0) begin
+                if (decision)
+                  qtrim[bit_index] <= 1'b0;
+                qtrim[bit_index - 1'b1] <= 1'b1;
+                bit_index <= bit_index - 1'b1;
+              end else begin
+                if (!qd_swap)
+                  trim_low <= decision ? {qtrim[4:1], 1'b0} : qtrim;
+                else
+                  trim_high <= decision ? {qtrim[4:1], 1'b0} : qtrim;
+                if (!qd_swap) begin
+                  qd_swap   <= 1'b1;
+                  qtrim     <= 5'b10000;
+                  bit_index <= 3'd4;
+                end else begin
+                  qd_swap <= 1'b0;
+                  state   <= ST_MON_START;
+                end
+              end
+            end
+          end
+
+          // monitor: counts, then the comparators
+          ST_MON_START: begin
+            ready           <= 1'b0;
+            mode_en         <= 1'b1;
+            qtrim           <= trim_mean;
+            qd_swap         <= 1'b0;
+            state           <= ST_MON_COUNT;
+            count_go        <= 1'b1;
+            count_with_mode <= 1'b1;
+            count_window    <= short_window;
+          end
+
+          ST_MON_COUNT: if (count_done) begin
+            monitor_bits[0] <= count_ok && fb_mode_difference <= 1 && fb_in_range;
+            monitor_bits[1] <= count_ok && ((fb_count > short_target) ? fb_count - short_target
+                                                                      : short_target - fb_count) <= 1;
+            state      <= ST_MON_QUAD;
+            nudge      <= 2'd0;
+            qd_swap    <= 1'b0;
+            qtrim      <= (trim_low == 5'd0) ? 5'd0 : trim_low - 1'b1;
+            wait_count <= TIMER_BITS'(DECISION_CYCLES);
+          end
+
+          // one step below and above each swap state's own code
+          ST_MON_QUAD: begin
+            if (wait_count != '0) begin
+              wait_count <= wait_count - 1'b1;
+            end else begin
+              nudge_decisions[nudge] <= decision;
+              wait_count             <= TIMER_BITS'(DECISION_CYCLES);
+              nudge                  <= nudge + 1'b1;
+              case (nudge)
+                2'd0: qtrim <= (trim_low == 5'd31) ? 5'd31 : trim_low + 1'b1;
+                2'd1: begin
+                  qd_swap <= 1'b1;
+                  qtrim   <= (trim_high == 5'd0) ? 5'd0 : trim_high - 1'b1;
+                end
+                2'd2: qtrim <= (trim_high == 5'd31) ? 5'd31 : trim_high + 1'b1;
+                default: begin
+                  qd_swap  <= 1'b0;
+                  qtrim    <= trim_mean;
+                  dc_shift <= 2'b01;
+                  state    <= ST_MON_DUTY;
+                end
+              endcase
+            end
+          end
+
+          // threshold up (51.5%), then down (48.5%)
+          ST_MON_DUTY: begin
+            if (wait_count != '0) begin
+              wait_count <= wait_count - 1'b1;
+            end else if (dc_shift == 2'b01) begin
+              duty_i_up  <= dc_i_sync;
+              duty_q_up  <= dc_q_sync;
+              dc_shift   <= 2'b10;
+              wait_count <= TIMER_BITS'(DECISION_CYCLES);
+            end else begin
+              monitor_bits[2] <= (nudge_decisions[0] != nudge_decisions[1]) &&
+                                 (nudge_decisions[2] != nudge_decisions[3]);
+              monitor_bits[3] <= duty_i_up != dc_i_sync;
+              monitor_bits[4] <= duty_q_up != dc_q_sync;
+              dc_shift        <= 2'b00;
+              state           <= ST_MON_END;
+            end
+          end
+
+          ST_MON_END: begin
+            mode_en <= 1'b0;
+            if (&monitor_bits) begin
+              ready    <= 1'b1;
+              state    <= ST_RUN;
+              count_go <= 1'b1;
+              count_with_mode <= 1'b0;
+              count_window    <= TIMER_BITS'(LOCK_WINDOW);
+            end else begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_MONITOR;
+            end
+          end
+
+          // lock watched window after window
+          ST_RUN: begin
+            count_with_mode <= 1'b0;
+            count_window    <= TIMER_BITS'(LOCK_WINDOW);
+            if (count_done) begin
+              if (count_ok && lock_distance <= 1) begin
+                if (monitor_pending) begin
+                  monitor_pending <= 1'b0;
+                  state           <= ST_MON_START;
+                end else begin
+                  count_go <= 1'b1;
+                end
+              end else begin
+                ready      <= 1'b0;
+                locked     <= 1'b0;
+                relock     <= 1'b1;
+                stepping   <= count_ok && !band_override;
+                band_steps <= 2'd0;
+                too_fast   <= fb_count > LOCK_TARGET;
+                state      <= ST_RELOCK;
+              end
+            end
+          end
+
+          // step the band toward the error at most twice, then search again
+          ST_RELOCK: begin
+            if (band_override) begin
+              state      <= ST_LOCK_START;
+              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+            end else if (!stepping || band_steps == 2'd2 ||
+                         (too_fast && band == 6'd0) || (!too_fast && band == 6'd63)) begin
+              stepping <= 1'b0;
+              state    <= ST_SEARCH_START;
+            end else begin
+              band       <= too_fast ? band - 1'b1 : band + 1'b1;
+              band_steps <= band_steps + 1'b1;
+              state      <= ST_LOCK_START;
+              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+            end
+          end
+
+          // retry from a stopped ring, or report the fault
+          ST_FAIL: begin
+            ring_en  <= 1'b0;
+            mode_en  <= 1'b0;
+            cp_en    <= 1'b0;
+            preset   <= 1'b1;
+            qd_swap  <= 1'b0;
+            dc_shift <= 2'b00;
+            ready    <= 1'b0;
+            locked   <= 1'b0;
+            relock   <= 1'b0;
+            stepping <= 1'b0;
+            band     <= band_override ? band_reg : 6'd32;
+            if (retries == 2'(MAX_RETRIES)) begin
+              fault <= 1'b1;
+              state <= ST_HALT;
+            end else begin
+              retries    <= retries + 1'b1;
+              state      <= ST_OFF;
+              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+            end
+          end
+
+          ST_HALT: ;
+
+          default: state <= ST_IDLE;
+        endcase
+      end
+
+      // register writes
+      if (reg_we) begin
+        case (reg_addr)
+          3'd0: begin
+            if (reg_wdata[0]) start_pending   <= 1'b1;
+            if (reg_wdata[3]) monitor_pending <= 1'b1;
+            band_override <= reg_wdata[1];
+            trim_override <= reg_wdata[2];
+          end
+          3'd1: begin
+            band_reg <= reg_wdata[5:0];
+            if (band_override) band <= reg_wdata[5:0];
+          end
+          3'd2: begin
+            qtrim_reg <= reg_wdata[4:0];
+            if (trim_override) qtrim <= reg_wdata[4:0];
+          end
+          3'd3: window <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // register reads
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= 8'd0;
+    end else begin
+      case (reg_addr)
+        3'd0:    reg_rdata <= {4'd0, monitor_pending, trim_override, band_override, start_pending};
+        3'd1:    reg_rdata <= {2'd0, band};
+        3'd2:    reg_rdata <= {3'd0, qtrim};
+        3'd3:    reg_rdata <= window;
+        3'd4:    reg_rdata <= {retries, fail_step, fault, locked, ready};
+        3'd5:    reg_rdata <= fb_count[7:0];
+        3'd6:    reg_rdata <= {2'd0, fb_count[13:8]};
+        default: reg_rdata <= {3'd0, monitor_bits};
+      endcase
+    end
+  end
+
+endmodule
