@@ -7,7 +7,7 @@ CONFIG := signoff/solidquad.toml
 JOBS ?= 3
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff pending loop full_loop plots corners clean
+.PHONY: all setup test unit signoff pending loop full_loop plots corners logic clean
 
 all: loop
 
@@ -54,6 +54,11 @@ full_loop: setup
 plots: setup
 	signoff sim $(CONFIG) ring --corner tt
 	@cp build/signoff/solidquad.sim.ring/spec/ring/tt/tuning.png doc/tuning_curves.png
+
+# pll_ctrl: the cocotb bench against the analog model, then the reset test
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt --out build/logic/sim
+	signoff sim $(CONFIG) reset --corner tt --out build/logic/reset_sim
 
 clean:
 	rm -rf build

@@ -14,8 +14,8 @@ module pll_ctrl #(
   parameter int END_MARGIN       = 12,
   // duty correctors settle within 150 ns
   parameter int DUTY_SETTLE      = 12,
-  // detector average (15 ns), comparator clock and input synchroniser
-  parameter int DECISION_CYCLES  = 4,
+  // detector average (15 ns), comparator clock, input synchroniser and one spare
+  parameter int DECISION_CYCLES  = 5,
   parameter int MAX_RETRIES      = 3,
   parameter int DEFAULT_WINDOW   = 64
 ) (

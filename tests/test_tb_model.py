@@ -1,0 +1,134 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
+import pll_model  # noqa: E402
+from pll_model import Controls, PllModel, Scenario  # noqa: E402
+
+RUNNING = Controls(band=20, qtrim=16, ring_en=1, mode_en=1, cp_en=0, preset=1, qd_swap=0, dc_shift=0)
+
+
+def run(model, controls, cycles):
+    fb, mode = [], []
+    for _ in range(cycles):
+        step = model.step(controls)
+        fb += step.fb_edges
+        mode += step.mode_edges
+    return fb, mode
+
+
+def rising(found):
+    return sum(1 for _, level in found if level)
+
+
+# fitted ring
+
+@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.50308), ("ss_hot", 47, 1.38651), ("ff_cold", 5, 1.42878)])
+def test_lock_point_of_the_loop_bench(corner, band, vctrl):
+    assert pll_model.nearest_band(corner) == band
+    assert pll_model.lock_vctrl(corner, band) == pytest.approx(vctrl, abs=1e-4)
+    assert pll_model.ring_frequency(corner, band, vctrl) == pytest.approx(2.5e9, rel=1e-5)
+
+
+def test_nearest_band_either_side():
+    for position, band in ((0.35, 24), (0.65, 25)):
+        scale = pll_model.F_TARGET / pll_model.ring_frequency("tt", 24 + position, pll_model.VMID)
+        assert pll_model.nearest_band("tt", scale) == band
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        PllModel(Scenario(corner="nokit"))
+
+
+# divided clocks
+
+def test_edges_known_answer():
+    found = pll_model.edges(0.5, 2.5, 1e-9, 4e-9)
+    assert [level for _, level in found] == [1, 0, 1, 0]
+    assert [t for t, _ in found] == pytest.approx([2e-9, 3e-9, 4e-9, 5e-9])
+    assert pll_model.edges(0.6, 0.9, 0.0, 1e-9) == []
+
+
+def test_edges_backwards_fails():
+    with pytest.raises(ValueError):
+        pll_model.edges(2.0, 1.0, 0.0, 1e-9)
+
+
+def test_open_loop_count_at_vmid():
+    model = PllModel(Scenario())
+    fb, mode = run(model, RUNNING, 512)
+    expected = pll_model.ring_frequency("tt", 20, pll_model.VMID) / 16 * 512 * pll_model.T_CLK
+    assert rising(fb) == pytest.approx(expected, abs=1)
+    assert rising(mode) == pytest.approx(expected, abs=1)
+
+
+def test_band_step_lags_by_its_time_constant():
+    model = PllModel(Scenario())
+    run(model, RUNNING, 4)
+    start = model.fb_phase
+    run(model, RUNNING._replace(band=40), 40)
+    slow, fast = (pll_model.ring_frequency("tt", band, pll_model.VMID) for band in (20, 40))
+    settle = pll_model.CORNERS["tt"].settle_s
+    deficit = fast / 16 * 40 * pll_model.T_CLK - (model.fb_phase - start)
+    assert deficit == pytest.approx((fast - slow) * settle / 16, rel=0.01)
+
+
+def test_closed_loop_locks_to_the_reference():
+    model = PllModel(Scenario())
+    run(model, RUNNING, 10)
+    closed = RUNNING._replace(cp_en=1, preset=0, mode_en=0)
+    run(model, closed, 600)
+    start = model.fb_phase
+    fb, mode = run(model, closed, 1024)
+    assert model.fb_phase - start == pytest.approx(2048, abs=0.01)
+    assert model.vctrl == pytest.approx(pll_model.lock_vctrl("tt", 20))
+    assert mode == []
+
+
+def test_target_out_of_reach_rails_vctrl():
+    model = PllModel(Scenario(scale=1.10))
+    run(model, RUNNING, 10)
+    run(model, RUNNING._replace(cp_en=1, preset=0), 100)
+    assert model.vctrl == pll_model.VCTRL_LOW
+    start = model.fb_phase
+    run(model, RUNNING._replace(cp_en=1, preset=0), 512)
+    assert model.fb_phase - start > 1024 * 1.02
+
+
+def test_common_mode_and_still_ring():
+    model = PllModel(Scenario(starts=("common", "still")))
+    fb, mode = run(model, RUNNING, 512)
+    differential = pll_model.ring_frequency("tt", 20, pll_model.VMID) / 16 * 512 * pll_model.T_CLK
+    assert rising(fb) == 0
+    assert rising(mode) == pytest.approx(0.48 * differential, abs=1)
+    run(model, RUNNING._replace(ring_en=0), 4)
+    fb, mode = run(model, RUNNING, 100)
+    assert fb == [] and mode == []
+
+
+# comparators
+
+def test_detector_swap_inverts_error_not_offset():
+    scenario = Scenario(quadrature_deg=0.0, detector_offset_deg=2.0)
+    # code 18 is 1 degree late: offset and error add unswapped and oppose when swapped
+    assert pll_model.detector(scenario, 18, 0) == 1
+    assert pll_model.detector(scenario, 18, 1) == 1
+    assert pll_model.detector(scenario, 22, 1) == 0
+    assert pll_model.detector(scenario, 10, 0) == 0
+
+
+def test_duty_threshold_moves_both_ways():
+    assert (pll_model.duty_decision(50.3, 0b01), pll_model.duty_decision(50.3, 0b10)) == (0, 1)
+    assert (pll_model.duty_decision(52.0, 0b01), pll_model.duty_decision(52.0, 0b10)) == (1, 1)
+    assert (pll_model.duty_decision(48.0, 0b01), pll_model.duty_decision(48.0, 0b10)) == (0, 0)
+    with pytest.raises(ValueError):
+        pll_model.duty_decision(50.0, 0b11)
+
+
+def test_decisions_follow_settings_two_cycles_late():
+    model = PllModel(Scenario(quadrature_deg=0.0, detector_offset_deg=0.25))
+    decisions = [model.step(RUNNING._replace(qtrim=code)).qd_out for code in (0, 0, 0, 31, 31, 31)]
+    assert decisions == [0, 0, 0, 0, 0, 1]
