@@ -57,6 +57,7 @@ plots: setup
 
 # pll_ctrl: the cocotb bench against the analog model, then the reset test
 logic: setup
+	$(PYTHON) -m pip install -q --root-user-action=ignore cocotb==2.1.0
 	signoff sim $(CONFIG) logic --corner tt --out build/logic/sim
 	signoff sim $(CONFIG) reset --corner tt --out build/logic/reset_sim
 

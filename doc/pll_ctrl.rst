@@ -220,6 +220,9 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
    * - fb_stopped, mode_stopped, still_ring
      - a dead main divider, a dead mode divider and a ring that never starts, each a fault with step 1
      - D2
+   * - fb_stops_after_lock
+     - fb stops after ready, so the stop of the running lock window never crosses back: loss of lock, a failed search and a fault with step 1
+     - D2
    * - loss_of_lock_band_step, loss_of_lock_search
      - the ring moved 3% and 10% fast after ready: ready falls, then one or two band steps relock it, or band search runs again
      - R3
@@ -245,11 +248,11 @@ The testbench prints failures and names every failed case. A case missing from c
      - value
      - source and run
    * - logic.failures
-     - 0 of 29 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run1``, 1.8 CPU-minutes
+     - 0 of 30 cases
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run3``, 1.6 CPU-minutes
    * - reset.unknown_outputs
      - 0
-     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run1_reset``
+     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run3_reset``
    * - logic.failures with faults/retry_counter.patch
-     - 8, every case that expects a fault
-     - model, tb/run.py on a patched copy in build/logic/fault_copy
+     - 9, every case that expects a fault
+     - model, tb/run.py on a patched copy in build/logic/fault_copy, 2.8 CPU-minutes

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-  // Five band-step time constants before every count that follows a band
-  // change. The ring bench measures 11 to 19 ns over the corners, so 5 x 19 ns
-  // is 95 ns, 8 cycles of 12.8 ns.
+  // wait five band-step time constants after a band change before counting.
+  // the ring bench measures 11 to 19 ns over the corners, so 5 x 19 ns is
+  // 95 ns, 8 cycles of 12.8 ns.
   parameter int SETTLE_CYCLES    = 8,
   parameter int SEARCH_WINDOW    = 512,
   parameter int LOCK_WINDOW      = 1024,
@@ -321,24 +321,25 @@ module pll_ctrl #(
 
       if (start_pending) begin
         // start or restart from the top with the retries cleared
-        start_pending <= 1'b0;
-        state         <= ST_OFF;
-        wait_count    <= TIMER_BITS'(SETTLE_CYCLES);
-        retries       <= 2'd0;
-        fail_step     <= STEP_NONE;
-        fault         <= 1'b0;
-        monitor_bits  <= 5'd0;
-        relock        <= 1'b0;
-        stepping      <= 1'b0;
-        band          <= band_override ? band_reg : 6'd32;
-        ring_en       <= 1'b0;
-        mode_en       <= 1'b0;
-        cp_en         <= 1'b0;
-        preset        <= 1'b1;
-        qd_swap       <= 1'b0;
-        dc_shift      <= 2'b00;
-        ready         <= 1'b0;
-        locked        <= 1'b0;
+        start_pending   <= 1'b0;
+        monitor_pending <= 1'b0;
+        state           <= ST_OFF;
+        wait_count      <= TIMER_BITS'(SETTLE_CYCLES);
+        retries         <= 2'd0;
+        fail_step       <= STEP_NONE;
+        fault           <= 1'b0;
+        monitor_bits    <= 5'd0;
+        relock          <= 1'b0;
+        stepping        <= 1'b0;
+        band            <= band_override ? band_reg : 6'd32;
+        ring_en         <= 1'b0;
+        mode_en         <= 1'b0;
+        cp_en           <= 1'b0;
+        preset          <= 1'b1;
+        qd_swap         <= 1'b0;
+        dc_shift        <= 2'b00;
+        ready           <= 1'b0;
+        locked          <= 1'b0;
       end else begin
         case (state)
           ST_IDLE: ;
@@ -362,7 +363,7 @@ module pll_ctrl #(
             if (count_ok && fb_mode_difference <= 1 && fb_in_range) begin
               mode_en <= 1'b0;
               if (band_override) begin
-                state <= ST_LOCK_START;
+                state      <= ST_LOCK_START;
                 wait_count <= TIMER_BITS'(SETTLE_CYCLES);
               end else begin
                 state <= ST_SEARCH_START;
@@ -425,10 +426,10 @@ module pll_ctrl #(
                     state <= ST_SEARCH_END;
                   end
                 end else begin
-                  bit_index            <= bit_index - 1'b1;
+                  bit_index              <= bit_index - 1'b1;
                   band[bit_index - 1'b1] <= 1'b1;
-                  state                <= ST_SEARCH_WAIT;
-                  wait_count           <= TIMER_BITS'(SETTLE_CYCLES);
+                  state                  <= ST_SEARCH_WAIT;
+                  wait_count             <= TIMER_BITS'(SETTLE_CYCLES);
                 end
               end
             end
@@ -467,9 +468,9 @@ module pll_ctrl #(
               locked   <= 1'b1;
               stepping <= 1'b0;
               if (relock) begin
-                relock <= 1'b0;
-                ready  <= 1'b1;
-                state  <= ST_RUN;
+                relock   <= 1'b0;
+                ready    <= 1'b1;
+                state    <= ST_RUN;
                 count_go <= 1'b1;
               end else begin
                 state      <= ST_TRIM_START;
@@ -604,9 +605,9 @@ module pll_ctrl #(
           ST_MON_END: begin
             mode_en <= 1'b0;
             if (&monitor_bits) begin
-              ready    <= 1'b1;
-              state    <= ST_RUN;
-              count_go <= 1'b1;
+              ready           <= 1'b1;
+              state           <= ST_RUN;
+              count_go        <= 1'b1;
               count_with_mode <= 1'b0;
               count_window    <= TIMER_BITS'(LOCK_WINDOW);
             end else begin

@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// counts edges of count_clk while run is high; clear and run come from the
-// clk domain and are echoed back as clear_ack and run_ack. value is read in
-// the clk domain only after run_ack has fallen, when it no longer moves.
 module pll_ctrl_count #(
   parameter int WIDTH = 14
 ) (
@@ -22,6 +19,8 @@ module pll_ctrl_count #(
   pll_ctrl_sync clear_in (.clk(count_clk), .rst_n(rst_n), .in(clear), .out(clear_local));
   pll_ctrl_sync run_in   (.clk(count_clk), .rst_n(rst_n), .in(run),   .out(run_local));
 
+  // value crosses to clk unsynchronised. it is read only after run_ack has
+  // fallen, when it no longer moves.
   always_ff @(posedge count_clk or negedge rst_n) begin
     if (!rst_n)
       value <= '0;

@@ -1,12 +1,3 @@
-"""Behavioural model of the analog part of solidquad around pll_ctrl.
-
-The ring follows the loop bench's fit of its lock band, f = funit (36 + band)
-(1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, and its band current settles as
-a first-order lag of the ring bench's band-step time constant. The closed loop
-is the phase-domain model of solidquad.loop_model. Time advances one clk
-cycle a step, and each step returns the fb and mode edges that fall inside it.
-"""
-
 import dataclasses
 import math
 import pathlib
@@ -45,9 +36,9 @@ class Corner(NamedTuple):
     settle_s: float
 
 
-# Fit, Kvco, Icp and filter of the loop bench (make test on a clean clone, 2026-12-20, with the same
+# f = funit (36 + band) (1 + kt1 dv + kt2 dv^2), dv = vctrl - vmid, with the fit, Kvco, Icp and filter of the loop bench (make test on a clean clone, 2026-12-20, with the same
 # figures in scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold); band_settle_ns of the ring bench
-# (runs build/osc/final_tt, final_ss and final_ff). All from the schematic with estimated wire.
+# (runs build/osc/final_tt, final_ss and final_ff). all from the schematic with estimated wire.
 CORNERS = {
     "tt": Corner(44408269.142, 0.0514547, -0.00202977, 153.602e6, 60.832e-6, 33983.0, 28.030e-12, 0.6654e-12,
                  13.356e-9),

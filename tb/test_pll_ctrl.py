@@ -1,3 +1,5 @@
+import dataclasses
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
@@ -23,9 +25,9 @@ STEP_MODE, STEP_SEARCH, STEP_CAL, STEP_LOCK, STEP_MONITOR = 1, 2, 3, 4, 5
 RESET_VALUES = {"band": 32, "qtrim": 16, "ring_en": 0, "mode_en": 0, "cp_en": 0, "preset": 1, "qd_swap": 0,
                 "dc_shift": 0, "ready": 0, "locked": 0, "fault": 0, "reg_rdata": 0}
 
-# sequence limits in clk cycles: one attempt runs about 5,000 cycles
+# one attempt runs about 4,500 clk cycles (58 us)
 START_LIMIT_US = 160
-FAULT_LIMIT_US = 700
+FAULT_LIMIT_US = 400
 
 
 class Analog:
@@ -286,6 +288,16 @@ async def mode_stopped(dut):
 @cocotb.test()
 async def still_ring(dut):
     await start_and_fault(dut, Scenario(starts=("still",)), STEP_MODE)
+
+
+@cocotb.test()
+async def fb_stops_after_lock(dut):
+    # the lock watch's stop never crosses back, then every later count times out
+    analog = await start_and_lock(dut, Scenario())
+    analog.model.scenario = dataclasses.replace(analog.model.scenario, fb_dead=True)
+    await First(RisingEdge(dut.fault), Timer(FAULT_LIMIT_US, unit="us"))
+    await ClockCycles(dut.clk, 2)
+    await check_fault(dut, STEP_MODE)
 
 
 # lock
