@@ -83,12 +83,12 @@ fb and mode each have a 14-bit counter clocked by its own divider output (pll_ct
 3. clear falls and run rises for exactly the window, counted in clk cycles.
 4. run falls, and the counter value is taken once the run acknowledge has been seen high and then low again.
 
-Start and stop cross with the same latency, so a count is exact within one count. Each phase has a time-out of 16 clk cycles. A divider that stops, which the main divider can do in common mode, therefore ends in a failed count rather than a hang, and a failed count fails its step. The counter value is read while its own clock cannot change it, and the flow must treat that path as a false path.
+Start and stop cross with the same latency, so a count is exact within one count. The first, second and last phases each time out after 16 clk cycles. A divider that stops, which the main divider can do in common mode, therefore ends in a failed count rather than a hang, and a failed count fails its step. The counter value is read while its own clock cannot change it, and the flow must treat that path as a false path.
 
 Timing at 78.125 MHz
 --------------------
 
-The times below are taken from the logic testbench's normal starts (model), from reset release, and are the same at the three corners.
+The times below come from a scratch run of the testbench's normal start at each corner (model, build/logic/dbg), counted from reset release. They are the same at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
      - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error below one trim step, status, monitor bits, at least five of the slowest band-step time constants between a band change and its count
      - D1
    * - selftest_window
-     - the same start with the window register at 8 cycles
+     - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising (218 ns)
      - P3
    * - between_bands_lower, between_bands_upper
      - target 0.35 and 0.65 of a band step above band 24, where the nearer band must be kept
@@ -249,10 +249,10 @@ The testbench prints failures and names every failed case. A case missing from c
      - source and run
    * - logic.failures
      - 0 of 30 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run3``, 1.6 CPU-minutes
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run5``
    * - reset.unknown_outputs
      - 0
-     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run3_reset``
+     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run5_reset``
    * - logic.failures with faults/retry_counter.patch
      - 9, every case that expects a fault
-     - model, tb/run.py on a patched copy in build/logic/fault_copy, 2.8 CPU-minutes
+     - model, tb/run.py on a patched copy in build/logic/fault_copy, 3.3 CPU-minutes

@@ -3,6 +3,7 @@ import dataclasses
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import pll_model
 from pll_model import Controls, Scenario
@@ -169,10 +170,8 @@ async def check_fault(dut, step, monitor=None):
         expect(bits == monitor, f"monitor bits {bits:05b}, expected {monitor:05b}")
 
 
-async def start_and_lock(dut, scenario, window=None):
+async def start_and_lock(dut, scenario):
     analog = await power_up(dut, scenario)
-    if window is not None:
-        await write(dut, 3, window)
     await wait_ready_or_fault(dut, START_LIMIT_US)
     await check_locked(dut, analog)
     check_settling(analog)
@@ -221,7 +220,16 @@ async def normal_start_ff_cold(dut):
 
 @cocotb.test()
 async def selftest_window(dut):
-    await start_and_lock(dut, Scenario(corner="tt"), window=8)
+    analog = await power_up(dut, Scenario(corner="tt"))
+    await write(dut, 3, 8)
+    await RisingEdge(dut.ring_en)
+    started = get_sim_time("ns")
+    await FallingEdge(dut.mode_en)
+    checked = get_sim_time("ns") - started
+    # the selftest bench runs about 0.3 us of transistor ring for the mode check
+    expect(checked <= 300, f"mode check took {checked:.0f} ns with an 8-cycle window")
+    await wait_ready_or_fault(dut, START_LIMIT_US)
+    await check_locked(dut, analog)
 
 
 # band search
