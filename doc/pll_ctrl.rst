@@ -249,7 +249,7 @@ The testbench prints failures and names every failed case. A case missing from c
      - source and run
    * - logic.failures
      - 0 of 30 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run5``
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run5``, 1.4 CPU-minutes
    * - reset.unknown_outputs
      - 0
      - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run5_reset``
