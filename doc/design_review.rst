@@ -21,12 +21,12 @@ The plan was reviewed before design work by readers who had no part in it and we
      - The mode check counted through the differential divider, which stops or self-oscillates in common mode, so the planted common-mode ring ended as a calibration fault with no retry.
      - blocks selftest
      - A mode divider counts ph3p single-ended against the replica's mid-level beside fb. Every start-up step sits in one retry loop of at most three retries.
-     - divider bench figures count, cm_count_main and cm_count_mode; selftest bench and pll_ctrl not built yet
+     - divider bench figures count, cm_count_main and cm_count_mode; logic bench cases common_mode_recovers and common_mode_stays; the selftest bench is not built yet
    * - R3
      - A 64-cycle window (0.78% a count) let band search end one band off with vctrl railed, declared lock 0.26% low and never fired loss of lock.
      - blocks lock from power-up
      - 512-cycle search windows, a last comparison of two bands, lock as exactly 2048 within one count, loss of lock stepping the band at most twice, and a calibration fault at code 0 or 63.
-     - ring bench row band_overlap; the logic bench is not built yet
+     - ring bench row band_overlap; logic bench cases between_bands_lower, between_bands_upper, band_low_end, band_high_end, calibration_too_fast, calibration_too_slow, loss_of_lock_band_step and loss_of_lock_search
    * - R4
      - Exchanging I and Q at an XOR does not change its output, so the swap cancelled port skew but not the comparator offset (2.2 to 2.7 degrees worst of six).
      - risks quadrature
@@ -45,7 +45,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R7
      - At ss_hot the tail current falls to x0.76, so a 32 + band DAC topped out at 2.61 GHz.
      - blocks range_high
-     - vswing from the same Vbe as the currents. The planned DAC of I_unit (48 + band) still fell short on the schematic, because frequency spreads 1.93 to 1 between ss_hot and ff_cold at a fixed code, so the DAC is now I_unit (30 + band) with steps of about 2.6% (doc/failures/ring-corner-range-2.rst).
+     - vswing from the same Vbe as the currents. The planned DAC of I_unit (48 + band) still fell short on the schematic, because frequency spreads 1.93 to 1 between ss_hot and ff_cold at a fixed code, so the DAC became I_unit (30 + band) (doc/failures/ring-corner-range-2.rst). With the repaired ring's stages switching fully the base is 36 units, I_unit (36 + band), for steps of about 2.6% (doc/failures/ring-band-step-size.rst).
      - ring bench rows range_low, range_high and band_overlap at every corner
    * - R8
      - Bias noise is frequency noise, up to 10 ps with mirror noise.
@@ -70,23 +70,23 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - D1
      - Band search counts right after a band change while the replica bias, filtered below 40 kHz, still settles (a time constant of at least 4 us), so at a slow corner about half of a large step is missing from the count and the search ends two bands off.
      - blocks lock from power-up
-     - pll_ctrl waits at least five replica time constants (20 us) after every band change or ring restart before it counts, and the logic bench's oscillator model settles the same way.
-     - pll_ctrl and the logic bench, not built yet
+     - pll_ctrl waits five of the band-step time constants that the ring bench measures (11 to 19 ns, so eight clk cycles) after every band change or ring restart before it counts, and the logic bench's oscillator model settles the same way.
+     - logic bench cases normal_start_tt, normal_start_ss_hot and normal_start_ff_cold, whose ring model lags by the ring bench's band-step time constant (pll_ctrl waits eight clk cycles, five of the slowest measured constant)
    * - D2
      - With a ring in common mode the main divider may stop, so the fb count's stop never crosses back and the sequencer waits for ever, with no retry and no fault.
      - blocks selftest
      - Every count has a time-out in the clk domain, a missing acknowledge fails the step, and counters are cleared before each window. The logic bench gets cases with fb and mode stopped, which must end in fault.
-     - pll_ctrl and the logic bench, not built yet
+     - logic bench cases fb_stopped, mode_stopped, still_ring and fb_stops_after_lock, each ending in fault
    * - D3
      - With detector skew and comparator offset of three trim steps, the two searches end at codes 13 and 19. A nudge of one step about the mean (16) changes no decision in either swap state, so a good chip fails the monitor.
      - blocks selftest
      - Both searched codes are stored, and the monitor nudges about each swap state's own code before restoring the mean. The logic bench's detector model carries an offset of several steps.
-     - pll_ctrl and the logic bench, not built yet
+     - logic bench case detector_offset (four trim steps of offset)
    * - D4
      - The monitor nudges the duty comparators by one trim step, but the trim is a delay trim that leaves duty unchanged, and the I buffer's trim is tied, so a good chip fails or a stuck comparator passes.
      - blocks selftest
      - out_buffer gets a control from pll_ctrl that shifts its duty comparator's threshold to either side of 50% by the allowed error, and the monitor requires opposite decisions at the two settings.
-     - out_buffer's threshold control, pll_ctrl and the duty bench, not built yet
+     - logic bench case duty_error (the monitor's side); out_buffer's threshold control and the duty bench are not built yet
    * - D5
      - The band is fixed at start-up. A chip locked at -40 C and warmed to 125 C keeps about 22 MHz of fine range for 165 degrees of drift, so lock can be lost under live traffic.
      - risks lock over temperature
@@ -176,7 +176,7 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - A 20 us settle wait after every ring start made one self-test run 21 us of transistor ring, and a band-step time constant of 4 us on the running ring took hours to measure.
      - blocks selftest and the CI budget
      - No wait in the mode check, an 8-cycle window in the selftest bench, and the band-step time constant taken with ring_en low.
-     - ring bench figure band_settle_ns; pll_ctrl and the selftest bench are not built yet
+     - ring bench figure band_settle_ns; logic bench case selftest_window (8-cycle window, mode check within 0.3 us); the selftest bench is not built yet
    * - P4
      - Duty correctors settling near 100 ns and a single-pole detector average of at least 18 ns made one quadrature sample about 0.8 us of simulation.
      - blocks the CI budget
