@@ -12,10 +12,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import loop_model, measure, ngspice, plots  # noqa: E402
+from solidquad import loop_model, measure, ngspice, noise, plots  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 import divider  # noqa: E402
+import noise_runs  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
 
@@ -720,6 +721,8 @@ def main():
         return
     params = loop_parameters(corner, folder)
     model_figures(corner, params)
+    if which == "model" and corner["name"] == JITTER_CORNER:
+        jitter_figures(corner, params, folder / "noise")
     if which == "full":
         stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
         full_loop(corner, params, folder / "full_loop", stop)
@@ -739,6 +742,43 @@ def model_figures(corner, params):
     figure("icp_copy_ua", params["icp_copy"] * 1e6, f"the ring's band DAC and pump copy at {corner['name']}")
     figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
     figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
+
+
+# jitter estimate, judged at tt alone
+
+JITTER_CORNER = "tt"
+
+# The model bench has no power of its own, so the figure of merit takes the loop bench's power at tt (the
+# ten-cycle run of the whole transistor deck).
+LOOP_POWER_TT = 27.9e-3
+
+
+def jitter_figures(corner, params, folder):
+    offsets, spectra, details = noise_runs.estimate(corner, params, folder)
+    f0 = details["f0"]
+    jitters = {name: noise.integrated_jitter(offsets, psd, f0) * 1e12 for name, psd in spectra.items()}
+    total = noise.integrated_jitter(offsets, sum(spectra.values()), f0) * 1e12
+    gamma = details["gamma"]
+    log(f"ring impulse sensitivity of s0p from {details['kicks']} kicks: Gamma rms {gamma['rms']:.4f}, dc "
+        f"{gamma['dc']:.4f}, qmax {details['capacitance'] * details['amplitude'] * 1e15:.2f} fC "
+        f"({details['capacitance'] * 1e15:.1f} fF, {details['amplitude'] * 1e3:.0f} mV), white node noise "
+        f"{np.sqrt(min(details['white'])) * 1e12:.2f} to {np.sqrt(max(details['white'])) * 1e12:.2f} pA/rtHz")
+    log(f"frequency a relative tail current {details['current_gain']:.3f}, tail unit current a volt of vbn "
+        f"{details['unit_gain']:.2f} /V, pump on {details['on_time'] * 1e12:.0f} ps a cycle, floors "
+        + ", ".join(f"{name} {level:g} dBc/Hz" for name, level in noise_runs.FLOORS.items()))
+    log("bias jitter by source: " + ", ".join(f"{name} {value * 1e12:.2f} ps"
+                                               for name, value in details["bias_parts"].items()))
+    source = (f"an estimate at {corner['name']} from the ring's impulse sensitivity and .noise of its nodes and of "
+              "the pump, filter, bias and band dac, closed through the model, 10 kHz to 40 MHz")
+    figure("jitter_ps", total, source)
+    for name, value in jitters.items():
+        origin = "a stated floor, not simulated" if name in noise_runs.FLOORS else source
+        figure(f"jitter_{name}_ps", value, origin)
+    figure("fom_db", noise.fom_db(total * 1e-12, LOOP_POWER_TT),
+           f"the jitter estimate with the loop bench's {LOOP_POWER_TT * 1e3:g} mW at tt, the model bench having no "
+           "power of its own")
+    plots.phase_noise(offsets, spectra, jitters, folder / "phase_noise.png",
+                      f"{corner['name']}, estimate, {total:.2f} ps rms from 10 kHz to 40 MHz")
 
 
 def loop_bench(corner, folder, began):

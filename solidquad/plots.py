@@ -90,3 +90,29 @@ def loop_response(Icp, Kvco, R, C1, C2, N, path, f=None):
     phase.set_ylabel("open-loop phase (deg)")
     phase.grid(True, which="both", alpha=0.4)
     return _save(figure, path)
+
+
+def phase_noise(offsets, spectra, jitters, path, title=""):
+    """L(f) of each source at the output after the loop, and their sum, with each source's jitter in the legend.
+
+    spectra holds single-sided phase spectra (rad^2/Hz) by source name, jitters the same names in ps.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if not spectra or set(spectra) != set(jitters):
+        raise ValueError("one jitter figure is needed for each spectrum")
+    total = np.zeros_like(offsets)
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for name, psd in spectra.items():
+        psd = np.asarray(psd, dtype=float)
+        if psd.shape != offsets.shape or not np.all(np.isfinite(psd)) or np.any(psd <= 0):
+            raise ValueError(f"the {name} spectrum is not one positive value an offset")
+        total += psd
+        axis.semilogx(offsets, 10 * np.log10(psd / 2), linewidth=1, label=f"{name} {jitters[name]:.2f} ps")
+    axis.semilogx(offsets, 10 * np.log10(total / 2), color="k", linewidth=1.6, label="total")
+    axis.set_xlabel("offset from 2.5 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", alpha=0.4)
+    axis.legend(fontsize="small", ncol=2)
+    if title:
+        axis.set_title(title, fontsize="medium")
+    return _save(figure, path)

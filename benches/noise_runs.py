@@ -1,0 +1,338 @@
+import concurrent.futures
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from solidquad import measure, ngspice, noise  # noqa: E402
+from solidquad.measure import MeasurementError  # noqa: E402
+from solidquad.measure_pump import pulses_from  # noqa: E402
+import pump  # noqa: E402
+import ring  # noqa: E402
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+F_OUT = 2.5e9
+F_REF = 156.25e6
+VMID = 1.4
+
+# kicks: one every KICK_CYCLES ring cycles, each a little later in the cycle than the one before
+KICKS = 20
+KICK_CYCLES = 4
+KICK_START = 2.5e-9
+KICK_CURRENT = 30e-6
+KICK_RISE = 2e-12
+KICK_FLAT = 4e-12
+ISF_STEP = 3e-12
+
+STAGE_NODES = [f"xring.s{k}{side}" for k in range(4) for side in "pn"]
+BIAS_POINTS = 8
+NOISE_SWEEP = "dec 10 1k 5g"
+WHITE_FROM = 100e6
+OFFSETS = np.logspace(4, np.log10(40e6), 73)
+
+# The pfd, the divider chain and the reference buffer have no noise run of their own yet, so each is given a
+# stated floor of L(f), referred to the reference.
+FLOORS = {"pfd": -150.0, "divider": -150.0, "reference": -150.0}
+
+
+def log(*text):
+    print(*text, file=sys.stderr, flush=True)
+
+
+def kick_times(period):
+    """Centre of every kick, stepping through one ring cycle over the run."""
+    count = np.arange(KICKS)
+    return KICK_START + count * KICK_CYCLES * period + count / KICKS * period
+
+
+def kick_pwl(centres):
+    half = KICK_RISE + KICK_FLAT / 2
+    points = [(0.0, 0.0)]
+    for centre in centres:
+        start = centre - half
+        points += [(start, 0.0), (start + KICK_RISE, KICK_CURRENT), (start + KICK_RISE + KICK_FLAT, KICK_CURRENT),
+                   (start + 2 * KICK_RISE + KICK_FLAT, 0.0)]
+    return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+
+
+def kick_charge():
+    return KICK_CURRENT * (KICK_RISE + KICK_FLAT)
+
+
+def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors):
+    bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
+    return ngspice.render(BENCHES / "noise_ring.sp", {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": kitcells,
+        "enable": f"pulse({{vdd}} 0 20p 30p 30p {ring.HOLD:.3g} 1)",
+        "vctrl": f"{vctrl:.5f}",
+        **bits,
+        "bias": ring.bias_sources(point),
+        "outputs": ring.outputs(False),
+        "kicks": kicks,
+        "step": f"{ISF_STEP / 4:.3g}",
+        "maxstep": f"{ISF_STEP:.3g}",
+        "rshunt": ring.SHUNTS[0],
+        "stop": f"{stop:.6e}",
+        "data": "ring.dat",
+        "vectors": vectors,
+    })
+
+
+def isf_runs(corner, band, vctrl, folder, pool):
+    """The ring with and without kicks, side by side, and the kicks' centres and charge."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells = ring.kit_file(corner, folder)
+    point = ring.bias_point(corner, folder)
+    centres = kick_times(1 / F_OUT)
+    stop = centres[-1] + KICK_CYCLES / F_OUT
+    vectors = " ".join(f"v({node})" for node in STAGE_NODES + ["xring.vbn", "xring.vload"]) + " i(vring)"
+    silent = " ".join(f"{t:.6e} 0" for t in (0.0, stop))
+    jobs = {name: pool.submit(ngspice.run, ring_deck(corner, band, vctrl, kitcells, point, pwl, stop, vectors),
+                              folder / name, "ring")
+            for name, pwl in (("still", silent), ("kicked", kick_pwl(centres)))}
+    for job in jobs.values():
+        job.result()
+    waves = {name: ngspice.read_wrdata(folder / name / "ring.dat") for name in jobs}
+    for name, wave in waves.items():
+        if wave["time"][-1] < stop * (1 - 1e-4):
+            raise ngspice.SimulationError(f"the {name} ring run ends at {wave['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves, centres, kick_charge(), point
+
+
+def isf(corner, band, vctrl, folder, pool):
+    """Gamma / qmax of s0p over the cycle from the kicks, the node's swing, and the still run."""
+    waves, centres, charge, point = isf_runs(corner, band, vctrl, folder, pool)
+    still, kicked = waves["still"], waves["kicked"]
+
+    def differential(wave):
+        return wave["v(xring.s0p)"] - wave["v(xring.s0n)"]
+
+    phase, sensitivity, period = noise.kick_response(still["time"], differential(still), kicked["time"],
+                                                     differential(kicked), centres, charge)
+    steady = still["time"] > KICK_START - 2 * period
+    amplitude = float(np.ptp(still["v(xring.s0p)"][steady])) / 2
+    return {"phase": phase, "sensitivity": sensitivity, "period": period, "charge": charge,
+            "amplitude": amplitude, "still": still, "point": point}
+
+
+def bias_phases():
+    return 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+
+
+def held_points(still, period):
+    """Stage output voltages at BIAS_POINTS phases of the last whole cycle, and the mean tail bias."""
+    t = still["time"]
+    rising = measure.edge_times(t, still["v(xring.s0p)"] - still["v(xring.s0n)"], 0.0, rising=True)
+    if rising.size < 3:
+        raise MeasurementError("the still ring run has fewer than three rising edges")
+    start = rising[-2]
+    times = start + bias_phases() / (2 * np.pi) * period
+    points = [{node: float(np.interp(time, t, still[f"v({node})"])) for node in STAGE_NODES} for time in times]
+    last = t >= rising[-3]
+    return points, float(np.mean(still["v(xring.vbn)"][last]))
+
+
+def op_deck(corner, band, vctrl, folder, point, holds, analyses):
+    """The ring deck with its stage outputs held by the lines in holds, running the analyses."""
+    bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
+    return ngspice.render(BENCHES / "noise_ring_op.sp", {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": ring.kit_file(corner, folder),
+        "enable": "{vdd}",
+        "vctrl": f"{vctrl:.5f}",
+        **bits,
+        "bias": ring.bias_sources(point),
+        "outputs": ring.outputs(False),
+        "holds": "\n".join(holds),
+        "rshunt": ring.SHUNTS[0],
+        "analyses": "\n".join(analyses),
+    })
+
+
+def node_noise(corner, band, vctrl, folder, still, period, point):
+    """Current noise (A^2/Hz) into s0p with every stage output and the tail bias held, at each of BIAS_POINTS
+    points of the cycle, and the node's capacitance at the ring frequency, the mean over those points."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = 1 / period
+    points, vbn = held_points(still, period)
+    holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {points[0][node]:.6f}" + (" ac 1" if node.endswith("s0p") else "")
+             for node in STAGE_NODES]
+    holds.append(f"vhold_vbn xring.vbn 0 dc {vbn:.6f}")
+    analyses = []
+    for k, values in enumerate(points):
+        analyses += [f"alter vhold_{node.split('.')[1]} dc = {value:.6f}" for node, value in values.items()]
+        analyses += [f"noise v(sense) vhold_s0p {NOISE_SWEEP}", "setplot previous",
+                     f"wrdata noise_ring_{k}.txt onoise_spectrum", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                     f"let node_c{k} = -imag(i(vhold_s0p)) / (2 * pi * {frequency:.6e})", f"print node_c{k}"]
+    deck = op_deck(corner, band, vctrl, folder, point, holds, analyses)
+    found = ngspice.measures(ngspice.run(deck, folder, "noise_ring", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
+    capacitance = [found.get(f"node_c{k}", np.nan) for k in range(BIAS_POINTS)]
+    if not all(np.isfinite(c) and c > 0 for c in capacitance):
+        raise MeasurementError(f"s0p's capacitance at the held points is {capacitance}")
+    spectra = [spectrum(folder / f"noise_ring_{k}.txt") for k in range(BIAS_POINTS)]
+    frequencies = spectra[0][0]
+    if any(s[0].shape != frequencies.shape or np.any(s[0] != frequencies) for s in spectra):
+        raise MeasurementError("the ring's noise spectra differ in their frequencies")
+    return frequencies, np.array([s[1] for s in spectra]), float(np.mean(capacitance))
+
+
+def tail_bias_noise(corner, band, vctrl, folder, point):
+    """Voltage noise (V^2/Hz) of vbn from the band dac with the ring's own loads, stage outputs held balanced, and
+    the relative change of a tail unit's current a volt of vbn."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    level = corner["vcc"] - ring.BALANCED_BELOW_VCC
+    holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" + (" ac 1" if node.endswith("s0p") else "")
+             for node in STAGE_NODES]
+    holds += ["vunit_gate xring.vbn unit_gate 0",
+              "XUNIT unit_drain unit_gate 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+              "vunit unit_drain 0 0.6"]
+    analyses = ["op", "let unit_i0 = -i(vunit)", "print unit_i0", "alter vunit_gate dc = 1m", "op",
+                "let unit_i1 = -i(vunit)", "print unit_i1", "alter vunit_gate dc = 0",
+                f"noise v(xring.vbn) vhold_s0p {NOISE_SWEEP}", "setplot previous", "wrdata noise_vbn.txt onoise_spectrum"]
+    deck = op_deck(corner, band, vctrl, folder, point, holds, analyses)
+    found = ngspice.measures(ngspice.run(deck, folder, "noise_vbn", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
+    if "unit_i0" not in found or "unit_i1" not in found:
+        raise MeasurementError("the tail bias run printed no tail unit current")
+    unit = found["unit_i0"]
+    if not unit > 0:
+        raise MeasurementError(f"the tail unit carries {unit} A")
+    return spectrum(folder / "noise_vbn.txt"), abs(found["unit_i1"] - unit) / 1e-3 / unit
+
+
+def spectrum(path):
+    """Frequency (Hz) and power density of an onoise_spectrum written by wrdata."""
+    wave = ngspice.read_wrdata(path)
+    if "onoise_spectrum" not in wave or "frequency" not in wave:
+        raise MeasurementError(f"{path} holds no onoise_spectrum")
+    return wave["frequency"], wave["onoise_spectrum"] ** 2
+
+
+def pump_noise(corner, band, vctrl, folder):
+    """Output current noise (A^2/Hz) of the pump with both sources on at vctrl."""
+    folder = pathlib.Path(folder)
+    ngspice.run(pump.deck("noise_pump.sp", corner, band, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
+                "noise_pump", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    return spectrum(folder / "noise_pump.txt")
+
+
+def filter_noise(corner, vctrl, folder):
+    """Open-circuit voltage noise (V^2/Hz) of loop_filter at vctrl."""
+    folder = pathlib.Path(folder)
+    ngspice.run(pump.deck("noise_filter.sp", corner, None, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
+                "noise_filter", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    return spectrum(folder / "noise_filter.txt")
+
+
+def bias_noise(corner, folder):
+    """Current noise (A^2/Hz) of the bias block's iref_ring into the ring's reference, its current (A), and the
+    voltage noise (V^2/Hz) of vmid and of vswing against vcc."""
+    folder = pathlib.Path(folder)
+    loads = "\n".join(f"XN{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
+                       for pin in ring.BIAS_PINS if pin != "iref_ring")
+    deck = ngspice.render(BENCHES / "noise_bias.sp", {"header": corner["header"], "netlist": corner["netlist"],
+                                                      "loads": loads, "sweep": NOISE_SWEEP})
+    found = ngspice.measures(ngspice.run(deck, folder, "noise_bias", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
+    current = abs(found.get("iref", np.nan))
+    if not (np.isfinite(current) and current > 0):
+        raise MeasurementError("the bias noise run printed no iref_ring current")
+    spectra = {name: spectrum(folder / f"noise_{name}.txt") for name in ("iref", "vmid", "vswing")}
+    return spectra, current
+
+
+def pump_on_time(folder, vdd):
+    """Mean width (s) of the up and down pulses in the in-phase cycles of the model's own pump ladder run."""
+    wave = ngspice.read_wrdata(pathlib.Path(folder) / "pump_offset.txt")
+    delays, measured = pump.ladder_schedule()
+    edges = pump.FIRST_EDGE + pump.PERIOD * np.arange(len(delays))
+    in_phase = edges[[index for index, delay in measured if delay == 0]]
+    widths = []
+    for name in ("up", "dn"):
+        starts, pulses = pulses_from(wave["time"], wave[f"v({name})"], 0.5 * vdd)
+        widths += [float(pulses[np.argmin(np.abs(starts - edge))]) for edge in in_phase]
+    return float(np.mean(widths))
+
+
+def estimate(corner, params, folder):
+    """Output phase spectrum of every source over OFFSETS, closed-loop, with the figures behind each."""
+    folder = pathlib.Path(folder)
+    band, vctrl, kvco = params["band"], params["v_lock"], params["kvco"][1]
+    loop = (params["icp"], kvco, params["R"], params["C1"], params["C2"], params["N"])
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring_isf = isf(corner, band, vctrl, folder / "isf", pool)
+        bands = [pool.submit(ring.frequency, corner, b, [vctrl], folder / f"band{b}") for b in (band, band + 1)]
+        node_job = pool.submit(node_noise, corner, band, vctrl, folder / "ring", ring_isf["still"], ring_isf["period"],
+                               ring_isf["point"])
+        f_band, f_above = (job.result()[0] * 1e9 for job in bands)
+        pump_job = pool.submit(pump_noise, corner, band, vctrl, folder / "pump")
+        filter_job = pool.submit(filter_noise, corner, vctrl, folder / "filter")
+        bias_job = pool.submit(bias_noise, corner, folder / "bias")
+        tail_job = pool.submit(tail_bias_noise, corner, band, vctrl, folder / "tail", ring_isf["point"])
+        node_frequency, node_psd, capacitance = node_job.result()
+        pump_frequency, pump_psd = pump_job.result()
+        filter_frequency, filter_psd = filter_job.result()
+        bias_spectra, iref = bias_job.result()
+        vbn_spectrum, unit_gain = tail_job.result()
+
+    f0 = 1 / ring_isf["period"]
+    offsets = OFFSETS
+    to_reference, to_oscillator = noise.shaping(offsets, *loop)
+
+    # ring: white floor from 100 MHz up, flicker above it through the mean of the sensitivity
+    floors, flicker = [], []
+    for row in node_psd:
+        floor, excess = noise.split_spectrum(node_frequency, row, WHITE_FROM)
+        floors.append(floor)
+        flicker.append(noise.at(offsets, node_frequency, np.maximum(excess, 1e-300)))
+    ring_open = noise.ring_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"], bias_phases(),
+                                       np.array(floors), np.array(flicker), len(STAGE_NODES))
+
+    # Bias: the tail current's relative noise (band dac at vbn, and the reference current) through the band
+    # step's sensitivity, vmid against vctrl, and vswing with frequency taken as inverse to the load swing.
+    current_gain = (f_above / f_band - 1) * (params["fit"]["base"] + band)
+    swing = corner["vcc"] - ring_isf["point"]["vswing"]
+    bias_parts = {
+        "dac": (current_gain * f0) ** 2 * unit_gain**2 * noise.at(offsets, *vbn_spectrum),
+        "iref": (current_gain * f0) ** 2 * noise.at(offsets, *bias_spectra["iref"]) / iref**2,
+        "vmid": kvco**2 * noise.at(offsets, *bias_spectra["vmid"]),
+        "vswing": (f0 / swing) ** 2 * noise.at(offsets, *bias_spectra["vswing"]),
+    }
+    bias_frequency = sum(bias_parts.values())
+
+    on_time = pump_on_time(folder.parent / "pump", corner["vdd"])
+    opened = {
+        "ring": ring_open,
+        "bias": noise.frequency_to_phase(offsets, bias_frequency),
+        "filter": noise.frequency_to_phase(offsets, kvco**2 * noise.at(offsets, filter_frequency, filter_psd)),
+    }
+    referred = {
+        "pump": noise.current_to_phase(noise.at(offsets, pump_frequency, pump_psd), params["icp"],
+                                       noise.on_fraction(on_time, F_REF)),
+        **{name: noise.floor_to_phase(offsets, level) for name, level in FLOORS.items()},
+    }
+    spectra = {name: psd * to_oscillator for name, psd in opened.items()}
+    spectra |= {name: psd * to_reference for name, psd in referred.items()}
+
+    gamma = ring_isf["sensitivity"] * capacitance * ring_isf["amplitude"]
+    details = {
+        "f0": f0,
+        "gamma": noise.isf_figures(ring_isf["phase"], gamma),
+        "capacitance": capacitance,
+        "amplitude": ring_isf["amplitude"],
+        "white": floors,
+        "current_gain": current_gain,
+        "unit_gain": unit_gain,
+        "bias_parts": {name: noise.integrated_jitter(offsets, noise.frequency_to_phase(offsets, psd) * to_oscillator, f0)
+                       for name, psd in bias_parts.items()},
+        "on_time": on_time,
+        "kicks": ring_isf["phase"].size,
+    }
+    return offsets, spectra, details

@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from solidquad import loop_model, noise
+from solidquad.measure import MeasurementError
+
+F0 = 2.5e9
+CHARGE = 0.6e-15
+
+
+def kicked_pair(isf, charge=CHARGE, kicks=24, cycles=6):
+    """A still and a kicked sine whose phase steps by isf(x) charge at each kick."""
+    period = 1 / F0
+    t = np.arange(0, (3 + kicks * cycles + cycles) * period, period / 200)
+    count = np.arange(kicks)
+    centres = 3 * period + count * cycles * period + (count + 0.5) / kicks * period
+    phases = 2 * np.pi * ((centres / period) % 1)
+    steps = isf(phases) * charge
+    phase = np.zeros_like(t)
+    for centre, step in zip(centres, steps):
+        phase[t >= centre] += step
+    return t, np.sin(2 * np.pi * F0 * t), np.sin(2 * np.pi * F0 * t + phase), centres, phases
+
+
+def test_kick_response_recovers_sinusoidal_isf():
+    def isf(x):
+        return 2e13 * np.cos(x + 0.7) + 4e12
+
+    t, still, kicked, centres, phases = kicked_pair(isf)
+    phase, sensitivity, period = noise.kick_response(t, still, t, kicked, centres, CHARGE)
+    assert period == pytest.approx(1 / F0, rel=1e-6)
+    assert phase == pytest.approx(phases, abs=1e-6)
+    assert sensitivity == pytest.approx(isf(phases), rel=2e-3, abs=2e10)
+    figures = noise.isf_figures(phase, sensitivity)
+    assert figures["rms"] == pytest.approx(np.sqrt(4e12**2 + 2e13**2 / 2), rel=0.01)
+    assert figures["dc"] == pytest.approx(4e12, rel=0.02)
+
+
+def test_kick_response_sign_follows_the_charge():
+    t, still, kicked, centres, _ = kicked_pair(lambda x: np.full_like(x, 1e13))
+    _, positive, _ = noise.kick_response(t, still, t, kicked, centres, CHARGE)
+    _, negative, _ = noise.kick_response(t, still, t, kicked, centres, -CHARGE)
+    assert np.all(positive > 0) and np.all(negative < 0)
+
+
+def test_kick_response_rejects_bad_runs():
+    t, still, kicked, centres, _ = kicked_pair(lambda x: np.full_like(x, 1e13))
+    with pytest.raises(MeasurementError):
+        noise.kick_response(t, still, t[:-5], kicked[:-5] * 0, centres, CHARGE)
+    with pytest.raises(MeasurementError):
+        noise.kick_response(t, still, t, np.where(t > 20e-9, np.nan, kicked), centres, CHARGE)
+    with pytest.raises(MeasurementError):
+        noise.kick_response(t, still, t, kicked, centres[:1], CHARGE)
+    with pytest.raises(MeasurementError):
+        noise.kick_response(t, still, t, kicked, centres, 0.0)
+
+
+def test_cycle_mean_of_a_sine_and_its_square():
+    phase = np.linspace(0, 2 * np.pi, 40, endpoint=False)
+    rng = np.random.default_rng(3)
+    shuffled = rng.permutation(phase)
+    assert noise.cycle_mean(shuffled, 3 + np.sin(shuffled)) == pytest.approx(3, abs=1e-9)
+    assert noise.cycle_mean(shuffled, np.sin(shuffled) ** 2) == pytest.approx(0.5, rel=0.01)
+
+
+def test_white_noise_integrated_over_the_band():
+    offsets = np.logspace(3, 9, 61)
+    density = np.full(offsets.size, 1e-14)
+    jitter = noise.integrated_jitter(offsets, density, F0)
+    expected = np.sqrt(1e-14 * (40e6 - 10e3)) / (2 * np.pi * F0)
+    assert jitter == pytest.approx(expected, rel=1e-3)
+
+
+def test_first_order_low_pass_integrated():
+    offsets = np.logspace(3, 9, 601)
+    corner = 2e6
+    density = 1e-12 / (1 + (offsets / corner) ** 2)
+    jitter = noise.integrated_jitter(offsets, density, F0)
+    expected = np.sqrt(1e-12 * corner * (np.arctan(40e6 / corner) - np.arctan(10e3 / corner))) / (2 * np.pi * F0)
+    assert jitter == pytest.approx(expected, rel=2e-3)
+
+
+def test_integration_needs_the_whole_band():
+    offsets = np.logspace(5, 9, 41)
+    with pytest.raises(MeasurementError):
+        noise.integrated_jitter(offsets, np.ones(offsets.size), F0)
+    offsets = np.logspace(3, 9, 41)
+    with pytest.raises(MeasurementError):
+        noise.integrated_jitter(offsets, np.where(offsets > 1e6, np.nan, 1.0), F0)
+    with pytest.raises(MeasurementError):
+        noise.integrated_jitter(offsets[::-1], np.ones(offsets.size), F0)
+
+
+def test_ring_phase_noise_white_and_flicker():
+    offsets = np.array([1e4, 1e6])
+    kick_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    sensitivity = 1e13 * np.cos(kick_phase) + 2e12
+    bias_phase = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    white = np.full(8, 1e-23)
+    flicker = np.tile([1e-21, 1e-23], (8, 1))
+    result = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white, flicker, nodes=8)
+    rms2 = 2e12**2 + 1e26 / 2
+    expected = 8 * (rms2 * 1e-23 + 2e12**2 * flicker[0]) / (2 * np.pi * offsets) ** 2
+    assert result == pytest.approx(expected, rel=0.01)
+    with pytest.raises(MeasurementError):
+        noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white[:4], flicker, nodes=8)
+    with pytest.raises(MeasurementError):
+        noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, -white, flicker, nodes=8)
+
+
+def test_ring_phase_noise_follows_the_bias_point():
+    offsets = np.array([1e6])
+    kick_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    sensitivity = 1e13 * np.where(kick_phase < np.pi, 1.0, 0.0)
+    bias_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    noisy_where_sensitive = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase,
+                                                   np.where(bias_phase < np.pi, 1e-22, 0.0), np.zeros((64, 1)), 1)
+    noisy_elsewhere = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase,
+                                             np.where(bias_phase < np.pi, 0.0, 1e-22), np.zeros((64, 1)), 1)
+    assert noisy_where_sensitive[0] > 10 * noisy_elsewhere[0]
+
+
+def test_split_spectrum():
+    frequency = np.logspace(3, 9, 61)
+    psd = 1e-22 + 1e-17 / frequency
+    floor, flicker = noise.split_spectrum(frequency, psd, 1e8)
+    assert floor == pytest.approx(1e-22 + 1e-17 / 1e9)
+    assert flicker[0] == pytest.approx(1e-20, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        noise.split_spectrum(frequency, psd, 2e9)
+
+
+def test_frequency_noise_and_pump_referral():
+    offsets = np.array([1e5, 1e6])
+    assert noise.frequency_to_phase(offsets, [1e2, 1e2]) == pytest.approx([1e-8, 1e-10])
+    referred = noise.current_to_phase(np.array([4e-24]), 50e-6, 0.05)
+    assert referred[0] == pytest.approx(4e-24 * 0.05 * (2 * np.pi / 50e-6) ** 2)
+    with pytest.raises(MeasurementError):
+        noise.current_to_phase(np.array([1e-24]), 50e-6, 1.5)
+    assert noise.dbc(noise.floor_to_phase([1e4], -150.0))[0] == pytest.approx(-150.0)
+
+
+def test_shaping_splits_reference_and_oscillator():
+    args = (60e-6, 150e6, 34e3, 28e-12, 0.7e-12, 16)
+    low, high = 1e3, 1e9
+    to_reference, to_oscillator = noise.shaping(np.array([low, high]), *args)
+    assert to_reference[0] == pytest.approx(256, rel=1e-3)
+    assert to_reference[1] < 1e-3
+    assert to_oscillator[0] < 1e-3
+    assert to_oscillator[1] == pytest.approx(1, rel=1e-3)
+    H = loop_model.closed_loop(2e6, *args)
+    assert noise.shaping(np.array([2e6]), *args)[1][0] == pytest.approx(abs(1 - H) ** 2)
+
+
+def test_fom():
+    assert noise.fom_db(1e-12, 1e-3) == pytest.approx(-240.0)
+    assert noise.fom_db(2e-12, 27.9e-3) == pytest.approx(10 * np.log10(4e-24 * 27.9))
+    with pytest.raises(MeasurementError):
+        noise.fom_db(0.0, 1e-3)
+
+
+def test_on_fraction():
+    assert noise.on_fraction(320e-12, 156.25e6) == pytest.approx(0.05)
+    with pytest.raises(MeasurementError):
+        noise.on_fraction(10e-9, 156.25e6)
+
+
+def test_phase_noise_plot(tmp_path):
+    from solidquad import plots
+
+    offsets = np.logspace(4, np.log10(40e6), 20)
+    spectra = {"ring": 1e-8 / (1 + (offsets / 1e6) ** 2), "pump": np.full(offsets.size, 1e-13)}
+    path = plots.phase_noise(offsets, spectra, {"ring": 1.5, "pump": 0.1}, tmp_path / "noise.png")
+    assert path.stat().st_size > 1000
+    with pytest.raises(ValueError):
+        plots.phase_noise(offsets, spectra, {"ring": 1.5}, tmp_path / "bad.png")
+    with pytest.raises(ValueError):
+        plots.phase_noise(offsets, {"ring": spectra["ring"][:5]}, {"ring": 1.5}, tmp_path / "bad.png")
