@@ -763,7 +763,8 @@ def jitter_figures(corner, params, folder):
         f"{gamma['dc']:.4f}, qmax {details['capacitance'] * details['amplitude'] * 1e15:.2f} fC "
         f"({details['capacitance'] * 1e15:.1f} fF, {details['amplitude'] * 1e3:.0f} mV), white node noise "
         f"{np.sqrt(min(details['white'])) * 1e12:.2f} to {np.sqrt(max(details['white'])) * 1e12:.2f} pA/rtHz")
-    log(f"frequency a relative tail current {details['current_gain']:.3f}, tail unit current a volt of vbn "
+    log(f"frequency a relative tail current {details['current_gain'][False]:.3f} with the load bias free and "
+        f"{details['current_gain'][True]:.3f} with it held, tail unit current a volt of vbn "
         f"{details['unit_gain']:.2f} /V, pump on {details['on_time'] * 1e12:.0f} ps a cycle, floors "
         + ", ".join(f"{name} {level:g} dBc/Hz" for name, level in noise_runs.FLOORS.items()))
     log("bias jitter by source: " + ", ".join(f"{name} {value * 1e12:.2f} ps"

@@ -31,6 +31,7 @@ XNicp icp_pin icp_pin 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u
 
 * charge kicks, a bench current source into one ring node
 ikick 0 xring.s0p pwl({{kicks}})
+{{holds}}
 
 * I and Q
 {{outputs}}

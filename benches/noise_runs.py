@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, ngspice, noise  # noqa: E402
+from solidquad import measure, measure_ac, ngspice, noise  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_pump import pulses_from  # noqa: E402
 import pump  # noqa: E402
@@ -26,6 +26,8 @@ KICK_CURRENT = 30e-6
 KICK_RISE = 2e-12
 KICK_FLAT = 4e-12
 ISF_STEP = 3e-12
+GAIN_START = 1.1e-9
+GAIN_MEASURE = 2e-9
 
 STAGE_NODES = [f"xring.s{k}{side}" for k in range(4) for side in "pn"]
 BIAS_POINTS = 8
@@ -62,7 +64,7 @@ def kick_charge():
     return KICK_CURRENT * (KICK_RISE + KICK_FLAT)
 
 
-def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors):
+def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors, holds=""):
     bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
     return ngspice.render(BENCHES / "noise_ring.sp", {
         "header": corner["header"],
@@ -74,6 +76,7 @@ def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors):
         "bias": ring.bias_sources(point),
         "outputs": ring.outputs(False),
         "kicks": kicks,
+        "holds": holds,
         "step": f"{ISF_STEP / 4:.3g}",
         "maxstep": f"{ISF_STEP:.3g}",
         "rshunt": ring.SHUNTS[0],
@@ -103,6 +106,32 @@ def isf_runs(corner, band, vctrl, folder, pool):
         if wave["time"][-1] < stop * (1 - 1e-4):
             raise ngspice.SimulationError(f"the {name} ring run ends at {wave['time'][-1]:.4g} s of {stop:.4g} s")
     return waves, centres, kick_charge(), point
+
+
+def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
+    """Relative change of frequency for a relative change of band current, from the lock band and the next,
+    with the load bias free (the replica following, as at low offsets) and held at the lock band's level (as
+    above the replica loop's bandwidth)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells = ring.kit_file(corner, folder)
+    stop = GAIN_START + GAIN_MEASURE
+    silent = f"0 0 {stop:.4e} 0"
+    cases = {(b, held): (b, f"vhold_vload xring.vload 0 {vload:.6f}" if held else "")
+             for b in (band, band + 1) for held in (False, True)}
+    jobs = {key: pool.submit(ngspice.run, ring_deck(corner, b, vctrl, kitcells, point, silent, stop,
+                                                    "v(xring.s0p) v(xring.s0n)", holds),
+                             folder / f"band{b}{'_held' if key[1] else ''}", "ring")
+            for key, (b, holds) in cases.items()}
+    frequency = {}
+    for key, job in jobs.items():
+        job.result()
+        wave = ngspice.read_wrdata(folder / f"band{key[0]}{'_held' if key[1] else ''}" / "ring.dat")
+        inside = wave["time"] >= GAIN_START
+        frequency[key] = measure_ac.edge_frequency(wave["time"][inside],
+                                                   (wave["v(xring.s0p)"] - wave["v(xring.s0n)"])[inside])
+    units = base + band
+    return {held: (frequency[band + 1, held] / frequency[band, held] - 1) * units for held in (False, True)}
 
 
 def isf(corner, band, vctrl, folder, pool):
@@ -185,19 +214,22 @@ def node_noise(corner, band, vctrl, folder, still, period, point):
 
 
 def tail_bias_noise(corner, band, vctrl, folder, point):
-    """Voltage noise (V^2/Hz) of vbn from the band dac with the ring's own loads, stage outputs held balanced, and
-    the relative change of a tail unit's current a volt of vbn."""
+    """Voltage noise (V^2/Hz) of vbn from the band dac with the ring's own loads, stage outputs held balanced, the
+    relative change of a tail unit's current a volt of vbn, and how far the load bias follows vbn against
+    frequency, as a share of its following at the lowest frequency."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     level = corner["vcc"] - ring.BALANCED_BELOW_VCC
-    holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" + (" ac 1" if node.endswith("s0p") else "")
-             for node in STAGE_NODES]
-    holds += ["vunit_gate xring.vbn unit_gate 0",
+    holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" for node in STAGE_NODES]
+    holds += ["iinject 0 xring.vbn dc 0 ac 1",
+              "vunit_gate xring.vbn unit_gate 0",
               "XUNIT unit_drain unit_gate 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
               "vunit unit_drain 0 0.6"]
     analyses = ["op", "let unit_i0 = -i(vunit)", "print unit_i0", "alter vunit_gate dc = 1m", "op",
                 "let unit_i1 = -i(vunit)", "print unit_i1", "alter vunit_gate dc = 0",
-                f"noise v(xring.vbn) vhold_s0p {NOISE_SWEEP}", "setplot previous", "wrdata noise_vbn.txt onoise_spectrum"]
+                f"noise v(xring.vbn) iinject {NOISE_SWEEP}", "setplot previous", "wrdata noise_vbn.txt onoise_spectrum",
+                f"ac {NOISE_SWEEP}", "let track = v(xring.vload) / v(xring.vbn)", "let track_re = real(track)",
+                "let track_im = imag(track)", "wrdata track.txt track_re track_im"]
     deck = op_deck(corner, band, vctrl, folder, point, holds, analyses)
     found = ngspice.measures(ngspice.run(deck, folder, "noise_vbn", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
     if "unit_i0" not in found or "unit_i1" not in found:
@@ -205,7 +237,12 @@ def tail_bias_noise(corner, band, vctrl, folder, point):
     unit = found["unit_i0"]
     if not unit > 0:
         raise MeasurementError(f"the tail unit carries {unit} A")
-    return spectrum(folder / "noise_vbn.txt"), abs(found["unit_i1"] - unit) / 1e-3 / unit
+    track = ngspice.read_wrdata(folder / "track.txt")
+    response = track["track_re"] + 1j * track["track_im"]
+    if not np.all(np.isfinite(response)) or response[0] == 0:
+        raise MeasurementError("the load bias does not follow vbn in the ac run")
+    return (spectrum(folder / "noise_vbn.txt"), abs(found["unit_i1"] - unit) / 1e-3 / unit,
+            (track["frequency"], response / response[0]))
 
 
 def spectrum(path):
@@ -268,10 +305,11 @@ def estimate(corner, params, folder):
     loop = (params["icp"], kvco, params["R"], params["C1"], params["C2"], params["N"])
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         ring_isf = isf(corner, band, vctrl, folder / "isf", pool)
-        bands = [pool.submit(ring.frequency, corner, b, [vctrl], folder / f"band{b}") for b in (band, band + 1)]
+        vload = float(np.mean(ring_isf["still"]["v(xring.vload)"][ring_isf["still"]["time"] > KICK_START]))
+        gains = current_gain(corner, band, params["fit"]["base"], vctrl, folder / "current", ring_isf["point"], vload,
+                             pool)
         node_job = pool.submit(node_noise, corner, band, vctrl, folder / "ring", ring_isf["still"], ring_isf["period"],
                                ring_isf["point"])
-        f_band, f_above = (job.result()[0] * 1e9 for job in bands)
         pump_job = pool.submit(pump_noise, corner, band, vctrl, folder / "pump")
         filter_job = pool.submit(filter_noise, corner, vctrl, folder / "filter")
         bias_job = pool.submit(bias_noise, corner, folder / "bias")
@@ -280,7 +318,7 @@ def estimate(corner, params, folder):
         pump_frequency, pump_psd = pump_job.result()
         filter_frequency, filter_psd = filter_job.result()
         bias_spectra, iref = bias_job.result()
-        vbn_spectrum, unit_gain = tail_job.result()
+        vbn_spectrum, unit_gain, tracking = tail_job.result()
 
     f0 = 1 / ring_isf["period"]
     offsets = OFFSETS
@@ -297,13 +335,16 @@ def estimate(corner, params, folder):
 
     # Bias: the tail current's relative noise (band dac at vbn, and the reference current) through the band
     # step's sensitivity, vmid against vctrl, and vswing with frequency taken as inverse to the load swing.
-    current_gain = (f_above / f_band - 1) * (params["fit"]["base"] + band)
+    # The replica moves the load bias with the band current only within its own loop's bandwidth, so the
+    # sensitivity runs from the band step's with the load free to the one with the load held.
+    follow = noise.tracking(offsets, *tracking)
+    current = gains[True] + (gains[False] - gains[True]) * follow
     swing = corner["vcc"] - ring_isf["point"]["vswing"]
     bias_parts = {
-        "dac": (current_gain * f0) ** 2 * unit_gain**2 * noise.at(offsets, *vbn_spectrum),
-        "iref": (current_gain * f0) ** 2 * noise.at(offsets, *bias_spectra["iref"]) / iref**2,
+        "dac": np.abs(current * f0) ** 2 * unit_gain**2 * noise.at(offsets, *vbn_spectrum),
+        "iref": np.abs(current * f0) ** 2 * noise.at(offsets, *bias_spectra["iref"]) / iref**2,
         "vmid": kvco**2 * noise.at(offsets, *bias_spectra["vmid"]),
-        "vswing": (f0 / swing) ** 2 * noise.at(offsets, *bias_spectra["vswing"]),
+        "vswing": (f0 / swing) ** 2 * np.abs(follow) ** 2 * noise.at(offsets, *bias_spectra["vswing"]),
     }
     bias_frequency = sum(bias_parts.values())
 
@@ -328,7 +369,7 @@ def estimate(corner, params, folder):
         "capacitance": capacitance,
         "amplitude": ring_isf["amplitude"],
         "white": floors,
-        "current_gain": current_gain,
+        "current_gain": gains,
         "unit_gain": unit_gain,
         "bias_parts": {name: noise.integrated_jitter(offsets, noise.frequency_to_phase(offsets, psd) * to_oscillator, f0)
                        for name, psd in bias_parts.items()},

@@ -186,6 +186,19 @@ def ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white, flicke
     return nodes * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
 
 
+def tracking(offsets, frequency, response):
+    """A complex response at offsets, interpolated in magnitude (log) and phase (linear) against log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
+        raise MeasurementError("a response needs one value for each frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))) or np.any(response == 0):
+        raise MeasurementError("NaN, infinity or zero in a response")
+    magnitude = at(offsets, frequency, np.abs(response))
+    phase = np.interp(np.log(offsets), np.log(frequency), np.unwrap(np.angle(response)))
+    return magnitude * np.exp(1j * phase)
+
+
 def frequency_to_phase(offsets, frequency_psd):
     """Phase spectrum (rad^2/Hz) of a frequency noise (Hz^2/Hz)."""
     offsets = np.asarray(offsets, dtype=float)

@@ -176,3 +176,15 @@ def test_phase_noise_plot(tmp_path):
         plots.phase_noise(offsets, spectra, {"ring": 1.5}, tmp_path / "bad.png")
     with pytest.raises(ValueError):
         plots.phase_noise(offsets, {"ring": spectra["ring"][:5]}, {"ring": 1.5}, tmp_path / "bad.png")
+
+
+def test_tracking_interpolates_a_first_order_response():
+    frequency = np.logspace(3, 9, 61)
+    response = 1 / (1 + 1j * frequency / 1e6)
+    offsets = np.array([1e4, 1e6, 3e7])
+    result = noise.tracking(offsets, frequency, response)
+    assert result == pytest.approx(1 / (1 + 1j * offsets / 1e6), rel=1e-2)
+    with pytest.raises(MeasurementError):
+        noise.tracking(offsets, frequency, np.where(frequency > 1e8, 0, response))
+    with pytest.raises(MeasurementError):
+        noise.tracking(offsets, frequency[:10], response)
