@@ -16,7 +16,6 @@ import ring  # noqa: E402
 BENCHES = pathlib.Path(__file__).resolve().parent
 F_OUT = 2.5e9
 F_REF = 156.25e6
-VMID = 1.4
 
 # kicks: one every KICK_CYCLES ring cycles, each a little later in the cycle than the one before
 KICKS = 20
@@ -38,10 +37,6 @@ OFFSETS = np.logspace(4, np.log10(40e6), 73)
 # The pfd, the divider chain and the reference buffer have no noise run of their own yet, so each is given a
 # stated floor of L(f), referred to the reference.
 FLOORS = {"pfd": -150.0, "divider": -150.0, "reference": -150.0}
-
-
-def log(*text):
-    print(*text, file=sys.stderr, flush=True)
 
 
 def kick_times(period):
@@ -109,7 +104,7 @@ def isf_runs(corner, band, vctrl, folder, pool):
 
 
 def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
-    """Relative change of frequency for a relative change of band current, from the lock band and the next,
+    """Relative change of frequency for a relative change of band current, from the lock band and its neighbour,
     with the load bias free (the replica following, as at low offsets) and held at the lock band's level (as
     above the replica loop's bandwidth)."""
     folder = pathlib.Path(folder)
@@ -117,21 +112,24 @@ def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
     kitcells = ring.kit_file(corner, folder)
     stop = GAIN_START + GAIN_MEASURE
     silent = f"0 0 {stop:.4e} 0"
-    cases = {(b, held): (b, f"vhold_vload xring.vload 0 {vload:.6f}" if held else "")
-             for b in (band, band + 1) for held in (False, True)}
-    jobs = {key: pool.submit(ngspice.run, ring_deck(corner, b, vctrl, kitcells, point, silent, stop,
-                                                    "v(xring.s0p) v(xring.s0n)", holds),
-                             folder / f"band{b}{'_held' if key[1] else ''}", "ring")
-            for key, (b, holds) in cases.items()}
+    neighbour = band + 1 if band < 63 else band - 1
+    cases = [(b, held) for b in (band, neighbour) for held in (False, True)]
+    jobs = {}
+    for b, held in cases:
+        holds = f"vhold_vload xring.vload 0 {vload:.6f}" if held else ""
+        deck = ring_deck(corner, b, vctrl, kitcells, point, silent, stop, "v(xring.s0p) v(xring.s0n)", holds)
+        jobs[b, held] = pool.submit(ngspice.run, deck, folder / f"band{b}{'_held' if held else ''}", "ring")
     frequency = {}
-    for key, job in jobs.items():
+    for (b, held), job in jobs.items():
         job.result()
-        wave = ngspice.read_wrdata(folder / f"band{key[0]}{'_held' if key[1] else ''}" / "ring.dat")
+        wave = ngspice.read_wrdata(folder / f"band{b}{'_held' if held else ''}" / "ring.dat")
+        if wave["time"][-1] < stop * (1 - 1e-4):
+            raise ngspice.SimulationError(f"the band {b} ring run ends at {wave['time'][-1]:.4g} s of {stop:.4g} s")
         inside = wave["time"] >= GAIN_START
-        frequency[key] = measure_ac.edge_frequency(wave["time"][inside],
-                                                   (wave["v(xring.s0p)"] - wave["v(xring.s0n)"])[inside])
-    units = base + band
-    return {held: (frequency[band + 1, held] / frequency[band, held] - 1) * units for held in (False, True)}
+        frequency[b, held] = measure_ac.edge_frequency(wave["time"][inside],
+                                                       (wave["v(xring.s0p)"] - wave["v(xring.s0n)"])[inside])
+    share = (neighbour - band) / (base + band)
+    return {held: (frequency[neighbour, held] / frequency[band, held] - 1) / share for held in (False, True)}
 
 
 def isf(corner, band, vctrl, folder, pool):
