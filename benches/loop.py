@@ -769,8 +769,9 @@ def jitter_figures(corner, params, folder):
         + ", ".join(f"{name} {level:g} dBc/Hz" for name, level in noise_runs.FLOORS.items()))
     log("bias jitter by source: " + ", ".join(f"{name} {value * 1e12:.2f} ps"
                                                for name, value in details["bias_parts"].items()))
+    log(f"frequency a volt of the load bias {details['load_gain'] / 1e9:.3f} GHz/V")
     source = (f"an estimate at {corner['name']} from the ring's impulse sensitivity and .noise of its nodes and of "
-              "the pump, filter, bias and band dac, closed through the model, 10 kHz to 40 MHz")
+              "the replica, pump, filter, bias and band dac, closed through the model, 10 kHz to 40 MHz")
     figure("jitter_ps", total, source)
     for name, value in jitters.items():
         origin = "a stated floor, not simulated" if name in noise_runs.FLOORS else source

@@ -27,6 +27,7 @@ KICK_FLAT = 4e-12
 ISF_STEP = 3e-12
 GAIN_START = 1.1e-9
 GAIN_MEASURE = 2e-9
+LOAD_STEP = 5e-3
 
 STAGE_NODES = [f"xring.s{k}{side}" for k in range(4) for side in "pn"]
 BIAS_POINTS = 8
@@ -106,30 +107,33 @@ def isf_runs(corner, band, vctrl, folder, pool):
 def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
     """Relative change of frequency for a relative change of band current, from the lock band and its neighbour,
     with the load bias free (the replica following, as at low offsets) and held at the lock band's level (as
-    above the replica loop's bandwidth)."""
+    above the replica loop's bandwidth), and the change of frequency a volt of the load bias (Hz/V)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = ring.kit_file(corner, folder)
     stop = GAIN_START + GAIN_MEASURE
     silent = f"0 0 {stop:.4e} 0"
     neighbour = band + 1 if band < 63 else band - 1
-    cases = [(b, held) for b in (band, neighbour) for held in (False, True)]
+    loads = {"free": None, "held": vload, "raised": vload + LOAD_STEP}
+    cases = [(band, name) for name in loads] + [(neighbour, name) for name in ("free", "held")]
     jobs = {}
-    for b, held in cases:
-        holds = f"vhold_vload xring.vload 0 {vload:.6f}" if held else ""
+    for b, name in cases:
+        holds = f"vhold_vload xring.vload 0 {loads[name]:.6f}" if loads[name] is not None else ""
         deck = ring_deck(corner, b, vctrl, kitcells, point, silent, stop, "v(xring.s0p) v(xring.s0n)", holds)
-        jobs[b, held] = pool.submit(ngspice.run, deck, folder / f"band{b}{'_held' if held else ''}", "ring")
+        jobs[b, name] = pool.submit(ngspice.run, deck, folder / f"band{b}_{name}", "ring")
     frequency = {}
-    for (b, held), job in jobs.items():
+    for (b, name), job in jobs.items():
         job.result()
-        wave = ngspice.read_wrdata(folder / f"band{b}{'_held' if held else ''}" / "ring.dat")
+        wave = ngspice.read_wrdata(folder / f"band{b}_{name}" / "ring.dat")
         if wave["time"][-1] < stop * (1 - 1e-4):
             raise ngspice.SimulationError(f"the band {b} ring run ends at {wave['time'][-1]:.4g} s of {stop:.4g} s")
         inside = wave["time"] >= GAIN_START
-        frequency[b, held] = measure_ac.edge_frequency(wave["time"][inside],
+        frequency[b, name] = measure_ac.edge_frequency(wave["time"][inside],
                                                        (wave["v(xring.s0p)"] - wave["v(xring.s0n)"])[inside])
     share = (neighbour - band) / (base + band)
-    return {held: (frequency[neighbour, held] / frequency[band, held] - 1) / share for held in (False, True)}
+    gains = {held: (frequency[neighbour, name] / frequency[band, name] - 1) / share
+             for held, name in ((False, "free"), (True, "held"))}
+    return gains, (frequency[band, "raised"] - frequency[band, "held"]) / LOAD_STEP
 
 
 def isf(corner, band, vctrl, folder, pool):
@@ -153,7 +157,7 @@ def bias_phases():
 
 
 def held_points(still, period):
-    """Stage output voltages at BIAS_POINTS phases of the last whole cycle, and the mean tail bias."""
+    """Stage output voltages at BIAS_POINTS phases of the last whole cycle, and the mean tail and load bias."""
     t = still["time"]
     rising = measure.edge_times(t, still["v(xring.s0p)"] - still["v(xring.s0n)"], 0.0, rising=True)
     if rising.size < 3:
@@ -162,7 +166,7 @@ def held_points(still, period):
     times = start + bias_phases() / (2 * np.pi) * period
     points = [{node: float(np.interp(time, t, still[f"v({node})"])) for node in STAGE_NODES} for time in times]
     last = t >= rising[-3]
-    return points, float(np.mean(still["v(xring.vbn)"][last]))
+    return points, float(np.mean(still["v(xring.vbn)"][last])), float(np.mean(still["v(xring.vload)"][last]))
 
 
 def op_deck(corner, band, vctrl, folder, point, holds, analyses):
@@ -184,15 +188,15 @@ def op_deck(corner, band, vctrl, folder, point, holds, analyses):
 
 
 def node_noise(corner, band, vctrl, folder, still, period, point):
-    """Current noise (A^2/Hz) into s0p with every stage output and the tail bias held, at each of BIAS_POINTS
-    points of the cycle, and the node's capacitance at the ring frequency, the mean over those points."""
+    """Current noise (A^2/Hz) into s0p with every stage output, the tail bias and the load bias held, at each of
+    BIAS_POINTS points of the cycle, and the node's capacitance at the ring frequency, the mean over those points."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     frequency = 1 / period
-    points, vbn = held_points(still, period)
+    points, vbn, vload = held_points(still, period)
     holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {points[0][node]:.6f}" + (" ac 1" if node.endswith("s0p") else "")
              for node in STAGE_NODES]
-    holds.append(f"vhold_vbn xring.vbn 0 dc {vbn:.6f}")
+    holds += [f"vhold_vbn xring.vbn 0 dc {vbn:.6f}", f"vhold_vload xring.vload 0 dc {vload:.6f}"]
     analyses = []
     for k, values in enumerate(points):
         analyses += [f"alter vhold_{node.split('.')[1]} dc = {value:.6f}" for node, value in values.items()]
@@ -241,6 +245,22 @@ def tail_bias_noise(corner, band, vctrl, folder, point):
         raise MeasurementError("the load bias does not follow vbn in the ac run")
     return (spectrum(folder / "noise_vbn.txt"), abs(found["unit_i1"] - unit) / 1e-3 / unit,
             (track["frequency"], response / response[0]))
+
+
+def load_bias_noise(corner, band, vctrl, folder, point, still, period):
+    """Voltage noise (V^2/Hz) of vload from the replica's own devices, with the stage outputs held balanced and the
+    tail bias held, so that the band dac's share stays with the bias."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _, vbn, _ = held_points(still, period)
+    level = corner["vcc"] - ring.BALANCED_BELOW_VCC
+    holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" for node in STAGE_NODES]
+    holds += [f"vhold_vbn xring.vbn 0 dc {vbn:.6f} ac 1"]
+    analyses = [f"noise v(xring.vload) vhold_vbn {NOISE_SWEEP}", "setplot previous",
+                "wrdata noise_vload.txt onoise_spectrum"]
+    ngspice.run(op_deck(corner, band, vctrl, folder, point, holds, analyses), folder, "noise_vload",
+                fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    return spectrum(folder / "noise_vload.txt")
 
 
 def spectrum(path):
@@ -304,19 +324,22 @@ def estimate(corner, params, folder):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         ring_isf = isf(corner, band, vctrl, folder / "isf", pool)
         vload = float(np.mean(ring_isf["still"]["v(xring.vload)"][ring_isf["still"]["time"] > KICK_START]))
-        gains = current_gain(corner, band, params["fit"]["base"], vctrl, folder / "current", ring_isf["point"], vload,
-                             pool)
+        gains, load_gain = current_gain(corner, band, params["fit"]["base"], vctrl, folder / "current",
+                                        ring_isf["point"], vload, pool)
         node_job = pool.submit(node_noise, corner, band, vctrl, folder / "ring", ring_isf["still"], ring_isf["period"],
                                ring_isf["point"])
         pump_job = pool.submit(pump_noise, corner, band, vctrl, folder / "pump")
         filter_job = pool.submit(filter_noise, corner, vctrl, folder / "filter")
         bias_job = pool.submit(bias_noise, corner, folder / "bias")
         tail_job = pool.submit(tail_bias_noise, corner, band, vctrl, folder / "tail", ring_isf["point"])
+        load_job = pool.submit(load_bias_noise, corner, band, vctrl, folder / "load", ring_isf["point"],
+                               ring_isf["still"], ring_isf["period"])
         node_frequency, node_psd, capacitance = node_job.result()
         pump_frequency, pump_psd = pump_job.result()
         filter_frequency, filter_psd = filter_job.result()
         bias_spectra, iref = bias_job.result()
         vbn_spectrum, unit_gain, tracking = tail_job.result()
+        vload_spectrum = load_job.result()
 
     f0 = 1 / ring_isf["period"]
     offsets = OFFSETS
@@ -328,8 +351,12 @@ def estimate(corner, params, folder):
         floor, excess = noise.split_spectrum(node_frequency, row, WHITE_FROM)
         floors.append(floor)
         flicker.append(noise.at(offsets, node_frequency, np.maximum(excess, 1e-300)))
-    ring_open = noise.ring_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"], bias_phases(),
-                                       np.array(floors), np.array(flicker), len(STAGE_NODES))
+    nodes_open = noise.ring_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"], bias_phases(),
+                                        np.array(floors), np.array(flicker), len(STAGE_NODES))
+
+    # The replica's own noise moves every load at once, so it enters as frequency noise through vload and not
+    # node by node.
+    replica_open = noise.frequency_to_phase(offsets, load_gain**2 * noise.at(offsets, *vload_spectrum))
 
     # Bias: the tail current's relative noise (band dac at vbn, and the reference current) through the band
     # step's sensitivity, vmid against vctrl, and vswing with frequency taken as inverse to the load swing.
@@ -348,7 +375,8 @@ def estimate(corner, params, folder):
 
     on_time = pump_on_time(folder.parent / "pump", corner["vdd"])
     opened = {
-        "ring": ring_open,
+        "ring": nodes_open,
+        "replica": replica_open,
         "bias": noise.frequency_to_phase(offsets, bias_frequency),
         "filter": noise.frequency_to_phase(offsets, kvco**2 * noise.at(offsets, filter_frequency, filter_psd)),
     }
@@ -368,6 +396,7 @@ def estimate(corner, params, folder):
         "amplitude": ring_isf["amplitude"],
         "white": floors,
         "current_gain": gains,
+        "load_gain": load_gain,
         "unit_gain": unit_gain,
         "bias_parts": {name: noise.integrated_jitter(offsets, noise.frequency_to_phase(offsets, psd) * to_oscillator, f0)
                        for name, psd in bias_parts.items()},
