@@ -722,7 +722,7 @@ def main():
     params = loop_parameters(corner, folder)
     model_figures(corner, params)
     if which == "model" and corner["name"] == JITTER_CORNER:
-        jitter_figures(corner, params, folder / "noise")
+        jitter_figures(corner, params, folder)
     if which == "full":
         stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
         full_loop(corner, params, folder / "full_loop", stop)
@@ -754,7 +754,7 @@ LOOP_POWER_TT = 27.9e-3
 
 
 def jitter_figures(corner, params, folder):
-    offsets, spectra, details = noise_runs.estimate(corner, params, folder)
+    offsets, spectra, details = noise_runs.estimate(corner, params, folder / "noise", folder / "pump")
     f0 = details["f0"]
     jitters = {name: noise.integrated_jitter(offsets, psd, f0) * 1e12 for name, psd in spectra.items()}
     total = noise.integrated_jitter(offsets, sum(spectra.values()), f0) * 1e12
@@ -779,7 +779,7 @@ def jitter_figures(corner, params, folder):
     figure("fom_db", noise.fom_db(total * 1e-12, LOOP_POWER_TT),
            f"the jitter estimate with the loop bench's {LOOP_POWER_TT * 1e3:g} mW at tt, the model bench having no "
            "power of its own")
-    plots.phase_noise(offsets, spectra, jitters, folder / "phase_noise.png",
+    plots.phase_noise(offsets, spectra, jitters, folder / "noise" / "phase_noise.png",
                       f"{corner['name']}, estimate, {total:.2f} ps rms from 10 kHz to 40 MHz")
 
 

@@ -316,8 +316,11 @@ def pump_on_time(folder, vdd):
     return float(np.mean(widths))
 
 
-def estimate(corner, params, folder):
-    """Output phase spectrum of every source over OFFSETS, closed-loop, with the figures behind each."""
+def estimate(corner, params, folder, ladder_folder):
+    """Output phase spectrum of every source over OFFSETS, closed-loop, with the figures behind each.
+
+    ladder_folder holds the pump ladder run that gave the model its Icp, whose pulse widths set the pump's
+    on-time."""
     folder = pathlib.Path(folder)
     band, vctrl, kvco = params["band"], params["v_lock"], params["kvco"][1]
     loop = (params["icp"], kvco, params["R"], params["C1"], params["C2"], params["N"])
@@ -345,7 +348,7 @@ def estimate(corner, params, folder):
     offsets = OFFSETS
     to_reference, to_oscillator = noise.shaping(offsets, *loop)
 
-    # ring: white floor from 100 MHz up, flicker above it through the mean of the sensitivity
+    # ring nodes, white floor from 100 MHz up and flicker above it
     floors, flicker = [], []
     for row in node_psd:
         floor, excess = noise.split_spectrum(node_frequency, row, WHITE_FROM)
@@ -358,10 +361,9 @@ def estimate(corner, params, folder):
     # node by node.
     replica_open = noise.frequency_to_phase(offsets, load_gain**2 * noise.at(offsets, *vload_spectrum))
 
-    # Bias: the tail current's relative noise (band dac at vbn, and the reference current) through the band
-    # step's sensitivity, vmid against vctrl, and vswing with frequency taken as inverse to the load swing.
-    # The replica moves the load bias with the band current only within its own loop's bandwidth, so the
-    # sensitivity runs from the band step's with the load free to the one with the load held.
+    # The tail current's noise enters through the band step's sensitivity, which runs from its value with the
+    # load bias free to the one with it held as the replica stops following vbn. vmid enters against vctrl, and
+    # vswing through the same replica response with frequency taken as inverse to the load swing.
     follow = noise.tracking(offsets, *tracking)
     current = gains[True] + (gains[False] - gains[True]) * follow
     swing = corner["vcc"] - ring_isf["point"]["vswing"]
@@ -373,7 +375,7 @@ def estimate(corner, params, folder):
     }
     bias_frequency = sum(bias_parts.values())
 
-    on_time = pump_on_time(folder.parent / "pump", corner["vdd"])
+    on_time = pump_on_time(ladder_folder, corner["vdd"])
     opened = {
         "ring": nodes_open,
         "replica": replica_open,
