@@ -102,8 +102,7 @@ def cycle_mean(phase, values):
     phase, values = phase[order], values[order]
     closed = np.append(phase, phase[0] + 2 * np.pi)
     wrapped = np.concatenate((values, values[:1]), axis=0)
-    return np.trapezoid(wrapped, closed, axis=0) / (2 * np.pi) if values.ndim == 1 else \
-        np.trapezoid(wrapped, closed[:, None], axis=0) / (2 * np.pi)
+    return np.trapezoid(wrapped, closed, axis=0) / (2 * np.pi)
 
 
 def isf_figures(phase, gamma):
