@@ -1,0 +1,71 @@
+Jitter over the specification's limit
+=====================================
+
+What was seen
+-------------
+
+The model bench's jitter estimate at tt is 24.22 ps against the specification's 5 ps (stretch 3.5 ps). The architecture's budget (section Budgets) is 2 ps for the ring, 0.4 ps for the bias, its filtered references and the replica bias, and 0.3 ps for the loop components. The loop components meet theirs (pump 0.31 ps, filter 0.16 ps, three stated floors of 0.10 ps). The replica takes 19.77 ps, the bias 12.78 ps and the ring's own nodes 5.67 ps. The method is in doc/failures/model-jitter-estimate.rst.
+
+Cause
+-----
+
+Frequency follows both the tail current (0.90 times a relative change of band current) and the load bias (-6.94 GHz/V of vload), so the noise of the circuits that set them is frequency noise. The bias block filters the gates of its output mirrors below 40 kHz, but neither the devices after those filters nor the replica are filtered. The parts below come from run build/jitter/m2. The leading devices come from ngspice's per-device noise summary at 1 MHz on that run's noise decks (scratch runs in build/jitter/contrib2), and they add in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - noise at 1 MHz
+     - leading devices at 1 MHz
+     - jitter
+   * - replica at vload (ring_replica)
+     - 67 nV/rtHz
+     - flicker of XML (lv pmos 3/0.13 um) 52 nV/rtHz, of the followers XF1 and XF2 21 nV/rtHz each, and XSR 14 nV/rtHz in all
+     - 19.77 ps
+   * - band dac at vbn (ring_dac, about 32 uA in XPM and XND), 0.6 pF of XCB against about 2.9 kohm of the diode
+     - 10.6 nV/rtHz, 1.1e-7 /rtHz of tail current
+     -
+     - 11.27 ps
+   * - iref_ring output device (XM20 in bias, 50 uA), after the filter on its gate
+     - 2.4 pA/rtHz, 4.7e-8 /rtHz of tail current
+     -
+     - 5.76 ps
+   * - vswing
+     -
+     -
+     - 1.65 ps
+   * - vmid through Kvco (48 kohm reference with its 2.4 MHz pole)
+     - 144 nV/rtHz
+     -
+     - 0.72 ps
+   * - ring nodes, vload and vbn held
+     - 26 pA/rtHz into each node, 9.4 pA/rtHz of it white
+     - flicker of the stage's load pmos XM1 (lv pmos 6/0.13 um) 24 pA/rtHz at the first bias point
+     - 5.67 ps (4.45 white, 3.51 flicker)
+
+A calculation on the same spectra (not a simulation of a changed circuit) shows what a first-order filter on the tail current's noise would leave of the dac and iref_ring shares together: 7.2 ps with its pole at 1 MHz, 2.5 ps at 100 kHz and 0.46 ps at 10 kHz. A filter between the dac's diode and the tails would add to the band-step time constant that the band search waits on (architecture, section Logic). The replica's noise reaches every load directly, so it needs less flicker noise in the replica itself (longer devices than 0.13 um) or a filter on vload well below the loop bandwidth.
+
+The ring's own nodes give -84.7 dBc/Hz of white phase noise at 1 MHz open loop, from a small qmax (14 fC, 114 mV amplitude on 123 fF) against about 9.4 pA/rtHz at each node, mostly collector shot noise. Their white share alone (4.45 ps) is over the ring's 2 ps budget.
+
+Fix
+---
+
+The fix lies in the ring and bias cells, which this note does not change: the tail current's noise filtered after the last mirror device (or carried by more current in the dac's diode), a replica and stage loads of longer devices or a filtered vload, and a larger swing on the ring's nodes.
+
+Attempts
+--------
+
+Both runs are of the same ring and bias. The second takes the replica's noise as a common frequency noise, where the first had counted it at every node as if uncorrelated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - result
+   * - 1
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/jitter/m1``, schematic
+     - jitter_ps 15.56 (ring with the replica inside 8.86, bias 12.78, pump 0.31, filter 0.16, floors 0.10 each), missed
+   * - 2
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/jitter/m2``, schematic
+     - jitter_ps 24.22 (replica 19.77, bias 12.78, ring 5.67, pump 0.31, filter 0.16, floors 0.10 each), missed
