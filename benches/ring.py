@@ -4,15 +4,18 @@ import pathlib
 import re
 import resource
 import sys
+import threading
+import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import measure_ac, measure_clock, ngspice, plots  # noqa: E402
+from solidquad import measure_ac, measure_clock, measure_ring, ngspice, plots  # noqa: E402
 from solidquad.measure_ac import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "ring.sp"
+LIMITS = ngspice.ROOT / "signoff" / "solidquad.limits.toml"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_4"]
 
 VMID = 1.4
@@ -23,18 +26,20 @@ TARGET_GHZ = 2.5
 # The operating point is solved with ring_en high, because the forced state of stage 0 stalls its
 # convergence. ring_en then falls for HOLD and the ring restarts from the kick. Each control voltage
 # is held for one window, the first after START and the others after SETTLE, and frequency is taken
-# from the differential ph0 over the last MEASURE of each window.
+# from the differential ph0 over the last MEASURE of each window. A step of vctrl overshoots the
+# frequency by up to 2% for about 1 ns, hence the long SETTLE. MEASURE holds three half periods at
+# 1.15 GHz. STEP is the whole deck's longest step, which moves frequency by 0.06% against 6 ps.
 HOLD = 0.2e-9
-START = 1.1e-9
-SETTLE = 0.4e-9
-MEASURE = 2.0e-9
+START = 1.4e-9
+SETTLE = 1.2e-9
+MEASURE = 1.3e-9
 EDGE = 30e-12
-STEP = 6e-12
+STEP = 8e-12
 
 # the ends and the pair around the major carry
 BANDS = [0, 1, 31, 32, 62, 63]
 
-# tuning curves, every eighth band
+# tuning curves, every eighth band and the top one, made by the curves command and not by the bench
 PLOT_BANDS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 PLOT_VCTRL = tuple(float(v) for v in np.round(np.linspace(VCTRL_RANGE[0], VCTRL_RANGE[1], 9), 3))
 
@@ -47,68 +52,78 @@ BALANCED_BELOW_VCC = 0.11
 
 DRIFT_TEMPS = (-40, 125)
 
-# Neither the bias cell nor out_buffer reaches an operating point inside the ring deck (NaN on every
-# node, even from a nodeset of both operating points merged). The bias cell is therefore solved alone
-# at the corner and temperature, and its reference current, vmid and vswing enter the ring deck as
-# sources (bias_point), while ph0 and ph2 carry the estimated loads in outputs().
-BIAS_CELL = True
-BUFFER_CELL = False
-
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NPN_MODELS = ("npn13g2",)
+
+BIAS_PINS = "iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2 iref_bufi iref_bufq iref_detect".split()
+
+# copies of each receiving block's reference, for the bias cell's operating point and for the pins whose
+# block is not in the deck
+RECEIVERS = {
+    "iref_ring": ["XRload_{pin} {pin} ref_{pin} 0 rppd w=1u l=18u",
+                  "XNload_{pin} ref_{pin} ref_{pin} 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p "
+                  "pd=1.32u ps=1.32u"],
+    "divider": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=4.5u"],
+    "converter": ["XNload_{pin} {pin} {pin} s_{pin} 0 sg13_lv_nmos w=0.7u l=1u ad=0.238p as=0.238p pd=2.08u ps=2.08u",
+                  "XRload_{pin} s_{pin} 0 0 rppd w=1u l=4u"],
+    "buffer": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=17u"],
+    "detector": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=14u"],
+}
+PIN_RECEIVERS = {
+    "iref_ring": "iref_ring", "iref_main0": "divider", "iref_main1": "divider", "iref_main2": "converter",
+    "iref_mode0": "divider", "iref_mode1": "divider", "iref_mode2": "converter", "iref_bufi": "buffer",
+    "iref_bufq": "buffer", "iref_detect": "detector",
+}
+# pins whose receiving block is part of the ring deck
+DECK_PINS = ("iref_ring", "iref_main0", "iref_mode0", "iref_bufi", "iref_bufq")
+RING_PINS = ("iref_ring", "iref_main0", "iref_mode0")
+
+TAPS = {"i": ("ph0p", "ph0n"), "q": ("ph2p", "ph2n")}
+TRIM = {"i": "vdd 0 0 0 0", "q": "vdd 0 0 0 0"}
+LANE_LOADS = 4
 
 
 def log(*parts):
     print(*parts, file=sys.stderr, flush=True)
 
 
-def is_stub(cells, name):
-    """True for a placeholder subcircuit, one that holds no device instance."""
-    return name not in cells or not cells[name]["instances"]
+def buffer_line(name, inp, inn):
+    """The out_buffer instance of one output, the only place that spells its ports."""
+    return f"X{name}buf {inp} {inn} {name}_p {name}_n {TRIM[name]} clk dc_{name} iref_buf{name} vcc vdd 0 out_buffer"
 
 
-# stand-in reference currents as multiples of the 80 uA Vbe/R current
-STANDIN_PINS = {"iref_ring": 0.625, "iref_main0": 1, "iref_mode0": 1, "iref_bufi": 0.5, "iref_bufq": 0.5}
+def outputs():
+    """Both out_buffers with their lane loads: four sg13g2_inv_4 inputs and 50 fF of wire on every output."""
+    lines = ["rclk clk 0 1k"]
+    for name, (inp, inn) in TAPS.items():
+        lines.append(buffer_line(name, inp, inn))
+        for side in ("p", "n"):
+            lines += [f"Xload_{name}{side}{k} lane_{name}{side}{k} {name}_{side} vlane 0 sg13g2_inv_4"
+                      for k in range(LANE_LOADS)]
+            lines.append(f"XCw_{name}{side} {name}_{side} 0 cparasitic c=50f")
+    return "\n".join(lines)
 
-# The stand-in's diode stalls the operating point in a few bands unless it is given a starting
-# voltage (None for no nodeset).
-STANDIN_STARTS = (None, 0.95, 0.75)
+
+def receivers(pins):
+    return [line.format(pin=pin) for pin in pins for line in RECEIVERS[PIN_RECEIVERS[pin]]]
 
 
-def bias(use_cell, pins=tuple(STANDIN_PINS), start=STANDIN_STARTS[0]):
-    """The Vbe/R stand-in that the cell bench still runs from; the ring bench takes bias_point()."""
-    if use_cell:
-        raise ngspice.SimulationError("the bias cell enters the ring deck through bias_point()")
-
-    # A Vbe/R current from a diode-connected npn13G2 across an rppd resistor is mirrored into each
-    # reference pin, and the same current across a second rppd sets the swing, as the bias block does.
+def bias_cell(pins=DECK_PINS):
+    """The bias cell, with the pins whose block is not in the deck on copies of its reference."""
     return "\n".join([
-        "Rfeed vcc vbe 15k",
-        "XQvbe vbe vbe 0 0 npn13G2 Nx=1",
-        *([f".nodeset v(vbe)={start:g} v(rvbe)={start:g}"] if start is not None else []),
-        "vsense vbe rvbe 0",
-        "XRvbe rvbe 0 0 rppd w=1u l=41u",
-        *[f"F{pin} vcc {pin} vsense {STANDIN_PINS[pin]:g}" for pin in pins],
-        "Fswing vswing 0 vsense 0.625",
-        "XRswing vcc vswing 0 rppd w=1u l=22.8u",
-        "Cswing vswing 0 1p",
-        "vvmid vmid 0 1.4",
+        f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias",
+        *receivers([pin for pin in BIAS_PINS if pin not in pins]),
     ])
 
 
-def outputs(use_cell):
-    if not use_cell:
-        return "\n".join(
-            f"XC{tap} {tap} 0 cparasitic c=30f ; estimated buffer input and wire" for tap in ["ph0p", "ph0n", "ph2p", "ph2n"]
-        )
-    lines = ["vclk clk 0 pulse(0 {vdd} 1n 50p 50p 6.35n 12.8n)"]
-    for name, inp, inn in (("i", "ph0p", "ph0n"), ("q", "ph2p", "ph2n")):
-        lines.append(f"X{name}buf {inp} {inn} {name}_p {name}_n vdd 0 0 0 0 clk dc_{name} iref_buf{name} vcc vdd 0 out_buffer")
-        for side in ("p", "n"):
-            for k in range(4):
-                lines.append(f"X{name}{side}load{k} {name}{side}y{k} {name}_{side} vdd 0 sg13g2_inv_4")
-            lines.append(f"XC{name}{side} {name}_{side} 0 cparasitic c=50f")
-    return "\n".join(lines)
+def bias_sources(point, pins):
+    """The bias cell's pins as sources at its own operating point, for the groups solved without it."""
+    currents = point["currents"]
+    return "\n".join([
+        *[f"I{pin} vcc {pin} dc {currents[pin]:.6g}" for pin in pins],
+        f"Vvmid vmid 0 {point['vmid']:.6f}",
+        f"Vvswing vswing 0 {point['vswing']:.6f}",
+    ])
 
 
 def subcircuits(text):
@@ -182,105 +197,183 @@ TAIL_NODES = [f"xring.xt{k}.sa" for k in range(4)]
 
 SHUNTS = ("1e12", "1e9")
 
+# The ring's operating point does not converge from zero at every band, so its group starts from the balanced
+# state. Emitters are set with the bases so that no npn13G2 starts with Vbe near vcc.
+RING_NODESET = """\
+.nodeset v(xring.s0p)={vcc-0.11} v(xring.s0n)={vcc-0.11} v(xring.s1p)={vcc-0.11} v(xring.s1n)={vcc-0.11}
++ v(xring.s2p)={vcc-0.11} v(xring.s2n)={vcc-0.11} v(xring.s3p)={vcc-0.11} v(xring.s3n)={vcc-0.11}
++ v(xring.vload)={vcc-0.9} v(xring.vbn)=0.38 v(xring.xd.dfold)={vcc-1.0} v(xring.xd.gref)=0.61
++ v(xring.xr.rep)={vcc-0.32} v(xring.xr.oa)={vcc-0.56} v(xring.xr.lrep)={vcc-1.3} v(xring.xr.lsw)={vcc-1.3}
++ v(xring.xr.eo)=0.4 v(xring.xr.er)={vcc-0.85} v(xring.xm.e)={vcc-0.85}
++ v(xring.im0)={vcc-0.9} v(xring.im1)={vcc-0.9} v(xring.im2)={vcc-0.9} v(xring.im3)={vcc-0.9}
++ v(xring.ia0)={vcc-0.9} v(xring.ia1)={vcc-0.9} v(xring.ia2)={vcc-0.9} v(xring.ia3)={vcc-0.9}
++ v(xring.xp0.e)={vcc-0.95} v(xring.xp1.e)={vcc-0.95} v(xring.xp2.e)={vcc-0.95} v(xring.xp3.e)={vcc-0.95}
++ v(xring.xpc.nfold)={vcc-0.9} v(xring.xpc.ni)=0.5 v(xring.xt0.sa)=0.4 v(xring.xt1.sa)=0.4 v(xring.xt2.sa)=0.4
++ v(xring.xt3.sa)=0.4 v(xring.xt0.sm)=0.6 v(xring.xt1.sm)=0.6 v(xring.xt2.sm)=0.6 v(xring.xt3.sm)=0.6
+.nodeset v(iref_ring)=0.88 v(iref_main0)=0.88 v(iref_mode0)=0.88 v(icp)=1.0 v(icp_pin)=1.0
+"""
+
+# nets held by sources, and the drive nets of the output group, which take no starting value
+HELD_NETS = re.compile(r"0|vcc|vcc_ring|vdd|vlane|vctrl|band\d|enable|drive_\w+")
+
+OP_LINES = "op\nprint all > {solution}"
+
+
+def op_deck(title, corner, kitcells, body, solution):
+    return "\n".join([
+        title,
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {kitcells}",
+        "vbench vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "vlane vlane 0 {vdd}",
+        body,
+        ".options method=trap",
+        ".control",
+        OP_LINES.format(solution=solution),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def solution(folder, name):
+    """Node voltages and source currents of an operating point written by print all."""
+    path = pathlib.Path(folder) / name
+    voltages = ngspice.operating_point(path)
+    currents = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        key = key.strip().lower()
+        if key.endswith("#branch"):
+            currents[key[: -len("#branch")]] = float(value)
+    return voltages, currents
+
+
+_points = {}
+_points_lock = threading.Lock()
+
+
+def cached(key, solve):
+    """Operating points of a group that every run of one corner and temperature shares."""
+    with _points_lock:
+        if key not in _points:
+            _points[key] = solve()
+        return _points[key]
+
+
+def bias_point(corner, folder, kitcells):
+    """The bias cell alone, every pin behind a current sense on a copy of its receiver's reference.
+
+    Returns its node voltages, the pin currents (A), vmid and vswing (V).
+    """
+    def solve():
+        lines = [f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias"]
+        for pin in BIAS_PINS:
+            lines.append(f"vsense_{pin} {pin} load_{pin} 0")
+            lines += [line.format(pin=f"load_{pin}") for line in RECEIVERS[PIN_RECEIVERS[pin]]]
+        ngspice.run(op_deck("* solidquad bias alone, ring bench start", corner, kitcells, "\n".join(lines),
+                            "bias_op.txt"), folder, "bias_op")
+        voltages, currents = solution(folder, "bias_op.txt")
+        missing = [pin for pin in BIAS_PINS if f"vsense_{pin}" not in currents]
+        if missing or "vmid" not in voltages or "vswing" not in voltages:
+            raise ngspice.SimulationError(f"the bias operating point lacks {missing or 'vmid or vswing'}")
+        state = {name: value for name, value in voltages.items() if "load_" not in name}
+        return {"state": state, "currents": {pin: currents[f"vsense_{pin}"] for pin in BIAS_PINS},
+                "vmid": voltages["vmid"], "vswing": voltages["vswing"]}
+
+    return cached((str(corner["header"]), "bias"), solve)
+
+
+def output_point(corner, folder, kitcells, point):
+    """Both out_buffers with their lane loads, the taps driven apart.
+
+    The buffers' self-biased chains and duty integrators have no operating point that Newton finds with
+    balanced inputs, so each tap is driven through a CML load, one side at vcc and the other 0.3 V below.
+    """
+    def solve():
+        lines = [f"I{pin} vcc {pin} dc {point['currents'][pin]:.6g}" for pin in ("iref_bufi", "iref_bufq")]
+        for inp, inn in TAPS.values():
+            for tap, level in ((inp, "{vcc}"), (inn, "{vcc-0.3}")):
+                lines += [f"vdrive_{tap} drive_{tap} 0 {level}", f"rdrive_{tap} drive_{tap} {tap} 300"]
+        lines.append(outputs())
+        ngspice.run(op_deck("* solidquad output buffers, ring bench start", corner, kitcells, "\n".join(lines),
+                            "outputs_op.txt"), folder, "outputs_op")
+        return solution(folder, "outputs_op.txt")[0]
+
+    return cached((str(corner["header"]), "outputs"), solve)
+
+
+def band_bits(corner, band):
+    return {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
+
 
 def deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder, enable=None, bits=None, maxstep=STEP,
-              shunt=SHUNTS[0]):
-    """The ring bench deck for one band (or band waveforms in bits) and vctrl values."""
-    cells = subcircuits(corner["netlist"].read_text())
-    use_bias = BIAS_CELL and not is_stub(cells, "bias")
-    use_buffer = BUFFER_CELL and not is_stub(cells, "out_buffer")
-    if bits is None:
-        bits = {f"band{k}": corner["vdd"] if (int(band) >> k) & 1 else 0 for k in range(6)}
-    if use_bias:
-        supply = bias_sources(bias_point(corner, folder))
+              shunt=SHUNTS[0], group=False):
+    """The ring bench deck for one band (or band waveforms in bits) and vctrl values, or with group set its
+    ring group alone on the bias cell's operating point."""
+    point = bias_point(corner, folder, kitcells)
+    if group:
+        parts = {"bias": bias_sources(point, RING_PINS), "outputs": "", "start": RING_NODESET,
+                 "analysis": OP_LINES.format(solution="ring_op.txt")}
     else:
-        supply = bias(False, ["iref_ring", "iref_main0", "iref_mode0"])
+        parts = {"bias": bias_cell(), "outputs": outputs(), "start": ".include ring_start.sp",
+                 "analysis": f"tran {STEP:.3g} {stop:.5g} 0 {maxstep:.3g}\nwrdata ring.dat {vectors}"}
     return ngspice.render(TEMPLATE, {
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": kitcells,
         "enable": enable or f"pulse({{vdd}} 0 20p 30p 30p {HOLD:.3g} 1)",
         "vctrl": vctrl_pwl(vctrl_values),
-        **bits,
-        "bias": supply,
-        "outputs": outputs(use_buffer),
-        "step": f"{STEP:.3g}",
-        "maxstep": f"{maxstep:.3g}",
+        **(bits or band_bits(corner, band)),
         "rshunt": shunt,
-        "stop": f"{stop:.5g}",
-        "data": "ring.dat",
-        "vectors": vectors,
-    }), use_bias, use_buffer
+        **parts,
+    })
 
 
-BIAS_PINS = "iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode2 iref_bufi iref_bufq iref_detect".split()
-
-# the ring's reference diode, the dividers' and the rest on small diodes
-BIAS_LOADS = {
-    "iref_ring": ["XRload iref_ring_s ring_ref 0 rppd w=1u l=18u",
-                  "XNload ring_ref ring_ref 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u"],
-}
-
-
-def bias_point(corner, folder):
-    """Currents of iref_ring, iref_main0 and iref_mode0 (A) and the voltages vmid and vswing (V)
-    of the bias cell alone at the corner, with iref_ring on a copy of the ring's reference."""
-    lines = [
-        "* solidquad bias alone for the ring bench",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        "vcc vcc 0 {vcc}",
-        f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias",
-    ]
-    for pin in BIAS_PINS:
-        lines.append(f"vs_{pin} {pin} {pin}_s 0")
-        lines += BIAS_LOADS.get(pin, [f"XN{pin} {pin}_s {pin}_s 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"])
-    lines += [".control", "op", "print i(vs_iref_ring) i(vs_iref_main0) i(vs_iref_mode0) v(vmid) v(vswing)", ".endc", ".end"]
-    text = ngspice.run("\n".join(lines) + "\n", folder, "bias_op")
-    found = {name.lower(): float(value) for name, value in
-             re.findall(r"^\s*([iv]\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
-    names = {"iref_ring": "i(vs_iref_ring)", "iref_main0": "i(vs_iref_main0)", "iref_mode0": "i(vs_iref_mode0)",
-             "vmid": "v(vmid)", "vswing": "v(vswing)"}
-    missing = [key for key in names.values() if key not in found]
-    if missing:
-        raise ngspice.SimulationError(f"the bias operating point lacks {missing}")
-    return {name: found[key] for name, key in names.items()}
-
-
-def bias_sources(point):
-    """The bias cell's operating point carried into the ring deck."""
-    return "\n".join([
-        "* the bias cell, solved alone at this corner and temperature (bias_point)",
-        f"Iref_ring vcc iref_ring dc {point['iref_ring']:.6g}",
-        f"Iref_main0 vcc iref_main0 dc {point['iref_main0']:.6g}",
-        f"Iref_mode0 vcc iref_mode0 dc {point['iref_mode0']:.6g}",
-        f"Vvmid vmid 0 {point['vmid']:.6f}",
-        f"Vvswing vswing 0 {point['vswing']:.6f}",
-        "XCswing vswing vcc cap_cmim w=73u l=73u",
-    ])
+def merged_start(groups, path):
+    """.ic lines from the operating points of the groups, a later group's value of a shared net winning."""
+    state = {}
+    for group in groups:
+        state.update({name: value for name, value in group.items() if not HELD_NETS.fullmatch(name)})
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
+    text = "* starting state merged from the operating points of the bias, output and ring groups\n"
+    text += "".join(".ic " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
+    pathlib.Path(path).write_text(text)
+    return path
 
 
 def kit_file(corner, folder):
     netlist_text = corner["netlist"].read_text()
-    kitcells = pathlib.Path(folder) / "kitcells.spice"
+    kitcells = pathlib.Path(folder).resolve() / "kitcells.spice"
     used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist_text, re.IGNORECASE | re.MULTILINE)))
     kitcells.write_text(ngspice.kit_cells(sorted(set(KIT_CELLS) | set(used)), netlist_text))
     return kitcells
 
 
-def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **options):
-    """Runs the deck, again with the larger node shunt when the operating point fails."""
+def with_shunts(folder, name, render):
+    """Runs the deck that render(shunt) gives, again with the larger node shunt when its operating point fails."""
     for shunt in SHUNTS:
-        deck, use_bias, use_buffer = deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder,
-                                               shunt=shunt, **options)
         try:
-            ngspice.run(deck, folder, "ring")
-            return use_bias, use_buffer
+            return ngspice.run(render(shunt), folder, name)
         except ngspice.SimulationError:
-            text = (pathlib.Path(folder) / "ring.log").read_text()
-            if "initial timepoint" not in text or shunt == SHUNTS[-1]:
+            text = (pathlib.Path(folder) / f"{name}.log").read_text()
+            if not re.search(r"initial timepoint|singular matrix|no convergence", text, re.IGNORECASE) \
+                    or shunt == SHUNTS[-1]:
                 raise
-            log(f"band {band}: operating point failed with node shunts of {shunt} ohm, retried")
+            log(f"{folder.name}: {name} failed with node shunts of {shunt} ohm, retried")
+
+
+def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **options):
+    """The ring group's operating point, then the whole deck from the merged starting state."""
+    folder = pathlib.Path(folder)
+    point = bias_point(corner, folder, kitcells)
+    loads = output_point(corner, folder, kitcells, point)
+    with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
+                                                            folder, shunt=shunt, group=True, **options))
+    merged_start([point["state"], loads, solution(folder, "ring_op.txt")[0]], folder / "ring_start.sp")
+    with_shunts(folder, "ring", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
+                                                         folder, shunt=shunt, **options))
 
 
 def simulate(corner, band, vctrl_values, folder):
@@ -299,9 +392,8 @@ def simulate(corner, band, vctrl_values, folder):
     save = sorted({node_vector(n) for nodes in lv + npn for n in nodes} - {"0", "v(ph0p)", "v(ph0n)"}
                   | {node_vector(n) for n in watched})
     spans = windows(len(vctrl_values))
-    use_bias, use_buffer = run_deck(corner, band, vctrl_values, kitcells,
-                                    "v(ph0p) v(ph0n) i(vring) i(vicp) " + " ".join(save), spans[-1][1], folder)
-    log(f"band {band}: bias {'cell' if use_bias else 'stand-in'}, out_buffer {'cell' if use_buffer else 'estimated load'}")
+    run_deck(corner, band, vctrl_values, kitcells, "v(ph0p) v(ph0n) i(vring) i(vicp) " + " ".join(save),
+             spans[-1][1], folder)
 
     wave = ngspice.read_wrdata(folder / "ring.dat")
     t = wave["time"]
@@ -414,14 +506,49 @@ def at_temperature(corner, temp, folder):
     return {**corner, "header": header, "temp": float(temp)}
 
 
-def drift_margin(corner, folder, target_ghz=TARGET_GHZ):
-    """Smaller margin (MHz) of target_ghz inside the band locked at one temperature end, run at the
+def search_band(at_vmid, target_ghz, step_pct):
+    """Next band to probe at vmid toward the two adjacent bands that bracket target_ghz, or None once they
+    (or an end of the range) are found. at_vmid holds the frequencies (GHz) probed so far by band."""
+    below = [band for band, ghz in at_vmid.items() if ghz <= target_ghz]
+    above = [band for band, ghz in at_vmid.items() if ghz > target_ghz]
+    if below and above:
+        low, high = max(below), min(above)
+        if high - low <= 1:
+            return None
+        share = np.log(target_ghz / at_vmid[low]) / np.log(at_vmid[high] / at_vmid[low])
+        return int(np.clip(low + round(share * (high - low)), low + 1, high - 1))
+    nearest = max(below) if below else min(above)
+    if (nearest == 63 and below) or (nearest == 0 and above):
+        return None
+    jump = np.log(target_ghz / at_vmid[nearest]) / np.log(1 + step_pct / 100)
+    jump = int(np.sign(jump)) * max(1, abs(int(round(jump))))
+    return int(np.clip(nearest + jump, 0, 63))
+
+
+def searched_band(corner, folder, guess, step_pct, target_ghz=TARGET_GHZ):
+    """The band that band search keeps: of the two that bracket target_ghz at vmid, the one nearer in
+    frequency, probed from guess on with the ring at vmid."""
+    folder = pathlib.Path(folder)
+    at_vmid = {}
+    band = int(guess)
+    while band is not None:
+        if band in at_vmid:
+            raise MeasurementError(f"band search returned to band {band}: {at_vmid}")
+        at_vmid[band] = frequency(corner, band, [VMID], folder / f"band{band}")[0]
+        band = search_band(at_vmid, target_ghz, step_pct)
+    log(f"band search at {corner['temp']:g} C: " + ", ".join(f"band {b} {f:.4f} GHz" for b, f in sorted(at_vmid.items())))
+    return min(at_vmid, key=lambda b: abs(np.log(at_vmid[b] / target_ghz)))
+
+
+def drift_margin(corner, folder, guess, step_pct, target_ghz=TARGET_GHZ):
+    """Smaller margin (MHz) of target_ghz inside the band chosen at one temperature end, run at the
     other, and the vctrl-side steering tails (V) of the runs at 1.0 V and the cold end."""
     folder = pathlib.Path(folder)
     ends = {temp: at_temperature(corner, temp, folder / f"t{temp}") for temp in DRIFT_TEMPS}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        locked = dict(zip(DRIFT_TEMPS, pool.map(lambda temp: lock_point(ends[temp], folder / f"lock{temp}", target_ghz)[0],
-                                                   DRIFT_TEMPS)))
+        locked = dict(zip(DRIFT_TEMPS, pool.map(
+            lambda temp: searched_band(ends[temp], folder / f"search{temp}", guess, step_pct, target_ghz),
+            DRIFT_TEMPS)))
         plan = [(temp, other) for temp in DRIFT_TEMPS for other in DRIFT_TEMPS if other != temp]
         runs = list(pool.map(
             lambda item: simulate(ends[item[1]], locked[item[0]], list(VCTRL_RANGE),
@@ -429,10 +556,10 @@ def drift_margin(corner, folder, target_ghz=TARGET_GHZ):
             plan))
     ranges = [(low["ghz"], high["ghz"]) for low, high in runs]
     for (temp, other), (low, high) in zip(plan, ranges):
-        log(f"drift: band {locked[temp]} locked at {temp} C runs {low:.4f} to {high:.4f} GHz at {other} C")
+        log(f"drift: band {locked[temp]} chosen at {temp} C runs {low:.4f} to {high:.4f} GHz at {other} C")
     cold = min(DRIFT_TEMPS)
     tails = [low["tail_v"] for (_, other), (low, _) in zip(plan, runs) if other == cold]
-    return 1e3 * measure_ac.drift_margin(ranges, target_ghz), tails
+    return 1e3 * measure_ac.drift_margin(ranges, target_ghz), tails, runs
 
 
 def tuning_figures(results):
@@ -487,42 +614,61 @@ def band_settle(corner, folder, start_band=16, end_band=48):
         before, after = ((band >> k) & 1 for band in (start_band, end_band))
         levels = [corner["vdd"] * before, corner["vdd"] * after]
         bits[f"band{k}"] = f"pwl(0 {levels[0]:g} {BAND_STEP_AT:g} {levels[0]:g} {BAND_STEP_AT + EDGE:g} {levels[1]:g})"
-    cells = subcircuits(corner["netlist"].read_text())
-    supply = bias_sources(bias_point(corner, folder)) if BIAS_CELL and not is_stub(cells, "bias") \
-        else bias(False, ["iref_ring"])
-    deck = ngspice.render(STEP_TEMPLATE, {
-        "header": corner["header"],
-        "netlist": corner["netlist"],
-        "vctrl": f"{VMID:g}",
-        **bits,
-        "bias": supply,
-        "level": f"{corner['vcc'] - BALANCED_BELOW_VCC:.4f}",
-        "step": f"{BAND_STEP_MAXSTEP / 10:.3g}",
-        "stop": f"{BAND_STEP_STOP:.4g}",
-        "maxstep": f"{BAND_STEP_MAXSTEP:.3g}",
-        "data": "step.dat",
-    })
-    ngspice.run(deck, folder, "step")
+    kitcells = kit_file(corner, folder)
+    point = bias_point(corner, folder, kitcells)
+
+    def deck(group):
+        if group:
+            parts = {"bias": bias_sources(point, ["iref_ring"]), "start": "",
+                     "analysis": OP_LINES.format(solution="step_op.txt")}
+        else:
+            parts = {"bias": bias_cell(["iref_ring"]), "start": ".include step_start.sp",
+                     "analysis": f"tran {BAND_STEP_MAXSTEP / 10:.3g} {BAND_STEP_STOP:.4g} 0 {BAND_STEP_MAXSTEP:.3g}\n"
+                                 "wrdata step.dat i(vring) v(vload)"}
+        return ngspice.render(STEP_TEMPLATE, {
+            "header": corner["header"],
+            "netlist": corner["netlist"],
+            "vctrl": f"{VMID:g}",
+            **bits,
+            "level": f"{corner['vcc'] - BALANCED_BELOW_VCC:.4f}",
+            **parts,
+        })
+
+    ngspice.run(deck(True), folder, "step_op")
+    merged_start([point["state"], solution(folder, "step_op.txt")[0]], folder / "step_start.sp")
+    ngspice.run(deck(False), folder, "step")
     wave = ngspice.read_wrdata(folder / "step.dat")
     return max(measure_clock.step_time_constant(wave["time"], wave[name], BAND_STEP_AT)
                for name in ("i(vring)", "v(vload)"))
 
 
-def main():
+def range_limits():
+    """The specification's range_low maximum and range_high minimum (GHz)."""
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    try:
+        return rows["range_low"]["max"], rows["range_high"]["min"]
+    except KeyError as error:
+        raise MeasurementError(f"{LIMITS} has no range_low maximum or range_high minimum") from error
+
+
+def bench():
     corner = ngspice.corner()
     folder = corner["dir"] / "ring"
 
-    plan = [(band, list(PLOT_VCTRL) if band in PLOT_BANDS else list(VCTRL_RANGE))
-            for band in sorted(set(BANDS) | set(PLOT_BANDS))]
-    log(f"bands run: {' '.join(str(band) for band, _ in plan)}")
+    plan = [(band, list(VCTRL_RANGE)) for band in BANDS]
     tuning = sweep(corner, plan, folder / "sweep")
-    ends = [r for r in tuning if r["vctrl"] in VCTRL_RANGE]
-    figures = tuning_figures(ends)
+    figures = tuning_figures(tuning)
+    figures["range_low_margin_pct"], figures["range_high_margin_pct"] = measure_ring.range_margins_pct(
+        figures["fmin_ghz"], figures["fmax_ghz"], *range_limits())
 
-    # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid
-    band = nearest_band(ends, TARGET_GHZ)
+    # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid, beside the band step
+    band = nearest_band(tuning, TARGET_GHZ)
     volts = [VMID - KVCO_STEP, VMID, VMID + KVCO_STEP]
-    lock = simulate(corner, band, volts, folder / "lock")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        lock_job = pool.submit(simulate, corner, band, volts, folder / "lock")
+        settle_job = pool.submit(band_settle, corner, folder / "band_step")
+        lock = lock_job.result()
+        figures["band_settle_ns"] = settle_job.result() * 1e9
     low, at_mid, high = lock
     figures["kvco_mhz_v"] = (high["ghz"] - low["ghz"]) * 1e3 / (2 * KVCO_STEP)
     figures["ring_ma"] = at_mid["ring_ma"]
@@ -535,29 +681,72 @@ def main():
 
     log(f"lock band {band}: {at_mid['ghz']:.4f} GHz at {VMID} V, tap ph0p swing {at_mid['tap_swing_v'] * 1e3:.0f} mV, "
         f"ring {at_mid['ring_ma']:.3f} mA ({at_mid['ring_ma'] * corner['vcc']:.2f} mW), icp {at_mid['icp_ua']:.1f} uA")
-    for r in tuning:
+    for r in everything:
         log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA, "
             f"swing {r['swing_ratio']:.3f} of {r['replica_swing_v'] * 1e3:.0f} mV, tail {r['tail_v']:.3f} V")
 
-    plots.tuning_curves(
-        PLOT_BANDS, list(PLOT_VCTRL),
-        [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in PLOT_VCTRL] for b in PLOT_BANDS],
-        corner["dir"] / "tuning.png",
-    )
-    figures["drift_margin_mhz"], cold_tails = drift_margin(corner, folder / "drift")
+    figures["drift_margin_mhz"], cold_tails, _ = drift_margin(corner, folder / "drift", band, figures["band_step_pct"])
     figures["tail_min_v"] = min([r["tail_v"] for r in everything if r["vctrl"] == VCTRL_RANGE[0]] + cold_tails)
-    figures["band_settle_ns"] = band_settle(corner, folder / "band_step") * 1e9
     log(f"ring: ngspice CPU {children_cpu():.0f} s")
 
-    for name in ["fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_mhz_v", "fine_range_pct", "band_step_pct",
-                 "lv_max_v", "vce_max_v", "ring_ma", "drift_margin_mhz", "swing_ratio", "tail_min_v",
-                 "band_settle_ns", "icp_ua"]:
+    for name in ["fmin_ghz", "fmax_ghz", "range_low_margin_pct", "range_high_margin_pct", "overlap_mhz",
+                 "kvco_mhz_v", "fine_range_pct", "band_step_pct", "lv_max_v", "vce_max_v", "ring_ma",
+                 "drift_margin_mhz", "swing_ratio", "tail_min_v", "band_settle_ns", "icp_ua"]:
         print(f"{name} = {figures[name]:.5g}", flush=True)
+
+
+def curves(run_folder, folder, png):
+    """The tuning curves of every eighth band at nine control voltages, from a finished ring run's corner."""
+    corner = ngspice.corner_from(run_folder, folder)
+    tuning = sweep(corner, [(band, list(PLOT_VCTRL)) for band in PLOT_BANDS], corner["dir"] / "curves")
+    ghz = [[next(r["ghz"] for r in tuning if r["band"] == b and r["vctrl"] == v) for v in PLOT_VCTRL] for b in PLOT_BANDS]
+    for band, row in zip(PLOT_BANDS, ghz):
+        log(f"band {band:2d}: " + " ".join(f"{f:.4f}" for f in row) + " GHz")
+    title = (f"ring bench at {corner['name']}, schematic, bias cell and out_buffer loads "
+             "(generated by benches/ring.py curves)")
+    plots.tuning_curves(PLOT_BANDS, list(PLOT_VCTRL), ghz, png, title=title)
+    log(f"ring curves: {png}, ngspice CPU {children_cpu():.0f} s")
+
+
+def match(run_folder, folder, band, volts):
+    """Frequency of the ring bench against the whole deck's probe runs (pump off, loop bench) at one band and the
+    mean vctrl that each probe held. run_folder is a finished loop or model run, whose netlist holds every cell."""
+    import loop
+
+    corner = ngspice.corner_from(run_folder, folder)
+
+    def compare(vctrl):
+        _, deck_hz, _, held = loop.probe(corner, band, vctrl, corner["dir"] / f"probe_{vctrl:.4f}")
+        ghz = frequency(corner, band, [held], corner["dir"] / f"ring_{vctrl:.4f}")[0]
+        return held, deck_hz / 1e9, ghz
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        rows = list(pool.map(compare, volts))
+    deviations = [measure_ring.deviation_pct(ghz, deck) for _, deck, ghz in rows]
+    for (held, deck, ghz), deviation in zip(rows, deviations):
+        log(f"band {band} at {held:.4f} V: whole deck {deck:.5f} GHz, ring bench {ghz:.5f} GHz, {deviation:+.3f}%")
+    print(f"match_pct = {max(deviations, key=abs):.4g}", flush=True)
+
+
+USAGE = "usage: ring.py [curves RUN_FOLDER OUT_FOLDER [PNG] | match RUN_FOLDER OUT_FOLDER BAND VCTRL...]"
+
+
+def main(arguments):
+    if not arguments:
+        bench()
+    elif arguments[0] == "curves" and len(arguments) in (3, 4):
+        png = pathlib.Path(arguments[3]) if len(arguments) == 4 else ngspice.ROOT / "doc" / "tuning_curves.png"
+        curves(pathlib.Path(arguments[1]), pathlib.Path(arguments[2]), png)
+    elif arguments[0] == "match" and len(arguments) >= 5:
+        match(pathlib.Path(arguments[1]), pathlib.Path(arguments[2]), int(arguments[3]),
+              [float(v) for v in arguments[4:]])
+    else:
+        raise SystemExit(USAGE)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (ngspice.SimulationError, ValueError) as error:
         log(f"ring: {error}")
         sys.exit(1)

@@ -7,6 +7,7 @@
 vring vcc_ring 0 {vcc}
 vbench vcc 0 {vcc}
 vdd vdd 0 {vdd}
+vlane vlane 0 {vdd}
 
 * controls
 vctl vctrl 0 pwl({{vctrl}})
@@ -33,42 +34,27 @@ XNicp icp_pin icp_pin 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u
 {{outputs}}
 
 * main divider on ph1
+XCw_ph1p ph1p 0 cparasitic c=10f
+XCw_ph1n ph1n 0 cparasitic c=10f
 Xmain ph1p ph1n d2p d2n iref_main0 vcc 0 cml_div2
 XCd2p d2p 0 cparasitic c=20f ; next latch and wire
 XCd2n d2n 0 cparasitic c=20f
-XCph1p ph1p 0 cparasitic c=10f
-XCph1n ph1n 0 cparasitic c=10f
 
 * mode divider on ph3p against phmid, ph3n on the dummy that the mode chain has
+XCw_ph3p ph3p 0 cparasitic c=10f
+XCw_ph3n ph3n 0 cparasitic c=10f
 Xmode ph3p phmid m2p m2n iref_mode0 vcc 0 cml_div2
 XQdummy vcc ph3n ph3n 0 npn13G2 Nx=1
 XCm2p m2p 0 cparasitic c=20f
 XCm2n m2n 0 cparasitic c=20f
-XCph3p ph3p 0 cparasitic c=10f
-XCph3n ph3n 0 cparasitic c=10f
 
 * A 1 pS shunt on every node lets the operating point converge at ff_cold in the lowest bands,
 * where gmin and source stepping both fail. Where even that fails, the run is repeated with 1 nS.
 .options method=trap rshunt={{rshunt}}
 
-* The ring's operating point does not converge from zero at every band, so it starts from its balanced
-* state. Emitters are set with the bases so that no npn13G2 starts with Vbe near vcc.
-.nodeset v(xring.s0p)={vcc-0.11} v(xring.s0n)={vcc-0.11} v(xring.s1p)={vcc-0.11} v(xring.s1n)={vcc-0.11}
-+ v(xring.s2p)={vcc-0.11} v(xring.s2n)={vcc-0.11} v(xring.s3p)={vcc-0.11} v(xring.s3n)={vcc-0.11}
-+ v(xring.vload)={vcc-0.9} v(xring.vbn)=0.38 v(xring.xd.dfold)={vcc-1.0} v(xring.xd.gref)=0.61
-+ v(xring.xr.rep)={vcc-0.32} v(xring.xr.oa)={vcc-0.56} v(xring.xr.lrep)={vcc-1.3} v(xring.xr.lsw)={vcc-1.3}
-+ v(xring.xr.eo)=0.4 v(xring.xr.er)={vcc-0.85} v(xring.xm.e)={vcc-0.85}
-+ v(xring.im0)={vcc-0.9} v(xring.im1)={vcc-0.9} v(xring.im2)={vcc-0.9} v(xring.im3)={vcc-0.9}
-+ v(xring.ia0)={vcc-0.9} v(xring.ia1)={vcc-0.9} v(xring.ia2)={vcc-0.9} v(xring.ia3)={vcc-0.9}
-+ v(xring.xp0.e)={vcc-0.95} v(xring.xp1.e)={vcc-0.95} v(xring.xp2.e)={vcc-0.95} v(xring.xp3.e)={vcc-0.95}
-+ v(xring.xpc.nfold)={vcc-0.9} v(xring.xpc.ni)=0.5 v(xring.xt0.sa)=0.4 v(xring.xt1.sa)=0.4 v(xring.xt2.sa)=0.4
-+ v(xring.xt3.sa)=0.4 v(xring.xt0.sm)=0.6 v(xring.xt1.sm)=0.6 v(xring.xt2.sm)=0.6 v(xring.xt3.sm)=0.6
-
-* the bench's own pins: reference inputs and the pump current's diode
-.nodeset v(iref_ring)=0.88 v(iref_main0)=0.88 v(iref_mode0)=0.88 v(icp)=1.0 v(icp_pin)=1.0
+{{start}}
 
 .control
-tran {{step}} {{stop}} 0 {{maxstep}}
-wrdata {{data}} {{vectors}}
+{{analysis}}
 .endc
 .end

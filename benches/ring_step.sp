@@ -39,8 +39,10 @@ XP3 o3p o3n t3p t3n vload vbn vmid vcc_ring 0 ring_tap
 XM phmid vload vbn vmid vcc_ring 0 ring_midlevel
 
 .options method=trap
+
+{{start}}
+
 .control
-tran {{step}} {{stop}} 0 {{maxstep}}
-wrdata {{data}} i(vring) v(vload)
+{{analysis}}
 .endc
 .end

@@ -20,7 +20,7 @@ def _save(figure, path):
     return path
 
 
-def tuning_curves(bands, vctrl, ghz, path):
+def tuning_curves(bands, vctrl, ghz, path, title=None):
     """Frequency against vctrl, one curve a band; ghz has one row a band."""
     ghz = np.atleast_2d(np.asarray(ghz, dtype=float))
     if ghz.shape != (len(bands), len(vctrl)):
@@ -34,6 +34,8 @@ def tuning_curves(bands, vctrl, ghz, path):
     axis.grid(True, alpha=0.4)
     if len(bands) <= 12:
         axis.legend(fontsize="small", ncol=2)
+    if title:
+        axis.set_title(title, fontsize="medium")
     return _save(figure, path)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from solidquad import measure_clock
+from solidquad import measure_clock, measure_ring
 from solidquad.measure import MeasurementError
 
 
@@ -64,3 +64,38 @@ def test_time_constant_fails_unsettled_flat_or_garbled():
         measure_clock.step_time_constant(t, np.full_like(t, np.nan), step)
     with pytest.raises(MeasurementError):
         measure_clock.step_time_constant(t, np.ones_like(t), 3e-6)
+
+
+def test_range_margins_of_known_range():
+    low, high = measure_ring.range_margins_pct(2.07, 2.97, 2.30, 2.70)
+    assert low == pytest.approx(10.0)
+    assert high == pytest.approx(10.0)
+    # a range that misses either end gives a negative margin on that end only
+    low, high = measure_ring.range_margins_pct(2.415, 2.835, 2.30, 2.70)
+    assert low == pytest.approx(-5.0)
+    assert high == pytest.approx(5.0)
+    low, high = measure_ring.range_margins_pct(2.185, 2.565, 2.30, 2.70)
+    assert low == pytest.approx(5.0)
+    assert high == pytest.approx(-5.0)
+
+
+def test_range_margins_fail_on_bad_input():
+    with pytest.raises(MeasurementError):
+        measure_ring.range_margins_pct(2.9, 2.1, 2.30, 2.70)
+    with pytest.raises(MeasurementError):
+        measure_ring.range_margins_pct(2.1, 2.9, 2.70, 2.30)
+    with pytest.raises(MeasurementError):
+        measure_ring.range_margins_pct(np.nan, 2.9, 2.30, 2.70)
+    with pytest.raises(MeasurementError):
+        measure_ring.range_margins_pct(0.0, 2.9, 2.30, 2.70)
+    with pytest.raises(MeasurementError):
+        measure_ring.range_margins_pct("garbled", 2.9, 2.30, 2.70)
+
+
+def test_deviation_sign_and_size():
+    assert measure_ring.deviation_pct(2.5075, 2.5) == pytest.approx(0.3)
+    assert measure_ring.deviation_pct(2.5, 2.5075) == pytest.approx(-0.2991, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        measure_ring.deviation_pct(2.5, np.inf)
+    with pytest.raises(MeasurementError):
+        measure_ring.deviation_pct(-2.5, 2.5)
