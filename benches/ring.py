@@ -356,12 +356,14 @@ def with_shunts(folder, name, render):
     for shunt in SHUNTS:
         try:
             return ngspice.run(render(shunt), folder, name)
-        except ngspice.SimulationError:
-            text = (pathlib.Path(folder) / f"{name}.log").read_text()
+        except ngspice.SimulationError as error:
+            failed = pathlib.Path(folder) / f"{name}.log"
+            text = failed.read_text()
             if not re.search(r"initial timepoint|singular matrix|no convergence", text, re.IGNORECASE) \
                     or shunt == SHUNTS[-1]:
                 raise
-            log(f"{folder.name}: {name} failed with node shunts of {shunt} ohm, retried")
+            failed.rename(failed.with_name(f"{name}_shunt{shunt}.log"))
+            log(f"{folder.name}: {error}, retried with node shunts of {SHUNTS[-1]} ohm")
 
 
 def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **options):
@@ -506,9 +508,10 @@ def at_temperature(corner, temp, folder):
     return {**corner, "header": header, "temp": float(temp)}
 
 
-def search_band(at_vmid, target_ghz, step_pct):
+def search_band(at_vmid, target_ghz, curve):
     """Next band to probe at vmid toward the two adjacent bands that bracket target_ghz, or None once they
-    (or an end of the range) are found. at_vmid holds the frequencies (GHz) probed so far by band."""
+    (or an end of the range) are found. at_vmid holds the frequencies (GHz) probed so far by band, and curve
+    gives a rising frequency at vmid for any band, from which the first jumps are scaled."""
     below = [band for band, ghz in at_vmid.items() if ghz <= target_ghz]
     above = [band for band, ghz in at_vmid.items() if ghz > target_ghz]
     if below and above:
@@ -520,12 +523,15 @@ def search_band(at_vmid, target_ghz, step_pct):
     nearest = max(below) if below else min(above)
     if (nearest == 63 and below) or (nearest == 0 and above):
         return None
-    jump = np.log(target_ghz / at_vmid[nearest]) / np.log(1 + step_pct / 100)
-    jump = int(np.sign(jump)) * max(1, abs(int(round(jump))))
-    return int(np.clip(nearest + jump, 0, 63))
+    bands = np.arange(64)
+    scaled = curve(bands) * at_vmid[nearest] / curve(nearest)
+    guess = int(round(np.interp(np.log(target_ghz), np.log(scaled), bands)))
+    if below:
+        return int(np.clip(guess, nearest + 1, 63))
+    return int(np.clip(guess, 0, nearest - 1))
 
 
-def searched_band(corner, folder, guess, step_pct, target_ghz=TARGET_GHZ):
+def searched_band(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
     """The band that band search keeps: of the two that bracket target_ghz at vmid, the one nearer in
     frequency, probed from guess on with the ring at vmid."""
     folder = pathlib.Path(folder)
@@ -535,19 +541,31 @@ def searched_band(corner, folder, guess, step_pct, target_ghz=TARGET_GHZ):
         if band in at_vmid:
             raise MeasurementError(f"band search returned to band {band}: {at_vmid}")
         at_vmid[band] = frequency(corner, band, [VMID], folder / f"band{band}")[0]
-        band = search_band(at_vmid, target_ghz, step_pct)
+        band = search_band(at_vmid, target_ghz, curve)
     log(f"band search at {corner['temp']:g} C: " + ", ".join(f"band {b} {f:.4f} GHz" for b, f in sorted(at_vmid.items())))
     return min(at_vmid, key=lambda b: abs(np.log(at_vmid[b] / target_ghz)))
 
 
-def drift_margin(corner, folder, guess, step_pct, target_ghz=TARGET_GHZ):
+def vmid_curve(results):
+    """Frequency (GHz) at vmid against band, interpolated in log frequency from the mean of each band's runs."""
+    by_band = {}
+    for r in results:
+        by_band.setdefault(r["band"], []).append(r["ghz"])
+    bands = np.array(sorted(by_band))
+    if bands.size < 2:
+        raise MeasurementError(f"a curve over bands needs two bands or more, not {bands.tolist()}")
+    log_ghz = np.maximum.accumulate(np.log([np.mean(by_band[b]) for b in bands]))
+    return lambda band: np.exp(np.interp(band, bands, log_ghz))
+
+
+def drift_margin(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
     """Smaller margin (MHz) of target_ghz inside the band chosen at one temperature end, run at the
     other, and the vctrl-side steering tails (V) of the runs at 1.0 V and the cold end."""
     folder = pathlib.Path(folder)
     ends = {temp: at_temperature(corner, temp, folder / f"t{temp}") for temp in DRIFT_TEMPS}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         locked = dict(zip(DRIFT_TEMPS, pool.map(
-            lambda temp: searched_band(ends[temp], folder / f"search{temp}", guess, step_pct, target_ghz),
+            lambda temp: searched_band(ends[temp], folder / f"search{temp}", guess, curve, target_ghz),
             DRIFT_TEMPS)))
         plan = [(temp, other) for temp in DRIFT_TEMPS for other in DRIFT_TEMPS if other != temp]
         runs = list(pool.map(
@@ -685,7 +703,7 @@ def bench():
         log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA, "
             f"swing {r['swing_ratio']:.3f} of {r['replica_swing_v'] * 1e3:.0f} mV, tail {r['tail_v']:.3f} V")
 
-    figures["drift_margin_mhz"], cold_tails, _ = drift_margin(corner, folder / "drift", band, figures["band_step_pct"])
+    figures["drift_margin_mhz"], cold_tails, _ = drift_margin(corner, folder / "drift", band, vmid_curve(tuning))
     figures["tail_min_v"] = min([r["tail_v"] for r in everything if r["vctrl"] == VCTRL_RANGE[0]] + cold_tails)
     log(f"ring: ngspice CPU {children_cpu():.0f} s")
 
