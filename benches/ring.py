@@ -52,6 +52,10 @@ BALANCED_BELOW_VCC = 0.11
 
 DRIFT_TEMPS = (-40, 125)
 
+# Band search counts 1024 fb cycles a window, 0.1% a count, so of two bands whose distances to the target
+# differ by less than that it can keep either.
+SEARCH_COUNT = 1 / 1024
+
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NPN_MODELS = ("npn13g2",)
 
@@ -61,13 +65,13 @@ BIAS_PINS = "iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 ir
 # block is not in the deck
 RECEIVERS = {
     "iref_ring": ["XRload_{pin} {pin} ref_{pin} 0 rppd w=1u l=18u",
-                  "XNload_{pin} ref_{pin} ref_{pin} 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p "
+                  "XNload_{pin} ref_{pin} ref_{pin} {foot} 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p "
                   "pd=1.32u ps=1.32u"],
-    "divider": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=4.5u"],
+    "divider": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} {foot} 0 rppd w=1u l=4.5u"],
     "converter": ["XNload_{pin} {pin} {pin} s_{pin} 0 sg13_lv_nmos w=0.7u l=1u ad=0.238p as=0.238p pd=2.08u ps=2.08u",
-                  "XRload_{pin} s_{pin} 0 0 rppd w=1u l=4u"],
-    "buffer": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=17u"],
-    "detector": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} 0 0 rppd w=1u l=14u"],
+                  "XRload_{pin} s_{pin} {foot} 0 rppd w=1u l=4u"],
+    "buffer": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} {foot} 0 rppd w=1u l=17u"],
+    "detector": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} {foot} 0 rppd w=1u l=14u"],
 }
 PIN_RECEIVERS = {
     "iref_ring": "iref_ring", "iref_main0": "divider", "iref_main1": "divider", "iref_main2": "converter",
@@ -104,8 +108,15 @@ def outputs():
     return "\n".join(lines)
 
 
-def receivers(pins):
-    return [line.format(pin=pin) for pin in pins for line in RECEIVERS[PIN_RECEIVERS[pin]]]
+def receivers(pins, sensed=False):
+    """Copies of the receiving references of pins, with sensed each returning through a current sense."""
+    lines = []
+    for pin in pins:
+        foot = f"sense_{pin}" if sensed else "0"
+        lines += [line.format(pin=pin, foot=foot) for line in RECEIVERS[PIN_RECEIVERS[pin]]]
+        if sensed:
+            lines.append(f"vsense_{pin} {foot} 0 0")
+    return lines
 
 
 def bias_cell(pins=DECK_PINS):
@@ -114,6 +125,12 @@ def bias_cell(pins=DECK_PINS):
         f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias",
         *receivers([pin for pin in BIAS_PINS if pin not in pins]),
     ])
+
+
+def bias_state(point, pins):
+    """The bias group's node voltages less the reference copies of pins, whose own blocks are in the deck."""
+    copies = re.compile(rf"(ref|e|s|sense)_({'|'.join(pins)})|x[qrn]load_({'|'.join(pins)})\..*")
+    return {name: value for name, value in point["state"].items() if not copies.fullmatch(name)}
 
 
 def bias_sources(point, pins):
@@ -214,7 +231,7 @@ RING_NODESET = """\
 """
 
 # nets held by sources, and the drive nets of the output group, which take no starting value
-HELD_NETS = re.compile(r"0|vcc|vcc_ring|vdd|vlane|vctrl|band\d|enable|drive_\w+")
+HELD_NETS = re.compile(r"0|vcc|vcc_ring|vdd|vlane|vctrl|band\d|enable|drive_\w+|sense_\w+")
 
 OP_LINES = "op\nprint all > {solution}"
 
@@ -241,6 +258,9 @@ def solution(folder, name):
     """Node voltages and source currents of an operating point written by print all."""
     path = pathlib.Path(folder) / name
     voltages = ngspice.operating_point(path)
+    broken = [node for node, value in voltages.items() if not np.isfinite(value)]
+    if broken:
+        raise ngspice.SimulationError(f"{path}: no finite value at {broken[:5]}")
     currents = {}
     for line in path.read_text().splitlines():
         key, _, value = line.partition("=")
@@ -268,18 +288,14 @@ def bias_point(corner, folder, kitcells):
     Returns its node voltages, the pin currents (A), vmid and vswing (V).
     """
     def solve():
-        lines = [f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias"]
-        for pin in BIAS_PINS:
-            lines.append(f"vsense_{pin} {pin} load_{pin} 0")
-            lines += [line.format(pin=f"load_{pin}") for line in RECEIVERS[PIN_RECEIVERS[pin]]]
+        lines = [f"Xbias {' '.join(BIAS_PINS)} vmid vswing vcc 0 bias", *receivers(BIAS_PINS, sensed=True)]
         ngspice.run(op_deck("* solidquad bias alone, ring bench start", corner, kitcells, "\n".join(lines),
                             "bias_op.txt"), folder, "bias_op")
         voltages, currents = solution(folder, "bias_op.txt")
         missing = [pin for pin in BIAS_PINS if f"vsense_{pin}" not in currents]
         if missing or "vmid" not in voltages or "vswing" not in voltages:
             raise ngspice.SimulationError(f"the bias operating point lacks {missing or 'vmid or vswing'}")
-        state = {name: value for name, value in voltages.items() if "load_" not in name}
-        return {"state": state, "currents": {pin: currents[f"vsense_{pin}"] for pin in BIAS_PINS},
+        return {"state": voltages, "currents": {pin: currents[f"vsense_{pin}"] for pin in BIAS_PINS},
                 "vmid": voltages["vmid"], "vswing": voltages["vswing"]}
 
     return cached((str(corner["header"]), "bias"), solve)
@@ -343,6 +359,14 @@ def merged_start(groups, path):
     return path
 
 
+def completed(path, stop):
+    """The columns of a wrdata file whose transient reached stop."""
+    wave = ngspice.read_wrdata(path)
+    if wave["time"][-1] < stop * (1 - 1e-4):
+        raise ngspice.SimulationError(f"{path} ends at {wave['time'][-1]:.4g} s of {stop:.4g} s")
+    return wave
+
+
 def kit_file(corner, folder):
     netlist_text = corner["netlist"].read_text()
     kitcells = pathlib.Path(folder).resolve() / "kitcells.spice"
@@ -355,11 +379,11 @@ def with_shunts(folder, name, render):
     """Runs the deck that render(shunt) gives, again with the larger node shunt when its operating point fails."""
     for shunt in SHUNTS:
         try:
-            return ngspice.run(render(shunt), folder, name)
+            return ngspice.run(render(shunt), folder, name, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
         except ngspice.SimulationError as error:
             failed = pathlib.Path(folder) / f"{name}.log"
             text = failed.read_text()
-            if not re.search(r"initial timepoint|singular matrix|no convergence", text, re.IGNORECASE) \
+            if not re.search(r"initial timepoint|no convergence", text, re.IGNORECASE) \
                     or shunt == SHUNTS[-1]:
                 raise
             failed.rename(failed.with_name(f"{name}_shunt{shunt}.log"))
@@ -373,7 +397,7 @@ def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **opti
     loads = output_point(corner, folder, kitcells, point)
     with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
                                                             folder, shunt=shunt, group=True, **options))
-    merged_start([point["state"], loads, solution(folder, "ring_op.txt")[0]], folder / "ring_start.sp")
+    merged_start([bias_state(point, DECK_PINS), loads, solution(folder, "ring_op.txt")[0]], folder / "ring_start.sp")
     with_shunts(folder, "ring", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
                                                          folder, shunt=shunt, **options))
 
@@ -397,7 +421,7 @@ def simulate(corner, band, vctrl_values, folder):
     run_deck(corner, band, vctrl_values, kitcells, "v(ph0p) v(ph0n) i(vring) i(vicp) " + " ".join(save),
              spans[-1][1], folder)
 
-    wave = ngspice.read_wrdata(folder / "ring.dat")
+    wave = completed(folder / "ring.dat", spans[-1][1])
     t = wave["time"]
 
     def volts(node):
@@ -531,9 +555,10 @@ def search_band(at_vmid, target_ghz, curve):
     return int(np.clip(guess, 0, nearest - 1))
 
 
-def searched_band(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
-    """The band that band search keeps: of the two that bracket target_ghz at vmid, the one nearer in
-    frequency, probed from guess on with the ring at vmid."""
+def searched_bands(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
+    """The bands that band search can keep: of the two that bracket target_ghz at vmid the one nearer in
+    frequency, and the other as well when the two lie within one count of the search window of being equally
+    near. Probed from guess on with the ring at vmid."""
     folder = pathlib.Path(folder)
     at_vmid = {}
     band = int(guess)
@@ -543,7 +568,9 @@ def searched_band(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
         at_vmid[band] = frequency(corner, band, [VMID], folder / f"band{band}")[0]
         band = search_band(at_vmid, target_ghz, curve)
     log(f"band search at {corner['temp']:g} C: " + ", ".join(f"band {b} {f:.4f} GHz" for b, f in sorted(at_vmid.items())))
-    return min(at_vmid, key=lambda b: abs(np.log(at_vmid[b] / target_ghz)))
+    distance = {b: abs(np.log(f / target_ghz)) for b, f in at_vmid.items()}
+    kept = min(distance, key=distance.get)
+    return sorted(b for b in distance if abs(b - kept) <= 1 and distance[b] - distance[kept] < SEARCH_COUNT)
 
 
 def vmid_curve(results):
@@ -559,22 +586,24 @@ def vmid_curve(results):
 
 
 def drift_margin(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
-    """Smaller margin (MHz) of target_ghz inside the band chosen at one temperature end, run at the
-    other, and the vctrl-side steering tails (V) of the runs at 1.0 V and the cold end."""
+    """Smallest margin (MHz) of target_ghz inside a band that search can keep at one temperature end, run at
+    the other, and the vctrl-side steering tails (V) of the runs at 1.0 V and the cold end."""
     folder = pathlib.Path(folder)
     ends = {temp: at_temperature(corner, temp, folder / f"t{temp}") for temp in DRIFT_TEMPS}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        locked = dict(zip(DRIFT_TEMPS, pool.map(
-            lambda temp: searched_band(ends[temp], folder / f"search{temp}", guess, curve, target_ghz),
+        kept = dict(zip(DRIFT_TEMPS, pool.map(
+            lambda temp: searched_bands(ends[temp], folder / f"search{temp}", guess, curve, target_ghz),
             DRIFT_TEMPS)))
-        plan = [(temp, other) for temp in DRIFT_TEMPS for other in DRIFT_TEMPS if other != temp]
+        plan = sorted({(band, other) for temp in DRIFT_TEMPS for band in kept[temp] for other in DRIFT_TEMPS
+                       if other != temp})
         runs = list(pool.map(
-            lambda item: simulate(ends[item[1]], locked[item[0]], list(VCTRL_RANGE),
-                                  folder / f"band{locked[item[0]]}_at{item[1]}"),
+            lambda item: simulate(ends[item[1]], item[0], list(VCTRL_RANGE), folder / f"band{item[0]}_at{item[1]}"),
             plan))
     ranges = [(low["ghz"], high["ghz"]) for low, high in runs]
-    for (temp, other), (low, high) in zip(plan, ranges):
-        log(f"drift: band {locked[temp]} chosen at {temp} C runs {low:.4f} to {high:.4f} GHz at {other} C")
+    for temp in DRIFT_TEMPS:
+        log(f"drift: band search keeps {' or '.join(str(b) for b in kept[temp])} at {temp} C")
+    for (band, other), (low, high) in zip(plan, ranges):
+        log(f"drift: band {band} runs {low:.4f} to {high:.4f} GHz at {other} C")
     cold = min(DRIFT_TEMPS)
     tails = [low["tail_v"] for (_, other), (low, _) in zip(plan, runs) if other == cold]
     return 1e3 * measure_ac.drift_margin(ranges, target_ghz), tails, runs
@@ -652,10 +681,10 @@ def band_settle(corner, folder, start_band=16, end_band=48):
             **parts,
         })
 
-    ngspice.run(deck(True), folder, "step_op")
-    merged_start([point["state"], solution(folder, "step_op.txt")[0]], folder / "step_start.sp")
-    ngspice.run(deck(False), folder, "step")
-    wave = ngspice.read_wrdata(folder / "step.dat")
+    ngspice.run(deck(True), folder, "step_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    merged_start([bias_state(point, ["iref_ring"]), solution(folder, "step_op.txt")[0]], folder / "step_start.sp")
+    ngspice.run(deck(False), folder, "step", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    wave = completed(folder / "step.dat", BAND_STEP_STOP)
     return max(measure_clock.step_time_constant(wave["time"], wave[name], BAND_STEP_AT)
                for name in ("i(vring)", "v(vload)"))
 
