@@ -573,16 +573,39 @@ def searched_bands(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
     return sorted(b for b in distance if abs(b - kept) <= 1 and distance[b] - distance[kept] < SEARCH_COUNT)
 
 
-def vmid_curve(results):
-    """Frequency (GHz) at vmid against band, interpolated in log frequency from the mean of each band's runs."""
+def dac_base(netlist_text):
+    """Fixed units of the band DAC: the multiplier of its base leg XL6 over that of its smallest leg XL0."""
+    body = re.search(r"^\.subckt\s+ring_dac\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    legs = {}
+    for name in ("xl6", "xl0"):
+        line = re.search(rf"^{name}\s.*?\bm=(\d+)", body.group(0), re.IGNORECASE | re.MULTILINE) if body else None
+        if not line:
+            raise ngspice.SimulationError(f"the netlist has no ring_dac leg {name.upper()} with a multiplier")
+        legs[name] = int(line.group(1))
+    return legs["xl6"] / legs["xl0"]
+
+
+def vmid_curve(results, base):
+    """Mid-range frequency (GHz) against band from the mean of each band's runs, a parabola in log frequency
+    over log(base + band), which follows the DAC within a few tenths of a percent."""
     by_band = {}
     for r in results:
         by_band.setdefault(r["band"], []).append(r["ghz"])
     bands = np.array(sorted(by_band))
-    if bands.size < 2:
-        raise MeasurementError(f"a curve over bands needs two bands or more, not {bands.tolist()}")
-    log_ghz = np.maximum.accumulate(np.log([np.mean(by_band[b]) for b in bands]))
-    return lambda band: np.exp(np.interp(band, bands, log_ghz))
+    middle = np.log([np.mean(by_band[b]) for b in bands])
+    falls = bands[1:][np.diff(middle) <= 0]
+    if falls.size:
+        log(f"frequency falls at band {', '.join(str(b) for b in falls)}")
+    if bands.size < 3:
+        raise MeasurementError(f"a curve over bands needs three bands or more, not {bands.tolist()}")
+    fit = np.polyfit(np.log(base + bands), middle, 2)
+
+    def curve(band):
+        return np.exp(np.polyval(fit, np.log(base + np.asarray(band, dtype=float))))
+
+    if np.any(np.diff(curve(np.arange(64))) <= 0):
+        raise MeasurementError(f"the fitted frequency does not rise from band 0 to 63: {np.exp(middle)} GHz")
+    return curve
 
 
 def drift_margin(corner, folder, guess, curve, target_ghz=TARGET_GHZ):
@@ -632,18 +655,9 @@ def tuning_figures(results):
     }
 
 
-def nearest_band(results, target_ghz):
-    """Band whose mid-range frequency, interpolated from the runs, is nearest target_ghz."""
-    by_band = {}
-    for r in results:
-        by_band.setdefault(r["band"], []).append(r["ghz"])
-    bands = np.array(sorted(by_band))
-    middle = np.array([np.mean(by_band[b]) for b in bands])
-    falls = bands[1:][np.diff(middle) <= 0]
-    if falls.size:
-        log(f"frequency falls at band {', '.join(str(b) for b in falls)}")
-    envelope = np.maximum.accumulate(middle)
-    return int(np.clip(round(np.interp(target_ghz, envelope, bands)), 0, 63))
+def nearest_band(curve, target_ghz):
+    """Band whose frequency on curve is nearest target_ghz."""
+    return int(np.argmin(np.abs(np.log(curve(np.arange(64)) / target_ghz))))
 
 
 def children_cpu():
@@ -709,7 +723,8 @@ def bench():
         figures["fmin_ghz"], figures["fmax_ghz"], *range_limits())
 
     # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid, beside the band step
-    band = nearest_band(tuning, TARGET_GHZ)
+    curve = vmid_curve(tuning, dac_base(corner["netlist"].read_text()))
+    band = nearest_band(curve, TARGET_GHZ)
     volts = [VMID - KVCO_STEP, VMID, VMID + KVCO_STEP]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         lock_job = pool.submit(simulate, corner, band, volts, folder / "lock")
@@ -732,7 +747,7 @@ def bench():
         log(f"band {r['band']:2d} vctrl {r['vctrl']:.2f} V: {r['ghz']:.4f} GHz, {r['ring_ma']:.3f} mA, "
             f"swing {r['swing_ratio']:.3f} of {r['replica_swing_v'] * 1e3:.0f} mV, tail {r['tail_v']:.3f} V")
 
-    figures["drift_margin_mhz"], cold_tails, _ = drift_margin(corner, folder / "drift", band, vmid_curve(tuning))
+    figures["drift_margin_mhz"], cold_tails, _ = drift_margin(corner, folder / "drift", band, curve)
     figures["tail_min_v"] = min([r["tail_v"] for r in everything if r["vctrl"] == VCTRL_RANGE[0]] + cold_tails)
     log(f"ring: ngspice CPU {children_cpu():.0f} s")
 
