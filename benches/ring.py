@@ -353,7 +353,7 @@ def merged_start(groups, path):
     for group in groups:
         state.update({name: value for name, value in group.items() if not HELD_NETS.fullmatch(name)})
     items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
-    text = "* starting state merged from the operating points of the bias, output and ring groups\n"
+    text = "* starting state merged from the operating points of groups solved alone\n"
     text += "".join(".ic " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
     pathlib.Path(path).write_text(text)
     return path

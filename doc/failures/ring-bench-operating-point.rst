@@ -18,3 +18,36 @@ With the bias driving any one of iref_ring, vmid or vswing the operating point f
 The testbench now solves the bias cell alone at the corner and temperature of each run, with iref_ring on a copy of the ring's reference diode, and carries its iref_ring, iref_main0 and iref_mode0 currents and its vmid and vswing into the ring deck as sources. The temperature behaviour of the real references is kept, but the bias block's own filtering and noise are not part of the ring run.
 
 The ring's new nodes (steering tails, pump copy) and the bench pins also need a nodeset, without which band 0 failed at tt even with the larger node shunt.
+
+Attempt 3, merged starting state
+--------------------------------
+
+The testbench now holds the bias cell, both out_buffers with their lane loads (four sg13g2_inv_4 inputs and 50 fF of wire on every output, as the top cell and the loop bench connect them) and the first latch of each divider. Like the whole deck it has no operating point from scratch, so it starts from node voltages merged from three groups, each solved alone:
+
+- the bias cell, every pin on a copy of its receiver's reference (diode and degeneration resistor) behind a current sense;
+- the ring with its divider loads and the pump's reference diode, fed from the bias group's pin currents, vmid and vswing as sources, from the balanced nodeset of attempt 2;
+- both out_buffers with their lane loads on the bias group's buffer currents, each tap driven apart through 300 ohm (one side at vcc, the other 0.3 V below), because the duty integrators have no operating point that Newton finds with balanced inputs.
+
+The values are merged in that order, so the ring group's taps and reference pins win, and written as ``.ic`` lines to ring_start.sp beside the deck. The deck then solves its operating point with every node held at its starting value and runs the transient from there. The pins whose block is not in the deck (iref_main1, iref_main2, iref_mode1, iref_mode2, iref_detect) stay on the same reference copies, under the same node names, in the deck. The band-step deck (ring_step.sp) starts the same way from the bias group and its own group, with only iref_ring connected.
+
+The first runs at ss_hot and ff_cold were repeated with 1 nS node shunts because the runner read "singular matrix" as a failure. The message came from gmin stepping on the way to a converged operating point, at the reference copies of the unused pins, whose nodes had no starting value under the names used then. Those nodes now carry the bias group's names, the deck accepts the gmin stepping messages, and a run fails instead when its transient does not reach the stop time. No run of the final set was repeated.
+
+Cost
+----
+
+One 5.5 ns run at tt, band 20, two windows, with 6 ps longest steps, took this much ngspice CPU time:
+
+============================================  ===========
+Deck                                          CPU (s)
+============================================  ===========
+ring, bias as sources, 30 fF on I and Q       14
+ring and bias cell, 30 fF on I and Q          24
+ring, bias cell, out_buffers and lane loads   43
+same with 8 ps longest steps                  32
+============================================  ===========
+
+The bench therefore runs only what its figures need: bands 0, 1, 31, 32, 62 and 63 at 1.0 and 1.8 V, the lock band at vmid and 0.1 V either side, the band search and cross runs of drift_margin_mhz, and the band step. Nine bands at nine control voltages would cost about 20 CPU-minutes on their own, so the tuning curves are made by their own command from a finished ring run at tt::
+
+    python3 benches/ring.py curves build/ringbench/final_tt/spec/ring/tt build/ringbench/curves_tt
+
+which writes doc/tuning_curves.png.
