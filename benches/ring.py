@@ -485,36 +485,45 @@ def target_vctrl(vctrl_values, ghz, target_ghz):
 def lock_point(corner, folder, target_ghz=TARGET_GHZ):
     """Band whose target_ghz point lies nearest vmid, and the vctrl of that point."""
     folder = pathlib.Path(folder)
+    base = dac_base(corner["netlist"].read_text())
     at_vmid = {}
 
-    def probe(band):
-        if band not in at_vmid:
-            at_vmid[band] = frequency(corner, band, [VMID], folder / f"band{band}")[0]
-        return at_vmid[band]
+    def probe(*bands):
+        missing = [band for band in bands if band not in at_vmid]
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            found = pool.map(lambda band: frequency(corner, band, [VMID], folder / f"band{band}")[0], missing)
+            at_vmid.update(zip(missing, found))
+        return [at_vmid[band] for band in bands]
 
-    # interpolation search for the two bands that bracket the target at vmid
+    # interpolation search for the two bands that bracket the target at vmid, in log frequency over
+    # log(base + band), which the DAC makes nearly straight
     low, high = 0, 63
-    if probe(low) >= target_ghz:
+    bottom, top = probe(low, high)
+    if bottom >= target_ghz:
         high = low
-    elif probe(high) <= target_ghz:
+    elif top <= target_ghz:
         low = high
     while high - low > 1:
-        if probe(high) <= probe(low):
+        f_low, f_high = probe(low, high)
+        if f_high <= f_low:
             raise MeasurementError(f"frequency at vmid does not rise from band {low} to band {high}")
-        share = (target_ghz - probe(low)) / (probe(high) - probe(low))
-        band = int(np.clip(low + round(share * (high - low)), low + 1, high - 1))
-        if probe(band) <= target_ghz:
+        share = np.log(target_ghz / f_low) / np.log(f_high / f_low)
+        x = np.log(base + low) + share * (np.log(base + high) - np.log(base + low))
+        band = int(np.clip(round(np.exp(x) - base), low + 1, high - 1))
+        if probe(band)[0] <= target_ghz:
             low = band
         else:
             high = band
 
     # the vmid probe fills the middle of each curve
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
+    candidates = sorted({low, high})
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ends = list(pool.map(lambda band: frequency(corner, band, VCTRL_RANGE, folder / f"band{band}_ends"),
+                             candidates))
     best = None
-    for band in sorted({low, high}):
-        ends = frequency(corner, band, VCTRL_RANGE, folder / f"band{band}_ends")
-        ghz = [ends[0], probe(band), ends[1]]
-        v = target_vctrl(volts, ghz, target_ghz)
+    for band, (f_low, f_high) in zip(candidates, ends):
+        v = target_vctrl(volts, [f_low, probe(band)[0], f_high], target_ghz)
         if v is not None and (best is None or abs(v - VMID) < abs(best[1] - VMID)):
             best = (band, v)
     if best is None:
