@@ -45,3 +45,21 @@ Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1``, runs build
 
 The band locked cold still falls about 1% short of reaching 2.5 GHz when hot, by 7 MHz at both corners, while the band locked hot reaches it cold with room.
 The fine range of the band locked cold is 2.9% (ss_hot) and 3.6% (ff_cold) at 125 C, so a slightly larger rhigh share (about 5% of the resistor) should bring both margins above zero, at the cost of the tt margin. That run has not been made.
+
+With the bias cell and out_buffer loads
+---------------------------------------
+
+The ring is unchanged since attempt 3. The testbench now runs the ring on the bias cell with both out_buffers and their lane loads (see ring-bench-operating-point.rst), and it chooses the band at each temperature end as band search does: with the ring at vmid, of the two bands that bracket 2.5 GHz the one nearer in frequency. Band search counts 1024 fb cycles a window (0.1% a count), so when the two bands lie within one count of being equally near, either can be kept, and both are run at the other end. The figure is the smallest margin over every band run.
+
+==========  ====================  ==========================  ====================  ==========================  ================
+Corner      bands kept at -40 C   their range at 125 C (GHz)  band kept at 125 C   its range at -40 C (GHz)    drift_margin_mhz
+==========  ====================  ==========================  ====================  ==========================  ================
+tt          23                    2.4763 to 2.5526            23                    2.4503 to 2.5748            23.73
+ss_hot      46                    2.4268 to 2.4930            48                    2.5064 to 2.6166            -6.95
+ff_cold     5 or 6                2.3886 to 2.4736 (band 5),  6                     2.4669 to 2.6056            -26.41
+                                  2.4420 to 2.5285 (band 6)
+==========  ====================  ==========================  ====================  ==========================  ================
+
+Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/ringbench/final_C``, schematic with estimated wire.
+
+At ff_cold band 5 runs 2.4713 GHz and band 6 runs 2.5269 GHz at vmid and -40 C, 1.15% below and 1.08% above 2.5 GHz, so band search can keep band 5, which then reaches only 2.4736 GHz at 125 C. With band 6 the margin would be 28.5 MHz. With the 30 fF estimates and the bias cell solved alone, band 5 reached 2.4935 GHz at 125 C (attempt 3), so the real loads cost about 0.8% at the hot end of ff_cold. The step to a larger rhigh share in the swing resistor (about 5%) stands, and its size must now cover 27 MHz at ff_cold.
