@@ -51,3 +51,35 @@ The bench therefore runs only what its figures need: bands 0, 1, 31, 32, 62 and 
     python3 benches/ring.py curves build/ringbench/final_tt/spec/ring/tt build/ringbench/curves_tt
 
 which writes doc/tuning_curves.png.
+
+Results
+-------
+
+Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/ringbench/final_C``, schematic with estimated wire, bias cell and out_buffer loads. The earlier figures, with the bias cell solved alone and 30 fF on I and Q, are those of ring-steering-pair.rst (runs build/osc/final_*).
+
+=====================  ==================  ==================  ==================
+Figure                 tt (earlier)        ss_hot (earlier)    ff_cold (earlier)
+=====================  ==================  ==================  ==================
+fmin_ghz               1.5939 (1.6035)     1.2073 (1.2162)     2.1389 (2.1507)
+fmax_ghz               4.0342 (4.063)      2.8372 (2.8586)     5.3143 (5.3553)
+range_low_margin_pct   30.70               47.51               7.00
+range_high_margin_pct  49.42               5.08                96.83
+overlap_mhz            45.09 (49.33)       27.93 (29.70)       73.56 (76.88)
+kvco_mhz_v             123.1 (139.1)       84.47 (86.45)       184.8 (200.9)
+fine_range_pct         2.657 (2.662)       2.419 (2.414)       3.049 (3.063)
+band_step_pct          2.596 (2.573)       2.332 (2.871)       2.557 (2.555)
+lv_max_v               1.2448 (1.249)      1.1923 (1.1924)     1.3004 (1.3045)
+vce_max_v              1.4516 (1.4513)     1.4626 (1.4615)     1.4414 (1.4408)
+ring_ma                3.298 (3.244)       4.760 (4.712)       2.302 (2.302)
+drift_margin_mhz       23.73 (35.44)       -6.95 (-6.73)       -26.41 (-6.51)
+swing_ratio            0.7432 (0.7393)     0.7031 (0.7011)     0.7585 (0.7553)
+tail_min_v             0.3720 (0.3719)     0.3030 (0.3037)     0.3993 (0.3993)
+band_settle_ns         13.44 (13.36)       19.29 (19.16)       11.47 (11.36)
+icp_ua                 53.57 (52.69)       76.53 (75.76)       37.84 (37.82)
+lock band              21 (20)             48 (47)             5 (5)
+ngspice CPU (s)        535 (503)           458 (547)           362 (478)
+=====================  ==================  ==================  ==================
+
+The range margins are how far fmin_ghz lies below 2.30 GHz and fmax_ghz above 2.70 GHz, in percent of the limit. Both hold at least 5% at every corner on the schematic, the smallest being range_high at ss_hot (5.08%) and range_low at ff_cold (7.00%). They have still to be measured on the extracted ring.
+
+The real loads lower the frequency by 0.5 to 0.8% at a fixed band and control voltage. kvco_mhz_v and band_step_pct also move with the new windows (ring-bench-settling.rst) and with the lock band, which is now found from a fit over all swept bands, and these causes were not separated. The earlier band_step_pct of 2.87% at ss_hot most likely came from band 1 at 1.8 V, which the earlier sweep measured 0.4 ns after a step of 0.8 V, while band 0 came from a run in steps of 0.1 V. The drift figure is discussed in ring-temperature-drift.rst.
