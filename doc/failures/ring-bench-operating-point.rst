@@ -52,6 +52,29 @@ The bench therefore runs only what its figures need: bands 0, 1, 31, 32, 62 and 
 
 which writes doc/tuning_curves.png.
 
+Agreement with the whole deck
+-----------------------------
+
+The match command runs the loop bench's probe (the whole transistor deck, pump disabled, 16 ns from its own starting state at one band and vctrl) and the ring testbench at the mean vctrl that the probe held, and prints the larger difference as match_pct::
+
+    python3 benches/ring.py match RUN_FOLDER build/ringbench/match_C BAND VCTRL...
+
+RUN_FOLDER is a loop or model run of the corner, whose netlist holds every cell (runs build/ringbench/match_tt, match_ss_hot and match_ff_cold, schematic, each corner at the lock band of the loop bench's clean-clone run):
+
+========  ====  ==========  ======================  ======================  ==========
+Corner    band  vctrl (V)   whole deck (GHz)        ring testbench (GHz)    difference
+========  ====  ==========  ======================  ======================  ==========
+tt        20    1.4876      2.47566                 2.47675                 +0.044%
+tt        20    1.6021      2.48995                 2.49082                 +0.035%
+tt        20    1.7819      2.51226                 2.51308                 +0.033%
+ss_hot    47    1.3667      2.47904                 2.47743                 -0.065%
+ss_hot    47    1.6659      2.50329                 2.50157                 -0.069%
+ff_cold   5     1.4226      2.47435                 2.47562                 +0.051%
+ff_cold   5     1.7228      2.52681                 2.52811                 +0.051%
+========  ====  ==========  ======================  ======================  ==========
+
+At tt the two decks put 2.5 GHz in band 20 at 1.683 V (whole deck) and 1.676 V (ring testbench), against 1.535 V from the earlier ring testbench. The probe's mean vctrl lies 1 to 3 mV below the lowest vctrl it printed over the same periods, so the testbench ran up to 3 mV low, which is worth at most 0.02% at these gains.
+
 Results
 -------
 
