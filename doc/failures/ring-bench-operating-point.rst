@@ -46,11 +46,11 @@ ring, bias cell, out_buffers and lane loads   43
 same with 8 ps longest steps                  32
 ============================================  ===========
 
-The bench therefore runs only what its figures need: bands 0, 1, 31, 32, 62 and 63 at 1.0 and 1.8 V, the lock band at vmid and 0.1 V either side, the band search and cross runs of drift_margin_mhz, and the band step. Nine bands at nine control voltages would cost about 20 CPU-minutes on their own, so the tuning curves are made by their own command from a finished ring run at tt::
+The bench therefore runs only what its figures need: bands 0, 1, 31, 32, 62 and 63 at 1.0 and 1.8 V, the lock band at vmid and 0.1 V either side, the band search and cross runs of drift_margin_mhz, and the band step. Nine bands at nine control voltages cost 11 CPU-minutes on their own (677 s at tt), so the tuning curves are made by their own command from a finished ring run at tt::
 
     python3 benches/ring.py curves build/ringbench/final_tt/spec/ring/tt build/ringbench/curves_tt
 
-which writes doc/tuning_curves.png.
+which writes doc/tuning_curves.png (schematic, run build/ringbench/curves_tt from the corner of build/ringbench/final_tt).
 
 Agreement with the whole deck
 -----------------------------
