@@ -60,8 +60,8 @@ crossings: setup
 	  --out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 plots: setup
-	signoff sim $(CONFIG) ring --corner tt
-	@cp build/signoff/solidquad.sim.ring/spec/ring/tt/tuning.png doc/tuning_curves.png
+	signoff sim $(CONFIG) ring --corner tt --out build/plots
+	$(PYTHON) benches/ring.py curves build/plots/spec/ring/tt build/plots/curves
 
 # pll_ctrl: the cocotb bench against the analog model, then the reset test
 logic: setup

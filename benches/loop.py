@@ -42,10 +42,9 @@ FB_COUT = 10e-15
 
 # whole deck: lock-point probes, then ten cycles from the deck's own lock point
 DECK_STEPS = [8e-12, 4e-12]
-# The whole deck runs 1 to 1.5% slower than the ring bench at one vctrl (its taps drive the real out_buffer
-# and dividers), so its lock point lies 0.1 to 0.22 V above the ring bench's, and the probes are centred
-# above it.
-PROBE_SHIFT = 0.1
+# The ring bench carries the bias cell, both out_buffers and the divider inputs, and runs within 0.07% of
+# the whole deck, so the probes are centred on its lock point.
+PROBE_SHIFT = 0.0
 PROBE_SPAN = 0.15
 PROBE_STOP = 16e-9
 PROBE_LIMITS = (1.05, 1.78)
@@ -550,7 +549,7 @@ def probe(corner, band, vctrl, folder):
     t = waves["time"]
     inside = (t >= steady[0]) & (t <= steady[-1])
     held = waves["v(xdut.vctrl)"][inside]
-    v_mean = float(np.trapezoid(held, t[inside]) / (steady[-1] - steady[0]))
+    v_mean = float(np.trapezoid(held, t[inside]) / (t[inside][-1] - t[inside][0]))
     log(f"probe from {vctrl:.4f} V with the pump off: vctrl {held.min():.4f} to {held.max():.4f} V over the counted "
         f"fb periods, mean {v_mean:.4f} V")
     if np.ptp(held) > PROBE_DRIFT:
@@ -562,7 +561,7 @@ def probe(corner, band, vctrl, folder):
 def deck_lock(corner, band, v_lock, folder, pool, shape=None):
     """Lock point of the whole deck from probe runs, and where its first fb edge lands there.
 
-    Two probes sit either side of a point above the ring bench's lock point. When the deck's lock point lies
+    Two probes sit either side of the ring bench's lock point. When the deck's lock point lies
     outside them, a third probe runs there, and the two probes that bracket it (or lie nearest) give the answer.
     """
     def run_probes(volts):
