@@ -418,8 +418,9 @@ def simulate(corner, band, vctrl_values, folder):
     save = sorted({node_vector(n) for nodes in lv + npn for n in nodes} - {"0", "v(ph0p)", "v(ph0n)"}
                   | {node_vector(n) for n in watched})
     spans = windows(len(vctrl_values))
+    # one step past the last window, because the deck prints its stop time rounded
     run_deck(corner, band, vctrl_values, kitcells, "v(ph0p) v(ph0n) i(vring) i(vicp) " + " ".join(save),
-             spans[-1][1], folder)
+             spans[-1][1] + STEP, folder)
 
     wave = completed(folder / "ring.dat", spans[-1][1])
     t = wave["time"]
