@@ -11,7 +11,7 @@ from solidquad import measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "outputs.sp"
-KIT_CELLS = ["sg13g2_inv_4", "sg13g2_inv_1", "sg13g2_nand2_1"]
+KIT_CELLS = ["sg13g2_inv_4", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"]
 
 PERIOD = 400e-12
 QUADRATURE_DELAY = 100e-12

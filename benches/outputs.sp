@@ -57,11 +57,11 @@ Rswap sswap swap 1k
 
 * bias block, unused outputs left open
 Vccbias vccbias 0 {vcc}
-XBIAS iring ipump imain0 imain1 imain2 imode0 imode1 imode2 ibi ibq ibd vmid vswing vccbias 0 bias
+XBIAS iring imain0 imain1 imain2 imode0 imode1 imode2 ibi ibq ibd vmid vswing vccbias 0 bias
 
 * blocks
-XBI ph0p ph0n ip in hi lo lo lo lo clk dci ibi vccbi vddbi 0 out_buffer
-XBQ ph2p ph2n qp qn tq4 tq3 tq2 tq1 tq0 clk dcq ibq vccbq vddbq 0 out_buffer
+XBI ph0p ph0n ip in hi lo lo lo lo clk dci lo lo ibi vccbi vddbi 0 out_buffer
+XBQ ph2p ph2n qp qn tq4 tq3 tq2 tq1 tq0 clk dcq lo lo ibq vccbq vddbq 0 out_buffer
 XQD ip in qp qn swap clk qd ibd vccd vddd 0 quad_detector
 
 * logic inputs on the comparator outputs

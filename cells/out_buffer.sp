@@ -1,4 +1,4 @@
-.subckt out_buffer inp inn outp outn trim4 trim3 trim2 trim1 trim0 clk dc ibias vcc vdd gnd
+.subckt out_buffer inp inn outp outn trim4 trim3 trim2 trim1 trim0 clk dc shift_up shift_dn ibias vcc vdd gnd
 
 * bias reference and tail
 XQref ibias ibias eref gnd npn13G2 Nx=1 ; 40 uA diode, pin near 1.0 V
@@ -65,14 +65,38 @@ XTn2 trim2 n2 trim2 vdd sg13_lv_pmos w=0.55u l=0.13u m=4 ad=0.165p as=0.165p pd=
 XTn3 trim3 n2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=1.7u ps=1.7u
 XTn4 trim4 n2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
 
-* output averages and half-supply reference
+* output averages
 XRap outp avgp gnd rhigh w=0.5u l=12.5u ; 40 k with 1 pF, 40 ns
 XRan outn avgn gnd rhigh w=0.5u l=12.5u
 XCap avgp gnd cap_cmim w=26u l=26u ; large against comparator kickback
 XCan avgn gnd cap_cmim w=26u l=26u
-XRh1 vdd half gnd rhigh w=0.5u l=68u ; 220 k pair, 3 uA
-XRh2 half gnd gnd rhigh w=0.5u l=68u
+
+* half supply and the shifted thresholds
+* Each tap is its own divider, so the comparator's switching never reaches the integrator's half,
+* and the averages are duty times vdd, so 1.5% of vdd is 1.5% of duty at any supply and corner.
+* Equal rppd lengths in every divider keep the contact heads out of the ratio.
+XRmid1 vdd half gnd rppd w=0.5u l=155.4u ; 80 k pair, 40 k like the averages, rppd for its matching
+XRmid2 half gnd gnd rppd w=0.5u l=155.4u
+XRhigh1 vdd high gnd rppd w=0.5u l=150.9u ; 51.5% of vdd
+XRhigh2 high gnd gnd rppd w=0.5u l=160.25u
+XRlow1 vdd low gnd rppd w=0.5u l=160.25u ; 48.5% of vdd
+XRlow2 low gnd gnd rppd w=0.5u l=150.9u
 XCh half gnd cap_cmim w=26u l=26u
+XChigh high gnd cap_cmim w=26u l=26u
+XClow low gnd cap_cmim w=26u l=26u
+
+* threshold select
+XSupb shift_up_b shift_up vdd gnd sg13g2_inv_1
+XSdnb shift_dn_b shift_dn vdd gnd sg13g2_inv_1
+XSmid mid shift_up shift_dn vdd gnd sg13g2_nor2_1
+XSmidb mid_b mid vdd gnd sg13g2_inv_1
+XGun high shift_up thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; only the preamplifier's gate hangs on thresh
+XGup high shift_up_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGmn half mid thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGmp half mid_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGdn low shift_dn thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGdp low shift_dn_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCth thresh gnd cparasitic c=5f
 
 * integrator bias
 XRnb vdd nbias gnd rhigh w=0.5u l=60u ; about 4 uA
@@ -85,28 +109,39 @@ XCnb nbias gnd cparasitic c=2f
 XMtp otap nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; 0.25 uA tail sets integrator gain
 XMip1 mirp avgp otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; weak inversion for gm
 XMip2 intp half otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; wide so the diode sits near the output level
-XMlp2 intp mirp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; small gates keep the mirror pole near 4 ns
+XMlp2 intp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XRzp intp zerop gnd rhigh w=0.5u l=15u ; 50 k zero for phase margin
-XCip zerop gnd cap_cmim w=26u l=26u ; 1 pF
+XCip zerop gnd cap_cmim w=18.4u l=18.4u ; 0.5 pF, twice the first cut's integral gain and still damped at ss_hot
 XMgp ctlp intp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; gain near 7 into the control resistor
 XMsp ctlp nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA sink
 XCfp ctlp gnd cap_cmim w=3.7u l=3.7u ; 20 fF keeps the clock off the second stage
 XMtn otan nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMin1 mirn avgn otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMin2 intn half otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMln1 mirn mirn vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMln2 intn mirn vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMln1 mirn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMln2 intn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XRzn intn zeron gnd rhigh w=0.5u l=15u
-XCin zeron gnd cap_cmim w=26u l=26u
+XCin zeron gnd cap_cmim w=18.4u l=18.4u
 XMgn ctln intn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMsn ctln nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCfn ctln gnd cap_cmim w=3.7u l=3.7u
 
-* duty comparator
-XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; fast decision within a few hundred ps
-XMc1 cx1 avgp ctail gnd sg13_lv_nmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small gate keeps kickback on the averages low
-XMc2 cx2 half ctail gnd sg13_lv_nmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* comparator preamplifier
+* The clocked pair kicks its gates by about 14 fC an edge, and the averages and taps recover from
+* that at unequal rates, which left a 0.5% offset. The static pair keeps the kick off them.
+XMa0 atail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA, a copy of the bias diode
+XMa1 pa avgp atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 4 um2 keeps the pair's offset near 2.8 mV (0.23% of duty) against the 18 mV shift
+XMa2 pb thresh atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XRa1 vdd pa gnd rhigh w=0.5u l=34u ; 100 k, gain near 5
+XRa2 vdd pb gnd rhigh w=0.5u l=34u
+XCpa pa gnd cparasitic c=5f
+XCpb pb gnd cparasitic c=5f
+
+* duty comparator, high when avgp is above thresh
+XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; decision within about 1 ns at ss_hot
+XMc1 cx1 pb ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; offset divided by the preamplifier's gain
+XMc2 cx2 pa ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
 XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -117,7 +152,13 @@ XMc9 cx1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.
 XMc10 cx2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XCca ca gnd cparasitic c=2f
 XCcb cb gnd cparasitic c=2f
-XLs dc dcb ca vdd gnd sg13g2_nand2_1 ; holds the decision while the latch resets
-XLr dcb dc cb vdd gnd sg13g2_nand2_1
+
+* decision latch
+* Equal inverters load ca and cb. A latch gate on each node loaded them by the stored state and
+* gave 0.35% of hysteresis.
+XIa sa ca vdd gnd sg13g2_inv_1
+XIb sb cb vdd gnd sg13g2_inv_1
+XLs dcb sa dc vdd gnd sg13g2_nor2_1
+XLr dc sb dcb vdd gnd sg13g2_nor2_1
 
 .ends out_buffer

@@ -150,3 +150,107 @@ def step_time_constant(t, v, step, settled=0.1):
         return float(times[0] - step)
     fraction = (remaining[k - 1] - np.exp(-1)) / (remaining[k - 1] - remaining[k])
     return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - step)
+
+
+def cycle_duties(t, v, level, window):
+    """Start time (s) and duty cycle (%) of every whole cycle that starts on a rising edge inside window."""
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(window, t)
+    rising = edge_times(t, v, level, rising=True, start=start, stop=stop)
+    falling = crossings(t, v, level, rising=False)
+    if rising.size < 2:
+        raise MeasurementError("fewer than two rising edges in the window, no whole cycle")
+
+    # one falling edge between each pair of rising edges
+    index = np.searchsorted(falling, rising)
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("rising and falling edges do not alternate")
+    high = falling[index[:-1]] - rising[:-1]
+    return rising[:-1], 100 * high / np.diff(rising)
+
+
+def duty_error_pct(duties):
+    """Largest distance (% of period) of any of the duty cycles (%) from 50%."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 1 or duties.size == 0:
+        raise MeasurementError("no duty cycle given")
+    if not np.all(np.isfinite(duties)):
+        raise MeasurementError("NaN or infinity among the duty cycles")
+    if np.any((duties <= 0) | (duties >= 100)):
+        raise MeasurementError("a duty cycle lies outside 0 to 100%")
+    return float(np.max(np.abs(duties - 50)))
+
+
+def settling_time(times, values, final, tolerance, start):
+    """Time (s) after start from which every value stays within tolerance of final."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape or times.size < 2:
+        raise MeasurementError("times and values must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("the values must be finite on rising times")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise MeasurementError("tolerance must be positive")
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if outside.size and outside[-1] == values.size - 1:
+        raise MeasurementError("the last value is still outside the tolerance")
+    if not outside.size:
+        return max(float(times[0] - start), 0.0)
+    return float(times[outside[-1] + 1] - start)
+
+
+def opposite_decisions(up, down):
+    """1 when every decision with the threshold shifted up is the same, every one shifted down is
+    the same, and the two differ, else 0; a monitor that reads a stuck or wrong comparator fails."""
+    up = np.asarray(up)
+    down = np.asarray(down)
+    if up.ndim != 1 or down.ndim != 1 or up.size == 0 or down.size == 0:
+        raise MeasurementError("both shifts need at least one decision")
+    if not (np.isin(up, (0, 1)).all() and np.isin(down, (0, 1)).all()):
+        raise MeasurementError("a decision is neither 0 nor 1")
+    return int(np.all(up == up[0]) and np.all(down == down[0]) and up[0] != down[0])
+
+
+def mean_share_pct(t, v, full_scale, window):
+    """Mean of v over window as a percentage of full_scale (a supply, for a tap or an average)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasurementError("time and wave must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise MeasurementError("the wave must be finite on a rising time axis")
+    if not (np.isfinite(full_scale) and full_scale > 0):
+        raise MeasurementError("full scale must be positive")
+    start, stop = _window(window, t)
+    return 100 * _window_mean(t, v, start, stop) / full_scale
+
+
+def largest_departure(times, values, final, start):
+    """Largest distance of any value at or after start (s) from final."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape:
+        raise MeasurementError("times and values must be equal vectors")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("NaN or infinity among the values")
+    after = times >= start
+    if not np.any(after):
+        raise MeasurementError(f"no value at or after {start:g} s")
+    return float(np.max(np.abs(values[after] - final)))
+
+
+def levels_before_edges(t, clock, v, high, window, lead=50e-12):
+    """Values of v a lead time (s) before each rising edge of clock inside window, for a clock
+    of levels 0 and high; a clocked comparator decides on these."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise MeasurementError("time and wave must be of equal length")
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("NaN or infinity in the wave")
+    start, stop = _window(window, t)
+    edges = crossings(t, clock, 0.5 * high)
+    edges = edges[(edges > start + lead) & (edges < stop)]
+    if edges.size == 0:
+        raise MeasurementError("no clock edge in the window")
+    return np.interp(edges - lead, t, v)

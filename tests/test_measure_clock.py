@@ -135,3 +135,180 @@ def test_decisions_garbled_fail():
         measure_clock.decisions(time, clock, data[:-1], 1.2, (0, 60e-9), 3)
     with pytest.raises(MeasurementError):
         measure_clock.decisions(time, np.zeros_like(time), data, 1.2, (0, 60e-9), 1)
+
+
+# duty of each cycle
+
+def test_cycle_duties_of_known_trapezoid(time):
+    v = trapezoid(time, 37e-12, 0.46)
+    starts, duties = measure_clock.cycle_duties(time, v, 0.6, (2e-9, 18e-9))
+    assert duties.size == starts.size == 39
+    np.testing.assert_allclose(duties, 46, atol=0.01)
+    np.testing.assert_allclose(np.diff(starts), PERIOD, rtol=1e-6)
+
+
+def test_cycle_duties_follow_a_settling_clock(time):
+    # duty falls from 60% to 50% halfway through
+    v = np.where(time < 10e-9, trapezoid(time, 0, 0.6), trapezoid(time, 0, 0.5))
+    starts, duties = measure_clock.cycle_duties(time, v, 0.6, (2e-9, 18e-9))
+    assert duties[starts < 9e-9] == pytest.approx(60, abs=0.01)
+    assert duties[starts > 11e-9] == pytest.approx(50, abs=0.01)
+
+
+def test_cycle_duties_of_swapped_edges_are_the_rest(time):
+    # the complement's rising edges are the clock's falling ones
+    _, rest = measure_clock.cycle_duties(time, 1.2 - trapezoid(time, 0, 0.6), 0.6, (2e-9, 18e-9))
+    np.testing.assert_allclose(rest, 40, atol=0.01)
+
+
+def test_cycle_duties_extra_edge_fails(time):
+    # a glitch puts a second falling edge into one cycle
+    v = trapezoid(time, 0, 0.5)
+    v = np.where((time > 8.2e-9) & (time < 8.62e-9), 1.2, v)
+    with pytest.raises(MeasurementError, match="alternate"):
+        measure_clock.cycle_duties(time, v, 0.6, (2e-9, 18e-9))
+
+
+def test_cycle_duties_garbled_fails(time):
+    v = trapezoid(time, 0, 0.5)
+    with pytest.raises(MeasurementError):
+        measure_clock.cycle_duties(time, np.zeros_like(time), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.cycle_duties(time, v[:-1], 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.cycle_duties(time, np.where(time > 5e-9, np.nan, v), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.cycle_duties(time, v, 0.6, (18e-9, 2e-9))
+
+
+# worst duty error
+
+def test_duty_error_takes_the_worst_in_both_orders():
+    assert measure_clock.duty_error_pct([49.2, 51.1]) == pytest.approx(1.1)
+    assert measure_clock.duty_error_pct([51.1, 49.2]) == pytest.approx(1.1)
+    assert measure_clock.duty_error_pct([48.7, 50.4]) == pytest.approx(1.3)
+    assert measure_clock.duty_error_pct([50.4, 48.7]) == pytest.approx(1.3)
+
+
+def test_duty_error_of_measured_complements(time):
+    p = trapezoid(time, 0, 0.485)
+    duties = [measure_clock.duty_cycle_pct(time, wave, 0.6, (2e-9, 18e-9)) for wave in (p, 1.2 - p)]
+    assert measure_clock.duty_error_pct(duties) == pytest.approx(1.5, abs=0.01)
+
+
+def test_duty_error_garbled_fails():
+    for duties in ([], [50.2, np.nan], [0.0, 50], [50, 100], [[50, 50]]):
+        with pytest.raises(MeasurementError):
+            measure_clock.duty_error_pct(duties)
+
+
+# settling
+
+def test_settling_of_a_decaying_error():
+    times = np.arange(200) * 1e-9
+    values = 50 + 4 * np.exp(-times / 20e-9)
+    # 4 exp(-t/20 ns) falls to 0.2 at 20 ns ln 20 = 59.9 ns
+    assert measure_clock.settling_time(times, values, 50, 0.2, 0) == pytest.approx(60e-9)
+    assert measure_clock.settling_time(times, 100 - values, 50, 0.2, 0) == pytest.approx(60e-9)
+    assert measure_clock.settling_time(times, values, 50, 0.2, 10e-9) == pytest.approx(50e-9)
+
+
+def test_settling_counts_the_last_excursion():
+    times = np.arange(100) * 1e-9
+    values = np.full(100, 50.0)
+    values[[5, 40]] = [53, 49.5]
+    assert measure_clock.settling_time(times, values, 50, 0.2, 0) == pytest.approx(41e-9)
+
+
+def test_settling_garbled_fails():
+    times = np.arange(100) * 1e-9
+    values = 50 + 4 * np.exp(-times / 20e-9)
+    with pytest.raises(MeasurementError):
+        measure_clock.settling_time(times, values, 50, 0.01, 0)
+    with pytest.raises(MeasurementError):
+        measure_clock.settling_time(times, values[:-1], 50, 0.2, 0)
+    with pytest.raises(MeasurementError):
+        measure_clock.settling_time(times, np.where(times > 50e-9, np.nan, values), 50, 0.2, 0)
+    with pytest.raises(MeasurementError):
+        measure_clock.settling_time(times, values, 50, 0, 0)
+
+
+# monitor decisions
+
+def test_opposite_decisions_pass_either_way():
+    assert measure_clock.opposite_decisions([0, 0], [1, 1]) == 1
+    assert measure_clock.opposite_decisions([1, 1], [0, 0]) == 1
+
+
+def test_stuck_or_wavering_decisions_fail_the_monitor():
+    assert measure_clock.opposite_decisions([1, 1], [1, 1]) == 0
+    assert measure_clock.opposite_decisions([0, 0], [0, 0]) == 0
+    assert measure_clock.opposite_decisions([0, 1], [1, 1]) == 0
+    assert measure_clock.opposite_decisions([0, 0], [1, 0]) == 0
+
+
+def test_decisions_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        measure_clock.opposite_decisions([], [1])
+    with pytest.raises(MeasurementError):
+        measure_clock.opposite_decisions([0, 0.5], [1, 1])
+
+
+# mean as a share of the supply
+
+def test_mean_share_of_a_tap(time):
+    v = np.full_like(time, 0.618) + 0.01 * np.sin(2 * np.pi * time / PERIOD)
+    assert measure_clock.mean_share_pct(time, v, 1.2, (2e-9, 18e-9)) == pytest.approx(51.5, abs=0.01)
+    assert measure_clock.mean_share_pct(time, v - 0.6, 1.2, (2e-9, 18e-9)) == pytest.approx(1.5, abs=0.01)
+    assert measure_clock.mean_share_pct(time, 0.6 - v, 1.2, (2e-9, 18e-9)) == pytest.approx(-1.5, abs=0.01)
+
+
+def test_mean_share_garbled_fails(time):
+    v = np.full_like(time, 0.6)
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_share_pct(time, v[:-1], 1.2, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_share_pct(time, v, 0, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_share_pct(time, np.where(time > 5e-9, np.inf, v), 1.2, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.mean_share_pct(time, v, 1.2, (2e-9, 30e-9))
+
+
+def test_largest_departure_after_a_time():
+    times = np.arange(10) * 1e-9
+    values = np.array([45, 47, 49, 50.3, 49.9, 50.1, 49.6, 50, 50, 50.2])
+    assert measure_clock.largest_departure(times, values, 50, 3e-9) == pytest.approx(0.4)
+    assert measure_clock.largest_departure(times, 100 - values, 50, 3e-9) == pytest.approx(0.4)
+    assert measure_clock.largest_departure(times, values, 50, 0) == pytest.approx(5)
+
+
+def test_largest_departure_garbled_fails():
+    times = np.arange(10) * 1e-9
+    with pytest.raises(MeasurementError):
+        measure_clock.largest_departure(times, np.full(9, 50.0), 50, 0)
+    with pytest.raises(MeasurementError):
+        measure_clock.largest_departure(times, np.full(10, np.nan), 50, 0)
+    with pytest.raises(MeasurementError):
+        measure_clock.largest_departure(times, np.full(10, 50.0), 50, 20e-9)
+
+
+def test_levels_before_edges_see_the_sampled_value():
+    # a level that steps 1 ns after each clock edge is seen at its old value
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1], high=1.2)
+    levels = measure_clock.levels_before_edges(time, clock, data, 1.2, (0, 60e-9))
+    np.testing.assert_allclose(levels, [0, 1.2, 1.2, 0, 1.2], atol=1e-9)
+    spike = data + np.where(np.mod(time - 2e-9, 12.8e-9) < 0.5e-9, 0.3, 0)
+    np.testing.assert_allclose(measure_clock.levels_before_edges(time, clock, spike, 1.2, (0, 60e-9)), levels, atol=1e-9)
+
+
+def test_levels_before_edges_garbled_fails():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0], high=1.2)
+    with pytest.raises(MeasurementError):
+        measure_clock.levels_before_edges(time, clock, data[:-1], 1.2, (0, 60e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.levels_before_edges(time, np.zeros_like(time), data, 1.2, (0, 60e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.levels_before_edges(time, clock, np.where(time > 5e-9, np.nan, data), 1.2, (0, 60e-9))
