@@ -72,12 +72,12 @@ XCap avgp gnd cap_cmim w=26u l=26u ; large against comparator kickback
 XCan avgn gnd cap_cmim w=26u l=26u
 
 * half supply and the shifted thresholds
-* Each tap is its own divider, so the comparator's switching never reaches the integrator's half,
-* and the averages are duty times vdd, so 1.5% of vdd is 1.5% of duty at any supply and corner.
-* Equal rppd lengths in every divider keep the contact heads out of the ratio.
+* Each tap is its own divider, which keeps the comparator's switching off the integrator's half.
+* The averages are duty times vdd, so 1.5% of vdd is 1.5% of duty at any supply and corner, and the
+* near-equal rppd lengths keep the contact heads out of the ratios.
 XRmid1 vdd half gnd rppd w=0.5u l=155.4u ; 80 k pair, 40 k like the averages, rppd for its matching
 XRmid2 half gnd gnd rppd w=0.5u l=155.4u
-XRhigh1 vdd high gnd rppd w=0.5u l=150.9u ; 51.5% of vdd
+XRhigh1 vdd high gnd rppd w=0.5u l=150.9u ; 51.5% of vdd, within 0.01% over the resistor corners and 0.06% (one sigma) by mismatch
 XRhigh2 high gnd gnd rppd w=0.5u l=160.25u
 XRlow1 vdd low gnd rppd w=0.5u l=160.25u ; 48.5% of vdd
 XRlow2 low gnd gnd rppd w=0.5u l=150.9u
@@ -85,7 +85,7 @@ XCh half gnd cap_cmim w=26u l=26u
 XChigh high gnd cap_cmim w=26u l=26u
 XClow low gnd cap_cmim w=26u l=26u
 
-* threshold select
+* threshold select, high on shift_up, low on shift_dn, half otherwise
 XSupb shift_up_b shift_up vdd gnd sg13g2_inv_1
 XSdnb shift_dn_b shift_dn vdd gnd sg13g2_inv_1
 XSmid mid shift_up shift_dn vdd gnd sg13g2_nor2_1
@@ -133,13 +133,13 @@ XCfn ctln gnd cap_cmim w=3.7u l=3.7u
 XMa0 atail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA, a copy of the bias diode
 XMa1 pa avgp atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 4 um2 keeps the pair's offset near 2.8 mV (0.23% of duty) against the 18 mV shift
 XMa2 pb thresh atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRa1 vdd pa gnd rhigh w=0.5u l=34u ; 100 k, gain near 5
+XRa1 vdd pa gnd rhigh w=0.5u l=34u ; 100 k, a gain of about 5 at 2 uA a side
 XRa2 vdd pb gnd rhigh w=0.5u l=34u
 XCpa pa gnd cparasitic c=5f
 XCpb pb gnd cparasitic c=5f
 
 * duty comparator, high when avgp is above thresh
-XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; decision within about 1 ns at ss_hot
+XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc1 cx1 pb ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; offset divided by the preamplifier's gain
 XMc2 cx2 pa ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch

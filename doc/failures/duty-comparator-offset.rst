@@ -1,0 +1,43 @@
+Duty comparator offset with the shifted threshold
+=================================================
+
+The monitor reads each duty comparator with its threshold at 51.5% and at 48.5% of vdd and expects opposite decisions (architecture, section Logic, step 5). The shift is set by resistor ratios, so any offset of the comparator itself moves both trip points by the same amount. All figures below are from the schematic at tt without mismatch unless a corner is named.
+
+What was seen
+-------------
+
+The first duty testbench with the shift (``signoff sim signoff/solidquad.toml duty --corner tt --samples 0``, build/duty/tt1) settled both outputs within 0.13% of 50% but read 1 at both shifts, so the monitor check failed. The comparator's reference then hung on the selected transmission gate with nothing but its own gate and 5 fF, while avgp sat on 1 pF.
+
+Causes and attempts
+-------------------
+
+1. The clocked pair (4 um x 1 um, chosen for a 2.8 mV offset) pulls its sources to ground at every rising clock edge and kicks its gates. A scratch copy of the testbench with the internal nodes written out (build/duty/comp) showed the reference gate falling by about 130 mV at each edge while avgp moved by a few millivolts, so avgp won every decision.
+2. An identical transmission gate, always on, was placed in front of avgp, so that both gates saw the same network. A scratch deck of the comparator and its dividers alone, with avgp ramped through the threshold by 0.5 mV a clock cycle (build/duty/trip), then tripped 0.44% above the tap with a rising input and 0.10% above it with a falling one. Two effects remained. The kick is about 14 fC an edge, and avgp (40 k to the output) and the tap recovered from it at different rates, which moved the sampled difference by about 0.3%. The set-reset latch loaded ca and cb through gates whose input capacitance follows the stored state, which gave 0.34% of hysteresis.
+3. With the taps made independent dividers of 40 k each, like the averages, the offset grew to 0.29% above a tap that itself sat 0.5% high at the sampling instant, because the rectified kick through the transmission gates still differed between the two sides.
+
+Fix
+---
+
+A static preamplifier (4 um x 1 um pair, 4 uA tail, 100 k loads) now stands between avgp and thresh and the clocked pair, so the kick lands on two equal load resistors and not on the averages. Equal inverters load ca and cb ahead of a NOR latch. The clocked pair was reduced to 2 um x 0.5 um, whose offset the preamplifier divides by its gain. A 100 fF capacitor on thresh takes the small Miller kick of the preamplifier.
+
+The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip points, with no hysteresis left between rising and falling inputs (50.128% and 50.119% with no shift at tt).
+
+.. list-table:: Trip points of the comparator, avgp ramped through the threshold
+   :header-rows: 1
+
+   * - corner
+     - shifted up (%)
+     - shifted down (%)
+   * - tt
+     - 51.63
+     - 48.63
+   * - ss_hot
+     - 51.61
+     - 48.61
+   * - ff_cold
+     - 51.64
+     - 48.64
+
+The 0.13 to 0.15% left in common is a systematic offset of the comparator. The dividers alone give a shift of 1.492% of vdd at every resistor corner from -40 to 125 C (scratch op of the dividers, build/duty/res), and the rppd lengths were then trimmed for 1.500%.
+
+Under mismatch the testbench reads the comparator 11 ns after each shift, 12 ns apart, in the window after 150 ns (``signoff sim signoff/solidquad.toml duty --corner C``, 6 samples, build/duty/final_tt and final_ss_hot). All six samples at ss_hot gave opposite decisions. At tt two of six read 0 with the threshold shifted down, because avgp was still 0.9 to 1.4% below half at 188 ns (loop_error_pct), on its way to the 0.62% below half where the corrector settles (doc/failures/duty-corrector-settling.rst). The threshold against half where the comparator samples it came to 1.27 to 1.63% over those samples, against 1.50% for the dividers alone.
