@@ -112,7 +112,7 @@ def main():
         figures[f"shift_pct_{side}"] = sign * 100 * float(np.mean(levels)) / vdd
     figures["half_pct"] = measure_clock.mean_share_pct(t, wave["v(xb.half)"], vdd, settled)
 
-    # the corrector's own error, its averages against half
+    # averages against half, which the corrector leaves at its own offset
     errors = [measure_clock.mean_share_pct(t, wave[f"v(xb.{name})"] - wave["v(xb.half)"], vdd, settled)
               for name in ("avgp", "avgn")]
     figures["loop_error_pct"] = max(errors, key=abs)

@@ -44,8 +44,29 @@ The smaller mirror moves its pole from about 17 ns to about 4 ns, and that remov
 Where the corrector settles
 ---------------------------
 
-A scratch run of the duty testbench at tt with a 688 ns record and 10 ps steps (build/duty/long_tt, schematic, no mismatch) shows where the tt_4 integrator ends. Both outputs reach 50.01% by about 300 ns and hold it. The duty in the testbench's window (150 to 188 ns) is 50.04% on outp and 50.15% on outn, so the window lies within 0.15% of the settled duty at tt.
+Scratch runs of the duty testbench with a 688 ns record and 10 ps steps (build/duty/long_tt and long_ss_hot, schematic, no mismatch) show where the tt_4 integrator ends. The testbench's window (150 to 188 ns) lies within 0.15% of the settled duty at both corners.
 
-The corrector does not settle with the averages at half. Between 560 and 640 ns both outputs cross vdd/2 at 50.01% of the period, while their mean voltage is 49.37% of vdd and avgp and avgn sit 0.62% below half. The mean lies below the crossing duty because the rising and falling edges of an output have different shapes, and the integrator holds its inputs 7.5 mV apart, which at tt happens to cancel that difference. Both terms move with the corner. loop_error_pct of the testbench prints the larger of the two averages against half, which is therefore not zero when the corrector has settled.
+.. list-table:: Settled corrector, 560 to 640 ns
+   :header-rows: 1
 
-The duty comparator reads the same average. At tt its threshold of 48.5% of vdd then lies 0.88% below the settled avgp, less its own offset of about 0.14%, and the threshold of 51.5% lies 2.1% above it. The monitor therefore accepts crossing duties from about 49.3% to 52.2% at tt, and the check with the threshold shifted down holds with about 0.7% of margin before mismatch. A detector that sees the crossing duty, or a comparator reference taken from the integrator's own balance point, would centre it. Neither has been tried.
+   * - corner
+     - duty outp, outn (%)
+     - in the 150 to 188 ns window (%)
+     - mean voltage (% of vdd)
+     - avgp against half (%)
+   * - tt
+     - 50.01, 50.01
+     - 50.04, 50.15
+     - 49.37
+     - -0.62
+   * - ss_hot
+     - 49.88, 49.88
+     - 49.95, 49.86
+     - 49.02
+     - -0.98
+
+At tt both outputs reach 50.01% by about 300 ns. At ss_hot a ripple of about 0.03% stays.
+
+The corrector does not settle with the averages at half. The mean voltage lies 0.64% (tt) and 0.86% (ss_hot) below the crossing duty, because the rising and falling edges of an output have different shapes. The integrator holds its inputs 7.5 mV (tt) and 11 mV (ss_hot) apart, which nearly cancels that difference. Both terms move with the corner. loop_error_pct of the testbench prints the larger of the two averages against half, which is therefore not zero when the corrector has settled.
+
+The duty comparator reads the same average. At tt its threshold of 48.5% of vdd then lies 0.88% below the settled avgp, less its own offset of about 0.14%, and the threshold of 51.5% lies 2.1% above it. The monitor therefore accepts crossing duties from about 49.3% to 52.2% at tt, and the check with the threshold shifted down holds with about 0.7% of margin before mismatch. At ss_hot that margin is about 0.4%. Both long runs read opposite decisions after settling. A detector that sees the crossing duty, or a comparator reference taken from the integrator's own balance point, would centre it. Neither has been tried.
