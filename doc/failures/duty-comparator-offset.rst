@@ -41,3 +41,8 @@ The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip poin
 The 0.13 to 0.15% left in common is a systematic offset of the comparator. The dividers alone give a shift of 1.492% of vdd at every resistor corner from -40 to 125 C (scratch op of the dividers, build/duty/res), and the rppd lengths were then trimmed for 1.500%.
 
 Under mismatch the testbench reads the comparator 11 ns after each shift, 12 ns apart, in the window after 150 ns (``signoff sim signoff/solidquad.toml duty --corner C``, 6 samples, build/duty/final_tt and final_ss_hot). All six samples at ss_hot gave opposite decisions. At tt two of six read 0 with the threshold shifted down, because avgp was still 0.9 to 1.4% below half at 188 ns (loop_error_pct), on its way to the 0.62% below half where the corrector settles (doc/failures/duty-corrector-settling.rst). The threshold against half where the comparator samples it came to 1.27 to 1.63% over those samples, against 1.50% for the dividers alone.
+
+Offset under mismatch
+---------------------
+
+The same scratch deck with the kit's mismatch models (build/duty/trip, tt, seeds 1 to 5, schematic) moved the trip point by -0.69, +0.82, +0.04, -0.20 and -0.06% of vdd against the tap, where the pair alone was expected to give about 0.23% (one sigma). With seed 2 the point shifted down lay outside the ramp. An offset near 0.5% of vdd (one sigma) is comparable to the margin left by the corrector's own balance point (0.7% at tt and 0.4% at ss_hot, doc/failures/duty-corrector-settling.rst), so the monitor will fail some good parts. A larger preamplifier pair, more preamplifier gain ahead of the clocked pair, or a reference taken from the integrator's balance point is the next step. None has been tried.
