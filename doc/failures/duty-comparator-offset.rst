@@ -38,7 +38,7 @@ The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip poin
      - 51.64
      - 48.64
 
-The 0.13 to 0.15% left in common is a systematic offset of the comparator. The dividers alone give a shift of 1.492% of vdd at every resistor corner from -40 to 125 C (scratch op of the dividers, build/duty/res), and the rppd lengths were then trimmed for 1.500%.
+The 0.13 to 0.15% left in common is a systematic offset of the comparator. The dividers alone give a shift of 1.499 to 1.500% of vdd at every resistor corner from -40 to 125 C (scratch operating points of the three dividers, build/duty/res).
 
 Under mismatch the testbench reads the comparator 11 ns after each shift, 12 ns apart, in the window after 150 ns (``signoff sim signoff/solidquad.toml duty --corner C``, 6 samples, build/duty/final_tt and final_ss_hot). All six samples at ss_hot gave opposite decisions. At tt two of six read 0 with the threshold shifted down, because avgp was still 0.9 to 1.4% below half at 188 ns (loop_error_pct), on its way to the 0.62% below half where the corrector settles (doc/failures/duty-corrector-settling.rst). The threshold against half where the comparator samples it came to 1.27 to 1.63% over those samples, against 1.50% for the dividers alone.
 
