@@ -18,7 +18,7 @@ Causes and attempts
 Fix
 ---
 
-A static preamplifier (4 um x 1 um pair, 4 uA tail, 100 k loads) now stands between avgp and thresh and the clocked pair, so the kick lands on two equal load resistors and not on the averages. Equal inverters load ca and cb ahead of a NOR latch. The clocked pair was reduced to 2 um x 0.5 um, whose offset the preamplifier divides by its gain. A 100 fF capacitor on thresh takes the small Miller kick of the preamplifier.
+A static preamplifier (4 um x 1 um pair, 4 uA tail, 100 k loads) now stands between avgp and thresh and the clocked pair, so the kick lands on two equal load resistors and not on the averages. Equal inverters load ca and cb ahead of a NOR latch. The clocked pair was reduced to 2 um x 0.5 um, whose offset the preamplifier divides by its gain. thresh carries only its gates and 5 fF. A 100 fF capacitor there was tried against the preamplifier's small Miller kick, but every shift then shared its charge with the 40 k tap and left the threshold 0.07 to 0.26% short in the following decisions (build/duty/tt_3 and ss_hot_3).
 
 The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip points, with no hysteresis left between rising and falling inputs (50.128% and 50.119% with no shift at tt).
 
@@ -40,7 +40,7 @@ The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip poin
 
 The 0.13 to 0.15% left in common is a systematic offset of the comparator. The dividers alone give a shift of 1.499 to 1.500% of vdd at every resistor corner from -40 to 125 C (scratch operating points of the three dividers, build/duty/res).
 
-Under mismatch the testbench reads the comparator 11 ns after each shift, 12 ns apart, in the window after 150 ns (``signoff sim signoff/solidquad.toml duty --corner C``, 6 samples, build/duty/final_tt and final_ss_hot). All six samples at ss_hot gave opposite decisions. At tt two of six read 0 with the threshold shifted down, because avgp was still 0.9 to 1.4% below half at 188 ns (loop_error_pct), on its way to the 0.62% below half where the corrector settles (doc/failures/duty-corrector-settling.rst). The threshold against half where the comparator samples it came to 1.27 to 1.63% over those samples, against 1.50% for the dividers alone.
+Under mismatch the testbench reads the comparator about 11 ns after each shift, in the window after 150 ns (``signoff sim signoff/solidquad.toml duty --corner C``, 6 samples, build/duty/final_tt, final_ss_hot and final_ff_cold). All six samples at ss_hot and at ff_cold gave opposite decisions. At tt two of six read 0 with the threshold shifted down, because avgp was still 0.9 to 1.4% below half at 188 ns (loop_error_pct), on its way to the 0.62% below half where the corrector settles (doc/failures/duty-corrector-settling.rst). The threshold against half where the comparator samples it came to 1.25 to 1.63% over those samples, against 1.50% for the dividers alone.
 
 Offset under mismatch
 ---------------------
