@@ -18,7 +18,7 @@ Causes and attempts
 Fix
 ---
 
-A static preamplifier (4 um x 1 um pair, 4 uA tail, 100 k loads) now stands between avgp and thresh and the clocked pair, so the kick lands on two equal load resistors and not on the averages. Equal inverters load ca and cb ahead of a NOR latch. The clocked pair was reduced to 2 um x 0.5 um, whose offset the preamplifier divides by its gain. thresh carries only its gates and 5 fF. A 100 fF capacitor there was tried against the preamplifier's small Miller kick, but every shift then shared its charge with the 40 k tap and left the threshold 0.07 to 0.26% short in the following decisions (build/duty/tt_3 and ss_hot_3).
+A static preamplifier (4 um x 1 um pair, 4 uA tail, 100 k loads) now stands between avgp and thresh and the clocked pair, so the kick lands on two equal load resistors and not on the averages. Equal inverters load ca and cb ahead of a NOR latch. The clocked pair was reduced to 2 um x 0.5 um, whose offset the preamplifier divides by its gain. thresh carries only its gates and 5 fF. A 100 fF capacitor there was tried against the preamplifier's small Miller kick, but every shift then shared its charge with the 40 k tap and left the threshold 0.07 to 0.26% short on average over the following 30 ns (build/duty/tt_3 and ss_hot_3).
 
 The scratch deck (build/duty/trip, schematic, no mismatch) gives these trip points, with no hysteresis left between rising and falling inputs (50.128% and 50.119% with no shift at tt).
 
