@@ -93,7 +93,7 @@ def log(*parts):
 
 def buffer_line(name, inp, inn):
     """The out_buffer instance of one output, the only place that spells its ports."""
-    return f"X{name}buf {inp} {inn} {name}_p {name}_n {TRIM[name]} clk dc_{name} iref_buf{name} vcc vdd 0 out_buffer"
+    return f"X{name}buf {inp} {inn} {name}_p {name}_n {TRIM[name]} clk dc_{name} 0 0 iref_buf{name} vcc vdd 0 out_buffer"
 
 
 def outputs():
