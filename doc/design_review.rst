@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had no part in it and we
      - The XOR nulls pulse centres, so a duty difference of 1.5% each between I and Q moves the rising edges by up to 5.4 degrees.
      - risks quadrature
      - I and Q duty difference budgeted at 0.4%, trim after the duty correctors settle, and quadrature measured on rising edges.
-     - duty and quadrature benches, not built yet
+     - duty bench (the spread of one buffer's duty over six mismatch samples); quadrature bench, not built yet
    * - R6
      - An npn steering pair had no headroom at -40 C, and an LV NMOS pair saw 1.5 V drain to source at ff_cold.
      - blocks range at cold
@@ -86,7 +86,7 @@ The plan was reviewed before design work by readers who had no part in it and we
      - The monitor nudges the duty comparators by one trim step, but the trim is a delay trim that leaves duty unchanged, and the I buffer's trim is tied, so a good chip fails or a stuck comparator passes.
      - blocks selftest
      - out_buffer gets a control from pll_ctrl that shifts its duty comparator's threshold to either side of 50% by the allowed error, and the monitor requires opposite decisions at the two settings.
-     - logic bench case duty_error (the monitor's side); out_buffer's threshold control and the duty bench are not built yet
+     - duty bench (out_buffer's shift_up and shift_dn, six mismatch samples a corner, the monitor's pair of decisions); logic bench case duty_error
    * - D5
      - The band is fixed at start-up. A chip locked at -40 C and warmed to 125 C keeps about 22 MHz of fine range for 165 degrees of drift, so lock can be lost under live traffic.
      - risks lock over temperature
@@ -181,7 +181,7 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - Duty correctors settling near 100 ns and a single-pole detector average of at least 18 ns made one quadrature sample about 0.8 us of simulation.
      - blocks the CI budget
      - Duty correctors settle within 150 ns and a two-pole detector average settles within 15 ns, so a sample runs about 0.5 us.
-     - quadrature bench CPU time, not built yet
+     - duty bench figure settle_ns; quadrature bench CPU time, not built yet
    * - P5
      - At -40 C and vctrl 1.0 V the vctrl-side source of a degenerated split-tail pair falls to about 0.1 V, where the DAC legs leave saturation.
      - blocks range and Kvco at cold
