@@ -1,5 +1,102 @@
 `timescale 1ns / 1ps
 
+module pll_ctrl_trim #(
+  parameter int DECISION_CYCLES = 5
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       abort,
+  input  logic       qd_sync,
+  input  logic       load,
+  input  logic [4:0] load_code,
+  input  logic       force_code,
+  input  logic [4:0] forced_code,
+  output logic       busy,
+  output logic       done,
+  output logic [4:0] code,
+  output logic       swap,
+  output logic [4:0] trim_low,
+  output logic [4:0] trim_high,
+  output logic [4:0] trim_mean
+);
+
+  localparam int TIMER_BITS = $clog2(DECISION_CYCLES + 1);
+
+  logic [TIMER_BITS-1:0] timer;
+  logic [2:0]            bit_index;
+  logic                  decision;
+  logic [5:0]            trim_sum;
+
+  // the logic undoes the detector's inversion in the swapped state
+  assign decision = qd_sync ^ swap;
+
+  // high in the cycle whose edge takes the last decision
+  assign done = busy && timer == '0 && bit_index == 3'd0 && swap;
+
+  assign trim_sum  = {1'b0, trim_low} + {1'b0, trim_high};
+  assign trim_mean = 5'((trim_sum + 6'd1) >> 1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy      <= 1'b0;
+      code      <= 5'd16;
+      swap      <= 1'b0;
+      timer     <= '0;
+      bit_index <= 3'd0;
+      trim_low  <= 5'd16;
+      trim_high <= 5'd16;
+    end else begin
+      if (abort) begin
+        busy <= 1'b0;
+        swap <= 1'b0;
+      end else if (start) begin
+        busy      <= 1'b1;
+        swap      <= 1'b0;
+        code      <= 5'b10000;
+        bit_index <= 3'd4;
+        timer     <= TIMER_BITS'(DECISION_CYCLES);
+      end else if (busy) begin
+        if (timer != '0) begin
+          timer <= timer - 1'b1;
+        end else begin
+          timer <= TIMER_BITS'(DECISION_CYCLES);
+          if (bit_index != 3'd0) begin
+            if (decision)
+              code[bit_index] <= 1'b0;
+            code[bit_index - 1'b1] <= 1'b1;
+            bit_index <= bit_index - 1'b1;
+          end else begin
+            if (!swap)
+              trim_low <= decision ? {code[4:1], 1'b0} : code;
+            else
+              trim_high <= decision ? {code[4:1], 1'b0} : code;
+            if (!swap) begin
+              swap      <= 1'b1;
+              code      <= 5'b10000;
+              bit_index <= 3'd4;
+            end else begin
+              swap <= 1'b0;
+              busy <= 1'b0;
+            end
+          end
+        end
+      end
+
+      // under trim override both swap states take the forced code
+      if (load) begin
+        trim_low  <= load_code;
+        trim_high <= load_code;
+      end
+
+      // a register write under trim override wins over a trial
+      if (force_code)
+        code <= forced_code;
+    end
+  end
+
+endmodule
+
 module pll_ctrl #(
   // wait five band-step time constants after a band change before counting.
   // the ring bench measures 11 to 19 ns over the corners, so 5 x 19 ns is
@@ -128,7 +225,6 @@ module pll_ctrl #(
   logic [2:0]            lock_tries;
   logic                  relock, stepping, too_fast;
   logic [1:0]            band_steps;
-  logic [4:0]            trim_low, trim_high;
   logic [1:0]            nudge;
   logic [3:0]            nudge_decisions;
   logic                  duty_i_up, duty_q_up;
@@ -148,8 +244,27 @@ module pll_ctrl #(
   logic                  fb_in_range, decision, fb_acks_low, mode_acks_low;
   logic [TIMER_BITS-1:0] short_window;
   logic [COUNT_BITS-1:0] short_target;
-  logic [5:0]            trim_sum;
-  logic [4:0]            trim_mean;
+
+  // quadrature trim search
+  // qtrim shows the search's code from the start of a search until the sequencer sets it again,
+  // and qd_swap shows the search's swap state while the search runs.
+  logic       trim_start, trim_load, trim_force, trim_busy, trim_done, trim_swap, trim_owner;
+  logic [4:0] trim_code, trim_low, trim_high, trim_mean, qtrim_set;
+  logic       qd_swap_set;
+
+  assign trim_start = !start_pending && state == ST_TRIM_START && wait_count == '0 && !trim_override;
+  assign trim_load  = !start_pending && state == ST_TRIM_START && wait_count == '0 && trim_override;
+  assign trim_force = reg_we && reg_addr == 3'd2 && trim_override;
+
+  pll_ctrl_trim #(.DECISION_CYCLES(DECISION_CYCLES)) trim (
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .abort(start_pending), .qd_sync(qd_sync),
+    .load(trim_load), .load_code(qtrim_reg), .force_code(trim_force), .forced_code(reg_wdata[4:0]),
+    .busy(trim_busy), .done(trim_done), .code(trim_code), .swap(trim_swap),
+    .trim_low(trim_low), .trim_high(trim_high), .trim_mean(trim_mean)
+  );
+
+  assign qtrim   = trim_owner ? trim_code : qtrim_set;
+  assign qd_swap = trim_busy ? trim_swap : qd_swap_set;
 
   assign short_window = TIMER_BITS'(window);
   assign short_target = COUNT_BITS'({window, 1'b0});
@@ -164,9 +279,6 @@ module pll_ctrl #(
 
   // the logic undoes the detector's inversion in the swapped state
   assign decision = qd_sync ^ qd_swap;
-
-  assign trim_sum  = {1'b0, trim_low} + {1'b0, trim_high};
-  assign trim_mean = 5'((trim_sum + 6'd1) >> 1);
 
   assign fb_acks_low   = !fb_clear_ack && !fb_run_ack;
   assign mode_acks_low = !mode_clear_ack && !mode_run_ack;
@@ -286,12 +398,13 @@ module pll_ctrl #(
       retries         <= 2'd0;
       monitor_bits    <= 5'd0;
       band            <= 6'd32;
-      qtrim           <= 5'd16;
+      qtrim_set       <= 5'd16;
+      trim_owner      <= 1'b0;
       ring_en         <= 1'b0;
       mode_en         <= 1'b0;
       cp_en           <= 1'b0;
       preset          <= 1'b1;
-      qd_swap         <= 1'b0;
+      qd_swap_set     <= 1'b0;
       dc_shift        <= 2'b00;
       ready           <= 1'b0;
       locked          <= 1'b0;
@@ -307,8 +420,6 @@ module pll_ctrl #(
       stepping        <= 1'b0;
       too_fast        <= 1'b0;
       band_steps      <= 2'd0;
-      trim_low    <= 5'd16;
-      trim_high    <= 5'd16;
       nudge           <= 2'd0;
       nudge_decisions <= 4'd0;
       duty_i_up       <= 1'b0;
@@ -336,7 +447,7 @@ module pll_ctrl #(
         mode_en         <= 1'b0;
         cp_en           <= 1'b0;
         preset          <= 1'b1;
-        qd_swap         <= 1'b0;
+        qd_swap_set     <= 1'b0;
         dc_shift        <= 2'b00;
         ready           <= 1'b0;
         locked          <= 1'b0;
@@ -492,55 +603,28 @@ module pll_ctrl #(
           ST_TRIM_START: begin
             if (wait_count == '0) begin
               if (trim_override) begin
-                trim_low <= qtrim_reg;
-                trim_high <= qtrim_reg;
-                qtrim        <= qtrim_reg;
-                state        <= ST_MON_START;
+                qtrim_set  <= qtrim_reg;
+                trim_owner <= 1'b0;
+                state      <= ST_MON_START;
               end else begin
-                state      <= ST_TRIM_WAIT;
-                qd_swap    <= 1'b0;
-                qtrim      <= 5'b10000;
-                bit_index  <= 3'd4;
-                wait_count <= TIMER_BITS'(DECISION_CYCLES);
+                state       <= ST_TRIM_WAIT;
+                qd_swap_set <= 1'b0;
+                trim_owner  <= 1'b1;
               end
             end else begin
               wait_count <= wait_count - 1'b1;
             end
           end
 
-          ST_TRIM_WAIT: begin
-            if (wait_count != '0) begin
-              wait_count <= wait_count - 1'b1;
-            end else begin
-              wait_count <= TIMER_BITS'(DECISION_CYCLES);
-              if (bit_index != 3'd0) begin
-                if (decision)
-                  qtrim[bit_index] <= 1'b0;
-                qtrim[bit_index - 1'b1] <= 1'b1;
-                bit_index <= bit_index - 1'b1;
-              end else begin
-                if (!qd_swap)
-                  trim_low <= decision ? {qtrim[4:1], 1'b0} : qtrim;
-                else
-                  trim_high <= decision ? {qtrim[4:1], 1'b0} : qtrim;
-                if (!qd_swap) begin
-                  qd_swap   <= 1'b1;
-                  qtrim     <= 5'b10000;
-                  bit_index <= 3'd4;
-                end else begin
-                  qd_swap <= 1'b0;
-                  state   <= ST_MON_START;
-                end
-              end
-            end
-          end
+          ST_TRIM_WAIT: if (trim_done) state <= ST_MON_START;
 
           // monitor: counts, then the comparators
           ST_MON_START: begin
             ready           <= 1'b0;
             mode_en         <= 1'b1;
-            qtrim           <= trim_mean;
-            qd_swap         <= 1'b0;
+            qtrim_set       <= trim_mean;
+            trim_owner      <= 1'b0;
+            qd_swap_set     <= 1'b0;
             state           <= ST_MON_COUNT;
             count_go        <= 1'b1;
             count_with_mode <= 1'b1;
@@ -553,8 +637,9 @@ module pll_ctrl #(
                                                                       : short_target - fb_count) <= 1;
             state      <= ST_MON_QUAD;
             nudge      <= 2'd0;
-            qd_swap    <= 1'b0;
-            qtrim      <= (trim_low == 5'd0) ? 5'd0 : trim_low - 1'b1;
+            qd_swap_set <= 1'b0;
+            qtrim_set   <= (trim_low == 5'd0) ? 5'd0 : trim_low - 1'b1;
+            trim_owner  <= 1'b0;
             wait_count <= TIMER_BITS'(DECISION_CYCLES);
           end
 
@@ -567,15 +652,15 @@ module pll_ctrl #(
               wait_count             <= TIMER_BITS'(DECISION_CYCLES);
               nudge                  <= nudge + 1'b1;
               case (nudge)
-                2'd0: qtrim <= (trim_low == 5'd31) ? 5'd31 : trim_low + 1'b1;
+                2'd0: qtrim_set <= (trim_low == 5'd31) ? 5'd31 : trim_low + 1'b1;
                 2'd1: begin
-                  qd_swap <= 1'b1;
-                  qtrim   <= (trim_high == 5'd0) ? 5'd0 : trim_high - 1'b1;
+                  qd_swap_set <= 1'b1;
+                  qtrim_set   <= (trim_high == 5'd0) ? 5'd0 : trim_high - 1'b1;
                 end
-                2'd2: qtrim <= (trim_high == 5'd31) ? 5'd31 : trim_high + 1'b1;
+                2'd2: qtrim_set <= (trim_high == 5'd31) ? 5'd31 : trim_high + 1'b1;
                 default: begin
-                  qd_swap  <= 1'b0;
-                  qtrim    <= trim_mean;
+                  qd_swap_set <= 1'b0;
+                  qtrim_set   <= trim_mean;
                   dc_shift <= 2'b01;
                   state    <= ST_MON_DUTY;
                 end
@@ -663,9 +748,9 @@ module pll_ctrl #(
             mode_en  <= 1'b0;
             cp_en    <= 1'b0;
             preset   <= 1'b1;
-            qd_swap  <= 1'b0;
-            dc_shift <= 2'b00;
-            ready    <= 1'b0;
+            qd_swap_set <= 1'b0;
+            dc_shift    <= 2'b00;
+            ready       <= 1'b0;
             locked   <= 1'b0;
             relock   <= 1'b0;
             stepping <= 1'b0;
@@ -701,7 +786,7 @@ module pll_ctrl #(
           end
           3'd2: begin
             qtrim_reg <= reg_wdata[4:0];
-            if (trim_override) qtrim <= reg_wdata[4:0];
+            if (trim_override) qtrim_set <= reg_wdata[4:0];
           end
           3'd3: window <= reg_wdata;
           default: ;
