@@ -150,3 +150,22 @@ def step_time_constant(t, v, step, settled=0.1):
         return float(times[0] - step)
     fraction = (remaining[k - 1] - np.exp(-1)) / (remaining[k - 1] - remaining[k])
     return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - step)
+
+
+def quadrature_error_deg(t, first, second, level, window):
+    """Rising-edge spacing from first to second less a quarter period (degrees), positive when second lags
+    by more than 90 degrees."""
+    return edge_spacing_deg(t, first, second, level, window) - 90.0
+
+
+def worse_magnitude(values):
+    """The largest magnitude among values."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"values must be numbers, not {values!r}") from error
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError("values must be a non-empty list")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("NaN or infinity among the values")
+    return float(np.max(np.abs(values)))

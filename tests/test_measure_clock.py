@@ -135,3 +135,50 @@ def test_decisions_garbled_fail():
         measure_clock.decisions(time, clock, data[:-1], 1.2, (0, 60e-9), 3)
     with pytest.raises(MeasurementError):
         measure_clock.decisions(time, np.zeros_like(time), data, 1.2, (0, 60e-9), 1)
+
+
+# quadrature error and the worse of two
+
+def test_quadrature_error_of_known_delay(time):
+    i = trapezoid(time, 37e-12, 0.5)
+    q = trapezoid(time, 37e-12 + 105e-12, 0.5)
+    assert measure_clock.quadrature_error_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(4.5, abs=0.01)
+
+
+def test_quadrature_error_on_time_is_zero(time):
+    i = trapezoid(time, 37e-12, 0.5)
+    q = trapezoid(time, 137e-12, 0.5)
+    assert measure_clock.quadrature_error_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(0, abs=0.01)
+
+
+def test_quadrature_error_of_swapped_clocks(time):
+    i = trapezoid(time, 37e-12, 0.5)
+    q = trapezoid(time, 137e-12, 0.5)
+    assert measure_clock.quadrature_error_deg(time, q, i, 0.6, (2e-9, 18e-9)) == pytest.approx(180, abs=0.01)
+
+
+def test_quadrature_error_follows_the_rising_edge(time):
+    # a duty error on Q moves its falling edge only
+    i = trapezoid(time, 37e-12, 0.5)
+    q = trapezoid(time, 137e-12, 0.45)
+    assert measure_clock.quadrature_error_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(0, abs=0.01)
+    assert measure_clock.quadrature_error_deg(time, 1.2 - i, 1.2 - q, 0.6, (2e-9, 18e-9)) == pytest.approx(-18, abs=0.01)
+
+
+def test_quadrature_error_of_garbled_wave_fails(time):
+    i = trapezoid(time, 37e-12, 0.5)
+    with pytest.raises(MeasurementError):
+        measure_clock.quadrature_error_deg(time, i, np.full_like(time, np.nan), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.quadrature_error_deg(time, i, i[:-5], 0.6, (2e-9, 18e-9))
+
+
+@pytest.mark.parametrize("values", [[1.5, -2.5], [-2.5, 1.5]])
+def test_worse_magnitude_in_both_orders(values):
+    assert measure_clock.worse_magnitude(values) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], "two", [[1.0, 2.0]]])
+def test_worse_magnitude_of_garbled_values_fails(values):
+    with pytest.raises(MeasurementError):
+        measure_clock.worse_magnitude(values)
