@@ -31,7 +31,8 @@ FREQUENCY_TOLERANCE = 0.02
 
 # timing of the run
 REF_DELAY = 1e-9
-RESET_END = 2e-9
+# reset held over two clk edges, so the logic is reset whatever the state of refdiv
+RESET_END = 30e-9
 EDGE = 50e-12
 DUTY_SETTLE = 150e-9
 # The search takes 60 clk cycles from the edge that samples start, and the mean is applied one cycle later.
