@@ -46,16 +46,46 @@ The runs below are scratch runs of the tt deck (schematic, no mismatch) from the
      - 2.4818 GHz
      - build/quad/rate/nodiv.sp
 
-The ring frequencies are taken from i_p between 6 and 10 ns. The run itself through signoff (``signoff sim signoff/solidquad.toml quadrature --corner tt --samples 0 -j 1 --out build/quad/q1``) was stopped after 5 minutes, once the rate was known. signoff takes no single mismatch sample (``--samples`` must be 0 or at least 2), so it ran without mismatch.
+The ring frequencies are taken from i_p between 6 and 10 ns. The same 14 ns deck of attempt 1 at the other corners gives the figures below, so the start converges and the given points hold the ring within 0.6% of 2.5 GHz everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU time
+     - points
+     - ring
+     - duty of I from 6 to 10 ns
+     - run
+   * - tt
+     - 268 s
+     - 5479
+     - 2.5036 GHz
+     - 46.3%
+     - build/quad/rate/r8.sp
+   * - ss_hot
+     - 270 s
+     - 3951
+     - 2.5152 GHz
+     - 32.9%
+     - build/quad/rate_ss/ss.sp
+   * - ff_cold
+     - 356 s
+     - 6732
+     - 2.5044 GHz
+     - 49.1%
+     - build/quad/rate_ff/ff.sp
+
+The run itself through signoff (``signoff sim signoff/solidquad.toml quadrature --corner tt --samples 0 -j 1 --out build/quad/q1``) was stopped after 5 minutes, once the rate was known. signoff takes no single mismatch sample (``--samples`` must be 0 or at least 2), so it ran without mismatch.
 
 The simulator takes about 2.6 ps a step on average whatever the longest step allows, because the CMOS edges of the out_buffers, the lane loads and the dividers set it, and each step costs about 34 ms. The estimate of 30 ms for each 8 ps step had the right cost a step but three times too few steps. The ten-cycle runs of the loop testbench (74 ns in about 13 minutes of wall time) run at a similar rate. Cutting the dividers after their second latch saves 6%. A deck without dividers runs 43% faster, but the ring then runs 0.8% faster, so both divider chains stay as the taps' loads.
 
 Cause
 -----
 
-The budget of the architecture (design review P4) assumed a whole sample of about 0.5 us at about 1.9 CPU-seconds a nanosecond. Both numbers are off. The search alone is 768 ns, because the quad_detector as built averages through a single pole of about 9.4 ns (150 k over 50 k with 0.25 pF) rather than the two poles of about 2 ns of the plan, and pll_ctrl waits five cycles a trial for it. The cost of a nanosecond is about seven times the estimate.
+The budget of the architecture (design review P4) gave a whole sample about 0.5 us and 15 CPU-minutes, about 1.8 CPU-seconds a nanosecond. Both numbers are off. The search alone is 768 ns, ten trials of six clk cycles at 12.8 ns, in which pll_ctrl allows for the detector's average, the comparator's clock, the two-stage synchroniser and a spare cycle. The quad_detector as built averages through one pole of about 9.4 ns (150 k over 50 k with 0.25 pF) rather than the plan's two poles of about 2 ns, and its comparator decides three cycles after a code change, when that pole has settled to within 2%, so fewer cycles a trial would not hold for it. A nanosecond of the deck costs about seven times the estimate.
 
 Status
 ------
 
-Open. The row quadrature has no figure yet. A sample cannot finish within the 30 minutes of a testbench run, so every sample of the row ends in a time-out, which counts as a failure.
+Open. The row quadrature has no figure yet. A sample cannot finish within the 30 minutes of a testbench run, so every sample of the row ends in a time-out, which counts as a failure. The run cannot be shortened enough inside the testbench without weakening what it checks: the longest step does not set the rate, the dividers are the taps' real loads, and the search is the product's own RTL at its own clock. What is left inside the testbench is the 150 ns given to the duty correctors, about 16% of the run.
