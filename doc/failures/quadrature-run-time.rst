@@ -80,6 +80,8 @@ The run itself through signoff (``signoff sim signoff/solidquad.toml quadrature 
 
 The simulator takes about 2.6 ps a step on average whatever the longest step allows, because the CMOS edges of the out_buffers, the lane loads and the dividers set it, and each step costs about 34 ms. The estimate of 30 ms for each 8 ps step had the right cost a step but three times too few steps. The ten-cycle runs of the loop testbench (74 ns in about 13 minutes of wall time) run at a similar rate. Cutting the dividers after their second latch saves 6%. A deck without dividers runs 43% faster, but the ring then runs 0.8% faster, so both divider chains stay as the taps' loads.
 
+The 150 ns given to the duty correctors hold at tt and ss_hot. From the merged start the duty of I over 10 ns windows went from 44.0% to 49.2% at 82 ns and 49.9% at 172 ns at tt (build/quad/e1/e1.sp), and at ss_hot from 32.5% through 52.1% at 52 ns to 50.3% at 82 ns (build/quad/rate_ss/ss100.sp, 100 ns, 1436 CPU-seconds). Q followed I within 0.15% in both runs.
+
 Cause
 -----
 
