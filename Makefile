@@ -7,7 +7,7 @@ CONFIG := signoff/solidquad.toml
 JOBS ?= 3
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff pending loop full_loop plots crossings logic clean
+.PHONY: all setup test unit signoff pending loop full_loop quadrature plots crossings logic clean
 
 all: loop
 
@@ -50,6 +50,12 @@ full_loop: setup
 	  test -f build/full_loop/model/spec/model/tt/header.spice
 	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
 	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
+
+# The quadrature bench, six mismatch samples a corner of about 3.4 CPU-hours each at tt, too long for the
+# sign-off run (benches/long.toml).
+QUADRATURE_CORNERS ?= tt
+quadrature: setup
+	signoff sim benches/long.toml quadrature --corner $(QUADRATURE_CORNERS) -j 6 --out build/quadrature
 
 # Each block's shortest bench at the four crossing corners of benches/crossings.toml, outside CI. The
 # results are recorded in doc/crossings.rst; a miss fails the target and is recorded too.
