@@ -1,7 +1,7 @@
 pll_ctrl
 ========
 
-pll_ctrl is the start-up sequencer and monitor of solidquad. It is synthesisable SystemVerilog in rtl/ (pll_ctrl.sv with its counter and synchroniser, pll_ctrl_count.sv and pll_ctrl_sync.sv), clocked at 78.125 MHz from refdiv, with an asynchronous active-low reset. Every flip-flop is reset, in the fb and mode domains as well, so every output is known as soon as rst_n is low, whether or not a clock runs.
+pll_ctrl is the start-up sequencer and monitor of solidquad. It is synthesisable SystemVerilog in rtl/ (pll_ctrl.sv, which also holds the quadrature trim search pll_ctrl_trim, with its counter and synchroniser, pll_ctrl_count.sv and pll_ctrl_sync.sv), clocked at 78.125 MHz from refdiv, with an asynchronous active-low reset. Every flip-flop is reset, in the fb and mode domains as well, so every output is known as soon as rst_n is low, whether or not a clock runs.
 
 Ports
 -----
