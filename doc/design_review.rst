@@ -31,12 +31,12 @@ The plan was reviewed before design work by readers who had no part in it and we
      - Exchanging I and Q at an XOR does not change its output, so the swap cancelled port skew but not the comparator offset (2.2 to 2.7 degrees worst of six).
      - risks quadrature
      - The swap exchanges the ports and inverts one input, and the logic inverts qd_out, so skew and offset both change sign and the mean of the two codes cancels them.
-     - quad_detector has its swap; the quadrature bench is not built yet
+     - quad_detector has its swap and pll_ctrl inverts qd_out; the quadrature bench (benches/quadrature.py, make quadrature) is built but has not run, since a sample takes about 3.4 CPU-hours
    * - R5
      - The XOR nulls pulse centres, so a duty difference of 1.5% each between I and Q moves the rising edges by up to 5.4 degrees.
      - risks quadrature
      - I and Q duty difference budgeted at 0.4%, trim after the duty correctors settle, and quadrature measured on rising edges.
-     - duty bench (the spread of one buffer's duty over six mismatch samples); quadrature bench, not built yet
+     - duty bench (the spread of one buffer's duty over six mismatch samples); quadrature bench, built, not run
    * - R6
      - An npn steering pair had no headroom at -40 C, and an LV NMOS pair saw 1.5 V drain to source at ff_cold.
      - blocks range at cold
@@ -181,7 +181,7 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - Duty correctors settling near 100 ns and a single-pole detector average of at least 18 ns made one quadrature sample about 0.8 us of simulation.
      - blocks the CI budget
      - Duty correctors settle within 150 ns and a two-pole detector average settles within 15 ns, so a sample runs about 0.5 us.
-     - duty bench figure settle_ns; quadrature bench CPU time, not built yet
+     - duty bench figure settle_ns; quadrature bench CPU time, about 3.4 CPU-hours a sample at tt, still open
    * - P5
      - At -40 C and vctrl 1.0 V the vctrl-side source of a degenerated split-tail pair falls to about 0.1 V, where the DAC legs leave saturation.
      - blocks range and Kvco at cold
