@@ -28,7 +28,9 @@ EDGE = 50e-12
 LADDER_PS = [0.0, -40.0, -20.0, 0.0, 20.0, 40.0]
 REPEAT = 2
 IDLE_CYCLES = 2
-SETTLE_CYCLES = 2
+# The first in-phase cycle is measured five cycles after the enable. Two disabled drivers hold their diode
+# nodes at vcc and need three cycles to relax, and the filter's release settles with R C2 of about 24 ns.
+SETTLE_CYCLES = 5
 MAX_STEP = 20e-12
 
 # None feeds ibias from the bias block, a number from a bench current source of that many uA
