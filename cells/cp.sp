@@ -2,7 +2,7 @@
 
 * input current and nmos mirror
 XMREF nref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; long channel for matching, pin at 0.7 to 1.1 V from 30 to 80 uA
-XMREFC ibias vdd nref gnd sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=6 ; gate at vdd holds nref at the sinks' drain level; 1 um keeps the down current within 0.3 % of up at 76 uA and vctrl 1.0 V
+XMREFC ibias vdd nref gnd sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=6 ; gate at vdd holds nref at the sinks' drain level, and 1 um holds the sinks at vctrl 1.0 V where 0.5 um let their current fall by 0.7 % at 76 uA
 XMDN ndn ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; down current, 1:1
 XMDNC tail_dn vdd ndn gnd sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=6 ; down cascode
 XMNP npref ibias gnd gnd sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=2 ; 1:1 into the pmos reference
@@ -56,12 +56,13 @@ XENP2 en_hv enb_hv vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u p
 * gate drivers
 * Four identical non-latching shifters (a current-mirror shifter and two inverters), so every
 * switch gate is the same depth from the pfd. Each pulldown is a thin-oxide device under a thick-oxide
-* cascode on ncas, and its edge keeps pace with the mirror's at every corner, because the delay of the
-* chain must stay short of the pulse width for the charge to follow the width. The enable sits at the foot of each pulldown, where
-* it holds the inner node at ground and no node is left to drift between pulses. With the pump off,
-* the two drivers whose output must stay low (up dump and down vctrl) also hold their diode node at vcc,
-* because a kick there would otherwise lift the output past the off-pulldown and turn a switch on for
-* the length of the kick. The other two carry the same pmos, held off, as a load.
+* cascode on ncas, so its edge keeps pace with the mirror's at ss_hot as well. A chain whose delay
+* approaches the pulse width stretches the width difference, and the charge slope rises with it.
+* The enable sits at the foot of each pulldown, where it holds the inner node at ground and no node
+* is left to drift between pulses. With the pump off, the two drivers whose output must stay low
+* (up dump and down vctrl) also hold their diode node at vcc, because a kick there would otherwise lift
+* the output past the off-pulldown and turn a switch on for the length of the kick. The other two carry
+* the same pmos, held off, as a load.
 
 * up dump gate, from up
 XMudIN d_ud up s1_ud gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input sets the shifter current, about 50 uA

@@ -54,5 +54,55 @@ Attempts
    * - 2
      - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/main/model_ss), pump with the wider nmos cascodes, ibias 75.8 uA from the ring's copy
      - bandwidth 6.44 MHz (missed), peaking 1.01 dB (met), Icp 139.7 uA
+   * - 3
+     - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1`` (build/pump3/model_ss), pump with cascoded thin-oxide pull-downs in its gate drivers, ibias 75.8 uA from the ring's copy
+     - bandwidth 3.65 MHz, peaking 0.43 dB, Icp 76.5 uA, both rows met
 
 After the pump's disable fix (doc/failures/pump-disable-leak.rst), which was not aimed at this row, the model bench at ss_hot gave 6.53 MHz and 1.05 dB with Icp 142.3 uA (``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1``, scratch run build/model_ss2, schematic).
+
+Fix
+---
+
+The pump's slope at ss_hot came from its gate drivers, whose thick-oxide pull-downs with a 1.14 V gate left every chain as slow as the pulse, so the up vctrl switch's window grew 1.9 times as fast as the width at the pfd.
+The pull-downs are now thin-oxide devices under a thick-oxide cascode (doc/failures/pump-static-offset.rst, section Gate drivers at the corners' copy currents).
+The slope at the in-lock width is then 1.01 times the copy at ss_hot (attempt 3), so the bandwidth at ss_hot lies near that at tt.
+At ff_cold the same pump gives 4.49 MHz and 0.52 dB with Icp 49.3 uA on a copy of 37.8 uA (``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1``, run build/pump3/model_ff, schematic).
+Both model runs were made with a 10.5 um pmos on the pump's down vctrl gate, which the kept pump has at 9.5 um. That width moves the pump's slope at ss_hot by less than 1 uA (pump testbench, runs set5_ss and k1_ss), and the model was not run again on it.
+The model at tt was not run on the new pump.
+
+Loop testbench at ss_hot
+------------------------
+
+On the kept pump the loop testbench at ss_hot (``signoff sim signoff/solidquad.toml loop --corner ss_hot -j 1``, run build/pump3/loop_ss, schematic) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - before the gate-driver fix (run build/loop_ss2)
+   * - model_error_pct
+     - 6.36 %
+     - 24.6 %
+   * - settling run, ref-to-fb over the last 64 cycles
+     - -6.4 to -2.6 ps
+     - 19.5 to 21.5 ps
+   * - spur_dbc
+     - -75.5 dBc
+     - -92.4 dBc
+   * - icp_ua (model), bandwidth_mhz, peaking_db
+     - 77.3 uA, 3.83 MHz, 0.43 dB
+     - 142.3 uA, 6.53 MHz, 1.05 dB
+   * - count_ok, correction_ok, locked
+     - 1, 0, 0
+     - 1, 1, 0
+   * - power_mw
+     - 26.4 mW
+     - 26.1 mW
+
+The settling run now holds fb well inside the 20 ps window, and model_agreement is met.
+locked is still 0, because the ten-cycle runs of the whole transistor deck fail correction_ok.
+In both of those runs fb falls behind by about 5 ps a cycle on top of the correction (ref-to-fb from -29.9 to +39.6 ps and from +29.3 to +66.5 ps), as it did before the fix (-29.7 to +59.2 ps and +29.1 to +65.8 ps in run build/loop_ss2).
+The net charge of the run that starts with fb 30 ps ahead was -12.07 fC before and is +3.25 fC now, against -23.2 fC from the offset alone.
+The pump's slope fell from 142 to 77 uA, so the charge of that drift now outweighs the charge of the offset, although the difference between the two runs (-35.4 fC) still has the correcting sign.
+The drift and the correction check belong to the loop testbench and its whole-deck lock point.

@@ -5,6 +5,8 @@ The project's static_offset row limits the static phase offset of the pump to 10
 The pump testbench (benches/pump.py) measures it with the real pfd, cp, loop_filter and bias.
 ref and fb reach the pfd through the reference buffer of the top cell, and the filter is preset to the end under test and released as the pump is enabled.
 fb is then stepped through -40, -20, 0, +20 and +40 ps, two cycles at each step, and the net charge into vctrl is taken from the second cycle.
+The ladder starts with an in-phase cycle five cycles after the enable, because the disabled drivers hold two diode nodes at vcc and the filter's release settles with R C2 of about 24 ns.
+Runs before the gate-driver fix below took that first cycle two cycles after the enable.
 The charge slope is the least-squares slope over the ladder and the offset is the in-phase charge over that slope.
 A positive offset means net up charge in phase, so fb settles ahead of ref in lock.
 
@@ -360,11 +362,212 @@ Three effects set the dependence on the input current.
      - tt 30 uA 1.8 V +13.1 ps; ss_hot 80 uA 1.8 V -79.1 ps with a slope of 364 uA and a largest residual of 6.5 fC
      - the gate chain needs the longer overlap at ss_hot
 
+Gate drivers at the corners' copy currents
+------------------------------------------
+
+On the ring's copy the testbench gave 3.15 ps at tt, -30.9 ps at ss_hot and +44.5 ps at ff_cold, the worst end being vctrl 1.8 V at both extremes, with a charge slope of 140 and 132 uA on the 75.8 uA copy at ss_hot (``signoff sim signoff/solidquad.toml pump --corner C -j 1``, runs build/pump3/base_tt, base_ss and base_ff, schematic).
+
+Three mechanisms were found in scratch decks of the testbench's ladder with probes on the driver nodes and on the switch currents (build/pump3, schematic).
+
+* The thick-oxide pull-downs of the shifters were too weak at ss_hot.
+  An sg13_hv_nmos with its gate at vdd carries 26 uA per um at ss_hot and 96 uA per um at ff_cold, against 250 uA for an sg13_lv_nmos (DC check of single devices).
+  At ss_hot the pull-down edge of the o nodes took 300 to 350 ps, and each chain took 550 to 710 ps from the pfd output to the switch gate, about the 680 ps of the pulse.
+  The node had not settled when the pulse ended, so the turn-off of the up vctrl gate moved 84 ps for 44 ps of extra pulse width, and the up switch's window grew 1.9 times as fast as the width at the pfd.
+  That gain is the charge slope of 1.9 times the copy current.
+* The dump follower did not hold dump at vctrl.
+  Its offset was +11 mV at vctrl 1.0 V and -13 mV at 1.8 V at ss_hot (+16 and -1 mV at ff_cold), because its two input devices and its two loads see drain voltages that differ by an amount that changes with vctrl.
+  The tail nodes jump by that offset each time a pair steers between dump and vctrl, and the charge of the tail capacitance goes to vctrl.
+  With the follower replaced by an ideal one in a scratch deck, the pump of attempt 17 below gives +2.7 and -0.5 ps at ss_hot against +11.8 and -3.5 ps with the follower (runs f1i_ss and f1_ss).
+* The source currents follow vctrl at ss_hot.
+  Up exceeds down by 1.9 % at vctrl 1.0 V and by 0.6 % at 1.8 V at 76 uA (pump_current deck, run b_st_ss), against at most 0.3 % at tt and ff_cold.
+  The down cascodes of 0.5 um let the sink's drain follow tail_dn.
+
+The 1.8 V end at ff_cold was not set by the up source's headroom.
+The up source and its cascode have 0.77 V there, and the error came from the follower and from each pair's switching point relative to its tail, which moves with vctrl where the two gates of a pair do not cross while both switches conduct.
+
+Fix
+^^^
+
+* Each shifter's pull-down is an sg13_lv_nmos (1.5/0.13 um) under a 3 um sg13_hv_nmos cascode whose gate sits at ncas, two hv diodes above ground (1.6 to 1.85 V over the corners).
+  A 0.5/2 um bleed from ibias holds the node between them below 1.05 V at ss_hot and ff_cold (runs e24_ss and e24_ff), where it otherwise crept to 1.48 V between pulses (run e22_lv_ss), over the 1.32 V that a thin-oxide device may see.
+* The mirror pmos is 8 um, so the mirror edge keeps pace with the pull-down, the kick capacitor is 45 fF, and the keep-alive is a twelfth of ibias.
+* The last inverters are skewed harder so both pairs make before they break at every corner: 6 um nmos and 3 um pmos on the pmos gates, 2 um nmos and 8 um pmos on the down dump gate.
+  The down vctrl gate (1.75 um nmos, 9.5 um pmos) is skewed harder than its dump gate, which sets the in-phase balance.
+* The nmos cascodes are 1 um long and the follower's devices are 40/1 um (input pair) and 24/1.5 um (loads).
+
+The disabled pump, the port list and the 1:1 copies of ibias are unchanged.
+
+Attempts
+^^^^^^^^
+
+Each attempt below is a scratch run of the testbench's ladder at the corner's lock band on the ring's copy (band 20, 47 and 5), with the cp version under test, named by its folder under build/pump3.
+The figures are the testbench's offset_low_ps and offset_high_ps and the two charge slopes (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, run
+     - change
+     - ss_hot offsets, slopes
+     - ff_cold offsets
+     - what was wrong
+   * - 1, e1
+     - pull-downs as lv nmos (2 um) under a 3 um hv cascode on ncas
+     - +67.9, +78.9 ps; 79, 58 uA
+     - 
+     - slope mended, the mirror edge now the slow one
+   * - 2, e2a, e2b
+     - weaker pull-downs, mirror 5 um
+     - +42.0 ps at 1.0 V; +22.6 ps at 1.0 V
+     - 
+     - offset, and a first in-phase cycle 1 fC off the later ones
+   * - 3, e3
+     - mirror 8 um, kick 45 fF
+     - +23.7, +2.5 ps; 79, 71 uA
+     - +9.9, +4.4 ps
+     - the diode node takes several cycles to settle after the enable
+   * - 4, e4, e5
+     - balanced o edges, keep-alive doubled
+     - +54, +31 ps
+     - 
+     - settled, but up and down pairs break before make at ss_hot
+   * - 5, e6
+     - e3 with the doubled keep-alive
+     - +21.3, -7.1 ps; 80, 75 uA
+     - +11.0, +7.6 ps
+     - up loses 2.2 fC at 1.8 V, dump-vctrl offset +11 and -13 mV
+   * - 6, e7, e8
+     - last inverters skewed harder
+     - +43.1, +29.4 ps; +30.4, +7.6 ps
+     - 
+     - offset moved up
+   * - 7, e9, e10
+     - follower 40/1 um and 24/1.5 um; 40/2 um and 32/3 um
+     - +19.2, +2.5 ps; +18.4, +2.6 ps
+     - -1.7, +9.9 ps; -7.9, +15.3 ps
+     - follower offset halved, longer devices slow
+   * - 8, e9i
+     - e9 with an ideal follower (diagnostic)
+     - +17.1, +8.6 ps
+     - -13.8, +8.2 ps
+     - at ss_hot the rest follows the static currents
+   * - 9, e11, e12
+     - follower loads 40/0.5 um
+     - +21.5, +7.7 ps
+     - 
+     - offset +11.8 mV at 1.0 V
+   * - 10, e13, e14
+     - nmos and pmos cascodes 1 um long
+     - +4.8, -35.1 ps
+     - -4.6, +11.5 ps
+     - up source loses headroom at 1.8 V
+   * - 11, e15
+     - nmos cascodes 1 um long only
+     - +16.3, +0.2 ps
+     - -0.9, +10.6 ps
+     - currents matched within 0.75 %, offset still high at 1.0 V
+   * - 12, e17
+     - e15 with the skewed inverters
+     - +21.5, +11.2 ps
+     - +4.1, +9.0 ps
+     - spread between the ends 10 ps at ss_hot, 5 ps at ff_cold
+   * - 13, e18
+     - up switches with their wells at tail_up
+     - +24.2, +10.2 ps
+     - +2.8, +21.1 ps
+     - worse at ff_cold
+   * - 14, e19 to e22
+     - down vctrl gate skewed, 1.5 to 2 um nmos and 8 to 12 um pmos
+     - e22: +7.6, -7.0 ps
+     - e22: +0.8, +4.5 ps
+     - met, tt +4.5 and +0.1 ps, but the lv pull-downs see 1.48 V
+   * - 15, e23
+     - ncas from one hv and one lv diode (1.3 V)
+     - -75.3, -74.6 ps; 151, 160 uA
+     - 
+     - pull-downs too weak again
+   * - 16, e24 to e26
+     - bleed on the lv drain, trim of the down vctrl gate
+     - e26: +6.8, -7.9 ps
+     - e26: -3.8, +0.0 ps
+     - met with tt at -1.5 and -6.9 ps, on default junction areas
+   * - 17, f1
+     - e26 with the junction areas of every new or resized device
+     - +11.8, -3.5 ps; 73, 69 uA
+     - -3.0, -1.5 ps
+     - first in-phase cycle after the enable 1.1 fC above the later ones at ss_hot
+   * - 18, g1 to g7
+     - follower sizes and twice its tail current
+     - g3 (20/0.5 and 40/0.5 um): +11.2, -8.6 ps
+     - 
+     - spread between the ends 16 to 30 ps
+   * - 19, h1
+     - f1 with a 10.5 um pmos on the down vctrl gate
+     - +7.9, -8.4 ps; 73, 69 uA
+     - -2.5, -2.8 ps
+     - met, tt -3.4 and -9.4 ps, but the in-phase charge at ss_hot and 1.8 V fell from +0.59 to -1.34 fC over the ladder
+   * - 20, set5_ss, set5_ff
+     - h1 on the testbench with its first in-phase cycle five cycles after the enable
+     - +1.8, -17.0 ps; 74, 70 uA
+     - -2.1, -5.0 ps
+     - missed at ss_hot and 1.8 V; the first in-phase cycle of attempts 1 to 19 fell inside the enable's transient
+   * - 21, k1 (kept)
+     - h1 with a 9.5 um pmos on the down vctrl gate, settled ladder
+     - +10.06, -6.9 ps; 74, 70 uA
+     - 
+     - tt -1.9 and -9.35 ps; no width of that pmos meets both ss_hot at 1.0 V and tt at 1.8 V
+
+Result on the copy
+^^^^^^^^^^^^^^^^^^
+
+The configured testbench with its settled ladder (``signoff sim signoff/solidquad.toml pump --corner C -j 1``, schematic) gives, on the kept pump:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - copy (uA)
+     - offset_low_ps
+     - offset_high_ps
+     - slope_low_ua
+     - slope_high_ua
+     - off_charge_fc
+     - run
+   * - tt
+     - 52.7
+     - -1.90
+     - -9.35
+     - 54.19
+     - 52.19
+     - 0.016
+     - build/pump3/k1_tt_b
+   * - ss_hot
+     - 75.8
+     - +10.06
+     - -6.94
+     - 73.91
+     - 70.32
+     - 0.019
+     - build/pump3/k1_ss_b
+   * - ff_cold
+     - 37.8
+     - -1.57
+     - -2.09
+     - 48.58
+     - 44.80
+     - 0.014
+     - build/pump3/k1_ff_b
+
+The static_offset row is met at tt and ff_cold and missed at ss_hot by 0.06 ps at the 1.0 V end.
+The charge is linear over the ladder (largest residual 0.14 fC at ss_hot), and its slope lies within 0.93 to 0.97 times the copy at ss_hot, 0.99 to 1.03 at tt and 1.19 to 1.29 at ff_cold.
+The static currents at vmid are 75.78 and 75.39 uA at ss_hot (0.5 %) and 37.80 and 37.82 uA at ff_cold.
+
 Open points
 -----------
 
-The charge is linear over the ladder at the nominal current (largest residual 0.20 fC), but its slope runs above the static pump current: 56 to 61 uA against about 50.6 uA at tt, and 66 to 74 uA against 62.3 uA at ff_cold (runs build/pump2/final_*).
-At ss_hot the slope is 55 to 60 uA against 38.2 uA static, and at 80 uA it is 142 to 146 uA, with a largest residual of 0.78 fC at 1.8 V.
-The reset delay of the pfd is unchanged (sg13g2_dlygate4sd1_1), because the one shorter delay tried (run ob) lost linearity at ss_hot with 80 uA.
+The offset at ss_hot still moves by 17 ps between the ends of vctrl, mostly through the follower's offset, which an ideal follower removes (attempt 8 and run f1i_ss).
+The width of the down vctrl gate's pmos shifts the whole balance, and no width meets both ss_hot at 1.0 V and tt at 1.8 V (attempts 20 and 21), so the margin is set by that spread.
+A follower that holds dump within about 2 mV of vctrl over 1.0 to 1.8 V with vcc at 2.375 V, and settles within a cycle of the enable, is the next step.
+The input current range of 30 to 80 uA with a bench source was not run on the kept pump.
 
-The pump draws about 0.40 mA at tt (0.40 and 0.41 mA in run build/pump2/final_tt) against 0.24 mA for the first cut, because the two shifters fed by upb and dnb carry their 50 uA input current between pulses.
+The pump draws about 0.49 mA at tt (pump supply over the ladder) against its budget of 0.25 mA, more than before because the mirrors are larger and the keep-alives doubled.
