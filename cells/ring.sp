@@ -93,15 +93,15 @@ XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * fold to the tail bias
 XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
 XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u
-XPM vbn dfold vcc vcc sg13_hv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.7u ps=10.7u ; a quarter of the dac current
-XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two tail units
-XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
+XPM vbn dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; equal to XPD, the diode's current sets the mirror's share of the tail noise
+XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight tail units at four times the old current, same vbn
+XCB vbn gnd cap_cmim w=20u l=20u
 .ends ring_dac
 
 .subckt ring_replica vswing vload vbn vmid vcc gnd
 
 * half-stage copy
-XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
+XML rep vamp vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half a load at half the current, same swing
 XRL rep vcc gnd rppd w=1u l=10.8u ; half a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
@@ -109,27 +109,31 @@ XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XCW rep gnd cparasitic c=8f
 
 * level shift, keeps the amplifier pair out of saturation
-XF1 vcc rep lrep gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; MOS followers draw no current from the filtered vswing
-XF2 vcc vswing lsw gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XF1 vcc rep lrep gnd sg13_hv_nmos w=8u l=1.8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; mos followers draw no current from the filtered vswing, 16 times the area for their flicker noise
+XF2 vcc vswing lsw gnd sg13_hv_nmos w=8u l=1.8u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=8u l=2u m=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u ; four times a unit's area for flicker noise
+XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=8u l=2u m=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
-* amplifier, vload follows rep
+* amplifier, vamp follows rep
 XQA oa lrep eo gnd npn13G2 Nx=1
-XQB vload lsw eo gnd npn13G2 Nx=1
+XQB vamp lsw eo gnd npn13G2 Nx=1
 XPA oa oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPB vload oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPB vamp oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSO eo vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCV vload vcc cap_cmim w=20u l=20u ; dominant pole, also filters the load bias
+XCV vamp vcc cap_cmim w=20u l=20u ; dominant pole
+
+* load bias filter, outside the replica loop so that its dc is unchanged
+XRV vamp vload gnd rppd w=1u l=192u ; 50 kohm
+XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 400 kHz, large so that the resistor's own noise stays small
 .ends ring_replica
 
 .subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
 XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
-XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
-XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM1 outp vload vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half a stage, same swing
+XM2 outn vload vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XRL1 outp vcc gnd rppd w=1u l=10.8u
 XRL2 outn vcc gnd rppd w=1u l=10.8u
 XC e vmid n gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u
@@ -139,7 +143,7 @@ XCN outn gnd cparasitic c=10f
 .ends ring_tap
 
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
-XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
+XM phmid vload vcc vcc sg13_lv_pmos w=2.4u l=0.26u ad=0.82p as=0.82p pd=5.48u ps=5.48u ; 0.4 of a tap load at 0.21 of its current gives half the swing
 XRL phmid vcc gnd rppd w=1u l=26.9u ; 0.4 of a tap load
 XQ phmid vcc e gnd npn13G2 Nx=1
 XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
