@@ -50,12 +50,12 @@ The ring's own nodes give -84.7 dBc/Hz of white phase noise at 1 MHz open loop, 
 Fix
 ---
 
-The fix lies in the ring and bias cells, which this note does not change: the tail current's noise filtered after the last mirror device (or carried by more current in the dac's diode), a replica and stage loads of longer devices or a filtered vload, and a larger swing on the ring's nodes.
+The load bias is filtered outside the replica loop, the stage, tap and replica loads use twice the minimum length, the replica's followers are larger, and the band dac's diode runs at four times its former current (doc/failures/ring-noise-bias-filters.rst). The filters are limited by the band-step settling that the band search waits on, so the replica's and the dac's flicker noise below about 400 kHz remains. The rest of the miss is the ring's own nodes, whose white share needs a larger swing or more current.
 
 Attempts
 --------
 
-Both runs are of the same ring and bias. The second takes the replica's noise as a common frequency noise, where the first had counted it at every node as if uncorrelated.
+The first two runs are of the same ring and bias. The second takes the replica's noise as a common frequency noise, where the first had counted it at every node as if uncorrelated. The later runs change the ring as listed.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +69,9 @@ Both runs are of the same ring and bias. The second takes the replica's noise as
    * - 2
      - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/jitter/m2``, schematic
      - jitter_ps 24.22 (replica 19.77, bias 12.78, ring 5.67, pump 0.31, filter 0.16, floors 0.10 each), missed
+   * - 3
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/ringnoise/m1``, schematic. vload filtered by 50 kohm and 8 pF (400 kHz) outside the replica loop, 25 kohm in series between the dac's diode and the tail gates with 2.4 pF at the gates, replica followers 8/1.8 um
+     - jitter_ps 13.34 (replica 9.64, bias 7.12 of which dac 6.57, iref 2.20, vswing 1.48, vmid 0.69, ring 5.83, pump 0.29, filter 0.15), missed
+   * - 4
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/ringnoise/m2``, schematic. As 3, with stage, tap, midlevel and replica loads at 0.26 um and twice the width, delay capacitors 7.33 um a side
+     - jitter_ps 9.03 (bias 5.86 of which dac 5.37, iref 1.83, vswing 1.28, vmid 0.70, replica 5.10, ring 4.58, pump 0.31, filter 0.16), missed
