@@ -109,12 +109,12 @@ XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XCW rep gnd cparasitic c=8f
 
 * level shift, keeps the amplifier pair out of saturation
-XF1 vcc rep lrep gnd sg13_hv_nmos w=8u l=1.8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; mos followers draw no current from the filtered vswing, 16 times the area for their flicker noise
-XF2 vcc vswing lsw gnd sg13_hv_nmos w=8u l=1.8u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=8u l=2u m=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u ; four times a unit's area for flicker noise
-XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=8u l=2u m=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XF1 vcc rep lrep gnd sg13_hv_nmos w=2u l=0.45u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mos followers draw no current from the filtered vswing
+XF2 vcc vswing lsw gnd sg13_hv_nmos w=2u l=0.45u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four units keep the level shift and halve the flicker noise at lrep
+XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * amplifier, vamp follows rep
 XQA oa lrep eo gnd npn13G2 Nx=1
