@@ -101,7 +101,7 @@ XCB vbn gnd cap_cmim w=20u l=20u
 .subckt ring_replica vswing vload vbn vmid vcc gnd
 
 * half-stage copy
-XML rep vamp vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half a load at half the current, same swing
+XML rep vamp vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
 XRL rep vcc gnd rppd w=1u l=10.8u ; half a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
@@ -132,8 +132,8 @@ XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 400 kHz, large so that the resistor'
 .subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
 XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
-XM1 outp vload vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; half a stage, same swing
-XM2 outn vload vcc vcc sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
+XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XRL1 outp vcc gnd rppd w=1u l=10.8u
 XRL2 outn vcc gnd rppd w=1u l=10.8u
 XC e vmid n gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u
@@ -143,7 +143,7 @@ XCN outn gnd cparasitic c=10f
 .ends ring_tap
 
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
-XM phmid vload vcc vcc sg13_lv_pmos w=2.4u l=0.26u ad=0.82p as=0.82p pd=5.48u ps=5.48u ; 0.4 of a tap load at 0.21 of its current gives half the swing
+XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
 XRL phmid vcc gnd rppd w=1u l=26.9u ; 0.4 of a tap load
 XQ phmid vcc e gnd npn13G2 Nx=1
 XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
