@@ -2,9 +2,9 @@
 
 module pll_ctrl #(
   // wait five band-step time constants after a band change before counting.
-  // the ring bench measures 11 to 19 ns over the corners, so 5 x 19 ns is
-  // 95 ns, 8 cycles of 12.8 ns.
-  parameter int SETTLE_CYCLES    = 8,
+  // the vload filter sets it, and the ring bench measures 344 to 521 ns
+  // over the corners, so 5 x 521 ns is 2.6 us, 204 cycles of 12.8 ns.
+  parameter int SETTLE_CYCLES    = 204,
   parameter int SEARCH_WINDOW    = 512,
   parameter int LOCK_WINDOW      = 1024,
   parameter int LOCK_WINDOWS     = 4,

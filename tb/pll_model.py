@@ -38,14 +38,14 @@ class Corner(NamedTuple):
 
 # f = funit (36 + band) (1 + kt1 dv + kt2 dv^2), dv = vctrl - vmid, with the fit, Kvco, Icp and filter of the loop bench (make test on a clean clone, 2026-12-20, with the same
 # figures in scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold); band_settle_ns of the ring bench
-# (runs build/osc/final_tt, final_ss and final_ff). all from the schematic with estimated wire.
+# (runs build/ringnoise/ring3_tt, ring3_ss_hot and ring3_ff_cold). all from the schematic with estimated wire.
 CORNERS = {
     "tt": Corner(44408269.142, 0.0514547, -0.00202977, 153.602e6, 60.832e-6, 33983.0, 28.030e-12, 0.6654e-12,
-                 13.356e-9),
+                 425.82e-9),
     "ss_hot": Corner(30134213.994, 0.0337606, -0.00141721, 90.212e6, 142.262e-6, 38132.7, 30.839e-12,
-                     0.7313e-12, 19.161e-9),
+                     0.7313e-12, 520.76e-9),
     "ff_cold": Corner(60848290.531, 0.0724984, 0.00754383, 215.603e6, 40.995e-6, 30303.3, 25.226e-12,
-                      0.6003e-12, 11.358e-9),
+                      0.6003e-12, 343.74e-9),
 }
 
 

@@ -50,7 +50,7 @@ The ring's own nodes give -84.7 dBc/Hz of white phase noise at 1 MHz open loop, 
 Fix
 ---
 
-The load bias is filtered outside the replica loop, the stage, tap and replica loads use twice the minimum length, the replica's followers are larger, and the band dac's diode runs at four times its former current (doc/failures/ring-noise-bias-filters.rst). The filters are limited by the band-step settling that the band search waits on, so the replica's and the dac's flicker noise below about 400 kHz remains. The rest of the miss is the ring's own nodes, whose white share needs a larger swing or more current.
+The load bias is filtered outside the replica loop, the replica's followers are four parallel units, and the band dac's diode runs at four times its former current (doc/failures/ring-noise-bias-filters.rst). The filters are limited by the band-step settling that the band search waits on, so the replica's and the dac's flicker noise below about 400 kHz remains. Loads of twice the minimum length lowered the estimate further but moved the band ends and the swing at ss_hot out of their rows, and were taken out. The rest of the miss is the replica's load device and the ring's own nodes, whose white share needs a larger swing or more current.
 
 Attempts
 --------
@@ -75,3 +75,12 @@ The first two runs are of the same ring and bias. The second takes the replica's
    * - 4
      - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/ringnoise/m2``, schematic. As 3, with stage, tap, midlevel and replica loads at 0.26 um and twice the width, delay capacitors 7.33 um a side
      - jitter_ps 9.03 (bias 5.86 of which dac 5.37, iref 1.83, vswing 1.28, vmid 0.70, replica 5.10, ring 4.58, pump 0.31, filter 0.16), missed
+   * - 5
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/ringnoise/m3``, schematic. As 4, with the series resistor at vbn removed, the dac's diode at eight tail units and the full dac current, replica followers 8/1.8 um and their sinks 8/2 um
+     - jitter_ps 7.95 (replica 5.19, ring 4.74, bias 3.70 of which dac 2.72, iref 1.97, vswing 1.38, vmid 0.72, pump 0.31, filter 0.16), missed. The followers raised the Vce of the replica's amplifier to 1.65 V, so they were replaced
+   * - 6
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/ringnoise/m4``, schematic. As 5, with the replica's followers, cascodes and sinks as four parallel copies of the former devices
+     - jitter_ps 7.97 (replica 5.20, ring 4.74, bias 3.71 of which dac 2.72, iref 1.97, vswing 1.38, vmid 0.72, pump 0.31, filter 0.16, floors 0.10 each), missed. The ring bench then missed swing at ss_hot (0.696, build/ringnoise/ring2_ss_hot) and moved the frequency of the end bands by up to 2.3% at tt (build/ringnoise/ring2_tt), so the longer loads were taken out again
+   * - 7
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/ringnoise/m5``, schematic. As 6, with every load back at 0.13 um and the delay capacitors at 7.7 um, the present design
+     - jitter_ps 11.24 (replica 8.87, ring 5.67, bias 3.92 of which dac 2.91, iref 2.10, vswing 1.40, vmid 0.72, pump 0.31, filter 0.16, floors 0.10 each), missed. Lock band 20 at vctrl 1.552 V, Kvco 152.7 MHz/V, Icp 60.8 uA, bandwidth 4.44 MHz, peaking 0.48 dB
