@@ -93,15 +93,15 @@ XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * fold to the tail bias
 XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
 XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u
-XPM vbn dfold vcc vcc sg13_hv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.7u ps=10.7u ; a quarter of the dac current
-XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two tail units
-XCB vbn gnd cap_cmim w=20u l=20u ; 0.6 pF filters the mirror noise
+XPM vbn dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; equal to XPD
+XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight tail units at the full dac current, so the mirror adds less relative noise
+XCB vbn gnd cap_cmim w=20u l=20u
 .ends ring_dac
 
 .subckt ring_replica vswing vload vbn vmid vcc gnd
 
 * half-stage copy
-XML rep vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
+XML rep vamp vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
 XRL rep vcc gnd rppd w=1u l=10.8u ; half a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
@@ -109,20 +109,24 @@ XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XCW rep gnd cparasitic c=8f
 
 * level shift, keeps the amplifier pair out of saturation
-XF1 vcc rep lrep gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; MOS followers draw no current from the filtered vswing
-XF2 vcc vswing lsw gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XF1 vcc rep lrep gnd sg13_hv_nmos w=2u l=0.45u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mos followers draw no current from the filtered vswing
+XF2 vcc vswing lsw gnd sg13_hv_nmos w=2u l=0.45u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCF1 lrep vmid nf1 gnd sg13_hv_nmos w=1u l=0.45u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCF2 lsw vmid nf2 gnd sg13_hv_nmos w=1u l=0.45u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSF1 nf1 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four units keep the level shift and halve the flicker noise at lrep
+XSF2 nf2 vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* amplifier, vload follows rep
+* amplifier, vamp follows rep
 XQA oa lrep eo gnd npn13G2 Nx=1
-XQB vload lsw eo gnd npn13G2 Nx=1
+XQB vamp lsw eo gnd npn13G2 Nx=1
 XPA oa oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPB vload oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPB vamp oa vcc vcc sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSO eo vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCV vload vcc cap_cmim w=20u l=20u ; dominant pole, also filters the load bias
+XCV vamp vcc cap_cmim w=20u l=20u ; dominant pole
+
+* load bias filter, outside the replica loop so that its dc is unchanged
+XRV vamp vload gnd rppd w=1u l=192u ; 50 kohm
+XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 400 kHz, large so that the resistor's own noise stays small
 .ends ring_replica
 
 .subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
