@@ -69,10 +69,11 @@ def test_band_step_lags_by_its_time_constant():
     model = PllModel(Scenario())
     run(model, RUNNING, 4)
     start = model.fb_phase
-    run(model, RUNNING._replace(band=40), 40)
-    slow, fast = (pll_model.ring_frequency("tt", band, pll_model.VMID) for band in (20, 40))
     settle = pll_model.CORNERS["tt"].settle_s
-    deficit = fast / 16 * 40 * pll_model.T_CLK - (model.fb_phase - start)
+    cycles = 40 + int(20 * settle / pll_model.T_CLK)
+    run(model, RUNNING._replace(band=40), cycles)
+    slow, fast = (pll_model.ring_frequency("tt", band, pll_model.VMID) for band in (20, 40))
+    deficit = fast / 16 * cycles * pll_model.T_CLK - (model.fb_phase - start)
     assert deficit == pytest.approx((fast - slow) * settle / 16, rel=0.01)
 
 
