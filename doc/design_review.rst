@@ -121,7 +121,7 @@ The first-cut transistor blocks were then reviewed by reading the netlists and b
      - Up and down overlapped for 470 to 670 ps, the up path had one more inverter and no cascode, and the net charge with ref and fb in phase was 0.6 fC at tt and 1.1 fC at ss_hot a cycle, a static offset of 20.7 ps at tt against the 20 ps lock window.
      - blocks lock
      - Up and down paths of equal depth, both sources cascoded, and a static offset within 10 ps at every corner and both ends of vctrl.
-     - pump bench figure offset_ps (project row static_offset); loop bench rows lock_typical and lock
+     - pump bench figure offset_ps (project row static_offset, met at tt and ff_cold, 10.06 ps at ss_hot); loop bench rows lock_typical and lock
    * - F4
      - The ring and cell testbenches ran on a bench Vbe/R bias with an ideal vmid and 30 fF loads, and the divider testbench on ideal currents, so the whole deck ran 0.57% faster than the ring testbench's lock point and fb slipped 20 to 34 ps a cycle in the ten-cycle transistor run.
      - blocks lock on transistors, voids range and divider figures
@@ -166,7 +166,7 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - An overlap of 100 to 150 ps put every in-lock pulse where latching level shifters are nonlinear, so the step response differed from a 50 uA model by 18 to 42% of the step, and the reset delay of kit cells spreads 1.97 times over the corners.
      - blocks model agreement and bandwidth
      - The overlap stays long enough that the charge is linear in the width difference at every corner, the shifters do not latch, and the model takes the pump's charge slope at the in-lock width as Icp.
-     - pump bench figures slope_ua and overlap_ps; model bench; loop bench row model_agreement
+     - pump bench figures slope_ua (0.93 to 1.29 times the copy current at the three corners) and overlap_ps; model bench; loop bench row model_agreement
    * - P2
      - With a fixed degeneration and a PTAT tail, Kvco/f goes as 1/(band current x T), 3.2 to 3.5 times between ss_hot and ff_cold, so the drift row and the ff_cold bandwidth could not both hold, and rppd's own coefficient left -3% of fixed-code drift.
      - blocks bandwidth or drift
