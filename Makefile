@@ -16,7 +16,7 @@ setup: build/.setup
 build/.setup: pyproject.toml
 	@command -v make >/dev/null && command -v patch >/dev/null || \
 	  (apt-get update -qq && apt-get install -y -qq make patch)
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || \
+	@for tool in ngspice iverilog signoff; do command -v $$tool >/dev/null || \
 	  { echo "missing tool: $$tool (see README)"; exit 1; }; done
 	$(PYTHON) -m pip install -q --root-user-action=ignore -e '.[test]'
 	@mkdir -p build && touch $@
@@ -71,7 +71,6 @@ plots: setup
 
 # pll_ctrl: the cocotb bench against the analog model, then the reset test
 logic: setup
-	$(PYTHON) -m pip install -q --root-user-action=ignore cocotb==2.1.0
 	signoff sim $(CONFIG) logic --corner tt --out build/logic/sim
 	signoff sim $(CONFIG) reset --corner tt --out build/logic/reset_sim
 

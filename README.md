@@ -8,7 +8,7 @@ ref ─┬─► pfd ─► cp ─► loop_filter ─ vctrl ─► ring ─ ph0 
      │    ▲      ▲             ▲                 │ ─ ph2 ─► out_buffer ─► q_p, q_n
      │    │ fb   └──── icp ────┼─────────────────┤ ─ ph1 ─► divider_main ─► fb
      │    └────────────────────┼─────────────────┘ ─ ph3 ─► divider_mode ─► mode
-     └─► refdiv ─ clk ─► (pll_ctrl, not built yet)
+     └─► refdiv ─ clk ─► pll_ctrl ─► band, ring_en, mode_en, cp_en, preset, qtrim, qd_swap, dc_shift
                          ▲  qd_out ◄─ quad_detector ◄─ i_p, i_n, q_p, q_n
                          └─ dc_i, dc_q ◄─ out_buffer duty comparators
 bias ─► filtered currents, vmid and vswing to every analog block
@@ -49,8 +49,6 @@ The model's Kvco at the lock point is 153.6 MHz/V at tt, 90.2 at ss_hot and 215.
 
 The ring draws 3.24 mA at tt's lock band, 4.71 mA at ss_hot (against a budget of 3.8 mA, because the PTAT tail runs about 1.3 times tt's current at 125 C) and 2.30 mA at ff_cold. Its band step is 2.57, 2.87 and 2.55% and its fine range 2.66, 2.41 and 3.06% at the three corners. The pump draws about 0.40 mA at tt against its budget of 0.25 mA.
 
-The ring bench still feeds the ring from the bias cell's own operating point solved alone at each corner and temperature, and loads I and Q with 30 fF in place of out_buffer, because the bias cell inside the ring deck goes to NaN. signoff/pending lists it.
-
 Sign-off
 --------
 
@@ -59,7 +57,7 @@ The project needs the sign-off command `signoff` of this machine, and ngspice 45
 Set-up and use
 --------------
 
-Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs (numpy, scipy, matplotlib and pytest, through `pip install -e .[test]`) and fails if ngspice or signoff is missing.
+Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest and cocotb, through `pip install -e .[test]`) and fails if ngspice, Icarus Verilog (iverilog) or signoff is missing.
 
 | command | what it does |
 |---|---|
@@ -76,14 +74,17 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | bench | blocks | prints |
 |---|---|---|
 | cell | ring_stage in its ring surroundings (neighbour stages, tap, divider input) on the real bias cell, DAC and replica | gain_ratio, dm_loop_gain, cm_aux_loop_gain, cm_main_loop_gain and their frequencies, cm_loop_gain_peak, fosc_ghz |
-| ring | ring with the bias cell's operating point and divider loads | fmin_ghz, fmax_ghz, overlap_mhz, kvco_mhz_v, fine_range_pct, band_step_pct, lv_max_v, vce_max_v, ring_ma, drift_margin_mhz, swing_ratio, tail_min_v, band_settle_ns, icp_ua |
+| ring | ring with the bias cell, both out_buffers with their lane loads and the first latch of each divider, from merged operating points | fmin_ghz, fmax_ghz, overlap_mhz, kvco_mhz_v, fine_range_pct, band_step_pct, lv_max_v, vce_max_v, ring_ma, drift_margin_mhz, swing_ratio, tail_min_v, band_settle_ns, icp_ua |
 | divider | both chains driven from ring_tap cells on the real bias cell | fmin_ghz, fmax_ghz, count, mode_count, cm_count_main, cm_count_mode, divider_ma |
 | pump | pfd, cp and loop_filter on the ring's own pump copy (bias cell, ring_dac, ring_pump_copy) at the corner's lock band, enabled and with cp_en low | offset_ps, offset_low_ps, offset_high_ps, slope_ua, slope_low_ua, slope_high_ua, overlap_ps, off_charge_fc, static_up_ua, static_down_ua, lock_band |
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, lock_band, lock_vctrl_v |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
+| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn and the monitor's pair of decisions |
+| logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
+| reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
-benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand and not yet part of the configuration.
+benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needs about 3.4 CPU-hours a sample, so it stands in benches/long.toml and `make quadrature` rather than in the sign-off configuration, and has not run yet. `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways), and has not run yet.
 
 Closed-loop run time
 --------------------
@@ -102,6 +103,9 @@ Repository
 | folder | contents |
 |---|---|
 | cells/ | analog leaves, the divider chains and the top netlist |
+| rtl/ | pll_ctrl in SystemVerilog (doc/pll_ctrl.rst) |
+| tb/ | the logic testbench (cocotb), its model of the analog part, and the reset test |
+| faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | benches/ | bench commands and their deck templates |
 | models/ | the phase-domain oscillator and main divider of the settling run, a behavioural stand-in for the two-run loop form only |
 | solidquad/ | the phase-domain loop model, the ngspice runner and the measurement code |
