@@ -1,5 +1,6 @@
 import concurrent.futures
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -40,6 +41,58 @@ OFFSETS = np.logspace(4, np.log10(40e6), 73)
 FLOORS = {"pfd": -150.0, "divider": -150.0, "reference": -150.0}
 
 
+
+# The noise decks carry the bias cell as sources at its own operating point and the out_buffers as their
+# estimated input load, because .noise needs an operating point that the buffers' duty loops do not give.
+BIAS_LOADS = {
+    "iref_ring": ["XRload iref_ring_s ring_ref 0 rppd w=1u l=18u",
+                  "XNload ring_ref ring_ref 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u"],
+}
+
+
+def bias_point(corner, folder):
+    """Currents of iref_ring, iref_main0 and iref_mode0 (A) and the voltages vmid and vswing (V)
+    of the bias cell alone at the corner, with iref_ring on a copy of the ring's reference."""
+    lines = [
+        "* solidquad bias alone for the noise decks",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "vcc vcc 0 {vcc}",
+        f"Xbias {' '.join(ring.BIAS_PINS)} vmid vswing vcc 0 bias",
+    ]
+    for pin in ring.BIAS_PINS:
+        lines.append(f"vs_{pin} {pin} {pin}_s 0")
+        lines += BIAS_LOADS.get(pin, [f"XN{pin} {pin}_s {pin}_s 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"])
+    lines += [".control", "op", "print i(vs_iref_ring) i(vs_iref_main0) i(vs_iref_mode0) v(vmid) v(vswing)", ".endc", ".end"]
+    text = ngspice.run("\n".join(lines) + "\n", folder, "bias_op")
+    found = {name.lower(): float(value) for name, value in
+             re.findall(r"^\s*([iv]\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+    names = {"iref_ring": "i(vs_iref_ring)", "iref_main0": "i(vs_iref_main0)", "iref_mode0": "i(vs_iref_mode0)",
+             "vmid": "v(vmid)", "vswing": "v(vswing)"}
+    missing = [key for key in names.values() if key not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the bias operating point lacks {missing}")
+    return {name: found[key] for name, key in names.items()}
+
+
+def bias_sources(point):
+    """The bias cell's operating point carried into the ring deck."""
+    return "\n".join([
+        "* the bias cell, solved alone at this corner and temperature (bias_point)",
+        f"Iref_ring vcc iref_ring dc {point['iref_ring']:.6g}",
+        f"Iref_main0 vcc iref_main0 dc {point['iref_main0']:.6g}",
+        f"Iref_mode0 vcc iref_mode0 dc {point['iref_mode0']:.6g}",
+        f"Vvmid vmid 0 {point['vmid']:.6f}",
+        f"Vvswing vswing 0 {point['vswing']:.6f}",
+        "XCswing vswing vcc cap_cmim w=73u l=73u",
+    ])
+
+
+def estimated_loads():
+    return "\n".join(
+        f"XC{tap} {tap} 0 cparasitic c=30f ; estimated buffer input and wire" for tap in ["ph0p", "ph0n", "ph2p", "ph2n"]
+    )
+
 def kick_times(period):
     """Centre of every kick, stepping through one ring cycle over the run."""
     count = np.arange(KICKS)
@@ -69,8 +122,8 @@ def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors, holds=
         "enable": f"pulse({{vdd}} 0 20p 30p 30p {ring.HOLD:.3g} 1)",
         "vctrl": f"{vctrl:.5f}",
         **bits,
-        "bias": ring.bias_sources(point),
-        "outputs": ring.outputs(False),
+        "bias": bias_sources(point),
+        "outputs": estimated_loads(),
         "kicks": kicks,
         "holds": holds,
         "step": f"{ISF_STEP / 4:.3g}",
@@ -87,7 +140,7 @@ def isf_runs(corner, band, vctrl, folder, pool):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = ring.kit_file(corner, folder)
-    point = ring.bias_point(corner, folder)
+    point = bias_point(corner, folder)
     centres = kick_times(1 / F_OUT)
     stop = centres[-1] + KICK_CYCLES / F_OUT
     vectors = " ".join(f"v({node})" for node in STAGE_NODES + ["xring.vbn", "xring.vload"]) + " i(vring)"
@@ -179,8 +232,8 @@ def op_deck(corner, band, vctrl, folder, point, holds, analyses):
         "enable": "{vdd}",
         "vctrl": f"{vctrl:.5f}",
         **bits,
-        "bias": ring.bias_sources(point),
-        "outputs": ring.outputs(False),
+        "bias": bias_sources(point),
+        "outputs": estimated_loads(),
         "holds": "\n".join(holds),
         "rshunt": ring.SHUNTS[0],
         "analyses": "\n".join(analyses),
