@@ -59,7 +59,7 @@ The same run logs the pieces behind them. Gamma rms is 0.260 and Gamma dc 0.045 
 
 .. image:: ../phase_noise.png
 
-doc/phase_noise.png is L(f) of each source at the output after the loop, from that run. It is written by solidquad.plots.phase_noise into the run folder (noise/phase_noise.png) and copied to doc/.
+doc/phase_noise.png is L(f) of each source at the output after the loop. It now comes from the tt model bench of the clean-clone CI run of 2026-12-21, on the ring with the filtered load bias (13.5 ps in all), not from the run in the table above. It is written by solidquad.plots.phase_noise into the run folder (noise/phase_noise.png) and copied to doc/.
 
 Extra CPU time
 --------------
