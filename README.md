@@ -19,35 +19,38 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet), from `signoff sim signoff/solidquad.toml BENCH --corner C` runs made on 2026-12-20, named in the last column. The ring, cell and divider figures come from runs before the pump's disable fix, which does not touch those benches. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.604 | 1.216 | 2.151 | schematic, ring bench (build/osc/final_*) |
-| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.063 | 2.859 | 5.355 | schematic, ring bench (build/osc/final_*) |
-| band_overlap | ring.overlap_mhz | at least 1 MHz | 49.3 | 29.7 | 76.9 | schematic, ring bench (build/osc/final_*) |
-| mode_ratio | cell.gain_ratio | at least 5 | 4228 | 3498 | 5755 | schematic, cell bench (build/main/cell) |
-| divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder (build/main/divider) |
-| divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder (build/main/divider) |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.47 | 6.53, missed | 3.44 | model from block runs, model bench (`make test` on a clean clone, 2026-12-20) |
-| peaking | model.peaking_db | at most 1.5 dB | 0.48 | 1.05 | 0.60 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | not built | | | |
-| spur | loop.spur_dbc | at most -32 dBc | -71.7 | -93.8 | -68.9 | settling run of the loop bench (`make test` on a clean clone, 2026-12-20) |
-| power | loop.power_mw | at most 40 mW at tt | 27.9 | | | ten-cycle run of the whole transistor deck with fb 30 ps ahead (`make test` on a clean clone, 2026-12-20) |
-| lock_typical, lock | loop.locked | 1 | 1 | 0, missed | 1 | loop bench (`make test` on a clean clone, 2026-12-20): settling run and both ten-cycle runs; at ss_hot the settling run holds fb 19.5 to 21.5 ps ahead against the 20 ps window |
-| model_agreement | loop.model_error_pct | at most 20% | 7.90 | 24.8, missed | 13.8 | settling run against the model (`make test` on a clean clone, 2026-12-20) |
-| quadrature, duty, selftest | | | not built | | | |
-| logic, reset, flow rows | | | not built | | | |
-| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 35.4 | -6.73, missed | -6.51, missed | schematic, ring bench (build/osc/final_*) |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 3.15 | 30.9, missed | 44.5, missed | schematic, pump bench (build/pu1_tt, pu1_ss, pu1_ff, and `make test` on a clean clone) |
-| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.020 | 0.020 | 0.020 | schematic, pump bench with cp_en low (build/pu1_tt, pu1_ss, pu1_ff, and `make test` on a clean clone) |
-| lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.249 | 1.192 | 1.305 | schematic, ring bench (build/osc/final_*) |
-| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.739 | 0.701 | 0.755 | schematic, ring bench (build/osc/final_*) |
-| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.304 | 0.399 | schematic, ring bench (build/osc/final_*), -40 C included |
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.593 | 1.207 | 2.137 | schematic, ring bench, CI |
+| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.025 | 2.830 | 5.299 | schematic, ring bench, CI; 4.83% of margin at ss_hot against the plan's 5% |
+| band_overlap | ring.overlap_mhz | at least 1 MHz | 43.1 | 26.7 | 67.0 | schematic, ring bench, CI |
+| mode_ratio | cell.gain_ratio | at least 5 | 4271 | 3532 | 5827 | schematic, cell bench, CI |
+| divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
+| divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.38 | 3.58 | 2.42 | model from block runs, model bench, CI |
+| peaking | model.peaking_db | at most 1.5 dB | 0.52 | 0.44 | 0.76 | as bandwidth |
+| jitter | model.jitter_ps | at most 5 ps at tt | 13.55, missed | | | estimate from the model bench, CI (ring nodes 6.32, replica 11.00, bias and dac 4.74, pump 0.30, filter 0.16 ps) |
+| spur | loop.spur_dbc | at most -32 dBc | -77.8 | -75.7 | -80.8 | settling run of the loop bench, CI |
+| power | loop.power_mw | at most 40 mW at tt | 28.8 | | | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs |
+| model_agreement | loop.model_error_pct | at most 20% | 13.16 | 4.25 | 15.65 | settling run against the model, CI |
+| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.54 | 0.84 | 0.63 | schematic, duty bench with mismatch, CI |
+| logic_bench | logic.failures | 0 | 0 | | | logic testbench (model of the analog part), CI |
+| logic_reset | reset.unknown_outputs | 0 | 0 | | | reset test in Icarus, CI |
+| quadrature | quadrature.error_deg | at most 2 deg | not run | | | the bench is built (make quadrature) and takes about 3.4 CPU-hours a sample |
+| selftest, flow rows | | | not built | | | |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 27.3 | -13.0, missed | 20.7 | schematic, ring bench, CI |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.26 | 9.80 | 2.45 | schematic, pump bench, CI |
+| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.016 | 0.019 | 0.014 | schematic, pump bench with cp_en low, CI |
+| lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.245 | 1.192 | 1.300 | schematic, ring bench, CI |
+| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.746 | 0.706 | 0.762 | schematic, ring bench, CI |
+| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.303 | 0.399 | schematic, ring bench, CI, -40 C included |
 
-The model's Kvco at the lock point is 153.6 MHz/V at tt, 90.2 at ss_hot and 215.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 60.8, 142.3 and 41.0 uA on copies of 52.7, 75.8 and 37.8 uA (loop bench in `make test` on a clean clone). The pump's charge slope at ss_hot is 1.9 times its static current, which is what moves the bandwidth there, and the same pulse stretching sets the pump's static offset at ss_hot.
+The model's Kvco at the lock point is 132.7 MHz/V at tt, 85.4 at ss_hot and 179.1 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 78.0 and 50.5 uA on copies of 53.5, 76.5 and 38.6 uA (CI). The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
 
-The ring draws 3.24 mA at tt's lock band, 4.71 mA at ss_hot (against a budget of 3.8 mA, because the PTAT tail runs about 1.3 times tt's current at 125 C) and 2.30 mA at ff_cold. Its band step is 2.57, 2.87 and 2.55% and its fine range 2.66, 2.41 and 3.06% at the three corners. The pump draws about 0.40 mA at tt against its budget of 0.25 mA.
+The ring draws 3.50 mA at tt's lock band, 5.06 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.58, 2.33 and 2.56% and its fine range 2.52, 2.29 and 2.88% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits five times over. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
 
 Sign-off
 --------
@@ -93,9 +96,19 @@ The whole transistor loop costs about 30 ms of CPU for each 8 ps time step at tt
 
 The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, with the ring and main divider replaced by one phase-domain block (models/ring_divider_phase.sp) that integrates the fitted f(vctrl) of the lock band into a phase and gives fb from it, so the simulator never resolves 2.5 GHz. The pump's current comes from the ring's own band DAC and pump copy at the lock band. The run starts at the fit's lock point with the reference stepped 0.4 ns toward vmid and lasts 1.5 us, and lock needs every one of the last 64 reference cycles within 20 ps and 16 ring cycles.
 
-The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of a point 0.1 V above the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
+The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. The ring bench carries the bias cell and both out_buffers, so its lock point lies within 0.15% of the whole deck's in frequency. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-In `make test` on a clean clone of this version (2026-12-20, SIGNOFF OPEN, 2618 s for the whole .ci/run) the three corners of the loop bench ran side by side, and their figures are those of the table (schematic). At tt the bench took 22.6 minutes of wall time and 59.0 CPU-minutes. The settling run held fb 7.1 to 10.8 ps ahead of the reference with 16 ring cycles in every cycle, and the ten-cycle runs started at -30.3 and +28.9 ps, held 16 ring cycles in every reference cycle and drew -5.94 and +20.58 fC, so lock_typical is met. At ss_hot (21.3 minutes, 51.2 CPU-minutes) the ten-cycle runs pass, but the settling run holds fb 19.5 to 21.5 ps ahead, outside the 20 ps window, because of the pump's static offset there. At ff_cold (24.0 minutes, 61.7 CPU-minutes) the settling run held fb 4.1 to 8.3 ps behind, and the ten-cycle runs started at -30.3 and +29.7 ps with 16 ring cycles in every reference cycle and charges of -2.99 and +15.21 fC, so lock is met there too. The same figures came from scratch runs of the three corners side by side before it (build/trio_tt, trio_ss_hot, trio2_ff_cold). The causes of the earlier misses (the disabled pump's charge, probes started away from their own operating point, a run at ff_cold that began inside a down pulse) are in doc/failures/pump-disable-leak.rst and doc/failures/loop-transistor-start.rst. `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+In the clean-clone CI run of 2026-12-21 the three corners of the loop bench ran side by side and all three locked (schematic). At tt the bench took 27.2 minutes of wall time and 66.6 CPU-minutes, at ss_hot 24.4 minutes and 57.5 CPU-minutes, and at ff_cold 27.2 minutes and 70.3 CPU-minutes. The whole deck's lock point lay 18, 47 and 16 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The whole-deck runs have grown slower with the out_buffer's duty comparator, and the loop bench's time-out is 45 minutes while its wall time is over the plan's 25 minutes a corner (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+
+Logic
+-----
+
+pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band search, lock and loss-of-lock detector, quadrature trim, monitor and register block, clocked at 78.125 MHz from refdiv. Its testbench (tb/) runs the RTL in Icarus through cocotb against a model of the analog part built from the ring, pump and loop figures of each corner, and lists every failed case. The reset test drives every input to each value it can take and counts outputs still unknown after reset. The planted faults in faults/ (a retry counter that never expires, the filter resistor at a quarter of its value) are applied to a copy by the sign-off, which requires the logic bench and the peaking row to fail under them.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function from 20 small charge kicks in one transient, the noise of the ring's nodes, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs, shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt (doc/failures/model-jitter-estimate.rst has the method).
 
 Repository
 ----------
