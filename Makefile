@@ -2,9 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/solidquad.toml
 
-# The loop bench runs three ngspice processes of its own, so three benches at a time keep its three
-# corners within their 30 minutes on eight cores.
-JOBS ?= 3
+# The loop, model and pump benches run up to three ngspice processes of their own. Four benches at a time
+# keep the eight cores busy while the three loop corners run together late in the sign-off run, and still
+# leave each loop corner inside its time-out.
+JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all setup test unit signoff pending loop full_loop quadrature plots crossings logic clean

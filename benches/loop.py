@@ -172,18 +172,41 @@ def tuning_fit(corner, band, folder):
     return volts, curve, loop_model.ring_fit(band, volts, curve, dac_base(), VMID)
 
 
-def gains(corner, band, v_lock, volts, curve, folder):
-    """Kvco (Hz/V) at the lock point and where band search can leave it (vmid plus and minus one band step)."""
-    above = ring.frequency(corner, min(band + 1, 63), [VMID], folder / "above")[0] * 1e9
+class Deferred:
+    """A block run made when its result is first asked for, in the order the bench asks."""
+
+    def __init__(self, function, *args):
+        self.call = (function, args)
+        self.value = None
+        self.done = False
+
+    def result(self):
+        if not self.done:
+            function, args = self.call
+            self.value = function(*args)
+            self.done = True
+        return self.value
+
+
+class InOrder:
+    """Stands in for a thread pool where the bench's ngspice processes are already counted."""
+
+    def submit(self, function, *args):
+        return Deferred(function, *args)
+
+
+def gain_window(v_lock, volts, curve, above):
+    """vctrl at the lock point and where band search can leave it (vmid plus and minus one band step)."""
     f_mid = np.interp(VMID, volts, curve)
     band_step = abs(above - f_mid)
-    window = [np.interp(f_mid - band_step, curve, volts), v_lock, np.interp(f_mid + band_step, curve, volts)]
-    kvco = []
-    for v in window:
-        v = float(np.clip(v, 1.05, 1.75))
-        pair = ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
-        kvco.append((pair[1] - pair[0]) * 1e9 / 0.1)
-    return [float(v) for v in window], kvco
+    return [float(v) for v in (np.interp(f_mid - band_step, curve, volts), v_lock,
+                                   np.interp(f_mid + band_step, curve, volts))]
+
+
+def kvco_at(corner, band, v, folder):
+    v = float(np.clip(v, 1.05, 1.75))
+    pair = ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
+    return (pair[1] - pair[0]) * 1e9 / 0.1
 
 
 def fit_shape(fit, band):
@@ -191,20 +214,25 @@ def fit_shape(fit, band):
     return lambda v: loop_model.ring_fit_frequency(fit, band, v, VMID)
 
 
-def early_parameters(corner, band, v_lock, folder, shape=None):
-    """The tuning curve of the lock band, its fit, and every parameter of the phase-domain block, one ngspice
-    process at a time. shape, a Future, gets the fitted tuning curve."""
+def early_parameters(corner, band, v_lock, folder, shape=None, pool=None):
+    """The tuning curve of the lock band, its fit, and every parameter of the phase-domain block. shape, a
+    Future, gets the fitted tuning curve. Without a pool the runs go one ngspice process at a time."""
+    pool = pool or InOrder()
+    tuning = pool.submit(tuning_fit, corner, band, folder)
+    division_job = pool.submit(division, corner, folder / "division")
+    copy_job = pool.submit(copy_current, corner, band, folder / "copy")
+    filter_job = pool.submit(pump.filter_values, corner, folder / "filter")
     try:
-        volts, curve, fit = tuning_fit(corner, band, folder)
+        volts, curve, fit = tuning.result()
     except Exception as error:
         if shape:
             shape.set_exception(error)
         raise
     if shape:
         shape.set_result(fit_shape(fit, band))
-    ratio, divider_delay = division(corner, folder / "division")
-    icp_copy = copy_current(corner, band, folder / "copy")
-    filt = pump.filter_values(corner, folder / "filter")
+    ratio, divider_delay = division_job.result()
+    icp_copy = copy_job.result()
+    filt = filter_job.result()
     params = {
         "band": band,
         "v_lock": v_lock,
@@ -220,19 +248,25 @@ def early_parameters(corner, band, v_lock, folder, shape=None):
     return params, (volts, curve)
 
 
-def late_parameters(corner, params, tuning, folder):
+def late_parameters(corner, params, tuning, folder, pool=None):
     """Kvco over the band-search window and Icp at the lock point, which the model needs and the settling run
     does not."""
-    window, kvco = gains(corner, params["band"], params["v_lock"], *tuning, folder)
-    icp = pump_icp(corner, params["v_lock"], params["band"], folder / "pump")
-    return {"window": window, "kvco": kvco, "icp": icp}
+    pool = pool or InOrder()
+    band, v_lock = params["band"], params["v_lock"]
+    above = pool.submit(ring.frequency, corner, min(band + 1, 63), [VMID], folder / "above")
+    icp = pool.submit(pump_icp, corner, v_lock, band, folder / "pump")
+    window = gain_window(v_lock, *tuning, above.result()[0] * 1e9)
+    kvco = [pool.submit(kvco_at, corner, band, v, folder) for v in window]
+    return {"window": window, "kvco": [job.result() for job in kvco], "icp": icp.result()}
 
 
 def loop_parameters(corner, folder):
-    """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band."""
-    band, v_lock = ring.lock_point(corner, folder / "lock_point")
-    params, tuning = early_parameters(corner, band, v_lock, folder)
-    return params | late_parameters(corner, params, tuning, folder)
+    """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band, at most
+    PROCESSES ngspice processes at a time."""
+    band, v_lock = ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        params, tuning = early_parameters(corner, band, v_lock, folder, pool=pool)
+        return params | late_parameters(corner, params, tuning, folder, pool=pool)
 
 
 def model(params):
@@ -786,7 +820,7 @@ def loop_bench(corner, folder, began):
     # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
     # run, and the late block runs follow whichever of the two ends first, so at most PROCESSES ngspice
     # processes run together. The deck's own thread only waits on its runs, hence one thread more.
-    band, v_lock = ring.lock_point(corner, folder / "lock_point")
+    band, v_lock = ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
     settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
                        "loop_filter and refdiv)")
     deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"

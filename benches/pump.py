@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import resource
@@ -20,6 +21,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
 VMID = 1.4
 ENDS = (1.0, 1.8)
+PROCESSES = 3
 PERIOD = 6.4e-9
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
@@ -224,10 +226,14 @@ def main():
     log(f"pump bias: {bias_lines(corner['netlist'].read_text(), band)[1]}")
     print(f"lock_band = {band}")
 
-    results = {}
-    for vctrl in ENDS:
-        result = ladder(corner, vctrl, band, folder / f"ladder_{vctrl:.1f}")
-        results[vctrl] = result
+    # every run side by side, PROCESSES ngspice processes at a time; the pump held off with the pfd running is
+    # how the loop bench's probe runs have it, and the static currents at vmid are what the slope is read against
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        ladders = {vctrl: pool.submit(ladder, corner, vctrl, band, folder / f"ladder_{vctrl:.1f}") for vctrl in ENDS}
+        offs = {vctrl: pool.submit(off_charge, corner, vctrl, band, folder / f"off_{vctrl:.1f}") for vctrl in ENDS}
+        static_job = pool.submit(pump_current, corner, VMID, band, folder / "static")
+    results = {vctrl: job.result() for vctrl, job in ladders.items()}
+    for vctrl, result in results.items():
         charges = ", ".join(f"{1e12 * d:+.0f} ps {1e15 * q:+.3f} fC"
                             for d, q in zip(result["offsets"], result["charges"]))
         log(f"vctrl {vctrl:.1f} V: {charges}")
@@ -248,15 +254,13 @@ def main():
         "overlap_ps": 0.25e12 * (low["up_s"] + low["dn_s"] + high["up_s"] + high["dn_s"]),
     }
 
-    # pump held off with the pfd running, as the loop bench's probe runs have it
-    off = {vctrl: off_charge(corner, vctrl, band, folder / f"off_{vctrl:.1f}") for vctrl in ENDS}
+    off = {vctrl: job.result() for vctrl, job in offs.items()}
     for vctrl, result in off.items():
         log(f"vctrl {vctrl:.1f} V, pump off: {1e15 * result['charge_c']:+.4f} fC a cycle, "
             f"vctrl moved {1e3 * result['vctrl_drift_v']:.2f} mV")
     figures["off_charge_fc"] = 1e15 * abs(worst([result["charge_c"] for result in off.values()]))
 
-    # static currents at vmid, against which the slope is read
-    static = pump_current(corner, VMID, band, folder / "static")
+    static = static_job.result()
     figures["static_up_ua"] = static["up_ua"]
     figures["static_down_ua"] = static["down_ua"]
     for name, value in figures.items():

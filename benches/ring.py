@@ -483,7 +483,7 @@ def target_vctrl(vctrl_values, ghz, target_ghz):
     return float(np.interp(target_ghz, ghz, vctrl_values))
 
 
-def lock_point(corner, folder, target_ghz=TARGET_GHZ):
+def lock_point(corner, folder, target_ghz=TARGET_GHZ, processes=3):
     """Band whose target_ghz point lies nearest vmid, and the vctrl of that point."""
     folder = pathlib.Path(folder)
     base = dac_base(corner["netlist"].read_text())
@@ -491,13 +491,14 @@ def lock_point(corner, folder, target_ghz=TARGET_GHZ):
 
     def probe(*bands):
         missing = [band for band in bands if band not in at_vmid]
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(processes) as pool:
             found = pool.map(lambda band: frequency(corner, band, [VMID], folder / f"band{band}")[0], missing)
             at_vmid.update(zip(missing, found))
         return [at_vmid[band] for band in bands]
 
     # interpolation search for the two bands that bracket the target at vmid, in log frequency over
-    # log(base + band), which the DAC makes nearly straight
+    # log(base + band), which the DAC makes nearly straight. Each round probes the guess and the bands below
+    # it side by side, because the interpolation lands one to two bands high at every corner.
     low, high = 0, 63
     bottom, top = probe(low, high)
     if bottom >= target_ghz:
@@ -505,16 +506,20 @@ def lock_point(corner, folder, target_ghz=TARGET_GHZ):
     elif top <= target_ghz:
         low = high
     while high - low > 1:
-        f_low, f_high = probe(low, high)
+        f_low, f_high = at_vmid[low], at_vmid[high]
         if f_high <= f_low:
             raise MeasurementError(f"frequency at vmid does not rise from band {low} to band {high}")
         share = np.log(target_ghz / f_low) / np.log(f_high / f_low)
         x = np.log(base + low) + share * (np.log(base + high) - np.log(base + low))
-        band = int(np.clip(round(np.exp(x) - base), low + 1, high - 1))
-        if probe(band)[0] <= target_ghz:
-            low = band
-        else:
-            high = band
+        guess = round(np.exp(x) - base)
+        picks = sorted({int(np.clip(guess + k, low + 1, high - 1)) for k in range(1 - processes, 1)})
+        for band, ghz in zip(picks, probe(*picks)):
+            if ghz <= target_ghz:
+                low = max(low, band)
+            else:
+                high = min(high, band)
+        if high <= low:
+            raise MeasurementError(f"frequency at vmid does not rise from band {low} to band {high}")
 
     # the vmid probe fills the middle of each curve
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
