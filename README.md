@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 minutes) |
-| `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml` with three benches at a time, then signoff/pending |
+| `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml` with four benches at a time, then signoff/pending |
 
 `make plots` remakes the tuning curves (doc/tuning_curves.png). `make full_loop` runs the whole 1.5 us transistor loop at tt (about 95 CPU-minutes, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
 
