@@ -269,9 +269,21 @@ module pll_ctrl #(
   assign short_window = TIMER_BITS'(window);
   assign short_target = COUNT_BITS'({window, 1'b0});
 
-  assign fb_mode_difference = (fb_count > mode_count) ? fb_count - mode_count : mode_count - fb_count;
-  assign lock_distance      = (fb_count > LOCK_TARGET) ? fb_count - LOCK_TARGET : LOCK_TARGET - fb_count;
-  assign search_distance    = (fb_count > SEARCH_TARGET) ? fb_count - SEARCH_TARGET : SEARCH_TARGET - fb_count;
+  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] a, b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  function automatic logic [4:0] code_below(input logic [4:0] code);
+    return (code == 5'd0) ? 5'd0 : code - 1'b1;
+  endfunction
+
+  function automatic logic [4:0] code_above(input logic [4:0] code);
+    return (code == 5'd31) ? 5'd31 : code + 1'b1;
+  endfunction
+
+  assign fb_mode_difference = distance(fb_count, mode_count);
+  assign lock_distance      = distance(fb_count, LOCK_TARGET);
+  assign search_distance    = distance(fb_count, SEARCH_TARGET);
 
   // between 7/8 and 9/2 counts a cycle covers the ring's range at every corner
   assign fb_in_range = ({fb_count, 3'b000} >= 17'(window) * 17'd7) &&
@@ -383,6 +395,32 @@ module pll_ctrl #(
     end
   end
 
+  // sequencer actions
+  task automatic start_count(input logic with_mode, input logic [TIMER_BITS-1:0] length);
+    count_go        <= 1'b1;
+    count_with_mode <= with_mode;
+    count_window    <= length;
+  endtask
+
+  task automatic settle_then(input logic [4:0] next);
+    state      <= next;
+    wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+  endtask
+
+  task automatic stop_ring;
+    ring_en     <= 1'b0;
+    mode_en     <= 1'b0;
+    cp_en       <= 1'b0;
+    preset      <= 1'b1;
+    qd_swap_set <= 1'b0;
+    dc_shift    <= 2'b00;
+    ready       <= 1'b0;
+    locked      <= 1'b0;
+    relock      <= 1'b0;
+    stepping    <= 1'b0;
+    band        <= band_override ? band_reg : 6'd32;
+  endtask
+
   // sequencer and register writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -430,55 +468,40 @@ module pll_ctrl #(
     end else begin
       count_go <= 1'b0;
 
+      // a waiting state only tests wait_count for zero
+      if (wait_count != '0)
+        wait_count <= wait_count - 1'b1;
+
       if (start_pending) begin
         // start or restart from the top with the retries cleared
+        stop_ring();
+        settle_then(ST_OFF);
         start_pending   <= 1'b0;
         monitor_pending <= 1'b0;
-        state           <= ST_OFF;
-        wait_count      <= TIMER_BITS'(SETTLE_CYCLES);
         retries         <= 2'd0;
         fail_step       <= STEP_NONE;
         fault           <= 1'b0;
         monitor_bits    <= 5'd0;
-        relock          <= 1'b0;
-        stepping        <= 1'b0;
-        band            <= band_override ? band_reg : 6'd32;
-        ring_en         <= 1'b0;
-        mode_en         <= 1'b0;
-        cp_en           <= 1'b0;
-        preset          <= 1'b1;
-        qd_swap_set     <= 1'b0;
-        dc_shift        <= 2'b00;
-        ready           <= 1'b0;
-        locked          <= 1'b0;
       end else begin
         case (state)
           ST_IDLE: ;
 
           // ring held off, then started with the mode divider on
-          ST_OFF: begin
-            if (wait_count == '0) begin
-              state           <= ST_MODE;
-              ring_en         <= 1'b1;
-              mode_en         <= 1'b1;
-              count_go        <= 1'b1;
-              count_with_mode <= 1'b1;
-              count_window    <= short_window;
-            end else begin
-              wait_count <= wait_count - 1'b1;
-            end
+          ST_OFF: if (wait_count == '0) begin
+            state   <= ST_MODE;
+            ring_en <= 1'b1;
+            mode_en <= 1'b1;
+            start_count(1'b1, short_window);
           end
 
           // mode check, no settle wait: both counts come from the same ring
           ST_MODE: if (count_done) begin
             if (count_ok && fb_mode_difference <= 1 && fb_in_range) begin
               mode_en <= 1'b0;
-              if (band_override) begin
-                state      <= ST_LOCK_START;
-                wait_count <= TIMER_BITS'(SETTLE_CYCLES);
-              end else begin
+              if (band_override)
+                settle_then(ST_LOCK_START);
+              else
                 state <= ST_SEARCH_START;
-              end
             end else begin
               state     <= ST_FAIL;
               fail_step <= STEP_MODE;
@@ -487,8 +510,7 @@ module pll_ctrl #(
 
           // band search, binary from the top bit
           ST_SEARCH_START: begin
-            state         <= ST_SEARCH_WAIT;
-            wait_count    <= TIMER_BITS'(SETTLE_CYCLES);
+            settle_then(ST_SEARCH_WAIT);
             band          <= 6'b100000;
             bit_index     <= 3'd5;
             zero_trial    <= 1'b0;
@@ -500,15 +522,9 @@ module pll_ctrl #(
             mode_en       <= 1'b0;
           end
 
-          ST_SEARCH_WAIT: begin
-            if (wait_count == '0) begin
-              state           <= ST_SEARCH_COUNT;
-              count_go        <= 1'b1;
-              count_with_mode <= 1'b0;
-              count_window    <= TIMER_BITS'(SEARCH_WINDOW);
-            end else begin
-              wait_count <= wait_count - 1'b1;
-            end
+          ST_SEARCH_WAIT: if (wait_count == '0) begin
+            state <= ST_SEARCH_COUNT;
+            start_count(1'b0, TIMER_BITS'(SEARCH_WINDOW));
           end
 
           ST_SEARCH_COUNT: if (count_done) begin
@@ -531,16 +547,14 @@ module pll_ctrl #(
                   // band 0 is never tried by the binary steps
                   if (fb_count > SEARCH_TARGET && band == 6'b000001) begin
                     zero_trial <= 1'b1;
-                    state      <= ST_SEARCH_WAIT;
-                    wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+                    settle_then(ST_SEARCH_WAIT);
                   end else begin
                     state <= ST_SEARCH_END;
                   end
                 end else begin
                   bit_index              <= bit_index - 1'b1;
                   band[bit_index - 1'b1] <= 1'b1;
-                  state                  <= ST_SEARCH_WAIT;
-                  wait_count             <= TIMER_BITS'(SETTLE_CYCLES);
+                  settle_then(ST_SEARCH_WAIT);
                 end
               end
             end
@@ -554,8 +568,7 @@ module pll_ctrl #(
               state     <= ST_FAIL;
               fail_step <= STEP_CAL;
             end else begin
-              state      <= ST_LOCK_START;
-              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+              settle_then(ST_LOCK_START);
             end
           end
 
@@ -564,13 +577,9 @@ module pll_ctrl #(
             preset <= 1'b0;
             cp_en  <= 1'b1;
             if (wait_count == '0) begin
-              state           <= ST_LOCK_COUNT;
-              lock_tries      <= 3'(LOCK_WINDOWS);
-              count_go        <= 1'b1;
-              count_with_mode <= 1'b0;
-              count_window    <= TIMER_BITS'(LOCK_WINDOW);
-            end else begin
-              wait_count <= wait_count - 1'b1;
+              state      <= ST_LOCK_COUNT;
+              lock_tries <= 3'(LOCK_WINDOWS);
+              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
             end
           end
 
@@ -579,17 +588,17 @@ module pll_ctrl #(
               locked   <= 1'b1;
               stepping <= 1'b0;
               if (relock) begin
-                relock   <= 1'b0;
-                ready    <= 1'b1;
-                state    <= ST_RUN;
-                count_go <= 1'b1;
+                relock <= 1'b0;
+                ready  <= 1'b1;
+                state  <= ST_RUN;
+                start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
               end else begin
                 state      <= ST_TRIM_START;
                 wait_count <= TIMER_BITS'(DUTY_SETTLE);
               end
             end else if (lock_tries > 3'd1) begin
               lock_tries <= lock_tries - 1'b1;
-              count_go   <= 1'b1;
+              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
             end else if (stepping) begin
               state    <= ST_RELOCK;
               too_fast <= fb_count > LOCK_TARGET;
@@ -600,19 +609,15 @@ module pll_ctrl #(
           end
 
           // quadrature trim, once in each swap state
-          ST_TRIM_START: begin
-            if (wait_count == '0) begin
-              if (trim_override) begin
-                qtrim_set  <= qtrim_reg;
-                trim_owner <= 1'b0;
-                state      <= ST_MON_START;
-              end else begin
-                state       <= ST_TRIM_WAIT;
-                qd_swap_set <= 1'b0;
-                trim_owner  <= 1'b1;
-              end
+          ST_TRIM_START: if (wait_count == '0) begin
+            if (trim_override) begin
+              qtrim_set  <= qtrim_reg;
+              trim_owner <= 1'b0;
+              state      <= ST_MON_START;
             end else begin
-              wait_count <= wait_count - 1'b1;
+              state       <= ST_TRIM_WAIT;
+              qd_swap_set <= 1'b0;
+              trim_owner  <= 1'b1;
             end
           end
 
@@ -620,59 +625,50 @@ module pll_ctrl #(
 
           // monitor: counts, then the comparators
           ST_MON_START: begin
-            ready           <= 1'b0;
-            mode_en         <= 1'b1;
-            qtrim_set       <= trim_mean;
-            trim_owner      <= 1'b0;
-            qd_swap_set     <= 1'b0;
-            state           <= ST_MON_COUNT;
-            count_go        <= 1'b1;
-            count_with_mode <= 1'b1;
-            count_window    <= short_window;
+            ready       <= 1'b0;
+            mode_en     <= 1'b1;
+            qtrim_set   <= trim_mean;
+            trim_owner  <= 1'b0;
+            qd_swap_set <= 1'b0;
+            state       <= ST_MON_COUNT;
+            start_count(1'b1, short_window);
           end
 
           ST_MON_COUNT: if (count_done) begin
             monitor_bits[0] <= count_ok && fb_mode_difference <= 1 && fb_in_range;
-            monitor_bits[1] <= count_ok && ((fb_count > short_target) ? fb_count - short_target
-                                                                      : short_target - fb_count) <= 1;
-            state      <= ST_MON_QUAD;
-            nudge      <= 2'd0;
-            qd_swap_set <= 1'b0;
-            qtrim_set   <= (trim_low == 5'd0) ? 5'd0 : trim_low - 1'b1;
-            trim_owner  <= 1'b0;
-            wait_count <= TIMER_BITS'(DECISION_CYCLES);
+            monitor_bits[1] <= count_ok && distance(fb_count, short_target) <= 1;
+            state           <= ST_MON_QUAD;
+            nudge           <= 2'd0;
+            qd_swap_set     <= 1'b0;
+            qtrim_set       <= code_below(trim_low);
+            trim_owner      <= 1'b0;
+            wait_count      <= TIMER_BITS'(DECISION_CYCLES);
           end
 
           // one step below and above each swap state's own code
-          ST_MON_QUAD: begin
-            if (wait_count != '0) begin
-              wait_count <= wait_count - 1'b1;
-            end else begin
-              nudge_decisions[nudge] <= decision;
-              wait_count             <= TIMER_BITS'(DECISION_CYCLES);
-              nudge                  <= nudge + 1'b1;
-              case (nudge)
-                2'd0: qtrim_set <= (trim_low == 5'd31) ? 5'd31 : trim_low + 1'b1;
-                2'd1: begin
-                  qd_swap_set <= 1'b1;
-                  qtrim_set   <= (trim_high == 5'd0) ? 5'd0 : trim_high - 1'b1;
-                end
-                2'd2: qtrim_set <= (trim_high == 5'd31) ? 5'd31 : trim_high + 1'b1;
-                default: begin
-                  qd_swap_set <= 1'b0;
-                  qtrim_set   <= trim_mean;
-                  dc_shift <= 2'b01;
-                  state    <= ST_MON_DUTY;
-                end
-              endcase
-            end
+          ST_MON_QUAD: if (wait_count == '0) begin
+            nudge_decisions[nudge] <= decision;
+            wait_count             <= TIMER_BITS'(DECISION_CYCLES);
+            nudge                  <= nudge + 1'b1;
+            case (nudge)
+              2'd0: qtrim_set <= code_above(trim_low);
+              2'd1: begin
+                qd_swap_set <= 1'b1;
+                qtrim_set   <= code_below(trim_high);
+              end
+              2'd2: qtrim_set <= code_above(trim_high);
+              default: begin
+                qd_swap_set <= 1'b0;
+                qtrim_set   <= trim_mean;
+                dc_shift    <= 2'b01;
+                state       <= ST_MON_DUTY;
+              end
+            endcase
           end
 
           // threshold up (51.5%), then down (48.5%)
-          ST_MON_DUTY: begin
-            if (wait_count != '0) begin
-              wait_count <= wait_count - 1'b1;
-            end else if (dc_shift == 2'b01) begin
+          ST_MON_DUTY: if (wait_count == '0) begin
+            if (dc_shift == 2'b01) begin
               duty_i_up  <= dc_i_sync;
               duty_q_up  <= dc_q_sync;
               dc_shift   <= 2'b10;
@@ -690,11 +686,9 @@ module pll_ctrl #(
           ST_MON_END: begin
             mode_en <= 1'b0;
             if (&monitor_bits) begin
-              ready           <= 1'b1;
-              state           <= ST_RUN;
-              count_go        <= 1'b1;
-              count_with_mode <= 1'b0;
-              count_window    <= TIMER_BITS'(LOCK_WINDOW);
+              ready <= 1'b1;
+              state <= ST_RUN;
+              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
             end else begin
               state     <= ST_FAIL;
               fail_step <= STEP_MONITOR;
@@ -702,34 +696,29 @@ module pll_ctrl #(
           end
 
           // lock watched window after window
-          ST_RUN: begin
-            count_with_mode <= 1'b0;
-            count_window    <= TIMER_BITS'(LOCK_WINDOW);
-            if (count_done) begin
-              if (count_ok && lock_distance <= 1) begin
-                if (monitor_pending) begin
-                  monitor_pending <= 1'b0;
-                  state           <= ST_MON_START;
-                end else begin
-                  count_go <= 1'b1;
-                end
+          ST_RUN: if (count_done) begin
+            if (count_ok && lock_distance <= 1) begin
+              if (monitor_pending) begin
+                monitor_pending <= 1'b0;
+                state           <= ST_MON_START;
               end else begin
-                ready      <= 1'b0;
-                locked     <= 1'b0;
-                relock     <= 1'b1;
-                stepping   <= count_ok && !band_override;
-                band_steps <= 2'd0;
-                too_fast   <= fb_count > LOCK_TARGET;
-                state      <= ST_RELOCK;
+                start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
               end
+            end else begin
+              ready      <= 1'b0;
+              locked     <= 1'b0;
+              relock     <= 1'b1;
+              stepping   <= count_ok && !band_override;
+              band_steps <= 2'd0;
+              too_fast   <= fb_count > LOCK_TARGET;
+              state      <= ST_RELOCK;
             end
           end
 
           // step the band toward the error at most twice, then search again
           ST_RELOCK: begin
             if (band_override) begin
-              state      <= ST_LOCK_START;
-              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+              settle_then(ST_LOCK_START);
             end else if (!stepping || band_steps == 2'd2 ||
                          (too_fast && band == 6'd0) || (!too_fast && band == 6'd63)) begin
               stepping <= 1'b0;
@@ -737,31 +726,19 @@ module pll_ctrl #(
             end else begin
               band       <= too_fast ? band - 1'b1 : band + 1'b1;
               band_steps <= band_steps + 1'b1;
-              state      <= ST_LOCK_START;
-              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+              settle_then(ST_LOCK_START);
             end
           end
 
           // retry from a stopped ring, or report the fault
           ST_FAIL: begin
-            ring_en  <= 1'b0;
-            mode_en  <= 1'b0;
-            cp_en    <= 1'b0;
-            preset   <= 1'b1;
-            qd_swap_set <= 1'b0;
-            dc_shift    <= 2'b00;
-            ready       <= 1'b0;
-            locked   <= 1'b0;
-            relock   <= 1'b0;
-            stepping <= 1'b0;
-            band     <= band_override ? band_reg : 6'd32;
+            stop_ring();
             if (retries == 2'(MAX_RETRIES)) begin
               fault <= 1'b1;
               state <= ST_HALT;
             end else begin
-              retries    <= retries + 1'b1;
-              state      <= ST_OFF;
-              wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+              retries <= retries + 1'b1;
+              settle_then(ST_OFF);
             end
           end
 
