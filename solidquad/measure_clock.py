@@ -17,8 +17,9 @@ def _window(window, t):
     return start, stop
 
 
-def duty_cycle_pct(t, v, level, window):
-    """High time over period (%), from whole cycles that start on a rising edge inside window."""
+def high_times(t, v, level, window):
+    """Rising edges (s) inside window and the high time (s) of each whole cycle that starts on one,
+    one fewer than the edges."""
     t = np.asarray(t, dtype=float)
     start, stop = _window(window, t)
     rising = edge_times(t, v, level, rising=True, start=start, stop=stop)
@@ -30,7 +31,12 @@ def duty_cycle_pct(t, v, level, window):
     index = np.searchsorted(falling, rising)
     if np.any(np.diff(index) != 1):
         raise MeasurementError("rising and falling edges do not alternate")
-    high = falling[index[:-1]] - rising[:-1]
+    return rising, falling[index[:-1]] - rising[:-1]
+
+
+def duty_cycle_pct(t, v, level, window):
+    """High time over period (%), from whole cycles that start on a rising edge inside window."""
+    rising, high = high_times(t, v, level, window)
     return 100 * np.sum(high) / (rising[-1] - rising[0])
 
 
@@ -154,18 +160,7 @@ def step_time_constant(t, v, step, settled=0.1):
 
 def cycle_duties(t, v, level, window):
     """Start time (s) and duty cycle (%) of every whole cycle that starts on a rising edge inside window."""
-    t = np.asarray(t, dtype=float)
-    start, stop = _window(window, t)
-    rising = edge_times(t, v, level, rising=True, start=start, stop=stop)
-    falling = crossings(t, v, level, rising=False)
-    if rising.size < 2:
-        raise MeasurementError("fewer than two rising edges in the window, no whole cycle")
-
-    # one falling edge between each pair of rising edges
-    index = np.searchsorted(falling, rising)
-    if np.any(np.diff(index) != 1):
-        raise MeasurementError("rising and falling edges do not alternate")
-    high = falling[index[:-1]] - rising[:-1]
+    rising, high = high_times(t, v, level, window)
     return rising[:-1], 100 * high / np.diff(rising)
 
 

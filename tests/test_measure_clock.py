@@ -54,24 +54,17 @@ def test_duty_garbled_fails(time):
 
 # edge spacing
 
-def test_quadrature_spacing(time):
-    i = trapezoid(time, 20e-12, 0.5)
-    q = trapezoid(time, 120e-12, 0.5)
-    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(90, abs=0.01)
-
-
-def test_spacing_in_both_orders(time):
-    i = trapezoid(time, 20e-12, 0.5)
-    q = trapezoid(time, 125.56e-12, 0.5)
-    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(95, abs=0.01)
-    assert measure_clock.edge_spacing_deg(time, q, i, 0.6, (2e-9, 18e-9)) == pytest.approx(265, abs=0.01)
-
-
-def test_spacing_uses_rising_edges_only(time):
-    # Q's duty moves its falling edge, never its rising one
-    i = trapezoid(time, 20e-12, 0.5)
-    q = trapezoid(time, 120e-12, 0.4)
-    assert measure_clock.edge_spacing_deg(time, i, q, 0.6, (2e-9, 18e-9)) == pytest.approx(90, abs=0.01)
+# the last case moves only the second clock's falling edge, which the spacing must ignore
+@pytest.mark.parametrize("first_delay, second_delay, second_duty, degrees", [
+    (20e-12, 120e-12, 0.5, 90),
+    (20e-12, 125.56e-12, 0.5, 95),
+    (125.56e-12, 20e-12, 0.5, 265),
+    (20e-12, 120e-12, 0.4, 90),
+], ids=["quadrature", "late", "swapped", "duty"])
+def test_spacing_of_known_delay(time, first_delay, second_delay, second_duty, degrees):
+    first = trapezoid(time, first_delay, 0.5)
+    second = trapezoid(time, second_delay, second_duty)
+    assert measure_clock.edge_spacing_deg(time, first, second, 0.6, (2e-9, 18e-9)) == pytest.approx(degrees, abs=0.01)
 
 
 def test_spacing_garbled_fails(time):
@@ -159,6 +152,24 @@ def test_cycle_duties_of_swapped_edges_are_the_rest(time):
     # the complement's rising edges are the clock's falling ones
     _, rest = measure_clock.cycle_duties(time, 1.2 - trapezoid(time, 0, 0.6), 0.6, (2e-9, 18e-9))
     np.testing.assert_allclose(rest, 40, atol=0.01)
+
+
+def test_high_times_of_known_trapezoid(time):
+    v = trapezoid(time, 37e-12, 0.3)
+    rising, high = measure_clock.high_times(time, v, 0.6, (2e-9, 18e-9))
+    assert rising.size == high.size + 1 == 40
+    np.testing.assert_allclose(high, 0.3 * PERIOD, rtol=1e-4)
+    np.testing.assert_allclose(np.diff(rising), PERIOD, rtol=1e-6)
+    _, low = measure_clock.high_times(time, 1.2 - v, 0.6, (2e-9, 18e-9))
+    np.testing.assert_allclose(low, 0.7 * PERIOD, rtol=1e-4)
+
+
+def test_high_times_garbled_fails(time):
+    v = trapezoid(time, 0, 0.5)
+    with pytest.raises(MeasurementError, match="alternate"):
+        measure_clock.high_times(time, np.where((time > 8.2e-9) & (time < 8.62e-9), 1.2, v), 0.6, (2e-9, 18e-9))
+    with pytest.raises(MeasurementError, match="whole cycle"):
+        measure_clock.high_times(time, v, 0.6, (2e-9, 2.3e-9))
 
 
 def test_cycle_duties_extra_edge_fails(time):
