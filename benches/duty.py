@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
+from solidquad.report import print_figures  # noqa: E402
 import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "duty.sp"
@@ -121,10 +122,7 @@ def main():
     figures["buffer_vdd_mw"] = 1e3 * vdd * measure_clock.mean_current(t, wave["i(vddb)"], settled)
     figures["cpu_s"] = cpu
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from solidquad import measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
+from solidquad.report import print_figures  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "outputs.sp"
 KIT_CELLS = ["sg13g2_inv_4", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"]
@@ -114,10 +115,7 @@ def main():
             values = measure_clock.decisions(wave["time"], wave["v(clk)"], wave["v(qd)"], vdd, window, DECISIONS)
             figures[f"qd_{label}{suffix}"] = float(np.mean(values))
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

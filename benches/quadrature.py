@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure, measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
+from solidquad.report import print_figures  # noqa: E402
 import loop  # noqa: E402
 import ring  # noqa: E402
 
@@ -233,10 +234,7 @@ def main():
     waves, window = simulate(corner, band, vctrl, state, vvp, folder)
     figures = judge(corner, waves, window)
     figures["quadrature_cpu_min"] = children_cpu() / 60
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}", flush=True)
+    print_figures(figures)
     log(f"quadrature bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
 
