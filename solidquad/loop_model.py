@@ -10,6 +10,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy import linalg, optimize
 
+from solidquad.measure import _signal
+
 
 class LoopFigures(NamedTuple):
     bandwidth_hz: float
@@ -234,14 +236,9 @@ def ring_fit_vctrl(fit, band, f_hz, vmid=1.4):
 
 def ring_edges(t, phase):
     """Times (s) at which a ring phase in cycles passes each whole number, interpolated."""
-    t = np.asarray(t, dtype=float)
-    phase = np.asarray(phase, dtype=float)
-    if t.ndim != 1 or t.shape != phase.shape or t.size < 2:
-        raise ValueError("need a time and a phase of the same length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase))):
-        raise ValueError("NaN or infinity in the phase")
-    if np.any(np.diff(t) < 0) or np.any(np.diff(phase) < 0):
-        raise ValueError("time or phase runs backwards")
+    t, phase = _signal(t, phase)
+    if np.any(np.diff(phase) < 0):
+        raise ValueError("the phase runs backwards")
     whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
     if whole.size == 0:
         raise ValueError("the phase passes no whole cycle")

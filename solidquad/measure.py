@@ -7,7 +7,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def _signal(t, v):
+def _signal(t, v, strict=False):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1:
@@ -18,8 +18,11 @@ def _signal(t, v):
         raise MeasurementError("fewer than 2 points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("NaN or infinity in the waveform")
-    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+    step = np.diff(t)
+    if np.any(step < 0) or t[-1] <= t[0]:
         raise MeasurementError("time does not increase")
+    if strict and np.any(step == 0):
+        raise MeasurementError("time repeats a point")
     return t, v
 
 
@@ -114,9 +117,11 @@ def count_cycles(t, v, level, window, hysteresis=0.0):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def _edges(name, edges):
+def _edges(name, edges, allow_empty=False):
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size == 0:
+    if edges.ndim != 1:
+        raise MeasurementError(f"{name} edges must be one-dimensional")
+    if edges.size == 0 and not allow_empty:
         raise MeasurementError(f"no {name} edges")
     if not np.all(np.isfinite(edges)):
         raise MeasurementError(f"NaN or infinity in the {name} edges")

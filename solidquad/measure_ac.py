@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from solidquad.measure import MeasurementError  # noqa: F401
+from solidquad.measure import MeasurementError, _signal
 
 
 def _sweep(frequency, gain):
@@ -128,14 +128,10 @@ def edge_frequency(t, v, level=0.0):
     Using both edges halves the window that a low frequency needs. The crossings must alternate
     in direction, and at least one whole period must lie between the first and the last.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if t.ndim != 1 or v.shape != t.shape or t.size < 3:
-        raise MeasurementError("time and signal must be one-dimensional, of equal length and 3 points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("NaN or infinity in the waveform")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time does not increase")
+    t, v = _signal(t, v, strict=True)
+    if t.size < 3:
+        raise MeasurementError("fewer than 3 points")
+    v = v - level
 
     above = v >= 0
     k = np.flatnonzero(above[1:] != above[:-1])

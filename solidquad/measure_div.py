@@ -2,24 +2,13 @@
 
 import numpy as np
 
-from solidquad.measure import MeasurementError
-
-
-def _edges(name, edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise MeasurementError(f"{name} edges must be one-dimensional")
-    if not np.all(np.isfinite(edges)):
-        raise MeasurementError(f"NaN or infinity in the {name} edges")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasurementError(f"{name} edges are not in time order")
-    return edges
+from solidquad.measure import MeasurementError, _edges
 
 
 def cycles_per_period(input_edges, output_edges):
     """Input edges e with output[k] <= e < output[k + 1], for each pair of successive output edges."""
-    input_edges = _edges("input", input_edges)
-    output_edges = _edges("output", output_edges)
+    input_edges = _edges("input", input_edges, allow_empty=True)
+    output_edges = _edges("output", output_edges, allow_empty=True)
     if output_edges.size < 2:
         raise MeasurementError(f"{output_edges.size} output edges, at least 2 are needed")
 
@@ -49,8 +38,8 @@ def divides_exactly(input_edges, output_edges, ratio, periods):
     """
     if int(periods) != periods or periods < 1:
         raise MeasurementError(f"periods must be a whole number of at least 1, not {periods!r}")
-    _edges("input", input_edges)
-    if _edges("output", output_edges).size < periods + 1:
+    _edges("input", input_edges, allow_empty=True)
+    if _edges("output", output_edges, allow_empty=True).size < periods + 1:
         return False
     counts = cycles_per_period(input_edges, output_edges)
     return bool(np.all(counts[-int(periods):] == ratio))
@@ -58,8 +47,8 @@ def divides_exactly(input_edges, output_edges, ratio, periods):
 
 def output_delay(input_edges, output_edges):
     """Median time from each output edge's last preceding input edge to the output edge."""
-    input_edges = _edges("input", input_edges)
-    output_edges = _edges("output", output_edges)
+    input_edges = _edges("input", input_edges, allow_empty=True)
+    output_edges = _edges("output", output_edges, allow_empty=True)
     preceding = np.searchsorted(input_edges, output_edges, side="left") - 1
     delays = output_edges[preceding >= 0] - input_edges[preceding[preceding >= 0]]
     if delays.size == 0:

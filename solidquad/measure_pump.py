@@ -1,23 +1,11 @@
 import numpy as np
 
-from solidquad.measure import MeasurementError
-
-
-def _checked(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be matching one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("waveform contains NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    return time, values
+from solidquad.measure import MeasurementError, _signal
 
 
 def window_mean(time, values, start, stop):
     """Time average of a waveform from start to stop."""
-    time, values = _checked(time, values)
+    time, values = _signal(time, values, strict=True)
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError(f"window {start:g} to {stop:g} s lies outside the waveform")
     grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
@@ -26,7 +14,7 @@ def window_mean(time, values, start, stop):
 
 def crossings(time, values, level, rising):
     """Interpolated times at which a waveform crosses level in one direction."""
-    time, values = _checked(time, values)
+    time, values = _signal(time, values, strict=True)
     above = values > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     index = index[above[index + 1] == rising]
@@ -87,7 +75,7 @@ def cycle_charge(time, current, start, period, cycles):
 
 def cycle_charges(time, current, centres, period):
     """Charge carried by a current in one period around each of the given times."""
-    time, current = _measured(time, current)
+    time, current = _signal(time, current, strict=True)
     centres = np.asarray(centres, dtype=float)
     if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
         raise MeasurementError("no cycle times to measure")
@@ -132,9 +120,3 @@ def static_offset(charge, slope):
         raise MeasurementError(f"charge slope {slope:.3g} A must be positive")
     return charge / slope
 
-
-def _measured(time, values):
-    try:
-        return _checked(time, values)
-    except ValueError as error:
-        raise MeasurementError(str(error)) from error
