@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from solidquad import measure
+from solidquad import measure, measure_ac, measure_div, measure_pump
 from solidquad.measure import MeasurementError
 
 
@@ -93,6 +93,25 @@ def test_garbled_waveforms_fail():
         measure.count_cycles(t, v, 0, (0, 2e-9))
     with pytest.raises(MeasurementError):
         measure.count_cycles(t, v, 0, (0.5e-9, 0.2e-9))
+
+
+def test_repeated_time_point_only_where_strict():
+    # ngspice repeats a time point at a breakpoint, which the pump's window mean refuses
+    t = np.array([0, 1e-9, 1e-9, 2e-9, 3e-9])
+    v = np.array([0, 1, 1, 0, 1.0])
+    np.testing.assert_allclose(measure.crossings(t, v, 0.5), [0.5e-9, 2.5e-9])
+    with pytest.raises(MeasurementError, match="repeats"):
+        measure_pump.window_mean(t, v, 0, 2e-9)
+    with pytest.raises(MeasurementError, match="repeats"):
+        measure_ac.edge_frequency(t, v, 0.5)
+
+
+def test_empty_edge_list_only_where_allowed():
+    assert not measure_div.divides_exactly([1e-9, 2e-9, 3e-9], [], 16, 1)
+    with pytest.raises(MeasurementError, match="no fb edges"):
+        measure.ref_to_fb([1e-9], [])
+    with pytest.raises(MeasurementError, match="one-dimensional"):
+        measure_div.output_delay([1e-9, 2e-9], [[1.5e-9]])
 
 
 # ref_to_fb
