@@ -33,6 +33,18 @@ def _number(name, value):
     return value
 
 
+def _window(window, t):
+    try:
+        start, stop = (float(value) for value in window)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasurementError(f"window {window!r} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
+    return start, stop
+
+
 def crossings(t, v, level, rising=True, hysteresis=0.0):
     """Times at which v crosses level in one direction, linearly interpolated.
 
@@ -102,17 +114,9 @@ def periods(t, v, level, start=None, stop=None, hysteresis=0.0):
 def count_cycles(t, v, level, window, hysteresis=0.0):
     """Rising crossings with start <= time < stop, window = (start, stop)."""
     t, v = _signal(t, v)
-    try:
-        start, stop = (_number("window", value) for value in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
-    if stop <= start:
-        raise MeasurementError("window stops before it starts")
 
     # a window running past the waveform would undercount silently
-    if start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
-
+    start, stop = _window(window, t)
     edges = crossings(t, v, level, rising=True, hysteresis=hysteresis)
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
@@ -188,12 +192,7 @@ def supply_power(t, i_vcc, vcc, i_vdd, vdd, window):
     """
     t, i_vcc = _signal(t, i_vcc)
     _, i_vdd = _signal(t, i_vdd)
-    try:
-        start, stop = (_number("window", value) for value in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
-    if stop <= start or start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s is empty or outside the waveform")
+    start, stop = _window(window, t)
 
     total = 0.0
     for name, current, voltage in (("vcc", i_vcc, vcc), ("vdd", i_vdd, vdd)):

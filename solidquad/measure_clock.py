@@ -2,19 +2,7 @@
 
 import numpy as np
 
-from solidquad.measure import MeasurementError, _window_mean, crossings, edge_times
-
-
-def _window(window, t):
-    try:
-        start, stop = (float(value) for value in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
-    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
-        raise MeasurementError(f"window {window!r} is empty")
-    if start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
-    return start, stop
+from solidquad.measure import MeasurementError, _signal, _window, _window_mean, crossings, edge_times
 
 
 def high_times(t, v, level, window):
@@ -63,14 +51,7 @@ def edge_spacing_deg(t, first, second, level, window):
 
 def mean_current(t, current, window):
     """Mean current (A) that a supply source delivers over window; ngspice reports it negative."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if t.ndim != 1 or current.shape != t.shape:
-        raise MeasurementError("time and current must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
-        raise MeasurementError("NaN or infinity in the current")
-    if t.size < 2 or np.any(np.diff(t) < 0):
-        raise MeasurementError("time does not increase")
+    t, current = _signal(t, current)
     start, stop = _window(window, t)
     delivered = _window_mean(t, -current, start, stop)
     if delivered < -1e-9:
@@ -129,12 +110,9 @@ def smallest_ratio(values, references):
 def step_time_constant(t, v, step, settled=0.1):
     """Time (s) after step for v to cover 1 - 1/e of its change, the final value taken as the
     mean of the last settled share of the record, which must hold within 2% of the change."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 10:
-        raise MeasurementError("time and wave must be equal vectors of ten or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasurementError("the wave must be finite on a rising time axis")
+    t, v = _signal(t, v, strict=True)
+    if t.size < 10:
+        raise MeasurementError("fewer than ten points")
     if not t[0] < step < t[-1]:
         raise MeasurementError(f"step at {step:g} s lies outside the record")
     tail = t >= t[-1] - settled * (t[-1] - step)
@@ -178,12 +156,7 @@ def duty_error_pct(duties):
 
 def settling_time(times, values, final, tolerance, start):
     """Time (s) after start from which every value stays within tolerance of final."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or values.shape != times.shape or times.size < 2:
-        raise MeasurementError("times and values must be equal vectors of two or more points")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("the values must be finite on rising times")
+    times, values = _signal(times, values, strict=True)
     if not (np.isfinite(tolerance) and tolerance > 0):
         raise MeasurementError("tolerance must be positive")
     outside = np.flatnonzero(np.abs(values - final) > tolerance)
@@ -208,12 +181,7 @@ def opposite_decisions(up, down):
 
 def mean_share_pct(t, v, full_scale, window):
     """Mean of v over window as a percentage of full_scale (a supply, for a tap or an average)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape:
-        raise MeasurementError("time and wave must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
-        raise MeasurementError("the wave must be finite on a rising time axis")
+    t, v = _signal(t, v)
     if not (np.isfinite(full_scale) and full_scale > 0):
         raise MeasurementError("full scale must be positive")
     start, stop = _window(window, t)
