@@ -297,6 +297,22 @@ module pll_ctrl #(
 
   assign count_abort = start_pending;
 
+  // count engine actions
+  task automatic end_count(input logic ok);
+    engine     <= CE_IDLE;
+    count_done <= 1'b1;
+    count_ok   <= ok;
+  endtask
+
+  task automatic await_acknowledge;
+    if (engine_timer == '0) begin
+      end_count(1'b0);
+      count_clear <= 1'b0;
+    end else begin
+      engine_timer <= engine_timer - 1'b1;
+    end
+  endtask
+
   // count engine
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -331,12 +347,8 @@ module pll_ctrl #(
               engine       <= CE_CLEAR;
               count_clear  <= 1'b1;
               engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
-            end else if (engine_timer == '0) begin
-              engine     <= CE_IDLE;
-              count_done <= 1'b1;
-              count_ok   <= 1'b0;
             end else begin
-              engine_timer <= engine_timer - 1'b1;
+              await_acknowledge();
             end
           end
 
@@ -348,13 +360,8 @@ module pll_ctrl #(
               engine_timer <= count_window;
               fb_seen      <= 1'b0;
               mode_seen    <= 1'b0;
-            end else if (engine_timer == '0) begin
-              engine      <= CE_IDLE;
-              count_clear <= 1'b0;
-              count_done  <= 1'b1;
-              count_ok    <= 1'b0;
             end else begin
-              engine_timer <= engine_timer - 1'b1;
+              await_acknowledge();
             end
           end
 
@@ -375,17 +382,11 @@ module pll_ctrl #(
             fb_seen   <= fb_seen | fb_run_ack;
             mode_seen <= mode_seen | mode_run_ack;
             if (fb_seen && !fb_run_ack && (!engine_mode || (mode_seen && !mode_run_ack))) begin
-              engine     <= CE_IDLE;
-              count_done <= 1'b1;
-              count_ok   <= 1'b1;
+              end_count(1'b1);
               fb_count   <= fb_value;
               mode_count <= engine_mode ? mode_value : '0;
-            end else if (engine_timer == '0) begin
-              engine     <= CE_IDLE;
-              count_done <= 1'b1;
-              count_ok   <= 1'b0;
             end else begin
-              engine_timer <= engine_timer - 1'b1;
+              await_acknowledge();
             end
           end
 
