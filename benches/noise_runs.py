@@ -41,18 +41,29 @@ OFFSETS = np.logspace(4, np.log10(40e6), 73)
 FLOORS = {"pfd": -150.0, "divider": -150.0, "reference": -150.0}
 
 
-
 # The noise decks carry the bias cell as sources at its own operating point and the out_buffers as their
 # estimated input load, because .noise needs an operating point that the buffers' duty loops do not give.
-BIAS_LOADS = {
-    "iref_ring": ["XRload iref_ring_s ring_ref 0 rppd w=1u l=18u",
-                  "XNload ring_ref ring_ref 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u"],
-}
+# Of the bias pins only iref_ring has its receiver, the ring bench's copy of the ring's reference.
+SMALL_DIODE = "XN{pin} {pin} {pin} {foot} 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
+
+
+def bias_loads(pins, sensed=False):
+    """Loads of the bias pins, each with sensed returning through a current sense vsense_<pin>."""
+    lines = []
+    for pin in pins:
+        if pin == "iref_ring":
+            lines += ring.receivers([pin], sensed)
+            continue
+        foot = f"sense_{pin}" if sensed else "0"
+        lines.append(SMALL_DIODE.format(pin=pin, foot=foot))
+        if sensed:
+            lines.append(f"vsense_{pin} {foot} 0 0")
+    return lines
 
 
 def bias_point(corner, folder):
     """Currents of iref_ring, iref_main0 and iref_mode0 (A) and the voltages vmid and vswing (V)
-    of the bias cell alone at the corner, with iref_ring on a copy of the ring's reference."""
+    of the bias cell alone at the corner."""
     lines = [
         "* solidquad bias alone for the noise decks",
         f".include {corner['header']}",
@@ -60,15 +71,14 @@ def bias_point(corner, folder):
         "vcc vcc 0 {vcc}",
         f"Xbias {' '.join(ring.BIAS_PINS)} vmid vswing vcc 0 bias",
     ]
-    for pin in ring.BIAS_PINS:
-        lines.append(f"vs_{pin} {pin} {pin}_s 0")
-        lines += BIAS_LOADS.get(pin, [f"XN{pin} {pin}_s {pin}_s 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"])
-    lines += [".control", "op", "print i(vs_iref_ring) i(vs_iref_main0) i(vs_iref_mode0) v(vmid) v(vswing)", ".endc", ".end"]
+    lines += bias_loads(ring.BIAS_PINS, sensed=True)
+    lines += [".control", "op", "print i(vsense_iref_ring) i(vsense_iref_main0) i(vsense_iref_mode0) v(vmid) v(vswing)",
+              ".endc", ".end"]
     text = ngspice.run("\n".join(lines) + "\n", folder, "bias_op")
     found = {name.lower(): float(value) for name, value in
              re.findall(r"^\s*([iv]\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
-    names = {"iref_ring": "i(vs_iref_ring)", "iref_main0": "i(vs_iref_main0)", "iref_mode0": "i(vs_iref_mode0)",
-             "vmid": "v(vmid)", "vswing": "v(vswing)"}
+    names = {"iref_ring": "i(vsense_iref_ring)", "iref_main0": "i(vsense_iref_main0)",
+             "iref_mode0": "i(vsense_iref_mode0)", "vmid": "v(vmid)", "vswing": "v(vswing)"}
     missing = [key for key in names.values() if key not in found]
     if missing:
         raise ngspice.SimulationError(f"the bias operating point lacks {missing}")
@@ -344,8 +354,7 @@ def bias_noise(corner, folder):
     """Current noise (A^2/Hz) of the bias block's iref_ring into the ring's reference, its current (A), and the
     voltage noise (V^2/Hz) of vmid and of vswing against vcc."""
     folder = pathlib.Path(folder)
-    loads = "\n".join(f"XN{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
-                       for pin in ring.BIAS_PINS if pin != "iref_ring")
+    loads = "\n".join(bias_loads([pin for pin in ring.BIAS_PINS if pin != "iref_ring"]))
     deck = ngspice.render(BENCHES / "noise_bias.sp", {"header": corner["header"], "netlist": corner["netlist"],
                                                       "loads": loads, "sweep": NOISE_SWEEP})
     found = ngspice.measures(ngspice.run(deck, folder, "noise_bias", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
