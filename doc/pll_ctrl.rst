@@ -55,7 +55,7 @@ dc_shift drives both out_buffers. 2'b00 puts the duty comparator's threshold at 
 Start-up
 --------
 
-A start runs after every reset release and after every write of ctrl.start. All steps sit inside one retry loop. A step that fails turns the ring off (ring_en low, pump off, preset high, mode divider off), waits eight cycles, starts the ring again at band 32 and counts a retry. A failure with three retries already counted sets fault, and the status register keeps the step that failed. The step of the last failure stays in the status register after a successful retry as well.
+A start runs after every reset release and after every write of ctrl.start. All steps sit inside one retry loop. A step that fails turns the ring off (ring_en low, pump off, preset high, mode divider off), waits the settle time of 204 cycles (2.6 us), starts the ring again at band 32 and counts a retry. A failure with three retries already counted sets fault, and the status register keeps the step that failed. The step of the last failure stays in the status register after a successful retry as well.
 
 1. Mode check. ring_en and mode_en rise together and fb and mode are counted over the short window (window register, 64 cycles after reset). There is no settle wait, because both counts come from the same ring. The counts must agree within one count, and fb must lie between 7/8 and 9/2 counts a cycle, which covers the ring's range at every corner.
 2. Band search. With cp_en low and preset high, band[5:0] is searched bit by bit from the top over 512-cycle windows (target 1024 counts, 0.1% a count). A bit is dropped when its count is above the target. Band 0 is counted as well when every trial was too fast. The band whose count lies nearest the target is kept, which is the nearer of the last two bands.
@@ -66,12 +66,12 @@ A start runs after every reset release and after every write of ctrl.start. All 
 
 The trim step has no failure of its own. A search that ends against a stop leaves a code whose nudge cannot change the decision, so the monitor fails.
 
-Every count that follows a band change waits eight cycles first. The ring bench measures the band-step time constant as 11 to 19 ns over the corners (runs build/osc/final_tt, final_ss and final_ff, schematic), so five of the slowest take 95 ns. The count handshake adds about seven cycles before counting starts.
+Every count that follows a band change waits the settle time first (SETTLE_CYCLES, 204 cycles or 2.6 us). The filter of the ring's load bias sets the band-step time constant, which the ring bench measures as 426, 521 and 344 ns at tt, ss_hot and ff_cold (runs build/ringnoise/ring3_tt, ring3_ss_hot and ring3_ff_cold, schematic), so five of the slowest take 2.6 us. The count handshake adds about seven cycles before counting starts.
 
 Lock watch
 ----------
 
-After ready, fb is counted in 1024-cycle windows without a break. A window more than one count away from 2048, or a count that times out, is loss of lock and clears ready and locked. The band then steps by one toward the error, waits eight cycles and runs the lock step again, at most twice. After two steps without lock, or at band 0 or 63, band search runs again from the top with the pump off and the preset on, and a lock that fails after it counts as a failed lock step in the retry loop. Trim and monitor are not repeated after a relock. A write of ctrl.monitor while ready runs the monitor once more at the end of the current window.
+After ready, fb is counted in 1024-cycle windows without a break. A window more than one count away from 2048, or a count that times out, is loss of lock and clears ready and locked. The band then steps by one toward the error, waits the settle time and runs the lock step again, at most twice. After two steps without lock, or at band 0 or 63, band search runs again from the top with the pump off and the preset on, and a lock that fails after it counts as a failed lock step in the retry loop. Trim and monitor are not repeated after a relock. A write of ctrl.monitor while ready runs the monitor once more at the end of the current window.
 
 Counting
 --------
@@ -88,7 +88,7 @@ Start and stop cross with the same latency, so a count is exact within one count
 Timing at 78.125 MHz
 --------------------
 
-The times below come from a scratch run of the testbench's normal start at each corner (model, build/logic/dbg), counted from reset release. They are the same at the three corners.
+The times below come from a scratch trace of the testbench's normal start at each corner (model, build/codemend/timing), counted from reset release. They are the same at tt and ff_cold, and the band search at ss_hot takes one cycle more.
 
 .. list-table::
    :header-rows: 1
@@ -97,17 +97,17 @@ The times below come from a scratch run of the testbench's normal start at each 
      - clk cycles
      - time
    * - ring off and restart
-     - 10
-     - 0.13 us
+     - 206
+     - 2.64 us
    * - mode check, 64-cycle window
      - 73
      - 0.93 us
    * - band search, 6 windows of 512 cycles
-     - 3182
-     - 40.7 us
+     - 4358
+     - 55.8 us
    * - lock, first window
-     - 1042
-     - 13.3 us
+     - 1238
+     - 15.8 us
    * - quadrature trim
      - 73
      - 0.93 us
@@ -115,10 +115,10 @@ The times below come from a scratch run of the testbench's normal start at each 
      - 111
      - 1.42 us
    * - start-up to ready
-     - 4492
-     - 57.5 us
+     - 6060
+     - 77.6 us
 
-A search that ends on band 0 costs one more window, each further lock window 13.3 us, and each retry a whole start-up again. With the window register at 8 cycles the mode check and the monitor each take 56 cycles fewer.
+A search that ends on band 0 costs one more wait and window (726 cycles), each further lock window 13.3 us, and each retry a whole start-up again. With the window register at 8 cycles the mode check and the monitor each take 56 cycles fewer.
 
 Registers
 ---------
@@ -249,10 +249,10 @@ The testbench prints failures and names every failed case. A case missing from c
      - source and run
    * - logic.failures
      - 0 of 30 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt --out build/logic/run5``, 1.4 CPU-minutes
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/codemend/logic_final``, 2.6 CPU-minutes
    * - reset.unknown_outputs
      - 0
-     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt --out build/logic/run5_reset``
+     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt -j 1 --out build/codemend/reset``
    * - logic.failures with faults/retry_counter.patch
      - 9, every case that expects a fault
-     - model, tb/run.py on a patched copy in build/logic/fault_copy, 3.3 CPU-minutes
+     - model, tb/run.py on a patched copy in build/codemend/fault/copy, 3.6 CPU-minutes

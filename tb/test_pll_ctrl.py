@@ -26,7 +26,7 @@ STEP_MODE, STEP_SEARCH, STEP_CAL, STEP_LOCK, STEP_MONITOR = 1, 2, 3, 4, 5
 RESET_VALUES = {"band": 32, "qtrim": 16, "ring_en": 0, "mode_en": 0, "cp_en": 0, "preset": 1, "qd_swap": 0,
                 "dc_shift": 0, "ready": 0, "locked": 0, "fault": 0, "reg_rdata": 0}
 
-# one attempt runs about 4,500 clk cycles (58 us)
+# one attempt runs about 6,100 clk cycles (78 us)
 START_LIMIT_US = 160
 FAULT_LIMIT_US = 400
 
