@@ -249,10 +249,10 @@ The testbench prints failures and names every failed case. A case missing from c
      - source and run
    * - logic.failures
      - 0 of 30 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/codemend/logic_final``, 2.6 CPU-minutes
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/codemend/logic_final``, 2.3 CPU-minutes
    * - reset.unknown_outputs
      - 0
      - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt -j 1 --out build/codemend/reset``
    * - logic.failures with faults/retry_counter.patch
      - 9, every case that expects a fault
-     - model, tb/run.py on a patched copy in build/codemend/fault/copy, 3.6 CPU-minutes
+     - model, tb/run.py on a patched copy in build/codemend/fault/copy, 3.4 CPU-minutes

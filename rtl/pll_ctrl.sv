@@ -304,6 +304,7 @@ module pll_ctrl #(
     count_ok   <= ok;
   endtask
 
+  // an acknowledge missing at the time-out fails the count
   task automatic await_acknowledge;
     if (engine_timer == '0) begin
       end_count(1'b0);
@@ -419,12 +420,12 @@ module pll_ctrl #(
     locked      <= 1'b0;
     relock      <= 1'b0;
     stepping    <= 1'b0;
-    band        <= band_override ? band_reg : 6'd32;
   endtask
 
   // sequencer and register writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      stop_ring();
       state           <= ST_IDLE;
       start_pending   <= 1'b1;
       monitor_pending <= 1'b0;
@@ -439,14 +440,6 @@ module pll_ctrl #(
       band            <= 6'd32;
       qtrim_set       <= 5'd16;
       trim_owner      <= 1'b0;
-      ring_en         <= 1'b0;
-      mode_en         <= 1'b0;
-      cp_en           <= 1'b0;
-      preset          <= 1'b1;
-      qd_swap_set     <= 1'b0;
-      dc_shift        <= 2'b00;
-      ready           <= 1'b0;
-      locked          <= 1'b0;
       fault           <= 1'b0;
       wait_count      <= '0;
       bit_index       <= 3'd0;
@@ -455,8 +448,6 @@ module pll_ctrl #(
       best_count      <= '0;
       best_distance   <= '1;
       lock_tries      <= 3'd0;
-      relock          <= 1'b0;
-      stepping        <= 1'b0;
       too_fast        <= 1'b0;
       band_steps      <= 2'd0;
       nudge           <= 2'd0;
@@ -469,13 +460,14 @@ module pll_ctrl #(
     end else begin
       count_go <= 1'b0;
 
-      // a waiting state only tests wait_count for zero
+      // every wait runs down here, so a waiting state only tests wait_count for zero
       if (wait_count != '0)
         wait_count <= wait_count - 1'b1;
 
       if (start_pending) begin
         // start or restart from the top with the retries cleared
         stop_ring();
+        band <= band_override ? band_reg : 6'd32;
         settle_then(ST_OFF);
         start_pending   <= 1'b0;
         monitor_pending <= 1'b0;
@@ -734,6 +726,7 @@ module pll_ctrl #(
           // retry from a stopped ring, or report the fault
           ST_FAIL: begin
             stop_ring();
+            band <= band_override ? band_reg : 6'd32;
             if (retries == 2'(MAX_RETRIES)) begin
               fault <= 1'b1;
               state <= ST_HALT;
