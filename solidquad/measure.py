@@ -7,7 +7,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def _signal(t, v):
+def _signal(t, v, strict=False):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1:
@@ -18,8 +18,11 @@ def _signal(t, v):
         raise MeasurementError("fewer than 2 points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("NaN or infinity in the waveform")
-    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+    step = np.diff(t)
+    if np.any(step < 0) or t[-1] <= t[0]:
         raise MeasurementError("time does not increase")
+    if strict and np.any(step == 0):
+        raise MeasurementError("time repeats a point")
     return t, v
 
 
@@ -28,6 +31,18 @@ def _number(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not a finite number")
     return value
+
+
+def _window(window, t):
+    try:
+        start, stop = (float(value) for value in window)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasurementError(f"window {window!r} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
+    return start, stop
 
 
 def crossings(t, v, level, rising=True, hysteresis=0.0):
@@ -99,24 +114,18 @@ def periods(t, v, level, start=None, stop=None, hysteresis=0.0):
 def count_cycles(t, v, level, window, hysteresis=0.0):
     """Rising crossings with start <= time < stop, window = (start, stop)."""
     t, v = _signal(t, v)
-    try:
-        start, stop = (_number("window", value) for value in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
-    if stop <= start:
-        raise MeasurementError("window stops before it starts")
 
     # a window running past the waveform would undercount silently
-    if start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform {t[0]:g} to {t[-1]:g} s")
-
+    start, stop = _window(window, t)
     edges = crossings(t, v, level, rising=True, hysteresis=hysteresis)
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def _edges(name, edges):
+def _edges(name, edges, allow_empty=False):
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size == 0:
+    if edges.ndim != 1:
+        raise MeasurementError(f"{name} edges must be one-dimensional")
+    if edges.size == 0 and not allow_empty:
         raise MeasurementError(f"no {name} edges")
     if not np.all(np.isfinite(edges)):
         raise MeasurementError(f"NaN or infinity in the {name} edges")
@@ -183,12 +192,7 @@ def supply_power(t, i_vcc, vcc, i_vdd, vdd, window):
     """
     t, i_vcc = _signal(t, i_vcc)
     _, i_vdd = _signal(t, i_vdd)
-    try:
-        start, stop = (_number("window", value) for value in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window must be (start, stop), not {window!r}") from error
-    if stop <= start or start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s is empty or outside the waveform")
+    start, stop = _window(window, t)
 
     total = 0.0
     for name, current, voltage in (("vcc", i_vcc, vcc), ("vdd", i_vdd, vdd)):
