@@ -12,8 +12,7 @@ XCw_vmid vmid 0 cparasitic c=0.1p
 * iref_ring into a copy of the ring's reference diode, its current sensed; the other pins on small diodes
 vs_iref_ring iref_ring ring_ref_in 0
 hsense sense 0 vs_iref_ring 1
-XRload ring_ref_in ring_ref 0 rppd w=1u l=18u
-XNload ring_ref ring_ref 0 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.104p as=0.104p pd=1.29u ps=1.29u
+{{reference}}
 {{loads}}
 
 .control

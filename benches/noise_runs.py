@@ -355,8 +355,9 @@ def bias_noise(corner, folder):
     voltage noise (V^2/Hz) of vmid and of vswing against vcc."""
     folder = pathlib.Path(folder)
     loads = "\n".join(bias_loads([pin for pin in ring.BIAS_PINS if pin != "iref_ring"]))
+    reference = "\n".join(line.format(pin="ring_ref_in", foot="0") for line in ring.RECEIVERS["iref_ring"])
     deck = ngspice.render(BENCHES / "noise_bias.sp", {"header": corner["header"], "netlist": corner["netlist"],
-                                                      "loads": loads, "sweep": NOISE_SWEEP})
+                                                      "reference": reference, "loads": loads, "sweep": NOISE_SWEEP})
     found = ngspice.measures(ngspice.run(deck, folder, "noise_bias", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
     current = abs(found.get("iref", np.nan))
     if not (np.isfinite(current) and current > 0):
