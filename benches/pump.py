@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from solidquad import ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
+from solidquad.report import print_figures  # noqa: E402
 from solidquad.measure_pump import (  # noqa: E402
     charge_line, cycle_charges, mismatch_pct, pulses_from, static_offset, window_mean, worst)
 import ring  # noqa: E402
@@ -263,10 +264,7 @@ def main():
     static = static_job.result()
     figures["static_up_ua"] = static["up_ua"]
     figures["static_down_ua"] = static["down_ua"]
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     log(f"cpu {children_cpu():.1f} s")
 
 
