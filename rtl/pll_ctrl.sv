@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl_trim #(
-  parameter int DECISION_CYCLES = 5
+  // The detector settles within one cycle of a code change and decides at the next edge, and the
+  // decision crosses two synchroniser stages, so a trial is four cycles with no spare.
+  parameter int DECISION_CYCLES = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -113,6 +115,8 @@ module pll_ctrl #(
   parameter int DUTY_SETTLE      = 12,
   // detector average (15 ns), comparator clock, input synchroniser and one spare
   parameter int DECISION_CYCLES  = 5,
+  // wait of a trim trial, set by pll_ctrl_trim
+  parameter int TRIM_CYCLES      = 3,
   parameter int MAX_RETRIES      = 3,
   parameter int DEFAULT_WINDOW   = 64
 ) (
@@ -256,7 +260,7 @@ module pll_ctrl #(
   assign trim_load  = !start_pending && state == ST_TRIM_START && wait_count == '0 && trim_override;
   assign trim_force = reg_we && reg_addr == 3'd2 && trim_override;
 
-  pll_ctrl_trim #(.DECISION_CYCLES(DECISION_CYCLES)) trim (
+  pll_ctrl_trim #(.DECISION_CYCLES(TRIM_CYCLES)) trim (
     .clk(clk), .rst_n(rst_n), .start(trim_start), .abort(start_pending), .qd_sync(qd_sync),
     .load(trim_load), .load_code(qtrim_reg), .force_code(trim_force), .forced_code(reg_wdata[4:0]),
     .busy(trim_busy), .done(trim_done), .code(trim_code), .swap(trim_swap),

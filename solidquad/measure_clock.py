@@ -272,3 +272,25 @@ def worse_magnitude(values):
     if not np.all(np.isfinite(values)):
         raise MeasurementError("NaN or infinity among the values")
     return float(np.max(np.abs(values)))
+
+
+def decisions_after_edges(t, clock, data, high, window, delay=1e-9):
+    """Times of the rising edges of clock inside window and the logic value (0 or 1) of data a delay (s)
+    after each, for a comparator that decides at the edge and holds its decision for the cycle."""
+    t = np.asarray(t, dtype=float)
+    data = np.asarray(data, dtype=float)
+    if t.ndim != 1 or data.shape != t.shape:
+        raise MeasurementError("time and data must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError("NaN or infinity in the data")
+    if not (np.isfinite(delay) and delay > 0):
+        raise MeasurementError("delay must be positive")
+    start, stop = _window(window, t)
+    edges = crossings(t, clock, 0.5 * high)
+    edges = edges[(edges >= start) & (edges + delay <= min(stop, t[-1]))]
+    if edges.size == 0:
+        raise MeasurementError("no clock edge in the window")
+    samples = np.interp(edges + delay, t, data)
+    if np.any((samples > 0.2 * high) & (samples < 0.8 * high)):
+        raise MeasurementError("data between logic levels when sampled")
+    return edges, (samples > 0.5 * high).astype(int)

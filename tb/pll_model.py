@@ -20,8 +20,10 @@ DAC_BASE = 36
 TRIM_STEP_DEG = 0.5
 DUTY_SHIFT_PCT = 1.5
 LOOP_CYCLES = 1024
-# detector average (15 ns) and comparator clock, in clk cycles
+# comparator latency in clk cycles, for the duty comparators and for the quadrature detector, whose
+# average settles within one cycle
 DECISION_LATENCY = 2
+QUADRATURE_LATENCY = 1
 
 
 class Corner(NamedTuple):
@@ -266,7 +268,8 @@ class PllModel:
         self.history.append(controls)
         seen = self.history[-1 - DECISION_LATENCY] if len(self.history) > DECISION_LATENCY else self.history[0]
         del self.history[:-DECISION_LATENCY - 1]
-        result = Step(fb_edges, mode_edges, detector(scenario, seen.qtrim, seen.qd_swap),
+        quadrature_seen = self.history[-1 - QUADRATURE_LATENCY] if len(self.history) > QUADRATURE_LATENCY else seen
+        result = Step(fb_edges, mode_edges, detector(scenario, quadrature_seen.qtrim, quadrature_seen.qd_swap),
                       duty_decision(scenario.duty_i_pct, seen.dc_shift),
                       duty_decision(scenario.duty_q_pct, seen.dc_shift))
 

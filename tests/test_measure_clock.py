@@ -137,6 +137,37 @@ def test_decisions_garbled_fail():
         measure_clock.decisions(time, np.zeros_like(time), data, 1.2, (0, 60e-9), 1)
 
 
+
+def test_decisions_after_edges_take_the_new_decision():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    edges, decided = measure_clock.decisions_after_edges(time, clock, data, 1.2, (0, 90e-9), 1.5e-9)
+    np.testing.assert_allclose(edges, 2e-9 + 12.8e-9 * np.arange(7), atol=2e-12)
+    np.testing.assert_array_equal(decided, [1, 1, 0, 1, 0, 0, 1])
+
+
+def test_decisions_after_edges_of_inverted_data():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    _, decided = measure_clock.decisions_after_edges(time, clock, 1.2 - data, 1.2, (10e-9, 60e-9), 1.5e-9)
+    np.testing.assert_array_equal(decided, [0, 1, 0, 1])
+
+
+def test_decisions_after_edges_garbled_fail():
+    time = np.linspace(0, 100e-9, 100001)
+    clock, data = clocked(time, 12.8e-9, [0, 1, 1, 0, 1, 0, 0, 1])
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions_after_edges(time, clock, np.full_like(time, 0.6), 1.2, (0, 60e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions_after_edges(time, clock, data[:-1], 1.2, (0, 60e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions_after_edges(time, np.zeros_like(time), data, 1.2, (0, 60e-9))
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions_after_edges(time, clock, data, 1.2, (0, 60e-9), -1e-9)
+    with pytest.raises(MeasurementError):
+        measure_clock.decisions_after_edges(time, clock, np.where(time > 30e-9, np.nan, data), 1.2, (0, 60e-9))
+
+
 # duty of each cycle
 
 def test_cycle_duties_of_known_trapezoid(time):

@@ -129,7 +129,13 @@ def test_duty_threshold_moves_both_ways():
         pll_model.duty_decision(50.0, 0b11)
 
 
-def test_decisions_follow_settings_two_cycles_late():
+def test_detector_follows_settings_one_cycle_late():
     model = PllModel(Scenario(quadrature_deg=0.0, detector_offset_deg=0.25))
     decisions = [model.step(RUNNING._replace(qtrim=code)).qd_out for code in (0, 0, 0, 31, 31, 31)]
+    assert decisions == [0, 0, 0, 0, 1, 1]
+
+
+def test_duty_comparators_follow_settings_two_cycles_late():
+    model = PllModel(Scenario(duty_q_pct=50.5))
+    decisions = [model.step(RUNNING._replace(dc_shift=shift)).dc_q for shift in (1, 1, 1, 2, 2, 2)]
     assert decisions == [0, 0, 0, 0, 0, 1]
