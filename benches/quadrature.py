@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import pathlib
 import resource
 import subprocess
@@ -12,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure, measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
+import cell  # noqa: E402
 import loop  # noqa: E402
 import ring  # noqa: E402
 
@@ -35,8 +37,10 @@ REF_DELAY = 1e-9
 RESET_END = 30e-9
 EDGE = 50e-12
 DUTY_SETTLE = 150e-9
-# The search takes 60 clk cycles from the edge that samples start, and the mean is applied one cycle later.
-SEARCH_CYCLES = 61
+# Ten trials of four clk cycles (DECISION_CYCLES of pll_ctrl_trim and the deciding edge) from the edge that
+# samples start, and one more cycle because start may just miss an edge. The mean is applied one cycle later.
+TRIAL_CYCLES = 4
+SEARCH_CYCLES = 10 * TRIAL_CYCLES + 1
 AFTER_MEAN = 1.5e-9
 MEASURE = 4e-9
 STEP = 8e-12
@@ -221,6 +225,172 @@ def judge(corner, waves, window):
     return figures
 
 
+# detector alone
+DETECTOR_KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nor2_1"]
+DETECTOR_BIAS = {"iref_detect": "ibias", "vmid": "vmid", "vswing": "vswing", "vcc": "vcc", "gnd": "0"}
+PERIOD = 1 / F_RING
+CLOCK_EDGE = 30e-12
+FIRST_EDGE = 0.1e-9
+CLK_DELAY = 2e-9
+# Q's error in degrees (positive when Q lags), each held for HOLD clk cycles and changed just after a clk edge,
+# where a trim step comes
+ERRORS_DEG = [8, -0.5, 0.5, -8, 0.5, -0.5, 1, -1, 0]
+HOLD = 3
+CHANGE_AFTER_EDGE = 0.5e-9
+DECISION_DELAY = 1.5e-9
+DETECTOR_STEP = 4e-12
+SETTLED_DEG = 0.1
+LARGE_STEP_DEG = 4
+
+
+def error_changes():
+    """Times at which each entry of ERRORS_DEG takes effect, and the stop time."""
+    changes = [0.0] + [CLK_DELAY + (j * HOLD + 1) * T_CLK + CHANGE_AFTER_EDGE for j in range(1, len(ERRORS_DEG))]
+    return changes, changes[-1] + HOLD * T_CLK
+
+
+def clock_pwl(rising, high):
+    """PWL text of a source for a chain that inverts, so the output rises at each time in rising."""
+    points = [(0.0, high)]
+    for time_rising in rising:
+        points += [(time_rising - CLOCK_EDGE / 2, high), (time_rising + CLOCK_EDGE / 2, 0.0)]
+        points += [(time_rising + PERIOD / 2 - CLOCK_EDGE / 2, 0.0), (time_rising + PERIOD / 2 + CLOCK_EDGE / 2, high)]
+    if rising[0] <= CLOCK_EDGE or np.any(np.diff([time for time, _ in points]) <= 0):
+        raise ValueError("clock edges overlap")
+    return "\n+ ".join(" ".join(f"{t:.6e} {v:.4g}" for t, v in points[k:k + 4]) for k in range(0, len(points), 4))
+
+
+def quadrature_sources(stop, high):
+    """PWL text of the four sources, Q moved by ERRORS_DEG at the change times."""
+    changes, _ = error_changes()
+    i_rising = FIRST_EDGE + PERIOD * np.arange(int(stop / PERIOD) + 2)
+    errors = np.array([ERRORS_DEG[np.searchsorted(changes, time, side="right") - 1] for time in i_rising])
+    q_rising = i_rising + PERIOD / 4 + errors / 360 * PERIOD
+    return {
+        "i_wave": clock_pwl(i_rising, high),
+        "ib_wave": clock_pwl(i_rising + PERIOD / 2, high),
+        "q_wave": clock_pwl(q_rising, high),
+        "qb_wave": clock_pwl(q_rising + PERIOD / 2, high),
+    }
+
+
+def detector_run(corner, folder, swap):
+    changes, stop = error_changes()
+    netlist = corner["netlist"].read_text()
+    (folder / "kitcells.sp").write_text(ngspice.kit_cells(DETECTOR_KIT_CELLS, netlist))
+    waves = folder / f"detector_swap{swap}.txt"
+    deck = ngspice.render(BENCHES / "quadrature_detector.sp", {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": folder / "kitcells.sp",
+        "bias": cell.bias_text(netlist, DETECTOR_BIAS),
+        "clk_delay": f"{CLK_DELAY:.4g}",
+        "swap": f"{swap * corner['vdd']:.4g}",
+        "step": f"{DETECTOR_STEP:.3g}",
+        "stop": f"{stop:.6e}",
+        "waves": waves.name,
+        **quadrature_sources(stop, corner["vdd"]),
+    })
+    ngspice.run(deck, folder, f"detector_swap{swap}", timeout=1800)
+    return ngspice.read_wrdata(waves), changes, stop
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"fewer than three points from {start:g} to {stop:g} s")
+    return float(np.mean(v[inside]))
+
+
+def smoothed(t, v, width):
+    """v on a 5 ps grid, averaged over width (s), so the ripple at twice the clock frequency drops out."""
+    grid = np.arange(t[0], t[-1], 5e-12)
+    points = max(int(round(width / 5e-12)), 1)
+    return grid, np.convolve(np.interp(grid, t, v), np.ones(points) / points, mode="same")
+
+
+def judge_detector(corner, waves, changes, stop, swap):
+    """Decisions at every clk edge against the settled average, the threshold, and the average's settling,
+    ripple and kickback."""
+    t = waves["time"]
+    vdd = corner["vdd"]
+    difference = waves["v(xdetect.fx)"] - waves["v(xdetect.fy)"]
+    ends = changes[1:] + [stop]
+    edges, decided = measure_clock.decisions_after_edges(t, waves["v(clk)"], waves["v(qd_out)"], vdd,
+                                                         (changes[1] - 2 * T_CLK, stop), DECISION_DELAY)
+
+    # the first error starts from the operating point, so its decisions are not judged
+    settled = {}
+    changing, disagreeing = 0, 0
+    for j, error in enumerate(ERRORS_DEG):
+        last_edge = ends[j] - CHANGE_AFTER_EDGE
+        settled[j] = window_mean(t, difference, last_edge - 2.5e-9, last_edge - 0.5e-9)
+        own = decided[(edges > changes[j]) & (edges < ends[j])]
+        if own.size == 0:
+            raise MeasurementError(f"no decision while the error is {error:g} degrees")
+        log(f"detector swap {swap}: error {error:+g} degrees, fx - fy {settled[j] * 1e3:+.3f} mV, "
+            f"decisions {' '.join(str(d) for d in own)}")
+        if j:
+            changing += int(np.any(own != own[0]))
+            disagreeing += int(np.count_nonzero(own != int(settled[j] > 0)))
+    figures = {"levels_changing": changing, "decisions_against_average": disagreeing}
+
+    # slope and threshold from the errors within a degree of zero
+    near = [j for j, error in enumerate(ERRORS_DEG) if abs(error) <= 1]
+    slope, intercept = np.polyfit([ERRORS_DEG[j] for j in near], [settled[j] for j in near], 1)
+    if abs(slope) < 1e-5:
+        raise MeasurementError(f"the average moves {slope * 1e3:.3g} mV a degree")
+    figures["slope_mv_per_deg"] = slope * 1e3
+    figures["threshold_deg"] = -intercept / slope
+
+    # settling after the large steps, and what is left at the first decision
+    grid, average = smoothed(t, difference, 2 * PERIOD)
+    settle, residual = [], []
+    for j in range(1, len(ERRORS_DEG)):
+        if abs(ERRORS_DEG[j] - ERRORS_DEG[j - 1]) < LARGE_STEP_DEG:
+            continue
+        first_edge = changes[j] - CHANGE_AFTER_EDGE + T_CLK
+        inside = (grid >= changes[j]) & (grid <= ends[j] - CHANGE_AFTER_EDGE - 0.2e-9)
+        settle.append(measure_clock.settling_time(grid[inside], average[inside], settled[j],
+                                                  SETTLED_DEG * abs(slope), changes[j]))
+        before = window_mean(t, difference, first_edge - 0.3e-9, first_edge - 0.1e-9)
+        residual.append(abs(before - settled[j]) / abs(slope))
+    figures["settle_ns"] = max(settle) * 1e9
+    figures["residual_deg"] = max(residual)
+
+    # ripple and kickback on the settled average
+    j = ERRORS_DEG.index(0)
+    last_edge = ends[j] - CHANGE_AFTER_EDGE
+    figures["ripple_uv"] = measure_clock.amplitude(t, difference, (last_edge - 2.5e-9, last_edge - 0.5e-9)) * 1e6
+    # kickback just after an edge, and what is left of it at the next edge, on settled errors only
+    kicks, left = [], []
+    for edge in edges:
+        j = int(np.searchsorted(changes, edge)) - 1
+        if edge - changes[j] < 1.5 * T_CLK or edge + 1.5e-9 > ends[j]:
+            continue
+        before = window_mean(t, difference, edge - 1.2e-9, edge - 0.2e-9)
+        kicks.append(window_mean(t, difference, edge + 0.2e-9, edge + 1.2e-9) - before)
+        if edge + T_CLK < ends[j]:
+            left.append(window_mean(t, difference, edge + T_CLK - 1.2e-9, edge + T_CLK - 0.2e-9) - before)
+    figures["kickback_uv"] = measure_clock.worse_magnitude(kicks) * 1e6
+    figures["kickback_left_uv"] = measure_clock.worse_magnitude(left) * 1e6
+    return figures
+
+
+def detector_main():
+    corner = ngspice.corner()
+    folder = corner["dir"] / "detector"
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda swap: detector_run(corner, folder, swap), (0, 1)))
+    for swap, (waves, changes, stop) in enumerate(runs):
+        for name, value in judge_detector(corner, waves, changes, stop, swap).items():
+            if not np.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+            print(f"swap{swap}_{name} = {value:.6g}", flush=True)
+    print(f"detector_cpu_min = {children_cpu() / 60:.6g}", flush=True)
+
+
 def main():
     began = time.monotonic()
     corner = ngspice.corner()
@@ -242,7 +412,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["detector"]:
+            detector_main()
+        else:
+            main()
     except (ngspice.SimulationError, MeasurementError, ValueError) as error:
         log(f"quadrature: {error}")
         sys.exit(1)

@@ -103,7 +103,9 @@ Rmean0 mean0 0 1meg
 
 * merged starting state
 .include {{initial}}
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+* reltol 1e-2 keeps the edge spacings within 0.05 degree of a run at 1e-3 in about half the time.
+* A larger chgtol moves them by up to 0.1 degree.
+.options method=trap reltol=1e-2 abstol=1e-12 vntol=1e-6 chgtol=1e-16
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control

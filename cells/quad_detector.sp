@@ -49,10 +49,10 @@ XCsa ba gnd cap_cmim w=4.1u l=4.1u ; 25 fF shunt
 XCsab bab gnd cap_cmim w=4.1u l=4.1u
 XCsb bb gnd cap_cmim w=4.5u l=4.5u ; 30 fF shunt
 XCsbb bbb gnd cap_cmim w=4.5u l=4.5u
-XRba ba vhi gnd rhigh w=0.5u l=34u ; 100 k, high-pass near 40 MHz
-XRbab bab vhi gnd rhigh w=0.5u l=34u
-XRbb bb vlo gnd rhigh w=0.5u l=34u
-XRbbb bbb vlo gnd rhigh w=0.5u l=34u
+XRba ba vhi gnd rhigh w=0.5u l=6u ; 20 k, so the base level recovers within 1 ns when the phase moves
+XRbab bab vhi gnd rhigh w=0.5u l=6u
+XRbb bb vlo gnd rhigh w=0.5u l=6u
+XRbbb bbb vlo gnd rhigh w=0.5u l=6u
 
 * gilbert xor, outy low when the ports differ
 XQ1 e1 bb tail gnd npn13G2 Nx=1 ; 0.5 mA fully switched
@@ -69,20 +69,35 @@ XCtail tail gnd cparasitic c=4f
 XCox outx gnd cparasitic c=5f
 XCoy outy gnd cparasitic c=5f
 
-* average and shift to the comparator range
-XRfx outx fx gnd rhigh w=0.5u l=46u ; 150 k over 50 k with 0.25 pF, 10 ns
-XRfy outy fy gnd rhigh w=0.5u l=46u
-XRgx fx gnd gnd rhigh w=0.5u l=15u
-XRgy fy gnd gnd rhigh w=0.5u l=15u
-XCfx fx gnd cap_cmim w=12.9u l=12.9u
-XCfy fy gnd cap_cmim w=12.9u l=12.9u
+* two-pole average and shift to the preamplifier range
+XRax outx ax gnd rhigh w=0.5u l=24u ; 80 k over 40 k, ax near 0.75 V at tt
+XRay outy ay gnd rhigh w=0.5u l=24u
+XRbx ax gnd gnd rhigh w=0.5u l=12u
+XRby ay gnd gnd rhigh w=0.5u l=12u
+XC1x ax gnd cap_cmim w=5.8u l=5.8u ; 50 fF, first pole near 0.5 ns
+XC1y ay gnd cap_cmim w=5.8u l=5.8u
+XR2x ax fx gnd rhigh w=0.5u l=12u ; 40 k, second pole near 2.5 ns with the preamplifier gate and the loading of the first
+XR2y ay fy gnd rhigh w=0.5u l=12u
+XC2x fx gnd cap_cmim w=3.2u l=3.2u ; 15 fF plus the preamplifier gate
+XC2y fy gnd cap_cmim w=3.2u l=3.2u
+
+* preamplifier
+* It runs continuously, so the latch never draws charge from fx and fy. Its outputs
+* settle within a few hundred ps after each evaluation.
+XMa1 ny fx atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; long channel for a small gate-drain overlap
+XMa2 nx fy atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XRat atail gnd gnd rppd w=0.5u l=14u ; about 40 uA
+XRnx vdd nx gnd rhigh w=0.5u l=6u ; 20 k load, gain near 7
+XRny vdd ny gnd rhigh w=0.5u l=6u
+XCnx nx gnd cparasitic c=2f
+XCny ny gnd cparasitic c=2f
 
 * comparator
 * out is high when the ports differ for more than half of each cycle, which
 * with swap low means Q lags I by more than 90 degrees.
 XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; fast decision within a few hundred ps
-XMc1 cx1 fx ctail gnd sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u ; wide pair for offset, swap cancels the rest
-XMc2 cx2 fy ctail gnd sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u
+XMc1 cx1 nx ctail gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; preamplifier gain covers the offset, swap cancels the rest
+XMc2 cx2 ny ctail gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
 XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -93,7 +108,13 @@ XMc9 cx1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.
 XMc10 cx2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XCpca ca gnd cparasitic c=2f
 XCpcb cb gnd cparasitic c=2f
-XLs out outb ca vdd gnd sg13g2_nand2_1 ; holds the decision while the latch resets
-XLr outb out cb vdd gnd sg13g2_nand2_1
+
+* output latch
+* Equal inverters load ca and cb. A latch gate on each node would load them by the
+* stored state and bias the next decision toward the last one.
+XIa sa ca vdd gnd sg13g2_inv_1
+XIb sb cb vdd gnd sg13g2_inv_1
+XLs outb sa out vdd gnd sg13g2_nor2_1 ; holds the decision while the latch resets
+XLr out sb outb vdd gnd sg13g2_nor2_1
 
 .ends quad_detector
