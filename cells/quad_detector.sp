@@ -49,7 +49,7 @@ XCsa ba gnd cap_cmim w=4.1u l=4.1u ; 25 fF shunt
 XCsab bab gnd cap_cmim w=4.1u l=4.1u
 XCsb bb gnd cap_cmim w=4.5u l=4.5u ; 30 fF shunt
 XCsbb bbb gnd cap_cmim w=4.5u l=4.5u
-XRba ba vhi gnd rhigh w=0.5u l=6u ; 20 k, so the base level recovers within 1 ns when the phase moves
+XRba ba vhi gnd rhigh w=0.5u l=6u ; 20 k, base time constant under 1 ns
 XRbab bab vhi gnd rhigh w=0.5u l=6u
 XRbb bb vlo gnd rhigh w=0.5u l=6u
 XRbbb bbb vlo gnd rhigh w=0.5u l=6u
@@ -76,18 +76,18 @@ XRbx ax gnd gnd rhigh w=0.5u l=12u
 XRby ay gnd gnd rhigh w=0.5u l=12u
 XC1x ax gnd cap_cmim w=5.8u l=5.8u ; 50 fF, first pole near 0.5 ns
 XC1y ay gnd cap_cmim w=5.8u l=5.8u
-XR2x ax fx gnd rhigh w=0.5u l=12u ; 40 k, second pole near 2.5 ns with the preamplifier gate and the loading of the first
+XR2x ax fx gnd rhigh w=0.5u l=12u ; 40 k, tail near 3 ns with the preamplifier gate and the first pole
 XR2y ay fy gnd rhigh w=0.5u l=12u
 XC2x fx gnd cap_cmim w=3.2u l=3.2u ; 15 fF plus the preamplifier gate
 XC2y fy gnd cap_cmim w=3.2u l=3.2u
 
 * preamplifier
 * It runs continuously, so the latch never draws charge from fx and fy. Its outputs
-* settle within a few hundred ps after each evaluation.
+* recover within 1 ns of each evaluation.
 XMa1 ny fx atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; long channel for a small gate-drain overlap
 XMa2 nx fy atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XRat atail gnd gnd rppd w=0.5u l=14u ; about 40 uA
-XRnx vdd nx gnd rhigh w=0.5u l=6u ; 20 k load, gain near 7
+XRnx vdd nx gnd rhigh w=0.5u l=6u ; 20 k load, gain near 3
 XRny vdd ny gnd rhigh w=0.5u l=6u
 XCnx nx gnd cparasitic c=2f
 XCny ny gnd cparasitic c=2f

@@ -115,7 +115,7 @@ module pll_ctrl #(
   parameter int DUTY_SETTLE      = 12,
   // detector average (15 ns), comparator clock, input synchroniser and one spare
   parameter int DECISION_CYCLES  = 5,
-  // wait of a trim trial, set by pll_ctrl_trim
+  // cycles a quadrature trim trial waits for the detector
   parameter int TRIM_CYCLES      = 3,
   parameter int MAX_RETRIES      = 3,
   parameter int DEFAULT_WINDOW   = 64
