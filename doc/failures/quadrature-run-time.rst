@@ -163,15 +163,29 @@ Each option set was run on the tt deck of the old search (build/quad2/q0, schema
      - 2.50017 GHz
      - +0.1226, +0.0235 degree
      - build/quad2/rate/r7
+   * - 13
+     - new detector and search, reference options
+     - 332 s
+     - 5457, 2657
+     - 2.50232 GHz
+     - +0.1848, +0.1158 degree
+     - build/quad2/rate/n0
+   * - 14
+     - new detector and search, reltol 1e-2
+     - 172 s
+     - 2109, 468
+     - 2.50073 GHz
+     - +0.1668, +0.0759 degree
+     - build/quad2/rate/n1
 
-trtol changed nothing, point for point, and its longer time is the load of the machine. With klu the run stopped before the operating point with "doAnalyses: out of memory", although the machine had 21 GB free, so klu is not used on this deck. Any chgtol above 1e-16 takes the simulator to the 8 ps longest step (1806 points in 14 ns) and moves a spacing by 0.06 to 0.1 degree, which fails the comparison. reltol 1e-2 with chgtol 1e-16 keeps both spacings within 0.041 degree of the reference and runs the transient in 47% of the reference's time (137 s against 294 s of elapsed transient time in the logs), so the deck now runs with reltol 1e-2. Its ring runs 0.064% slower than the reference's, well inside the testbench's 2% check.
+trtol changed nothing, point for point, and its longer time is the load of the machine. With klu the run stopped before the operating point with "doAnalyses: out of memory", although the machine had 21 GB free, so klu is not used on this deck. Any chgtol above 1e-16 takes the simulator to the 8 ps longest step (1806 points in 14 ns) and moves a spacing by 0.06 to 0.1 degree, which fails the comparison. Attempts 13 and 14 repeat the comparison on the deck as it now stands (build/quad2/q2, stopped at 14 ns). reltol 1e-2 with chgtol 1e-16 keeps both spacings within 0.041 degree of the reference in both pairs and runs the transient in about half the reference's time (137 s against 294 s, and 104 s against 259 s, of elapsed transient time in the logs), so the deck now runs with reltol 1e-2. Its ring runs 0.064% slower than the reference's, well inside the testbench's 2% check.
 
 Estimate
 --------
 
-Attempt 8 spends about 119 CPU-seconds on the 14 ns transient, 8.5 s a nanosecond, and about 96 s on the operating point. A sample of 694 ns then costs about 100 CPU-minutes on the machine as loaded for these runs. Scaled by the ratio of attempt 5 to attempt 1 it would be about 75 CPU-minutes on a quiet machine. Both are over the 60 CPU-minutes below which a sample is run by hand, so no sample was run to the end.
+Attempt 8 spends about 119 CPU-seconds on the 14 ns transient, 8.5 s a nanosecond, and about 96 s on the operating point. Attempt 14 spends about 105 CPU-seconds on the transient, 7.5 s a nanosecond, and about 67 s on the operating point. A sample of 694 ns then costs 88 to 100 CPU-minutes on the machine as loaded for these runs. Scaled by the ratio of attempt 5 to attempt 1 it would be about 75 CPU-minutes on a quiet machine. All of these are over the 60 CPU-minutes below which a sample is run by hand, so no sample was run to the end.
 
 Status
 ------
 
-Open. The row quadrature has no figure yet. A sample is about 5 to 8 times the budget of 15 CPU-minutes and over the 30 minutes of a testbench run, so the testbench stays in benches/long.toml under ``make quadrature``. What is left inside the testbench is the 150 ns given to the duty correctors, 22% of a sample. A start that already holds the correctors' settled integrator voltages, taken from the duty testbench, would cut most of it, with the duty of I and Q checked before the search starts.
+Open. The row quadrature has no figure yet. A sample is about 5 to 7 times the budget of 15 CPU-minutes and over the 30 minutes of a testbench run, so the testbench stays in benches/long.toml under ``make quadrature``. What is left inside the testbench is the 150 ns given to the duty correctors, 22% of a sample. A start that already holds the correctors' settled integrator voltages, taken from the duty testbench, would cut most of it, with the duty of I and Q checked before the search starts.
