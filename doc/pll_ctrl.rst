@@ -61,7 +61,7 @@ A start runs after every reset release and after every write of ctrl.start. All 
 2. Band search. With cp_en low and preset high, band[5:0] is searched bit by bit from the top over 512-cycle windows (target 1024 counts, 0.1% a count). A bit is dropped when its count is above the target. Band 0 is counted as well when every trial was too fast. The band whose count lies nearest the target is kept, which is the nearer of the last two bands.
 3. Calibration check. The search fails as a calibration fault when the kept band is 0 with a count above 1036, or 63 with a count below 1012. The margin of 12 counts (1.2%) is about half the smallest fine range.
 4. Lock. preset falls and cp_en rises. Up to four 1024-cycle windows are counted, and lock is declared on a window of exactly 2048 within one count.
-5. Quadrature trim. After 12 cycles (150 ns) for the duty correctors, qtrim is searched bit by bit with qd_swap low and then high, five cycles a trial. Both codes are kept and their mean, rounded to the nearer code, is applied.
+5. Quadrature trim. After 12 cycles (150 ns) for the duty correctors, qtrim is searched bit by bit with qd_swap low and then high, four cycles a trial (TRIM_CYCLES of three and the deciding edge), which the detector's two-pole average allows. Both codes are kept and their mean, rounded to the nearer code, is applied.
 6. Monitor. mode_en rises, fb and mode are counted over the short window, and both the mode rule of step 1 and fb within one count of twice the window must hold. The detector is read one code below and one code above each swap state's own code and must change its decision both times. Each duty comparator is read with dc_shift at 2'b01 and at 2'b10 and must give opposite decisions. mode_en then falls, and ready rises when all five monitor bits are set.
 
 The trim step has no failure of its own. A search that ends against a stop leaves a code whose nudge cannot change the decision, so the monitor fails.
@@ -88,7 +88,7 @@ Start and stop cross with the same latency, so a count is exact within one count
 Timing at 78.125 MHz
 --------------------
 
-The times below come from a scratch trace of the testbench's normal start at each corner (model, build/codemend/timing), counted from reset release. They are the same at tt and ff_cold, and the band search at ss_hot takes one cycle more.
+The times below come from a scratch trace of the testbench's normal start at each corner (model, build/timing, with the four-cycle trim trial), counted from reset release. They are the same at tt and ff_cold, and the band search at ss_hot takes one cycle more.
 
 .. list-table::
    :header-rows: 1
@@ -109,14 +109,14 @@ The times below come from a scratch trace of the testbench's normal start at eac
      - 1238
      - 15.8 us
    * - quadrature trim
-     - 73
-     - 0.93 us
+     - 53
+     - 0.68 us
    * - monitor, 64-cycle window
      - 111
      - 1.42 us
    * - start-up to ready
-     - 6060
-     - 77.6 us
+     - 6040
+     - 77.3 us
 
 A search that ends on band 0 costs one more wait and window (726 cycles), each further lock window 13.3 us, and each retry a whole start-up again. With the window register at 8 cycles the mode check and the monitor each take 56 cycles fewer.
 
@@ -188,7 +188,7 @@ Under band override the search is skipped and the forced band is used from the m
 Verification
 ------------
 
-The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs the RTL in Icarus through cocotb against a model of the analog part (tb/pll_model.py). The ring follows the loop bench's fit of each corner's lock band, f = funit (36 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, from make test on a clean clone (2026-12-20, the same figures as scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold). Its band current settles as a first-order lag of the ring bench's band-step time constant. The model's base of 36 units is that of ring_dac in cells/ring.sp. The closed loop is the phase-domain step response of solidquad.loop_model with that corner's Kvco, pump charge slope and filter, and a lock point outside 1.0 to 1.8 V rails vctrl. In common mode the ring runs at 0.48 of its frequency, the mode divider counts it, and the main divider stops or self-oscillates. The detector decides on the quadrature error plus its offset, with the error's sign inverted by the swap, and the duty comparators compare a duty cycle with the threshold that dc_shift sets. Both decide two clk cycles after a change. The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step.
+The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs the RTL in Icarus through cocotb against a model of the analog part (tb/pll_model.py). The ring follows the loop bench's fit of each corner's lock band, f = funit (36 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, from make test on a clean clone (2026-12-20, the same figures as scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold). Its band current settles as a first-order lag of the ring bench's band-step time constant. The model's base of 36 units is that of ring_dac in cells/ring.sp. The closed loop is the phase-domain step response of solidquad.loop_model with that corner's Kvco, pump charge slope and filter, and a lock point outside 1.0 to 1.8 V rails vctrl. In common mode the ring runs at 0.48 of its frequency, the mode divider counts it, and the main divider stops or self-oscillates. The detector decides on the quadrature error plus its offset, with the error's sign inverted by the swap, and the duty comparators compare a duty cycle with the threshold that dc_shift sets. The detector decides one clk cycle after a code change, since its average settles within a cycle, and the duty comparators two. The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step.
 
 .. list-table::
    :header-rows: 1

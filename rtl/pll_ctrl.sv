@@ -113,7 +113,7 @@ module pll_ctrl #(
   parameter int END_MARGIN       = 12,
   // duty correctors settle within 150 ns
   parameter int DUTY_SETTLE      = 12,
-  // detector average (15 ns), comparator clock, input synchroniser and one spare
+  // monitor reads: comparator clock, input synchroniser and spares
   parameter int DECISION_CYCLES  = 5,
   // cycles a quadrature trim trial waits for the detector
   parameter int TRIM_CYCLES      = 3,
