@@ -13,6 +13,7 @@ from solidquad.measure import MeasurementError  # noqa: E402
 import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "duty.sp"
+TRIM_TEMPLATE = ngspice.ROOT / "benches" / "duty_trim.sp"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nor2_1", "sg13g2_nand2_1"]
 BIAS_PINS = {"iref_bufi": "ibias", "vmid": "vmid", "vswing": "vswing", "vcc": "vccbias", "gnd": "0"}
 
@@ -23,15 +24,26 @@ STEP = 10e-12
 SETTLE_LIMIT = 150e-9
 SETTLED_WITHIN = 0.2
 
-# The logic clock rises at 8.45 ns + k 12.8 ns, and a decision is read 1 ns before the next edge.
-# Shifted up from 151 ns, the decision at 162.05 ns is read; shifted down from 163 ns, the one at
-# 174.85 ns.
-UP_START = 151e-9
-DOWN_START = 163e-9
-STOP = 188e-9
-READS = {"up": (170e-9, 176e-9), "dn": (183e-9, STOP)}
-DECISIONS = 1
+# Duty is measured from WINDOW_START, so the corrector must have settled by then, within its budget.
+# The logic clock rises at 8.45 ns + k 12.8 ns, the comparator decides on the first edge after a shift,
+# and the monitor reads that decision 1 ns before the next edge.
+WINDOW_START = 110e-9
+CLOCK_FIRST = 8.45e-9
+CLOCK_PERIOD = 12.8e-9
 EDGE = 50e-12
+
+
+def clock_edge(k):
+    return CLOCK_FIRST + k * CLOCK_PERIOD
+
+
+FIRST_EDGE = int(np.ceil((WINDOW_START - CLOCK_FIRST) / CLOCK_PERIOD))
+UP_START = clock_edge(FIRST_EDGE) + 0.95e-9
+DOWN_START = clock_edge(FIRST_EDGE + 1) + 0.95e-9
+STOP = clock_edge(FIRST_EDGE + 3) + 0.35e-9
+READS = {"up": (clock_edge(FIRST_EDGE + 2) - 4e-9, clock_edge(FIRST_EDGE + 2) + 0.35e-9),
+         "dn": (clock_edge(FIRST_EDGE + 3) - 4e-9, clock_edge(FIRST_EDGE + 3) + 0.25e-9)}
+DECISIONS = 1
 
 
 def log(*parts):
@@ -67,7 +79,65 @@ def simulate(corner, folder):
     return ngspice.read_wrdata(data), cpu
 
 
+# trim deck: both buffers settle at code 16, then the Q trim steps to each code in turn
+TRIM_CODES = [16, 8, 24]
+TRIM_SETTLE = 100e-9
+TRIM_SEGMENT = 40e-9
+TRIM_PINS = {"iref_bufi": "ibi", "iref_bufq": "ibq", "vmid": "vmid", "vswing": "vswing", "vcc": "vccbias", "gnd": "0"}
+
+
+def trim_waves(vdd):
+    starts = [0] + [TRIM_SETTLE + k * TRIM_SEGMENT for k in range(len(TRIM_CODES) - 1)]
+    waves = {}
+    for bit in range(5):
+        points = []
+        for start, code in zip(starts, TRIM_CODES):
+            level = vdd * ((code >> bit) & 1)
+            points += [(0, level)] if start == 0 else [(start, points[-1][1]), (start + EDGE, level)]
+        waves[f"trim{bit}"] = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return waves, starts
+
+
+def trim(run_folder, out):
+    """The I-to-Q spacing at each Q trim code, from a finished duty run's header and netlist."""
+    corner = ngspice.corner_from(run_folder, out)
+    folder = corner["dir"]
+    netlist = corner["netlist"].read_text()
+    (folder / "kitcells.spice").write_text(ngspice.kit_cells(KIT_CELLS, netlist))
+    waves, starts = trim_waves(corner["vdd"])
+    stop = starts[-1] + TRIM_SEGMENT
+    data = folder / "trim.dat"
+    deck = ngspice.render(TRIM_TEMPLATE, {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": folder / "kitcells.spice",
+        "bias": cell.bias_text(netlist, TRIM_PINS),
+        **waves,
+        "step": f"{STEP:.3g}",
+        "stop": f"{stop:.6g}",
+        "wrdata": data.name,
+    })
+    ngspice.run(deck, folder, "trim", timeout=3600)
+    wave = ngspice.read_wrdata(data)
+    t = wave["time"]
+    level = 0.5 * corner["vdd"]
+
+    # last 20 ns of every segment
+    ends = starts[1:] + [stop]
+    spacing = {}
+    for code, end in zip(TRIM_CODES, ends):
+        window = (end - 20e-9, end - 0.5e-9)
+        spacing[code] = measure_clock.edge_spacing_deg(t, wave["v(ip)"], wave["v(qp)"], level, window)
+        print(f"spacing_deg_{code} = {spacing[code]:.6g}")
+    low, high = min(TRIM_CODES), max(TRIM_CODES)
+    print(f"step_deg = {(spacing[high] - spacing[low]) / (high - low):.6g}")
+
+
 def main():
+    if sys.argv[1:2] == ["trim"]:
+        if len(sys.argv) != 4:
+            raise MeasurementError("usage: duty.py trim RUN_FOLDER OUT_FOLDER")
+        return trim(sys.argv[2], sys.argv[3])
     corner = ngspice.corner()
     vdd = corner["vdd"]
     folder = corner["dir"] / "duty"
@@ -79,7 +149,7 @@ def main():
     figures = {}
 
     # duty after correction, both outputs, shifts included
-    settled = (SETTLE_LIMIT, STOP - 1e-9)
+    settled = (WINDOW_START, STOP - 1e-9)
     duties = [measure_clock.duty_cycle_pct(t, wave[f"v({name})"], level, settled) for name in ("outp", "outn")]
     figures["error_pct"] = measure_clock.duty_error_pct(duties)
     figures["duty_p_pct"], figures["duty_n_pct"] = duties
@@ -88,15 +158,16 @@ def main():
     residual, times = [], []
     for name, final in zip(("outp", "outn"), duties):
         starts, cycles = measure_clock.cycle_duties(t, wave[f"v({name})"], level, (1e-9, STOP - 1e-9))
-        residual.append(measure_clock.largest_departure(starts, cycles, final, SETTLE_LIMIT))
+        residual.append(measure_clock.largest_departure(starts, cycles, final, WINDOW_START))
         try:
             times.append(measure_clock.settling_time(starts, cycles, final, SETTLED_WITHIN, 0))
         except MeasurementError as error:
             log(f"{name}: {error}")
     figures["residual_pct"] = max(residual)
-    figures["settled"] = int(figures["residual_pct"] <= SETTLED_WITHIN)
     if len(times) == 2:
         figures["settle_ns"] = 1e9 * max(times)
+    figures["settled"] = int(figures["residual_pct"] <= SETTLED_WITHIN and len(times) == 2
+                             and figures["settle_ns"] <= 1e9 * SETTLE_LIMIT)
 
     # comparator reads with the threshold shifted up, then down
     reads = {side: measure_clock.decisions(t, wave["v(clk)"], wave["v(dc)"], vdd, window, DECISIONS)
@@ -105,15 +176,15 @@ def main():
     figures["dc_dn"] = float(np.mean(reads["dn"]))
     figures["monitor_pass"] = measure_clock.opposite_decisions(reads["up"], reads["dn"])
 
-    # threshold against half where the comparator samples it
-    shift = wave["v(xb.thresh)"] - wave["v(xb.half)"]
-    for side, sign, window in (("up", 1, (UP_START, DOWN_START)), ("dn", -1, (DOWN_START, STOP))):
+    # threshold against the corrector's target where the comparator samples it
+    shift = wave["v(xb.thresh)"] - wave["v(xb.target)"]
+    for side, sign, window in (("up", 1, (UP_START, DOWN_START)), ("dn", -1, (DOWN_START, STOP - 0.1e-9))):
         levels = measure_clock.levels_before_edges(t, wave["v(clk)"], shift, vdd, window)
         figures[f"shift_pct_{side}"] = sign * 100 * float(np.mean(levels)) / vdd
-    figures["half_pct"] = measure_clock.mean_share_pct(t, wave["v(xb.half)"], vdd, settled)
+    figures["target_pct"] = measure_clock.mean_share_pct(t, wave["v(xb.target)"], vdd, settled)
 
-    # averages against half, which the corrector leaves at its own offset
-    errors = [measure_clock.mean_share_pct(t, wave[f"v(xb.{name})"] - wave["v(xb.half)"], vdd, settled)
+    # averages against the target, which the corrector leaves at its own offset
+    errors = [measure_clock.mean_share_pct(t, wave[f"v(xb.{name})"] - wave["v(xb.target)"], vdd, settled)
               for name in ("avgp", "avgn")]
     figures["loop_error_pct"] = max(errors, key=abs)
 

@@ -61,6 +61,6 @@ XLn outn vdd lanes
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
 .control
 tran {{step}} {{stop}} 0 {{step}}
-wrdata {{wrdata}} v(outp) v(outn) v(clk) v(dc) v(shift_up) v(shift_dn) v(xb.thresh) v(xb.half) v(xb.avgp) v(xb.avgn) i(vccb) i(vddb)
+wrdata {{wrdata}} v(outp) v(outn) v(clk) v(dc) v(shift_up) v(shift_dn) v(xb.thresh) v(xb.target) v(xb.avgp) v(xb.avgn) i(vccb) i(vddb)
 .endc
 .end

@@ -26,8 +26,8 @@ XCgp gp gnd cparasitic c=3f
 XCgn gn gnd cparasitic c=3f
 
 * true chain
-XMp1n p1 gp gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; gain at ss_hot, the 100 fF coupling carries its gate
-XMp1p p1 gp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u ; 1.5 ratio puts the trip point near vdd/2
+XMp1n p1 gp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u ; twice the first cut keeps p1 swinging wide at ss_hot, so the corrector's gain moves little over corners
+XMp1p p1 gp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u ; 1.5 ratio puts the trip point near vdd/2
 XMp2n p2 p1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u ; taper of 2, and it also drives the trim
 XMp2p p2 p1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u
 XMp3n p3 p2 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.44p as=2.4p pd=8.6u ps=17.2u
@@ -39,8 +39,8 @@ XCp2 p2 gnd cparasitic c=3f
 XCp3 p3 gnd cparasitic c=5f
 
 * complement chain
-XMn1n n1 gn gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMn1p n1 gn vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XMn1n n1 gn gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u
+XMn1p n1 gn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u
 XMn2n n2 n1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.72p as=1.2p pd=4.6u ps=9.2u
 XMn2p n2 n1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.08p as=1.8p pd=6.6u ps=13.2u
 XMn3n n3 n2 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.44p as=2.4p pd=8.6u ps=17.2u
@@ -66,90 +66,117 @@ XTn3 trim3 n2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=
 XTn4 trim4 n2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
 
 * output averages
-XRap outp avgp gnd rhigh w=0.5u l=12.5u ; 40 k with 1 pF, 40 ns
+XRap outp avgp gnd rhigh w=0.5u l=12.5u ; 40 k with 0.25 pF and the preamplifier gates, about 14 ns
 XRan outn avgn gnd rhigh w=0.5u l=12.5u
-XCap avgp gnd cap_cmim w=26u l=26u ; large against comparator kickback
-XCan avgn gnd cap_cmim w=26u l=26u
+XCap avgp gnd cap_cmim w=13u l=13u
+XCan avgn gnd cap_cmim w=13u l=13u
 
-* half supply and the shifted thresholds
-* Each tap is its own divider, which keeps the comparator's switching off the integrator's half.
-* The averages are duty times vdd, so 1.5% of vdd is 1.5% of duty at any supply and corner, and the
-* near-equal rppd lengths keep the contact heads out of the ratios.
-XRmid1 vdd half gnd rppd w=0.5u l=155.4u ; 80 k pair, 40 k like the averages, rppd for its matching
-XRmid2 half gnd gnd rppd w=0.5u l=155.4u
-XRhigh1 vdd high gnd rppd w=0.5u l=150.9u ; 51.5% of vdd, within 0.01% over the resistor corners and 0.06% (one sigma) by mismatch
-XRhigh2 high gnd gnd rppd w=0.5u l=160.25u
-XRlow1 vdd low gnd rppd w=0.5u l=160.25u ; 48.5% of vdd
-XRlow2 low gnd gnd rppd w=0.5u l=150.9u
-XCh half gnd cap_cmim w=26u l=26u
+* corrector target and the shifted thresholds
+* Each tap is its own divider, so switching one onto thresh leaves the others settled.
+* Near-equal rppd lengths keep the contact heads out of the ratios.
+XRt1 vdd target gnd rppd w=0.5u l=157.26u ; 49.4% of vdd, the mean of an output that crosses half at 50%, since its edges differ in shape
+XRt2 target gnd gnd rppd w=0.5u l=153.54u
+XRhigh1 vdd high gnd rppd w=0.5u l=152.77u ; 1.5% of vdd above the target
+XRhigh2 high gnd gnd rppd w=0.5u l=158.38u
+XRlow1 vdd low gnd rppd w=0.5u l=162.11u ; 1.5% of vdd below the target
+XRlow2 low gnd gnd rppd w=0.5u l=149.04u
+XCt target gnd cap_cmim w=26u l=26u
 XChigh high gnd cap_cmim w=26u l=26u
 XClow low gnd cap_cmim w=26u l=26u
 
-* threshold select, high on shift_up, low on shift_dn, half otherwise
-XSupb shift_up_b shift_up vdd gnd sg13g2_inv_1
+* threshold select, low on shift_dn and high otherwise
+* The corrector's target carries no switch, so no charge is injected on it when a shift starts.
 XSdnb shift_dn_b shift_dn vdd gnd sg13g2_inv_1
 XSmid mid shift_up shift_dn vdd gnd sg13g2_nor2_1
-XSmidb mid_b mid vdd gnd sg13g2_inv_1
-XGun high shift_up thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; only the preamplifier's gate hangs on thresh
-XGup high shift_up_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XGmn half mid thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XGmp half mid_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGun high shift_dn_b thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XGup high shift_dn thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XGdn low shift_dn thresh gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XGdp low shift_dn_b thresh vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCth thresh gnd cparasitic c=5f
 
-* integrator bias
+* bias
+* The integrators and control sinks have a line of their own, because a kick on a shared line
+* reaches the held control voltage through the sinks.
 XRnb vdd nbias gnd rhigh w=0.5u l=60u ; about 4 uA
 XMnb nbias nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XCnb nbias gnd cparasitic c=2f
+XCnbias nbias gnd cap_cmim w=11.6u l=11.6u ; 0.2 pF
+XRsb vdd sbias gnd rhigh w=0.5u l=60u
+XMsb sbias sbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCsbias sbias gnd cap_cmim w=11.6u l=11.6u
+
+* corrector preamplifiers
+XMa0 atail nbias gnd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 8 uA
+XMa1 pa avgp atail gnd sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 16 um2 for about 1.4 mV of offset, which sets the duty spread
+XMa2 pb target atail gnd sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XRa1 vdd pa gnd rhigh w=0.5u l=30.7u ; 100 k, a gain near 8 with its pole near 4 ns
+XRa2 vdd pb gnd rhigh w=0.5u l=30.7u
+XCpa pa gnd cparasitic c=5f
+XCpb pb gnd cparasitic c=5f
+XMb0 btail nbias gnd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMb1 na avgn btail gnd sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XMb2 nb target btail gnd sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+XRb1 vdd na gnd rhigh w=0.5u l=30.7u
+XRb2 vdd nb gnd rhigh w=0.5u l=30.7u
+XCna na gnd cparasitic c=5f
+XCnb nb gnd cparasitic c=5f
 
 * duty integrators
-* The first stage only charges the integrating capacitor, and a second stage
-* drives the control resistor, so the DC current it draws costs no offset.
-XMtp otap nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; 0.25 uA tail sets integrator gain
-XMip1 mirp avgp otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; weak inversion for gm
-XMip2 intp half otap gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; small gates keep the mirror pole near 4 ns
+* The first stage only charges the integrating capacitor, and a second stage drives the
+* control resistor, so the DC current it draws costs no offset.
+XMtp1 srca sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.6 uA a side
+XMtp2 srcb sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XRdp srca srcb gnd rhigh w=0.5u l=187u ; 600 k keeps the stage linear over the preamplifier's whole swing, so a large error slews fast
+XMip1 mirp pb srca gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMip2 intp pa srcb gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMlp2 intp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XRzp intp zerop gnd rhigh w=0.5u l=15u ; 50 k zero for phase margin
-XCip zerop gnd cap_cmim w=18.4u l=18.4u ; 0.5 pF, twice the first cut's integral gain and still damped at ss_hot
-XMgp ctlp intp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; gain near 7 into the control resistor
-XMsp ctlp nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA sink
+XRzp intp zerop gnd rhigh w=0.5u l=9.8u ; 32 k zero for phase margin
+XCip zerop gnd cap_cmim w=22.5u l=22.5u ; 0.75 pF, settles to 0.2% in about 95 ns at tt and at ss_hot
+XMgp ctlp intp vdd vdd sg13_lv_pmos w=6.6u l=1u ad=2p as=2p pd=14u ps=14u ; at 2 uA it matches the mirror diode's gate voltage, which removes the stage's systematic offset
+XMsp ctlp sbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA sink
 XCfp ctlp gnd cap_cmim w=3.7u l=3.7u ; 20 fF keeps the clock off the second stage
-XMtn otan nbias gnd gnd sg13_lv_nmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMin1 mirn avgn otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMin2 intn half otan gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMtn1 srcc sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMtn2 srcd sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XRdn srcc srcd gnd rhigh w=0.5u l=187u
+XMin1 mirn nb srcc gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMin2 intn na srcd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMln1 mirn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMln2 intn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XRzn intn zeron gnd rhigh w=0.5u l=15u
-XCin zeron gnd cap_cmim w=18.4u l=18.4u
-XMgn ctln intn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMsn ctln nbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XRzn intn zeron gnd rhigh w=0.5u l=9.8u
+XCin zeron gnd cap_cmim w=22.5u l=22.5u
+XMgn ctln intn vdd vdd sg13_lv_pmos w=6.6u l=1u ad=2p as=2p pd=14u ps=14u
+XMsn ctln sbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCfn ctln gnd cap_cmim w=3.7u l=3.7u
 
 * comparator preamplifier
-* The clocked pair kicks its gates by about 14 fC an edge, and the averages and taps recover from
-* that at unequal rates, which left a 0.5% offset. The static pair keeps the kick off them.
-XMa0 atail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA, a copy of the bias diode
-XMa1 pa avgp atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 4 um2 keeps the pair's offset near 2.8 mV (0.23% of duty) against the 18 mV shift
-XMa2 pb thresh atail gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRa1 vdd pa gnd rhigh w=0.5u l=34u ; 100 k, a gain of about 5 at 2 uA a side
-XRa2 vdd pb gnd rhigh w=0.5u l=34u
-XCpa pa gnd cparasitic c=5f
-XCpb pb gnd cparasitic c=5f
+* The clocked pair kicks its gates by about 14 fC an edge, so a static pair of its own keeps the
+* kick off the averages, and a second RC keeps what passes its gate overlap off avgp.
+XRkp avgp avgk gnd rhigh w=0.5u l=12.5u ; 40 k
+XCkp avgk gnd cap_cmim w=13u l=13u ; 0.25 pF
+XMk0 ktail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA
+XMk1 ka avgk ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 16 um2 for about 1.4 mV of offset against the 18 mV shift, narrow for a small overlap
+XMk2 kb thresh ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XRk1 vdd ka gnd rhigh w=0.5u l=61u ; 200 k, a gain near 10
+XRk2 vdd kb gnd rhigh w=0.5u l=61u
+XCka ka gnd cparasitic c=5f
+XCkb kb gnd cparasitic c=5f
 
-* duty comparator, high when avgp is above thresh
-XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMc1 cx1 pb ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; offset divided by the preamplifier's gain
-XMc2 cx2 pa ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* comparator clock, running only while a threshold is shifted
+XCkn clkb clk vdd gnd sg13g2_inv_1
+XCkg clkg clkb mid vdd gnd sg13g2_nor2_1
+
+* duty comparator, high when avgk is above thresh
+XMc0 ctail clkg gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMc1 cx1 kb ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; offset divided by the preamplifier's gain
+XMc2 cx2 ka ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
 XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMc6 cb ca vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc7 ca clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
-XMc8 cb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMc9 cx1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMc10 cx2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMc7 ca clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
+XMc8 cb clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMc9 cx1 clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMc10 cx2 clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XCca ca gnd cparasitic c=2f
 XCcb cb gnd cparasitic c=2f
 
