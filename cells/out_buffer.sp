@@ -74,12 +74,12 @@ XCan avgn gnd cap_cmim w=13u l=13u
 * corrector target and the shifted thresholds
 * Each tap is its own divider, so switching one onto thresh leaves the others settled.
 * Near-equal rppd lengths keep the contact heads out of the ratios.
-XRt1 vdd target gnd rppd w=0.5u l=157.26u ; 49.4% of vdd, the mean of an output that crosses half at 50%, since its edges differ in shape
-XRt2 target gnd gnd rppd w=0.5u l=153.54u
-XRhigh1 vdd high gnd rppd w=0.5u l=152.77u ; 1.5% of vdd above the target
-XRhigh2 high gnd gnd rppd w=0.5u l=158.38u
-XRlow1 vdd low gnd rppd w=0.5u l=162.11u ; 1.5% of vdd below the target
-XRlow2 low gnd gnd rppd w=0.5u l=149.04u
+XRt1 vdd target gnd rppd w=1u l=314.52u ; 49.4% of vdd, the mean of an output that crosses half at 50%, since its edges differ in shape
+XRt2 target gnd gnd rppd w=1u l=307.08u
+XRhigh1 vdd high gnd rppd w=1u l=305.54u ; 1.5% of vdd above the target
+XRhigh2 high gnd gnd rppd w=1u l=316.76u
+XRlow1 vdd low gnd rppd w=1u l=324.22u ; 1.5% of vdd below the target
+XRlow2 low gnd gnd rppd w=1u l=298.08u
 XCt target gnd cap_cmim w=26u l=26u
 XChigh high gnd cap_cmim w=26u l=26u
 XClow low gnd cap_cmim w=26u l=26u
@@ -123,27 +123,27 @@ XCnb nb gnd cparasitic c=5f
 * duty integrators
 * The first stage only charges the integrating capacitor, and a second stage drives the
 * control resistor, so the DC current it draws costs no offset.
-XMtp1 srca sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.6 uA a side
-XMtp2 srcb sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XRdp srca srcb gnd rhigh w=0.5u l=187u ; 600 k keeps the stage linear over the preamplifier's whole swing, so a large error slews fast
+XMtp1 srca sbias gnd gnd sg13_lv_nmos w=2u l=13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.6 uA a side, 26 um2 because its mismatch passes the degeneration
+XMtp2 srcb sbias gnd gnd sg13_lv_nmos w=2u l=13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XRdp srca srcb gnd rhigh w=0.5u l=36.8u ; 120 k, twice the pair's own 1/gm, since more would multiply the mirror's offset ahead of the preamplifier's gain
 XMip1 mirp pb srca gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMip2 intp pa srcb gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMlp1 mirp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMlp2 intp mirp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XRzp intp zerop gnd rhigh w=0.5u l=9.8u ; 32 k zero for phase margin
-XCip zerop gnd cap_cmim w=22.5u l=22.5u ; 0.75 pF, settles to 0.2% in about 95 ns at tt and at ss_hot
+XRzp intp zerop gnd rhigh w=0.5u l=3.3u ; 11 k zero for phase margin
+XCip zerop gnd cap_cmim w=39u l=39u ; 2.25 pF, with the 11 k zero about 85 ns to 0.2% at tt
 XMgp ctlp intp vdd vdd sg13_lv_pmos w=6.6u l=1u ad=2p as=2p pd=14u ps=14u ; at 2 uA it matches the mirror diode's gate voltage, which removes the stage's systematic offset
 XMsp ctlp sbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA sink
 XCfp ctlp gnd cap_cmim w=3.7u l=3.7u ; 20 fF keeps the clock off the second stage
-XMtn1 srcc sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMtn2 srcd sbias gnd gnd sg13_lv_nmos w=1u l=6.6u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XRdn srcc srcd gnd rhigh w=0.5u l=187u
+XMtn1 srcc sbias gnd gnd sg13_lv_nmos w=2u l=13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMtn2 srcd sbias gnd gnd sg13_lv_nmos w=2u l=13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XRdn srcc srcd gnd rhigh w=0.5u l=36.8u
 XMin1 mirn nb srcc gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMin2 intn na srcd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMln1 mirn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMln2 intn mirn vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XRzn intn zeron gnd rhigh w=0.5u l=9.8u
-XCin zeron gnd cap_cmim w=22.5u l=22.5u
+XRzn intn zeron gnd rhigh w=0.5u l=3.3u
+XCin zeron gnd cap_cmim w=39u l=39u
 XMgn ctln intn vdd vdd sg13_lv_pmos w=6.6u l=1u ad=2p as=2p pd=14u ps=14u
 XMsn ctln sbias gnd gnd sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCfn ctln gnd cap_cmim w=3.7u l=3.7u
