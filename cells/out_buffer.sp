@@ -96,7 +96,7 @@ XCth thresh gnd cparasitic c=5f
 
 * bias
 * The integrators and control sinks have a line of their own, because a kick on a shared line
-* reaches the held control voltage through the sinks.
+* reaches the control voltage through the sinks.
 XRnb vdd nbias gnd rhigh w=0.5u l=60u ; about 4 uA
 XMnb nbias nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCnbias nbias gnd cap_cmim w=11.6u l=11.6u ; 0.2 pF
