@@ -156,7 +156,7 @@ XCkp avgk gnd cap_cmim w=13u l=13u ; 0.25 pF
 XMk0 ktail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA
 XMk1 ka avgk ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 16 um2 for about 1.4 mV of offset against the 18 mV shift, narrow for a small overlap
 XMk2 kb thresh ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRk1 vdd ka gnd rhigh w=0.5u l=61u ; 200 k, a gain near 10
+XRk1 vdd ka gnd rhigh w=0.5u l=61u ; 200 k, a gain near 10 at tt but 3.5 at ss_hot
 XRk2 vdd kb gnd rhigh w=0.5u l=61u
 XCka ka gnd cparasitic c=5f
 XCkb kb gnd cparasitic c=5f
