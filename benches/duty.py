@@ -57,24 +57,26 @@ def shift_waves(vdd):
     return [" ".join(f"{t:.6g} {level:.6g}" for t, level in points) for points in (up, down)]
 
 
-def simulate(corner, folder):
+def deck(corner, folder, template, pins, **values):
+    """A deck of this bench with the corner's cells, kit cells and bias, and its own values."""
     netlist = corner["netlist"].read_text()
     (folder / "kitcells.spice").write_text(ngspice.kit_cells(KIT_CELLS, netlist))
-    up, down = shift_waves(corner["vdd"])
-    data = folder / "duty.dat"
-    deck = ngspice.render(TEMPLATE, {
+    return ngspice.render(template, {
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": folder / "kitcells.spice",
-        "bias": cell.bias_text(netlist, BIAS_PINS),
-        "shift_up": up,
-        "shift_dn": down,
+        "bias": cell.bias_text(netlist, pins),
         "step": f"{STEP:.3g}",
-        "stop": f"{STOP:.6g}",
-        "wrdata": data.name,
+        **values,
     })
+
+
+def simulate(corner, folder):
+    up, down = shift_waves(corner["vdd"])
+    data = folder / "duty.dat"
+    text = deck(corner, folder, TEMPLATE, BIAS_PINS, shift_up=up, shift_dn=down, stop=f"{STOP:.6g}", wrdata=data.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(deck, folder, "duty", timeout=600)
+    ngspice.run(text, folder, "duty", timeout=600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return ngspice.read_wrdata(data), cpu
@@ -103,22 +105,11 @@ def trim(run_folder, out):
     """The I-to-Q spacing at each Q trim code, from a finished duty run's header and netlist."""
     corner = ngspice.corner_from(run_folder, out)
     folder = corner["dir"]
-    netlist = corner["netlist"].read_text()
-    (folder / "kitcells.spice").write_text(ngspice.kit_cells(KIT_CELLS, netlist))
     waves, starts = trim_waves(corner["vdd"])
     stop = starts[-1] + TRIM_SEGMENT
     data = folder / "trim.dat"
-    deck = ngspice.render(TRIM_TEMPLATE, {
-        "header": corner["header"],
-        "netlist": corner["netlist"],
-        "kitcells": folder / "kitcells.spice",
-        "bias": cell.bias_text(netlist, TRIM_PINS),
-        **waves,
-        "step": f"{STEP:.3g}",
-        "stop": f"{stop:.6g}",
-        "wrdata": data.name,
-    })
-    ngspice.run(deck, folder, "trim", timeout=3600)
+    text = deck(corner, folder, TRIM_TEMPLATE, TRIM_PINS, **waves, stop=f"{stop:.6g}", wrdata=data.name)
+    ngspice.run(text, folder, "trim", timeout=3600)
     wave = ngspice.read_wrdata(data)
     t = wave["time"]
     level = 0.5 * corner["vdd"]
