@@ -73,9 +73,9 @@ XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=4
 
 * reference and unit legs
 XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
-XREF gref gref gnd gnd sg13_lv_nmos w=0.316u l=4u m=20 ad=0.107p as=0.107p pd=1.31u ps=1.31u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
+XREF gref gref gnd gnd sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p pd=1.32u ps=1.32u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
 XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=36 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 36 units, the largest that keeps both corner ends of the range
-XL5 d5 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL5 d5 gref gnd gnd sg13_lv_nmos w=0.306u l=4u m=32 ad=0.104p as=0.104p pd=1.29u ps=1.29u ; 2% over its weight lifts the top bands alone, where ss_hot needs it
 XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XL2 d2 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -20,9 +20,9 @@ The benches are cell, ring, divider, pump and bias. The rows are those of signof
 Run
 ---
 
-Every figure below comes from one run of the schematic with estimated wire, at commit 33d07c20dd37fabe10a8c9248ebb0a3d5acdc3d6 (the ring with a 0.318 um DAC reference, before the trim of ring-range-margin.rst):
+Every figure below comes from one run of the schematic with estimated wire, at commit 33d07c20dd37fabe10a8c9248ebb0a3d5acdc3d6, which has the ring from before ring-range-margin.rst:
 
-.. code-block:: none
+::
 
    signoff sim benches/crossings.toml cell ring divider pump bias \
      --corner ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow --samples 0 -j 1 \
@@ -35,22 +35,22 @@ Results
 
 A dash marks a run that gave no figure. Such a run counts as a failure, and its reason is given under Failed runs.
 
-=============  =========================  ============  =========  ===========  ================  ================
-Row            Figure                     Limit         ss_cold    ff_hot_low   ss_passives_fast  ff_passives_slow
-=============  =========================  ============  =========  ===========  ================  ================
-range_low      ring.fmin_ghz              at most 2.30  1.1555     2.0994       \-                1.5208
-range_high     ring.fmax_ghz              at least 2.70 3.0005     4.8525       \-                3.8727
-band_overlap   ring.overlap_mhz           at least 1    56.5       22.7         \-                38.7
-mode_ratio     cell.gain_ratio            at least 5    4699       \-           \-                5334
-divider_high   divider.fmax_ghz           at least 2.70 \-         4.5          \-                \-
-divider_low    divider.fmin_ghz           at most 2.30  \-         1.2          \-                \-
-drift          ring.drift_margin_mhz      at least 0    -13.0      -3.7         \-                18.3
-static_offset  pump.offset_ps             at most 10    25.8       29.6         8.9               8.7
-off_charge     pump.off_charge_fc         at most 0.5   0.016      0.018        0.013             0.019
-lv_max         ring.lv_max_v              at most 1.32  1.202      1.178        \-                1.239
-swing          ring.swing_ratio           at least 0.7  0.804      0.696        \-                0.715
-steering_tail  ring.tail_min_v            at least 0.3  0.293      0.456        \-                0.427
-=============  =========================  ============  =========  ===========  ================  ================
+=============  =========================  ==============  =========  ===========  ================  ================
+Row            Figure                     Limit           ss_cold    ff_hot_low   ss_passives_fast  ff_passives_slow
+=============  =========================  ==============  =========  ===========  ================  ================
+range_low      ring.fmin_ghz              at most 2.30    1.1555     2.0994       \-                1.5208
+range_high     ring.fmax_ghz              at least 2.70   3.0005     4.8525       \-                3.8727
+band_overlap   ring.overlap_mhz           at least 1      56.5       22.7         \-                38.7
+mode_ratio     cell.gain_ratio            at least 5      4699       \-           \-                5334
+divider_high   divider.fmax_ghz           at least 2.70   \-         4.5          \-                \-
+divider_low    divider.fmin_ghz           at most 2.30    \-         1.2          \-                \-
+drift          ring.drift_margin_mhz      at least 0      -13.0      -3.7         \-                18.3
+static_offset  pump.offset_ps             at most 10      25.8       29.6         8.9               8.7
+off_charge     pump.off_charge_fc         at most 0.5     0.016      0.018        0.013             0.019
+lv_max         ring.lv_max_v              at most 1.32    1.202      1.178        \-                1.239
+swing          ring.swing_ratio           at least 0.7    0.804      0.696        \-                0.715
+steering_tail  ring.tail_min_v            at least 0.3    0.293      0.456        \-                0.427
+=============  =========================  ==============  =========  ===========  ================  ================
 
 The divider's 4.5 and 1.2 GHz are the top and bottom of its ladder. The bias bench has no row of its own. It started at every crossing corner (startup_ok = 1) with vmid between 1.390 and 1.408 V and a ring reference of 35.2 uA (ss_cold) to 74.1 uA (ff_hot_low).
 
