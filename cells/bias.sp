@@ -70,8 +70,8 @@ Xmid_wire vmid gnd cparasitic c=50f
 XM17 swing_d ptat_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 9 uA
 XM18 swing_d swing_d gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM19 swing_raw swing_d gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XR6 vcc swing_mid gnd rppd w=1u l=112u ; 29 kohm, 0.29 V at tt with XR7
-XR7 swing_mid swing_raw gnd rhigh w=1u l=1u ; about 4% of the resistor at -2300 ppm/K
+XR6 vcc swing_mid gnd rppd w=1u l=110.1u ; 28.5 kohm, 0.29 V at tt with XR7
+XR7 swing_mid swing_raw gnd rhigh w=1u l=1.35u ; about 5.5% of the resistor at -2300 ppm/K
 XR8 swing_raw vswing gnd rhigh w=0.5u l=368u ; 1 Mohm
 XC3 vswing vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR8
 Xswing_wire vswing vcc cparasitic c=50f

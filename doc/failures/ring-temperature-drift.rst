@@ -63,3 +63,33 @@ ff_cold     5 or 6                2.3886 to 2.4736 (band 5),  6                 
 Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/ringbench/final_C``, schematic with estimated wire.
 
 At ff_cold band 5 runs 2.4713 GHz and band 6 runs 2.5269 GHz at vmid and -40 C, 1.15% below and 1.08% above 2.5 GHz, so band search can keep band 5, which then reaches only 2.4736 GHz at 125 C. With band 6 the margin would be 28.5 MHz. With the 30 fF estimates and the bias cell solved alone, band 5 reached 2.4935 GHz at 125 C (attempt 3), so the real loads cost about 0.8% at the hot end of ff_cold. The step to a larger rhigh share in the swing resistor (about 5%) stands, and its size must now cover 27 MHz at ff_cold.
+
+Attempt 4
+---------
+
+The clean-clone CI run of 2026-12-21 gave +27.3 MHz at tt, -13.0 MHz at ss_hot and +20.7 MHz at ff_cold with the ring above. At ss_hot a fixed code ran 2.46% faster at -40 C than at 125 C (band 48 at vmid, run build/ringcross/r2 of ring-range-margin.rst), as much as the whole fine range (2.29%), so only a kept band lying close to 2.5 GHz could hold there.
+
+The rhigh share of the swing resistor was raised by about 1.6 points: XR7 from 1 to 1.35 um and XR6 from 112 to 110.1 um, which keeps the resistor's value at 27 C. The ring carries the top-leg change of ring-range-margin.rst.
+
+========================  ==================  ==================  ==================
+Figure                    tt (d4_tt)          ss_hot (d4)         ff_cold (d4_ff_cold)
+========================  ==================  ==================  ==================
+band kept at -40 C        23                  46                  6
+its top at 125 C (GHz)    2.5505              2.5020              2.5312
+band kept at 125 C        23                  47                  6
+its range at -40 C (GHz)  2.4396 to 2.5568    2.4837 to 2.5882    2.4628 to 2.5931
+drift_margin_mhz          22.39               1.98                31.23
+fmax_ghz                  4.0419              2.844               5.3185
+fmin_ghz                  1.5915              1.2079              2.1361
+swing_ratio               0.7461              0.7063              0.7618
+tail_min_v                0.3717              0.3033              0.3991
+lv_max_v                  1.2448              1.1923              1.3004
+========================  ==================  ==================  ==================
+
+Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/ringcross/RUN``, schematic with estimated wire.
+
+At ss_hot band 48 now runs 2.5622 GHz at -40 C and 2.5128 GHz at 125 C, a drift of 1.97% against 2.46% before, and band search at -40 C keeps band 46 (0.34% high), which reaches 2.5020 GHz at 125 C.
+
+drift_margin_mhz is now met at all three corners, and the range margins (5.33% at ss_hot, 7.13% at ff_cold), swing_ratio, tail_min_v and lv_max_v still hold. The cell bench gave gain_ratio 4250 at tt, 3503 at ss_hot and 5838 at ff_cold (build/ringcross/c4_C). The change is kept.
+
+ss_hot's margin of 2 MHz rests on band search keeping band 46 at -40 C, 0.34% above 2.5 GHz against 0.75% below for band 45, so a shift of about 0.2% at those bands would bring back a miss. The crossing corners have not been run with this bias.
