@@ -6,12 +6,12 @@ The ring's frequency at a fixed code then fell 16% from -40 to 125 C, because th
 
 Both ring references now come from the PTAT core (delta Vbe over rppd, 4.5 uA a unit at tt):
 
-==========  =====================================================  ======================
-Output      Circuit                                                Value at tt
-==========  =====================================================  ======================
-iref_ring   11 PTAT units through the 1 Mohm, 8 pF filter          49.5 uA
+==========  ========================================================  ============
+Output      Circuit                                                   Value at tt
+==========  ========================================================  ============
+iref_ring   11 PTAT units through the 1 Mohm, 8 pF filter             49.5 uA
 vswing      2 PTAT units folded into 29 kohm rppd and 1.4 kohm rhigh  vcc - 0.29 V
-==========  =====================================================  ======================
+==========  ========================================================  ============
 
 Because the tail current and the swing follow the same PTAT current, I/vswing goes as 1/R of the swing resistor, and swing/Vt holds.
 The plan expected the rppd coefficient (170 ppm/K) to be left over, 3% slower at 125 C, and to cancel it with a share of rhigh in the swing resistor.

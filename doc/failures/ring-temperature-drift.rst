@@ -34,31 +34,33 @@ Attempt 3
 With the swing resistor all in rppd, drift_margin_mhz was 18.2 at tt and -29.7 at ss_hot (runs build/osc/final_tt and final_ss of that design): at the ss process a fixed code ran 2.7% slower at 125 C than at -40 C.
 About 4% of the swing resistor was then put in rhigh, and the steering sinks were made lighter (see ring-steering-pair.rst).
 
-==========  ====================  ==========================  ====================  ==========================  ================
-Corner      band locked at -40 C  its range at 125 C (GHz)    band locked at 125 C  its range at -40 C (GHz)    drift_margin_mhz
-==========  ====================  ==========================  ====================  ==========================  ================
-ss_hot      45                    2.4229 to 2.4933            47                    2.4941 to 2.6043            -6.73
-ff_cold     5                     2.4054 to 2.4935            6                     2.4808 to 2.6218            -6.51
-==========  ====================  ==========================  ====================  ==========================  ================
+.. list-table::
+   :header-rows: 1
 
-Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1``, runs build/osc/final_ss and final_ff, schematic.
-
-The band locked cold still falls about 1% short of reaching 2.5 GHz when hot, by 7 MHz at both corners, while the band locked hot reaches it cold with room.
-The fine range of the band locked cold is 2.9% (ss_hot) and 3.6% (ff_cold) at 125 C, so a slightly larger rhigh share (about 5% of the resistor) should bring both margins above zero, at the cost of the tt margin. That run has not been made.
-
-With the bias cell and out_buffer loads
----------------------------------------
-
-The ring is unchanged since attempt 3. The testbench now runs the ring on the bias cell with both out_buffers and their lane loads (see ring-bench-operating-point.rst), and it chooses the band at each temperature end as band search does: with the ring at vmid, of the two bands that bracket 2.5 GHz the one nearer in frequency. Band search counts 1024 fb cycles a window (0.1% a count), so when the two bands lie within one count of being equally near, either can be kept, and both are run at the other end. The figure is the smallest margin over every band run.
-
-==========  ====================  ==========================  ====================  ==========================  ================
-Corner      bands kept at -40 C   their range at 125 C (GHz)  band kept at 125 C   its range at -40 C (GHz)    drift_margin_mhz
-==========  ====================  ==========================  ====================  ==========================  ================
-tt          23                    2.4763 to 2.5526            23                    2.4503 to 2.5748            23.73
-ss_hot      46                    2.4268 to 2.4930            48                    2.5064 to 2.6166            -6.95
-ff_cold     5 or 6                2.3886 to 2.4736 (band 5),  6                     2.4669 to 2.6056            -26.41
-                                  2.4420 to 2.5285 (band 6)
-==========  ====================  ==========================  ====================  ==========================  ================
+   * - corner
+     - bands kept at -40 C
+     - their range at 125 C (GHz)
+     - band kept at 125 C
+     - its range at -40 C (GHz)
+     - drift_margin_mhz
+   * - tt
+     - 23
+     - 2.4763 to 2.5526
+     - 23
+     - 2.4503 to 2.5748
+     - 23.73
+   * - ss_hot
+     - 46
+     - 2.4268 to 2.4930
+     - 48
+     - 2.5064 to 2.6166
+     - -6.95
+   * - ff_cold
+     - 5 or 6
+     - 2.3886 to 2.4736 (band 5), 2.4420 to 2.5285 (band 6)
+     - 6
+     - 2.4669 to 2.6056
+     - -26.41
 
 Command: ``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/ringbench/final_C``, schematic with estimated wire.
 
