@@ -59,11 +59,12 @@ quadrature: setup
 	signoff sim benches/long.toml quadrature --corner $(QUADRATURE_CORNERS) -j 6 --out build/quadrature
 
 # Each block's shortest bench at the four crossing corners of benches/crossings.toml, outside CI. The
-# results are recorded in doc/crossings.rst; a miss fails the target and is recorded too.
+# results are recorded in doc/crossings.rst; a miss fails the target and is recorded too. The ring and pump
+# benches run two and three ngspice processes of their own, hence three benches at a time.
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES ?= cell ring divider pump bias
 crossings: setup
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 \
 	  --out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 plots: setup
