@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it and we
      - Exchanging I and Q at an XOR does not change its output, so the swap cancelled port skew but not the comparator offset (2.2 to 2.7 degrees worst of six).
      - risks quadrature
      - The swap exchanges the ports and inverts one input, and the logic inverts qd_out, so skew and offset both change sign and the mean of the two codes cancels them.
-     - quad_detector has its swap and pll_ctrl inverts qd_out; the quadrature bench (benches/quadrature.py, make quadrature) is built but has not run, since a sample takes about 3.4 CPU-hours
+     - quad_detector has its swap and pll_ctrl inverts qd_out; the detector testbench alone (make quadrature's detector bench) puts its threshold at -0.74 and +0.77 degree in the two swap states at tt, whose mean is +0.01 degree; the quadrature bench (benches/quadrature.py, make quadrature) is built but has not run, since a sample takes about 75 to 100 CPU-minutes
    * - R5
      - The XOR nulls pulse centres, so a duty difference of 1.5% each between I and Q moves the rising edges by up to 5.4 degrees.
      - risks quadrature
@@ -86,12 +86,12 @@ The plan was reviewed before design work by readers who had no part in it and we
      - The monitor nudges the duty comparators by one trim step, but the trim is a delay trim that leaves duty unchanged, and the I buffer's trim is tied, so a good chip fails or a stuck comparator passes.
      - blocks selftest
      - out_buffer gets a control from pll_ctrl that shifts its duty comparator's threshold to either side of 50% by the allowed error, and the monitor requires opposite decisions at the two settings.
-     - duty bench (out_buffer's shift_up and shift_dn, six mismatch samples a corner, the monitor's pair of decisions); logic bench case duty_error
+     - duty bench (out_buffer's shift_up and shift_dn, six mismatch samples a corner, the monitor's pair of decisions: opposite in 6, 5 and 6 of 6 samples at tt, ss_hot and ff_cold, so still open); logic bench case duty_error
    * - D5
      - The band is fixed at start-up. A chip locked at -40 C and warmed to 125 C keeps about 22 MHz of fine range for 165 degrees of drift, so lock can be lost under live traffic.
      - risks lock over temperature
      - The band chosen at either temperature end must still reach 2.5 GHz within vctrl 1.0 to 1.8 V at the other end. The case holds for the first-cut ring: frequency falls about 16% from -40 to 125 C at a fixed code against a fine range of 3.4 to 5.7%, so the margin is -290 to -460 MHz (doc/failures/ring-temperature-drift.rst).
-     - ring bench figure drift_margin_mhz; open and listed in signoff/pending
+     - ring bench figure drift_margin_mhz (project row drift), met at the three corners with a larger rhigh share in the swing resistor (doc/failures/ring-temperature-drift.rst, attempt 4); missed at two crossing corners (doc/crossings.rst)
 
 Review of the first loop
 ------------------------
@@ -146,7 +146,7 @@ The first-cut transistor blocks were then reviewed by reading the netlists and b
      - The range margins were 4.4% (fmax at ss_hot) and 2.6% (fmin at ff_cold) on the schematic, which extraction can remove.
      - risks range on the extracted ring
      - At least 5% of margin at every corner on the schematic with estimated wire, measured again on the extracted ring.
-     - ring bench rows range_low and range_high; the extracted ring is not built yet
+     - ring bench rows range_low and range_high, 5.3% of margin at ss_hot (fmax) and 7.1% at ff_cold (fmin) on the schematic (doc/failures/ring-range-margin.rst); the extracted ring is not built yet
 
 Review of the revised plan
 --------------------------
@@ -181,7 +181,7 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - Duty correctors settling near 100 ns and a single-pole detector average of at least 18 ns made one quadrature sample about 0.8 us of simulation.
      - blocks the CI budget
      - Duty correctors settle within 150 ns and a two-pole detector average settles within 15 ns, so a sample runs about 0.5 us.
-     - duty bench figure settle_ns; quadrature bench CPU time, about 3.4 CPU-hours a sample at tt, still open
+     - duty bench figure settle_ns, 65 to 105 ns over the corners; quadrature bench CPU time, about 75 to 100 CPU-minutes a sample at tt with the two-pole detector and the four-cycle trim trial, still open
    * - P5
      - At -40 C and vctrl 1.0 V the vctrl-side source of a degenerated split-tail pair falls to about 0.1 V, where the DAC legs leave saturation.
      - blocks range and Kvco at cold
