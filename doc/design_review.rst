@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it and we
      - Exchanging I and Q at an XOR does not change its output, so the swap cancelled port skew but not the comparator offset (2.2 to 2.7 degrees worst of six).
      - risks quadrature
      - The swap exchanges the ports and inverts one input, and the logic inverts qd_out, so skew and offset both change sign and the mean of the two codes cancels them.
-     - quad_detector has its swap and pll_ctrl inverts qd_out; the detector testbench alone (make quadrature's detector bench) puts its threshold at -0.74 and +0.77 degree in the two swap states at tt, whose mean is +0.01 degree; the quadrature bench (benches/quadrature.py, make quadrature) is built but has not run, since a sample takes about 75 to 100 CPU-minutes
+     - quad_detector has its swap and pll_ctrl inverts qd_out; the detector testbench alone (bench quadrature_detector of benches/long.toml, scratch run build/quad2/det4, schematic) puts its threshold at -0.74 and +0.77 degree in the two swap states at tt, whose mean is +0.01 degree; the quadrature bench (benches/quadrature.py, make quadrature) is built but has not run, since a sample takes about 75 to 100 CPU-minutes
    * - R5
      - The XOR nulls pulse centres, so a duty difference of 1.5% each between I and Q moves the rising edges by up to 5.4 degrees.
      - risks quadrature
