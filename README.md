@@ -67,7 +67,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 minutes) |
 | `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml` with four benches at a time, then signoff/pending |
 
-`make plots` remakes the tuning curves (doc/tuning_curves.png). `make full_loop` runs the whole 1.5 us transistor loop at tt (about 95 CPU-minutes, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
+`make plots` remakes the tuning curves (doc/tuning_curves.png). `make full_loop` runs the whole 1.5 us transistor loop at tt (about six CPU-hours at the whole deck's present rate, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
 
 Benches
 -------
@@ -83,11 +83,11 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, lock_band, lock_vctrl_v |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
-| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn and the monitor's pair of decisions |
+| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
-benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needs about 3.4 CPU-hours a sample, so it stands in benches/long.toml and `make quadrature` rather than in the sign-off configuration, and has not run yet. `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways), and has not run yet.
+benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needs an estimated 75 to 100 CPU-minutes a sample at tt (doc/failures/quadrature-run-time.rst), so it stands in benches/long.toml and `make quadrature` rather than in the sign-off configuration, and has not run to the end. benches/long.toml also holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt. `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
 Closed-loop run time
 --------------------
@@ -121,7 +121,7 @@ Repository
 | faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | benches/ | bench commands and their deck templates |
 | models/ | the phase-domain oscillator and main divider of the settling run, a behavioural stand-in for the two-run loop form only |
-| solidquad/ | the phase-domain loop model, the ngspice runner and the measurement code |
+| solidquad/ | the phase-domain loop model, the ngspice runner, the measurement code and the figure printing (report.py) |
 | tests/ | pytest tests of the model and measurement code; tests/cases/ holds inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and signoff/pending |
 | doc/ | the design review table, notes on design failures (doc/failures/) and plots |
