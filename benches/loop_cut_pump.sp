@@ -15,3 +15,6 @@ Xpfd refin fb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv
+
+* with the pump enabled Newton lost icp at ff_cold's upper probe, so it starts on the pump's diode
+.nodeset v(icp)={icp_pin}
