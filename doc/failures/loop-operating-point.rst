@@ -38,3 +38,10 @@ The pump's ibias now comes from the ring's icp port, a copy of the band current.
 The deck now sets the DAC's nodes near their solution (gref 0.61 V, dfold vcc - 1.0 V, vbn 0.38 V, icp 1.0 V, the ring testbench's starting values) and runs gmin stepping first (``noopiter``). Each change alone converged at tt, to the same point (vmid 1.3998 V, icp 1.0405 V), and both are kept.
 
 In the whole deck's ring group the icp port is held at 1.0 V by a source whose current (52.66 uA at tt, the same as benches/loop_copy.sp gives) feeds the pump group's ibias. The pump group then puts icp at 1.0405 V at tt.
+
+Pump group with the pump enabled at ff_cold
+-------------------------------------------
+
+After the ring's DAC and the bias were changed for range margin and drift, the loop testbench at ff_cold (clean-clone run of 2026-12-21 on commit 822b189, stopped once this was seen) lost its upper probe. The pump group solved with cp_en high at vctrl 1.3981 V found no operating point: gmin stepping, source stepping and the transient operating point all failed with "trouble with node icp", while the same group at the lower probe (1.0981 V) and with cp_en low converged. The probe's failure ended the whole-deck runs, so lock at ff_cold was not judged.
+
+The group now sets icp near the pump's diode (``.nodeset v(icp)={icp_pin}``, 1.0 V) in benches/loop_cut_pump.sp. The failing deck, copied from that run and solved again by hand, converged with the nodeset to icp 0.929 V and failed again without it. The same group decks of the tt and ss_hot probes and starts gave the same icp with and without it (1.0380 V and 1.2503 V), scratch runs in build/opfix.
