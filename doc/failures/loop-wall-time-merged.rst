@@ -8,3 +8,5 @@ Two things moved. The lock point of the ring testbench, which the probes and the
 On the merged design, with about seven other processes on the machine, the same testbench took 27.2 minutes of wall time and 62.0 CPU-minutes at ss_hot (build/chk_loop_ss_hot in the integration worktree), with the ten-cycle runs taking 12.7 minutes, and it finished at tt as well. The time-out of the loop testbench is 45 minutes in signoff/solidquad.toml while its wall time is over the plan's 25 minutes a corner, which signoff/pending lists. Two remedies have not been tried: a lock-point search over fewer bands, and a duty comparator with fewer fast internal nodes.
 
 A first try also stopped at 4 minutes, because the tuning curve of five control voltages asked for a window that ended 1e-24 s after the transient's printed stop time (the deck prints its stop time to five digits). The ring testbench now runs one time step past its last window.
+
+The lock-point search now probes three bands a round, which cut it from 3.1 to about 2 minutes of an unloaded run. In the clean-clone CI run of 2026-12-21 at commit 2464a0c, with the new detector's preamplifier and the out_buffer's new corrector in the whole deck, the three loop corners ran side by side with one other bench (about eleven processes on eight cores) and took 31.7, 29.5 and 32.1 minutes at tt, ss_hot and ff_cold. At tt the probes took 6 minutes, the two ten-cycle runs 21.6 minutes and the settling run 20.7 minutes. Those three runs set the wall time, and the lighter lock-point search alone cannot bring it under 25 minutes.

@@ -19,38 +19,38 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 2464a0c (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.593 | 1.207 | 2.137 | schematic, ring bench, CI |
-| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.025 | 2.830 | 5.299 | schematic, ring bench, CI; 4.83% of margin at ss_hot against the plan's 5% |
-| band_overlap | ring.overlap_mhz | at least 1 MHz | 43.1 | 26.7 | 67.0 | schematic, ring bench, CI |
-| mode_ratio | cell.gain_ratio | at least 5 | 4271 | 3532 | 5827 | schematic, cell bench, CI |
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.591 | 1.208 | 2.136 | schematic, ring bench, CI |
+| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.042 | 2.844 | 5.318 | schematic, ring bench, CI; 5.33% of margin at ss_hot |
+| band_overlap | ring.overlap_mhz | at least 1 MHz | 38.3 | 21.4 | 67.4 | schematic, ring bench, CI |
+| mode_ratio | cell.gain_ratio | at least 5 | 4250 | 3503 | 5838 | schematic, cell bench, CI |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.38 | 3.58 | 2.42 | model from block runs, model bench, CI |
-| peaking | model.peaking_db | at most 1.5 dB | 0.52 | 0.44 | 0.76 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | 13.55, missed | | | estimate from the model bench, CI (ring nodes 6.32, replica 11.00, bias and dac 4.74, pump 0.30, filter 0.16 ps) |
-| spur | loop.spur_dbc | at most -32 dBc | -77.8 | -75.7 | -80.8 | settling run of the loop bench, CI |
-| power | loop.power_mw | at most 40 mW at tt | 28.8 | | | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs |
-| model_agreement | loop.model_error_pct | at most 20% | 13.16 | 4.25 | 15.65 | settling run against the model, CI |
-| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.54 | 0.84 | 0.63 | schematic, duty bench with mismatch, CI |
-| logic_bench | logic.failures | 0 | 0 | | | logic testbench (model of the analog part), CI |
-| logic_reset | reset.unknown_outputs | 0 | 0 | | | reset test in Icarus, CI |
-| quadrature | quadrature.error_deg | at most 2 deg | not run | | | the bench is built (make quadrature) and takes about 3.4 CPU-hours a sample |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.27 | 3.41 | 2.46 | model from block runs, model bench, CI |
+| peaking | model.peaking_db | at most 1.5 dB | 0.53 | 0.45 | 0.75 | as bandwidth |
+| jitter | model.jitter_ps | at most 5 ps at tt | 13.65, missed | | | estimate from the model bench, CI (ring nodes 6.35, replica 11.10, bias and dac 4.78, pump 0.30, filter 0.16 ps) |
+| spur | loop.spur_dbc | at most -32 dBc | -77.3 | -73.7 | -81.0 | settling run of the loop bench, CI |
+| power | loop.power_mw | at most 40 mW at tt | 29.1 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI |
+| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value) |
+| model_agreement | loop.model_error_pct | at most 20% | 12.38 | 4.78 | 15.14 | settling run against the model, CI |
+| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.41 | 0.82 | 0.61 | schematic, duty bench with mismatch, CI |
+| logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
+| logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
+| quadrature | quadrature.error_deg | at most 2 deg | not run | | | the bench is built (make quadrature), about 75 to 100 CPU-minutes a sample |
 | selftest, flow rows | | | not built | | | |
-| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 27.3 | -13.0, missed | 20.7 | schematic, ring bench, CI |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.26 | 9.80 | 2.45 | schematic, pump bench, CI |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 22.68 | 1.75 | 31.05 | schematic, ring bench, CI |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.26 | 9.90 | 2.45 | schematic, pump bench, CI |
 | off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.016 | 0.019 | 0.014 | schematic, pump bench with cp_en low, CI |
 | lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.245 | 1.192 | 1.300 | schematic, ring bench, CI |
-| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.746 | 0.706 | 0.762 | schematic, ring bench, CI |
+| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.746 | 0.706 | 0.761 | schematic, ring bench, CI |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.303 | 0.399 | schematic, ring bench, CI, -40 C included |
 
-The model's Kvco at the lock point is 132.7 MHz/V at tt, 85.4 at ss_hot and 179.1 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 78.0 and 50.5 uA on copies of 53.5, 76.5 and 38.6 uA (CI). The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
+The model's Kvco at the lock point is 131.6 MHz/V at tt, 86.0 at ss_hot and 178.7 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 77.2 and 50.6 uA on copies of 53.5, 76.3 and 38.6 uA (CI). The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
 
-The ring draws 3.50 mA at tt's lock band, 5.06 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.58, 2.33 and 2.56% and its fine range 2.52, 2.29 and 2.88% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits five times over. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
+The ring draws 3.50 mA at tt's lock band, 5.09 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.57, 2.33 and 2.55% and its fine range 2.53, 2.29 and 2.87% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits five times over. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
 
 Sign-off
 --------
@@ -98,7 +98,7 @@ The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, wit
 
 The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. The ring bench carries the bias cell and both out_buffers, so its lock point lies within 0.15% of the whole deck's in frequency. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-In the clean-clone CI run of 2026-12-21 the three corners of the loop bench ran side by side and all three locked (schematic). At tt the bench took 27.2 minutes of wall time and 66.6 CPU-minutes, at ss_hot 24.4 minutes and 57.5 CPU-minutes, and at ff_cold 27.2 minutes and 70.3 CPU-minutes. The whole deck's lock point lay 18, 47 and 16 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The whole-deck runs have grown slower with the out_buffer's duty comparator, and the loop bench's time-out is 45 minutes while its wall time is over the plan's 25 minutes a corner (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+In CI the three corners of the loop bench ran side by side, beside one other bench, and all three locked (schematic). At tt the bench took 31.7 minutes of wall time and 70.8 CPU-minutes, at ss_hot 29.5 minutes and 60.6 CPU-minutes, and at ff_cold 32.1 minutes and 70.9 CPU-minutes. The whole deck's lock point lay 20, 36 and 6 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Logic
 -----
