@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 minutes) |
+| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 to 30 minutes on an idle machine) |
 | `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml` with four benches at a time, then signoff/pending |
 
 `make plots` remakes the tuning curves (doc/tuning_curves.png). `make full_loop` runs the whole 1.5 us transistor loop at tt (about six CPU-hours at the whole deck's present rate, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
@@ -108,7 +108,7 @@ pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band s
 Jitter estimate
 ---------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function from 20 small charge kicks in one transient, the noise of the ring's nodes, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs, shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt (doc/failures/model-jitter-estimate.rst has the method).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function from 20 small charge kicks in one transient, the noise of the ring's nodes, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs, shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt from CI, and doc/lock_transient.png is the settling run of CI at tt (doc/failures/model-jitter-estimate.rst has the method).
 
 Repository
 ----------
