@@ -85,3 +85,8 @@ printed the same figures as the clean-clone run.
 
 The loaded machine hides most of the gain in these runs. In the scratch run at tt the three probes of the
 search's second round took 90 seconds each against about 33 seconds in the clean-clone run.
+
+Result
+------
+
+The clean-clone run of 2026-12-21 at commit 2464a0c finished in 4207 s (70 minutes). Its spec check took 3458 s, with the three loop corners running side by side late in it (29.5 to 32.1 minutes each), and its faults check 729 s, with the model bench's corners of the filter-resistor fault running side by side. It ended in SIGNOFF OPEN, every failure on the pending list, and both faults caught.
