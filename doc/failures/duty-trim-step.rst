@@ -27,6 +27,6 @@ The trim deck (benches/duty_trim.sp) holds both buffers with their lane loads on
      - 0.380
      - trim_tt_wide
 
-The drawn unit of 0.55 um gives 0.183 degree a code, so the 31 codes span about 5.7 degrees against the 16 wanted. The step grows less than the unit width, because the gates add to a node whose own capacitance is fixed. Both runs are in build/duty2/ of the duty2 worktree and take their netlist from run d9, whose cell differs from the final one only in the integrator's degeneration and capacitor and in the width of the tap resistors. The 1.55 um run is a scratch netlist with the unit's width changed and its junction areas left as drawn.
+The drawn unit of 0.55 um gives 0.183 degree a code, so the 31 codes span about 5.7 degrees against the 16 wanted. The step grows less than the unit width, because the gates add to a node whose own capacitance is fixed. Both runs are scratch runs in build/duty2/ and take their netlist from run d9, whose cell differs from the final one only in the integrator's degeneration and capacitor and in the width of the tap resistors. The 1.55 um run is a scratch netlist with the unit's width changed and its junction areas left as drawn.
 
 The unit has not been resized. Every duty run so far has the buffer at code 16, where a wider unit adds about 16 units of load to p2 and n2, so the duty testbench must be repeated at every corner with the new unit. By extrapolation a unit near 2.3 um would reach 0.5 degree a code, and this has not been run.
