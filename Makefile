@@ -36,9 +36,14 @@ signoff: setup
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the typical closed loop with its plot and results table
+# The typical closed loop with its plot and results table. signoff sim prints nothing until the bench
+# ends, so the bench's own log is followed while it runs.
+LOOP_LOG := build/loop_tt/spec/loop/tt/command.log
 loop: setup
-	@status=0; signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop_tt || status=$$?; \
+	@rm -rf build/loop_tt; signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop_tt & run=$$!; \
+	  until [ -f $(LOOP_LOG) ] || ! kill -0 $$run 2>/dev/null; do sleep 1; done; \
+	  if [ -f $(LOOP_LOG) ]; then tail -n +1 --pid=$$run -F $(LOOP_LOG) 2>/dev/null; fi; \
+	  status=0; wait $$run || status=$$?; \
 	  cp build/loop_tt/spec/loop/tt/lock_transient.png doc/lock_transient.png && \
 	  cat build/loop_tt/spec/table.md; exit $$status
 
