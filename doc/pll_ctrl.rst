@@ -31,8 +31,8 @@ Ports
      - ring band code
    * - qtrim
      - out
-     - 5
-     - delay trim of the Q out_buffer
+     - 6
+     - delay trim of the Q out_buffer, mid code 32
    * - ring_en, mode_en, cp_en, preset, qd_swap
      - out
      - 1
@@ -55,23 +55,70 @@ dc_shift drives both out_buffers. 2'b00 puts the duty comparator's threshold at 
 Start-up
 --------
 
-A start runs after every reset release and after every write of ctrl.start. All steps sit inside one retry loop. A step that fails turns the ring off (ring_en low, pump off, preset high, mode divider off), waits the settle time of 204 cycles (2.6 us), starts the ring again at band 32 and counts a retry. A failure with three retries already counted sets fault, and the status register keeps the step that failed. The step of the last failure stays in the status register after a successful retry as well.
+A start runs after every reset release and after every write of ctrl.start. All steps sit inside one retry loop. A step that fails turns the ring off (ring_en low, pump off, preset high, mode divider off), holds it off for 4 cycles (STOP_CYCLES, enough for the kick to hold it still), starts it again at band 32 and counts a retry. A retry waits neither for the bias nor for the band to settle. A failure with three retries already counted sets fault, and the status register keeps the step that failed. The step of the last failure stays in the status register after a successful retry as well.
 
+0. Bias. The first start after reset waits until 90 us have passed since reset release, so that the bias filters have charged. A start written through ctrl during that time waits for the rest of it.
 1. Mode check. ring_en and mode_en rise together and fb and mode are counted over the short window (window register, 64 cycles after reset). There is no settle wait, because both counts come from the same ring. The counts must agree within one count, and fb must lie between 7/8 and 9/2 counts a cycle, which covers the ring's range at every corner.
 2. Band search. With cp_en low and preset high, band[5:0] is searched bit by bit from the top over 512-cycle windows (target 1024 counts, 0.1% a count). A bit is dropped when its count is above the target. Band 0 is counted as well when every trial was too fast. The band whose count lies nearest the target is kept, which is the nearer of the last two bands.
 3. Calibration check. The search fails as a calibration fault when the kept band is 0 with a count above 1036, or 63 with a count below 1012. The margin of 12 counts (1.2%) is about half the smallest fine range.
 4. Lock. preset falls and cp_en rises. Up to four 1024-cycle windows are counted, and lock is declared on a window of exactly 2048 within one count.
-5. Quadrature trim. After 12 cycles (150 ns) for the duty correctors, qtrim is searched bit by bit with qd_swap low and then high, four cycles a trial (TRIM_CYCLES of three and the deciding edge), which the detector's two-pole average allows. Both codes are kept and their mean, rounded to the nearer code, is applied.
-6. Monitor. mode_en rises, fb and mode are counted over the short window, and both the mode rule of step 1 and fb within one count of twice the window must hold. The detector is read one code below and one code above each swap state's own code and must change its decision both times. Each duty comparator is read with dc_shift at 2'b01 and at 2'b10 and must give opposite decisions. mode_en then falls, and ready rises when all five monitor bits are set.
+5. Quadrature trim. After the duty correctors have settled, qtrim[5:0] is searched bit by bit with qd_swap low and then high. Each trial holds its code for 17 cycles: the Q corrector's settling (13 cycles), then the detector's average, two synchroniser stages and the deciding edge. Both codes are kept and their mean, rounded to the nearer code, is applied.
+6. Monitor. mode_en rises, fb and mode are counted over the short window, and both the mode rule of step 1 and fb within one count of twice the window must hold. The detector is read one code below and one code above each swap state's own code and must change its decision both times. Each duty comparator is then read with dc_shift at 2'b01 and at 2'b10, with the mean code restored, and must give opposite decisions. Every trim change in the monitor is held for 19 cycles before the read that follows it. mode_en then falls, and ready rises when all five monitor bits are set.
 
 The trim step has no failure of its own. A search that ends against a stop leaves a code whose nudge cannot change the decision, so the monitor fails.
 
-Every count that follows a band change waits the settle time first (SETTLE_CYCLES, 204 cycles or 2.6 us). The filter of the ring's load bias sets the band-step time constant, which the ring bench measures as 426, 521 and 344 ns at tt, ss_hot and ff_cold (runs build/ringnoise/ring3_tt, ring3_ss_hot and ring3_ff_cold, schematic), so five of the slowest take 2.6 us. The count handshake adds about seven cycles before counting starts.
+Every count that follows a band change waits five band-step time constants first. The count handshake adds about seven cycles before counting starts.
+
+Self-test
+---------
+
+A write of ctrl with bit 4 set starts a self-test under the forced band and trim codes (band and qtrim registers), whatever the override bits. The self-test holds the ring off for 4 cycles, starts it with the mode divider on, runs the mode check and then the monitor's two counts, and ends with the ring running, the pump off and the preset on. It waits for neither the bias nor a band change, and it does not lock. The mode and frequency bits of the monitor register report the counts, and its quadrature and duty bits stay clear. A failed mode check or count is retried as in a start, so a ring that stays in common mode ends in fault with step 1 after three retries. ctrl bit 4 reads high from the write until the self-test ends, passed or faulted. With the window register at 8 cycles a passed self-test ends 538 ns after its write (logic testbench, case self_test_good_ring).
+
+Timers
+------
+
+Every wait is a parameter, converted to clk cycles rounded up. Each timer takes its width from the longest wait loaded into it, and elaboration stops with an error when a parameter does not fit a fixed field (window register, retry count, lock-window count, 14-bit counters) or its timer. Icarus and yosys with read_slang both honour these checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - cycles
+     - source
+   * - BIAS_SETTLE_NS
+     - 90000
+     - 7032
+     - bias bench ring_settle_us, worst corner 87.9 us at ss_hot (runs build/osc/bias_tt, bias_ss and bias_ff, schematic), rounded up
+   * - BAND_TAU_NS, waited five times
+     - 10000
+     - 3907
+     - band-step time constant. The ring's 1 Mohm, 8 pF replica filter gives about 8 us, and 10 us stands until the ring bench measures it
+   * - DUTY_SETTLE_NS
+     - 160
+     - 13
+     - duty bench settle_ns, worst sample 104.5 ns at ss_hot (runs build/duty2/final2_tt, final2_ss_hot and final2_ff_cold), with half again as margin
+   * - STOP_CYCLES
+     - 4
+     - 4
+     - ring held off on a retry or a self-test
+   * - TRIM_CYCLES
+     - 3
+     - 3
+     - detector average and synchroniser, after the corrector's wait
+   * - DECISION_CYCLES
+     - 5
+     - 5
+     - comparator clock, synchroniser and spare, after the corrector's wait
+   * - ACK_TIMEOUT
+     - 16
+     - 16
+     - count handshake time-out
 
 Lock watch
 ----------
 
-After ready, fb is counted in 1024-cycle windows without a break. A window more than one count away from 2048, or a count that times out, is loss of lock and clears ready and locked. The band then steps by one toward the error, waits the settle time and runs the lock step again, at most twice. After two steps without lock, or at band 0 or 63, band search runs again from the top with the pump off and the preset on, and a lock that fails after it counts as a failed lock step in the retry loop. Trim and monitor are not repeated after a relock. A write of ctrl.monitor while ready runs the monitor once more at the end of the current window.
+After ready, fb is counted in 1024-cycle windows without a break. A window more than one count away from 2048, or a count that times out, is loss of lock and clears ready and locked. The band then steps by one toward the error, waits the band-settle time and runs the lock step again, at most twice. After two steps without lock, or at band 0 or 63, band search runs again from the top with the pump off and the preset on, and a lock that fails after it counts as a failed lock step in the retry loop. Trim and monitor are not repeated after a relock. A write of ctrl.monitor while ready runs the monitor once more at the end of the current window.
 
 Counting
 --------
@@ -85,40 +132,10 @@ fb and mode each have a 14-bit counter clocked by its own divider output (pll_ct
 
 Start and stop cross with the same latency, so a count is exact within one count. The first, second and last phases each time out after 16 clk cycles. A divider that stops, which the main divider can do in common mode, therefore ends in a failed count rather than a hang, and a failed count fails its step. The counter value is read while its own clock cannot change it, and the flow must treat that path as a false path.
 
-Timing at 78.125 MHz
---------------------
+Start-up time
+-------------
 
-The times below come from a scratch trace of the testbench's normal start at each corner (model, build/timing, with the four-cycle trim trial), counted from reset release. They are the same at tt and ff_cold, and the band search at ss_hot takes one cycle more.
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - clk cycles
-     - time
-   * - ring off and restart
-     - 206
-     - 2.64 us
-   * - mode check, 64-cycle window
-     - 73
-     - 0.93 us
-   * - band search, 6 windows of 512 cycles
-     - 4358
-     - 55.8 us
-   * - lock, first window
-     - 1238
-     - 15.8 us
-   * - quadrature trim
-     - 53
-     - 0.68 us
-   * - monitor, 64-cycle window
-     - 111
-     - 1.42 us
-   * - start-up to ready
-     - 6040
-     - 77.3 us
-
-A search that ends on band 0 costs one more wait and window (726 cycles), each further lock window 13.3 us, and each retry a whole start-up again. With the window register at 8 cycles the mode check and the monitor each take 56 cycles fewer.
+A start takes 90 us of bias wait, a band search of six or seven trials of 50 us wait and 6.6 us count each, a band-settle wait and at least one lock window before trim and monitor. In the logic testbench every normal start reaches ready 499.4 to 499.5 us after reset release at all three corners, and a search that ends on band 0 at 556.1 us (run build/logicwork/l2, see Verification). A search that ends on band 0 costs one more wait and window, each further lock window 13.3 us, and each retry a whole start-up without the bias wait.
 
 Registers
 ---------
@@ -134,16 +151,16 @@ Writes take effect at the clk edge with reg_we high. reg_rdata is registered and
      - reset
    * - 0
      - ctrl
-     - [0] start (set on write, cleared when taken), [1] band override, [2] trim override, [3] monitor start (cleared when taken)
+     - [0] start (set on write, cleared when taken), [1] band override, [2] trim override, [3] monitor start (cleared when taken), [4] self-test start (reads high until the self-test ends)
      - 0x01
    * - 1
      - band
-     - [5:0] band code. Reads the band output. A write sets the forced code, which drives band at once under band override.
+     - [5:0] band code. Reads the band output. A write sets the forced code, which drives band at once under band override or during a self-test.
      - 32
    * - 2
      - qtrim
-     - [4:0] trim code. Reads the qtrim output. A write sets the forced code, which drives qtrim at once under trim override.
-     - 16
+     - [5:0] trim code. Reads the qtrim output. A write sets the forced code, which drives qtrim at once under trim override or during a self-test.
+     - 32
    * - 3
      - window
      - [7:0] short window of the mode check and the monitor, in clk cycles
@@ -188,7 +205,11 @@ Under band override the search is skipped and the forced band is used from the m
 Verification
 ------------
 
-The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs the RTL in Icarus through cocotb against a model of the analog part (tb/pll_model.py). The ring follows the loop bench's fit of each corner's lock band, f = funit (36 + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid, from make test on a clean clone (2026-12-20, the same figures as scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold). Its band current settles as a first-order lag of the ring bench's band-step time constant. The model's base of 36 units is that of ring_dac in cells/ring.sp. The closed loop is the phase-domain step response of solidquad.loop_model with that corner's Kvco, pump charge slope and filter, and a lock point outside 1.0 to 1.8 V rails vctrl. In common mode the ring runs at 0.48 of its frequency, the mode divider counts it, and the main divider stops or self-oscillates. The detector decides on the quadrature error plus its offset, with the error's sign inverted by the swap, and the duty comparators compare a duty cycle with the threshold that dc_shift sets. The detector decides one clk cycle after a code change, since its average settles within a cycle, and the duty comparators two. The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step.
+The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs the RTL in Icarus through cocotb against a model of the analog part (tb/pll_model.py). The model takes every fit from tb/analog_fits.toml, which names the run of each figure. The ring follows the loop bench's fit of each corner's lock band, f = funit (base + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid. The base is set so that the step from band 0 to band 1, the largest, equals the ring bench's band_step_pct, and funit is scaled so that the lock band keeps the fit's frequency. Its band current settles as a first-order lag of the ring bench's band-step time constant. The closed loop is the phase-domain step response of solidquad.loop_model with that corner's Kvco, pump charge slope and filter, and a lock point outside 1.0 to 1.8 V rails vctrl. The ring stays still until the corner's bias settling time (bias bench, ring_settle_us) has passed, except in the self-test cases, which start from a settled bias as the selftest bench does. In common mode the ring runs at 0.48 of its frequency, the mode divider counts it, and the main divider stops or self-oscillates. The detector decides on the quadrature error plus its offset, with the error's sign inverted by the swap, and the duty comparators compare a duty cycle with the threshold that dc_shift sets. The detector decides one clk cycle after a code change, since its average settles within a cycle, and the duty comparators two. Until the corner's corrector settling time has passed after a qtrim change, the detector's and the Q duty comparator's answers are inverted, so a decision read too early misleads the search or the monitor.
+
+The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step. During a wait of more than 64 cycles with no count running, the testbench steps the model without driving fb and mode edges, and it ends such a stretch at any change of a control output, the sequencer state, the reset or a register write. This keeps a bench run near 4 CPU-minutes, although a start now takes about 40,000 clk cycles.
+
+tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signoff_values.csv, a copy of the values file of the sign-off run (build/signoff/solidquad/spec/values.csv, columns row, where, value, unit and netlist). The present copy is typed from the recorded figures of the clean-clone CI run at 2464a0c (README, section Results, and the README's text for Kvco, Icp, band step and band-step time constant). Kvco, Icp, the band step and the band-step time constant are bench figures without a row in the configuration, and the copy carries them under the rows kvco_lock, icp, band_step and band_settle. Until the configuration has those rows, a copy taken from a new sign-off run lacks them and the test fails. The ring fit, the loop filter, the trim step, the corrector settling and the bias settling have no figure in the sign-off run, and the table names the bench run of each.
 
 .. list-table::
    :header-rows: 1
@@ -197,10 +218,10 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
      - what it checks
      - design review
    * - normal_start_tt, normal_start_ss_hot, normal_start_ff_cold
-     - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error below one trim step, status, monitor bits, at least five of the slowest band-step time constants between a band change and its count
-     - D1
+     - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error of at most one trim step, status, monitor bits, at least five of the slowest band-step time constants (and at least five of 10 us) between a band change and its count, the first ring_en at least the slowest bias settling after reset, and every trim code held for at least 12 cycles before the next change or duty read
+     - D1, V2, Q2
    * - selftest_window
-     - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising (218 ns)
+     - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising
      - P3
    * - between_bands_lower, between_bands_upper
      - target 0.35 and 0.65 of a band step above band 24, where the nearer band must be kept
@@ -212,11 +233,11 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
      - target out of reach below band 0 and above band 63, fault with step 3
      - R3
    * - common_mode_recovers
-     - first start in common mode with fb stopped, one retry, then lock
-     - R2, D2
+     - first start in common mode with fb stopped, one retry with the ring held off for 4 to 8 cycles, then lock
+     - R2, D2, V2
    * - common_mode_stays
-     - every start in common mode with the main divider self-oscillating, fault with step 1 after three retries
-     - R2
+     - every start in common mode with the main divider self-oscillating, fault with step 1 after three short retries
+     - R2, V2
    * - fb_stopped, mode_stopped, still_ring
      - a dead main divider, a dead mode divider and a ring that never starts, each a fault with step 1
      - D2
@@ -227,7 +248,7 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
      - the ring moved 3% and 10% fast after ready: ready falls, then one or two band steps relock it, or band search runs again
      - R3
    * - detector_offset
-     - a detector offset of four trim steps, where a nudge about the mean code would change no decision
+     - a detector offset of eleven trim steps, where a nudge about the mean code would change no decision
      - D3
    * - duty_error
      - Q duty cycle of 52%, fault with step 5 and the duty Q monitor bit clear
@@ -238,8 +259,14 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
    * - registers, band_override, trim_override, monitor_restart
      - reads and writes of every register, restart through ctrl, forced band and trim, a forced trim code that fails the monitor, a monitor run on request
      -
+   * - self_test_good_ring
+     - self-test under the forced band and trim with an 8-cycle window: no bias wait, no pump, no preset release, the forced codes throughout, mode and frequency bits set, no retry, over within 1 us
+     - V3
+   * - self_test_common_mode_recovers, self_test_common_mode_fault
+     - the self-test of a ring in common mode at its first start, or at every start: one retry and a pass, or three short retries and a fault with step 1 within 3 us
+     - V3, R2
 
-The testbench prints failures and names every failed case. A case missing from cocotb's results counts as failed. The reset test (tb/reset_tb.sv, run by tb/reset.py as bench reset) holds clk, fb and mode low, high or toggling and every other input at 0 or at all ones, in all 1728 combinations. It drives rst_n unknown, then low, then high, and counts the output bits that are unknown or floating at the end of reset and 290 ns after its release. The planted fault faults/retry_counter.patch makes the retry counter never expire.
+The testbench prints failures and names every failed case. A case missing from cocotb's results counts as failed. The reset test (tb/reset_tb.sv, run by tb/reset.py as bench reset) holds clk, fb and mode low, high or toggling and every other input at 0 or at all ones, in all 1728 combinations. It drives rst_n unknown, then low, then high, and counts the output bits that are unknown or floating at the end of reset and 290 ns after its release. tests/test_rtl_elaboration.py shows that Icarus and yosys stop on a parameter one past its field and that the wait timer grows with BAND_TAU_NS. The planted fault faults/retry_counter.patch makes the retry counter never expire.
 
 .. list-table::
    :header-rows: 1
@@ -248,11 +275,8 @@ The testbench prints failures and names every failed case. A case missing from c
      - value
      - source and run
    * - logic.failures
-     - 0 of 30 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/codemend/logic_final``, 2.3 CPU-minutes
+     - 0 of 33 cases
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/logicwork/l2``, 4.2 CPU-minutes
    * - reset.unknown_outputs
      - 0
-     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt -j 1 --out build/codemend/reset``
-   * - logic.failures with faults/retry_counter.patch
-     - 9, every case that expects a fault
-     - model, tb/run.py on a patched copy in build/codemend/fault/copy, 3.4 CPU-minutes
+     - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt -j 1 --out build/logicwork/reset1``

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl_trim #(
-  // The detector settles within one cycle of a code change and decides at the next edge, and the
-  // decision crosses two synchroniser stages, so a trial is four cycles with no spare.
-  parameter int DECISION_CYCLES = 3
+  // cycles from a code change to the deciding edge: the Q corrector's settling, then one cycle for
+  // the detector and two synchroniser stages
+  parameter int DECISION_CYCLES = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,24 +11,28 @@ module pll_ctrl_trim #(
   input  logic       abort,
   input  logic       qd_sync,
   input  logic       load,
-  input  logic [4:0] load_code,
+  input  logic [5:0] load_code,
   input  logic       force_code,
-  input  logic [4:0] forced_code,
+  input  logic [5:0] forced_code,
   output logic       busy,
   output logic       done,
-  output logic [4:0] code,
+  output logic [5:0] code,
   output logic       swap,
-  output logic [4:0] trim_low,
-  output logic [4:0] trim_high,
-  output logic [4:0] trim_mean
+  output logic [5:0] trim_low,
+  output logic [5:0] trim_high,
+  output logic [5:0] trim_mean
 );
 
   localparam int TIMER_BITS = $clog2(DECISION_CYCLES + 1);
 
+  if (DECISION_CYCLES < 1 || DECISION_CYCLES >= 2 ** TIMER_BITS) begin : trial_check
+    $error("pll_ctrl_trim: DECISION_CYCLES does not fit the trial timer");
+  end
+
   logic [TIMER_BITS-1:0] timer;
   logic [2:0]            bit_index;
   logic                  decision;
-  logic [5:0]            trim_sum;
+  logic [6:0]            trim_sum;
 
   // the logic undoes the detector's inversion in the swapped state
   assign decision = qd_sync ^ swap;
@@ -37,17 +41,17 @@ module pll_ctrl_trim #(
   assign done = busy && timer == '0 && bit_index == 3'd0 && swap;
 
   assign trim_sum  = {1'b0, trim_low} + {1'b0, trim_high};
-  assign trim_mean = 5'((trim_sum + 6'd1) >> 1);
+  assign trim_mean = 6'((trim_sum + 7'd1) >> 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
-      code      <= 5'd16;
+      code      <= 6'd32;
       swap      <= 1'b0;
       timer     <= '0;
       bit_index <= 3'd0;
-      trim_low  <= 5'd16;
-      trim_high <= 5'd16;
+      trim_low  <= 6'd32;
+      trim_high <= 6'd32;
     end else begin
       if (abort) begin
         busy <= 1'b0;
@@ -55,8 +59,8 @@ module pll_ctrl_trim #(
       end else if (start) begin
         busy      <= 1'b1;
         swap      <= 1'b0;
-        code      <= 5'b10000;
-        bit_index <= 3'd4;
+        code      <= 6'b100000;
+        bit_index <= 3'd5;
         timer     <= TIMER_BITS'(DECISION_CYCLES);
       end else if (busy) begin
         if (timer != '0) begin
@@ -70,13 +74,13 @@ module pll_ctrl_trim #(
             bit_index <= bit_index - 1'b1;
           end else begin
             if (!swap)
-              trim_low <= decision ? {code[4:1], 1'b0} : code;
+              trim_low <= decision ? {code[5:1], 1'b0} : code;
             else
-              trim_high <= decision ? {code[4:1], 1'b0} : code;
+              trim_high <= decision ? {code[5:1], 1'b0} : code;
             if (!swap) begin
               swap      <= 1'b1;
-              code      <= 5'b10000;
-              bit_index <= 3'd4;
+              code      <= 6'b100000;
+              bit_index <= 3'd5;
             end else begin
               swap <= 1'b0;
               busy <= 1'b0;
@@ -100,25 +104,29 @@ module pll_ctrl_trim #(
 endmodule
 
 module pll_ctrl #(
-  // wait five band-step time constants after a band change before counting.
-  // the vload filter sets it, and the ring bench measures 344 to 521 ns
-  // over the corners, so 5 x 521 ns is 2.6 us, 204 cycles of 12.8 ns.
-  parameter int SETTLE_CYCLES    = 204,
-  parameter int SEARCH_WINDOW    = 512,
-  parameter int LOCK_WINDOW      = 1024,
-  parameter int LOCK_WINDOWS     = 4,
-  parameter int ACK_TIMEOUT      = 16,
+  parameter int CLK_PERIOD_PS   = 12800,
+  // ring_settle_us of the bias bench at its worst corner, 87.9 us at ss_hot, rounded up
+  parameter int BIAS_SETTLE_NS  = 90000,
+  // worst band-step time constant, waited five times over after a band change. 10 us stands
+  // until the ring bench measures the 1 Mohm, 8 pF replica filter (about 8 us).
+  parameter int BAND_TAU_NS     = 10000,
+  // settle_ns of the duty bench at its worst corner, 104.5 ns at ss_hot, with half again as margin
+  parameter int DUTY_SETTLE_NS  = 160,
+  // ring held off on a retry, long enough for the kick to hold it still
+  parameter int STOP_CYCLES     = 4,
+  parameter int SEARCH_WINDOW   = 512,
+  parameter int LOCK_WINDOW     = 1024,
+  parameter int LOCK_WINDOWS    = 4,
+  parameter int ACK_TIMEOUT     = 16,
   // the target counts as out of reach at a band end beyond 1.2%, about half
   // the smallest fine range
-  parameter int END_MARGIN       = 12,
-  // duty correctors settle within 150 ns
-  parameter int DUTY_SETTLE      = 12,
+  parameter int END_MARGIN      = 12,
   // monitor reads: comparator clock, input synchroniser and spares
-  parameter int DECISION_CYCLES  = 5,
-  // cycles a quadrature trim trial waits for the detector
-  parameter int TRIM_CYCLES      = 3,
-  parameter int MAX_RETRIES      = 3,
-  parameter int DEFAULT_WINDOW   = 64
+  parameter int DECISION_CYCLES = 5,
+  // cycles a quadrature trim trial waits for the detector once the corrector has settled
+  parameter int TRIM_CYCLES     = 3,
+  parameter int MAX_RETRIES     = 3,
+  parameter int DEFAULT_WINDOW  = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -128,7 +136,7 @@ module pll_ctrl #(
   input  logic       dc_i,
   input  logic       dc_q,
   output logic [5:0] band,
-  output logic [4:0] qtrim,
+  output logic [5:0] qtrim,
   output logic       ring_en,
   output logic       mode_en,
   output logic       cp_en,
@@ -144,12 +152,57 @@ module pll_ctrl #(
   output logic [7:0] reg_rdata
 );
 
-  localparam int COUNT_BITS = 14;
-  localparam int TIMER_BITS = 11;
+  // waits in clk cycles, rounded up
+  function automatic int cycles_of(input longint ns);
+    return int'((ns * 1000 + CLK_PERIOD_PS - 1) / CLK_PERIOD_PS);
+  endfunction
+
+  function automatic int larger(input int a, input int b);
+    return (a > b) ? a : b;
+  endfunction
+
+  localparam int BIAS_CYCLES    = cycles_of(longint'(BIAS_SETTLE_NS));
+  localparam int SETTLE_CYCLES  = cycles_of(5 * longint'(BAND_TAU_NS));
+  localparam int DUTY_CYCLES    = cycles_of(longint'(DUTY_SETTLE_NS));
+  localparam int MONITOR_CYCLES = DUTY_CYCLES + DECISION_CYCLES;
+  localparam int LONGEST_WAIT   = larger(larger(SETTLE_CYCLES, MONITOR_CYCLES), STOP_CYCLES);
+  localparam int LONGEST_WINDOW = larger(larger(LOCK_WINDOW, SEARCH_WINDOW), larger(255, ACK_TIMEOUT));
+
+  localparam int COUNT_BITS  = 14;
+  localparam int TIMER_BITS  = $clog2(LONGEST_WAIT + 1);
+  localparam int BIAS_BITS   = $clog2(BIAS_CYCLES + 1);
+  localparam int WINDOW_BITS = $clog2(LONGEST_WINDOW + 1);
+
   localparam logic [COUNT_BITS-1:0] SEARCH_TARGET = COUNT_BITS'(2 * SEARCH_WINDOW);
   localparam logic [COUNT_BITS-1:0] LOCK_TARGET   = COUNT_BITS'(2 * LOCK_WINDOW);
   localparam logic [COUNT_BITS-1:0] SEARCH_HIGH   = COUNT_BITS'(2 * SEARCH_WINDOW + END_MARGIN);
   localparam logic [COUNT_BITS-1:0] SEARCH_LOW    = COUNT_BITS'(2 * SEARCH_WINDOW - END_MARGIN);
+
+  // elaboration checks
+  // The register fields and the count have fixed widths, and every timer is checked against its
+  // longest load, because a cast that drops the top bits silently shortens a wait.
+  if (DEFAULT_WINDOW < 1 || DEFAULT_WINDOW > 255) begin : window_check
+    $error("pll_ctrl: DEFAULT_WINDOW does not fit the 8-bit window register");
+  end
+  if (MAX_RETRIES < 1 || MAX_RETRIES > 3) begin : retry_check
+    $error("pll_ctrl: MAX_RETRIES does not fit the 2-bit retry count");
+  end
+  if (LOCK_WINDOWS < 1 || LOCK_WINDOWS > 7) begin : lock_check
+    $error("pll_ctrl: LOCK_WINDOWS does not fit the 3-bit window count");
+  end
+  if (2 * LOCK_WINDOW + 2 >= 2 ** COUNT_BITS || 2 * SEARCH_WINDOW + END_MARGIN >= 2 ** COUNT_BITS ||
+      END_MARGIN >= 2 * SEARCH_WINDOW) begin : count_check
+    $error("pll_ctrl: a window's count does not fit the 14-bit counters");
+  end
+  if (STOP_CYCLES < 1 || SETTLE_CYCLES < 1 || LONGEST_WAIT >= 2 ** TIMER_BITS) begin : wait_check
+    $error("pll_ctrl: a wait does not fit the wait timer");
+  end
+  if (BIAS_CYCLES < 1 || BIAS_CYCLES >= 2 ** BIAS_BITS) begin : bias_check
+    $error("pll_ctrl: the bias wait does not fit its timer");
+  end
+  if (LONGEST_WINDOW >= 2 ** WINDOW_BITS || SEARCH_WINDOW < 1) begin : window_timer_check
+    $error("pll_ctrl: a window does not fit the count timer");
+  end
 
   // failing step codes
   localparam logic [2:0] STEP_NONE     = 3'd0;
@@ -180,6 +233,8 @@ module pll_ctrl #(
   localparam logic [4:0] ST_RELOCK       = 5'd17;
   localparam logic [4:0] ST_FAIL         = 5'd18;
   localparam logic [4:0] ST_HALT         = 5'd19;
+  localparam logic [4:0] ST_TEST_COUNT   = 5'd20;
+  localparam logic [4:0] ST_TESTED       = 5'd21;
 
   // count engine states
   localparam logic [2:0] CE_IDLE  = 3'd0;
@@ -211,9 +266,9 @@ module pll_ctrl #(
   );
 
   // registers
-  logic       start_pending, monitor_pending, band_override, trim_override;
+  logic       start_pending, monitor_pending, test_pending, band_override, trim_override;
   logic [5:0] band_reg;
-  logic [4:0] qtrim_reg;
+  logic [5:0] qtrim_reg;
   logic [7:0] window;
   logic [2:0] fail_step;
   logic [1:0] retries;
@@ -222,6 +277,8 @@ module pll_ctrl #(
   // sequencer
   logic [4:0]            state;
   logic [TIMER_BITS-1:0] wait_count;
+  logic [BIAS_BITS-1:0]  bias_wait;
+  logic                  testing;
   logic [2:0]            bit_index;
   logic                  zero_trial;
   logic [5:0]            best_band;
@@ -232,37 +289,40 @@ module pll_ctrl #(
   logic [1:0]            nudge;
   logic [3:0]            nudge_decisions;
   logic                  duty_i_up, duty_q_up;
+  logic                  restart;
 
   // count engine interface
-  logic                  count_go, count_with_mode, count_abort;
-  logic [TIMER_BITS-1:0] count_window;
-  logic                  count_done, count_ok;
-  logic [COUNT_BITS-1:0] fb_count, mode_count;
+  logic                   count_go, count_with_mode, count_abort;
+  logic [WINDOW_BITS-1:0] count_window;
+  logic                   count_done, count_ok;
+  logic [COUNT_BITS-1:0]  fb_count, mode_count;
 
-  logic [2:0]            engine;
-  logic [TIMER_BITS-1:0] engine_timer;
-  logic                  engine_mode, fb_seen, mode_seen;
+  logic [2:0]             engine;
+  logic [WINDOW_BITS-1:0] engine_timer;
+  logic                   engine_mode, fb_seen, mode_seen;
 
   // helpers
-  logic [COUNT_BITS-1:0] fb_mode_difference, lock_distance, search_distance;
-  logic                  fb_in_range, decision, fb_acks_low, mode_acks_low;
-  logic [TIMER_BITS-1:0] short_window;
-  logic [COUNT_BITS-1:0] short_target;
+  logic [COUNT_BITS-1:0]  fb_mode_difference, lock_distance, search_distance;
+  logic                   fb_in_range, decision, fb_acks_low, mode_acks_low;
+  logic                   counts_agree, count_on_target;
+  logic [WINDOW_BITS-1:0] short_window;
+  logic [COUNT_BITS-1:0]  short_target;
 
   // quadrature trim search
   // qtrim shows the search's code from the start of a search until the sequencer sets it again,
   // and qd_swap shows the search's swap state while the search runs.
   logic       trim_start, trim_load, trim_force, trim_busy, trim_done, trim_swap, trim_owner;
-  logic [4:0] trim_code, trim_low, trim_high, trim_mean, qtrim_set;
+  logic [5:0] trim_code, trim_low, trim_high, trim_mean, qtrim_set;
   logic       qd_swap_set;
 
-  assign trim_start = !start_pending && state == ST_TRIM_START && wait_count == '0 && !trim_override;
-  assign trim_load  = !start_pending && state == ST_TRIM_START && wait_count == '0 && trim_override;
+  assign restart    = start_pending || test_pending;
+  assign trim_start = !restart && state == ST_TRIM_START && wait_count == '0 && !trim_override;
+  assign trim_load  = !restart && state == ST_TRIM_START && wait_count == '0 && trim_override;
   assign trim_force = reg_we && reg_addr == 3'd2 && trim_override;
 
-  pll_ctrl_trim #(.DECISION_CYCLES(TRIM_CYCLES)) trim (
-    .clk(clk), .rst_n(rst_n), .start(trim_start), .abort(start_pending), .qd_sync(qd_sync),
-    .load(trim_load), .load_code(qtrim_reg), .force_code(trim_force), .forced_code(reg_wdata[4:0]),
+  pll_ctrl_trim #(.DECISION_CYCLES(DUTY_CYCLES + TRIM_CYCLES)) trim (
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .abort(restart), .qd_sync(qd_sync),
+    .load(trim_load), .load_code(qtrim_reg), .force_code(trim_force), .forced_code(reg_wdata[5:0]),
     .busy(trim_busy), .done(trim_done), .code(trim_code), .swap(trim_swap),
     .trim_low(trim_low), .trim_high(trim_high), .trim_mean(trim_mean)
   );
@@ -270,19 +330,19 @@ module pll_ctrl #(
   assign qtrim   = trim_owner ? trim_code : qtrim_set;
   assign qd_swap = trim_busy ? trim_swap : qd_swap_set;
 
-  assign short_window = TIMER_BITS'(window);
+  assign short_window = WINDOW_BITS'(window);
   assign short_target = COUNT_BITS'({window, 1'b0});
 
   function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] a, b);
     return (a > b) ? a - b : b - a;
   endfunction
 
-  function automatic logic [4:0] code_below(input logic [4:0] code);
-    return (code == 5'd0) ? 5'd0 : code - 1'b1;
+  function automatic logic [5:0] code_below(input logic [5:0] code);
+    return (code == 6'd0) ? 6'd0 : code - 1'b1;
   endfunction
 
-  function automatic logic [4:0] code_above(input logic [4:0] code);
-    return (code == 5'd31) ? 5'd31 : code + 1'b1;
+  function automatic logic [5:0] code_above(input logic [5:0] code);
+    return (code == 6'd63) ? 6'd63 : code + 1'b1;
   endfunction
 
   assign fb_mode_difference = distance(fb_count, mode_count);
@@ -293,13 +353,17 @@ module pll_ctrl #(
   assign fb_in_range = ({fb_count, 3'b000} >= 17'(window) * 17'd7) &&
                        ({2'b00, fb_count, 1'b0} <= 17'(window) * 17'd9);
 
+  // the mode and frequency rules of the mode check and the monitor
+  assign counts_agree    = count_ok && fb_mode_difference <= 1 && fb_in_range;
+  assign count_on_target = count_ok && distance(fb_count, short_target) <= 1;
+
   // the logic undoes the detector's inversion in the swapped state
   assign decision = qd_sync ^ qd_swap;
 
   assign fb_acks_low   = !fb_clear_ack && !fb_run_ack;
   assign mode_acks_low = !mode_clear_ack && !mode_run_ack;
 
-  assign count_abort = start_pending;
+  assign count_abort = restart;
 
   // count engine actions
   task automatic end_count(input logic ok);
@@ -343,7 +407,7 @@ module pll_ctrl #(
           CE_IDLE: if (count_go) begin
             engine       <= CE_PREP;
             engine_mode  <= count_with_mode;
-            engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+            engine_timer <= WINDOW_BITS'(ACK_TIMEOUT);
           end
 
           // the previous handshake must have ended in both domains
@@ -351,7 +415,7 @@ module pll_ctrl #(
             if (fb_acks_low && (!engine_mode || mode_acks_low)) begin
               engine       <= CE_CLEAR;
               count_clear  <= 1'b1;
-              engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+              engine_timer <= WINDOW_BITS'(ACK_TIMEOUT);
             end else begin
               await_acknowledge();
             end
@@ -373,10 +437,10 @@ module pll_ctrl #(
           CE_RUN: begin
             fb_seen   <= fb_seen | fb_run_ack;
             mode_seen <= mode_seen | mode_run_ack;
-            if (engine_timer <= TIMER_BITS'(1)) begin
+            if (engine_timer <= WINDOW_BITS'(1)) begin
               engine       <= CE_STOP;
               count_run    <= 1'b0;
-              engine_timer <= TIMER_BITS'(ACK_TIMEOUT);
+              engine_timer <= WINDOW_BITS'(ACK_TIMEOUT);
             end else begin
               engine_timer <= engine_timer - 1'b1;
             end
@@ -402,7 +466,7 @@ module pll_ctrl #(
   end
 
   // sequencer actions
-  task automatic start_count(input logic with_mode, input logic [TIMER_BITS-1:0] length);
+  task automatic start_count(input logic with_mode, input logic [WINDOW_BITS-1:0] length);
     count_go        <= 1'b1;
     count_with_mode <= with_mode;
     count_window    <= length;
@@ -411,6 +475,12 @@ module pll_ctrl #(
   task automatic settle_then(input logic [4:0] next);
     state      <= next;
     wait_count <= TIMER_BITS'(SETTLE_CYCLES);
+  endtask
+
+  // the ring is held off for a few cycles only, with no band-settle wait
+  task automatic stop_then_start;
+    state      <= ST_OFF;
+    wait_count <= TIMER_BITS'(STOP_CYCLES);
   endtask
 
   task automatic stop_ring;
@@ -433,19 +503,22 @@ module pll_ctrl #(
       state           <= ST_IDLE;
       start_pending   <= 1'b1;
       monitor_pending <= 1'b0;
+      test_pending    <= 1'b0;
+      testing         <= 1'b0;
       band_override   <= 1'b0;
       trim_override   <= 1'b0;
       band_reg        <= 6'd32;
-      qtrim_reg       <= 5'd16;
+      qtrim_reg       <= 6'd32;
       window          <= 8'(DEFAULT_WINDOW);
       fail_step       <= STEP_NONE;
       retries         <= 2'd0;
       monitor_bits    <= 5'd0;
       band            <= 6'd32;
-      qtrim_set       <= 5'd16;
+      qtrim_set       <= 6'd32;
       trim_owner      <= 1'b0;
       fault           <= 1'b0;
       wait_count      <= '0;
+      bias_wait       <= BIAS_BITS'(BIAS_CYCLES);
       bit_index       <= 3'd0;
       zero_trial      <= 1'b0;
       best_band       <= 6'd0;
@@ -468,23 +541,32 @@ module pll_ctrl #(
       if (wait_count != '0)
         wait_count <= wait_count - 1'b1;
 
-      if (start_pending) begin
-        // start or restart from the top with the retries cleared
+      // the bias wait runs once from reset and holds back every start but the self-test
+      if (bias_wait != '0)
+        bias_wait <= bias_wait - 1'b1;
+
+      if (restart) begin
+        // start or self-test from the top with the retries cleared
         stop_ring();
-        band <= band_override ? band_reg : 6'd32;
-        settle_then(ST_OFF);
+        stop_then_start();
+        band            <= (band_override || test_pending) ? band_reg : 6'd32;
+        testing         <= test_pending;
+        trim_owner      <= 1'b0;
         start_pending   <= 1'b0;
+        test_pending    <= 1'b0;
         monitor_pending <= 1'b0;
         retries         <= 2'd0;
         fail_step       <= STEP_NONE;
         fault           <= 1'b0;
         monitor_bits    <= 5'd0;
+        if (test_pending)
+          qtrim_set <= qtrim_reg;
       end else begin
         case (state)
           ST_IDLE: ;
 
           // ring held off, then started with the mode divider on
-          ST_OFF: if (wait_count == '0) begin
+          ST_OFF: if (wait_count == '0 && (testing || bias_wait == '0)) begin
             state   <= ST_MODE;
             ring_en <= 1'b1;
             mode_en <= 1'b1;
@@ -493,17 +575,38 @@ module pll_ctrl #(
 
           // mode check, no settle wait: both counts come from the same ring
           ST_MODE: if (count_done) begin
-            if (count_ok && fb_mode_difference <= 1 && fb_in_range) begin
-              mode_en <= 1'b0;
-              if (band_override)
-                settle_then(ST_LOCK_START);
-              else
-                state <= ST_SEARCH_START;
+            if (counts_agree) begin
+              if (testing) begin
+                state <= ST_TEST_COUNT;
+                start_count(1'b1, short_window);
+              end else begin
+                mode_en <= 1'b0;
+                if (band_override)
+                  settle_then(ST_LOCK_START);
+                else
+                  state <= ST_SEARCH_START;
+              end
             end else begin
               state     <= ST_FAIL;
               fail_step <= STEP_MODE;
             end
           end
+
+          // self-test: the monitor's counts on the free-running ring, without lock
+          ST_TEST_COUNT: if (count_done) begin
+            monitor_bits[0] <= counts_agree;
+            monitor_bits[1] <= count_on_target;
+            mode_en         <= 1'b0;
+            if (counts_agree && count_on_target) begin
+              testing <= 1'b0;
+              state   <= ST_TESTED;
+            end else begin
+              state     <= ST_FAIL;
+              fail_step <= STEP_MONITOR;
+            end
+          end
+
+          ST_TESTED: ;
 
           // band search, binary from the top bit
           ST_SEARCH_START: begin
@@ -521,7 +624,7 @@ module pll_ctrl #(
 
           ST_SEARCH_WAIT: if (wait_count == '0) begin
             state <= ST_SEARCH_COUNT;
-            start_count(1'b0, TIMER_BITS'(SEARCH_WINDOW));
+            start_count(1'b0, WINDOW_BITS'(SEARCH_WINDOW));
           end
 
           ST_SEARCH_COUNT: if (count_done) begin
@@ -576,7 +679,7 @@ module pll_ctrl #(
             if (wait_count == '0) begin
               state      <= ST_LOCK_COUNT;
               lock_tries <= 3'(LOCK_WINDOWS);
-              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
+              start_count(1'b0, WINDOW_BITS'(LOCK_WINDOW));
             end
           end
 
@@ -588,14 +691,14 @@ module pll_ctrl #(
                 relock <= 1'b0;
                 ready  <= 1'b1;
                 state  <= ST_RUN;
-                start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
+                start_count(1'b0, WINDOW_BITS'(LOCK_WINDOW));
               end else begin
                 state      <= ST_TRIM_START;
-                wait_count <= TIMER_BITS'(DUTY_SETTLE);
+                wait_count <= TIMER_BITS'(DUTY_CYCLES);
               end
             end else if (lock_tries > 3'd1) begin
               lock_tries <= lock_tries - 1'b1;
-              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
+              start_count(1'b0, WINDOW_BITS'(LOCK_WINDOW));
             end else if (stepping) begin
               state    <= ST_RELOCK;
               too_fast <= fb_count > LOCK_TARGET;
@@ -631,21 +734,22 @@ module pll_ctrl #(
             start_count(1'b1, short_window);
           end
 
+          // every trim change below is followed by the corrector's settling before a read
           ST_MON_COUNT: if (count_done) begin
-            monitor_bits[0] <= count_ok && fb_mode_difference <= 1 && fb_in_range;
-            monitor_bits[1] <= count_ok && distance(fb_count, short_target) <= 1;
+            monitor_bits[0] <= counts_agree;
+            monitor_bits[1] <= count_on_target;
             state           <= ST_MON_QUAD;
             nudge           <= 2'd0;
             qd_swap_set     <= 1'b0;
             qtrim_set       <= code_below(trim_low);
             trim_owner      <= 1'b0;
-            wait_count      <= TIMER_BITS'(DECISION_CYCLES);
+            wait_count      <= TIMER_BITS'(MONITOR_CYCLES);
           end
 
           // one step below and above each swap state's own code
           ST_MON_QUAD: if (wait_count == '0) begin
             nudge_decisions[nudge] <= decision;
-            wait_count             <= TIMER_BITS'(DECISION_CYCLES);
+            wait_count             <= TIMER_BITS'(MONITOR_CYCLES);
             nudge                  <= nudge + 1'b1;
             case (nudge)
               2'd0: qtrim_set <= code_above(trim_low);
@@ -685,7 +789,7 @@ module pll_ctrl #(
             if (&monitor_bits) begin
               ready <= 1'b1;
               state <= ST_RUN;
-              start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
+              start_count(1'b0, WINDOW_BITS'(LOCK_WINDOW));
             end else begin
               state     <= ST_FAIL;
               fail_step <= STEP_MONITOR;
@@ -699,7 +803,7 @@ module pll_ctrl #(
                 monitor_pending <= 1'b0;
                 state           <= ST_MON_START;
               end else begin
-                start_count(1'b0, TIMER_BITS'(LOCK_WINDOW));
+                start_count(1'b0, WINDOW_BITS'(LOCK_WINDOW));
               end
             end else begin
               ready      <= 1'b0;
@@ -730,13 +834,14 @@ module pll_ctrl #(
           // retry from a stopped ring, or report the fault
           ST_FAIL: begin
             stop_ring();
-            band <= band_override ? band_reg : 6'd32;
+            band <= (band_override || testing) ? band_reg : 6'd32;
             if (retries == 2'(MAX_RETRIES)) begin
-              fault <= 1'b1;
-              state <= ST_HALT;
+              fault   <= 1'b1;
+              testing <= 1'b0;
+              state   <= ST_HALT;
             end else begin
               retries <= retries + 1'b1;
-              settle_then(ST_OFF);
+              stop_then_start();
             end
           end
 
@@ -752,16 +857,17 @@ module pll_ctrl #(
           3'd0: begin
             if (reg_wdata[0]) start_pending   <= 1'b1;
             if (reg_wdata[3]) monitor_pending <= 1'b1;
+            if (reg_wdata[4]) test_pending    <= 1'b1;
             band_override <= reg_wdata[1];
             trim_override <= reg_wdata[2];
           end
           3'd1: begin
             band_reg <= reg_wdata[5:0];
-            if (band_override) band <= reg_wdata[5:0];
+            if (band_override || testing) band <= reg_wdata[5:0];
           end
           3'd2: begin
-            qtrim_reg <= reg_wdata[4:0];
-            if (trim_override) qtrim_set <= reg_wdata[4:0];
+            qtrim_reg <= reg_wdata[5:0];
+            if (trim_override || testing) qtrim_set <= reg_wdata[5:0];
           end
           3'd3: window <= reg_wdata;
           default: ;
@@ -776,9 +882,10 @@ module pll_ctrl #(
       reg_rdata <= 8'd0;
     end else begin
       case (reg_addr)
-        3'd0:    reg_rdata <= {4'd0, monitor_pending, trim_override, band_override, start_pending};
+        3'd0:    reg_rdata <= {3'd0, testing | test_pending, monitor_pending, trim_override, band_override,
+                               start_pending};
         3'd1:    reg_rdata <= {2'd0, band};
-        3'd2:    reg_rdata <= {3'd0, qtrim};
+        3'd2:    reg_rdata <= {2'd0, qtrim};
         3'd3:    reg_rdata <= window;
         3'd4:    reg_rdata <= {retries, fail_step, fault, locked, ready};
         3'd5:    reg_rdata <= fb_count[7:0];

@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from solidquad import loop_model  # noqa: E402
 
+import analog_fits  # noqa: E402
+
 F_REF = 156.25e6
 F_CLK = F_REF / 2
 T_CLK = 1 / F_CLK
@@ -16,8 +18,8 @@ RATIO = 16
 F_TARGET = RATIO * F_REF
 VMID = 1.4
 VCTRL_LOW, VCTRL_HIGH = 1.0, 1.8
-DAC_BASE = 36
-TRIM_STEP_DEG = 0.5
+FIT_BASE = 36
+TRIM_MID = 32
 DUTY_SHIFT_PCT = 1.5
 LOOP_CYCLES = 1024
 # comparator latency in clk cycles, for the duty comparators and for the quadrature detector, whose
@@ -30,25 +32,42 @@ class Corner(NamedTuple):
     funit: float
     kt1: float
     kt2: float
+    base: float
     kvco: float
     icp: float
     r: float
     c1: float
     c2: float
     settle_s: float
+    trim_step_deg: float
+    corrector_s: float
+    bias_s: float
 
 
-# f = funit (36 + band) (1 + kt1 dv + kt2 dv^2), dv = vctrl - vmid, with the fit, Kvco, Icp and filter of the loop bench (make test on a clean clone, 2026-12-20, with the same
-# figures in scratch runs build/trio_tt, trio_ss_hot and trio2_ff_cold); band_settle_ns of the ring bench
-# (runs build/ringnoise/ring3_tt, ring3_ss_hot and ring3_ff_cold). all from the schematic with estimated wire.
-CORNERS = {
-    "tt": Corner(44408269.142, 0.0514547, -0.00202977, 153.602e6, 60.832e-6, 33983.0, 28.030e-12, 0.6654e-12,
-                 425.82e-9),
-    "ss_hot": Corner(30134213.994, 0.0337606, -0.00141721, 90.212e6, 142.262e-6, 38132.7, 30.839e-12,
-                     0.7313e-12, 520.76e-9),
-    "ff_cold": Corner(60848290.531, 0.0724984, 0.00754383, 215.603e6, 40.995e-6, 30303.3, 25.226e-12,
-                      0.6003e-12, 343.74e-9),
-}
+def fit_band(funit, kt1, kt2, base):
+    """Band nearest the target at vmid for a fit of base units."""
+    return int(np.argmin([abs(funit * (base + band) - F_TARGET) for band in range(64)]))
+
+
+def corners_from(fits):
+    """Model corners from the fits table.
+
+    The DAC base is set so that the largest band step, that of band 0 to 1, is the ring bench's, and
+    funit is scaled so that the fit's lock band keeps its frequency."""
+    corners = {}
+    for corner in analog_fits.CORNERS:
+        value = {name: fit["values"][corner] for name, fit in fits.items()}
+        base = 100 / value["band_step_pct"]
+        band = fit_band(value["funit_hz"], value["kt1"], value["kt2"], FIT_BASE)
+        funit = value["funit_hz"] * (FIT_BASE + band) / (base + band)
+        corners[corner] = Corner(funit, value["kt1"], value["kt2"], base, value["kvco_mhz_v"] * 1e6,
+                                 value["icp_ua"] * 1e-6, value["r_ohm"], value["c1_pf"] * 1e-12,
+                                 value["c2_pf"] * 1e-12, value["band_settle_ns"] * 1e-9, value["trim_step_deg"],
+                                 value["corrector_settle_ns"] * 1e-9, value["bias_settle_us"] * 1e-6)
+    return corners
+
+
+CORNERS = corners_from(analog_fits.load_fits())
 
 
 @dataclasses.dataclass
@@ -69,6 +88,8 @@ class Scenario:
     detector_offset_deg: float = 0.3
     duty_i_pct: float = 50.3
     duty_q_pct: float = 49.8
+    # the bias has settled before the run starts, as in the selftest bench
+    bias_settled: bool = False
 
 
 class Controls(NamedTuple):
@@ -93,7 +114,7 @@ class Step(NamedTuple):
 def fit(corner, scale=1.0):
     """Ring fit in the form of solidquad.loop_model."""
     values = CORNERS[corner]
-    return {"funit": values.funit * scale, "kt1": values.kt1, "kt2": values.kt2, "base": DAC_BASE}
+    return {"funit": values.funit * scale, "kt1": values.kt1, "kt2": values.kt2, "base": values.base}
 
 
 def ring_frequency(corner, band, vctrl, scale=1.0):
@@ -114,8 +135,12 @@ def lock_vctrl(corner, band, scale=1.0):
         return None
 
 
+def trim_step(scenario):
+    return CORNERS[scenario.corner].trim_step_deg
+
+
 def quadrature_error(scenario, code):
-    return scenario.quadrature_deg + (code - 16) * TRIM_STEP_DEG
+    return scenario.quadrature_deg + (code - TRIM_MID) * trim_step(scenario)
 
 
 def detector(scenario, code, swap):
@@ -166,6 +191,9 @@ class PllModel:
         self.loop = None
         self.history = []
         self.previous = None
+        self.enabled = False
+        # time of the last qtrim change; the Q corrector starts settled
+        self.trim_changed = -math.inf
 
     # loop
 
@@ -204,14 +232,19 @@ class PllModel:
         previous = self.previous or controls
         duration = T_CLK
 
-        was_on = self.previous.ring_en if self.previous else 0
-        if controls.ring_en and not was_on:
+        # the ring has almost no current until the bias filters have charged
+        biased = scenario.bias_settled or self.time >= self.corner.bias_s
+        enabled = bool(controls.ring_en) and biased
+        if enabled and not self.enabled:
             states = scenario.starts
             self.ring_state = states[min(self.starts, len(states) - 1)]
             self.starts += 1
             self.band_current = controls.band
-        if not controls.ring_en:
+        if not enabled:
             self.ring_state = "still"
+        self.enabled = enabled
+        if controls.qtrim != previous.qtrim:
+            self.trim_changed = self.time
 
         closed = bool(controls.cp_en and not controls.preset and controls.ring_en
                       and self.ring_state == "differential")
@@ -269,9 +302,13 @@ class PllModel:
         seen = self.history[-1 - DECISION_LATENCY] if len(self.history) > DECISION_LATENCY else self.history[0]
         del self.history[:-DECISION_LATENCY - 1]
         quadrature_seen = self.history[-1 - QUADRATURE_LATENCY] if len(self.history) > QUADRATURE_LATENCY else seen
-        result = Step(fb_edges, mode_edges, detector(scenario, quadrature_seen.qtrim, quadrature_seen.qd_swap),
+        # a trim step moves the Q duty, and until the Q corrector has settled both the detector and the
+        # Q duty comparator give the wrong answer
+        unsettled = int(self.time - self.trim_changed < self.corner.corrector_s)
+        result = Step(fb_edges, mode_edges,
+                      detector(scenario, quadrature_seen.qtrim, quadrature_seen.qd_swap) ^ unsettled,
                       duty_decision(scenario.duty_i_pct, seen.dc_shift),
-                      duty_decision(scenario.duty_q_pct, seen.dc_shift))
+                      duty_decision(scenario.duty_q_pct, seen.dc_shift) ^ unsettled)
 
         self.previous = controls
         self.time += duration

@@ -34,7 +34,7 @@ def main():
             log(f"held inputs {held:06b}: {count} output bits unknown")
         total += count
 
-    log(f"reset: {HELD_SETTINGS * 27} input settings, 29 output bits each, sampled in and after reset")
+    log(f"reset: {HELD_SETTINGS * 27} input settings, 30 output bits each, sampled in and after reset")
     print(f"unknown_outputs = {total}", flush=True)
 
 

@@ -5,7 +5,7 @@ module reset_tb;
   // clk, fb and mode held low, held high or toggling, one instance each; the
   // other inputs come from +held=N, one bit each, vectors all zeros or all ones
   localparam int CASES   = 3 * 3 * 3;
-  localparam int OUTPUTS = 29;
+  localparam int OUTPUTS = 30;
 
   logic       rst_n;
   int         held_inputs = 0;
@@ -51,7 +51,7 @@ module reset_tb;
       wire        mode_in = pick(MODE_CHOICE, divided);
 
       logic [5:0] band;
-      logic [4:0] qtrim;
+      logic [5:0] qtrim;
       logic       ring_en, mode_en, cp_en, preset, qd_swap;
       logic [1:0] dc_shift;
       logic       ready, locked, fault;

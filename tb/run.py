@@ -40,7 +40,7 @@ def main():
     expected = declared_cases((TB / "test_pll_ctrl.py").read_text())
     if not expected:
         raise ValueError("the bench declares no case")
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.xml"
     if results.exists():

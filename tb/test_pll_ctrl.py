@@ -1,8 +1,9 @@
 import dataclasses
+import math
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 import pll_model
@@ -18,17 +19,29 @@ STATES = {
     "trim": (9, 10),
     "monitor": (11, 12, 13, 14, 15),
     "run": (16,),
+    "self-test": (1, 2, 20),
 }
 
 # failing step codes of the status register
 STEP_MODE, STEP_SEARCH, STEP_CAL, STEP_LOCK, STEP_MONITOR = 1, 2, 3, 4, 5
 
-RESET_VALUES = {"band": 32, "qtrim": 16, "ring_en": 0, "mode_en": 0, "cp_en": 0, "preset": 1, "qd_swap": 0,
+RESET_VALUES = {"band": 32, "qtrim": 32, "ring_en": 0, "mode_en": 0, "cp_en": 0, "preset": 1, "qd_swap": 0,
                 "dc_shift": 0, "ready": 0, "locked": 0, "fault": 0, "reg_rdata": 0}
 
-# one attempt runs about 6,100 clk cycles (78 us)
-START_LIMIT_US = 160
-FAULT_LIMIT_US = 400
+CONTROLS = ("band", "qtrim", "ring_en", "mode_en", "cp_en", "preset", "qd_swap", "dc_shift")
+WAKE = ("state", "reg_we", "rst_n")
+
+# pll_ctrl's own waits: five band-step time constants of 10 us, and 90 us of bias settling
+BAND_SETTLE_S = 5 * 10e-6
+BIAS_SETTLE_S = 90e-6
+STOP_CYCLES = 4
+
+# a start runs about 43,000 clk cycles (550 us), most of it waits
+START_LIMIT_US = 800
+FAULT_LIMIT_US = 2500
+
+# waits longer than this are run through without per-cycle edges
+SKIP_CYCLES = 64
 
 
 class Analog:
@@ -38,29 +51,86 @@ class Analog:
         self.dut = dut
         self.model = pll_model.PllModel(scenario)
         self.bands_seen = set()
-        # shortest time from a band change to the start of the next count, in clk cycles
+        self.cycle = 0
+        # shortest time from a band change to the start of the next count with mode_en low, in clk cycles
         self.settle_cycles = None
         self.since_change = None
         self.counting = 0
+        # shortest time from a qtrim change to the next qtrim change or duty read, in clk cycles
+        self.trim_cycles = None
+        self.trim_changed = None
+        # cycles of each ring start, and of each stop before a restart
+        self.enables = []
+        self.stops = []
+        self.disabled_at = None
+        self.pumped = False
 
     def controls(self):
         dut = self.dut
-        return Controls(int(dut.band.value), int(dut.qtrim.value), int(dut.ring_en.value), int(dut.mode_en.value),
-                        int(dut.cp_en.value), int(dut.preset.value), int(dut.qd_swap.value),
-                        int(dut.dc_shift.value))
+        return Controls(*(int(getattr(dut, name).value) for name in CONTROLS))
 
-    def watch_settling(self, controls):
+    def watch(self, controls):
         previous = self.model.previous
         if previous is not None and controls.band != previous.band:
             self.since_change = 0
         elif self.since_change is not None:
             self.since_change += 1
         counting = int(self.dut.count_run.value)
-        if counting and not self.counting and self.since_change is not None:
+        if counting and not self.counting and self.since_change is not None and not controls.mode_en:
             gap = self.since_change
             self.settle_cycles = gap if self.settle_cycles is None else min(self.settle_cycles, gap)
             self.since_change = None
         self.counting = counting
+        if controls.cp_en or not controls.preset:
+            self.pumped = True
+
+        # the duty comparators are read as dc_shift leaves 2'b01
+        if previous is not None:
+            duty_read = previous.dc_shift == 1 and controls.dc_shift != 1
+            if (controls.qtrim != previous.qtrim or duty_read) and self.trim_changed is not None:
+                gap = self.cycle - self.trim_changed
+                self.trim_cycles = gap if self.trim_cycles is None else min(self.trim_cycles, gap)
+            if controls.qtrim != previous.qtrim:
+                self.trim_changed = self.cycle
+            if controls.ring_en and not previous.ring_en:
+                self.enables.append(self.cycle)
+                if self.disabled_at is not None:
+                    self.stops.append(self.cycle - self.disabled_at)
+            if previous.ring_en and not controls.ring_en:
+                self.disabled_at = self.cycle
+
+    def drive(self, step):
+        self.dut.qd_out.value = step.qd_out
+        self.dut.dc_i.value = step.dc_i
+        self.dut.dc_q.value = step.dc_q
+
+    async def skip(self, controls, cycles):
+        """Runs a long wait with no edges on fb and mode, which pll_ctrl does not count then, and
+        ends it early when a control, the state, the reset or a register write changes anything."""
+        started = round(get_sim_time("ps"))
+        await First(Timer(cycles * CLK_PS, unit="ps"),
+                    *(ValueChange(getattr(self.dut, name)) for name in CONTROLS + WAKE))
+        elapsed = round(get_sim_time("ps")) - started
+        steps = -(-elapsed // CLK_PS)
+        if steps * CLK_PS > elapsed:
+            await Timer(steps * CLK_PS - elapsed, unit="ps")
+        step = None
+        for _ in range(steps):
+            step = self.model.step(controls)
+        self.cycle += steps
+        if self.since_change is not None:
+            self.since_change += steps
+        if step is not None:
+            self.drive(step)
+
+    def waiting(self):
+        dut = self.dut
+        if int(dut.engine.value) != 0 or int(dut.count_go.value) or not int(dut.rst_n.value):
+            return 0
+        length = int(dut.wait_count.value)
+        if int(dut.state.value) == 1 and not int(dut.testing.value):
+            length = max(length, int(dut.bias_wait.value))
+        return length - 8
 
     async def run(self):
         dut = self.dut
@@ -69,12 +139,15 @@ class Analog:
         while True:
             controls = self.controls()
             self.bands_seen.add(controls.band)
-            self.watch_settling(controls)
+            self.watch(controls)
+            length = self.waiting()
+            if length > SKIP_CYCLES:
+                await self.skip(controls, length)
+                continue
             start = self.model.time
             step = self.model.step(controls)
-            dut.qd_out.value = step.qd_out
-            dut.dc_i.value = step.dc_i
-            dut.dc_q.value = step.dc_q
+            self.cycle += 1
+            self.drive(step)
 
             events = sorted([(round((t - start) * 1e12), 0, level) for t, level in step.fb_edges] +
                             [(round((t - start) * 1e12), 1, level) for t, level in step.mode_edges])
@@ -149,8 +222,8 @@ async def check_locked(dut, analog, band=None, retries=0, step=0):
     expect(outputs == {"ring_en": 1, "cp_en": 1, "preset": 0, "mode_en": 0, "qd_swap": 0, "dc_shift": 0},
            f"outputs in lock {outputs}")
     error = pll_model.quadrature_error(scenario, int(dut.qtrim.value))
-    expect(abs(error) < pll_model.TRIM_STEP_DEG, f"quadrature error {error:.2f} degrees at qtrim "
-                                                 f"{int(dut.qtrim.value)}")
+    expect(abs(error) <= pll_model.trim_step(scenario), f"quadrature error {error:.2f} degrees at qtrim "
+                                                        f"{int(dut.qtrim.value)}")
     status = status_fields(await read(dut, 4))
     expect(status == {"ready": 1, "locked": 1, "fault": 0, "step": step, "retries": retries}, f"status {status}")
     monitor = await read(dut, 7)
@@ -172,24 +245,60 @@ async def check_fault(dut, step, monitor=None):
 
 async def start_and_lock(dut, scenario):
     analog = await power_up(dut, scenario)
+    released = get_sim_time("ns")
     await wait_ready_or_fault(dut, START_LIMIT_US)
+    dut._log.info(f"ready {(get_sim_time('ns') - released) / 1e3:.1f} us after reset release")
     await check_locked(dut, analog)
     check_settling(analog)
+    check_bias_wait(analog)
+    check_trim_settling(analog)
     return analog
 
 
 def check_settling(analog):
-    # five of the slowest band-step time constants between a band change and its count
+    # five of the slowest band-step time constants between a band change and its count, and at least
+    # the five of 10 us that stand until the ring bench measures the replica filter
     slowest = max(corner.settle_s for corner in pll_model.CORNERS.values())
     expect(analog.settle_cycles is not None, "no count followed a band change")
-    expect(analog.settle_cycles * pll_model.T_CLK >= 5 * slowest,
+    expect(analog.settle_cycles * pll_model.T_CLK >= max(5 * slowest, BAND_SETTLE_S),
            f"a count started {analog.settle_cycles} cycles after a band change")
 
 
+def check_bias_wait(analog):
+    # the first start waits for the bias of the slowest corner, counted from reset release
+    slowest = max(corner.bias_s for corner in pll_model.CORNERS.values())
+    expect(analog.enables, "the ring was never enabled")
+    waited = (analog.enables[0] - 2) * pll_model.T_CLK
+    expect(waited >= max(slowest, BIAS_SETTLE_S - pll_model.T_CLK),
+           f"the ring was enabled {waited * 1e6:.1f} us after reset")
+
+
+def check_trim_settling(analog):
+    # a trim code is held until the slowest Q corrector has settled and the decision has crossed
+    slowest = max(corner.corrector_s for corner in pll_model.CORNERS.values())
+    needed = math.ceil(slowest / pll_model.T_CLK) + pll_model.QUADRATURE_LATENCY + 2
+    expect(analog.trim_cycles is not None, "qtrim never changed")
+    expect(analog.trim_cycles >= needed, f"a trim code was held for {analog.trim_cycles} cycles, "
+                                         f"{needed} are needed")
+
+
+def check_retry_stops(analog, retries):
+    # a retry holds the ring off for a few cycles only, without a band-settle wait
+    expect(len(analog.stops) >= retries, f"{len(analog.stops)} restarts of the ring for {retries} retries")
+    expect(all(STOP_CYCLES <= stop <= STOP_CYCLES + 4 for stop in analog.stops),
+           f"ring held off {analog.stops} cycles on the retries")
+
+
 async def start_and_fault(dut, scenario, step, monitor=None):
-    await power_up(dut, scenario)
+    analog = await power_up(dut, scenario)
     await wait_ready_or_fault(dut, FAULT_LIMIT_US)
     await check_fault(dut, step, monitor)
+    return analog
+
+
+def band_units(corner, band):
+    """DAC units of a band in the model, so that a fraction of them is that fraction of its frequency."""
+    return pll_model.CORNERS[corner].base + band
 
 
 def scale_for_band_position(corner, band, position):
@@ -226,6 +335,7 @@ async def selftest_window(dut):
     started = get_sim_time("ns")
     await FallingEdge(dut.mode_en)
     checked = get_sim_time("ns") - started
+    dut._log.info(f"mode check ended {checked:.0f} ns after ring_en rose")
     # the selftest bench runs about 0.3 us of transistor ring for the mode check
     expect(checked <= 300, f"mode check took {checked:.0f} ns with an 8-cycle window")
     await wait_ready_or_fault(dut, START_LIMIT_US)
@@ -247,24 +357,24 @@ async def between_bands_upper(dut):
 @cocotb.test()
 async def band_low_end(dut):
     # band 0 runs 0.8% fast at vmid, inside the fine range
-    await start_and_lock(dut, Scenario(scale=scale_for_band_position("tt", 0, -0.008 * 36)))
+    await start_and_lock(dut, Scenario(scale=scale_for_band_position("tt", 0, -0.008 * band_units("tt", 0))))
     expect(int(dut.band.value) == 0, "band is not 0")
 
 
 @cocotb.test()
 async def band_high_end(dut):
-    await start_and_lock(dut, Scenario(scale=scale_for_band_position("tt", 63, 0.008 * 99)))
+    await start_and_lock(dut, Scenario(scale=scale_for_band_position("tt", 63, 0.008 * band_units("tt", 63))))
     expect(int(dut.band.value) == 63, "band is not 63")
 
 
 @cocotb.test()
 async def calibration_too_fast(dut):
-    await start_and_fault(dut, Scenario(scale=scale_for_band_position("tt", 0, -0.04 * 36)), STEP_CAL)
+    await start_and_fault(dut, Scenario(scale=scale_for_band_position("tt", 0, -0.04 * band_units("tt", 0))), STEP_CAL)
 
 
 @cocotb.test()
 async def calibration_too_slow(dut):
-    await start_and_fault(dut, Scenario(scale=scale_for_band_position("tt", 63, 0.05 * 99)), STEP_CAL)
+    await start_and_fault(dut, Scenario(scale=scale_for_band_position("tt", 63, 0.05 * band_units("tt", 63))), STEP_CAL)
 
 
 # oscillation mode and dividers
@@ -275,12 +385,14 @@ async def common_mode_recovers(dut):
     await wait_ready_or_fault(dut, 2 * START_LIMIT_US)
     # the status keeps the step that failed before the retry
     await check_locked(dut, analog, retries=1, step=STEP_MODE)
+    check_retry_stops(analog, 1)
 
 
 @cocotb.test()
 async def common_mode_stays(dut):
     # the main divider self-oscillates near 3 GHz
-    await start_and_fault(dut, Scenario(starts=("common",), common_fb_hz=3.0e9), STEP_MODE)
+    analog = await start_and_fault(dut, Scenario(starts=("common",), common_fb_hz=3.0e9), STEP_MODE)
+    check_retry_stops(analog, 3)
 
 
 @cocotb.test()
@@ -359,10 +471,10 @@ async def duty_error(dut):
 
 async def reset_during(dut, step, delay_cycles):
     analog = await power_up(dut, Scenario())
-    for _ in range(20000):
-        await RisingEdge(dut.clk)
+    for _ in range(200):
         if int(dut.state.value) in STATES[step]:
             break
+        await First(ValueChange(dut.state), Timer(START_LIMIT_US, unit="us"))
     else:
         raise AssertionError(f"the sequencer never reached the {step}")
     await ClockCycles(dut.clk, delay_cycles)
@@ -449,9 +561,10 @@ async def band_override(dut):
 
 @cocotb.test()
 async def trim_override(dut):
-    scenario = Scenario(quadrature_deg=1.2, detector_offset_deg=0.3)
+    # code 25 nulls the error, and the offset is about half a step, so both nudges change the decision
+    scenario = Scenario(quadrature_deg=1.28, detector_offset_deg=0.1)
     analog = await power_up(dut, scenario)
-    forced = 14
+    forced = 25
     await write(dut, 2, forced)
     await write(dut, 0, 0b0101)
     await wait_ready_or_fault(dut, START_LIMIT_US)
@@ -459,7 +572,7 @@ async def trim_override(dut):
     expect(int(dut.qtrim.value) == forced, f"qtrim {int(dut.qtrim.value)} with {forced} forced")
 
     # a forced code far from the null fails the monitor's nudge
-    await write(dut, 2, 24)
+    await write(dut, 2, 45)
     await write(dut, 0, 0b0101)
     await ClockCycles(dut.clk, 4)
     await wait_ready_or_fault(dut, FAULT_LIMIT_US)
@@ -475,3 +588,63 @@ async def monitor_restart(dut):
     expect(int(dut.mode_en.value) == 1 and int(dut.ready.value) == 0, "monitor did not start")
     await wait_ready_or_fault(dut, 40)
     await check_locked(dut, analog)
+
+
+# self-test
+
+async def self_test(dut, scenario, trim=40):
+    """Runs the register-started self-test under the forced band and trim with an 8-cycle window."""
+    analog = await power_up(dut, dataclasses.replace(scenario, bias_settled=True))
+    band = pll_model.nearest_band(scenario.corner, scenario.scale)
+    await write(dut, 1, band)
+    await write(dut, 2, trim)
+    await write(dut, 3, 8)
+    await write(dut, 0, 0b10000)
+    started = get_sim_time("ns")
+    # the forced band is driven from the second edge after the write, while the ring is still off
+    await ClockCycles(dut.clk, 2)
+    await Timer(2000, unit="ps")
+    analog.bands_seen.clear()
+    # ctrl[4] reads high until the self-test has ended
+    for _ in range(1000):
+        if not await read(dut, 0) & 0x10:
+            break
+    else:
+        raise AssertionError("the self-test never ended")
+    elapsed = get_sim_time("ns") - started
+    dut._log.info(f"self-test ended {elapsed:.0f} ns after its write")
+    expect(analog.bands_seen == {band}, f"bands {sorted(analog.bands_seen)} under the forced band {band}")
+    expect(int(dut.qtrim.value) == trim, f"qtrim {int(dut.qtrim.value)} under the forced code {trim}")
+    expect(not analog.pumped, "the pump ran or the preset was released")
+    expect(int(dut.ready.value) == 0 and int(dut.locked.value) == 0, "ready or locked after a self-test")
+    return analog, elapsed
+
+
+@cocotb.test()
+async def self_test_good_ring(dut):
+    analog, elapsed = await self_test(dut, Scenario())
+    # no bias wait and no lock: a stop, the mode check and the monitor's counts
+    expect(elapsed <= 1000, f"the self-test took {elapsed:.0f} ns")
+    status = status_fields(await read(dut, 4))
+    expect(status == {"ready": 0, "locked": 0, "fault": 0, "step": 0, "retries": 0}, f"status {status}")
+    monitor = await read(dut, 7)
+    expect(monitor == 0b00011, f"monitor bits {monitor:05b}")
+    expect(int(dut.ring_en.value) == 1, "ring stopped after a passed self-test")
+
+
+@cocotb.test()
+async def self_test_common_mode_recovers(dut):
+    analog, elapsed = await self_test(dut, Scenario(starts=("common", "differential")))
+    status = status_fields(await read(dut, 4))
+    expect(status == {"ready": 0, "locked": 0, "fault": 0, "step": STEP_MODE, "retries": 1}, f"status {status}")
+    expect(await read(dut, 7) == 0b00011, "monitor bits after the retry")
+    check_retry_stops(analog, 1)
+
+
+@cocotb.test()
+async def self_test_common_mode_fault(dut):
+    analog, elapsed = await self_test(dut, Scenario(starts=("common",)))
+    await check_fault(dut, STEP_MODE, monitor=0)
+    check_retry_stops(analog, 3)
+    expect(len(analog.enables) == 4, f"{len(analog.enables)} starts of the ring, one and three retries expected")
+    expect(elapsed <= 3000, f"the self-test took {elapsed:.0f} ns to report the fault")

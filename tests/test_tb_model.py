@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 import pll_model  # noqa: E402
 from pll_model import Controls, PllModel, Scenario  # noqa: E402
 
-RUNNING = Controls(band=20, qtrim=16, ring_en=1, mode_en=1, cp_en=0, preset=1, qd_swap=0, dc_shift=0)
+RUNNING = Controls(band=20, qtrim=32, ring_en=1, mode_en=1, cp_en=0, preset=1, qd_swap=0, dc_shift=0)
 
 
 def run(model, controls, cycles):
@@ -58,7 +58,7 @@ def test_edges_backwards_fails():
 
 
 def test_open_loop_count_at_vmid():
-    model = PllModel(Scenario())
+    model = PllModel(Scenario(bias_settled=True))
     fb, mode = run(model, RUNNING, 512)
     expected = pll_model.ring_frequency("tt", 20, pll_model.VMID) / 16 * 512 * pll_model.T_CLK
     assert rising(fb) == pytest.approx(expected, abs=1)
@@ -66,7 +66,7 @@ def test_open_loop_count_at_vmid():
 
 
 def test_band_step_lags_by_its_time_constant():
-    model = PllModel(Scenario())
+    model = PllModel(Scenario(bias_settled=True))
     run(model, RUNNING, 4)
     start = model.fb_phase
     settle = pll_model.CORNERS["tt"].settle_s
@@ -78,7 +78,7 @@ def test_band_step_lags_by_its_time_constant():
 
 
 def test_closed_loop_locks_to_the_reference():
-    model = PllModel(Scenario())
+    model = PllModel(Scenario(bias_settled=True))
     run(model, RUNNING, 10)
     closed = RUNNING._replace(cp_en=1, preset=0, mode_en=0)
     run(model, closed, 600)
@@ -90,7 +90,7 @@ def test_closed_loop_locks_to_the_reference():
 
 
 def test_target_out_of_reach_rails_vctrl():
-    model = PllModel(Scenario(scale=1.10))
+    model = PllModel(Scenario(scale=1.10, bias_settled=True))
     run(model, RUNNING, 10)
     run(model, RUNNING._replace(cp_en=1, preset=0), 100)
     assert model.vctrl == pll_model.VCTRL_LOW
@@ -100,7 +100,7 @@ def test_target_out_of_reach_rails_vctrl():
 
 
 def test_common_mode_and_still_ring():
-    model = PllModel(Scenario(starts=("common", "still")))
+    model = PllModel(Scenario(starts=("common", "still"), bias_settled=True))
     fb, mode = run(model, RUNNING, 512)
     differential = pll_model.ring_frequency("tt", 20, pll_model.VMID) / 16 * 512 * pll_model.T_CLK
     assert rising(fb) == 0
@@ -113,12 +113,20 @@ def test_common_mode_and_still_ring():
 # comparators
 
 def test_detector_swap_inverts_error_not_offset():
-    scenario = Scenario(quadrature_deg=0.0, detector_offset_deg=2.0)
-    # code 18 is 1 degree late: offset and error add unswapped and oppose when swapped
-    assert pll_model.detector(scenario, 18, 0) == 1
-    assert pll_model.detector(scenario, 18, 1) == 1
-    assert pll_model.detector(scenario, 22, 1) == 0
-    assert pll_model.detector(scenario, 10, 0) == 0
+    step = pll_model.CORNERS["tt"].trim_step_deg
+    scenario = Scenario(quadrature_deg=0.0, detector_offset_deg=4 * step)
+    # code 38 is six steps late: offset and error add unswapped and oppose when swapped
+    assert pll_model.detector(scenario, 38, 0) == 1
+    assert pll_model.detector(scenario, 38, 1) == 0
+    assert pll_model.detector(scenario, 34, 1) == 1
+    assert pll_model.detector(scenario, 26, 0) == 0
+
+
+def test_trim_step_and_mid_code():
+    scenario = Scenario(quadrature_deg=1.0)
+    assert pll_model.quadrature_error(scenario, 32) == pytest.approx(1.0)
+    assert pll_model.quadrature_error(scenario, 42) == pytest.approx(1.0 + 10 * 0.183)
+    assert pll_model.quadrature_error(scenario, 22) == pytest.approx(1.0 - 10 * 0.183)
 
 
 def test_duty_threshold_moves_both_ways():
@@ -130,9 +138,31 @@ def test_duty_threshold_moves_both_ways():
 
 
 def test_detector_follows_settings_one_cycle_late():
-    model = PllModel(Scenario(quadrature_deg=0.0, detector_offset_deg=0.25))
-    decisions = [model.step(RUNNING._replace(qtrim=code)).qd_out for code in (0, 0, 0, 31, 31, 31)]
-    assert decisions == [0, 0, 0, 0, 1, 1]
+    model = PllModel(Scenario(quadrature_deg=0.0, detector_offset_deg=0.25, bias_settled=True))
+    codes = [0] * 3 + [31] * 12
+    decisions = [model.step(RUNNING._replace(qtrim=code)).qd_out for code in codes]
+    # a code reaches the detector a cycle late, and every answer within the Q corrector's 86.6 ns
+    # (seven cycles at tt) of the change is inverted
+    assert decisions == [0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1]
+
+
+def test_wrong_answers_until_the_corrector_settles():
+    for corner, wrong in (("tt", 7), ("ss_hot", 9), ("ff_cold", 6)):
+        model = PllModel(Scenario(corner=corner, quadrature_deg=0.0, detector_offset_deg=-0.3, duty_q_pct=52.0,
+                                  bias_settled=True))
+        steps = [model.step(RUNNING._replace(qtrim=code)) for code in [32] * 3 + [33] * 14]
+        # qd_out is 0 and dc_q 1 once settled
+        assert [step.qd_out for step in steps[3:]] == [1] * wrong + [0] * (14 - wrong)
+        assert [step.dc_q for step in steps[3:]] == [0] * wrong + [1] * (14 - wrong)
+
+
+def test_ring_still_until_the_bias_settles():
+    model = PllModel(Scenario(corner="ss_hot"))
+    cycles = int(pll_model.CORNERS["ss_hot"].bias_s / pll_model.T_CLK)
+    fb, _ = run(model, RUNNING, cycles - 2)
+    assert fb == []
+    fb, _ = run(model, RUNNING, 64)
+    assert rising(fb) > 60
 
 
 def test_duty_comparators_follow_settings_two_cycles_late():

@@ -32,7 +32,8 @@ def test_bench_declares_every_listed_case():
     cases = run.declared_cases(text)
     assert len(cases) == len(set(cases)) == text.count("@cocotb.test(")
     for name in ("calibration_too_fast", "common_mode_stays", "fb_stopped", "mode_stopped", "still_ring",
-                 "loss_of_lock_band_step", "detector_offset", "duty_error", "reset_in_run", "registers"):
+                 "loss_of_lock_band_step", "detector_offset", "duty_error", "reset_in_run", "registers",
+                 "self_test_good_ring", "self_test_common_mode_recovers", "self_test_common_mode_fault"):
         assert name in cases
 
 
