@@ -72,7 +72,7 @@ Every count that follows a band change waits five band-step time constants first
 Self-test
 ---------
 
-A write of ctrl with bit 4 set starts a self-test under the forced band and trim codes (band and qtrim registers), whatever the override bits. The self-test holds the ring off for 4 cycles, starts it with the mode divider on, runs the mode check and then the monitor's two counts, and ends with the ring running, the pump off and the preset on. It waits for neither the bias nor a band change, and it does not lock. The mode and frequency bits of the monitor register report the counts, and its quadrature and duty bits stay clear. A failed mode check or count is retried as in a start, so a ring that stays in common mode ends in fault with step 1 after three retries. ctrl bit 4 reads high from the write until the self-test ends, passed or faulted. With the window register at 8 cycles a passed self-test ends 538 ns after its write (logic testbench, case self_test_good_ring).
+A write of ctrl with bit 4 set starts a self-test under the forced band and trim codes (band and qtrim registers), whatever the override bits. The self-test holds the ring off for 4 cycles, starts it with the mode divider on, runs the mode check and then the monitor's two counts, and ends with the ring running, the pump off and the preset on. It waits for neither the bias nor a band change, and it does not lock. The mode and frequency bits of the monitor register report the counts, and its quadrature and duty bits stay clear. A failed mode check or count is retried as in a start, so a ring that stays in common mode ends in fault with step 1 after three retries. ctrl bit 4 reads high from the write until the self-test ends, passed or faulted. With the window register at 8 cycles a passed self-test ends 538 ns after its write (logic testbench, case self_test_good_ring, run build/logicwork/l3).
 
 Timers
 ------
@@ -135,7 +135,7 @@ Start and stop cross with the same latency, so a count is exact within one count
 Start-up time
 -------------
 
-A start takes 90 us of bias wait, a band search of six or seven trials of 50 us wait and 6.6 us count each, a band-settle wait and at least one lock window before trim and monitor. In the logic testbench every normal start reaches ready 499.4 to 499.5 us after reset release at all three corners, and a search that ends on band 0 at 556.1 us (run build/logicwork/l2, see Verification). A search that ends on band 0 costs one more wait and window, each further lock window 13.3 us, and each retry a whole start-up without the bias wait.
+A start takes 90 us of bias wait, a band search of six or seven trials of 50 us wait and 6.6 us count each, a band-settle wait and at least one lock window before trim and monitor. In the logic testbench every normal start reaches ready 499.4 to 499.5 us after reset release at all three corners, and a search that ends on band 0 at 556.1 us (run build/logicwork/l3, see Verification). A search that ends on band 0 costs one more wait and window, each further lock window 13.3 us, and each retry a whole start-up without the bias wait.
 
 Registers
 ---------
@@ -207,7 +207,7 @@ Verification
 
 The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs the RTL in Icarus through cocotb against a model of the analog part (tb/pll_model.py). The model takes every fit from tb/analog_fits.toml, which names the run of each figure. The ring follows the loop bench's fit of each corner's lock band, f = funit (base + band) (1 + kt1 dv + kt2 dv^2) with dv = vctrl - vmid. The base is set so that the step from band 0 to band 1, the largest, equals the ring bench's band_step_pct, and funit is scaled so that the lock band keeps the fit's frequency. Its band current settles as a first-order lag of the ring bench's band-step time constant. The closed loop is the phase-domain step response of solidquad.loop_model with that corner's Kvco, pump charge slope and filter, and a lock point outside 1.0 to 1.8 V rails vctrl. The ring stays still until the corner's bias settling time (bias bench, ring_settle_us) has passed, except in the self-test cases, which start from a settled bias as the selftest bench does. In common mode the ring runs at 0.48 of its frequency, the mode divider counts it, and the main divider stops or self-oscillates. The detector decides on the quadrature error plus its offset, with the error's sign inverted by the swap, and the duty comparators compare a duty cycle with the threshold that dc_shift sets. The detector decides one clk cycle after a code change, since its average settles within a cycle, and the duty comparators two. Until the corner's corrector settling time has passed after a qtrim change, the detector's and the Q duty comparator's answers are inverted, so a decision read too early misleads the search or the monitor.
 
-The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step. During a wait of more than 64 cycles with no count running, the testbench steps the model without driving fb and mode edges, and it ends such a stretch at any change of a control output, the sequencer state, the reset or a register write. This keeps a bench run near 4 CPU-minutes, although a start now takes about 40,000 clk cycles.
+The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step. During a wait of more than 64 cycles with no count running, the testbench steps the model without driving fb and mode edges, and it ends such a stretch at any change of a control output, the sequencer state, the reset or a register write. A bench run therefore takes 3.4 CPU-minutes (run build/logicwork/l3), although a start takes about 39,000 clk cycles. A case fails as soon as the ring has started more than four times since the last start or self-test, so a retry loop that never ends is caught without waiting for the case's time limit.
 
 tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signoff_values.csv, a copy of the values file of the sign-off run (build/signoff/solidquad/spec/values.csv, columns row, where, value, unit and netlist). The present copy is typed from the recorded figures of the clean-clone CI run at 2464a0c (README, section Results, and the README's text for Kvco, Icp, band step and band-step time constant). Kvco, Icp, the band step and the band-step time constant are bench figures without a row in the configuration, and the copy carries them under the rows kvco_lock, icp, band_step and band_settle. Until the configuration has those rows, a copy taken from a new sign-off run lacks them and the test fails. The ring fit, the loop filter, the trim step, the corrector settling and the bias settling have no figure in the sign-off run, and the table names the bench run of each.
 
@@ -221,7 +221,7 @@ tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signo
      - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error of at most one trim step, status, monitor bits, at least five of the slowest band-step time constants (and at least five of 10 us) between a band change and its count, the first ring_en at least the slowest bias settling after reset, and every trim code held for at least 12 cycles before the next change or duty read
      - D1, V2, Q2
    * - selftest_window
-     - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising
+     - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising (218 ns)
      - P3
    * - between_bands_lower, between_bands_upper
      - target 0.35 and 0.65 of a band step above band 24, where the nearer band must be kept
@@ -276,7 +276,13 @@ The testbench prints failures and names every failed case. A case missing from c
      - source and run
    * - logic.failures
      - 0 of 33 cases
-     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/logicwork/l2``, 4.2 CPU-minutes
+     - model, ``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/logicwork/l3``, 3.4 CPU-minutes
    * - reset.unknown_outputs
      - 0
      - RTL, ``signoff sim signoff/solidquad.toml reset --corner tt -j 1 --out build/logicwork/reset1``
+   * - logic.failures with faults/retry_counter.patch
+     - 10, every case that expects a fault
+     - model, the same command on a patched copy in build/logicwork/fault/copy (output build/run there), 3.5 CPU-minutes
+   * - synthesis
+     - 2442 cells, 306 flip-flops, no problem found by check
+     - ``yosys -p "read_slang rtl/pll_ctrl_sync.sv rtl/pll_ctrl_count.sv rtl/pll_ctrl.sv --top pll_ctrl; synth -top pll_ctrl; stat"``, log build/logicwork/synth1.log, generic cells

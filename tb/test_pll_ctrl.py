@@ -3,7 +3,7 @@ import math
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 import pll_model
@@ -35,6 +35,8 @@ WAKE = ("state", "reg_we", "rst_n")
 BAND_SETTLE_S = 5 * 10e-6
 BIAS_SETTLE_S = 90e-6
 STOP_CYCLES = 4
+# a start or self-test and its three retries
+MAX_ATTEMPTS = 4
 
 # a start runs about 43,000 clk cycles (550 us), most of it waits
 START_LIMIT_US = 800
@@ -47,7 +49,10 @@ SKIP_CYCLES = 64
 class Analog:
     """Drives fb, mode and the comparator decisions from the model, one clk cycle a step."""
 
+    active = None
+
     def __init__(self, dut, scenario):
+        Analog.active = self
         self.dut = dut
         self.model = pll_model.PllModel(scenario)
         self.bands_seen = set()
@@ -64,6 +69,10 @@ class Analog:
         self.stops = []
         self.disabled_at = None
         self.pumped = False
+        # ring starts since the last start or self-test, which end the waits of a case once they
+        # pass a start and its three retries
+        self.attempts = 0
+        self.too_many = Event()
 
     def controls(self):
         dut = self.dut
@@ -83,6 +92,8 @@ class Analog:
         self.counting = counting
         if controls.cp_en or not controls.preset:
             self.pumped = True
+        if int(self.dut.restart.value):
+            self.attempts = 0
 
         # the duty comparators are read as dc_shift leaves 2'b01
         if previous is not None:
@@ -94,6 +105,9 @@ class Analog:
                 self.trim_changed = self.cycle
             if controls.ring_en and not previous.ring_en:
                 self.enables.append(self.cycle)
+                self.attempts += 1
+                if self.attempts > MAX_ATTEMPTS:
+                    self.too_many.set()
                 if self.disabled_at is not None:
                     self.stops.append(self.cycle - self.disabled_at)
             if previous.ring_en and not controls.ring_en:
@@ -181,8 +195,16 @@ async def power_up(dut, scenario):
 async def wait_ready_or_fault(dut, limit_us):
     if int(dut.ready.value) or int(dut.fault.value):
         return
-    await First(RisingEdge(dut.ready), RisingEdge(dut.fault), Timer(limit_us, unit="us"))
+    await wait_for(dut, RisingEdge(dut.ready), RisingEdge(dut.fault), Timer(limit_us, unit="us"))
     await ClockCycles(dut.clk, 2)
+
+
+async def wait_for(dut, *triggers):
+    """Waits for the first trigger, and fails once the ring has started more often than a start and
+    its retries allow."""
+    analog = Analog.active
+    await First(*triggers, analog.too_many.wait())
+    expect(not analog.too_many.is_set(), f"the ring started {analog.attempts} times without a fault")
 
 
 async def write(dut, address, data):
@@ -415,7 +437,7 @@ async def fb_stops_after_lock(dut):
     # the lock watch's stop never crosses back, then every later count times out
     analog = await start_and_lock(dut, Scenario())
     analog.model.scenario = dataclasses.replace(analog.model.scenario, fb_dead=True)
-    await First(RisingEdge(dut.fault), Timer(FAULT_LIMIT_US, unit="us"))
+    await wait_for(dut, RisingEdge(dut.fault), Timer(FAULT_LIMIT_US, unit="us"))
     await ClockCycles(dut.clk, 2)
     await check_fault(dut, STEP_MODE)
 

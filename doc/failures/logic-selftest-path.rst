@@ -14,4 +14,4 @@ Band override skipped the band search only. Lock, trim and the bias wait stayed 
 Fix
 ---
 
-ctrl bit 4 starts a self-test under the forced band and trim codes. It holds the ring off for 4 cycles, starts it with the mode divider on, runs the mode check and then the monitor's two counts, and stops there with no bias wait, no pump and no lock. It uses the same retry loop as a start, so a ring that stays in common mode is retried three times and reported as a fault with step 1. ctrl bit 4 reads high until the self-test ends. With an 8-cycle window a passed self-test takes about 0.5 us (logic testbench case self_test_good_ring).
+ctrl bit 4 starts a self-test under the forced band and trim codes. It holds the ring off for 4 cycles, starts it with the mode divider on, runs the mode check and then the monitor's two counts, and stops there with no bias wait, no pump and no lock. It uses the same retry loop as a start, so a ring that stays in common mode is retried three times and reported as a fault with step 1. ctrl bit 4 reads high until the self-test ends. With an 8-cycle window a passed self-test ended 538 ns after its write (logic testbench, case self_test_good_ring, run build/logicwork/l3).
