@@ -107,8 +107,8 @@ module pll_ctrl #(
   parameter int CLK_PERIOD_PS   = 12800,
   // ring_settle_us of the bias bench at its worst corner, 87.9 us at ss_hot, rounded up
   parameter int BIAS_SETTLE_NS  = 90000,
-  // worst band-step time constant, waited five times over after a band change. 10 us stands
-  // until the ring bench measures the 1 Mohm, 8 pF replica filter (about 8 us).
+  // worst band-step time constant, waited five times after a band change. 10 us stands until
+  // the ring bench measures the 1 Mohm, 8 pF replica filter (about 8 us).
   parameter int BAND_TAU_NS     = 10000,
   // settle_ns of the duty bench at its worst corner, 104.5 ns at ss_hot, with half again as margin
   parameter int DUTY_SETTLE_NS  = 160,
@@ -179,7 +179,7 @@ module pll_ctrl #(
   localparam logic [COUNT_BITS-1:0] SEARCH_LOW    = COUNT_BITS'(2 * SEARCH_WINDOW - END_MARGIN);
 
   // elaboration checks
-  // The register fields and the count have fixed widths, and every timer is checked against its
+  // the register fields and the count have fixed widths, and every timer is checked against its
   // longest load, because a cast that drops the top bits silently shortens a wait.
   if (DEFAULT_WINDOW < 1 || DEFAULT_WINDOW > 255) begin : window_check
     $error("pll_ctrl: DEFAULT_WINDOW does not fit the 8-bit window register");
