@@ -38,7 +38,7 @@ STOP_CYCLES = 4
 # a start or self-test and its three retries
 MAX_ATTEMPTS = 4
 
-# a start runs about 43,000 clk cycles (550 us), most of it waits
+# a start runs about 39,000 clk cycles (500 us), most of it waits
 START_LIMIT_US = 800
 FAULT_LIMIT_US = 2500
 
