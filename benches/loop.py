@@ -269,6 +269,12 @@ def loop_parameters(corner, folder):
         return params | late_parameters(corner, params, tuning, folder, pool=pool)
 
 
+# Icp Kvco of the loop's design at tt, against which every point is printed, since a bench at one corner has
+# no result of another
+DESIGN_ICP_KVCO = 50e-6 * 150e6
+WINDOW_POINTS = ("low", "lock", "high")
+
+
 def model(params):
     """Bandwidth and peaking at each Kvco of the window, and the worst of them."""
     results = [
@@ -764,10 +770,21 @@ def main():
 
 def model_figures(corner, params):
     log(f"{corner['name']}: {params}")
-    bandwidth, peaking, _ = model(params)
+    bandwidth, peaking, results = model(params)
     blocks = f"the model at {corner['name']} (ring, pump, filter and divider block runs)"
+    products, ratios = loop_model.gain_spread(params["icp"], params["kvco"], DESIGN_ICP_KVCO)
+    for name, v, k, product, ratio, result in zip(WINDOW_POINTS, params["window"], params["kvco"], products, ratios,
+                                                  results):
+        log(f"{name} point, vctrl {v:.4f} V: Kvco {k / 1e6:.1f} MHz/V, Icp Kvco {product * 1e-3:.3f} uA GHz/V "
+            f"({ratio:.3f} of the design's tt value), bandwidth {result.bandwidth_hz / 1e6:.3f} MHz, peaking "
+            f"{result.peaking_db:.3f} dB, fc {result.unity_gain_hz / 1e6:.3f} MHz, margin {result.phase_margin_deg:.1f} deg")
     figure("bandwidth_mhz", bandwidth, blocks)
     figure("peaking_db", peaking, blocks)
+    gain_source = (f"the pump bench's Icp and the ring bench's Kvco at {corner['name']}, against the design's "
+                   f"{DESIGN_ICP_KVCO * 1e-3:g} uA GHz/V at tt (50 uA x 150 MHz/V)")
+    for name, product, ratio in zip(WINDOW_POINTS, products, ratios):
+        figure(f"icp_kvco_{name}_ua_ghz_v", product * 1e-3, gain_source)
+        figure(f"icp_kvco_{name}_ratio", ratio, gain_source)
     figure("kvco_mhz_v", params["kvco"][1] / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_low_mhz_v", min(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")
     figure("kvco_high_mhz_v", max(params["kvco"]) / 1e6, f"the ring bench's loaded ring at {corner['name']}")

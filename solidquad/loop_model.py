@@ -90,6 +90,18 @@ def bandwidth_peaking(Icp, Kvco, R, C1, C2, N):
     return LoopFigures(bandwidth, peaking, unity, float(margin))
 
 
+def gain_spread(icp, kvco, reference):
+    """Icp Kvco (A Hz/V) at each Kvco of one Icp, and each over reference."""
+    kvco = np.asarray(kvco, dtype=float)
+    if kvco.ndim != 1 or kvco.size == 0:
+        raise ValueError("at least one Kvco is needed")
+    for value in (icp, reference, *kvco):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"Icp, Kvco and the reference must be positive numbers, not {value!r}")
+    products = icp * kvco
+    return products, products / reference
+
+
 def phase_step(Icp, Kvco, R, C1, C2, N, f_ref, step_s, freq_error_hz=0.0, cycles=64):
     """Ref-to-fb time error (s) at reference edges n / f_ref, n = 0 .. cycles - 1.
 

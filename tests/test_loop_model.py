@@ -303,3 +303,17 @@ def test_nearest_pair_rejects_garbled_input():
         loop_model.nearest_pair([1.3, 1.5], 1.4, ["a"])
     with pytest.raises(ValueError):
         loop_model.nearest_pair([1.5, 1.5], 1.4, ["a", "b"])
+
+
+def test_gain_spread_products_and_ratios():
+    products, ratios = loop_model.gain_spread(50e-6, [120e6, 150e6, 180e6], 7.5e3)
+    assert products == pytest.approx([6.0e3, 7.5e3, 9.0e3])
+    assert ratios == pytest.approx([0.8, 1.0, 1.2])
+
+
+@pytest.mark.parametrize("icp, kvco, reference", [
+    (50e-6, [], 7.5e3), (-50e-6, [150e6], 7.5e3), (50e-6, [150e6, np.nan], 7.5e3), (50e-6, [150e6], 0.0),
+])
+def test_gain_spread_refuses_bad_input(icp, kvco, reference):
+    with pytest.raises(ValueError):
+        loop_model.gain_spread(icp, kvco, reference)
