@@ -798,21 +798,39 @@ def model_figures(corner, params):
 
 JITTER_CORNER = "tt"
 
-# The model bench has no power of its own, so the figure of merit takes the loop bench's power at tt (the
-# ten-cycle run of the whole transistor deck).
-LOOP_POWER_TT = 27.9e-3
+
+def deck_power(corner, band, vctrl, folder):
+    """Power (W) of the whole transistor deck at vctrl with the pump off, over its last whole reference cycle, and
+    that cycle's start and end."""
+    state, _, _ = start_states(corner, band, vctrl, folder / "start")
+    source = reference_edges(None, PROBE_REF, PROBE_STOP)
+    waves = deck_run(corner, band, state, 0, source, PROBE_STOP, folder, "power")
+    t = waves["time"]
+    ref = measure.edge_times(t, waves["v(xdut.refin)"], corner["vdd"] / 2, rising=True)
+    if ref.size < 2:
+        raise MeasurementError(f"{ref.size} reference edges in the power run, 2 are needed")
+    window = (float(ref[-2]), float(ref[-1]))
+    power = measure.supply_power(t, waves["i(vcc)"], corner["vcc"], waves["i(vdd)"], corner["vdd"], window)
+    return power, window
 
 
 def jitter_figures(corner, params, folder):
-    offsets, spectra, details = noise_runs.estimate(corner, params, folder / "noise", folder / "pump")
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        power_job = pool.submit(deck_power, corner, params["band"], params["v_lock"], folder / "power")
+        offsets, spectra, details = noise_runs.estimate(corner, params, folder / "noise", folder / "pump", pool)
+        power, window = power_job.result()
     f0 = details["f0"]
     jitters = {name: noise.integrated_jitter(offsets, psd, f0) * 1e12 for name, psd in spectra.items()}
     total = noise.integrated_jitter(offsets, sum(spectra.values()), f0) * 1e12
-    gamma = details["gamma"]
-    log(f"ring impulse sensitivity of s0p from {details['kicks']} kicks: Gamma rms {gamma['rms']:.4f}, dc "
-        f"{gamma['dc']:.4f}, qmax {details['capacitance'] * details['amplitude'] * 1e15:.2f} fC "
-        f"({details['capacitance'] * 1e15:.1f} fF, {details['amplitude'] * 1e3:.0f} mV), white node noise "
-        f"{np.sqrt(min(details['white'])) * 1e12:.2f} to {np.sqrt(max(details['white'])) * 1e12:.2f} pA/rtHz")
+    log(f"ring impulse sensitivity of stage 0 from {details['kicks']} kicks of each kind, qmax "
+        f"{details['capacitance'] * details['amplitude'] * 1e15:.2f} fC ({details['capacitance'] * 1e15:.1f} fF of "
+        f"s0p, {details['amplitude'] * 1e3:.0f} mV): " + ", ".join(
+            f"{mode} Gamma rms {gamma['rms']:.4f} dc {gamma['dc']:.4f}" for mode, gamma in details["gamma"].items()))
+    white = details["white"]
+    log(f"stage 0 white current noise over the cycle: differential {np.sqrt(white[:, 0].min()) * 1e12:.2f} to "
+        f"{np.sqrt(white[:, 0].max()) * 1e12:.2f} pA/rtHz, common {np.sqrt(white[:, 1].min()) * 1e12:.2f} to "
+        f"{np.sqrt(white[:, 1].max()) * 1e12:.2f} pA/rtHz, correlation of s0p and s0n "
+        + " ".join(f"{rho:.2f}" for rho in details["rho"]))
     log(f"frequency a relative tail current {details['current_gain'][False]:.3f} with the load bias free and "
         f"{details['current_gain'][True]:.3f} with it held, tail unit current a volt of vbn "
         f"{details['unit_gain']:.2f} /V, pump on {details['on_time'] * 1e12:.0f} ps a cycle, floors "
@@ -820,17 +838,24 @@ def jitter_figures(corner, params, folder):
     log("bias jitter by source: " + ", ".join(f"{name} {value * 1e12:.2f} ps"
                                                for name, value in details["bias_parts"].items()))
     log(f"frequency a volt of the load bias {details['load_gain'] / 1e9:.3f} GHz/V")
-    source = (f"an estimate at {corner['name']} from the ring's impulse sensitivity and .noise of its nodes and of "
-              "the replica, pump, filter, bias and band dac, closed through the model, 10 kHz to 40 MHz")
+    source = (f"an estimate at {corner['name']} from the ring's impulse sensitivity to differential and common-mode "
+              "charge with .noise of its stages, and .noise of the replica, pump, filter, bias and band dac, closed "
+              "through the model, 10 kHz to 40 MHz")
     figure("jitter_ps", total, source)
     for name, value in jitters.items():
         origin = "a stated floor, not simulated" if name in noise_runs.FLOORS else source
         figure(f"jitter_{name}_ps", value, origin)
-    figure("fom_db", noise.fom_db(total * 1e-12, LOOP_POWER_TT),
-           f"the jitter estimate with the loop bench's {LOOP_POWER_TT * 1e3:g} mW at tt, the model bench having no "
-           "power of its own")
+    power_source = (f"the whole transistor deck at {corner['name']}, band {params['band']}, vctrl "
+                    f"{params['v_lock']:.4f} V, pump off, lane loads on their own supply, over "
+                    f"{window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+    figure("fom_power_mw", power * 1e3, power_source)
+    figure("fom_db", noise.fom_db(total * 1e-12, power), f"the jitter estimate with the power of {power_source}")
+    run_folder = folder.resolve()
+    if run_folder.is_relative_to(BENCHES.parent):
+        run_folder = run_folder.relative_to(BENCHES.parent)
     plots.phase_noise(offsets, spectra, jitters, folder / "noise" / "phase_noise.png",
-                      f"{corner['name']}, estimate, {total:.2f} ps rms from 10 kHz to 40 MHz")
+                      f"estimate, schematic, model bench at {corner['name']} ({run_folder}), "
+                      f"{total:.2f} ps rms from 10 kHz to 40 MHz")
 
 
 def loop_bench(corner, folder, began):

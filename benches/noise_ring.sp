@@ -1,4 +1,4 @@
-* solidquad ring impulse sensitivity, charge kicks into s0p
+* solidquad ring impulse sensitivity, charge kicks into stage 0
 .include {{header}}
 .include {{netlist}}
 .include {{kitcells}}
@@ -29,8 +29,8 @@ Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en ic
 vicp icp icp_pin 0
 XNicp icp_pin icp_pin 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* charge kicks, a bench current source into one ring node
-ikick 0 xring.s0p pwl({{kicks}})
+* charge kicks, bench current sources into stage 0's outputs
+{{kicks}}
 {{holds}}
 
 * I and Q

@@ -29,9 +29,12 @@ Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en ic
 vicp icp icp_pin 0
 XNicp icp_pin icp_pin 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* stage outputs held at a point of the cycle, s0p's current sensed
+* stage outputs held at a point of the cycle, stage 0's currents sensed: s0p's, the differential half
+* difference and the common-mode mean
 {{holds}}
 hsense sense 0 vhold_s0p 1
+hsense_d sense_d 0 poly(2) vhold_s0p vhold_s0n 0 0.5 -0.5
+hsense_c sense_c 0 poly(2) vhold_s0p vhold_s0n 0 0.5 0.5
 
 * I and Q
 {{outputs}}

@@ -1,4 +1,3 @@
-import concurrent.futures
 import pathlib
 import re
 import sys
@@ -31,7 +30,15 @@ GAIN_MEASURE = 2e-9
 LOAD_STEP = 5e-3
 
 STAGE_NODES = [f"xring.s{k}{side}" for k in range(4) for side in "pn"]
+STAGES = 4
+
+# a differential kick pushes the current into s0p and draws it from s0n, a common-mode kick pushes it into both
+KICK_SOURCES = {
+    "differential": ("ikick_p 0 xring.s0p", "ikick_n xring.s0n 0"),
+    "common": ("ikick_p 0 xring.s0p", "ikick_n 0 xring.s0n"),
+}
 BIAS_POINTS = 8
+SENSES = {"side": "sense", "differential": "sense_d", "common": "sense_c"}
 NOISE_SWEEP = "dec 10 1k 5g"
 WHITE_FROM = 100e6
 OFFSETS = np.logspace(4, np.log10(40e6), 73)
@@ -109,6 +116,10 @@ def kick_times(period):
     return KICK_START + count * KICK_CYCLES * period + count / KICKS * period
 
 
+def kick_lines(mode, pwl):
+    return "\n".join(f"{source} pwl({pwl})" for source in KICK_SOURCES[mode])
+
+
 def kick_pwl(centres):
     half = KICK_RISE + KICK_FLAT / 2
     points = [(0.0, 0.0)]
@@ -146,7 +157,8 @@ def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors, holds=
 
 
 def isf_runs(corner, band, vctrl, folder, pool):
-    """The ring with and without kicks, side by side, and the kicks' centres and charge."""
+    """The ring without kicks, with differential and with common-mode kicks, side by side, and the kicks' centres
+    and charge."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = ring.kit_file(corner, folder)
@@ -155,9 +167,11 @@ def isf_runs(corner, band, vctrl, folder, pool):
     stop = centres[-1] + KICK_CYCLES / F_OUT
     vectors = " ".join(f"v({node})" for node in STAGE_NODES + ["xring.vbn", "xring.vload"]) + " i(vring)"
     silent = " ".join(f"{t:.6e} 0" for t in (0.0, stop))
-    jobs = {name: pool.submit(ngspice.run, ring_deck(corner, band, vctrl, kitcells, point, pwl, stop, vectors),
+    kicks = {"still": kick_lines("common", silent)}
+    kicks |= {mode: kick_lines(mode, kick_pwl(centres)) for mode in KICK_SOURCES}
+    jobs = {name: pool.submit(ngspice.run, ring_deck(corner, band, vctrl, kitcells, point, lines, stop, vectors),
                               folder / name, "ring")
-            for name, pwl in (("still", silent), ("kicked", kick_pwl(centres)))}
+            for name, lines in kicks.items()}
     for job in jobs.values():
         job.result()
     waves = {name: ngspice.read_wrdata(folder / name / "ring.dat") for name in jobs}
@@ -175,7 +189,7 @@ def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = ring.kit_file(corner, folder)
     stop = GAIN_START + GAIN_MEASURE
-    silent = f"0 0 {stop:.4e} 0"
+    silent = kick_lines("common", f"0 0 {stop:.4e} 0")
     neighbour = band + 1 if band < 63 else band - 1
     loads = {"free": None, "held": vload, "raised": vload + LOAD_STEP}
     cases = [(band, name) for name in loads] + [(neighbour, name) for name in ("free", "held")]
@@ -200,15 +214,19 @@ def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
 
 
 def isf(corner, band, vctrl, folder, pool):
-    """Gamma / qmax of s0p over the cycle from the kicks, the node's swing, and the still run."""
+    """Gamma / qmax of stage 0 over the cycle for differential and for common-mode charge, from the kicks, the
+    swing of s0p, and the still run."""
     waves, centres, charge, point = isf_runs(corner, band, vctrl, folder, pool)
-    still, kicked = waves["still"], waves["kicked"]
+    still = waves["still"]
 
     def differential(wave):
         return wave["v(xring.s0p)"] - wave["v(xring.s0n)"]
 
-    phase, sensitivity, period = noise.kick_response(still["time"], differential(still), kicked["time"],
-                                                     differential(kicked), centres, charge)
+    sensitivity = {}
+    for mode in KICK_SOURCES:
+        kicked = waves[mode]
+        phase, sensitivity[mode], period = noise.kick_response(still["time"], differential(still), kicked["time"],
+                                                               differential(kicked), centres, charge)
     steady = still["time"] > KICK_START - 2 * period
     amplitude = float(np.ptp(still["v(xring.s0p)"][steady])) / 2
     return {"phase": phase, "sensitivity": sensitivity, "period": period, "charge": charge,
@@ -251,8 +269,9 @@ def op_deck(corner, band, vctrl, folder, point, holds, analyses):
 
 
 def node_noise(corner, band, vctrl, folder, still, period, point):
-    """Current noise (A^2/Hz) into s0p with every stage output, the tail bias and the load bias held, at each of
-    BIAS_POINTS points of the cycle, and the node's capacitance at the ring frequency, the mean over those points."""
+    """Current noise (A^2/Hz) into stage 0 with every stage output, the tail bias and the load bias held, at each of
+    BIAS_POINTS points of the cycle: into s0p, half the difference of s0p and s0n, and their mean. Also s0p's
+    capacitance at the ring frequency, the mean over those points."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     frequency = 1 / period
@@ -263,19 +282,21 @@ def node_noise(corner, band, vctrl, folder, still, period, point):
     analyses = []
     for k, values in enumerate(points):
         analyses += [f"alter vhold_{node.split('.')[1]} dc = {value:.6f}" for node, value in values.items()]
-        analyses += [f"noise v(sense) vhold_s0p {NOISE_SWEEP}", "setplot previous",
-                     f"wrdata noise_ring_{k}.txt onoise_spectrum", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+        for name, sense in SENSES.items():
+            analyses += [f"noise v({sense}) vhold_s0p {NOISE_SWEEP}", "setplot previous",
+                         f"wrdata noise_{name}_{k}.txt onoise_spectrum"]
+        analyses += [f"ac lin 1 {frequency:.6e} {frequency:.6e}",
                      f"let node_c{k} = -imag(i(vhold_s0p)) / (2 * pi * {frequency:.6e})", f"print node_c{k}"]
     deck = op_deck(corner, band, vctrl, folder, point, holds, analyses)
     found = ngspice.measures(ngspice.run(deck, folder, "noise_ring", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))
     capacitance = [found.get(f"node_c{k}", np.nan) for k in range(BIAS_POINTS)]
     if not all(np.isfinite(c) and c > 0 for c in capacitance):
         raise MeasurementError(f"s0p's capacitance at the held points is {capacitance}")
-    spectra = [spectrum(folder / f"noise_ring_{k}.txt") for k in range(BIAS_POINTS)]
-    frequencies = spectra[0][0]
-    if any(s[0].shape != frequencies.shape or np.any(s[0] != frequencies) for s in spectra):
+    spectra = {name: [spectrum(folder / f"noise_{name}_{k}.txt") for k in range(BIAS_POINTS)] for name in SENSES}
+    frequencies = spectra["side"][0][0]
+    if any(s[0].shape != frequencies.shape or np.any(s[0] != frequencies) for rows in spectra.values() for s in rows):
         raise MeasurementError("the ring's noise spectra differ in their frequencies")
-    return frequencies, np.array([s[1] for s in spectra]), float(np.mean(capacitance))
+    return frequencies, {name: np.array([s[1] for s in rows]) for name, rows in spectra.items()}, float(np.mean(capacitance))
 
 
 def tail_bias_noise(corner, band, vctrl, folder, point):
@@ -379,46 +400,52 @@ def pump_on_time(folder, vdd):
     return float(np.mean(widths))
 
 
-def estimate(corner, params, folder, ladder_folder):
+def estimate(corner, params, folder, ladder_folder, pool):
     """Output phase spectrum of every source over OFFSETS, closed-loop, with the figures behind each.
 
     ladder_folder holds the pump ladder run that gave the model its Icp, whose pulse widths set the pump's
-    on-time."""
+    on-time. The runs go through pool, whose workers bound the ngspice processes."""
     folder = pathlib.Path(folder)
     band, vctrl, kvco = params["band"], params["v_lock"], params["kvco"][1]
     loop = (params["icp"], kvco, params["R"], params["C1"], params["C2"], params["N"])
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        ring_isf = isf(corner, band, vctrl, folder / "isf", pool)
-        vload = float(np.mean(ring_isf["still"]["v(xring.vload)"][ring_isf["still"]["time"] > KICK_START]))
-        gains, load_gain = current_gain(corner, band, params["fit"]["base"], vctrl, folder / "current",
-                                        ring_isf["point"], vload, pool)
-        node_job = pool.submit(node_noise, corner, band, vctrl, folder / "ring", ring_isf["still"], ring_isf["period"],
-                               ring_isf["point"])
-        pump_job = pool.submit(pump_noise, corner, band, vctrl, folder / "pump")
-        filter_job = pool.submit(filter_noise, corner, vctrl, folder / "filter")
-        bias_job = pool.submit(bias_noise, corner, folder / "bias")
-        tail_job = pool.submit(tail_bias_noise, corner, band, vctrl, folder / "tail", ring_isf["point"])
-        load_job = pool.submit(load_bias_noise, corner, band, vctrl, folder / "load", ring_isf["point"],
-                               ring_isf["still"], ring_isf["period"])
-        node_frequency, node_psd, capacitance = node_job.result()
-        pump_frequency, pump_psd = pump_job.result()
-        filter_frequency, filter_psd = filter_job.result()
-        bias_spectra, iref = bias_job.result()
-        vbn_spectrum, unit_gain, tracking = tail_job.result()
-        vload_spectrum = load_job.result()
+    ring_isf = isf(corner, band, vctrl, folder / "isf", pool)
+    vload = float(np.mean(ring_isf["still"]["v(xring.vload)"][ring_isf["still"]["time"] > KICK_START]))
+    gains, load_gain = current_gain(corner, band, params["fit"]["base"], vctrl, folder / "current",
+                                    ring_isf["point"], vload, pool)
+    node_job = pool.submit(node_noise, corner, band, vctrl, folder / "ring", ring_isf["still"], ring_isf["period"],
+                           ring_isf["point"])
+    pump_job = pool.submit(pump_noise, corner, band, vctrl, folder / "pump")
+    filter_job = pool.submit(filter_noise, corner, vctrl, folder / "filter")
+    bias_job = pool.submit(bias_noise, corner, folder / "bias")
+    tail_job = pool.submit(tail_bias_noise, corner, band, vctrl, folder / "tail", ring_isf["point"])
+    load_job = pool.submit(load_bias_noise, corner, band, vctrl, folder / "load", ring_isf["point"],
+                           ring_isf["still"], ring_isf["period"])
+    node_frequency, node_psd, capacitance = node_job.result()
+    pump_frequency, pump_psd = pump_job.result()
+    filter_frequency, filter_psd = filter_job.result()
+    bias_spectra, iref = bias_job.result()
+    vbn_spectrum, unit_gain, tracking = tail_job.result()
+    vload_spectrum = load_job.result()
 
     f0 = 1 / ring_isf["period"]
     offsets = OFFSETS
     to_reference, to_oscillator = noise.shaping(offsets, *loop)
 
-    # ring nodes, white floor from 100 MHz up and flicker above it
-    floors, flicker = [], []
-    for row in node_psd:
-        floor, excess = noise.split_spectrum(node_frequency, row, WHITE_FROM)
-        floors.append(floor)
-        flicker.append(noise.at(offsets, node_frequency, np.maximum(excess, 1e-300)))
-    nodes_open = noise.ring_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"], bias_phases(),
-                                        np.array(floors), np.array(flicker), len(STAGE_NODES))
+    # stage noise, white floor from 100 MHz up and flicker above it, the cross density from the side's floor
+    white, flicker, rho = [], [], []
+    for k in range(BIAS_POINTS):
+        floors = {}
+        rows = []
+        for name in SENSES:
+            floors[name], excess = noise.split_spectrum(node_frequency, node_psd[name][k], WHITE_FROM)
+            rows.append(noise.at(offsets, node_frequency, np.maximum(excess, 1e-300)))
+        cross, correlation = noise.pair_spectra(floors["side"], floors["differential"], floors["common"])
+        white.append([floors["differential"], floors["common"], float(cross)])
+        flicker.append(rows[1:])
+        rho.append(float(correlation))
+    stages_open = noise.stage_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"]["differential"],
+                                          ring_isf["sensitivity"]["common"], bias_phases(), np.array(white),
+                                          np.array(flicker), STAGES)
 
     # The replica's own noise moves every load at once, so it enters as frequency noise through vload and not
     # node by node.
@@ -440,7 +467,7 @@ def estimate(corner, params, folder, ladder_folder):
 
     on_time = pump_on_time(ladder_folder, corner["vdd"])
     opened = {
-        "ring": nodes_open,
+        "ring": stages_open,
         "replica": replica_open,
         "bias": noise.frequency_to_phase(offsets, bias_frequency),
         "filter": noise.frequency_to_phase(offsets, kvco**2 * noise.at(offsets, filter_frequency, filter_psd)),
@@ -453,13 +480,15 @@ def estimate(corner, params, folder, ladder_folder):
     spectra = {name: psd * to_oscillator for name, psd in opened.items()}
     spectra |= {name: psd * to_reference for name, psd in referred.items()}
 
-    gamma = ring_isf["sensitivity"] * capacitance * ring_isf["amplitude"]
+    qmax = capacitance * ring_isf["amplitude"]
     details = {
         "f0": f0,
-        "gamma": noise.isf_figures(ring_isf["phase"], gamma),
+        "gamma": {mode: noise.isf_figures(ring_isf["phase"], values * qmax)
+                  for mode, values in ring_isf["sensitivity"].items()},
         "capacitance": capacitance,
         "amplitude": ring_isf["amplitude"],
-        "white": floors,
+        "white": np.array(white),
+        "rho": rho,
         "current_gain": gains,
         "load_gain": load_gain,
         "unit_gain": unit_gain,

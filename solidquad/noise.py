@@ -160,29 +160,65 @@ def at(offsets, frequency, psd):
     return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
 
 
-def ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white, flicker, nodes):
-    """Open-loop phase spectrum of the ring from its nodes' current noise.
+def pair_spectra(side, differential, common):
+    """Real cross density of a pair's differential and common-mode currents, and the correlation of its sides.
 
-    sensitivity is Gamma / qmax (rad/C) at kick_phase. white (A^2/Hz) has one value and flicker (A^2/Hz)
-    one row over offsets for each bias point at bias_phase. Every one of nodes alike nodes adds the same
-    share, taken as uncorrelated. White noise enters through the rms of the effective sensitivity and
-    flicker through its mean, so that the result is nodes (mean(g^2 Sw) + mean(g sqrt(Sf))^2) / (2 pi f)^2.
+    side is the density of one side's current, differential that of half the difference of the sides and common
+    that of their mean, all at the same frequencies. The side current is the sum of the other two, which gives
+    the cross density. A cross density beyond what the two densities allow by more than 1% fails.
+    """
+    side, differential, common = (np.asarray(x, dtype=float) for x in (side, differential, common))
+    if not side.shape == differential.shape == common.shape:
+        raise MeasurementError("the side, differential and common densities must have one shape")
+    if not all(np.all(np.isfinite(x)) for x in (side, differential, common)):
+        raise MeasurementError("NaN or infinity in a pair's densities")
+    if np.any(side < 0) or np.any(differential < 0) or np.any(common < 0):
+        raise MeasurementError("negative noise density")
+    cross = (side - differential - common) / 2
+    bound = np.sqrt(differential * common)
+    if np.any(np.abs(cross) > 1.01 * bound + 1e-300):
+        raise MeasurementError("the side's density does not fit the differential and common densities")
+    cross = np.clip(cross, -bound, bound)
+    other = differential + common - 2 * cross
+    rho = (common - differential) / np.sqrt(np.maximum(side * other, 1e-300))
+    return cross, rho
+
+
+def stage_phase_noise(offsets, kick_phase, differential, common, bias_phase, white, flicker, stages):
+    """Open-loop phase spectrum of the ring from the differential and common-mode current noise of its stages.
+
+    differential and common are Gamma / qmax (rad/C) at kick_phase for a charge into the two outputs of a stage
+    in opposite and in equal senses. white (A^2/Hz) has a row for each bias point at bias_phase: the
+    differential and common densities and their real cross density. flicker (A^2/Hz) has, for each bias point,
+    a differential and a common row over offsets. Every one of stages alike stages adds the same share, taken
+    as uncorrelated with the others. The result is
+    stages (mean(gd^2 Sd + gc^2 Sc + 2 gd gc Sdc) + mean(gd sqrt(Fd))^2 + mean(gc sqrt(Fc))^2) / (2 pi f)^2.
     """
     offsets = np.asarray(offsets, dtype=float)
-    sensitivity = np.asarray(sensitivity, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    common = np.asarray(common, dtype=float)
     white = np.asarray(white, dtype=float)
     flicker = np.asarray(flicker, dtype=float)
-    if white.shape != np.shape(bias_phase) or flicker.shape != (white.size, offsets.size):
-        raise MeasurementError("one white density and one flicker row over the offsets are needed a bias point")
-    if np.any(white < 0) or np.any(flicker < 0):
+    points = np.size(bias_phase)
+    if differential.shape != np.shape(kick_phase) or common.shape != differential.shape:
+        raise MeasurementError("one differential and one common sensitivity are needed a kick")
+    if white.shape != (points, 3) or flicker.shape != (points, 2, offsets.size):
+        raise MeasurementError("three white densities and two flicker rows over the offsets are needed a bias point")
+    if np.any(white[:, :2] < 0) or np.any(flicker < 0):
         raise MeasurementError("negative noise density")
-    if int(nodes) != nodes or nodes < 1:
-        raise MeasurementError("the number of nodes must be a positive whole number")
+    if np.any(white[:, 2] ** 2 > white[:, 0] * white[:, 1] * (1 + 1e-9)):
+        raise MeasurementError("a cross density beyond the differential and common densities")
+    if int(stages) != stages or stages < 1:
+        raise MeasurementError("the number of stages must be a positive whole number")
+
     white_at = periodic_interp(kick_phase, bias_phase, white)
-    flicker_at = periodic_interp(kick_phase, bias_phase, flicker)
-    white_part = cycle_mean(kick_phase, sensitivity**2 * white_at)
-    flicker_part = cycle_mean(kick_phase, sensitivity[:, None] * np.sqrt(flicker_at)) ** 2
-    return nodes * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
+    white_part = cycle_mean(kick_phase, differential**2 * white_at[:, 0] + common**2 * white_at[:, 1]
+                            + 2 * differential * common * white_at[:, 2])
+    flicker_part = 0.0
+    for k, sensitivity in enumerate((differential, common)):
+        flicker_at = periodic_interp(kick_phase, bias_phase, flicker[:, k, :])
+        flicker_part = flicker_part + cycle_mean(kick_phase, sensitivity[:, None] * np.sqrt(flicker_at)) ** 2
+    return stages * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
 
 
 def tracking(offsets, frequency, response):

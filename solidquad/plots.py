@@ -112,7 +112,7 @@ def phase_noise(offsets, spectra, jitters, path, title=""):
         axis.semilogx(offsets, 10 * np.log10(psd / 2), linewidth=1, label=f"{name} {jitters[name]:.2f} ps")
     axis.semilogx(offsets, 10 * np.log10(total / 2), color="k", linewidth=1.6, label="total")
     axis.set_xlabel("offset from 2.5 GHz (Hz)")
-    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylabel("estimated L(f) (dBc/Hz)")
     axis.grid(True, which="both", alpha=0.4)
     axis.legend(fontsize="small", ncol=2)
     if title:

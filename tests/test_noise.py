@@ -91,33 +91,105 @@ def test_integration_needs_the_whole_band():
         noise.integrated_jitter(offsets[::-1], np.ones(offsets.size), F0)
 
 
-def test_ring_phase_noise_white_and_flicker():
-    offsets = np.array([1e4, 1e6])
+def stage_inputs(points=8, offsets=(1e4, 1e6)):
+    offsets = np.array(offsets)
     kick_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
-    sensitivity = 1e13 * np.cos(kick_phase) + 2e12
-    bias_phase = np.linspace(0, 2 * np.pi, 8, endpoint=False)
-    white = np.full(8, 1e-23)
-    flicker = np.tile([1e-21, 1e-23], (8, 1))
-    result = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white, flicker, nodes=8)
+    bias_phase = np.linspace(0, 2 * np.pi, points, endpoint=False)
+    return offsets, kick_phase, bias_phase
+
+
+def test_stage_phase_noise_white_and_flicker():
+    offsets, kick_phase, bias_phase = stage_inputs()
+    differential = 1e13 * np.cos(kick_phase) + 2e12
+    white = np.tile([1e-23, 0.0, 0.0], (8, 1))
+    flicker = np.zeros((8, 2, 2))
+    flicker[:, 0, :] = [1e-21, 1e-23]
+    result = noise.stage_phase_noise(offsets, kick_phase, differential, np.zeros(64), bias_phase, white, flicker, 4)
     rms2 = 2e12**2 + 1e26 / 2
-    expected = 8 * (rms2 * 1e-23 + 2e12**2 * flicker[0]) / (2 * np.pi * offsets) ** 2
+    expected = 4 * (rms2 * 1e-23 + 2e12**2 * np.array([1e-21, 1e-23])) / (2 * np.pi * offsets) ** 2
     assert result == pytest.approx(expected, rel=0.01)
-    with pytest.raises(MeasurementError):
-        noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, white[:4], flicker, nodes=8)
-    with pytest.raises(MeasurementError):
-        noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase, -white, flicker, nodes=8)
 
 
-def test_ring_phase_noise_follows_the_bias_point():
-    offsets = np.array([1e6])
-    kick_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+def test_stage_phase_noise_counts_the_sides_correlation():
+    # sides of density S with rho = -0.4 against the same sides taken as uncorrelated nodes
+    offsets, kick_phase, bias_phase = stage_inputs()
+    gain = 1e13 * np.sin(kick_phase)
+    side, rho = 1e-23, -0.4
+    white = np.tile([side * (1 - rho) / 2, side * (1 + rho) / 2, 0.0], (8, 1))
+    paired = noise.stage_phase_noise(offsets, kick_phase, gain, np.zeros(64), bias_phase, white,
+                                     np.zeros((8, 2, 2)), 4)
+    # a charge into one side is half differential and half common, so one node sees gain / 2
+    nodes = 8 * np.mean((gain / 2) ** 2) * side / (2 * np.pi * offsets) ** 2
+    assert paired / nodes == pytest.approx(1.4, rel=0.01)
+
+
+def test_stage_phase_noise_cross_term_sign():
+    offsets, kick_phase, bias_phase = stage_inputs()
+    ones = np.full(64, 1e13)
+    results = []
+    for cross in (0.5e-23, -0.5e-23):
+        white = np.tile([1e-23, 1e-23, cross], (8, 1))
+        results.append(noise.stage_phase_noise(offsets, kick_phase, ones, ones, bias_phase, white,
+                                               np.zeros((8, 2, 2)), 1)[0])
+    scale = 1e26 / (2 * np.pi * offsets[0]) ** 2
+    assert results[0] == pytest.approx(3e-23 * scale, rel=1e-6)
+    assert results[1] == pytest.approx(1e-23 * scale, rel=1e-6)
+
+
+def test_stage_phase_noise_follows_the_bias_point():
+    offsets, kick_phase, bias_phase = stage_inputs(points=64, offsets=(1e6,))
     sensitivity = 1e13 * np.where(kick_phase < np.pi, 1.0, 0.0)
-    bias_phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
-    noisy_where_sensitive = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase,
-                                                   np.where(bias_phase < np.pi, 1e-22, 0.0), np.zeros((64, 1)), 1)
-    noisy_elsewhere = noise.ring_phase_noise(offsets, kick_phase, sensitivity, bias_phase,
-                                             np.where(bias_phase < np.pi, 0.0, 1e-22), np.zeros((64, 1)), 1)
-    assert noisy_where_sensitive[0] > 10 * noisy_elsewhere[0]
+    zero = np.zeros(64)
+
+    def white(where):
+        rows = np.zeros((64, 3))
+        rows[:, 0] = np.where(where, 1e-22, 0.0)
+        return rows
+
+    flicker = np.zeros((64, 2, 1))
+    sensitive = noise.stage_phase_noise(offsets, kick_phase, sensitivity, zero, bias_phase, white(bias_phase < np.pi),
+                                        flicker, 1)
+    elsewhere = noise.stage_phase_noise(offsets, kick_phase, sensitivity, zero, bias_phase,
+                                        white(bias_phase >= np.pi), flicker, 1)
+    assert sensitive[0] > 10 * elsewhere[0]
+
+
+@pytest.mark.parametrize("change", ["short white", "negative", "cross too large", "short sensitivity", "stages"])
+def test_stage_phase_noise_refuses_bad_input(change):
+    offsets, kick_phase, bias_phase = stage_inputs()
+    args = dict(offsets=offsets, kick_phase=kick_phase, differential=np.ones(64) * 1e13, common=np.zeros(64),
+                bias_phase=bias_phase, white=np.tile([1e-23, 1e-23, 0.0], (8, 1)), flicker=np.zeros((8, 2, 2)),
+                stages=4)
+    if change == "short white":
+        args["white"] = args["white"][:4]
+    elif change == "negative":
+        args["white"] = -args["white"]
+    elif change == "cross too large":
+        args["white"] = np.tile([1e-23, 1e-23, 2e-23], (8, 1))
+    elif change == "short sensitivity":
+        args["common"] = np.zeros(32)
+    else:
+        args["stages"] = 0
+    with pytest.raises(MeasurementError):
+        noise.stage_phase_noise(**args)
+
+
+def test_pair_spectra_recovers_cross_and_correlation():
+    # equal sides with rho = -0.4, then unequal uncorrelated sides whose cross density is (Sp - Sn) / 4
+    cross, rho = noise.pair_spectra([1.0, 2.0], [0.7, 0.75], [0.3, 0.75])
+    assert cross == pytest.approx([0.0, 0.25])
+    assert rho == pytest.approx([-0.4, 0.0], abs=1e-12)
+    cross, rho = noise.pair_spectra([1.0], [0.3], [0.7])
+    assert rho == pytest.approx([0.4])
+
+
+def test_pair_spectra_refuses_garbled_densities():
+    with pytest.raises(MeasurementError):
+        noise.pair_spectra([10.0], [1.0], [1.0])
+    with pytest.raises(MeasurementError):
+        noise.pair_spectra([1.0, 1.0], [0.5], [0.5])
+    with pytest.raises(MeasurementError):
+        noise.pair_spectra([np.nan], [0.5], [0.5])
 
 
 def test_split_spectrum():
