@@ -431,18 +431,19 @@ def estimate(corner, params, folder, ladder_folder, pool):
     offsets = OFFSETS
     to_reference, to_oscillator = noise.shaping(offsets, *loop)
 
-    # stage noise, white floor from 100 MHz up and flicker above it, the cross density from the side's floor
+    # stage noise, white floor from 100 MHz up and flicker above it
     white, flicker, rho = [], [], []
     for k in range(BIAS_POINTS):
-        floors = {}
-        rows = []
-        for name in SENSES:
-            floors[name], excess = noise.split_spectrum(node_frequency, node_psd[name][k], WHITE_FROM)
-            rows.append(noise.at(offsets, node_frequency, np.maximum(excess, 1e-300)))
-        cross, correlation = noise.pair_spectra(floors["side"], floors["differential"], floors["common"])
-        white.append([floors["differential"], floors["common"], float(cross)])
-        flicker.append(rows[1:])
-        rho.append(float(correlation))
+        floor, excess = noise.pair_split(node_frequency, *(node_psd[name][k] for name in SENSES), WHITE_FROM)
+        white.append(floor)
+        # the cross part can be negative, so it is interpolated linearly and held within the two densities
+        rows = [noise.at(offsets, node_frequency, np.maximum(row, 1e-300)) for row in excess[:2]]
+        bound = np.sqrt(rows[0] * rows[1])
+        rows.append(np.clip(np.interp(np.log(offsets), np.log(node_frequency), excess[2]), -bound, bound))
+        flicker.append(rows)
+        side = floor[0] + floor[1] + 2 * floor[2]
+        other = floor[0] + floor[1] - 2 * floor[2]
+        rho.append(float((floor[1] - floor[0]) / np.sqrt(side * other)))
     stages_open = noise.stage_phase_noise(offsets, ring_isf["phase"], ring_isf["sensitivity"]["differential"],
                                           ring_isf["sensitivity"]["common"], bias_phases(), np.array(white),
                                           np.array(flicker), STAGES)

@@ -1,9 +1,9 @@
 .subckt loop_filter vctrl vmid preset vcc vdd gnd
 
 * zero resistor and integrating capacitor
-XR vctrl zero gnd rppd w=1u l=181.5u b=0 ; 47 k at 260 ohm/sq with the contact resistance
-XC1A zero gnd cap_cmim w=64.29u l=64.29u ; two 6.2 pF plates make C1 = 12.4 pF
-XC1B zero gnd cap_cmim w=64.29u l=64.29u
+XR vctrl zero gnd rppd w=1u l=185.5u b=0 ; 48 k at 260 ohm/sq with the contact resistance
+XC1A zero gnd cap_cmim w=70.71u l=70.71u ; two 7.5 pF plates make C1 = 15 pF, which keeps peaking under 0.9 dB at a quarter less loop gain
+XC1B zero gnd cap_cmim w=70.71u l=70.71u
 
 * ripple capacitor
 XC2 vctrl gnd cap_cmim w=12.6u l=12.6u ; 0.24 pF, the switch, the resistor's end and the vctrl wire make up the rest of 0.31 pF

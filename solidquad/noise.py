@@ -184,15 +184,41 @@ def pair_spectra(side, differential, common):
     return cross, rho
 
 
+def pair_split(frequency, side, differential, common, white_from):
+    """White floor and flicker part of a pair's differential, common and cross densities.
+
+    The floor of all three is taken at one frequency, where the differential and common densities sum lowest at
+    or above white_from, and the flicker part is what lies above it. The flicker parts of the two densities
+    never fall below zero, and their cross part is held within what they allow.
+    """
+    frequency, _ = _spectrum(frequency, np.asarray(side, dtype=float))
+    cross, _ = pair_spectra(side, differential, common)
+    differential = np.asarray(differential, dtype=float)
+    common = np.asarray(common, dtype=float)
+    high = np.flatnonzero(frequency >= white_from)
+    if high.size == 0:
+        raise MeasurementError(f"the spectrum stops below {white_from:.3g} Hz")
+    k = high[np.argmin((differential + common)[high])]
+    white = np.array([differential[k], common[k], cross[k]])
+    flicker_d = np.clip(differential - white[0], 0.0, None)
+    flicker_c = np.clip(common - white[1], 0.0, None)
+    bound = np.sqrt(flicker_d * flicker_c)
+    return white, np.stack([flicker_d, flicker_c, np.clip(cross - white[2], -bound, bound)])
+
+
 def stage_phase_noise(offsets, kick_phase, differential, common, bias_phase, white, flicker, stages):
     """Open-loop phase spectrum of the ring from the differential and common-mode current noise of its stages.
 
     differential and common are Gamma / qmax (rad/C) at kick_phase for a charge into the two outputs of a stage
     in opposite and in equal senses. white (A^2/Hz) has a row for each bias point at bias_phase: the
-    differential and common densities and their real cross density. flicker (A^2/Hz) has, for each bias point,
-    a differential and a common row over offsets. Every one of stages alike stages adds the same share, taken
-    as uncorrelated with the others. The result is
-    stages (mean(gd^2 Sd + gc^2 Sc + 2 gd gc Sdc) + mean(gd sqrt(Fd))^2 + mean(gc sqrt(Fc))^2) / (2 pi f)^2.
+    differential and common densities and their real cross density. flicker (A^2/Hz) has the same three rows
+    over offsets for each bias point. Every one of stages alike stages adds the same share, taken as
+    uncorrelated with the others.
+
+    White noise enters as mean(gd^2 Sd + gc^2 Sc + 2 gd gc Sdc). Flicker is taken side by side, each side's
+    flicker as one slow source shaped over the cycle, so it enters as ap^2 + an^2 + 2 rho ap an, where
+    ap = mean(gp sqrt(Fp)) with gp = (gd + gc) / 2 for the p side, gn = (gc - gd) / 2 for the n side, and rho
+    the cycle's mean correlation of the two sides' flicker.
     """
     offsets = np.asarray(offsets, dtype=float)
     differential = np.asarray(differential, dtype=float)
@@ -202,22 +228,30 @@ def stage_phase_noise(offsets, kick_phase, differential, common, bias_phase, whi
     points = np.size(bias_phase)
     if differential.shape != np.shape(kick_phase) or common.shape != differential.shape:
         raise MeasurementError("one differential and one common sensitivity are needed a kick")
-    if white.shape != (points, 3) or flicker.shape != (points, 2, offsets.size):
-        raise MeasurementError("three white densities and two flicker rows over the offsets are needed a bias point")
-    if np.any(white[:, :2] < 0) or np.any(flicker < 0):
-        raise MeasurementError("negative noise density")
-    if np.any(white[:, 2] ** 2 > white[:, 0] * white[:, 1] * (1 + 1e-9)):
-        raise MeasurementError("a cross density beyond the differential and common densities")
+    if white.shape != (points, 3) or flicker.shape != (points, 3, offsets.size):
+        raise MeasurementError("three white densities and three flicker rows over the offsets are needed a bias point")
+    for densities in (white, np.moveaxis(flicker, 1, -1)):
+        if np.any(densities[..., :2] < 0):
+            raise MeasurementError("negative noise density")
+        if np.any(densities[..., 2] ** 2 > densities[..., 0] * densities[..., 1] * (1 + 1e-9)):
+            raise MeasurementError("a cross density beyond the differential and common densities")
     if int(stages) != stages or stages < 1:
         raise MeasurementError("the number of stages must be a positive whole number")
 
     white_at = periodic_interp(kick_phase, bias_phase, white)
     white_part = cycle_mean(kick_phase, differential**2 * white_at[:, 0] + common**2 * white_at[:, 1]
                             + 2 * differential * common * white_at[:, 2])
-    flicker_part = 0.0
-    for k, sensitivity in enumerate((differential, common)):
-        flicker_at = periodic_interp(kick_phase, bias_phase, flicker[:, k, :])
-        flicker_part = flicker_part + cycle_mean(kick_phase, sensitivity[:, None] * np.sqrt(flicker_at)) ** 2
+
+    # sides: p = c + d, n = c - d
+    f_d, f_c, f_dc = flicker[:, 0, :], flicker[:, 1, :], flicker[:, 2, :]
+    sides = {"p": (f_d + f_c + 2 * f_dc, (common + differential) / 2),
+             "n": (f_d + f_c - 2 * f_dc, (common - differential) / 2)}
+    amplitude = {name: cycle_mean(kick_phase, gain[:, None] * np.sqrt(np.clip(periodic_interp(kick_phase, bias_phase,
+                                                                                          density), 0.0, None)))
+                 for name, (density, gain) in sides.items()}
+    rho = np.clip(cycle_mean(bias_phase, (f_c - f_d) / np.sqrt(np.maximum(sides["p"][0] * sides["n"][0], 1e-300))),
+                  -1.0, 1.0)
+    flicker_part = amplitude["p"] ** 2 + amplitude["n"] ** 2 + 2 * rho * amplitude["p"] * amplitude["n"]
     return stages * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
 
 

@@ -102,7 +102,7 @@ def test_stage_phase_noise_white_and_flicker():
     offsets, kick_phase, bias_phase = stage_inputs()
     differential = 1e13 * np.cos(kick_phase) + 2e12
     white = np.tile([1e-23, 0.0, 0.0], (8, 1))
-    flicker = np.zeros((8, 2, 2))
+    flicker = np.zeros((8, 3, 2))
     flicker[:, 0, :] = [1e-21, 1e-23]
     result = noise.stage_phase_noise(offsets, kick_phase, differential, np.zeros(64), bias_phase, white, flicker, 4)
     rms2 = 2e12**2 + 1e26 / 2
@@ -117,7 +117,7 @@ def test_stage_phase_noise_counts_the_sides_correlation():
     side, rho = 1e-23, -0.4
     white = np.tile([side * (1 - rho) / 2, side * (1 + rho) / 2, 0.0], (8, 1))
     paired = noise.stage_phase_noise(offsets, kick_phase, gain, np.zeros(64), bias_phase, white,
-                                     np.zeros((8, 2, 2)), 4)
+                                     np.zeros((8, 3, 2)), 4)
     # a charge into one side is half differential and half common, so one node sees gain / 2
     nodes = 8 * np.mean((gain / 2) ** 2) * side / (2 * np.pi * offsets) ** 2
     assert paired / nodes == pytest.approx(1.4, rel=0.01)
@@ -130,7 +130,7 @@ def test_stage_phase_noise_cross_term_sign():
     for cross in (0.5e-23, -0.5e-23):
         white = np.tile([1e-23, 1e-23, cross], (8, 1))
         results.append(noise.stage_phase_noise(offsets, kick_phase, ones, ones, bias_phase, white,
-                                               np.zeros((8, 2, 2)), 1)[0])
+                                               np.zeros((8, 3, 2)), 1)[0])
     scale = 1e26 / (2 * np.pi * offsets[0]) ** 2
     assert results[0] == pytest.approx(3e-23 * scale, rel=1e-6)
     assert results[1] == pytest.approx(1e-23 * scale, rel=1e-6)
@@ -146,7 +146,7 @@ def test_stage_phase_noise_follows_the_bias_point():
         rows[:, 0] = np.where(where, 1e-22, 0.0)
         return rows
 
-    flicker = np.zeros((64, 2, 1))
+    flicker = np.zeros((64, 3, 1))
     sensitive = noise.stage_phase_noise(offsets, kick_phase, sensitivity, zero, bias_phase, white(bias_phase < np.pi),
                                         flicker, 1)
     elsewhere = noise.stage_phase_noise(offsets, kick_phase, sensitivity, zero, bias_phase,
@@ -154,11 +154,41 @@ def test_stage_phase_noise_follows_the_bias_point():
     assert sensitive[0] > 10 * elsewhere[0]
 
 
+@pytest.mark.parametrize("sides, expected", [("independent", (1.0 + 4.0) / 2), ("common", 4.0)])
+def test_stage_phase_noise_flicker_side_by_side(sides, expected):
+    # Gamma / qmax of 1e13 differential and 2e13 common at every phase, and a flicker of F on each side,
+    # either independent (F / 2 each in differential and common) or one source on both (all common)
+    offsets, kick_phase, bias_phase = stage_inputs(offsets=(1e4,))
+    level = 1e-21
+    flicker = np.zeros((8, 3, 1))
+    flicker[:, :2, 0] = [level / 2, level / 2] if sides == "independent" else [0.0, level]
+    result = noise.stage_phase_noise(offsets, kick_phase, np.full(64, 1e13), np.full(64, 2e13), bias_phase,
+                                     np.zeros((8, 3)), flicker, 1)
+    assert result[0] * (2 * np.pi * offsets[0]) ** 2 == pytest.approx(expected * 1e26 * level, rel=1e-6)
+
+
+def test_pair_split_takes_floors_at_one_frequency():
+    frequency = np.logspace(3, 9, 61)
+    differential = 0.7e-22 + 1e-16 / frequency
+    common = 0.3e-22 + 2e-16 / frequency
+    side = differential + common + 2 * (-0.1e-22 + 0.5e-16 / frequency)
+    white, flicker = noise.pair_split(frequency, side, differential, common, 100e6)
+    tail = 1e-16 / 1e9
+    assert white == pytest.approx([0.7e-22 + tail, 0.3e-22 + 2 * tail, -0.1e-22 + 0.5 * tail], rel=1e-9)
+    assert flicker[0][0] == pytest.approx(1e-16 / 1e3 - tail, rel=1e-6)
+    assert flicker[1][0] == pytest.approx(2e-16 / 1e3 - 2 * tail, rel=1e-6)
+    assert flicker[2][0] == pytest.approx(0.5e-16 / 1e3 - 0.5 * tail, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        noise.pair_split(frequency, side, differential, common, 2e9)
+    with pytest.raises(MeasurementError):
+        noise.pair_split(frequency, side[:10], differential, common, 100e6)
+
+
 @pytest.mark.parametrize("change", ["short white", "negative", "cross too large", "short sensitivity", "stages"])
 def test_stage_phase_noise_refuses_bad_input(change):
     offsets, kick_phase, bias_phase = stage_inputs()
     args = dict(offsets=offsets, kick_phase=kick_phase, differential=np.ones(64) * 1e13, common=np.zeros(64),
-                bias_phase=bias_phase, white=np.tile([1e-23, 1e-23, 0.0], (8, 1)), flicker=np.zeros((8, 2, 2)),
+                bias_phase=bias_phase, white=np.tile([1e-23, 1e-23, 0.0], (8, 1)), flicker=np.zeros((8, 3, 2)),
                 stages=4)
     if change == "short white":
         args["white"] = args["white"][:4]
