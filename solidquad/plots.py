@@ -1,5 +1,7 @@
 """Small PNG plots for the design notes and the datasheet."""
 
+import textwrap
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -116,5 +118,5 @@ def phase_noise(offsets, spectra, jitters, path, title=""):
     axis.grid(True, which="both", alpha=0.4)
     axis.legend(fontsize="small", ncol=2)
     if title:
-        axis.set_title(title, fontsize="medium")
+        axis.set_title(textwrap.fill(title, 80), fontsize="small")
     return _save(figure, path)
