@@ -762,6 +762,9 @@ def main():
     model_figures(corner, params)
     if which == "model" and corner["name"] == JITTER_CORNER:
         jitter_figures(corner, params, folder)
+    if which == "model":
+        figure("model_cpu_min", children_cpu() / 60, "every ngspice run of the bench")
+        log(f"model bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
     if which == "full":
         stop = float(os.environ.get("SOLIDQUAD_FULL_STOP", RUN))
         full_loop(corner, params, folder / "full_loop", stop)

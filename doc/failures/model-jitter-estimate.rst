@@ -14,7 +14,7 @@ Sources
    * - source (figure)
      - how it is found
    * - ring (jitter_ring_ps)
-     - 20 kicks of 0.18 fC (30 uA for 6 ps into s0p), one every four ring cycles and each 1/20 of a cycle later than the one before, in one transient of the ring with the ring bench's bias operating point and loads (benches/noise_ring.sp). A run without kicks gives the reference edges, and the mean shift of every s0 zero crossing over the two cycles before the next kick gives Gamma / qmax at each kick's phase. The node noise comes from benches/noise_ring_op.sp, where all eight stage outputs, vbn and vload are held by voltage sources at eight points of one cycle of the still run and the current noise into s0p is read through a CCVS on its source. The white floor is the lowest density from 100 MHz up, and the rest is flicker. White noise enters through mean(g^2 Sw) and flicker through mean(g sqrt(Sf))^2, with g = Gamma / qmax at the kick phases and the bias points interpolated between them, times the eight nodes, taken as alike and uncorrelated.
+     - Stage 0 is kicked 20 times, one kick every four ring cycles and each 1/20 of a cycle later than the one before, in two transients of the ring with the ring bench's bias operating point and loads (benches/noise_ring.sp): once with differential charge (0.18 fC, 30 uA for 6 ps, into s0p and out of s0n) and once with common-mode charge (the same into both). A run without kicks gives the reference edges, and the mean shift of every zero crossing of s0p - s0n over the two cycles before the next kick gives Gamma / qmax of each kind at each kick's phase. The noise comes from benches/noise_ring_op.sp, where all eight stage outputs, vbn and vload are held by voltage sources at eight points of one cycle of the still run. Three .noise analyses at each point read the current into s0p, half the difference of the currents into s0p and s0n, and their mean, through CCVSs on the hold sources. The side's density is the sum of the other two and their cross density, which gives the cross density and the correlation of the two sides. The white floors of all three are taken at the frequency from 100 MHz up where the differential and common densities sum lowest, and the rest is flicker. White noise enters through mean(gd^2 Sd + gc^2 Sc + 2 gd gc Sdc) over the cycle. Flicker is taken side by side, each side's flicker as one slow source shaped over the cycle, through ap^2 + an^2 + 2 rho ap an with ap = mean(gp sqrt(Fp)), gp = (gd + gc) / 2 for s0p and gn = (gc - gd) / 2 for s0n, and rho the mean correlation of the two sides' flicker over the cycle. The four stages are taken as alike and as uncorrelated with each other.
    * - replica (jitter_replica_ps)
      - The replica's own noise at vload, with the stage outputs held at the balanced level and vbn held, as frequency noise through the ring's frequency change a volt of vload (the lock band with vload held at its level and 5 mV above). It moves every load at once, so it is taken here and not node by node.
    * - bias (jitter_bias_ps)
@@ -26,12 +26,12 @@ Sources
    * - pfd, divider, reference (jitter_pfd_ps, jitter_divider_ps, jitter_reference_ps)
      - A stated floor of -150 dBc/Hz each, referred to the reference. No noise run of these blocks exists yet. The reference itself is taken as noiseless, which the datasheet states.
 
-The figure of merit fom_db is 10 log10((jitter / 1 s)^2 (power / 1 mW)). The model bench measures no power of its own, so it takes the loop bench's 27.9 mW at tt (ten-cycle run of the whole transistor deck), and the printed source line says so.
+The figure of merit fom_db is 10 log10((jitter / 1 s)^2 (power / 1 mW)). Its power (fom_power_mw) is measured by the model bench itself on the whole transistor deck at the lock band and vctrl of the ring bench, started from merged operating points like the loop bench's probes, with the pump disabled and the lane loads on their own supply, over the last whole reference cycle of a 16 ns run.
 
 Results at tt
 -------------
 
-Run: ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/jitter/m2``, schematic with estimated wire loads, model of block runs. Lock band 20 at vctrl 1.535 V, Icp 60.8 uA, Kvco 153.6 MHz/V, bandwidth 4.47 MHz.
+Run: ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``, schematic with estimated wire loads, model of block runs. Lock band 22 at vctrl 1.442 V, Icp 53.5 uA, Kvco 126.4 MHz/V, filter 47.7 k, 15.06 pF and 0.309 pF, bandwidth 4.39 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -39,37 +39,41 @@ Run: ``signoff sim signoff/solidquad.toml model --corner tt -j 2 --out build/jit
    * - figure
      - estimate
    * - jitter_ps
-     - 24.22 ps (specification 5 ps, stretch 3.5 ps), missed
+     - 10.19 ps (specification 5 ps, stretch 3.5 ps), missed
    * - jitter_replica_ps
-     - 19.77 ps
-   * - jitter_bias_ps
-     - 12.78 ps
+     - 7.84 ps
    * - jitter_ring_ps
-     - 5.67 ps
+     - 5.55 ps
+   * - jitter_bias_ps
+     - 3.39 ps
    * - jitter_pump_ps
-     - 0.31 ps
+     - 0.35 ps
    * - jitter_filter_ps
      - 0.16 ps
    * - jitter_pfd_ps, jitter_divider_ps, jitter_reference_ps
      - 0.10 ps each (stated floor)
+   * - fom_power_mw
+     - 30.17 mW
    * - fom_db
-     - -197.9 dB
+     - -205.0 dB
 
-The same run logs the pieces behind them. Gamma rms is 0.260 and Gamma dc 0.045 with qmax = 14.0 fC (122.8 fF of s0p from an ac run at the held points, times the 114 mV amplitude of s0p). The white current noise into s0p is 6.8 to 11.6 pA/rtHz over the cycle. The ring's frequency changes 0.900 times a relative change of band current with the load bias free and -0.107 times with it held, and the replica follows vbn within 1.5% up to 11 MHz (12% short of it at 37 MHz), so the free value holds over most of the band. The frequency changes -6.94 GHz a volt of vload. A tail unit's current changes 10.6 times its value a volt of vbn. The pump sources are on for 482 ps a cycle. The bias share splits into 11.27 ps from the band dac at vbn, 5.76 ps from iref_ring, 1.65 ps from vswing and 0.72 ps from vmid. The cause of the miss is in doc/failures/model-jitter-limit.rst.
+The same run logs the pieces behind them. With qmax = 14.26 fC (124.7 fF of s0p from an ac run at the held points, times the 114 mV amplitude of s0p), Gamma for differential charge has an rms of 0.493 and a dc of -0.004, and Gamma for common-mode charge an rms of 0.137 and a dc of 0.091. The white differential current noise of stage 0 is 6.24 to 9.75 pA/rtHz over the cycle and the common-mode one 6.21 to 6.29 pA/rtHz. The two sides are correlated by -0.41 at the two bias points nearest the crossings and by -0.02 to 0 elsewhere. The ring's share splits into 4.48 ps white and 3.28 ps flicker. The same spectra and sensitivities taken as eight uncorrelated nodes, each with the sensitivity of a charge into one side, give 5.12 ps (4.02 ps white), so the correlation of the sides adds about 11% to the white part. The common-mode charge carries most of Gamma dc, so it sets the flicker part. The ring's frequency changes 0.896 times a relative change of band current with the load bias free and -0.108 times with it held, and -6.91 GHz a volt of vload. A tail unit's current changes 10.49 times its value a volt of vbn. The pump sources are on for 477 ps a cycle. The bias share splits into 2.56 ps from the band dac at vbn, 1.82 ps from iref_ring, 1.14 ps from vswing and 0.55 ps from vmid. The cause of the miss is in doc/failures/model-jitter-limit.rst.
 
 .. image:: ../phase_noise.png
 
-doc/phase_noise.png is L(f) of each source at the output after the loop. It now comes from the tt model bench of the clean-clone CI run of 2026-12-21, on the ring with the filtered load bias (13.5 ps in all), not from the run in the table above. It is written by solidquad.plots.phase_noise into the run folder (noise/phase_noise.png) and copied to doc/.
+doc/phase_noise.png is L(f) of each source at the output after the loop, an estimate on the schematic from the run above. It is written by benches/loop.py through solidquad.plots.phase_noise into the run folder (noise/phase_noise.png) and copied to doc/. The plot's title in that run was set on one line and is cut at both ends, and later runs wrap it.
 
 Extra CPU time
 --------------
 
-The jitter part runs the two ring transients side by side, five short ring runs for the current and load sensitivities, and six small .noise decks, two ngspice processes at a time with one thread each. The whole model bench at tt took 7.8 CPU-minutes and 6.7 minutes of wall time in the run above, against 4.0 CPU-minutes without the jitter part (build/jitter/m0) and the 8 CPU-minutes a run of the architecture's table. No run uses random noise, so no seed is involved.
+The jitter part runs the three ring transients side by side, five short ring runs for the current and load sensitivities, six small .noise decks and a 16 ns run of the whole transistor deck for the power, three ngspice processes at a time with one thread each. The whole model bench at tt took about 15 minutes of wall time in the run above, against 8 CPU-minutes a run in the architecture's table. No run uses random noise, so no seed is involved.
 
 Checks of the method
 --------------------
 
-The kicks were checked for step size and for linearity on scratch runs with the same ring deck (band 20, vctrl 1.535 V):
+The kicks were checked for step size and for linearity on scratch runs of an earlier ring with kicks into s0p alone (band 20, vctrl 1.535 V). These checks were not repeated for the differential and common-mode kicks.
+
+The earlier checks:
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +99,9 @@ The kicks were checked for step size and for linearity on scratch runs with the 
      - 1.854e13
      - 3.21e12
 
-The rms agrees within 1%. The dc part, which carries the nodes' flicker noise, moves by 4% with the step and by a third with the kick size, and the smaller kick is kept because it stays linear. With the larger kick's dc the nodes' flicker share (3.51 ps of the ring's 5.67 ps) would fall to about 2.3 ps. The zero crossings settle within two cycles of a kick.
+The rms agrees within 1%. The dc part, which carries the nodes' flicker noise, moves by 4% with the step and by a third with the kick size, and the smaller kick is kept because it stays linear. With the larger kick's dc the nodes' flicker share of that ring (3.51 ps of its 5.67 ps) would have fallen to about 2.3 ps. The zero crossings settle within two cycles of a kick.
 
 Limits of the estimate
 ----------------------
 
-The eight ring nodes are taken as alike and their noise as uncorrelated, although the tail and load noise of a stage is partly common to its two outputs. The load bias is the one noise common to every node that is taken as frequency noise instead. The flicker share of the ring rests on Gamma dc of one node. The bias block and the ring do not reach an operating point together (see the ring bench), so the reference current's noise and the band dac's are found in two decks and added as uncorrelated. The pfd, divider and reference buffer figures are stated floors and not simulations.
+The four stages are taken as alike and as uncorrelated with each other, and the impulse sensitivity of stage 0 stands for all four. The flicker of the two sides is taken as one slow source each, correlated by the mean of their measured correlation over the cycle. The load bias is the one noise common to every stage, and it is taken as frequency noise instead. The bias block and the ring do not reach an operating point together (see the ring bench), so the reference current's noise and the band dac's are found in two decks and added as uncorrelated. The pfd, divider and reference buffer figures are stated floors and not simulations. The figure of merit's power is taken with the pump disabled.

@@ -4,7 +4,7 @@ Jitter over the specification's limit
 What was seen
 -------------
 
-The model bench's jitter estimate at tt is 24.22 ps against the specification's 5 ps (stretch 3.5 ps). The architecture's budget (section Budgets) is 2 ps for the ring, 0.4 ps for the bias, its filtered references and the replica bias, and 0.3 ps for the loop components. The loop components meet theirs (pump 0.31 ps, filter 0.16 ps, three stated floors of 0.10 ps). The replica takes 19.77 ps, the bias 12.78 ps and the ring's own nodes 5.67 ps. The method is in doc/failures/model-jitter-estimate.rst.
+The model bench's jitter estimate at tt was first 24.22 ps against the specification's 5 ps (stretch 3.5 ps), with the replica at 19.77 ps, the bias at 12.78 ps and the ring's own nodes at 5.67 ps, and the loop components within their budget (pump 0.31 ps, filter 0.16 ps, three stated floors of 0.10 ps). On the present design it is 10.19 ps (attempt 8): the replica 7.84 ps, the ring 5.55 ps and the bias 3.39 ps, against the architecture's budget (section Budgets) of 1.1 ps for the replica, 4.0 ps for the ring's nodes and 1.0 ps for the bias and DAC currents. The method is in doc/failures/model-jitter-estimate.rst.
 
 Cause
 -----
@@ -84,3 +84,6 @@ The first two runs are of the same ring and bias. The second takes the replica's
    * - 7
      - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/ringnoise/m5``, schematic. As 6, with every load back at 0.13 um and the delay capacitors at 7.7 um, the present design
      - jitter_ps 11.24 (replica 8.87, ring 5.67, bias 3.92 of which dac 2.91, iref 2.10, vswing 1.40, vmid 0.72, pump 0.31, filter 0.16, floors 0.10 each), missed. Lock band 20 at vctrl 1.552 V, Kvco 152.7 MHz/V, Icp 60.8 uA, bandwidth 4.44 MHz, peaking 0.48 dB
+   * - 8
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``, schematic. The ring with a follower on every node, the filter at 48 k, 15 pF and 0.31 pF, and the ring's share taken from differential and common-mode charge with the correlation of the two sides
+     - jitter_ps 10.19 (replica 7.84, ring 5.55 of which 4.48 white and 3.28 flicker, bias 3.39 of which dac 2.56, iref 1.82, vswing 1.14, vmid 0.55, pump 0.35, filter 0.16, floors 0.10 each), missed. Lock band 22 at vctrl 1.442 V, Kvco 126.4 MHz/V, Icp 53.5 uA, bandwidth 4.39 MHz, peaking 0.52 dB

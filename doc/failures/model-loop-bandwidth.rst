@@ -1,0 +1,70 @@
+Loop filter for the wider loop
+==============================
+
+The loop filter is R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz, and the closed-loop bandwidth is about 4.9 MHz. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
+
+.. list-table:: Fitted filter
+   :header-rows: 1
+
+   * - corner
+     - R (kohm)
+     - C1 (pF)
+     - C2 (pF)
+   * - tt
+     - 47.7
+     - 15.06
+     - 0.309
+   * - ss_hot
+     - 53.6
+     - 16.56
+     - 0.339
+   * - ff_cold
+     - 42.6
+     - 13.55
+     - 0.280
+
+What was seen
+-------------
+
+The plan's values (about 51 k, 12.4 pF and 0.31 pF) give about 5.3 MHz at tt's lock point. ff_cold's lock point carries 1.12 times the design's Icp Kvco with R 11% low, and the other ring under design may move Icp Kvco at tt by up to 5%, so the plan's values leave little room under 5.7 MHz there. A first cut at 47 k, 12.4 pF and 0.31 pF met both rows at ss_hot and ff_cold, but its peaking at ff_cold's low window end, where Icp Kvco is 0.72 of the design value, was 0.95 dB against the plan's 0.9 dB.
+
+.. list-table:: First cut, 47 k, 12.4 pF, 0.31 pF (schematic, model of block runs)
+   :header-rows: 1
+
+   * - run
+     - Icp Kvco at low, lock, high point (uA GHz/V)
+     - bandwidth at the three points (MHz)
+     - peaking at the three points (dB)
+   * - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1 --out build/modelwork/m_ss_hot``
+     - 6.09, 6.28, 6.14 (0.81, 0.84, 0.82 of the design value)
+     - 4.43, 4.59, 4.47
+     - 0.53, 0.52, 0.53
+   * - ``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/modelwork/m_ff_cold``
+     - 5.41, 8.38, 7.82 (0.72, 1.12, 1.04)
+     - 2.94, 4.69, 4.35
+     - 0.95, 0.69, 0.72
+
+Cause
+-----
+
+Peaking rises as the loop gain falls, because the unity-gain frequency then moves toward the zero. Kvco at ff_cold falls from 179 MHz/V at the lock point to 116 MHz/V at the low end of the window (vctrl 1.05 V), so that point sets the peaking, while the lock point sets the bandwidth.
+
+Fix
+---
+
+C1 is raised to 15 pF, which moves the zero to about fc/16, and R to 48 k, which brings tt back near 5 MHz. The rows at ss_hot and ff_cold were not run again on this filter. The figures below take the block results of the two runs above (Icp, Kvco at the three points, N) with R, C1 and C2 fitted from the new filter by the model bench's own filter deck at each corner's header, through the model bench's own arithmetic. That arithmetic gives back the runs' figures exactly on the first cut's fitted values.
+
+.. list-table:: 48 k, 15 pF, 0.31 pF, from the runs above with the new filter's fit (calculation)
+   :header-rows: 1
+
+   * - corner
+     - bandwidth at low, lock, high point (MHz)
+     - peaking at the three points (dB)
+   * - ss_hot
+     - 4.54, 4.70, 4.58
+     - 0.43, 0.42, 0.43
+   * - ff_cold
+     - 2.96, 4.78, 4.43
+     - 0.78, 0.56, 0.59
+
+The filter resistor fault (a quarter of the drawn resistor, about 12 k) gives about 4.2 dB of peaking at tt in the same arithmetic.
