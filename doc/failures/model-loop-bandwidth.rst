@@ -67,4 +67,32 @@ C1 is raised to 15 pF, which moves the zero to about fc/16, and R to 48 k, which
      - 2.96, 4.78, 4.43
      - 0.78, 0.56, 0.59
 
-The filter resistor fault (a quarter of the drawn resistor, about 12 k) gives about 4.2 dB of peaking at tt in the same arithmetic.
+The model bench at tt ran on this filter (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``): lock band 22 at vctrl 1.442 V, Icp 53.5 uA, Icp Kvco 6.47, 6.76 and 6.73 uA GHz/V at the low, lock and high point (0.86, 0.90 and 0.90 of the design value), bandwidth 4.18, 4.39 and 4.36 MHz, peaking 0.52, 0.51 and 0.51 dB. The printed figures are 4.39 MHz and 0.52 dB.
+
+Margin for the ring in design
+-----------------------------
+
+The ring that is being redesigned for lower noise is to hold Icp Kvco at tt's lock point within 5% of 56.7 uA x 131.6 MHz/V (7.46 uA GHz/V), which is 1.10 times the 6.76 uA GHz/V that the run above measured on the present ring. Scaling Icp of the three runs by 1.10 times 0.95 to 1.05, with the spread between the corners kept as it is today (ss_hot's lock point 0.93 and ff_cold's 1.24 of tt's), gives the following in the model bench's arithmetic (a calculation, not a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest bandwidth (MHz)
+     - largest peaking (dB)
+   * - tt
+     - 4.63 to 5.17
+     - 0.51 to 0.47
+   * - ss_hot
+     - 4.94 to 5.49
+     - 0.42 to 0.39
+   * - ff_cold
+     - 5.04 to 5.64
+     - 0.75 to 0.70
+
+ff_cold's lock point then comes within 0.06 MHz of the 5.7 MHz target. A ring that widens today's spread between the corners needs R lowered in proportion.
+
+Filter resistor fault
+---------------------
+
+faults/filter_resistor.patch draws the resistor at a quarter of its length (about 12 k). Applied to a copy of the branch under build/faultcopy, the model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/fault_tt`` in that copy) printed peaking_db 3.55 and bandwidth_mhz 1.58, so the peaking row fails as intended. The run was stopped after those figures, during its jitter part, which the fault does not bear on.
