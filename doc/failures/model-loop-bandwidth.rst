@@ -69,6 +69,8 @@ C1 is raised to 15 pF, which moves the zero to about fc/16, and R to 48 k, which
 
 The model bench at tt ran on this filter (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``): lock band 22 at vctrl 1.442 V, Icp 53.5 uA, Icp Kvco 6.47, 6.76 and 6.73 uA GHz/V at the low, lock and high point (0.86, 0.90 and 0.90 of the design value), bandwidth 4.18, 4.39 and 4.36 MHz, peaking 0.52, 0.51 and 0.51 dB. The printed figures are 4.39 MHz and 0.52 dB.
 
+The loop bench at tt ran once on this filter (``signoff sim signoff/solidquad.toml loop --corner tt -j 1 --out build/modelwork/loop_tt``, 30.4 minutes of wall time, 76.9 CPU-minutes). The settling run agrees with the model within 9.75% of the step (model_error_pct), holds its last 64 cycles at 11.4 to 15.6 ps with 16 ring cycles in each, and gives a spur of -72.2 dBc. The whole-deck runs count 16 ring cycles a reference cycle with correcting charge (locked 1), and power_mw is 30.68. The loop bench was not run at ss_hot or ff_cold on this filter.
+
 Margin for the ring in design
 -----------------------------
 
