@@ -1,7 +1,7 @@
 Loop filter for the wider loop
 ==============================
 
-The loop filter is R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz, and the closed-loop bandwidth is about 4.9 MHz. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
+The loop filter is R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz. The closed-loop bandwidth at tt is about 4.9 MHz at 7.46 uA GHz/V of Icp Kvco, and 4.39 MHz on the present ring, which gives 6.76 uA GHz/V. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
 
 .. list-table:: Fitted filter
    :header-rows: 1
