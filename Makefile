@@ -78,3 +78,13 @@ logic: setup
 
 clean:
 	rm -rf build
+
+# The detector's input-referred offset over DETECTOR_SEEDS mismatch samples at tt, two at a time, about a
+# minute each; the summary table goes into doc/quadrature-detector-offset.rst.
+DETECTOR_SEEDS ?= 40
+.PHONY: detector_offset
+detector_offset: setup
+	@status=0; signoff sim benches/long.toml quadrature_detector_offset --corner tt --samples $(DETECTOR_SEEDS) \
+	  -j 2 --out build/detector_offset || status=$$?; \
+	  $(PYTHON) benches/quadrature.py offset_summary build/detector_offset/spec/quadrature_detector_offset $(DETECTOR_SEEDS) || status=1; \
+	  exit $$status

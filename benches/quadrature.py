@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import pathlib
 import resource
 import subprocess
@@ -11,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, measure_clock, ngspice  # noqa: E402
+from solidquad import measure, measure_clock, measure_detector, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
 import cell  # noqa: E402
@@ -378,14 +377,161 @@ def judge_detector(corner, waves, changes, stop, swap):
     return figures
 
 
+def detector_current(waves, changes, stop):
+    """Mean supply currents (uA) of the detector over the last error's hold."""
+    t = waves["time"]
+    return {f"{supply}_ua": window_mean(t, waves[f"i(vdetect_{supply[1:]})"], changes[-1], stop) * 1e6
+            for supply in ("vcc", "vdd")}
+
+
+# offset of one sample: bisection on the comparator's input with the xor still, then the averaged level at
+# settled errors, swap low at 0 and +2 degrees and swap high at +2 degrees
+OFFSET_CLK_DELAY = 2e-9
+OFFSET_CLK_HIGH = 5e-9
+# a decision near the trip point takes a few ns to resolve, so it is read late in the clk cycle
+OFFSET_DECISION_DELAY = 4.5e-9
+OFFSET_SPAN = 16e-3
+OFFSET_STEPS = 10
+BISECT_STOP = 7e-9
+BISECT_STEP = 50e-12
+OFFSET_EDGE = 40e-12
+QUADRATURE_START = 8e-9
+# (length in s, Q's error in degrees, swap)
+OFFSET_PHASES = [(14e-9, 0, 0), (12e-9, 2, 0), (14e-9, 2, 1)]
+AVERAGE_WINDOW = 2 * PERIOD
+
+
+def offset_schedule():
+    """End time of each phase of OFFSET_PHASES."""
+    return list(QUADRATURE_START + np.cumsum([length for length, _, _ in OFFSET_PHASES]))
+
+
+def direct_pwl(rising, high):
+    """PWL text of a source whose output rises at each time in rising and falls half a period later."""
+    points = [(0.0, 0.0)]
+    for time_rising in rising:
+        points += [(time_rising - OFFSET_EDGE / 2, 0.0), (time_rising + OFFSET_EDGE / 2, high)]
+        points += [(time_rising + PERIOD / 2 - OFFSET_EDGE / 2, high), (time_rising + PERIOD / 2 + OFFSET_EDGE / 2, 0.0)]
+    if rising[0] <= OFFSET_EDGE or np.any(np.diff([time for time, _ in points]) <= 0):
+        raise ValueError("clock edges overlap")
+    return "\n+ ".join(" ".join(f"{t:.6e} {v:.4g}" for t, v in points[k:k + 4]) for k in range(0, len(points), 4))
+
+
+def offset_sources(high):
+    """PWL text of the four sources, still until QUADRATURE_START, then Q moved by each phase's error, of the
+    swap source, and of one clk cycle for the bisection."""
+    ends = offset_schedule()
+    i_rising = QUADRATURE_START + PERIOD * np.arange(int((ends[-1] - QUADRATURE_START) / PERIOD) + 2)
+    errors = np.array([OFFSET_PHASES[min(np.searchsorted(ends, time, side="right"), len(ends) - 1)][1]
+                       for time in i_rising])
+    q_rising = i_rising + PERIOD / 4 + errors / 360 * PERIOD
+    swap_points = [(0.0, OFFSET_PHASES[0][2] * high)]
+    for start, (_, _, swap), (_, _, before) in zip(ends[:-1], OFFSET_PHASES[1:], OFFSET_PHASES[:-1]):
+        if swap != before:
+            swap_points += [(start, before * high), (start + CLOCK_EDGE, swap * high)]
+    clock_points = [(0.0, 0.0), (OFFSET_CLK_DELAY, 0.0), (OFFSET_CLK_DELAY + 50e-12, high),
+                    (OFFSET_CLK_DELAY + OFFSET_CLK_HIGH, high), (OFFSET_CLK_DELAY + OFFSET_CLK_HIGH + 50e-12, 0.0)]
+    if clock_points[-1][0] + 0.5e-9 > QUADRATURE_START or OFFSET_CLK_DELAY + OFFSET_DECISION_DELAY > BISECT_STOP:
+        raise ValueError("the bisection's clk cycle runs into the quadrature part")
+    return {
+        "i_wave": direct_pwl(i_rising, high),
+        "ib_wave": direct_pwl(i_rising + PERIOD / 2, high),
+        "q_wave": direct_pwl(q_rising, high),
+        "qb_wave": direct_pwl(q_rising + PERIOD / 2, high),
+        "swap_wave": " ".join(f"{time:.6e} {level:.4g}" for time, level in swap_points),
+        "clk_wave": " ".join(f"{time:.6e} {level:.4g}" for time, level in clock_points),
+    }
+
+
+def offset_run(corner, folder):
+    ends = offset_schedule()
+    netlist = corner["netlist"].read_text()
+    (folder / "kitcells.sp").write_text(ngspice.kit_cells(DETECTOR_KIT_CELLS, netlist))
+    waves = folder / "offset.txt"
+    deck = ngspice.render(BENCHES / "quadrature_detector_offset.sp", {
+        "header": corner["header"],
+        "netlist": corner["netlist"],
+        "kitcells": folder / "kitcells.sp",
+        "bias": cell.bias_text(netlist, DETECTOR_BIAS),
+        "span": f"{OFFSET_SPAN:.4g}",
+        "steps": OFFSET_STEPS,
+        "step": f"{DETECTOR_STEP:.3g}",
+        "bisect_step": f"{BISECT_STEP:.3g}",
+        "bisect_stop": f"{BISECT_STOP:.4g}",
+        "decide_at": f"{OFFSET_CLK_DELAY + OFFSET_DECISION_DELAY:.4g}",
+        "sample_at": f"{OFFSET_CLK_DELAY - 0.1e-9:.4g}",
+        "half": f"{corner['vdd'] / 2:.4g}",
+        "stop": f"{ends[-1]:.6e}",
+        "waves": waves.name,
+        **offset_sources(corner["vdd"]),
+    })
+    log_text = ngspice.run(deck, folder, "offset", timeout=1800)
+    return log_text, ngspice.read_wrdata(waves), ends
+
+
+def judge_offset(corner, log_text, waves, ends):
+    """Trip point, averaged levels and the threshold in degrees in each swap state."""
+    records = measure_detector.bisection_records(log_text)
+    if len(records) != OFFSET_STEPS:
+        raise MeasurementError(f"{len(records)} bisection steps in the log, not {OFFSET_STEPS}")
+    trip = measure_detector.trip_point(records, corner["vdd"])
+
+    t = waves["time"]
+    difference = waves["v(fxd)"] - waves["v(fy)"]
+    levels, drifts = [], []
+    for end in ends:
+        levels.append(window_mean(t, difference, end - AVERAGE_WINDOW, end))
+        drifts.append(levels[-1] - window_mean(t, difference, end - 2 * AVERAGE_WINDOW, end - AVERAGE_WINDOW))
+    (_, error0, _), (_, error1, _), (_, error2, _) = OFFSET_PHASES
+    slope = measure_detector.slope_per_deg(levels[0], error0, levels[1], error1)
+    # swap high inverts the xor; its slope is taken as the opposite of swap low's
+    figures = {
+        "trip_mv": trip * 1e3,
+        "level_mv": levels[0] * 1e3,
+        "slope_mv_per_deg": slope * 1e3,
+        "offset_swap0_deg": measure_detector.threshold_deg(trip, levels[0], error0, slope),
+        "offset_swap1_deg": measure_detector.threshold_deg(trip, levels[2], error2, -slope),
+        "drift_deg": measure_clock.worse_magnitude(drifts) / abs(slope),
+    }
+    figures["offset_mean_deg"] = (figures["offset_swap0_deg"] + figures["offset_swap1_deg"]) / 2
+    return figures
+
+
+def offset_main():
+    corner = ngspice.corner()
+    folder = corner["dir"] / "offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    log_text, waves, ends = offset_run(corner, folder)
+    figures = judge_offset(corner, log_text, waves, ends)
+    figures["offset_cpu_min"] = children_cpu() / 60
+    print_figures(figures)
+
+
+def offset_summary(run_folder, samples):
+    """Mean, sigma and worst of each sample's offsets in a finished seed run, as an RST table."""
+    rows = []
+    for name in ("offset_swap0_deg", "offset_swap1_deg", "offset_mean_deg", "slope_mv_per_deg", "trip_mv",
+                 "drift_deg", "offset_cpu_min"):
+        values = measure_detector.sample_values(run_folder, name, samples)
+        rows.append((name, measure_detector.statistics(values)))
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - figure\n     - mean\n     - sigma\n     - worst")
+    for name, found in rows:
+        print(f"   * - {name}\n     - {found['mean']:.4g}\n     - {found['sigma']:.4g}\n     - {found['worst']:.4g}")
+    print(f"\nsum of offset_cpu_min over {samples} samples: "
+          f"{sum(measure_detector.sample_values(run_folder, 'offset_cpu_min', samples)):.1f}")
+
+
 def detector_main():
     corner = ngspice.corner()
     folder = corner["dir"] / "detector"
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda swap: detector_run(corner, folder, swap), (0, 1)))
+    # one ngspice process at a time
+    runs = [detector_run(corner, folder, swap) for swap in (0, 1)]
     for swap, (waves, changes, stop) in enumerate(runs):
-        for name, value in judge_detector(corner, waves, changes, stop, swap).items():
+        figures = judge_detector(corner, waves, changes, stop, swap)
+        figures.update(detector_current(waves, changes, stop))
+        for name, value in figures.items():
             if not np.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")
             print(f"swap{swap}_{name} = {value:.6g}", flush=True)
@@ -412,6 +558,10 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["detector"]:
             detector_main()
+        elif sys.argv[1:] == ["offset"]:
+            offset_main()
+        elif sys.argv[1:2] == ["offset_summary"] and len(sys.argv) == 4:
+            offset_summary(sys.argv[2], int(sys.argv[3]))
         else:
             main()
     except (ngspice.SimulationError, MeasurementError, ValueError) as error:

@@ -45,16 +45,18 @@ Xclk1 clkb clkin vdd 0 sg13g2_inv_2
 Xclk2 clk clkb vdd 0 sg13g2_inv_4
 XCw_clk clk 0 cparasitic c=30f
 
-* detector, its output into a flip-flop's input load
+* detector on its own supply sources, its output into a flip-flop's input load
 Vswap swap_source 0 {{swap}}
 Rswap swap_source qd_swap 1k
-Xdetect i_p i_n q_p q_n qd_swap clk qd_out ibias vcc vdd 0 quad_detector
+Vdetect_cc vcc vcc_detect 0
+Vdetect_dd vdd vdd_detect 0
+Xdetect i_p i_n q_p q_n qd_swap clk qd_out ibias vcc_detect vdd_detect 0 quad_detector
 Xload qd_load qd_out vdd 0 sg13g2_inv_1
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
 .control
-save v(i_p) v(q_p) v(clk) v(qd_out) v(xdetect.fx) v(xdetect.fy) v(xdetect.ax) v(xdetect.ay) v(xdetect.nx) v(xdetect.ny)
+save v(i_p) v(q_p) v(clk) v(qd_out) v(xdetect.fx) v(xdetect.fy) v(xdetect.xaverage.ax) v(xdetect.xaverage.ay) v(xdetect.xdecide.px) v(xdetect.xdecide.py) i(vdetect_cc) i(vdetect_dd)
 tran {{step}} {{stop}} 0 {{step}}
-wrdata {{waves}} v(i_p) v(q_p) v(clk) v(qd_out) v(xdetect.fx) v(xdetect.fy) v(xdetect.ax) v(xdetect.ay) v(xdetect.nx) v(xdetect.ny)
+wrdata {{waves}} v(i_p) v(q_p) v(clk) v(qd_out) v(xdetect.fx) v(xdetect.fy) v(xdetect.xaverage.ax) v(xdetect.xaverage.ay) v(xdetect.xdecide.px) v(xdetect.xdecide.py) i(vdetect_cc) i(vdetect_dd)
 .endc
 .end

@@ -1,4 +1,9 @@
 .subckt quad_detector i ib q qb swap clk out ibias vcc vdd gnd
+Xaverage i ib q qb swap fx fy ibias vcc vdd gnd quad_detector_average
+Xdecide fx fy clk out ibias vcc vdd gnd quad_detector_decide
+.ends quad_detector
+
+.subckt quad_detector_average i ib q qb swap fx fy ibias vcc vdd gnd
 
 * swap select
 XMsn swapb swap gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; static select, minimum size
@@ -61,60 +66,86 @@ XQ3 outx ba e1 gnd npn13G2 Nx=1
 XQ4 outy bab e1 gnd npn13G2 Nx=1
 XQ5 outy ba e2 gnd npn13G2 Nx=1
 XQ6 outx bab e2 gnd npn13G2 Nx=1
-XRLx vcc outx gnd rppd w=2u l=7u ; 1 k, 0.5 V full swing
-XRLy vcc outy gnd rppd w=2u l=7u
+XRLx vcc outx gnd rppd w=4u l=14u ; 1 k, 0.5 V full swing, wide for 0.2% matching
+XRLy vcc outy gnd rppd w=4u l=14u
 XCe1 e1 gnd cparasitic c=4f
 XCe2 e2 gnd cparasitic c=4f
 XCtail tail gnd cparasitic c=4f
 XCox outx gnd cparasitic c=5f
 XCoy outy gnd cparasitic c=5f
 
-* two-pole average and shift to the preamplifier range
-XRax outx ax gnd rhigh w=0.5u l=24u ; 80 k over 40 k, ax near 0.75 V at tt
-XRay outy ay gnd rhigh w=0.5u l=24u
-XRbx ax gnd gnd rhigh w=0.5u l=12u
-XRby ay gnd gnd rhigh w=0.5u l=12u
-XC1x ax gnd cap_cmim w=5.8u l=5.8u ; 50 fF, first pole near 0.5 ns
-XC1y ay gnd cap_cmim w=5.8u l=5.8u
-XR2x ax fx gnd rhigh w=0.5u l=12u ; 40 k, tail near 3 ns with the preamplifier gate and the first pole
-XR2y ay fy gnd rhigh w=0.5u l=12u
-XC2x fx gnd cap_cmim w=3.2u l=3.2u ; 15 fF plus the preamplifier gate
-XC2y fy gnd cap_cmim w=3.2u l=3.2u
+* two-pole average at the xor level
+* The preamplifier's Miller capacitance, about 60 fF a side, is part of the second
+* pole. The sections load each other, so their poles come out near 2.3 and 0.9 ns.
+XRax outx ax gnd rppd w=1u l=3.5u ; 1 k plus the 1 k load
+XRay outy ay gnd rppd w=1u l=3.5u
+XC1x ax gnd cap_cmim w=21.6u l=21.6u ; 700 fF
+XC1y ay gnd cap_cmim w=21.6u l=21.6u
+XR2x ax fx gnd rhigh w=0.5u l=3u ; 10 k
+XR2y ay fy gnd rhigh w=0.5u l=3u
+XC2x fx gnd cap_cmim w=5.8u l=5.8u ; 50 fF plus the preamplifier bases
+XC2y fy gnd cap_cmim w=5.8u l=5.8u
+
+.ends quad_detector_average
+
+.subckt quad_detector_decide fx fy clk out ibias vcc vdd gnd
 
 * preamplifier
-* It runs continuously, so the latch never draws charge from fx and fy. Its outputs
-* recover within 1 ns of each evaluation.
-XMa1 ny fx atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; long channel for a small gate-drain overlap
-XMa2 nx fy atail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XRat atail gnd gnd rppd w=0.5u l=14u ; about 40 uA
-XRnx vdd nx gnd rhigh w=0.5u l=6u ; 20 k load, gain near 3
-XRny vdd ny gnd rhigh w=0.5u l=6u
-XCnx nx gnd cparasitic c=2f
-XCny ny gnd cparasitic c=2f
+* The kit draws each npn13G2's area on its own with 10% sigma whatever Nx, so
+* each side is four separate devices to halve the pair's offset.
+XQpx1 px fx ptail gnd npn13G2 Nx=1
+XQpx2 px fx ptail gnd npn13G2 Nx=1
+XQpx3 px fx ptail gnd npn13G2 Nx=1
+XQpx4 px fx ptail gnd npn13G2 Nx=1
+XQpy1 py fy ptail gnd npn13G2 Nx=1
+XQpy2 py fy ptail gnd npn13G2 Nx=1
+XQpy3 py fy ptail gnd npn13G2 Nx=1
+XQpy4 py fy ptail gnd npn13G2 Nx=1
+XQpt ptail ibias ept gnd npn13G2 Nx=1 ; 40 uA
+XRpt ept gnd gnd rppd w=1u l=17.5u
+XRpx vcc px gnd rppd w=1u l=70u ; 20 k, gain near 15 with 0.1 V forward on the base-collector junction
+XRpy vcc py gnd rppd w=1u l=70u
+XCpx px gnd cparasitic c=4f
+XCpy py gnd cparasitic c=4f
+XCpt ptail gnd cparasitic c=4f
 
-* comparator
-* out is high when the ports differ for more than half of each cycle, which
-* with swap low means Q lags I by more than 90 degrees.
-XMc0 ctail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; fast decision within a few hundred ps
-XMc1 cx1 nx ctail gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; preamplifier gain covers the offset, swap cancels the rest
-XMc2 cx2 ny ctail gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
-XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc6 cb ca vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc7 ca clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
-XMc8 cb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMc9 cx1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMc10 cx2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XCpca ca gnd cparasitic c=2f
-XCpcb cb gnd cparasitic c=2f
+* two vbe shift into the latch range
+XQfx cfx px hx gnd npn13G2 Nx=1
+XQfy cfy py hy gnd npn13G2 Nx=1
+XRfx vcc cfx gnd rhigh w=0.5u l=9u ; 30 k keeps the follower under 1.6 V when the preamplifier is fully steered
+XRfy vcc cfy gnd rhigh w=0.5u l=9u
+XQdx hx hx lx gnd npn13G2 Nx=1
+XQdy hy hy ly gnd npn13G2 Nx=1
+XRlx lx gnd gnd rhigh w=0.5u l=12u ; 40 k, about 10 uA
+XRly ly gnd gnd rhigh w=0.5u l=12u
+XClx lx gnd cparasitic c=3f
+XCly ly gnd cparasitic c=3f
+
+* clocked latch, pmos input
+* ca rises and out goes high when fx is above fy, which with swap low means Q
+* lags I by more than 90 degrees.
+XIclk clkb clk vdd gnd sg13g2_inv_1
+XMt ltail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMl1 dx lx ltail vdd sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2 um2 for 1.6 mV sigma
+XMl2 dy ly ltail vdd sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMl3 ca cb dx vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMl4 cb ca dy vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMl5 ca cb gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMl6 cb ca gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMr1 ca clkb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
+XMr2 cb clkb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMr3 dx clkb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMr4 dy clkb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XCca ca gnd cparasitic c=2f
+XCcb cb gnd cparasitic c=2f
+XClt ltail gnd cparasitic c=3f
 
 * output latch
 * Equal inverters load ca and cb. A latch gate on each node would load them by the
 * stored state and bias the next decision toward the last one.
 XIa sa ca vdd gnd sg13g2_inv_1
 XIb sb cb vdd gnd sg13g2_inv_1
-XLs outb sa out vdd gnd sg13g2_nor2_1 ; holds the decision while the latch resets
-XLr out sb outb vdd gnd sg13g2_nor2_1
+XLs out sa outb vdd gnd sg13g2_nand2_1 ; holds the decision while the latch resets
+XLr outb sb out vdd gnd sg13g2_nand2_1
 
-.ends quad_detector
+.ends quad_detector_decide
