@@ -53,9 +53,105 @@ The detector testbench (bench quadrature_detector of benches/long.toml) is descr
 
    signoff sim benches/long.toml quadrature_detector --corner tt -j 1 --out build/detwork/det2
 
-(schematic with estimated wire, no mismatch).
+(schematic with estimated wire, no mismatch, at commit 25b65a9, 32.7 CPU-minutes in one ngspice process at a time).
 
-The run of this circuit had not finished when this note was written.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - swap low
+     - swap high
+   * - errors with a decision that changed between edges
+     - 0 of 8
+     - 0 of 8
+   * - decisions against the sign of the average
+     - 0
+     - 0
+   * - slope of fx minus fy
+     - 5.420 mV a degree
+     - -5.411 mV a degree
+   * - threshold (error at which the average crosses zero)
+     - -0.714 degree
+     - +0.737 degree
+   * - settling after an 8.5 degree step, within 0.1 degree
+     - 32.6 ns
+     - 32.7 ns
+   * - left at the first decision after that step
+     - 0.145 degree
+     - 0.145 degree
+   * - ripple on fx minus fy, half peak to peak
+     - 631 uV
+     - 635 uV
+   * - kickback, 0.2 to 1.2 ns after an edge
+     - 132 uV
+     - 129 uV
+   * - change of the average from one edge to the next, settled
+     - 33 uV
+     - 42 uV
+   * - detector current from vcc
+     - 573 uA
+     - 573 uA
+   * - detector current from vdd
+     - 7.7 uA
+     - 6.6 uA
+
+.. list-table:: Decisions at each clk edge
+   :header-rows: 1
+
+   * - error
+     - swap low, fx minus fy
+     - decisions
+     - swap high, fx minus fy
+     - decisions
+   * - +8 degrees
+     - +47.05 mV
+     - 1 1
+     - -38.83 mV
+     - 0 0
+   * - -0.5 degrees
+     - +1.16 mV
+     - 1 1 1
+     - +6.70 mV
+     - 1 1 1
+   * - +0.5 degrees
+     - +6.73 mV
+     - 1 1 1
+     - +1.14 mV
+     - 1 1 1
+   * - -8 degrees
+     - -39.17 mV
+     - 0 0 0
+     - +47.22 mV
+     - 1 1 1
+   * - +0.5 degrees
+     - +6.72 mV
+     - 1 1 1
+     - +1.13 mV
+     - 1 1 1
+   * - -0.5 degrees
+     - +0.95 mV
+     - 1 1 1
+     - +6.90 mV
+     - 1 1 1
+   * - +1 degrees
+     - +9.13 mV
+     - 1 1 1
+     - -1.26 mV
+     - 0 0 0
+   * - -1 degrees
+     - -1.45 mV
+     - 0 0 0
+     - +9.30 mV
+     - 1 1 1
+   * - +0 degrees
+     - +3.84 mV
+     - 1 1
+     - +4.01 mV
+     - 1 1
+
+Every error gives the same decision at each of its clk edges in both swap states, including errors 0.2 to 0.3 degree either side of the threshold, and no decision disagrees with the sign of the settled average. The bench's settling figure is set by one excursion of the two-period average at a clk edge, after the 0.5 to -8 degree step. The threshold moves by 1.45 degrees between the swap states and their mean is +0.012 degree. The average itself is within 0.1 degree of its settled value 13.4 to 14.2 ns after each 8.5 degree step with swap low, and 0.15 degree is left at the first decision, as with the first detector. A slower tail of about 0.04 degree is still there at the end of the 38 ns hold (-0.5 degree reads 1.155 mV after the step from +8 degrees and 0.954 mV after +0.5 degree).
+
+The detector draws about 573 uA from vcc and 8 uA from vdd at 78 MHz, besides the 50 uA reference that the bias cell delivers into ibias.
 
 Offset over 40 seeds
 --------------------
