@@ -82,23 +82,40 @@ def simulate(corner, folder):
     return ngspice.read_wrdata(data), cpu
 
 
-# trim deck: both buffers settle at code 16, then the Q trim steps to each code in turn
-TRIM_CODES = [16, 8, 24]
-TRIM_SETTLE = 100e-9
-TRIM_SEGMENT = 40e-9
+# trim deck: both buffers settle at mid-code, then the Q trim steps to each end in turn and is held
+# until its corrector has settled, since the search reads the spacing that way
+TRIM_CODES = [32, 0, 63]
+TRIM_SETTLE = 110e-9
+TRIM_SEGMENT = 80e-9
+TRIM_WINDOW = 10e-9
 TRIM_PINS = {"iref_bufi": "ibi", "iref_bufq": "ibq", "vmid": "vmid", "vswing": "vswing", "vcc": "vccbias", "gnd": "0"}
 
 
 def trim_waves(vdd):
     starts = [0] + [TRIM_SETTLE + k * TRIM_SEGMENT for k in range(len(TRIM_CODES) - 1)]
     waves = {}
-    for bit in range(5):
+    for bit in range(6):
         points = []
         for start, code in zip(starts, TRIM_CODES):
             level = vdd * ((code >> bit) & 1)
             points += [(0, level)] if start == 0 else [(start, points[-1][1]), (start + EDGE, level)]
         waves[f"trim{bit}"] = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return waves, starts
+
+
+def trim_figures(spacing, middle, low, high):
+    """Span (deg) from the middle code down to low and up to high, and the larger mean step of the two halves;
+    the spacing (deg, by code) must grow with the code."""
+    try:
+        down = float(spacing[middle]) - float(spacing[low])
+        up = float(spacing[high]) - float(spacing[middle])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"no spacing for codes {low}, {middle} and {high}: {spacing!r}") from error
+    if not (np.isfinite(down) and np.isfinite(up)) or not low < middle < high:
+        raise MeasurementError("the spacings and codes must be finite and in order")
+    if down <= 0 or up <= 0:
+        raise MeasurementError(f"the spacing does not grow with the code ({down:.3g} and {up:.3g} degrees)")
+    return {"span_down_deg": down, "span_up_deg": up, "step_deg": max(down / (middle - low), up / (high - middle))}
 
 
 def trim(run_folder, out):
@@ -114,15 +131,14 @@ def trim(run_folder, out):
     t = wave["time"]
     level = 0.5 * corner["vdd"]
 
-    # last 20 ns of every segment
+    # end of every segment
     ends = starts[1:] + [stop]
     spacing = {}
     for code, end in zip(TRIM_CODES, ends):
-        window = (end - 20e-9, end - 0.5e-9)
+        window = (end - TRIM_WINDOW, end - 0.5e-9)
         spacing[code] = measure_clock.edge_spacing_deg(t, wave["v(ip)"], wave["v(qp)"], level, window)
         print(f"spacing_deg_{code} = {spacing[code]:.6g}")
-    low, high = min(TRIM_CODES), max(TRIM_CODES)
-    print(f"step_deg = {(spacing[high] - spacing[low]) / (high - low):.6g}")
+    print_figures(trim_figures(spacing, *TRIM_CODES))
 
 
 def main():

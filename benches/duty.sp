@@ -41,8 +41,8 @@ Rdn sdn shift_dn 1k
 Vccbias vccbias 0 {vcc}
 {{bias}}
 
-* buffer at mid trim
-XB php phn outp outn hi lo lo lo lo clk dc shift_up shift_dn ibias vccb vddb 0 out_buffer
+* buffer at mid-code
+XB php phn outp outn hi lo lo lo lo lo clk dc shift_up shift_dn ibias vccb vddb 0 out_buffer
 
 * comparator decision into a logic input
 XKdc dcb dc vdd 0 sg13g2_inv_1

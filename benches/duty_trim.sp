@@ -34,11 +34,13 @@ XKclk clk sclk vdd 0 sg13g2_inv_1
 Vlo zero 0 0
 Rlo zero lo 1k
 Rhi vdd hi 1k
+Vtq5 stq5 0 pwl({{trim5}})
 Vtq4 stq4 0 pwl({{trim4}})
 Vtq3 stq3 0 pwl({{trim3}})
 Vtq2 stq2 0 pwl({{trim2}})
 Vtq1 stq1 0 pwl({{trim1}})
 Vtq0 stq0 0 pwl({{trim0}})
+Rtq5 stq5 tq5 1k
 Rtq4 stq4 tq4 1k
 Rtq3 stq3 tq3 1k
 Rtq2 stq2 tq2 1k
@@ -49,8 +51,8 @@ Vccbias vccbias 0 {vcc}
 {{bias}}
 
 * the I buffer at mid-code as in the top cell
-XBI ph0p ph0n ip in hi lo lo lo lo clk dci lo lo ibi vcc vdd 0 out_buffer
-XBQ ph2p ph2n qp qn tq4 tq3 tq2 tq1 tq0 clk dcq lo lo ibq vcc vdd 0 out_buffer
+XBI ph0p ph0n ip in hi lo lo lo lo lo clk dci lo lo ibi vcc vdd 0 out_buffer
+XBQ ph2p ph2n qp qn tq5 tq4 tq3 tq2 tq1 tq0 clk dcq lo lo ibq vcc vdd 0 out_buffer
 XKdci dcib dci vdd 0 sg13g2_inv_1
 XKdcq dcqb dcq vdd 0 sg13g2_inv_1
 

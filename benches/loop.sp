@@ -27,7 +27,8 @@ Vband1 band1 0 {{{b1}}*vdd}
 Vband0 band0 0 {{{b0}}*vdd}
 Rmode_en mode_en 0 1k
 Rpreset preset 0 1k
-Rqtrim4 qtrim4 vdd 1k
+Rqtrim5 qtrim5 vdd 1k
+Rqtrim4 qtrim4 0 1k
 Rqtrim3 qtrim3 0 1k
 Rqtrim2 qtrim2 0 1k
 Rqtrim1 qtrim1 0 1k

@@ -7,7 +7,8 @@ Iiref_bufq vcc iref_bufq {i_iref_bufq}
 Iiref_detect vcc iref_detect {i_iref_detect}
 Vref refsource 0 0
 Rref refsource ref 50
-Rqtrim4 qtrim4 vdd 1k
+Rqtrim5 qtrim5 vdd 1k
+Rqtrim4 qtrim4 0 1k
 Rqtrim3 qtrim3 0 1k
 Rqtrim2 qtrim2 0 1k
 Rqtrim1 qtrim1 0 1k
@@ -26,8 +27,8 @@ Xrefbuf1 refb ref vdd 0 sg13g2_inv_2
 Xrefbuf2 refin refb vdd 0 sg13g2_inv_4
 XCw_ref refin 0 cparasitic c=15f
 Xrefdiv refin clk vdd 0 refdiv
-Xbufi cut_ph0p cut_ph0n i_p i_n vdd 0 0 0 0 clk dc_i 0 0 iref_bufi vcc vdd 0 out_buffer
-Xbufq cut_ph2p cut_ph2n q_p q_n qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 clk dc_q 0 0 iref_bufq vcc vdd 0 out_buffer
+Xbufi cut_ph0p cut_ph0n i_p i_n vdd 0 0 0 0 0 clk dc_i 0 0 iref_bufi vcc vdd 0 out_buffer
+Xbufq cut_ph2p cut_ph2n q_p q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 clk dc_q 0 0 iref_bufq vcc vdd 0 out_buffer
 Xdetect i_p i_n q_p q_n qd_swap clk qd_out iref_detect vcc vdd 0 quad_detector
 
 .include loop_lanes.sp

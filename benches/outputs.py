@@ -19,7 +19,7 @@ QUADRATURE_DELAY = 100e-12
 SKEW = 5 / 360 * PERIOD
 STEP = 8e-12
 
-# trim run: mid-code while the correctors settle, then codes 0 and 31
+# trim run: mid-code while the correctors settle, then codes 0 and 63
 SETTLE = 60e-9
 SEGMENT = 60e-9
 
@@ -39,7 +39,7 @@ def pwl(points, vdd):
 def trim_steps(codes, vdd):
     """PWL text of each trim bit for a list of (start time, code)."""
     bits = {}
-    for bit in range(5):
+    for bit in range(6):
         points = []
         for index, (start, code) in enumerate(codes):
             level = (code >> bit) & 1
@@ -80,7 +80,7 @@ def main():
 
     # duty, spacing and trim range
     low, high = SETTLE + SEGMENT, SETTLE + 2 * SEGMENT
-    codes = [(0, 16), (low, 0), (high, 31)]
+    codes = [(0, 32), (low, 0), (high, 63)]
     substitutions = {"qdelay": f"{QUADRATURE_DELAY:.6g}", "swap": pwl([(0, 0)], vdd), "start": f"{SETTLE - 5e-9:.6g}", "stop": f"{high + SEGMENT:.6g}"}
     substitutions.update(trim_steps(codes, vdd))
     wave = simulate(corner, "trim", folder, substitutions)
@@ -96,7 +96,7 @@ def main():
     at_zero = measure_clock.edge_spacing_deg(t, wave["v(ip)"], wave["v(qp)"], level, (low + SEGMENT / 2, high))
     at_top = measure_clock.edge_spacing_deg(t, wave["v(ip)"], wave["v(qp)"], level, (high + SEGMENT / 2, high + SEGMENT - 1e-9))
     figures["trim_range_deg"] = at_top - at_zero
-    log(f"iq at trim 0 {at_zero:.3f} deg, at trim 31 {at_top:.3f} deg")
+    log(f"iq at trim 0 {at_zero:.3f} deg, at trim 63 {at_top:.3f} deg")
 
     buffer_a = [measure_clock.mean_current(t, wave[f"i({name})"], settled) for name in ("vccbi", "vccbq")]
     vdd_a = [measure_clock.mean_current(t, wave[f"i({name})"], settled) for name in ("vddbi", "vddbq", "vddd")]
@@ -109,7 +109,7 @@ def main():
     swap = pwl([(0, 0), (DECIDE, 0), (DECIDE + 50e-12, 1)], vdd)
     for sign, label in ((1, "plus"), (-1, "minus")):
         substitutions = {"qdelay": f"{QUADRATURE_DELAY + sign * SKEW:.6g}", "swap": swap, "start": "0", "stop": f"{2 * DECIDE:.6g}"}
-        substitutions.update(trim_steps([(0, 16)], vdd))
+        substitutions.update(trim_steps([(0, 32)], vdd))
         wave = simulate(corner, f"skew_{label}", folder, substitutions)
         for suffix, window in (("", (0, DECIDE)), ("_swap", (DECIDE, 2 * DECIDE))):
             values = measure_clock.decisions(wave["time"], wave["v(clk)"], wave["v(qd)"], vdd, window, DECISIONS)

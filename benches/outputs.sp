@@ -42,11 +42,13 @@ Vtie1 one 0 {vdd}
 Vtie0 zero 0 0
 Rhi one hi 1k
 Rlo zero lo 1k
+Vtq5 stq5 0 pwl({{trimq5}})
 Vtq4 stq4 0 pwl({{trimq4}})
 Vtq3 stq3 0 pwl({{trimq3}})
 Vtq2 stq2 0 pwl({{trimq2}})
 Vtq1 stq1 0 pwl({{trimq1}})
 Vtq0 stq0 0 pwl({{trimq0}})
+Rtq5 stq5 tq5 1k
 Rtq4 stq4 tq4 1k
 Rtq3 stq3 tq3 1k
 Rtq2 stq2 tq2 1k
@@ -60,8 +62,8 @@ Vccbias vccbias 0 {vcc}
 XBIAS iring imain0 imain1 imain2 imode0 imode1 imode2 ibi ibq ibd vmid vswing vccbias 0 bias
 
 * blocks
-XBI ph0p ph0n ip in hi lo lo lo lo clk dci lo lo ibi vccbi vddbi 0 out_buffer
-XBQ ph2p ph2n qp qn tq4 tq3 tq2 tq1 tq0 clk dcq lo lo ibq vccbq vddbq 0 out_buffer
+XBI ph0p ph0n ip in hi lo lo lo lo lo clk dci lo lo ibi vccbi vddbi 0 out_buffer
+XBQ ph2p ph2n qp qn tq5 tq4 tq3 tq2 tq1 tq0 clk dcq lo lo ibq vccbq vddbq 0 out_buffer
 XQD ip in qp qn swap clk qd ibd vccd vddd 0 quad_detector
 
 * logic inputs on the comparator outputs

@@ -47,8 +47,8 @@ MEASURE = 4e-9
 STEP = 8e-12
 
 BUFFER = "X{name} {inp} {inn} {outp} {outn} {trim} clk {dc} 0 0 {ibias} vcc vdd 0 out_buffer"
-I_TRIM = "vdd 0 0 0 0"
-Q_TRIM = "qtrim4 qtrim3 qtrim2 qtrim1 qtrim0"
+I_TRIM = "vdd 0 0 0 0 0"
+Q_TRIM = "qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0"
 
 WRAPPER = """`timescale 1ns / 1ps
 

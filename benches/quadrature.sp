@@ -67,12 +67,14 @@ Afrom_logic [d_q4 d_q3 d_q2 d_q1 d_q0 d_swap] [s_q4 s_q3 s_q2 s_q1 s_q0 s_swap] 
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * The flip-flops of pll_ctrl drive qtrim and qd_swap, so a kit buffer stands for each output stage.
+Xdrive_q5 qtrim5 s_q5 vdd 0 sg13g2_buf_1
 Xdrive_q4 qtrim4 s_q4 vdd 0 sg13g2_buf_1
 Xdrive_q3 qtrim3 s_q3 vdd 0 sg13g2_buf_1
 Xdrive_q2 qtrim2 s_q2 vdd 0 sg13g2_buf_1
 Xdrive_q1 qtrim1 s_q1 vdd 0 sg13g2_buf_1
 Xdrive_q0 qtrim0 s_q0 vdd 0 sg13g2_buf_1
 Xdrive_swap qd_swap s_swap vdd 0 sg13g2_buf_1
+XCw_q5 qtrim5 0 cparasitic c=10f
 XCw_q4 qtrim4 0 cparasitic c=10f
 XCw_q3 qtrim3 0 cparasitic c=10f
 XCw_q2 qtrim2 0 cparasitic c=10f

@@ -83,7 +83,7 @@ DECK_PINS = ("iref_ring", "iref_main0", "iref_mode0", "iref_bufi", "iref_bufq")
 RING_PINS = ("iref_ring", "iref_main0", "iref_mode0")
 
 TAPS = {"i": ("ph0p", "ph0n"), "q": ("ph2p", "ph2n")}
-TRIM = {"i": "vdd 0 0 0 0", "q": "vdd 0 0 0 0"}
+TRIM = {"i": "vdd 0 0 0 0 0", "q": "vdd 0 0 0 0 0"}
 LANE_LOADS = 4
 
 

@@ -1,4 +1,4 @@
-.subckt out_buffer inp inn outp outn trim4 trim3 trim2 trim1 trim0 clk dc shift_up shift_dn ibias vcc vdd gnd
+.subckt out_buffer inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 clk dc shift_up shift_dn ibias vcc vdd gnd
 
 * bias reference and tail
 XQref ibias ibias eref gnd npn13G2 Nx=1 ; 40 uA diode, pin near 1.0 V
@@ -54,16 +54,18 @@ XCn3 n3 gnd cparasitic c=5f
 * delay trim
 * The gate sits on the signal and the channel ends on the trim bit, so a high bit
 * lets the channel form while p2 is low and adds gate capacitance.
-XTp0 trim0 p2 trim0 vdd sg13_lv_pmos w=0.55u l=0.13u m=1 ad=0.165p as=0.165p pd=1.7u ps=1.7u ; binary units for about 8 degrees in all
-XTp1 trim1 p2 trim1 vdd sg13_lv_pmos w=0.55u l=0.13u m=2 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTp2 trim2 p2 trim2 vdd sg13_lv_pmos w=0.55u l=0.13u m=4 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTp3 trim3 p2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTp4 trim4 p2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTn0 trim0 n2 trim0 vdd sg13_lv_pmos w=0.55u l=0.13u m=1 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTn1 trim1 n2 trim1 vdd sg13_lv_pmos w=0.55u l=0.13u m=2 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTn2 trim2 n2 trim2 vdd sg13_lv_pmos w=0.55u l=0.13u m=4 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTn3 trim3 n2 trim3 vdd sg13_lv_pmos w=0.55u l=0.13u m=8 ad=0.165p as=0.165p pd=1.7u ps=1.7u
-XTn4 trim4 n2 trim4 vdd sg13_lv_pmos w=0.55u l=0.13u m=16 ad=0.165p as=0.165p pd=1.7u ps=1.7u
+XTp0 trim0 p2 trim0 vdd sg13_lv_pmos w=0.28u l=0.13u m=1 ad=0.084p as=0.084p pd=1.16u ps=1.16u ; 9 um at mid-code, the load the corrector is tuned for
+XTp1 trim1 p2 trim1 vdd sg13_lv_pmos w=0.28u l=0.13u m=2 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTp2 trim2 p2 trim2 vdd sg13_lv_pmos w=0.28u l=0.13u m=4 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTp3 trim3 p2 trim3 vdd sg13_lv_pmos w=0.28u l=0.13u m=8 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTp4 trim4 p2 trim4 vdd sg13_lv_pmos w=0.28u l=0.13u m=16 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTp5 trim5 p2 trim5 vdd sg13_lv_pmos w=0.28u l=0.13u m=32 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn0 trim0 n2 trim0 vdd sg13_lv_pmos w=0.28u l=0.13u m=1 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn1 trim1 n2 trim1 vdd sg13_lv_pmos w=0.28u l=0.13u m=2 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn2 trim2 n2 trim2 vdd sg13_lv_pmos w=0.28u l=0.13u m=4 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn3 trim3 n2 trim3 vdd sg13_lv_pmos w=0.28u l=0.13u m=8 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn4 trim4 n2 trim4 vdd sg13_lv_pmos w=0.28u l=0.13u m=16 ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XTn5 trim5 n2 trim5 vdd sg13_lv_pmos w=0.28u l=0.13u m=32 ad=0.084p as=0.084p pd=1.16u ps=1.16u
 
 * output averages
 XRap outp avgp gnd rhigh w=0.5u l=12.5u ; 40 k with 0.25 pF and the preamplifier gates, about 14 ns
@@ -153,11 +155,11 @@ XCfn ctln gnd cap_cmim w=3.7u l=3.7u
 * kick off the averages, and a second RC keeps what passes its gate overlap off avgp.
 XRkp avgp avgk gnd rhigh w=0.5u l=12.5u ; 40 k
 XCkp avgk gnd cap_cmim w=13u l=13u ; 0.25 pF
-XMk0 ktail nbias gnd gnd sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 4 uA
-XMk1 ka avgk ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 16 um2 for about 1.4 mV of offset against the 18 mV shift, narrow for a small overlap
-XMk2 kb thresh ktail gnd sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRk1 vdd ka gnd rhigh w=0.5u l=61u ; 200 k, a gain near 10 at tt but 3.5 at ss_hot
-XRk2 vdd kb gnd rhigh w=0.5u l=61u
+XMk0 ktail nbias gnd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 8 uA
+XMk1 ka avgk ktail gnd sg13_lv_nmos w=24u l=1.5u ng=4 ad=2.4p as=3.6p pd=26.4u ps=39.6u ; weak inversion keeps the gain at ss_hot, 36 um2 for about 0.9 mV of offset
+XMk2 kb thresh ktail gnd sg13_lv_nmos w=24u l=1.5u ng=4 ad=2.4p as=3.6p pd=26.4u ps=39.6u
+XRk1 vdd ka gnd rhigh w=0.5u l=30.7u ; 100 k, 0.4 V of drop and a pole near 4 ns
+XRk2 vdd kb gnd rhigh w=0.5u l=30.7u
 XCka ka gnd cparasitic c=5f
 XCkb kb gnd cparasitic c=5f
 
@@ -166,13 +168,13 @@ XCkn clkb clk vdd gnd sg13g2_inv_1
 XCkg clkg clkb mid vdd gnd sg13g2_nor2_1
 
 * duty comparator, high when avgk is above thresh
-XMc0 ctail clkg gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMc1 cx1 kb ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; offset divided by the preamplifier's gain
-XMc2 cx2 ka ctail gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMc3 ca cb cx1 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; latch
-XMc4 cb ca cx2 gnd sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc5 ca cb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XMc6 cb ca vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMc0 ctail clkg gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMc1 cx1 kb ctail gnd sg13_lv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2 um2, offset divided by the preamplifier's gain
+XMc2 cx2 ka ctail gnd sg13_lv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMc3 ca cb cx1 gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; latch, 1 um2 a device, since the clock leaves 6 ns to decide
+XMc4 cb ca cx2 gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMc5 ca cb vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMc6 cb ca vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc7 ca clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
 XMc8 cb clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMc9 cx1 clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
