@@ -10,17 +10,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from solidquad import measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError, crossings  # noqa: E402
-from solidquad.measure_div import division_ratio, divides_exactly  # noqa: E402
+from solidquad.measure_div import division_ratio, divides_exactly, window_count  # noqa: E402
 import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "divider.sp"
 KIT_CELLS = ["sg13g2_inv_1"]
-RING_PARTS = ["ring_dac", "ring_replica", "ring_tap", "ring_midlevel"]
+RING_PARTS = ["ring_dac", "ring_replica", "ring_tap", "ring_follower", "ring_midlevel"]
 
 LADDER_GHZ = [1.2, 2.3, 2.5, 2.7, 4.5]
 BALANCED_GHZ = 2.5
 COMMON_MODE_GHZ = 1.25
 RATIO = 16
+
+# the logic compares the two counts over 8 cycles of its 78.125 MHz clock
+WINDOW = 8 / 78.125e6
 
 # Output edges in the first SETTLE seconds are dropped, because the chain's first edges come from
 # the operating point resolving and can be off by one input cycle. Each point then runs long enough
@@ -49,9 +52,9 @@ BIAS_PINS = {"iref_ring": "iref_ring", "vmid": "vmid", "vswing": "vswing", "vcc"
 SENSES = [f"vs{chain}{k}" for chain in ("main", "mode") for k in range(3)]
 
 # instances of the deck on either side of the taps, for solving each side alone
-RING_SIDE = r"(xd|xr|xcvbn|xcvload|vb\d|vsrc\w+|rs\w+|xcin\w+|xp\d|xm)"
-CHAIN_SIDE = r"(vmain|vmode|vs(main|mode)\d|xmain|xmode|xload\w+|xcfb|xcmode)"
-HELD_TAPS = ["ph1p", "ph1n", "ph3p", "ph3n", "phmid"]
+RING_SIDE = r"(xd|xr|xcvbn|xcvload|vb\d|vsrc\w+|rs\w+|xcin\w+|xp\d|xf\d[pn]|xcw\d[pn]|xm)"
+CHAIN_SIDE = r"(vmain|vmode|vs(main|mode)\d|xmain|xmode|xdummy_ph3|xload\w+|xcfb|xcmode)"
+HELD_TAPS = ["ph1p", "ph1n", "ph3p", "ph3n", "mode_in", "phmid"]
 
 
 def log(*parts):
@@ -91,25 +94,32 @@ def starting_values(corner, folder, render, solved):
                         "op\nprint all > chain_op.txt")
     ngspice.run(without(chain_deck, RING_SIDE), folder, "chain_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     chains = cell.solution(folder / "chain_op.txt")
-    return cell.nodeset_lines({**chains, **ring, **values}, ".ic")
+    return cell.nodeset_lines({**chains, **ring, **values}, ".ic"), ring
 
 
-def stop_time(frequency):
-    return SETTLE + ((PERIODS + 1) * RATIO + 1.5) / frequency + CHAIN_DELAY
+def stop_time(frequency, drive="balanced"):
+    """End of a run; the common-mode and still runs hold a whole window of the logic after SETTLE."""
+    stop = SETTLE + ((PERIODS + 1) * RATIO + 1.5) / frequency + CHAIN_DELAY
+    return stop if drive == "balanced" else max(stop, SETTLE + WINDOW + CHAIN_DELAY)
 
 
 def runs():
     """Name, input frequency (Hz) and drive of every transient, in run order."""
     plan = [(f"ladder{index}", ghz * 1e9, "balanced") for index, ghz in enumerate(LADDER_GHZ)]
     plan.append(("common", COMMON_MODE_GHZ * 1e9, "common"))
+    plan.append(("still", BALANCED_GHZ * 1e9, "still"))
     return plan
 
 
-def clock_sources(frequency, drive, swing):
-    """Pulse sources between vcc and vcc - swing, the n clocks inverted unless in common mode."""
+def clock_sources(frequency, drive, swing, balanced=None):
+    """Pulse sources between vcc and vcc - swing, the n clocks inverted unless in common mode, or every
+    node held at the balanced level (V) for a still ring."""
     period = 1 / frequency
     lines = []
     for source in CLOCKS:
+        if drive == "still":
+            lines.append(f"v{source} {source} 0 {balanced:.6f}")
+            continue
         low, high = f"{{vcc-{swing:.4f}}}", "{vcc}"
         if drive == "balanced" and source.endswith("n"):
             low, high = high, low
@@ -118,11 +128,12 @@ def clock_sources(frequency, drive, swing):
     return "\n".join(lines)
 
 
-def control(name, frequency, step):
+def control(name, stop, step):
     currents = " ".join(f"i({source})" for source in ["vmain", "vmode", *SENSES])
     return "\n".join([
-        f"tran {step:.4g} {stop_time(frequency):.6g} 0 {step:.4g}",
-        f"wrdata {name}.dat v(ph1p) v(ph3p) v(phmid) v(fb) v(mode) v(in1p) v(in3p) {currents}",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"wrdata {name}.dat v(ph1p) v(mode_in) v(phmid) v(fb) v(mode) v(in1p) v(in3p) v(xmode.d2p) v(xmode.d2n) "
+        f"v(xmode.d4) v(xmode.xhalf.mtail) v(xmode.xhalf.etm) {currents}",
     ])
 
 
@@ -150,17 +161,21 @@ def simulate(corner, folder, plan):
     # starting values with the clocks at rest at their first levels, p low and n high
     solved = cell.bias_solution(corner, folder)
     swing = corner["vcc"] - solved[0]["vswing"]
-    start = starting_values(corner, folder, lambda bias, nodeset, text: render(
+    start, ring = starting_values(corner, folder, lambda bias, nodeset, text: render(
         bias, nodeset, text, clock_sources(BALANCED_GHZ * 1e9, "balanced", swing)), solved)
     bias = cell.bias_text(netlist_text, BIAS_PINS)
+
+    # a still ring sits where each side of a stage carries half its current, the mid-level's own level
+    balanced = ring["xm.level"]
 
     waves = {}
     for name, frequency, drive in plan:
         step = min(1 / (STEPS_PER_CYCLE * frequency), COMMON_MODE_STEP if drive == "common" else LONGEST_STEP)
+        stop = stop_time(frequency, drive)
 
         # a run that dies on a NaN gets one more try at RETRY_STEP
         for attempt in range(2):
-            deck = render(bias, start, control(name, frequency, step), clock_sources(frequency, drive, swing))
+            deck = render(bias, start, control(name, stop, step), clock_sources(frequency, drive, swing, balanced))
             try:
                 ngspice.run(deck, folder, name, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
                 break
@@ -174,8 +189,8 @@ def simulate(corner, folder, plan):
 
         waves[name] = ngspice.read_wrdata(folder / f"{name}.dat")
         end = waves[name]["time"][-1]
-        if end < 0.999 * stop_time(frequency):
-            raise ngspice.SimulationError(f"{name} stopped at {end:.4g} s of {stop_time(frequency):.4g} s")
+        if end < 0.999 * stop:
+            raise ngspice.SimulationError(f"{name} stopped at {end:.4g} s of {stop:.4g} s")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"divider: ngspice CPU {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s")
@@ -183,10 +198,15 @@ def simulate(corner, folder, plan):
 
 
 def tap_edges(wave, tap, frequency):
-    """Rising edges of a tap against the replica mid-level; fails unless the tap ran at frequency."""
+    """Rising edges of a chain input, mode_in against the mid-level and a tap against the middle of its own
+    swing; fails unless it ran at frequency."""
     t = wave["time"]
-    mid = float(np.mean(wave["v(phmid)"]))
-    edges = crossings(t, wave[f"v({tap})"], mid, hysteresis=0.1)
+    v = wave[f"v({tap})"]
+    if tap == "mode_in":
+        mid = float(np.mean(wave["v(phmid)"]))
+    else:
+        mid = (float(np.min(v)) + float(np.max(v))) / 2
+    edges = crossings(t, v, mid, hysteresis=0.1)
     expected = (t[-1] - t[0]) * frequency
     if abs(edges.size - expected) > 2:
         raise MeasurementError(f"{tap}: {edges.size} rising edges where about {expected:.0f} were driven")
@@ -209,7 +229,7 @@ def count(input_edges, outputs):
 def chains(wave, vdd, frequency):
     """(input edges, output edges) of the main and the mode chain."""
     edges = {}
-    for chain, tap, output in [("main", "ph1p", "fb"), ("mode", "ph3p", "mode")]:
+    for chain, tap, output in [("main", "ph1p", "fb"), ("mode", "mode_in", "mode")]:
         taps = tap_edges(wave, tap, frequency)
         edges[chain] = (taps, output_edges(wave, output, vdd, taps))
     return edges
@@ -230,7 +250,7 @@ def clock_edges(wave, node, frequency):
 def common_chains(wave, vdd, frequency):
     """(clock edges, output edges) of the main and the mode chain with the taps driven in common mode.
 
-    The ring's tap rejects common mode, so the cycles are counted at the tap inputs.
+    The ring's tap rejects common mode, so the cycles are counted at the ring nodes.
     """
     edges = {}
     for chain, node, output in [("main", "in1p", "fb"), ("mode", "in3p", "mode")]:
@@ -269,7 +289,7 @@ def main():
     figures = {}
 
     passed = []
-    for (name, frequency, _), ghz in zip(plan, LADDER_GHZ):
+    for (name, frequency, _), ghz in zip(plan[:len(LADDER_GHZ)], LADDER_GHZ):
         edges = chains(waves[name], vdd, frequency)
         ok = {chain: divides_exactly(*edges[chain], RATIO, PERIODS) for chain in edges}
         log(f"{ghz:.2f} GHz: main {count(*edges['main']):g}, mode {count(*edges['mode']):g}")
@@ -285,11 +305,33 @@ def main():
 
     figures["fmin_ghz"], figures["fmax_ghz"] = ladder_range(passed)
 
+    # common-mode ring, and the two counts over the logic's window
     edges = common_chains(waves["common"], vdd, COMMON_MODE_GHZ * 1e9)
     figures["cm_count_main"] = count(*edges["main"])
     figures["cm_count_mode"] = count(*edges["mode"])
+    for chain in ("main", "mode"):
+        clocks, outputs = edges[chain]
+        figures[f"cm_window_{chain}"] = window_count(outputs, SETTLE, SETTLE + WINDOW, WINDOW)
+    figures["cm_window_gap"] = abs(figures["cm_window_mode"] - figures["cm_window_main"])
 
-    for name in ["fmin_ghz", "fmax_ghz", "count", "mode_count", "cm_count_main", "cm_count_mode", "divider_ma"]:
+    # still ring at the balanced level
+    still = waves["still"]
+    t = still["time"]
+    mode_edges = crossings(t, still["v(mode)"], vdd / 2, hysteresis=0.3 * vdd)
+    figures["still_window_mode"] = window_count(mode_edges, SETTLE, SETTLE + WINDOW, WINDOW)
+    converter = crossings(t, still["v(xmode.d4)"], vdd / 2, hysteresis=0.3 * vdd)
+    settled = t >= SETTLE
+    latch = still["v(xmode.d2p)"][settled] - still["v(xmode.d2n)"][settled]
+    log(f"still ring: mode_in - phmid {1e3 * float(np.mean(still['v(mode_in)'] - still['v(phmid)'])):.1f} mV, "
+        f"first latch {1e3 * float(np.min(latch)):.0f} to {1e3 * float(np.max(latch)):.0f} mV, "
+        f"{np.count_nonzero(converter >= SETTLE)} converter edges")
+
+    # headroom of the first mode latch's master tail
+    lowest = min(float(np.min(wave["v(xmode.xhalf.mtail)"] - wave["v(xmode.xhalf.etm)"])) for wave in waves.values())
+    log(f"first mode latch: lowest tail vce {lowest:.3f} V")
+
+    for name in ["fmin_ghz", "fmax_ghz", "count", "mode_count", "cm_count_main", "cm_count_mode",
+                 "cm_window_main", "cm_window_mode", "cm_window_gap", "still_window_mode", "divider_ma"]:
         print(f"{name} = {figures[name]:.4g}")
 
 

@@ -33,7 +33,7 @@ vsmode0 mode_ref0 iref_mode0 0
 vsmode1 mode_ref1 iref_mode1 0
 vsmode2 mode_ref2 iref_mode2 0
 
-* clocks at the level and swing of a ring node, through the 0.6 k of a stage load at full current
+* ring nodes at their level and swing, through the 0.6 k of a stage load at full current
 {{clocks}}
 rs1p src1p in1p 620
 rs1n src1n in1n 620
@@ -44,18 +44,27 @@ XCin1n in1n 0 cparasitic c=20f
 XCin3p in3p 0 cparasitic c=20f
 XCin3n in3n 0 cparasitic c=20f
 
-* the ring's own tap drivers and mid-level
+* the ring's own tap drivers, node followers and mid-level
 XP1 in1p in1n ph1p ph1n vload vbn vmid vcc 0 ring_tap
 XP3 in3p in3n ph3p ph3n vload vbn vmid vcc 0 ring_tap
+XF1p in1p f1p vbn vmid vcc 0 ring_follower
+XF1n in1n f1n vbn vmid vcc 0 ring_follower
+XF3p in3p mode_in vbn vmid vcc 0 ring_follower
+XF3n in3n f3n vbn vmid vcc 0 ring_follower
 XM phmid vload vbn vmid vcc 0 ring_midlevel
 XCph1p ph1p 0 cparasitic c=10f
 XCph1n ph1n 0 cparasitic c=10f
 XCph3p ph3p 0 cparasitic c=10f
 XCph3n ph3n 0 cparasitic c=10f
+XCw1p f1p 0 cparasitic c=5f
+XCw1n f1n 0 cparasitic c=5f
+XCw3p mode_in 0 cparasitic c=5f
+XCw3n f3n 0 cparasitic c=5f
 
-* chains and their loads
+* chains and their loads, ph3 loaded as ph1
 Xmain ph1p ph1n fb main_ref0 main_ref1 main_ref2 vcc_main vdd 0 divider_main
-Xmode ph3p ph3n phmid mode vdd mode_ref0 mode_ref1 mode_ref2 vcc_mode vdd 0 divider_mode
+Xmode mode_in phmid mode vdd mode_ref0 mode_ref1 mode_ref2 vcc_mode vdd 0 divider_mode
+Xdummy_ph3 ph3p ph3n vcc 0 cml_div2_dummy
 Xloadfb fbload fb vdd 0 sg13g2_inv_1
 Xloadmode modeload mode vdd 0 sg13g2_inv_1
 XCfb fb 0 cparasitic c=10f

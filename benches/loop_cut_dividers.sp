@@ -16,8 +16,11 @@ Vcut_ph3p cut_ph3p_source 0 {vcc}
 Rcut_ph3p cut_ph3p_source cut_ph3p 300
 Vcut_ph3n cut_ph3n_source 0 {vcc-0.3}
 Rcut_ph3n cut_ph3n_source cut_ph3n 300
-Vcut_phmid cut_phmid_source 0 {vcc-0.15}
+Vcut_mode_in cut_mode_in_source 0 {vcc-0.8}
+Rcut_mode_in cut_mode_in_source cut_mode_in 300
+Vcut_phmid cut_phmid_source 0 {vcc-0.95}
 Rcut_phmid cut_phmid_source cut_phmid 300
 
 Xdivmain cut_ph1p cut_ph1n fb iref_main0 iref_main1 iref_main2 vcc vdd 0 divider_main
-Xdivmode cut_ph3p cut_ph3n cut_phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd 0 divider_mode
+Xdummy_ph3 cut_ph3p cut_ph3n vcc 0 cml_div2_dummy
+Xdivmode cut_mode_in cut_phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd 0 divider_mode

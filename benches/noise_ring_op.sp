@@ -43,9 +43,10 @@ XCd2n d2n 0 cparasitic c=20f
 XCph1p ph1p 0 cparasitic c=10f
 XCph1n ph1n 0 cparasitic c=10f
 
-* mode divider on ph3p against phmid, ph3n on the dummy that the mode chain has
-Xmode ph3p phmid m2p m2n iref_mode0 vcc 0 cml_div2
-XQdummy vcc ph3n ph3n 0 npn13G2 Nx=1
+* mode divider on mode_in against phmid, ph3 loaded as ph1
+.include $ROOT/cells/divider_mode.sp
+Xmode mode_in phmid m2p m2n iref_mode0 vcc 0 cml_div2_direct
+XQdummy ph3p ph3n vcc 0 cml_div2_dummy
 XCm2p m2p 0 cparasitic c=20f
 XCm2n m2n 0 cparasitic c=20f
 XCph3p ph3p 0 cparasitic c=10f

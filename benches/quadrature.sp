@@ -30,13 +30,14 @@ XCw_ph1p ph1p 0 cparasitic c=10f
 XCw_ph1n ph1n 0 cparasitic c=10f
 XCw_ph3p ph3p 0 cparasitic c=10f
 XCw_ph3n ph3n 0 cparasitic c=10f
+Xdummy_ph3 ph3p ph3n vcc 0 cml_div2_dummy
 
 * pump reference pin on the diode that cp has
 XMicp icp icp 0 0 sg13_hv_nmos w=6u l=2u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * dividers, mode divider off
 Xdivmain ph1p ph1n fb iref_main0 iref_main1 iref_main2 vcc vdd 0 divider_main
-Xdivmode ph3p ph3n phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd 0 divider_mode
+Xdivmode mode_in phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd 0 divider_mode
 Rmode_en mode_en 0 1k
 
 * reference through 50 ohm, buffered and divided to the logic clock

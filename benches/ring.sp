@@ -40,11 +40,12 @@ Xmain ph1p ph1n d2p d2n iref_main0 vcc 0 cml_div2
 XCd2p d2p 0 cparasitic c=20f ; next latch and wire
 XCd2n d2n 0 cparasitic c=20f
 
-* mode divider on ph3p against phmid, ph3n on the dummy that the mode chain has
+* mode divider on mode_in against phmid, ph3 loaded as ph1
+.include $ROOT/cells/divider_mode.sp
 XCw_ph3p ph3p 0 cparasitic c=10f
 XCw_ph3n ph3n 0 cparasitic c=10f
-Xmode ph3p phmid m2p m2n iref_mode0 vcc 0 cml_div2
-XQdummy vcc ph3n ph3n 0 npn13G2 Nx=1
+XQdummy ph3p ph3n vcc 0 cml_div2_dummy
+Xmode mode_in phmid m2p m2n iref_mode0 vcc 0 cml_div2_direct
 XCm2p m2p 0 cparasitic c=20f
 XCm2n m2n 0 cparasitic c=20f
 

@@ -161,12 +161,18 @@ XCN outn gnd cparasitic c=10f
 .ends ring_tap
 
 .subckt ring_midlevel phmid vload vbn vmid vcc gnd
-XM phmid vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of a tap load at 0.21 of its current gives half the swing
-XRL phmid vcc gnd rppd w=1u l=26.9u ; 0.4 of a tap load
-XQ phmid vcc e gnd npn13G2 Nx=1
+
+* replica of a stage at half its current, a ring node's mid-level
+XM level vload vcc vcc sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u ; 0.4 of the replica load at 0.2 of its current gives half of vswing
+XRL level vcc gnd rppd w=1u l=26.9u ; 0.4 of the replica load
+XQ level vcc e gnd npn13G2 Nx=1
 XC e vmid n gnd sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=17.4u ps=17.4u
-XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCD phmid vcc cap_cmim w=10u l=10u
+XS n vbn gnd gnd sg13_lv_nmos w=2u l=1u m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2.5 tail units, the replica's half-size devices
+XCD level vcc cap_cmim w=10u l=10u
+
+* one Vbe down, as mode_in
+XF level phmid vbn vmid vcc gnd ring_follower
+XCF phmid vcc cap_cmim w=10u l=10u ; holds phmid against the kick of the mode latch's clock pair
 .ends ring_midlevel
 
 .subckt ring_follower in out vbn vmid vcc gnd

@@ -18,10 +18,11 @@ XCw_ph1p ph1p gnd cparasitic c=10f ; tap to divider
 XCw_ph1n ph1n gnd cparasitic c=10f
 XCw_ph3p ph3p gnd cparasitic c=10f
 XCw_ph3n ph3n gnd cparasitic c=10f
+Xdummy_ph3 ph3p ph3n vcc gnd cml_div2_dummy ; loads ph3 as the main divider loads ph1
 
 * dividers
 Xdivmain ph1p ph1n fb iref_main0 iref_main1 iref_main2 vcc vdd gnd divider_main
-Xdivmode ph3p ph3n phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd gnd divider_mode
+Xdivmode mode_in phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd gnd divider_mode
 
 * loop
 Xpfd refin fb up upb dn dnb vdd gnd pfd

@@ -54,3 +54,15 @@ def output_delay(input_edges, output_edges):
     if delays.size == 0:
         raise MeasurementError("no output edge follows an input edge")
     return float(np.median(delays))
+
+
+def window_count(output_edges, start, stop, window):
+    """Output edges between start and stop, scaled to the count that a window of the given length holds."""
+    output_edges = _edges("output", output_edges, allow_empty=True)
+    start, stop, window = float(start), float(stop), float(window)
+    if not (np.isfinite(start) and np.isfinite(stop) and np.isfinite(window)):
+        raise MeasurementError("the span and the window must be finite")
+    if stop <= start or window <= 0:
+        raise MeasurementError(f"span {start:.4g} to {stop:.4g} s or window {window:.4g} s is empty")
+    inside = np.count_nonzero((output_edges >= start) & (output_edges <= stop))
+    return inside * window / (stop - start)

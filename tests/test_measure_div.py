@@ -159,3 +159,33 @@ def test_output_delay_needs_an_earlier_input():
         output_delay(inputs, [2e-9, np.nan])
     with pytest.raises(MeasurementError):
         output_delay([], [2e-9])
+
+
+# counts in a window
+
+def test_window_count_scales_the_span():
+    from solidquad.measure_div import window_count
+    edges = clock(10, period=12.8e-9)
+    # 5 edges (0 to 51.2 ns) in a 60 ns span, scaled to 102.4 ns
+    assert window_count(edges, 0.0, 60e-9, 102.4e-9) == pytest.approx(5 * 102.4 / 60)
+    # a divider at half the rate counts half
+    assert window_count(clock(10, period=25.6e-9), 0.0, 60e-9, 102.4e-9) == pytest.approx(3 * 102.4 / 60)
+    # edges outside the span are left out
+    assert window_count(edges, 20e-9, 40e-9, 20e-9) == pytest.approx(2)
+
+
+def test_window_count_of_a_stopped_output_is_zero():
+    from solidquad.measure_div import window_count
+    assert window_count([], 0.0, 30e-9, 102.4e-9) == 0
+
+
+def test_window_count_rejects_bad_input():
+    from solidquad.measure_div import window_count
+    with pytest.raises(MeasurementError):
+        window_count(clock(5), 30e-9, 10e-9, 102.4e-9)
+    with pytest.raises(MeasurementError):
+        window_count(clock(5), 0.0, 10e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        window_count([2e-9, 1e-9], 0.0, 10e-9, 102.4e-9)
+    with pytest.raises(MeasurementError):
+        window_count([1e-9, float("nan")], 0.0, 10e-9, 102.4e-9)
