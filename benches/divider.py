@@ -85,7 +85,7 @@ def starting_values(corner, folder, render, solved):
     guess = f".nodeset v(vload)={corner['vcc'] - 0.9:.4f} v(vbn)=0.38"
     ring_deck = without(render(cell.bias_stand_in(values, currents, ring_pins), guess, "op\nprint all > ring_op.txt"),
                         CHAIN_SIDE)
-    ngspice.run(ring_deck, folder, "ring_op")
+    ngspice.run(ring_deck, folder, "ring_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     ring = cell.solution(folder / "ring_op.txt")
 
     # every pin left without its receiver would float under its current source

@@ -16,6 +16,7 @@ Vcut_ph3p cut_ph3p_source 0 {vcc}
 Rcut_ph3p cut_ph3p_source cut_ph3p 300
 Vcut_ph3n cut_ph3n_source 0 {vcc-0.3}
 Rcut_ph3n cut_ph3n_source cut_ph3n 300
+* mode_in and phmid one Vbe below a high ring node and below the mid-level
 Vcut_mode_in cut_mode_in_source 0 {vcc-0.8}
 Rcut_mode_in cut_mode_in_source cut_mode_in 300
 Vcut_phmid cut_phmid_source 0 {vcc-0.95}
