@@ -90,9 +90,18 @@ def starting_values(corner, folder, render, solved):
 
     # every pin left without its receiver would float under its current source
     holds = [f"Vhold_{tap} {tap} 0 {ring[tap]:.6f}" for tap in HELD_TAPS]
-    chain_deck = render(cell.bias_stand_in(values, currents, chain_pins) + "\n" + "\n".join(holds), "",
-                        "op\nprint all > chain_op.txt")
-    ngspice.run(without(chain_deck, RING_SIDE), folder, "chain_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    # At ss_cold gmin and source stepping both fail here, and a 1 pS shunt on every node lets the transient
+    # operating point through, so the chains are solved once more with it when the plain start fails.
+    for shunt in ("", ".options rshunt=1e12"):
+        chain_deck = render(cell.bias_stand_in(values, currents, chain_pins) + "\n" + "\n".join(holds), shunt,
+                            "op\nprint all > chain_op.txt")
+        try:
+            ngspice.run(without(chain_deck, RING_SIDE), folder, "chain_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+            break
+        except ngspice.SimulationError as error:
+            if shunt:
+                raise
+            log(f"chain_op: {error}, again with 1 pS node shunts")
     chains = cell.solution(folder / "chain_op.txt")
     return cell.nodeset_lines({**chains, **ring, **values}, ".ic"), ring
 

@@ -25,7 +25,7 @@ XCd8 d8 gnd cparasitic c=5f
 * bias reference and tail mirrors
 XQref ibias ibias eref gnd npn13G2 Nx=1
 XRref eref gnd gnd rppd w=1u l=4.5u ; 1.25 k, 0.1 V at 80 uA
-XQtm mtail ibias etm gnd npn13G2 Nx=5 ; 0.4 mA, Vce near 0.35 V at -40 C and 2.375 V
+XQtm mtail ibias etm gnd npn13G2 Nx=5 ; 0.4 mA, Vce 0.43 V at ss, -40 C and 2.375 V
 XRtm etm gnd gnd rppd w=2u l=1.65u ; 250 ohm, same drop as the reference
 XQts stail ibias ets gnd npn13G2 Nx=5
 XRts ets gnd gnd rppd w=2u l=1.65u
