@@ -50,3 +50,10 @@ In common mode the main chain self-oscillates at tt (one fb period in 46 ring cy
 With the ring still at the balanced level, mode_in lies within 1 mV of phmid, and the first latch, with no clock, runs at its own self-oscillation with its full swing (a period of 138 ps at tt, 185 ps at ss_hot and 105 ps at ff_cold). At ff_cold the converter gives three edges between 6.9 and 7.3 ns and none in the 98 ns after them, at tt its output falls once, and at ss_hot it holds. mode stays still over the window at every corner. The testbench does not show which of the second latch and the converter stops the edges.
 
 The two longer points cost about 6 CPU-minutes a corner, and the testbench now needs 13 to 18 CPU-minutes (ff_cold the most), against 5 in the plan's budget and close to the 20 minutes that its run is allowed.
+
+Cold crossing
+-------------
+
+The crossing at ss_cold (-40 C, vcc 2.375 V) had stopped in the ring side's operating point before (Crossing corners, Failed runs). That operating point now converges by source stepping, whose "singular matrix" warnings on the way are no longer taken as a failure. The chains' operating point then failed at gmin and source stepping, with the main chain alone as with the mode chain alone, and converges through the transient operating point with a 1 pS shunt on every node. The testbench retries with that shunt only when the plain start fails, so the three locked corners ran without it.
+
+From ``signoff sim benches/crossings.toml divider --corner ss_cold -j 1 --out build/modework/cross_ss_cold`` (schematic): fmin_ghz 1.2, fmax_ghz 2.7 (both chains stop at 4.5 GHz), count 16, mode_count 16, cm_count_main 0, cm_count_mode 16, cm_window_main 0, cm_window_mode 8, cm_window_gap 8, still_window_mode 0, divider_ma 1.956, 1081 s of ngspice CPU. The first mode latch's master tail keeps a Vce of at least 0.429 V.
