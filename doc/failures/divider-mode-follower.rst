@@ -57,3 +57,8 @@ Cold crossing
 The crossing at ss_cold (-40 C, vcc 2.375 V) had stopped in the ring side's operating point before (Crossing corners, Failed runs). That operating point now converges by source stepping, whose "singular matrix" warnings on the way are no longer taken as a failure. The chains' operating point then failed at gmin and source stepping, with the main chain alone as with the mode chain alone, and converges through the transient operating point with a 1 pS shunt on every node. The testbench retries with that shunt only when the plain start fails, so the three locked corners ran without it.
 
 From ``signoff sim benches/crossings.toml divider --corner ss_cold -j 1 --out build/modework/cross_ss_cold`` (schematic): fmin_ghz 1.2, fmax_ghz 2.7 (both chains stop at 4.5 GHz), count 16, mode_count 16, cm_count_main 0, cm_count_mode 16, cm_window_main 0, cm_window_mode 8, cm_window_gap 8, still_window_mode 0, divider_ma 1.956, 1081 s of ngspice CPU. The first mode latch's master tail keeps a Vce of at least 0.429 V.
+
+Other decks
+-----------
+
+The decks that load ph3, mode_in or phmid (the loop bench's starting groups and whole deck, the quadrature deck, both noise decks and the ring deck) were each run once at tt for a short transient or an operating point from a scratch script, and all of them ran. No figure of those benches was taken. In the 1.5 ns ring deck at band 20, s3p still settling swung 2.248 to 2.477 V, mode_in 1.471 to 1.697 V and phmid sat at 1.604 to 1.610 V, 23 mV above the middle of mode_in's swing.
