@@ -13,7 +13,7 @@ from solidquad.measure import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "cell.sp"
 CELLS = ngspice.ROOT / "cells"
-PARTS = ["ring_tail", "ring_dac", "ring_replica", "ring_tap"]
+PARTS = ["ring_tail", "ring_tail_switch", "ring_dac", "ring_replica", "ring_tap", "ring_follower"]
 
 STAGES = 4
 TARGET_GHZ = 2.5

@@ -32,11 +32,13 @@ Cn inn 0 1u
 * The signal is a current into the driver's outputs, as its own pair would give. Driving the
 * driver's inputs instead moves the shared bias nets far more than its outputs in common mode.
 Xdrvm dmp dmn dxp dxn inp inn imdm iadm vload vcc 0 ring_stage
-XTdm imdm iadm vmid vmid vbn 0 ring_tail
+XTdm imdm iadm vmid vmid vbn footdm 0 ring_tail
+XGdm footdm vdd 0 ring_tail_switch
 XQdm dmp dmn inp inn quiet
 XQdx dxp dxn inp inn quiet
 Xdrva dap dan dyp dyn auxp auxn imda iada vload vcc 0 ring_stage
-XTda imda iada vmid vmid vbn 0 ring_tail
+XTda imda iada vmid vmid vbn footda 0 ring_tail
+XGda footda vdd 0 ring_tail_switch
 XQda dap dan auxp auxn quiet
 XQdy dyp dyn auxp auxn quiet
 ismp 0 inp dc 0 ac 0
@@ -44,12 +46,14 @@ ismn 0 inn dc 0 ac 0
 isap 0 auxp dc 0 ac 0
 isan 0 auxn dc 0 ac 0
 
-* the drivers' other loads: the auxiliary pair two on, a main pair, taps and kick devices
+* the drivers' other loads: the auxiliary pair two on, a main pair, taps, kick devices and node followers
 Xlm lmp lmn inp inn lmop lmon imlm ialm vload vcc 0 ring_stage
-XTlm imlm ialm vmid vmid vbn 0 ring_tail
+XTlm imlm ialm vmid vmid vbn footlm 0 ring_tail
+XGlm footlm vdd 0 ring_tail_switch
 XQlm lmp lmn lmop lmon quiet
 Xla auxp auxn lap lan laop laon imla iala vload vcc 0 ring_stage
-XTla imla iala vmid vmid vbn 0 ring_tail
+XTla imla iala vmid vmid vbn footla 0 ring_tail
+XGla footla vdd 0 ring_tail_switch
 XQla lap lan laop laon quiet
 XPdm inp inn tdmp tdmn vload vbn vmid vcc 0 ring_tap
 XPda auxp auxn tdap tdan vload vbn vmid vcc 0 ring_tap
@@ -61,17 +65,29 @@ XKinp inp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.
 XKinn inn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 XKauxp auxp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 XKauxn auxn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XFinp inp finp vbn vmid vcc 0 ring_follower
+XFinn inn finn vbn vmid vcc 0 ring_follower
+XFauxp auxp fauxp vbn vmid vcc 0 ring_follower
+XFauxn auxn fauxn vbn vmid vcc 0 ring_follower
+XCfinp finp 0 cparasitic c=5f
+XCfinn finn 0 cparasitic c=5f
+XCfauxp fauxp 0 cparasitic c=5f
+XCfauxn fauxn 0 cparasitic c=5f
 
 * stage under test, in the place of stage 1
 Xdut inp inn auxp auxn outp outn imain iaux vload vcc 0 ring_stage
-XT imain iaux vmid vmid vbn 0 ring_tail
+XT imain iaux vmid vmid vbn foot 0 ring_tail
+XG foot vdd 0 ring_tail_switch
 
-* its loads: the next stage's main pair, the auxiliary pair two on, the tap into the main divider
+* its loads: the next stage's main pair, the auxiliary pair two on, the tap into the main divider, kick devices
+* and node followers
 Xnext outp outn nqp nqn nop non imnx ianx vload vcc 0 ring_stage
-XTnx imnx ianx vmid vmid vbn 0 ring_tail
+XTnx imnx ianx vmid vmid vbn footnx 0 ring_tail
+XGnx footnx vdd 0 ring_tail_switch
 XQnx nqp nqn nop non quiet
 Xafter aqp aqn outp outn aop aon imaf iaaf vload vcc 0 ring_stage
-XTaf imaf iaaf vmid vmid vbn 0 ring_tail
+XTaf imaf iaaf vmid vmid vbn footaf 0 ring_tail
+XGaf footaf vdd 0 ring_tail_switch
 XQaf aqp aqn aop aon quiet
 XPdut outp outn ph1p ph1n vload vbn vmid vcc 0 ring_tap
 XCph1p ph1p 0 cparasitic c=10f
@@ -81,6 +97,10 @@ XCd2p d2p 0 cparasitic c=8f
 XCd2n d2n 0 cparasitic c=8f
 XKoutp outp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 XKoutn outn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XFoutp outp foutp vbn vmid vcc 0 ring_follower
+XFoutn outn foutn vbn vmid vcc 0 ring_follower
+XCfoutp foutp 0 cparasitic c=5f
+XCfoutn foutn 0 cparasitic c=5f
 
 {{nodeset}}
 

@@ -43,12 +43,24 @@ BANDS = [0, 1, 31, 32, 62, 63]
 PLOT_BANDS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 PLOT_VCTRL = tuple(float(v) for v in np.round(np.linspace(VCTRL_RANGE[0], VCTRL_RANGE[1], 9), 3))
 
-# band step with the ring held still
-STEP_TEMPLATE = ngspice.ROOT / "benches" / "ring_step.sp"
-BAND_STEP_AT = 0.5e-6
-BAND_STEP_STOP = 3e-6
-BAND_STEP_MAXSTEP = 2e-9
+# Band step on the ring deck with ring_en low, so the ring is still and the steps can be long. The record
+# follows the expected time constant (the 20 kHz vload filter) and its step count is fixed.
+BAND_SETTLE_EXPECTED = 8e-6
+BAND_STEP_AT = 0.5 * BAND_SETTLE_EXPECTED
+BAND_STEP_STOP = BAND_STEP_AT + 10 * BAND_SETTLE_EXPECTED
+BAND_STEP_POINTS = 2000
+
+# stage outputs below vcc with the tail current shared equally, the level at which the noise decks hold them
 BALANCED_BELOW_VCC = 0.11
+
+# Stop and start at the lock band: ring_en falls after the operating point, is held low for STOP_HOLD, and the
+# residual swing is taken over the last STOP_MEASURE of it. The ring then runs for RESTART, and its full swing
+# is taken over the last FINAL of that. FULL_SWING is the share of it that counts as started.
+STOP_HOLD = 4e-9
+STOP_MEASURE = 1.5e-9
+RESTART = 8e-9
+FINAL = 1.5e-9
+FULL_SWING = 0.9
 
 DRIFT_TEMPS = (-40, 125)
 
@@ -105,6 +117,24 @@ def outputs():
             lines += [f"Xload_{name}{side}{k} lane_{name}{side}{k} {name}_{side} vlane 0 sg13g2_inv_4"
                       for k in range(LANE_LOADS)]
             lines.append(f"XCw_{name}{side} {name}_{side} 0 cparasitic c=50f")
+    return "\n".join(lines)
+
+
+def input_stages():
+    """The first stage of each out_buffer (reference, tail, pair and loads) as the load of its tap in runs of a
+    still ring. With a still input the buffers' self-biased chains relax at tens of MHz and hold the time step
+    of a microsecond run near a nanosecond."""
+    lines = []
+    for name, (inp, inn) in TAPS.items():
+        pin = f"iref_buf{name}"
+        lines += [f"XQref_{name} {pin} {pin} eref_{name} 0 npn13G2 Nx=1",
+                  f"XRref_{name} eref_{name} 0 0 rppd w=1u l=17u",
+                  f"XQtail_{name} tail_{name} {pin} etail_{name} 0 npn13G2 Nx=10",
+                  f"XRtail_{name} etail_{name} 0 0 rppd w=10u l=17u",
+                  f"XQ1_{name} cp_{name} {inp} tail_{name} 0 npn13G2 Nx=1",
+                  f"XQ2_{name} cn_{name} {inn} tail_{name} 0 npn13G2 Nx=1",
+                  f"XRL1_{name} vcc cp_{name} 0 rppd w=2u l=9.4u",
+                  f"XRL2_{name} vcc cn_{name} 0 rppd w=2u l=9.4u"]
     return "\n".join(lines)
 
 
@@ -325,15 +355,16 @@ def band_bits(corner, band):
 
 
 def deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder, enable=None, bits=None, maxstep=STEP,
-              shunt=SHUNTS[0], group=False):
+              shunt=SHUNTS[0], group=False, still=False):
     """The ring bench deck for one band (or band waveforms in bits) and vctrl values, or with group set its
-    ring group alone on the bias cell's operating point."""
+    ring group alone on the bias cell's operating point. With still set, the taps of I and Q drive only the first
+    stage of their out_buffers."""
     point = bias_point(corner, folder, kitcells)
     if group:
         parts = {"bias": bias_sources(point, RING_PINS), "outputs": "", "start": RING_NODESET,
                  "analysis": OP_LINES.format(solution="ring_op.txt")}
     else:
-        parts = {"bias": bias_cell(), "outputs": outputs(), "start": ".include ring_start.sp",
+        parts = {"bias": bias_cell(), "outputs": input_stages() if still else outputs(), "start": ".include ring_start.sp",
                  "analysis": f"tran {STEP:.3g} {stop:.5g} 0 {maxstep:.3g}\nwrdata ring.dat {vectors}"}
     return ngspice.render(TEMPLATE, {
         "header": corner["header"],
@@ -394,7 +425,7 @@ def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **opti
     """The ring group's operating point, then the whole deck from the merged starting state."""
     folder = pathlib.Path(folder)
     point = bias_point(corner, folder, kitcells)
-    loads = output_point(corner, folder, kitcells, point)
+    loads = {} if options.get("still") else output_point(corner, folder, kitcells, point)
     with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
                                                             folder, shunt=shunt, group=True, **options))
     merged_start([bias_state(point, DECK_PINS), loads, solution(folder, "ring_op.txt")[0]], folder / "ring_start.sp")
@@ -681,41 +712,91 @@ def children_cpu():
 
 
 def band_settle(corner, folder, start_band=16, end_band=48):
-    """Time constant (s) of the ring current and of the load bias after a band step, with the stages
-    held at their balanced level as ring_en low would hold a still ring."""
+    """Time constant (s) of the ring current and of the load bias after a band step, on the whole deck with
+    ring_en low, so that the ring stands still."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bits = {}
     for k in range(6):
-        before, after = ((band >> k) & 1 for band in (start_band, end_band))
+        before, after = ((b >> k) & 1 for b in (start_band, end_band))
         levels = [corner["vdd"] * before, corner["vdd"] * after]
         bits[f"band{k}"] = f"pwl(0 {levels[0]:g} {BAND_STEP_AT:g} {levels[0]:g} {BAND_STEP_AT + EDGE:g} {levels[1]:g})"
     kitcells = kit_file(corner, folder)
-    point = bias_point(corner, folder, kitcells)
-
-    def deck(group):
-        if group:
-            parts = {"bias": bias_sources(point, ["iref_ring"]), "start": "",
-                     "analysis": OP_LINES.format(solution="step_op.txt")}
-        else:
-            parts = {"bias": bias_cell(["iref_ring"]), "start": ".include step_start.sp",
-                     "analysis": f"tran {BAND_STEP_MAXSTEP / 10:.3g} {BAND_STEP_STOP:.4g} 0 {BAND_STEP_MAXSTEP:.3g}\n"
-                                 "wrdata step.dat i(vring) v(vload)"}
-        return ngspice.render(STEP_TEMPLATE, {
-            "header": corner["header"],
-            "netlist": corner["netlist"],
-            "vctrl": f"{VMID:g}",
-            **bits,
-            "level": f"{corner['vcc'] - BALANCED_BELOW_VCC:.4f}",
-            **parts,
-        })
-
-    ngspice.run(deck(True), folder, "step_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
-    merged_start([bias_state(point, ["iref_ring"]), solution(folder, "step_op.txt")[0]], folder / "step_start.sp")
-    ngspice.run(deck(False), folder, "step", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
-    wave = completed(folder / "step.dat", BAND_STEP_STOP)
+    run_deck(corner, start_band, [VMID], kitcells, "i(vring) v(xring.vload) " + stage_vectors(), BAND_STEP_STOP,
+             folder, enable="0", bits=bits, maxstep=BAND_STEP_STOP / BAND_STEP_POINTS, still=True)
+    wave = completed(folder / "ring.dat", BAND_STEP_STOP)
+    residual = stop_swing(wave["time"], stage_pairs(wave), (0.5 * BAND_STEP_AT, BAND_STEP_AT))
+    log(f"band step {start_band} to {end_band}: still ring at {residual * 1e3:.2f} mV before the step")
     return max(measure_clock.step_time_constant(wave["time"], wave[name], BAND_STEP_AT)
-               for name in ("i(vring)", "v(vload)"))
+               for name in ("i(vring)", "v(xring.vload)"))
+
+
+def stage_vectors():
+    return " ".join(f"v({node})" for pair in STAGE_NODES for node in pair)
+
+
+def stage_pairs(wave):
+    return [wave[f"v({p})"] - wave[f"v({n})"] for p, n in STAGE_NODES]
+
+
+def stop_swing(t, differentials, window):
+    """Largest peak-to-peak value (V) of the stage differentials inside window, each less its straight-line
+    trend. Stage 0 of a still ring keeps drifting by a few millivolts while its open foot charges."""
+    if not differentials:
+        raise MeasurementError("no stage differential given")
+    t = np.asarray(t, dtype=float)
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three points in the window")
+    swings = []
+    for v in differentials:
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v[inside])):
+            raise MeasurementError("a stage differential is not finite or not as long as time")
+        trend = np.polyval(np.polyfit(t[inside], v[inside], 1), t[inside])
+        swings.append(float(np.ptp(v[inside] - trend)))
+    return max(swings)
+
+
+def start_time(t, v, release, final):
+    """Time (s) from release until the differential v first reaches FULL_SWING of its amplitude over the
+    window final, counted at the extreme of the first half cycle from which every later whole one reaches it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasurementError("time and wave must be finite, one-dimensional and of equal length")
+    if not t[0] <= release < final[0] < final[1] <= t[-1]:
+        raise MeasurementError(f"release at {release:g} s and window {final} do not lie in the record in order")
+    amplitude = measure_clock.amplitude(t, v, final)
+    after = t >= release
+    ta, va = t[after], v[after]
+    crossings = np.flatnonzero(np.signbit(va[1:]) != np.signbit(va[:-1])) + 1
+    bounds = np.concatenate(([0], crossings))
+    peaks = [(k0 + int(np.argmax(np.abs(va[k0:k1]))), float(np.max(np.abs(va[k0:k1]))))
+             for k0, k1 in zip(bounds[:-1], bounds[1:]) if k1 > k0]
+    full = [size >= FULL_SWING * amplitude for _, size in peaks]
+    if len(peaks) < 4 or not all(full[-3:]):
+        raise MeasurementError("the ring does not reach a steady swing after release")
+    first = len(full)
+    while first > 0 and full[first - 1]:
+        first -= 1
+    return float(ta[peaks[first][0]] - release)
+
+
+def stop_and_start(corner, band, folder):
+    """Residual stage swing (V) with ring_en low and the time (s) to full swing after it rises, at vmid."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells = kit_file(corner, folder)
+    release = STOP_HOLD
+    enable = f"pwl(0 {{vdd}} 20p {{vdd}} 50p 0 {release - EDGE:.4g} 0 {release:.4g} {{vdd}})"
+    stop = release + RESTART
+    run_deck(corner, band, [VMID], kitcells, stage_vectors(), stop + STEP, folder, enable=enable)
+    wave = completed(folder / "ring.dat", stop)
+    pairs = stage_pairs(wave)
+    residual = stop_swing(wave["time"], pairs, (release - EDGE - STOP_MEASURE, release - EDGE))
+    started = start_time(wave["time"], pairs[0], release, (stop - FINAL, stop))
+    return residual, started
 
 
 def range_limits():
@@ -744,8 +825,12 @@ def bench():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         lock_job = pool.submit(simulate, corner, band, volts, folder / "lock")
         settle_job = pool.submit(band_settle, corner, folder / "band_step")
+        stop_job = pool.submit(stop_and_start, corner, band, folder / "stop")
         lock = lock_job.result()
         figures["band_settle_ns"] = settle_job.result() * 1e9
+        residual, started = stop_job.result()
+        figures["stop_swing_mv"] = residual * 1e3
+        figures["start_ns"] = started * 1e9
     low, at_mid, high = lock
     figures["kvco_mhz_v"] = (high["ghz"] - low["ghz"]) * 1e3 / (2 * KVCO_STEP)
     figures["ring_ma"] = at_mid["ring_ma"]
@@ -768,7 +853,8 @@ def bench():
 
     for name in ["fmin_ghz", "fmax_ghz", "range_low_margin_pct", "range_high_margin_pct", "overlap_mhz",
                  "kvco_mhz_v", "fine_range_pct", "band_step_pct", "lv_max_v", "vce_max_v", "ring_ma",
-                 "drift_margin_mhz", "swing_ratio", "tail_min_v", "band_settle_ns", "icp_ua"]:
+                 "drift_margin_mhz", "swing_ratio", "tail_min_v", "band_settle_ns", "stop_swing_mv", "start_ns",
+                 "icp_ua"]:
         print(f"{name} = {figures[name]:.5g}", flush=True)
 
 

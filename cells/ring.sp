@@ -6,11 +6,15 @@ X1 s0p s0n s3n s3p s1p s1n im1 ia1 vload vcc gnd ring_stage
 X2 s1p s1n s0p s0n s2p s2n im2 ia2 vload vcc gnd ring_stage
 X3 s2p s2n s1p s1n s3p s3n im3 ia3 vload vcc gnd ring_stage
 
-* tails
-XT0 im0 ia0 vctrl vmid vbn gnd ring_tail
-XT1 im1 ia1 vctrl vmid vbn gnd ring_tail
-XT2 im2 ia2 vctrl vmid vbn gnd ring_tail
-XT3 im3 ia3 vctrl vmid vbn gnd ring_tail
+* tails, stage 0's foot opened while ring_en is low and the others on always-on copies of its switch
+XT0 im0 ia0 vctrl vmid vbn foot0 gnd ring_tail
+XT1 im1 ia1 vctrl vmid vbn foot1 gnd ring_tail
+XT2 im2 ia2 vctrl vmid vbn foot2 gnd ring_tail
+XT3 im3 ia3 vctrl vmid vbn foot3 gnd ring_tail
+XG0 foot0 ring_en gnd ring_tail_switch
+XG1 foot1 vdd gnd ring_tail_switch
+XG2 foot2 vdd gnd ring_tail_switch
+XG3 foot3 vdd gnd ring_tail_switch
 
 * band dac and load replica
 XD iref band5 band4 band3 band2 band1 band0 vbn vmid vcc gnd ring_dac
@@ -38,7 +42,7 @@ XF3n s3n f3n vbn vmid vcc gnd ring_follower
 
 * start kick
 XI ring_enb ring_en vdd gnd sg13g2_inv_1
-XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; 0.36 mA unbalances stage 0 from any state
+XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; 0.36 mA into one load of stage 0, whose tail is off, holds the ring still
 XK1 s0p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; off copies keep every ring node equally loaded
 XK2 s1p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 XK3 s1n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
@@ -63,11 +67,11 @@ XC12 mode_in gnd cparasitic c=5f
 
 .ends ring
 
-.subckt ring_tail imain iaux vctrl vmid vbn gnd
+.subckt ring_tail imain iaux vctrl vmid vbn foot gnd
 
 * fixed shares
-XS1 nm vbn gnd gnd sg13_lv_nmos w=4u l=1u m=23 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16.6 uA a unit at band 24
-XS2 na vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small feed-forward share, so the stages switch further
+XS1 nm vbn foot gnd sg13_lv_nmos w=4u l=1u m=23 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16.6 uA a unit at band 24
+XS2 na vbn foot gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small feed-forward share, so the stages switch further
 XC1 imain vmid nm gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; holds the tail drain at the diode voltage up to band 63
 XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
 
@@ -76,9 +80,16 @@ XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps
 XF1 imain vmid sm gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
 XF2 iaux vctrl sa gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
 XRD sm sa gnd rppd w=1u l=280u ; 73 kohm sets the steered current, so kvco/f goes as 1/(band current)
-XH1 sm vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u ; 0.4 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
-XH2 sa vbn gnd gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u
+XH1 sm vbn foot gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u ; 0.4 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
+XH2 sa vbn foot gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u
 .ends ring_tail
+
+.subckt ring_tail_switch foot on gnd
+* The stage's current is switched at the foot and not at the unit gates, because charging 0.6 pF of stage 0's
+* gates from vbn at release dipped vbn by 4 mV for about 5 ns.
+XS foot on gnd gnd sg13_lv_nmos w=1000u l=0.13u ng=100 ad=170p as=173p pd=1.1m ps=1.1m ; under 1 mV at twice the stage current, since the replica and dac have no such drop
+XCF foot gnd cparasitic c=5f
+.ends ring_tail_switch
 
 .subckt ring_pump_copy icp vbn vmid vcc gnd
 XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; three tail units, 50 uA at the lock band
