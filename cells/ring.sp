@@ -154,8 +154,8 @@ XSO eo vbn gnd gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68
 XCV vamp vcc cap_cmim w=20u l=20u ; dominant pole
 
 * load bias filter, outside the replica loop so that its dc is unchanged
-XRV vamp vload gnd rppd w=1u l=192u ; 50 kohm
-XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 400 kHz, large so that the resistor's own noise stays small
+XRV vamp vload gnd rhigh w=0.5u l=368u ; 1 Mohm
+XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 20 kHz, far below the loop bandwidth; the large capacitor keeps the resistor's noise small
 .ends ring_replica
 
 .subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
