@@ -121,8 +121,8 @@ XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 
 * fold to the tail bias
 XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
-XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u
-XPM vbn dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; equal to XPD
+XPD dfold dfold vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; 2 um and eight times the first area, its flicker noise reaches every tail
+XPM vbn dfold vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; equal to XPD
 XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight tail units at the full dac current, so the mirror adds less relative noise
 XCB vbn gnd cap_cmim w=20u l=20u
 .ends ring_dac
