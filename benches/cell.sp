@@ -61,10 +61,10 @@ XCtdmp tdmp 0 cparasitic c=10f
 XCtdmn tdmn 0 cparasitic c=10f
 XCtdap tdap 0 cparasitic c=10f
 XCtdan tdan 0 cparasitic c=10f
-XKinp inp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XKinn inn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XKauxp auxp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XKauxn auxn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKinp inp 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XKinn inn 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XKauxp auxp 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XKauxn auxn 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
 XFinp inp finp vbn vmid vcc 0 ring_follower
 XFinn inn finn vbn vmid vcc 0 ring_follower
 XFauxp auxp fauxp vbn vmid vcc 0 ring_follower
@@ -95,8 +95,8 @@ XCph1n ph1n 0 cparasitic c=10f
 Xhalf ph1p ph1n d2p d2n iref_main0 vcc 0 cml_div2
 XCd2p d2p 0 cparasitic c=8f
 XCd2n d2n 0 cparasitic c=8f
-XKoutp outp 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XKoutn outn 0 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XKoutp outp 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XKoutn outn 0 0 0 sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
 XFoutp outp foutp vbn vmid vcc 0 ring_follower
 XFoutn outn foutn vbn vmid vcc 0 ring_follower
 XCfoutp foutp 0 cparasitic c=5f

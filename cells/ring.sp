@@ -42,14 +42,14 @@ XF3n s3n f3n vbn vmid vcc gnd ring_follower
 
 * start kick
 XI ring_enb ring_en vdd gnd sg13g2_inv_1
-XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; 0.36 mA into one load of stage 0, whose tail is off, holds the ring still
-XK1 s0p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u ; off copies keep every ring node equally loaded
-XK2 s1p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XK3 s1n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XK4 s2p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XK5 s2n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XK6 s3p gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-XK7 s3n gnd gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u ; 0.72 mA into one load of stage 0, whose tail is off, holds the ring still
+XK1 s0p gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u ; off copies keep every ring node equally loaded
+XK2 s1p gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XK3 s1n gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XK4 s2p gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XK5 s2n gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XK6 s3p gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XK7 s3n gnd gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
 
 * wire
 XC1 vbn gnd cparasitic c=20f
@@ -70,18 +70,18 @@ XC12 mode_in gnd cparasitic c=5f
 .subckt ring_tail imain iaux vctrl vmid vbn foot gnd
 
 * fixed shares
-XS1 nm vbn foot gnd sg13_lv_nmos w=4u l=1u m=23 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16.6 uA a unit at band 24
-XS2 na vbn foot gnd sg13_lv_nmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small feed-forward share, so the stages switch further
-XC1 imain vmid nm gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; holds the tail drain at the diode voltage up to band 63
-XC2 iaux vmid na gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
+XS1 nm vbn foot gnd sg13_lv_nmos w=4u l=1u m=46 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16.6 uA a unit at band 24, twice the first loop's units for less ring noise
+XS2 na vbn foot gnd sg13_lv_nmos w=4u l=1u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small feed-forward share, so the stages switch further
+XC1 imain vmid nm gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u ; holds the tail drain at the diode voltage up to band 63
+XC2 iaux vmid na gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u
 
 * steering pair, degenerated between split tail halves
 * thick oxide because vctrl reaches 1.8 V; wide so that the vctrl side keeps its source above 0.3 V at 1.0 V and -40 C
-XF1 imain vmid sm gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
-XF2 iaux vctrl sa gnd sg13_hv_nmos w=80u l=0.45u ng=8 ad=13.6p as=15.3p pd=83.4u ps=93.8u
-XRD sm sa gnd rppd w=1u l=280u ; 73 kohm sets the steered current, so kvco/f goes as 1/(band current)
-XH1 sm vbn foot gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u ; 0.4 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
-XH2 sa vbn foot gnd sg13_lv_nmos w=1.6u l=1u ad=0.54p as=0.54p pd=3.88u ps=3.88u
+XF1 imain vmid sm gnd sg13_hv_nmos w=160u l=0.45u ng=16 ad=27.2p as=28.9p pd=167u ps=177u
+XF2 iaux vctrl sa gnd sg13_hv_nmos w=160u l=0.45u ng=16 ad=27.2p as=28.9p pd=167u ps=177u
+XRD sm sa gnd rppd w=2u l=266u ; 35 kohm sets the steered current, so kvco/f goes as 1/(band current)
+XH1 sm vbn foot gnd sg13_lv_nmos w=3.2u l=1u ad=1.09p as=1.09p pd=7.08u ps=7.08u ; 0.8 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
+XH2 sa vbn foot gnd sg13_lv_nmos w=3.2u l=1u ad=1.09p as=1.09p pd=7.08u ps=7.08u
 .ends ring_tail
 
 .subckt ring_tail_switch foot on gnd
@@ -130,11 +130,11 @@ XCB vbn gnd cap_cmim w=20u l=20u
 .subckt ring_replica vswing vload vbn vmid vcc gnd
 
 * half-stage copy
-XML rep vamp vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a load at half the current, same swing
-XRL rep vcc gnd rppd w=1u l=10.8u ; half a stage load
+XML rep vamp vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; a quarter of a stage load at a quarter of its current, same swing
+XRL rep vcc gnd rppd w=1u l=10.8u ; a quarter of a stage load
 XQR rep vcc er gnd npn13G2 Nx=1
 XCR er vmid nr gnd sg13_hv_nmos w=36u l=0.45u ng=4 ad=6.1p as=9.2p pd=37.8u ps=56.7u ; same density as the tail cascodes
-XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of the 25 stage units at vctrl = vmid
+XSR nr vbn gnd gnd sg13_lv_nmos w=2u l=1u m=25 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a quarter of the 50 stage units at vctrl = vmid
 XCW rep gnd cparasitic c=8f
 
 * level shift, keeps the amplifier pair out of saturation
@@ -161,7 +161,7 @@ XCV2 vload vcc cap_cmim w=73u l=73u ; 8 pF, 20 kHz, far below the loop bandwidth
 .subckt ring_tap inp inn outp outn vload vbn vmid vcc gnd
 XQ1 outn inp e gnd npn13G2 Nx=1
 XQ2 outp inn e gnd npn13G2 Nx=1
-XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half a stage, same swing
+XM1 outp vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; a quarter of a stage, same swing
 XM2 outn vload vcc vcc sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XRL1 outp vcc gnd rppd w=1u l=10.8u
 XRL2 outn vcc gnd rppd w=1u l=10.8u

@@ -1,22 +1,22 @@
 .subckt ring_stage inp inn auxp auxn outp outn imain iaux vload vcc gnd
 
 * main pair
-XQ1 outn inp imain gnd npn13G2 Nx=1 ; 0.36 mA at band 24, well below peak ft current, least collector capacitance
-XQ2 outp inn imain gnd npn13G2 Nx=1
+XQ1 outn inp imain gnd npn13G2 Nx=2 ; 0.72 mA at band 24, the current density of the first cut
+XQ2 outp inn imain gnd npn13G2 Nx=2
 
 * auxiliary pair
-XQ3 outn auxp iaux gnd npn13G2 Nx=1
-XQ4 outp auxn iaux gnd npn13G2 Nx=1
+XQ3 outn auxp iaux gnd npn13G2 Nx=2
+XQ4 outp auxn iaux gnd npn13G2 Nx=2
 
 * loads
-XM1 outp vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u ; triode, 0.3 V drop at the full tail current
-XM2 outn vload vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XRL1 outp vcc gnd rppd w=1u l=5.4u ; 1.4 kohm carries most of the current at the lock band, so the load stays near linear over the swing
-XRL2 outn vcc gnd rppd w=1u l=5.4u
+XM1 outp vload vcc vcc sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u ; triode, 0.3 V drop at the full tail current
+XM2 outn vload vcc vcc sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u
+XRL1 outp vcc gnd rppd w=2u l=5.4u ; 0.7 kohm carries most of the current at the lock band, so the load stays near linear over the swing
+XRL2 outn vcc gnd rppd w=2u l=5.4u
 
 * delay capacitors
-XCL1 outp vcc cap_cmim w=7.7u l=7.7u ; 89 fF puts 2.5 GHz near band 20 at tt
-XCL2 outn vcc cap_cmim w=7.7u l=7.7u
+XCL1 outp vcc cap_cmim w=10.95u l=10.95u ; 180 fF puts 2.5 GHz near band 20 at tt with the node followers
+XCL2 outn vcc cap_cmim w=10.95u l=10.95u
 
 * wire
 XC1 outp gnd cparasitic c=8f
