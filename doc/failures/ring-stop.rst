@@ -19,3 +19,26 @@ Fix
 ---
 
 The switch sits in the foot of the tail, so the unit gates stay at vbn and only the small channel charge of the units is drawn back at release. A 200 um switch dropped about 2 mV at the stage current, which the replica and the dac do not see, and the stage swing fell from 0.761 to 0.745 of the replica's at tt (scratch run build/ringwork/p_foot_tt). At 1000 um the drop is under 1 mV at twice the present stage current, and frequency, Kvco, swing and the pump copy at band 22 lie within 0.2% of the ring without the switch (2.4949 GHz against 2.4954 GHz at vmid, 128.5 against 125.5 MHz/V, 0.759 against 0.761, 54.4 uA, scratch run build/ringwork/p_foot2_tt).
+
+Results
+-------
+
+With the stage current doubled, the ring testbench (``signoff sim signoff/solidquad.toml ring --corner C -j 2 --out build/ringwork/s4_C``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - stop_swing_mv
+     - 0.85
+     - 5.22
+     - 0.75
+   * - start_ns
+     - 0.588
+     - 0.572
+     - 0.637
+
+No stage oscillates with ring_en low. The figure at ss_hot is the curvature of a still ring that is still settling 4 ns after ring_en falls, where the differential of stage 0 is only 85 mV and the later stages move by about 10 mV a nanosecond towards their held levels.
