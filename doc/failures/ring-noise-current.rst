@@ -101,7 +101,9 @@ What was seen
 
 The node followers lowered every frequency by 3 to 4.5% (tt, fmax 3.908 against 4.042 GHz, scratch run build/ringwork/s3_tt with the stop switch, the vload filter and the fold mirror). At ss_hot that left fmax at 2.704 GHz, under the 2.835 GHz that the 5% margin of range_high asks, the drift margin at -55.9 MHz and the lowest steering tail at 0.2987 V (build/ringwork/s3_ss_hot). The delay capacitors of the doubled stage were set from two runs at tt, band 22 at vmid (10.0 and 10.6 um a side gave 2.9565 and 2.7174 GHz, scratch runs build/ringwork/p4_10.0 and p4_10.6), to put the frequencies back about 3.8% above those with the followers. A degeneration of 37 kohm gave Kvco/f 5% below the first loop's, and 35 kohm restores it (135 MHz/V at 2.588 GHz, build/ringwork/p4f_tt).
 
-At ss_hot the fixed-code frequency falls by about 3% from -40 to 125 C, so the band kept at -40 C (43) reaches only 2.4748 GHz at 125 C, and the drift row is missed by 25 MHz. The steering tail at 1.0 V and -40 C sits at 0.2972 V, 3 mV under its row. Both were missed with the followers before the stage current changed. A larger rhigh share of vswing would trim the fixed-code drift at ss_hot but moves tt and ff_cold the other way, and wider steering pairs would lift the tail. Neither was tried, so the state stands on the side branch ring-wip and not on ring.
+At ss_hot the fixed-code frequency falls by about 3% from -40 to 125 C, so the band kept at -40 C (43) reaches only 2.4748 GHz at 125 C, and the drift row is missed by 25 MHz. The steering tail at 1.0 V and -40 C sits at 0.2972 V, 3 mV under its row. The ring with the followers alone, before any change of this note, gives drift -21.2 MHz, fmax 2.7941 GHz and a steering tail of 0.3010 V at ss_hot (``signoff sim signoff/solidquad.toml ring --corner ss_hot -j 2 --out build/ringwork/head_ss_hot``, run on a copy of that commit), so the tail row is broken here and the drift row was already missed.
+
+The fold mirror at 40/2 um needs a larger gate voltage than at 20/0.5 um, and at ss_hot it starves the top bands. With the doubled stages, band 63 at 1.8 V runs at 2.8736 GHz and 9.13 mA with the new fold mirror and at 2.9689 GHz and 9.46 mA with the former one (scratch runs build/ringwork/p4f_ss and p4old_ss). The fold mirror is the likely cause of the lower band and the lower tail at the cold end of the drift search, and a fold mirror at 2 um with its former width-to-length ratio (80/2 um) is the next attempt. It was not run, so this state stands on the side branch ring-wip and not on ring.
 
 Jitter
 ------
