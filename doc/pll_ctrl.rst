@@ -91,9 +91,9 @@ Every wait is a parameter, converted to clk cycles rounded up. Each timer takes 
      - 7032
      - bias bench ring_settle_us, worst corner 87.9 us at ss_hot (runs build/osc/bias_tt, bias_ss and bias_ff, schematic), rounded up
    * - BAND_TAU_NS, waited five times
-     - 10000
-     - 3907
-     - band-step time constant. The ring's 1 Mohm, 8 pF replica filter gives about 8 us, and 10 us stands until the ring bench measures it
+     - 12000
+     - 4688
+     - ring bench band_settle_ns with the 1 Mohm, 8 pF replica filter, worst corner 10.69 us at ss_hot (9.81 us at tt, 7.73 us at ff_cold, schematic), rounded up
    * - DUTY_SETTLE_NS
      - 160
      - 13

@@ -107,9 +107,9 @@ module pll_ctrl #(
   parameter int CLK_PERIOD_PS   = 12800,
   // ring_settle_us of the bias bench at its worst corner, 87.9 us at ss_hot, rounded up
   parameter int BIAS_SETTLE_NS  = 90000,
-  // worst band-step time constant, waited five times after a band change. 10 us stands until
-  // the ring bench measures the 1 Mohm, 8 pF replica filter (about 8 us).
-  parameter int BAND_TAU_NS     = 10000,
+  // worst band-step time constant, waited five times after a band change: 10.7 us at ss_hot
+  // with the 1 Mohm, 8 pF replica filter, rounded up
+  parameter int BAND_TAU_NS     = 12000,
   // settle_ns of the duty bench at its worst corner, 104.5 ns at ss_hot, with half again as margin
   parameter int DUTY_SETTLE_NS  = 160,
   // ring held off on a retry, long enough for the kick to hold it still

@@ -31,8 +31,8 @@ RESET_VALUES = {"band": 32, "qtrim": 32, "ring_en": 0, "mode_en": 0, "cp_en": 0,
 CONTROLS = ("band", "qtrim", "ring_en", "mode_en", "cp_en", "preset", "qd_swap", "dc_shift")
 WAKE = ("state", "reg_we", "rst_n")
 
-# pll_ctrl's own waits: five band-step time constants of 10 us, and 90 us of bias settling
-BAND_SETTLE_S = 5 * 10e-6
+# pll_ctrl's own waits: five band-step time constants of 12 us, and 90 us of bias settling
+BAND_SETTLE_S = 5 * 12e-6
 BIAS_SETTLE_S = 90e-6
 STOP_CYCLES = 4
 # a start or self-test and its three retries
@@ -279,7 +279,7 @@ async def start_and_lock(dut, scenario):
 
 def check_settling(analog):
     # five of the slowest band-step time constants between a band change and its count, and at least
-    # the five of 10 us that stand until the ring bench measures the replica filter
+    # the five of 12 us that the ring bench's worst corner sets
     slowest = max(corner.settle_s for corner in pll_model.CORNERS.values())
     expect(analog.settle_cycles is not None, "no count followed a band change")
     expect(analog.settle_cycles * pll_model.T_CLK >= max(5 * slowest, BAND_SETTLE_S),
