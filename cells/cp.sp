@@ -31,8 +31,8 @@ XMFD fref fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68
 XMFT ftail fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=6 ; 60 uA, more than a full pump current either way
 XMF1 fmir vctrl ftail gnd sg13_hv_nmos w=40u l=1u ad=13.6p as=13.6p pd=80.68u ps=80.68u ; weak inversion keeps ftail above 0.2 V at vctrl 1.0 V
 XMF2 dump dump ftail gnd sg13_hv_nmos w=40u l=1u ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XMFL1 fmir fmir vcc vcc sg13_hv_pmos w=24u l=1.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u ; longer devices halve the follower's offset, which moved the pump's balance with vctrl
-XMFL2 dump fmir vcc vcc sg13_hv_pmos w=24u l=1.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XMFL1 fmir fmir vcc vcc sg13_hv_pmos w=24u l=1.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u m=2 ; longer devices halve the follower's offset, which moved the pump's balance with vctrl, and two of them lift fmir so the input device keeps its drain voltage at vctrl 1.8 V
+XMFL2 dump fmir vcc vcc sg13_hv_pmos w=24u l=1.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u m=2
 XCDUMP dump gnd cap_cmim w=14u l=14u ; 0.3 pF holds dump through the steering transients
 
 * steering switches
