@@ -77,8 +77,8 @@ XC2 iaux vmid na gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=6.8p as=10.2p pd=41.4u p
 
 * steering pair, degenerated between split tail halves
 * thick oxide because vctrl reaches 1.8 V; wide so that the vctrl side keeps its source above 0.3 V at 1.0 V and -40 C
-XF1 imain vmid sm gnd sg13_hv_nmos w=160u l=0.45u ng=16 ad=27.2p as=28.9p pd=167u ps=177u
-XF2 iaux vctrl sa gnd sg13_hv_nmos w=160u l=0.45u ng=16 ad=27.2p as=28.9p pd=167u ps=177u
+XF1 imain vmid sm gnd sg13_hv_nmos w=240u l=0.45u ng=24 ad=40.8p as=42.5p pd=250u ps=260u ; half again the width at twice the current keeps the vctrl side above 0.3 V at ss_hot
+XF2 iaux vctrl sa gnd sg13_hv_nmos w=240u l=0.45u ng=24 ad=40.8p as=42.5p pd=250u ps=260u
 XRD sm sa gnd rppd w=2u l=266u ; 35 kohm sets the steered current, so kvco/f goes as 1/(band current)
 XH1 sm vbn foot gnd sg13_lv_nmos w=3.2u l=1u ad=1.09p as=1.09p pd=7.08u ps=7.08u ; 0.8 unit a side, little more than the steered current, so the vctrl side runs light at 1.0 V
 XH2 sa vbn foot gnd sg13_lv_nmos w=3.2u l=1u ad=1.09p as=1.09p pd=7.08u ps=7.08u
@@ -121,8 +121,8 @@ XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 
 * fold to the tail bias
 XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
-XPD dfold dfold vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; 2 um and eight times the first area, its flicker noise reaches every tail
-XPM vbn dfold vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=6.8p as=10.2p pd=41.4u ps=62.1u ; equal to XPD
+XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; longer fold devices starved the top bands at ss_hot or moved the drift at tt
+XPM vbn dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; equal to XPD
 XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight tail units at the full dac current, so the mirror adds less relative noise
 XCB vbn gnd cap_cmim w=20u l=20u
 .ends ring_dac

@@ -103,7 +103,48 @@ The node followers lowered every frequency by 3 to 4.5% (tt, fmax 3.908 against 
 
 At ss_hot the fixed-code frequency falls by about 3% from -40 to 125 C, so the band kept at -40 C (43) reaches only 2.4748 GHz at 125 C, and the drift row is missed by 25 MHz. The steering tail at 1.0 V and -40 C sits at 0.2972 V, 3 mV under its row. The ring with the followers alone, before any change of this note, gives drift -21.2 MHz, fmax 2.7941 GHz and a steering tail of 0.3010 V at ss_hot (``signoff sim signoff/solidquad.toml ring --corner ss_hot -j 2 --out build/ringwork/head_ss_hot``, run on a copy of that commit), so the tail row is broken here and the drift row was already missed.
 
-The fold mirror at 40/2 um needs a larger gate voltage than at 20/0.5 um, and at ss_hot it starves the top bands. With the doubled stages, band 63 at 1.8 V runs at 2.8736 GHz and 9.13 mA with the new fold mirror and at 2.9689 GHz and 9.46 mA with the former one (scratch runs build/ringwork/p4f_ss and p4old_ss). The fold mirror is the likely cause of the lower band and the lower tail at the cold end of the drift search, and a fold mirror at 2 um with its former width-to-length ratio (80/2 um) is the next attempt. It was not run, so this state stands on the side branch ring-wip and not on ring.
+The fold mirror at 40/2 um needs a larger gate voltage than at 20/0.5 um, and at ss_hot it starves the top bands. With the doubled stages, band 63 at 1.8 V runs at 2.8736 GHz and 9.13 mA with the new fold mirror and at 2.9689 GHz and 9.46 mA with the former one (scratch runs build/ringwork/p4f_ss and p4old_ss). The fold mirror is the likely cause of the lower band and the lower tail at the cold end of the drift search.
+
+Fold mirror and steering pair
+-----------------------------
+
+Three fold mirrors were then run at ss_hot on the doubled ring with the mode chain's mid-level, and the steering pair was widened from 160 to 240 um, half again its width, to lift its vctrl-side source. Ring testbench, schematic (``signoff sim signoff/solidquad.toml ring --corner C -j 2``, scratch runs in the folders named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - fmax_ghz
+     - drift_margin_mhz
+     - tail_min_v
+   * - fold mirror 80/2 um (build/wt/rv1/build/v_ss_hot)
+     - ss_hot
+     - 2.9261
+     - 3.83
+     - 0.2986, missed
+   * - fold mirror 20/0.5 um (build/wt/rv2/build/v_ss_hot)
+     - ss_hot
+     - 2.9667
+     - 18.77
+     - 0.2983, missed
+   * - 80/2 um and the rhigh share of vswing's resistor up from 5.5 to about 10% (build/wt/rv3/build/v_ss_hot)
+     - ss_hot
+     - 2.8306, under the 5% margin
+     - 25.34
+     - 0.2959, missed
+   * - 80/2 um, steering pair 240 um (build/wt/rv1w/build/w_C)
+     - tt, ss_hot, ff_cold
+     - 4.1188, 2.9251, 5.3384
+     - -7.16 (missed), 8.41, 4.87
+     - 0.3817, 0.3072, 0.4073
+   * - 20/0.5 um, steering pair 240 um (build/wt/rv2w/build/w_C)
+     - tt, ss_hot, ff_cold
+     - 4.1757, 2.9659, 5.4328
+     - 0.34, 23.36, 21.10
+     - 0.3810, 0.3076, 0.4063
+
+The fold mirror at 2 um moves the drift at tt as well as the top bands at ss_hot, so it stays at 20/0.5 um, and the bias and dac share of the jitter keeps the former mirror's noise. The ring that stands is the last row.
 
 Jitter
 ------
