@@ -1,0 +1,100 @@
+Loop filter for the wider loop
+==============================
+
+The loop filter is R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz. The closed-loop bandwidth at tt is about 4.9 MHz at 7.46 uA GHz/V of Icp Kvco, and 4.39 MHz on the present ring, which gives 6.76 uA GHz/V. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
+
+.. list-table:: Fitted filter
+   :header-rows: 1
+
+   * - corner
+     - R (kohm)
+     - C1 (pF)
+     - C2 (pF)
+   * - tt
+     - 47.7
+     - 15.06
+     - 0.309
+   * - ss_hot
+     - 53.6
+     - 16.56
+     - 0.339
+   * - ff_cold
+     - 42.6
+     - 13.55
+     - 0.280
+
+What was seen
+-------------
+
+The plan's values (about 51 k, 12.4 pF and 0.31 pF) give about 5.3 MHz at tt's lock point. ff_cold's lock point carries 1.12 times the design's Icp Kvco with R 11% low, and the other ring under design may move Icp Kvco at tt by up to 5%, so the plan's values leave little room under 5.7 MHz there. A first cut at 47 k, 12.4 pF and 0.31 pF met both rows at ss_hot and ff_cold, but its peaking at ff_cold's low window end, where Icp Kvco is 0.72 of the design value, was 0.95 dB against the plan's 0.9 dB.
+
+.. list-table:: First cut, 47 k, 12.4 pF, 0.31 pF (schematic, model of block runs)
+   :header-rows: 1
+
+   * - run
+     - Icp Kvco at low, lock, high point (uA GHz/V)
+     - bandwidth at the three points (MHz)
+     - peaking at the three points (dB)
+   * - ``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1 --out build/modelwork/m_ss_hot``
+     - 6.09, 6.28, 6.14 (0.81, 0.84, 0.82 of the design value)
+     - 4.43, 4.59, 4.47
+     - 0.53, 0.52, 0.53
+   * - ``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/modelwork/m_ff_cold``
+     - 5.41, 8.38, 7.82 (0.72, 1.12, 1.04)
+     - 2.94, 4.69, 4.35
+     - 0.95, 0.69, 0.72
+
+Cause
+-----
+
+Peaking rises as the loop gain falls, because the unity-gain frequency then moves toward the zero. Kvco at ff_cold falls from 179 MHz/V at the lock point to 116 MHz/V at the low end of the window (vctrl 1.05 V), so that point sets the peaking, while the lock point sets the bandwidth.
+
+Fix
+---
+
+C1 is raised to 15 pF, which moves the zero to about fc/16, and R to 48 k, which brings tt back near 5 MHz. The rows at ss_hot and ff_cold were not run again on this filter. The figures below take the block results of the two runs above (Icp, Kvco at the three points, N) with R, C1 and C2 fitted from the new filter by the model bench's own filter deck at each corner's header, through the model bench's own arithmetic. That arithmetic gives back the runs' figures exactly on the first cut's fitted values.
+
+.. list-table:: 48 k, 15 pF, 0.31 pF, from the runs above with the new filter's fit (calculation)
+   :header-rows: 1
+
+   * - corner
+     - bandwidth at low, lock, high point (MHz)
+     - peaking at the three points (dB)
+   * - ss_hot
+     - 4.54, 4.70, 4.58
+     - 0.43, 0.42, 0.43
+   * - ff_cold
+     - 2.96, 4.78, 4.43
+     - 0.78, 0.56, 0.59
+
+The model bench at tt ran on this filter (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``): lock band 22 at vctrl 1.442 V, Icp 53.5 uA, Icp Kvco 6.47, 6.76 and 6.73 uA GHz/V at the low, lock and high point (0.86, 0.90 and 0.90 of the design value), bandwidth 4.18, 4.39 and 4.36 MHz, peaking 0.52, 0.51 and 0.51 dB. The printed figures are 4.39 MHz and 0.52 dB.
+
+The loop bench at tt ran once on this filter (``signoff sim signoff/solidquad.toml loop --corner tt -j 1 --out build/modelwork/loop_tt``, 30.4 minutes of wall time, 76.9 CPU-minutes). The settling run agrees with the model within 9.75% of the step (model_error_pct), holds its last 64 cycles at 11.4 to 15.6 ps with 16 ring cycles in each, and gives a spur of -72.2 dBc. The whole-deck runs count 16 ring cycles a reference cycle with correcting charge (locked 1), and power_mw is 30.68. The loop bench was not run at ss_hot or ff_cold on this filter.
+
+Margin for the ring in design
+-----------------------------
+
+The ring that is being redesigned for lower noise is to hold Icp Kvco at tt's lock point within 5% of 56.7 uA x 131.6 MHz/V (7.46 uA GHz/V), which is 1.10 times the 6.76 uA GHz/V that the run above measured on the present ring. Scaling Icp of the three runs by 1.10 times 0.95 to 1.05, with the spread between the corners kept as it is today (ss_hot's lock point 0.93 and ff_cold's 1.24 of tt's), gives the following in the model bench's arithmetic (a calculation, not a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest bandwidth (MHz)
+     - largest peaking (dB)
+   * - tt
+     - 4.63 to 5.17
+     - 0.51 to 0.47
+   * - ss_hot
+     - 4.94 to 5.49
+     - 0.42 to 0.39
+   * - ff_cold
+     - 5.04 to 5.64
+     - 0.75 to 0.70
+
+ff_cold's lock point then comes within 0.06 MHz of the 5.7 MHz target. A ring that widens today's spread between the corners needs R lowered in proportion.
+
+Filter resistor fault
+---------------------
+
+faults/filter_resistor.patch draws the resistor at a quarter of its length (about 12 k). Applied to a copy of the branch under build/faultcopy, the model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/fault_tt`` in that copy) printed peaking_db 3.55 and bandwidth_mhz 1.58, so the peaking row fails as intended. The run was stopped after those figures, during its jitter part, which the fault does not bear on.
