@@ -8,7 +8,7 @@ CONFIG := signoff/solidquad.toml
 JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff pending loop full_loop quadrature plots crossings logic clean
+.PHONY: all setup test unit signoff signoff_values pending loop full_loop quadrature plots crossings logic clean
 
 all: loop
 
@@ -32,6 +32,10 @@ unit: setup
 
 signoff: setup
 	signoff run $(CONFIG) -j $(JOBS)
+
+# the last sign-off run's values, which tests/test_analog_fits.py holds tb/analog_fits.toml to
+signoff_values:
+	cp build/signoff/solidquad/spec/values.csv doc/signoff_values.csv
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
