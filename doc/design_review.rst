@@ -187,3 +187,133 @@ The plan as revised for F1 to F8 was worked by hand calculation with the kit's m
      - blocks range and Kvco at cold
      - The pair is sized from its vctrl = 1.0 V end and its vctrl-side tail stays above 0.3 V at -40 C.
      - ring bench figure tail_min_v (project row steering_tail)
+
+Review of the corners
+---------------------
+
+The loop as it stood after locking at every corner was reviewed by reading the netlists, benches, notes and a clean-clone sign-off run, with small single-block runs at tt, on three kinds of failure: the ring's noise and the jitter estimate, the quadrature and self-test path with the logic, and the sign-off's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The replica's vload filter had its pole at 400 kHz, and the replica amplifier's flicker noise on vload gave 11.1 ps of the 13.65 ps at tt.
+     - blocks jitter
+     - 1 Mohm of rhigh with the same 8 pF (about 20 kHz), outside the replica loop. pll_ctrl waits five of the measured band-step time constants.
+     - model bench jitter source replica; ring bench figure band_settle_ns and the row band_settle. The filter is designed and run (doc/failures/ring-revised-plan.rst) but not in the netlists yet (signoff/pending)
+   * - N2
+     - The ring's own nodes gave 6.35 ps, near the collector shot-noise limit of 0.39 mA tails, and 3.3 MHz of loop bandwidth left too much of it.
+     - blocks jitter
+     - Twice the stage current at equal node voltages (tail units, pairs, delay capacitors and loads), the degeneration halved, and a wider loop.
+     - model bench rows bandwidth, peaking and jitter; loop bench row power. Both are designed and run but not in the netlists yet, because the pump's static offset at ss_hot then exceeds 10 ps (doc/failures/ring-revised-plan.rst, model-loop-bandwidth.rst, signoff/pending)
+   * - N3
+     - The estimate added the eight nodes' noise in power, while the two sides of a stage are correlated (rho -0.41 at the crossings).
+     - understates jitter
+     - The impulse sensitivity is taken for the differential and the common-mode charge of a stage, each with its own noise and their cross density.
+     - model bench jitter source ring; tests/test_noise.py
+   * - N4
+     - The band DAC's fold mirror (20/0.5 um) set vbn's noise, about 2.9 ps.
+     - blocks jitter
+     - Fold devices at 2 um length with the area raised.
+     - model bench jitter source bias and dac. At 40/2 and 80/2 um the fold mirror moved the top bands at ss_hot and the drift at tt, so it stays at 20/0.5 um (doc/failures/ring-revised-plan.rst, signoff/pending)
+   * - N5
+     - With ring_en low the kick met stage 0's own tail current and the ring ran on at 45 mV.
+     - blocks selftest
+     - Stage 0's tail is switched off at its foot while ring_en is low, and the other stages carry identical always-on switches.
+     - ring bench figures stop_swing_mv and start_ns, run on the revised ring (doc/failures/ring-revised-plan.rst) but not in the netlists yet (signoff/pending)
+   * - Q1
+     - The detector averaged through rhigh dividers, which left 1.86 mV a degree and 9.6 degrees of offset, one sigma, against a trim of plus and minus 2.85 degrees.
+     - blocks quadrature and the monitor
+     - The XOR's average is taken at its own level into an HBT preamplifier ahead of a PMOS-input clocked latch.
+     - make detector_offset, 40 seeds at tt (doc/quadrature-detector-offset.rst); detector testbench quadrature_detector in benches/long.toml
+   * - Q2
+     - A trim step moves the Q buffer's duty, but the decision was sampled before its corrector settled.
+     - false quadrature and duty figures
+     - pll_ctrl holds each trim code and each monitor read until the corrector has settled (DUTY_SETTLE_NS from the duty bench's worst settle_ns).
+     - logic bench trim-hold check; the quadrature bench's own settled form is not built yet
+   * - Q3
+     - A common-mode ring moved the differential taps by only about 65 mV, so neither chain counted it.
+     - weakens the mode check
+     - A single-ended emitter follower on every ring node, the one on s3p feeding the mode chain, and a retry that stops the ring for a few cycles only.
+     - divider bench figures cm_count_main, cm_count_mode and the 8-cycle window counts, run on the revised ring (doc/failures/ring-revised-plan.rst) but not in the netlists yet; logic bench retry-stop check
+   * - Q4
+     - In one ss_hot sample the duty comparator's latch offset exceeded what its preamplifier gave, so the monitor faulted a good buffer.
+     - monitor faults good chips
+     - A 24/1.5 um input pair in weak inversion with 100 k loads, a larger clocked pair and latch.
+     - duty bench, the monitor's opposite decisions in every mismatch sample at every corner
+   * - Q5
+     - The duty bench drove one buffer from stand-ins and printed no I-to-Q duty difference.
+     - bench stand-in
+     - Both buffers from ring_tap cells, Q at both ends of its trim.
+     - not built in the sign-off form yet (signoff/pending)
+   * - S1
+     - The sign-off run could not take the remaining benches within CI's two hours.
+     - blocks CI
+     - Budgets for the quadrature, selftest and loop benches, and the whole run's wall time printed.
+     - .ci/run prints its wall time; each bench prints its CPU time
+   * - S2
+     - At four benches at a time half the cores idled until the loop started.
+     - wastes CI time
+     - More benches at a time once the quadrature and selftest benches are in.
+     - open (signoff/pending)
+   * - S3
+     - The whole-deck probes and ten-cycle runs kept chgtol at 1e-16.
+     - wastes CI time
+     - chgtol 1e-14 with a recorded comparison, and one ten-cycle run whose reference steps halfway.
+     - open (signoff/pending)
+   * - S4
+     - The settling run's parameter runs went one at a time, and three fed no figure.
+     - wastes CI time
+     - Parameter runs side by side, and only those that feed a figure.
+     - open (signoff/pending)
+   * - S5
+     - The logic bench's model carried fits typed in a day earlier (Icp 142 uA at ss_hot against 77 uA measured).
+     - logic bench tests another chip
+     - The model takes its fits from tb/analog_fits.toml, which names each figure's run.
+     - tests/test_analog_fits.py holds the table within 10% of doc/signoff_values.csv (make signoff_values)
+
+Review of the revised plan, second round
+----------------------------------------
+
+The plan as revised for N1 to S5 was read with the requirements and the netlists, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A follower on s3p into a cml_div2 with its own input follower put two Vbe drops ahead of the clock pair, whose tail sat near 0.1 V at tt and below ground at -40 C and 2.375 V.
+     - blocks start-up
+     - The first mode latch (cml_div2_direct) takes its clock pair straight from mode_in and a matched follower of the mid-level.
+     - divider bench at tt, ss_hot, ff_cold and ss_cold on the revised ring (doc/failures/ring-revised-plan.rst), not in the netlists yet
+   * - V2
+     - The settle wait was an 11-bit timer that cut five 8 us time constants to 1.7, and the ring had almost no current for about 8 us after power-up.
+     - blocks band search and start-up
+     - Every timer sized from its parameter with a check at elaboration, the settle wait from the worst measured time constant, one bias wait after reset, none on retries.
+     - tests/test_rtl_elaboration.py; logic bench settling and bias-wait checks; row band_settle
+   * - V3
+     - Under band override a passed mode check still went to lock, so a self-test without a pump never reached the monitor.
+     - blocks selftest
+     - A self-test started through ctrl bit 4 under the forced band and trim: stop, start, mode check and the monitor's counts.
+     - logic bench self-test cases; the selftest bench is not built yet
+   * - V4
+     - The plan's loop values gave 5.97 MHz at rppd +11%, and the jitter budget summed to 4.96 ps.
+     - risks bandwidth and jitter
+     - Icp Kvco held near its tt value, the bandwidth under 5.7 MHz at every point, bias and DAC noise toward 1 ps.
+     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. The spread at ff_cold is 0.80 to 1.24 of it (signoff/pending)
+   * - V5
+     - A 5-bit trim sized for 0.5 degree a code at ss_hot spans only plus and minus 4.3 degrees at ff_cold.
+     - blocks quadrature and the monitor
+     - A 6-bit qtrim through the Q out_buffer, pll_ctrl and its register.
+     - duty bench's trim deck (python3 benches/duty.py trim); the span at ff_cold is about plus and minus 2 degrees (signoff/pending, trim_step)

@@ -1,7 +1,7 @@
 Loop filter for the wider loop
 ==============================
 
-The loop filter is R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz. The closed-loop bandwidth at tt is about 4.9 MHz at 7.46 uA GHz/V of Icp Kvco, and 4.39 MHz on the present ring, which gives 6.76 uA GHz/V. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
+The wider loop's filter was R = 48 k of rppd in series with C1 = 15 pF of cap_cmim, with C2 = 0.31 pF at vctrl (0.24 pF of cap_cmim, the rest from the preset switch, the resistor's end and the vctrl wire). At tt the zero sits near 220 kHz and the pole near 11 MHz. The closed-loop bandwidth at tt is about 4.9 MHz at 7.46 uA GHz/V of Icp Kvco, and 4.39 MHz on the present ring, which gives 6.76 uA GHz/V. The model testbench (``python3 benches/loop.py model``) fits R, C1 and C2 from the filter's impedance at each corner, and prints bandwidth and peaking at the lock point and at the two ends of the window that band search can leave, with Icp Kvco at each point against the design's 7.5 uA GHz/V at tt (50 uA x 150 MHz/V).
 
 .. list-table:: Fitted filter
    :header-rows: 1
@@ -98,3 +98,8 @@ Filter resistor fault
 ---------------------
 
 faults/filter_resistor.patch draws the resistor at a quarter of its length (about 12 k). Applied to a copy of the branch under build/faultcopy, the model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/fault_tt`` in that copy) printed peaking_db 3.55 and bandwidth_mhz 1.58, so the peaking row fails as intended. The run was stopped after those figures, during its jitter part, which the fault does not bear on.
+
+Not kept
+--------
+
+The pump testbench's charge slope depends on the filter, because vctrl moves further during each pulse on the smaller C1. On this filter and the first loop's ring the slope at ss_hot fell from 77.2 to 64.6 uA on a copy of 76.2 uA, and the static offset rose from 9.90 to 10.28 ps, over the project's 10 ps row (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/pump_ss_hot``, schematic, scratch run in the worktree build/wt/safe). The offsets at tt and ff_cold were 5.10 and 6.24 ps. cells/loop_filter.sp therefore keeps R = 34 k, C1 = 28 pF and C2 = 0.7 pF until the pump's offset at ss_hot has room for the wider loop, and the figures above stand as the record of this attempt.
