@@ -88,10 +88,14 @@ def test_fit_without_row_is_not_held():
 
 # reading the files
 
-def test_values_copy_known_line():
-    values = analog_fits.load_values()
-    assert values["icp", "ss_hot"] == 77.2
-    assert values["bandwidth", "ff_cold"] == 2.46
+def test_values_known_lines(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nicp,ss_hot,77.1889,uA,schematic\n"
+                    "bandwidth,ff_cold,2.47383,MHz,schematic\nduty,tt sample 3,0.340462,%,schematic\n")
+    values = analog_fits.load_values(path)
+    assert values["icp", "ss_hot"] == 77.1889
+    assert values["bandwidth", "ff_cold"] == 2.47383
+    assert values["duty", "tt sample 3"] == 0.340462
 
 
 @pytest.mark.parametrize("text", [

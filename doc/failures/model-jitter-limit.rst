@@ -87,3 +87,9 @@ The first two runs are of the same ring and bias. The second takes the replica's
    * - 8
      - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/modelwork/m_tt``, schematic. The ring with a follower on every node, the filter at 48 k, 15 pF and 0.31 pF, and the ring's share taken from differential and common-mode charge with the correlation of the two sides
      - jitter_ps 10.19 (replica 7.84, ring 5.55 of which 4.48 white and 3.28 flicker, bias 3.39 of which dac 2.56, iref 1.82, vswing 1.14, vmid 0.55, pump 0.35, filter 0.16, floors 0.10 each), missed. Lock band 22 at vctrl 1.442 V, Kvco 126.4 MHz/V, Icp 53.5 uA, bandwidth 4.39 MHz, peaking 0.52 dB
+   * - 9
+     - ``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/ringwork/model_tt``, schematic. The revised ring (node followers, stop switch, 1 Mohm vload filter, fold mirror 40/2 um, twice the stage current) with the first loop's filter (doc/failures/ring-revised-plan.rst)
+     - jitter_ps 5.21 (ring 4.55, replica 1.91, bias and dac 1.61, pump 0.31, filter 0.16, floors 0.09 each), missed. Not kept, because that ring missed drift and steering_tail at ss_hot, and with the fold mirror back at 20/0.5 um, a wider steering pair and the wider loop's filter the pump's static offset at ss_hot was 11.46 ps against 10
+   * - 10
+     - clean-clone run of ``.ci/run`` at commit 6452fb1 (model bench at tt, schematic). The first loop's ring and filter, with the ring's share taken from differential and common-mode charge
+     - jitter_ps 13.84 (replica 11.10, ring 6.73, bias 4.78 of which dac 3.55, iref 2.57, vswing 1.75, vmid 0.74, pump 0.30, filter 0.16, floors 0.09 each), missed. fom_db -202.6 on 28.6 mW of the whole deck. The ring's share rises from 6.35 ps with the correlation of the two sides counted

@@ -19,43 +19,47 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 2464a0c (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 6452fb1 (`make test`, which runs `signoff run signoff/solidquad.toml`, 4476 s of wall time), named CI below, whose values are in doc/signoff_values.csv. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.591 | 1.208 | 2.136 | schematic, ring bench, CI |
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.592 | 1.208 | 2.136 | schematic, ring bench, CI |
 | range_high | ring.fmax_ghz | at least 2.70 GHz | 4.042 | 2.844 | 5.318 | schematic, ring bench, CI; 5.33% of margin at ss_hot |
 | band_overlap | ring.overlap_mhz | at least 1 MHz | 38.3 | 21.4 | 67.4 | schematic, ring bench, CI |
 | mode_ratio | cell.gain_ratio | at least 5 | 4250 | 3503 | 5838 | schematic, cell bench, CI |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.27 | 3.41 | 2.46 | model from block runs, model bench, CI |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.27 | 3.41 | 2.47 | model from block runs, model bench, CI |
 | peaking | model.peaking_db | at most 1.5 dB | 0.53 | 0.45 | 0.75 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | 13.65, missed | | | estimate from the model bench, CI (ring nodes 6.35, replica 11.10, bias and dac 4.78, pump 0.30, filter 0.16 ps) |
-| spur | loop.spur_dbc | at most -32 dBc | -77.3 | -73.7 | -81.0 | settling run of the loop bench, CI |
+| jitter | model.jitter_ps | at most 5 ps at tt | 13.84, missed | | | estimate from the model bench, CI (replica 11.10, ring nodes 6.73 from differential and common-mode charge, bias and dac 4.78, pump 0.30, filter 0.16 ps, three stated floors of 0.09 ps); figure of merit -202.6 dB on 28.6 mW of the whole deck |
+| spur | loop.spur_dbc | at most -32 dBc | -77.4 | -74.0 | -81.0 | settling run of the loop bench, CI |
 | power | loop.power_mw | at most 40 mW at tt | 29.1 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI |
 | lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value) |
-| model_agreement | loop.model_error_pct | at most 20% | 12.38 | 4.78 | 15.14 | settling run against the model, CI |
-| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.41 | 0.82 | 0.61 | schematic, duty bench with mismatch, CI |
+| model_agreement | loop.model_error_pct | at most 20% | 12.43 | 4.76 | 15.13 | settling run against the model, CI |
+| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
 | logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
-| quadrature | quadrature.error_deg | at most 2 deg | not run | | | the bench is built (make quadrature), about 75 to 100 CPU-minutes a sample |
+| quadrature | quadrature.error_deg | at most 2 deg | not built | | | the sign-off form of the bench is not built (signoff/pending) |
 | selftest, flow rows | | | not built | | | |
-| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 22.68 | 1.75 | 31.05 | schematic, ring bench, CI |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 22.68 | 1.75 | 31.06 | schematic, ring bench, CI |
 | static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.26 | 9.90 | 2.45 | schematic, pump bench, CI |
 | off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.016 | 0.019 | 0.014 | schematic, pump bench with cp_en low, CI |
 | lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.245 | 1.192 | 1.300 | schematic, ring bench, CI |
 | swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.746 | 0.706 | 0.761 | schematic, ring bench, CI |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.303 | 0.399 | schematic, ring bench, CI, -40 C included |
+| band_settle (project row, V2) | ring.band_settle_ns | at most 10000 ns | 426 | 521 | 344 | schematic, ring bench, CI; pll_ctrl waits five of 10 us |
+| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 131.5, 56.7, 2.57 | 86.0, 77.2, 2.33 | 178.7, 50.6, 2.55 | CI; the fits that tb/analog_fits.toml is held to |
 
-The model's Kvco at the lock point is 131.6 MHz/V at tt, 86.0 at ss_hot and 178.7 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 77.2 and 50.6 uA on copies of 53.5, 76.3 and 38.6 uA (CI). The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
+The model's Kvco at the lock point is 131.5 MHz/V at tt, 86.0 at ss_hot and 178.7 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 77.2 and 50.6 uA (CI). Icp Kvco is 0.99, 0.89 and 1.20 of the design's 7.5 uA GHz/V at the three lock points. The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
 
-The ring draws 3.50 mA at tt's lock band, 5.09 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.57, 2.33 and 2.55% and its fine range 2.53, 2.29 and 2.87% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits five times over. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
+The ring draws 3.50 mA at tt's lock band, 5.09 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.57, 2.33 and 2.55% and its fine range 2.53, 2.29 and 2.87% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits out with five of 10 us. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
+
+The ring of the revised plan (node followers with the mode chain on one of them, the stop switch, the 20 kHz replica filter and twice the stage current) was designed and run at the three corners, with a jitter estimate of 5.21 ps at tt, but it is not in the netlists yet, because the pump's static offset at ss_hot then exceeds 10 ps (doc/failures/ring-revised-plan.rst).
 
 Sign-off
 --------
 
-The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, off_charge, lv_max, swing, steering_tail) at the end of signoff/solidquad.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, off_charge, lv_max, swing, steering_tail, band_settle) at the end of signoff/solidquad.toml, where three stretch rows without a limit (kvco_lock, icp, band_step) carry the fits of the logic testbench's model into the run's values. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set-up and use
 --------------
@@ -64,10 +68,10 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 to 30 minutes on an idle machine) |
+| `make loop` | the main job: the closed loop at the typical corner, with its lock transient in doc/lock_transient.png and the table of figures (about 25 to 30 minutes on an idle machine). It prints the bench's progress lines (lock point, probes, settling run, ten-cycle runs) as they are written |
 | `make test` | the tests: pytest on the model and measurement code, then `signoff run signoff/solidquad.toml` with four benches at a time, then signoff/pending |
 
-`make plots` remakes the tuning curves (doc/tuning_curves.png). `make full_loop` runs the whole 1.5 us transistor loop at tt (about six CPU-hours at the whole deck's present rate, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
+`make plots` remakes the tuning curves (doc/tuning_curves.png). `make signoff_values` copies the last sign-off run's values to doc/signoff_values.csv, which tests/test_analog_fits.py holds the logic testbench's fits (tb/analog_fits.toml) to. `make full_loop` runs the whole 1.5 us transistor loop at tt (about six CPU-hours at the whole deck's present rate, not run yet; `FULL_STOP` shortens it). While designing, `signoff sim signoff/solidquad.toml BENCH --corner tt` runs one bench at one corner.
 
 Benches
 -------
@@ -80,14 +84,14 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | ring | ring with the bias cell, both out_buffers with their lane loads and the first latch of each divider, from merged operating points | fmin_ghz, fmax_ghz, overlap_mhz, kvco_mhz_v, fine_range_pct, band_step_pct, lv_max_v, vce_max_v, ring_ma, drift_margin_mhz, swing_ratio, tail_min_v, band_settle_ns, icp_ua |
 | divider | both chains driven from ring_tap cells on the real bias cell | fmin_ghz, fmax_ghz, count, mode_count, cm_count_main, cm_count_mode, divider_ma |
 | pump | pfd, cp and loop_filter on the ring's own pump copy (bias cell, ring_dac, ring_pump_copy) at the corner's lock band, enabled and with cp_en low | offset_ps, offset_low_ps, offset_high_ps, slope_ua, slope_low_ua, slope_high_ua, overlap_ps, off_charge_fc, static_up_ua, static_down_ua, lock_band |
-| model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, lock_band, lock_vctrl_v |
+| model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, Icp Kvco at each of those points against the design's 7.5 uA GHz/V, lock_band, lock_vctrl_v, jitter_ps at tt with each source, fom_db on fom_power_mw from a 16 ns run of the whole deck, model_cpu_min |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
-| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions |
+| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions; `python3 benches/duty.py trim` gives the I-to-Q spacing at qtrim 0, 32 and 63 |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
-benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needs an estimated 75 to 100 CPU-minutes a sample at tt (doc/failures/quadrature-run-time.rst), so it stands in benches/long.toml and `make quadrature` rather than in the sign-off configuration, and has not run to the end. benches/long.toml also holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt. `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
+benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench in the sign-off form of the plan is not built. The older form (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needed an estimated 75 to 100 CPU-minutes a sample at tt (doc/failures/quadrature-run-time.rst), was never run to the end, and still drives pll_ctrl's former 5-bit trim ports, so `make quadrature` does not run now. benches/long.toml holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
 Closed-loop run time
 --------------------
@@ -98,17 +102,17 @@ The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, wit
 
 The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. The ring bench carries the bias cell and both out_buffers, so its lock point lies within 0.15% of the whole deck's in frequency. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-In CI the three corners of the loop bench ran side by side, beside one other bench, and all three locked (schematic). At tt the bench took 31.7 minutes of wall time and 70.8 CPU-minutes, at ss_hot 29.5 minutes and 60.6 CPU-minutes, and at ff_cold 32.1 minutes and 70.9 CPU-minutes. The whole deck's lock point lay 20, 36 and 6 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+In CI the three corners of the loop bench ran side by side, beside one other bench, and all three locked (schematic). At tt the bench took 35.7 minutes of wall time and 79.0 CPU-minutes, at ss_hot 35.3 minutes and 70.6 CPU-minutes, and at ff_cold 36.3 minutes and 80.3 CPU-minutes. The settling run held its last 64 cycles within -0.8 to 2.3 ps at tt, 13.8 to 16.4 ps at ss_hot and -10.5 to -5.9 ps at ff_cold. The whole deck's lock point lay 20, 37 and 6 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Logic
 -----
 
-pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band search, lock and loss-of-lock detector, quadrature trim, monitor and register block, clocked at 78.125 MHz from refdiv. Its testbench (tb/) runs the RTL in Icarus through cocotb against a model of the analog part built from the ring, pump and loop figures of each corner, and lists every failed case. The reset test drives every input to each value it can take and counts outputs still unknown after reset. The planted faults in faults/ (a retry counter that never expires, the filter resistor at a quarter of its value) are applied to a copy by the sign-off, which requires the logic bench and the peaking row to fail under them.
+pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band search, lock and loss-of-lock detector, 6-bit quadrature trim, monitor, self-test and register block, clocked at 78.125 MHz from refdiv. Every wait is a parameter in nanoseconds with its source (the bias bench's ring_settle_us, the ring bench's band-step time constant, the duty bench's settle_ns), and each timer takes its width from its longest wait, with a check at elaboration. A self-test is started through bit 4 of the ctrl register under the forced band and trim. Its testbench (tb/) runs the RTL in Icarus through cocotb against a model of the analog part whose fits of each corner come from tb/analog_fits.toml, and lists every failed case. The reset test drives every input to each value it can take and counts outputs still unknown after reset. The planted faults in faults/ (a retry counter that never expires, the filter resistor at a quarter of its value) are applied to a copy by the sign-off, which requires the logic bench and the peaking row to fail under them.
 
 Jitter estimate
 ---------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function from 20 small charge kicks in one transient, the noise of the ring's nodes, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs, shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt from CI, and doc/lock_transient.png is the settling run of CI at tt (doc/failures/model-jitter-estimate.rst has the method).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function for the differential and the common-mode charge of each stage from small charge kicks in one transient, the noise of each stage's two sides with their cross density, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs, shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt from CI, and doc/lock_transient.png is the settling run of CI at tt (doc/failures/model-jitter-estimate.rst has the method).
 
 Repository
 ----------
