@@ -2,6 +2,8 @@ import csv
 import pathlib
 import tomllib
 
+from solidquad.measure import MeasurementError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FITS = ROOT / "tb" / "analog_fits.toml"
 VALUES = ROOT / "doc" / "signoff_values.csv"
@@ -13,8 +15,8 @@ NETLISTS = ("schematic", "configured", "layout")
 TOLERANCE = 0.10
 
 
-class FitError(ValueError):
-    pass
+# a table or values file that cannot be read is a measurement error like any other
+FitError = MeasurementError
 
 
 def load_fits(path=FITS):
