@@ -221,7 +221,7 @@ The loop as it stood after locking at every corner was reviewed by reading the n
      - The band DAC's fold mirror (20/0.5 um) set vbn's noise, about 2.9 ps.
      - blocks jitter
      - Fold devices at 2 um length with the area raised.
-     - model bench jitter source bias and dac
+     - model bench jitter source bias and dac. At 40/2 and 80/2 um the fold mirror moved the top bands at ss_hot and the drift at tt, so it stays at 20/0.5 um (doc/failures/ring-revised-plan.rst, signoff/pending)
    * - N5
      - With ring_en low the kick met stage 0's own tail current and the ring ran on at 45 mV.
      - blocks selftest
@@ -311,9 +311,9 @@ The plan as revised for N1 to S5 was read with the requirements and the netlists
      - The plan's loop values gave 5.97 MHz at rppd +11%, and the jitter budget summed to 4.96 ps.
      - risks bandwidth and jitter
      - Icp Kvco held near its tt value, the bandwidth under 5.7 MHz at every point, bias and DAC noise toward 1 ps.
-     - model bench rows bandwidth and peaking, Icp Kvco printed at each point; jitter sources
+     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. The spread at ff_cold is 0.80 to 1.24 of it (signoff/pending)
    * - V5
      - A 5-bit trim sized for 0.5 degree a code at ss_hot spans only plus and minus 4.3 degrees at ff_cold.
      - blocks quadrature and the monitor
      - A 6-bit qtrim through the Q out_buffer, pll_ctrl and its register.
-     - duty bench's trim deck; the span at ff_cold is still short (signoff/pending, trim_step)
+     - duty bench's trim deck (python3 benches/duty.py trim); the span at ff_cold is about plus and minus 2 degrees (signoff/pending, trim_step)
