@@ -12,13 +12,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import loop_model, measure, ngspice, noise, plots  # noqa: E402
+from solidquad import loop_model, measure, ngspice, noise, plots, loaded_ring  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 import divider  # noqa: E402
 import noise_runs  # noqa: E402
 import pump  # noqa: E402
-import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 TOP = BENCHES.parent / "cells" / "solidquad.sp"
@@ -168,7 +167,7 @@ def pump_icp(corner, vctrl, band, folder):
 def tuning_fit(corner, band, folder):
     """The lock band's tuning curve from the ring bench's loaded ring, and its fit for the phase-domain block."""
     volts = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
-    curve = np.array(ring.frequency(corner, band, list(volts), folder / "tuning")) * 1e9
+    curve = np.array(loaded_ring.frequency(corner, band, list(volts), folder / "tuning")) * 1e9
     return volts, curve, loop_model.ring_fit(band, volts, curve, dac_base(), VMID)
 
 
@@ -205,7 +204,7 @@ def gain_window(v_lock, volts, curve, above):
 
 def kvco_at(corner, band, v, folder):
     v = float(np.clip(v, 1.05, 1.75))
-    pair = ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
+    pair = loaded_ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
     return (pair[1] - pair[0]) * 1e9 / 0.1
 
 
@@ -253,7 +252,7 @@ def late_parameters(corner, params, tuning, folder, pool=None):
     does not."""
     pool = pool or InOrder()
     band, v_lock = params["band"], params["v_lock"]
-    above = pool.submit(ring.frequency, corner, min(band + 1, 63), [VMID], folder / "above")
+    above = pool.submit(loaded_ring.frequency, corner, min(band + 1, 63), [VMID], folder / "above")
     icp = pool.submit(pump_icp, corner, v_lock, band, folder / "pump")
     window = gain_window(v_lock, *tuning, above.result()[0] * 1e9)
     kvco = [pool.submit(kvco_at, corner, band, v, folder) for v in window]
@@ -263,7 +262,7 @@ def late_parameters(corner, params, tuning, folder, pool=None):
 def loop_parameters(corner, folder):
     """Kvco, Icp, R, C and N of this corner from block simulations, and the ring fit of the lock band, at most
     PROCESSES ngspice processes at a time."""
-    band, v_lock = ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
+    band, v_lock = loaded_ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
         params, tuning = early_parameters(corner, band, v_lock, folder, pool=pool)
         return params | late_parameters(corner, params, tuning, folder, pool=pool)
@@ -547,7 +546,7 @@ def deck_run(corner, band, state, pump_level, ref_edges, stop, folder, name, tim
         "kitcells": kitcells(corner, folder),
         "dut": dut_line(top_ports()),
         "ref_wave": reference_pwl(ref_edges, stop),
-        "kick": f"{ring.HOLD:.3g}",
+        "kick": f"{loaded_ring.HOLD:.3g}",
         "pump": pump_level,
         "initial": write_initial(state, folder / f"{name}_initial.sp"),
         "step": "2p",
@@ -865,7 +864,7 @@ def loop_bench(corner, folder, began):
     # The whole-deck runs (two at a time) start from the lock point, beside the block runs and then the settling
     # run, and the late block runs follow whichever of the two ends first, so at most PROCESSES ngspice
     # processes run together. The deck's own thread only waits on its runs, hence one thread more.
-    band, v_lock = ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
+    band, v_lock = loaded_ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
     settling_source = (f"the settling run at {corner['name']} (phase-domain ring and divider, transistor bias, pfd, cp, "
                        "loop_filter and refdiv)")
     deck_source = f"the ten-cycle runs of the whole transistor deck at {corner['name']}"

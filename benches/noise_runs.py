@@ -7,11 +7,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, measure_ac, ngspice, noise  # noqa: E402
+from solidquad import measure, measure_ac, ngspice, noise, loaded_ring  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_pump import pulses_from  # noqa: E402
 import pump  # noqa: E402
-import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 F_OUT = 2.5e9
@@ -59,7 +58,7 @@ def bias_loads(pins, sensed=False):
     lines = []
     for pin in pins:
         if pin == "iref_ring":
-            lines += ring.receivers([pin], sensed)
+            lines += loaded_ring.receivers([pin], sensed)
             continue
         foot = f"sense_{pin}" if sensed else "0"
         lines.append(SMALL_DIODE.format(pin=pin, foot=foot))
@@ -76,9 +75,9 @@ def bias_point(corner, folder):
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         "vcc vcc 0 {vcc}",
-        f"Xbias {' '.join(ring.BIAS_PINS)} vmid vswing vcc 0 bias",
+        f"Xbias {' '.join(loaded_ring.BIAS_PINS)} vmid vswing vcc 0 bias",
     ]
-    lines += bias_loads(ring.BIAS_PINS, sensed=True)
+    lines += bias_loads(loaded_ring.BIAS_PINS, sensed=True)
     lines += [".control", "op", "print i(vsense_iref_ring) i(vsense_iref_main0) i(vsense_iref_mode0) v(vmid) v(vswing)",
               ".endc", ".end"]
     text = ngspice.run("\n".join(lines) + "\n", folder, "bias_op")
@@ -140,7 +139,7 @@ def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors, holds=
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": kitcells,
-        "enable": f"pulse({{vdd}} 0 20p 30p 30p {ring.HOLD:.3g} 1)",
+        "enable": f"pulse({{vdd}} 0 20p 30p 30p {loaded_ring.HOLD:.3g} 1)",
         "vctrl": f"{vctrl:.5f}",
         **bits,
         "bias": bias_sources(point),
@@ -149,7 +148,7 @@ def ring_deck(corner, band, vctrl, kitcells, point, kicks, stop, vectors, holds=
         "holds": holds,
         "step": f"{ISF_STEP / 4:.3g}",
         "maxstep": f"{ISF_STEP:.3g}",
-        "rshunt": ring.SHUNTS[0],
+        "rshunt": loaded_ring.SHUNTS[0],
         "stop": f"{stop:.6e}",
         "data": "ring.dat",
         "vectors": vectors,
@@ -161,7 +160,7 @@ def isf_runs(corner, band, vctrl, folder, pool):
     and charge."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kitcells = ring.kit_file(corner, folder)
+    kitcells = loaded_ring.kit_file(corner, folder)
     point = bias_point(corner, folder)
     centres = kick_times(1 / F_OUT)
     stop = centres[-1] + KICK_CYCLES / F_OUT
@@ -187,7 +186,7 @@ def current_gain(corner, band, base, vctrl, folder, point, vload, pool):
     above the replica loop's bandwidth), and the change of frequency a volt of the load bias (Hz/V)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kitcells = ring.kit_file(corner, folder)
+    kitcells = loaded_ring.kit_file(corner, folder)
     stop = GAIN_START + GAIN_MEASURE
     silent = kick_lines("common", f"0 0 {stop:.4e} 0")
     neighbour = band + 1 if band < 63 else band - 1
@@ -256,14 +255,14 @@ def op_deck(corner, band, vctrl, folder, point, holds, analyses):
     return ngspice.render(BENCHES / "noise_ring_op.sp", {
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "kitcells": ring.kit_file(corner, folder),
+        "kitcells": loaded_ring.kit_file(corner, folder),
         "enable": "{vdd}",
         "vctrl": f"{vctrl:.5f}",
         **bits,
         "bias": bias_sources(point),
         "outputs": estimated_loads(),
         "holds": "\n".join(holds),
-        "rshunt": ring.SHUNTS[0],
+        "rshunt": loaded_ring.SHUNTS[0],
         "analyses": "\n".join(analyses),
     })
 
@@ -305,7 +304,7 @@ def tail_bias_noise(corner, band, vctrl, folder, point):
     frequency, as a share of its following at the lowest frequency."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    level = corner["vcc"] - ring.BALANCED_BELOW_VCC
+    level = corner["vcc"] - loaded_ring.BALANCED_BELOW_VCC
     holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" for node in STAGE_NODES]
     holds += ["iinject 0 xring.vbn dc 0 ac 1",
               "vunit_gate xring.vbn unit_gate 0",
@@ -337,7 +336,7 @@ def load_bias_noise(corner, band, vctrl, folder, point, still, period):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _, vbn, _ = held_points(still, period)
-    level = corner["vcc"] - ring.BALANCED_BELOW_VCC
+    level = corner["vcc"] - loaded_ring.BALANCED_BELOW_VCC
     holds = [f"vhold_{node.split('.')[1]} {node} 0 dc {level:.4f}" for node in STAGE_NODES]
     holds += [f"vhold_vbn xring.vbn 0 dc {vbn:.6f} ac 1"]
     analyses = [f"noise v(xring.vload) vhold_vbn {NOISE_SWEEP}", "setplot previous",
@@ -375,8 +374,8 @@ def bias_noise(corner, folder):
     """Current noise (A^2/Hz) of the bias block's iref_ring into the ring's reference, its current (A), and the
     voltage noise (V^2/Hz) of vmid and of vswing against vcc."""
     folder = pathlib.Path(folder)
-    loads = "\n".join(bias_loads([pin for pin in ring.BIAS_PINS if pin != "iref_ring"]))
-    reference = "\n".join(line.format(pin="ring_ref_in", foot="0") for line in ring.RECEIVERS["iref_ring"])
+    loads = "\n".join(bias_loads([pin for pin in loaded_ring.BIAS_PINS if pin != "iref_ring"]))
+    reference = "\n".join(line.format(pin="ring_ref_in", foot="0") for line in loaded_ring.RECEIVERS["iref_ring"])
     deck = ngspice.render(BENCHES / "noise_bias.sp", {"header": corner["header"], "netlist": corner["netlist"],
                                                       "reference": reference, "loads": loads, "sweep": NOISE_SWEEP})
     found = ngspice.measures(ngspice.run(deck, folder, "noise_bias", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING))

@@ -10,13 +10,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from solidquad import ngspice  # noqa: E402
+from solidquad import ngspice, loaded_ring  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
 from solidquad.measure_pump import (  # noqa: E402
     charge_line, cycle_charges, mismatch_pct, pulses_from, static_offset, window_mean, worst)
-import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
@@ -223,7 +222,7 @@ def main():
     folder = corner["dir"] / "pump"
 
     # the pump runs on the lock band's copy of the band current
-    band, _ = ring.lock_point(corner, folder / "lock_point")
+    band, _ = loaded_ring.lock_point(corner, folder / "lock_point")
     log(f"pump bias: {bias_lines(corner['netlist'].read_text(), band)[1]}")
     print(f"lock_band = {band}")
 

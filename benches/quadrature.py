@@ -10,12 +10,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, measure_clock, measure_detector, ngspice  # noqa: E402
+from solidquad import measure, measure_clock, measure_detector, ngspice, loaded_ring  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
 import cell  # noqa: E402
 import loop  # noqa: E402
-import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 RTL = BENCHES.parent / "rtl"
@@ -132,7 +131,7 @@ def compile_logic(folder):
 def lock_point(corner, folder):
     if corner["name"] in LOCK_POINTS:
         return LOCK_POINTS[corner["name"]]
-    band, vctrl = ring.lock_point(corner, folder / "lock_point")
+    band, vctrl = loaded_ring.lock_point(corner, folder / "lock_point")
     return band, min(vctrl + loop.PROBE_SHIFT, 1.8)
 
 
@@ -166,7 +165,7 @@ def simulate(corner, band, vctrl, state, vvp, folder):
         "netlist": corner["netlist"],
         "kitcells": folder / "kitcells.sp",
         "vctrl": f"{vctrl:.5f}",
-        "kick": f"{ring.HOLD:.3g}",
+        "kick": f"{loaded_ring.HOLD:.3g}",
         "ref_delay": f"{REF_DELAY:.4g}",
         "ref_high": f"{1 / loop.F_REF / 2 - 40e-12:.6e}",
         "ref_period": f"{1 / loop.F_REF:.6e}",
