@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import pathlib
-import re
 import resource
 import sys
 
@@ -8,11 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import measure_ac, ngspice  # noqa: E402
+from solidquad import deck_parts, measure_ac, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "cell.sp"
-CELLS = ngspice.ROOT / "cells"
 PARTS = ["ring_tail", "ring_tail_switch", "ring_dac", "ring_replica", "ring_tap", "ring_follower"]
 
 STAGES = 4
@@ -49,103 +47,6 @@ def log(*parts):
     print(*parts, file=sys.stderr, flush=True)
 
 
-def subcircuit_ports(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^(?!\+)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ngspice.SimulationError(f"no subcircuit {name}")
-    return match.group(1).replace("+", " ").lower().split()
-
-
-def parts_text(netlist_text, names=tuple(PARTS)):
-    """Subcircuits of cells/ring.sp that the netlist lacks, copied from that file."""
-    text = (CELLS / "ring.sp").read_text()
-    blocks = []
-    for name in names:
-        if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-            continue
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not match:
-            raise ngspice.SimulationError(f"cells/ring.sp has no subcircuit {name}")
-        blocks.append(match.group(0))
-    return "\n\n".join(blocks)
-
-
-def bias_text(netlist_text, pins=None):
-    """The bias cell with pins (port: net), its pins that no block here takes ending in diodes like their own."""
-    pins = BIAS_PINS if pins is None else pins
-    ports = subcircuit_ports(netlist_text, "bias")
-    nets, loads = [], []
-    for port in ports:
-        if port in pins:
-            nets.append(pins[port])
-        elif port.startswith("iref_"):
-            nets.append(port)
-            loads.append(f"XN{port} {port} {port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u")
-        else:
-            raise ngspice.SimulationError(f"the bias cell has a pin {port} that the bench does not know")
-    missing = set(pins) - set(ports)
-    if missing:
-        raise ngspice.SimulationError(f"the bias cell lacks {sorted(missing)}")
-    return "\n".join(["Xbias " + " ".join(nets) + " bias", *loads])
-
-
-def bias_solution(corner, folder):
-    """The bias cell solved alone: its node voltages, named as in a deck that holds it as Xbias, and the
-    current out of each reference pin into a diode load."""
-    netlist_text = corner["netlist"].read_text()
-    ports = subcircuit_ports(netlist_text, "bias")
-    loads = []
-    for port in ports:
-        if port.startswith("iref_"):
-            loads += [f"Vsense_{port} {port} load_{port} 0",
-                      f"XN{port} load_{port} load_{port} 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u"]
-    nets = ["0" if port == "gnd" else port for port in ports]
-    deck = "\n".join([
-        "solidquad bias cell alone, starting values",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        "vbench vcc 0 {vcc}",
-        "Xbias " + " ".join(nets) + " bias",
-        *loads,
-        ".control",
-        "op",
-        "print all > bias_op.txt",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    folder = pathlib.Path(folder)
-    ngspice.run(deck, folder, "bias_op")
-    values, currents = {}, {}
-    for line in (folder / "bias_op.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip().lower()
-        if not value:
-            continue
-        if name.startswith("vsense_") and name.endswith("#branch"):
-            currents[name[len("vsense_"):-len("#branch")]] = float(value)
-        elif (name.startswith("xbias.") or name in ("vmid", "vswing")) and "#" not in name:
-            values[name] = float(value)
-    if "vmid" not in values or "vswing" not in values:
-        raise ngspice.SimulationError(f"{folder / 'bias_op.txt'} holds no bias solution")
-    return values, currents
-
-
-def bias_stand_in(values, currents, pins):
-    """Sources at the bias cell's own solution, for solving the rest of a deck on its own."""
-    lines = [f"Vhold_{name} {pins[name]} 0 {values[name]:.6f}" for name in ("vmid", "vswing") if name in pins]
-    for port, net in pins.items():
-        if port.startswith("iref_"):
-            if port not in currents:
-                raise ngspice.SimulationError(f"the bias solution has no current for {port}")
-            lines.append(f"Ihold_{port} vcc {net} {currents[port]:.6e}")
-    return "\n".join(lines)
-
-
-def nodeset_lines(values, card=".nodeset"):
-    items = [f"v({name})={value:.8g}" for name, value in sorted(values.items())]
-    return "\n".join(f"{card} " + " ".join(items[k : k + 6]) for k in range(0, len(items), 6))
-
-
 def merged_start(corner, folder, render, pins, guess=""):
     """A nodeset for a deck with the bias cell, merged from the bias cell solved alone and the rest of
     the deck solved with the bias cell's pins held at that solution.
@@ -154,11 +55,11 @@ def merged_start(corner, folder, render, pins, guess=""):
     while both halves converge. render(bias, nodeset, control) gives the deck's text.
     """
     folder = pathlib.Path(folder)
-    values, currents = bias_solution(corner, folder)
-    ngspice.run(render(bias_stand_in(values, currents, pins), guess, "op\nprint all > rest_op.txt"), folder,
+    values, currents = deck_parts.bias_solution(corner, folder)
+    ngspice.run(render(deck_parts.bias_stand_in(values, currents, pins), guess, "op\nprint all > rest_op.txt"), folder,
                 "rest_op")
-    rest = solution(folder / "rest_op.txt")
-    return nodeset_lines({**rest, **values})
+    rest = deck_parts.solution(folder / "rest_op.txt")
+    return deck_parts.nodeset_lines({**rest, **values})
 
 
 def nodeset(vcc):
@@ -194,20 +95,6 @@ def read_run(path):
                                for mode in ("dm", "cm") for probe in PROBES}
 
 
-def solution(path):
-    """Every named node of a 'print all' operating point but the supplies and band inputs.
-
-    The dac's leg drains are left out, because they sit at 0 or 0.45 V by their band bit, and a start
-    with every bit the other way sends Newton into gmin stepping.
-    """
-    values = {name: value for name, value in ngspice.operating_point(path).items()
-              if name not in ("vcc", "vdd", "0") and not name.startswith("band")
-              and not re.fullmatch(r"(xd\.)?d\d", name)}
-    if not values:
-        raise ngspice.SimulationError(f"{path} holds no node voltages")
-    return values
-
-
 def deck(corner, band, start, control_text, bias=None):
     """The bench deck; with bias given (a stand-in for the bias cell) it keeps ngspice's own gmin stepping.
 
@@ -219,8 +106,8 @@ def deck(corner, band, start, control_text, bias=None):
         "options": ".options gminsteps=0" if bias is None else "",
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "parts": parts_text(netlist_text),
-        "bias": bias_text(netlist_text) if bias is None else bias,
+        "parts": deck_parts.parts_text(netlist_text, PARTS),
+        "bias": deck_parts.bias_text(netlist_text, BIAS_PINS) if bias is None else bias,
         **{f"band{k}": corner["vdd"] if (band >> k) & 1 else 0 for k in range(6)},
         "nodeset": start,
         "control": control_text,
@@ -256,7 +143,7 @@ def simulate(corner, band, folder, start, keep_point=True):
             stacked["out"], stacked["main"], stacked["aux"])
     result = measure_ac.dual_path_loop_gains(frequency, gains["dm_main"], gains["dm_aux"], gains["cm_main"],
                                              gains["cm_aux"], stages=STAGES)
-    return result, nodeset_lines(solution(folder / "op.txt")) if keep_point else None
+    return result, deck_parts.nodeset_lines(deck_parts.solution(folder / "op.txt")) if keep_point else None
 
 
 def main():

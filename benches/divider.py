@@ -6,12 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure_clock, ngspice  # noqa: E402
+from solidquad import deck_parts, measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError, crossings  # noqa: E402
 from solidquad.measure_div import division_ratio, divides_exactly, window_count  # noqa: E402
-import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "divider.sp"
 KIT_CELLS = ["sg13g2_inv_1"]
@@ -83,17 +81,17 @@ def starting_values(corner, folder, render, solved):
     chain_pins = {pin: net for pin, net in BIAS_PINS.items() if pin.startswith(("iref_main", "iref_mode"))}
     ring_pins = {pin: net for pin, net in BIAS_PINS.items() if pin not in chain_pins}
     guess = f".nodeset v(vload)={corner['vcc'] - 0.9:.4f} v(vbn)=0.38"
-    ring_deck = without(render(cell.bias_stand_in(values, currents, ring_pins), guess, "op\nprint all > ring_op.txt"),
+    ring_deck = without(render(deck_parts.bias_stand_in(values, currents, ring_pins), guess, "op\nprint all > ring_op.txt"),
                         CHAIN_SIDE)
     ngspice.run(ring_deck, folder, "ring_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
-    ring = cell.solution(folder / "ring_op.txt")
+    ring = deck_parts.solution(folder / "ring_op.txt")
 
     # every pin left without its receiver would float under its current source
     holds = [f"Vhold_{tap} {tap} 0 {ring[tap]:.6f}" for tap in HELD_TAPS]
     # At ss_cold gmin and source stepping both fail here, and a 1 pS shunt on every node lets the transient
     # operating point through, so the chains are solved once more with it when the plain start fails.
     for shunt in ("", ".options rshunt=1e12"):
-        chain_deck = render(cell.bias_stand_in(values, currents, chain_pins) + "\n" + "\n".join(holds), shunt,
+        chain_deck = render(deck_parts.bias_stand_in(values, currents, chain_pins) + "\n" + "\n".join(holds), shunt,
                             "op\nprint all > chain_op.txt")
         try:
             ngspice.run(without(chain_deck, RING_SIDE), folder, "chain_op", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
@@ -102,8 +100,8 @@ def starting_values(corner, folder, render, solved):
             if shunt:
                 raise
             log(f"chain_op: {error}, again with 1 pS node shunts")
-    chains = cell.solution(folder / "chain_op.txt")
-    return cell.nodeset_lines({**chains, **ring, **values}, ".ic"), ring
+    chains = deck_parts.solution(folder / "chain_op.txt")
+    return deck_parts.nodeset_lines({**chains, **ring, **values}, ".ic"), ring
 
 
 def stop_time(frequency, drive="balanced"):
@@ -157,7 +155,7 @@ def simulate(corner, folder, plan):
     values = {
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "parts": cell.parts_text(netlist_text, RING_PARTS),
+        "parts": deck_parts.parts_text(netlist_text, RING_PARTS),
         "kitcells": kitcells,
         **{f"band{k}": corner["vdd"] if (BAND >> k) & 1 else 0 for k in range(6)},
     }
@@ -168,11 +166,11 @@ def simulate(corner, folder, plan):
         })
 
     # starting values with the clocks at rest at their first levels, p low and n high
-    solved = cell.bias_solution(corner, folder)
+    solved = deck_parts.bias_solution(corner, folder)
     swing = corner["vcc"] - solved[0]["vswing"]
     start, ring = starting_values(corner, folder, lambda bias, nodeset, text: render(
         bias, nodeset, text, clock_sources(BALANCED_GHZ * 1e9, "balanced", swing)), solved)
-    bias = cell.bias_text(netlist_text, BIAS_PINS)
+    bias = deck_parts.bias_text(netlist_text, BIAS_PINS)
 
     # a still ring sits where each side of a stage carries half its current, the mid-level's own level
     balanced = ring["xm.level"]

@@ -6,12 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure_clock, ngspice  # noqa: E402
+from solidquad import deck_parts, measure_clock, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
-import cell  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "duty.sp"
 TRIM_TEMPLATE = ngspice.ROOT / "benches" / "duty_trim.sp"
@@ -65,7 +63,7 @@ def deck(corner, folder, template, pins, **values):
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": folder / "kitcells.spice",
-        "bias": cell.bias_text(netlist, pins),
+        "bias": deck_parts.bias_text(netlist, pins),
         "step": f"{STEP:.3g}",
         **values,
     })

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import loop_model, measure, ngspice, noise, plots, loaded_ring  # noqa: E402
+from solidquad import loaded_ring, loop_model, measure, ngspice, noise, plots  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 import divider  # noqa: E402

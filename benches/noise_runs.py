@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, measure_ac, ngspice, noise, loaded_ring  # noqa: E402
+from solidquad import loaded_ring, measure, measure_ac, ngspice, noise  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_pump import pulses_from  # noqa: E402
 import pump  # noqa: E402

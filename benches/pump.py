@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from solidquad import ngspice, loaded_ring  # noqa: E402
+from solidquad import loaded_ring, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402

@@ -10,10 +10,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import measure, measure_clock, measure_detector, ngspice, loaded_ring  # noqa: E402
+from solidquad import deck_parts, loaded_ring, measure, measure_clock, measure_detector, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
-import cell  # noqa: E402
 import loop  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
@@ -282,7 +281,7 @@ def detector_run(corner, folder, swap):
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": folder / "kitcells.sp",
-        "bias": cell.bias_text(netlist, DETECTOR_BIAS),
+        "bias": deck_parts.bias_text(netlist, DETECTOR_BIAS),
         "clk_delay": f"{CLK_DELAY:.4g}",
         "swap": f"{swap * corner['vdd']:.4g}",
         "step": f"{DETECTOR_STEP:.3g}",
@@ -451,7 +450,7 @@ def offset_run(corner, folder):
         "header": corner["header"],
         "netlist": corner["netlist"],
         "kitcells": folder / "kitcells.sp",
-        "bias": cell.bias_text(netlist, DETECTOR_BIAS),
+        "bias": deck_parts.bias_text(netlist, DETECTOR_BIAS),
         "span": f"{OFFSET_SPAN:.4g}",
         "steps": OFFSET_STEPS,
         "step": f"{DETECTOR_STEP:.3g}",

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import measure_ac, measure_clock, measure_ring, ngspice, plots, loaded_ring  # noqa: E402
+from solidquad import loaded_ring, measure_ac, measure_clock, measure_ring, ngspice, plots  # noqa: E402
 from solidquad.measure_ac import MeasurementError  # noqa: E402
 
 LIMITS = ngspice.ROOT / "signoff" / "solidquad.limits.toml"
