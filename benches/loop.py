@@ -12,10 +12,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import loaded_ring, loop_model, measure, ngspice, noise, plots  # noqa: E402
+from solidquad import divider_deck, loaded_ring, loop_model, measure, ngspice, noise, plots  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
-import divider  # noqa: E402
 import noise_runs  # noqa: E402
 import pump  # noqa: E402
 
@@ -149,10 +148,10 @@ def copy_current(corner, band, folder):
 
 def division(corner, folder):
     """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, and fb's delay after a rising ph1 edge."""
-    frequency = divider.BALANCED_GHZ * 1e9
-    wave = divider.simulate(corner, folder, [("balanced", frequency, "balanced")])["balanced"]
-    taps, outputs = divider.chains(wave, corner["vdd"], frequency)["main"]
-    ratio = divider.count(taps, outputs)
+    frequency = divider_deck.BALANCED_GHZ * 1e9
+    wave = divider_deck.simulate(corner, folder, [("balanced", frequency, "balanced")])["balanced"]
+    taps, outputs = divider_deck.chains(wave, corner["vdd"], frequency)["main"]
+    ratio = divider_deck.count(taps, outputs)
     if ratio <= 0:
         raise MeasurementError(f"fb stopped with the taps driven at {frequency / 1e9:g} GHz")
     return ratio, output_delay(taps, outputs)
