@@ -91,6 +91,8 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
+Decks that more than one bench runs are kept in the package: the loaded ring with its lock-point search (solidquad/loaded_ring.py), the divider chains driven from ring_tap cells (solidquad/divider_deck.py) and the bias cell's deck parts (solidquad/deck_parts.py).
+
 benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench in the sign-off form of the plan is not built. The older form (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needed an estimated 75 to 100 CPU-minutes a sample at tt (doc/failures/quadrature-run-time.rst), was never run to the end, and still drives pll_ctrl's former 5-bit trim ports, so `make quadrature` does not run now. benches/long.toml holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
 Closed-loop run time
@@ -125,7 +127,7 @@ Repository
 | faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | benches/ | bench commands and their deck templates |
 | models/ | the phase-domain oscillator and main divider of the settling run, a behavioural stand-in for the two-run loop form only |
-| solidquad/ | the phase-domain loop model, the ngspice runner, the measurement code and the figure printing (report.py) |
+| solidquad/ | the phase-domain loop model, the ngspice runner, the decks that several benches share, the measurement code and the figure printing (report.py) |
 | tests/ | pytest tests of the model and measurement code; tests/cases/ holds inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and signoff/pending |
 | doc/ | the design review table, notes on design failures (doc/failures/) and plots |
