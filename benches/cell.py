@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import deck_parts, measure_ac, ngspice  # noqa: E402
+from solidquad import deck_parts, loaded_ring, measure_ac, ngspice  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 
 TEMPLATE = ngspice.ROOT / "benches" / "cell.sp"
@@ -24,8 +24,6 @@ FSTOP = 20e9
 BIAS_PINS = {"iref_ring": "iref_ring", "iref_main0": "iref_main0", "vmid": "vmid", "vswing": "vswing",
              "vcc": "vcc", "gnd": "0"}
 
-# half the tail current in each load drops about 0.11 V
-LEVEL_BELOW_VCC = 0.11
 RING_NODES = ["inp", "inn", "auxp", "auxn", "outp", "outn", "dmp", "dmn", "dxp", "dxn", "dap", "dan", "dyp", "dyn",
               "lmp", "lmn", "lmop", "lmon", "lap", "lan", "laop", "laon", "nqp", "nqn", "nop", "non", "aqp", "aqn",
               "aop", "aon"]
@@ -63,7 +61,7 @@ def merged_start(corner, folder, render, pins, guess=""):
 
 
 def nodeset(vcc):
-    items = [f"v({node})={vcc - LEVEL_BELOW_VCC:.4f}" for node in RING_NODES]
+    items = [f"v({node})={vcc - loaded_ring.BALANCED_BELOW_VCC:.4f}" for node in RING_NODES]
     items += [f"v({node})={vcc - 0.9:.4f}" for node in TAIL_NODES]
     items += [f"v(vload)={vcc - 0.9:.4f}", "v(vbn)=0.38"]
     return "\n".join(".nodeset " + " ".join(items[k : k + 8]) for k in range(0, len(items), 8))

@@ -31,7 +31,7 @@ MEASURE = 1.3e-9
 EDGE = 30e-12
 STEP = 8e-12
 
-# stage outputs below vcc with the tail current shared equally, the level at which the noise decks hold them
+# half the tail current in each load drops about 0.11 V, where a balanced stage output sits below vcc
 BALANCED_BELOW_VCC = 0.11
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
