@@ -1,5 +1,4 @@
-"""Parts of bench decks: the bias cell with its free pins loaded, the bias cell solved alone and sources that
-stand in for it, ring subcircuits copied from cells/ring.sp, and starting values from an operating point."""
+"""The bias cell and ring parts of bench decks, and their starting values."""
 
 import pathlib
 import re

@@ -1,5 +1,4 @@
-"""The divider bench's deck, both chains driven from ring_tap cells on the real bias cell, and the chain
-edges and counts read from its runs."""
+"""Both divider chains driven from ring_tap cells on the real bias cell, and the edges and counts read from them."""
 
 import pathlib
 import re

@@ -1,4 +1,4 @@
-"""The loaded ring deck of the ring bench, and the lock-point search that other benches run on it."""
+"""The ring bench's loaded ring deck, and the lock-point search that other benches run on it."""
 
 import concurrent.futures
 import pathlib
