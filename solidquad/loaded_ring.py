@@ -163,6 +163,8 @@ def subcircuits(text):
 def devices(cells, top, nets, path=""):
     """(model, terminal node names) of every kit device under top, as ngspice names them."""
     found = []
+    if len(cells[top]["ports"]) != len(nets):
+        raise ngspice.SimulationError(f"{top} has {len(cells[top]['ports'])} ports, the instance gives {len(nets)} nets")
     local = dict(zip(cells[top]["ports"], nets))
     for name, nodes, model in cells[top]["instances"]:
         mapped = [local.get(node, f"{path}{node}") for node in nodes]

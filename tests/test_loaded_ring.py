@@ -93,7 +93,7 @@ def test_completed_fails_on_a_short_record(tmp_path):
 # device stress nodes
 
 RING_TEXT = """.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en icp
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc vdd gnd
 XS s0p vctrl tail gnd sg13_lv_nmos w=1u l=1u
 XT s0n ph0p tail gnd inner
 .ends ring
@@ -107,6 +107,11 @@ def test_stress_nodes_name_the_nets_as_ngspice_does():
     lv, npn = loaded_ring.stress_nodes(RING_TEXT)
     assert lv == [["xring.s0p", "vctrl", "xring.tail", "0"]]
     assert npn == [["xring.s0n", "xring.tail"]]
+
+
+def test_stress_nodes_fail_on_a_ring_of_other_ports():
+    with pytest.raises(ngspice.SimulationError):
+        loaded_ring.stress_nodes(RING_TEXT.replace(" mode_in", ""))
 
 
 def test_stress_nodes_fail_without_the_devices():
