@@ -109,7 +109,7 @@ In CI the three corners of the loop bench ran side by side, beside one other ben
 Logic
 -----
 
-pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band search, lock and loss-of-lock detector, 6-bit quadrature trim, monitor, self-test and register block, clocked at 78.125 MHz from refdiv. Every wait is a parameter in nanoseconds with its source (the bias bench's ring_settle_us, the ring bench's band-step time constant, the duty bench's settle_ns), and each timer takes its width from its longest wait, with a check at elaboration. A self-test is started through bit 4 of the ctrl register under the forced band and trim. Its testbench (tb/) runs the RTL in Icarus through cocotb against a model of the analog part whose fits of each corner come from tb/analog_fits.toml, and lists every failed case. The reset test drives every input to each value it can take and counts outputs still unknown after reset. The planted faults in faults/ (a retry counter that never expires, the filter resistor at a quarter of its value) are applied to a copy by the sign-off, which requires the logic bench and the peaking row to fail under them.
+pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band search, lock and loss-of-lock detector, 6-bit quadrature trim, monitor, self-test and register block, clocked at 78.125 MHz from refdiv. Every wait is a parameter in nanoseconds with its source (the bias bench's ring_settle_us, the ring bench's band-step time constant, the duty bench's settle_ns), and each timer takes its width from its longest wait, with a check at elaboration. A self-test is started through bit 4 of the ctrl register under the forced band and trim. Its testbench (tb/) runs the RTL in Icarus through cocotb against a model of the analog part whose fits of each corner come from tb/analog_fits.toml, and lists every failed case. The reset test drives every input to each value it can take and counts outputs still unknown after reset. The planted faults in faults/ (a retry counter that never expires, the filter resistor at a quarter of its value, and the ring tail's thick-oxide cascodes and steering pair written with m for ng) are applied to a copy by the sign-off, which requires the logic bench, the peaking row and the mode_ratio row to fail under them. Under the third, gain_ratio falls to 3.53, 3.24 and 3.88 at tt, ss_hot and ff_cold (schematic, cell bench, doc/failures/common-mode-fault.rst).
 
 Jitter estimate
 ---------------
