@@ -15,8 +15,8 @@ XRL1 outp vcc gnd rppd w=2u l=5.4u ; 0.7 kohm carries most of the current at the
 XRL2 outn vcc gnd rppd w=2u l=5.4u
 
 * delay capacitors
-XCL1 outp vcc cap_cmim w=10.95u l=10.95u ; 180 fF puts 2.5 GHz near band 20 at tt with the node followers
-XCL2 outn vcc cap_cmim w=10.95u l=10.95u
+XCL1 outp vcc cap_cmim w=11.15u l=11.14u ; 188 fF keeps 5% on both range rows and puts 2.5 GHz where the drift row has room at every corner
+XCL2 outn vcc cap_cmim w=11.15u l=11.14u
 
 * wire
 XC1 outp gnd cparasitic c=8f

@@ -144,7 +144,7 @@ Three fold mirrors were then run at ss_hot on the doubled ring with the mode cha
      - 0.34, 23.36, 21.10
      - 0.3810, 0.3076, 0.4063
 
-The fold mirror at 2 um moves the drift at tt as well as the top bands at ss_hot, so it stays at 20/0.5 um, and the bias and dac share of the jitter keeps the former mirror's noise. The ring that stands is the last row.
+The fold mirror at 2 um moves the drift at tt as well as the top bands at ss_hot, so it stays at 20/0.5 um, and the bias and dac share of the jitter keeps the former mirror's noise. The last row, with delay capacitors of 180 fF, is the ring that the next section starts from.
 
 Jitter
 ------
@@ -162,3 +162,64 @@ Attempts at the jitter limit with these changes, model bench at tt (estimate fro
      - jitter_ps 5.21, missed (ring nodes 4.55, replica 1.91, bias and dac 1.61, pump 0.31, filter 0.16, pfd, divider and reference floors 0.09 each). Lock band 20 at vctrl 1.354 V, Kvco 137.2 MHz/V (126.8 and 140.1 at the window ends), Icp 54.67 uA on a copy of 51.50 uA, Icp Kvco 7.50 mA MHz/V against 7.46 (+0.5%), bandwidth 3.25 MHz, peaking 0.53 dB
 
 Against the first loop's 13.65 ps (clean-clone run at 2464a0c) the replica fell from 11.10 to 1.91 ps with the 20 kHz vload filter, the bias and dac from 4.78 to 1.61 ps with the 2 um fold mirror and the vload filter together (the filter also stops vswing's noise and the replica's following of vbn above 20 kHz, and the two shares were not separated), and the ring's nodes from 6.35 to 4.55 ps with twice the stage current. The ring's share is near what the current ratio alone gives (6.35 ps over the square root of 2 is 4.49 ps). The rest of the plan's budget for the ring nodes (4.0 ps) comes from the wider loop, which the model bench of this run does not yet have, so the figure is an estimate of the ring with the first loop's filter.
+
+Range margin and drift
+----------------------
+
+The drift row is set by where 2.5 GHz falls inside a band. Band search at one temperature end keeps the band whose frequency at vmid lies nearest 2.5 GHz, and both bands when their distances differ by less than one count of the search (0.1%), so at that end 2.5 GHz lies within half a band step of vmid. At the other end the same code has drifted, and the row is the smaller distance from 2.5 GHz to the ends of that band's run from 1.0 to 1.8 V. Near the lock bands the fixed-code drift from -40 to 125 C is +1.2% at tt (falling by 0.12% a band), -0.64% at ss_hot band 42 (growing by 0.18% a band) and -1.1% at ff_cold. The fine range reaches -1.2 to +1.3% about vmid at 125 C and -1.9 to +2.1% at -40 C, while half a band step is 0.75% at tt, 0.5% at ss_hot and 1.15% at ff_cold. Half a step plus the drift exceeds the hot end's half range at every corner, so the margin is not held for every position of 2.5 GHz in a band. Against a common scale k of every frequency it is a sawtooth with the band step as its period (about 1.5% at tt, 1.0% at ss_hot and 2.3% at ff_cold), which rises by about 2.6 MHz for each 0.1% of k and falls by 15 to 30 MHz where the kept band changes. The delay capacitors set k, but the dac law and Kvco/f, which set the band step and the fine range, were kept.
+
+A fit of the vmid frequencies of the runs of build/wt/rv2w/build/w_C (log frequency over log(30 + band) at each temperature end, with the drift linear in band and the fine range of each end held) placed the three sawtooths against k. Inside the k that the 5% range margins allow (fmin at most 2.185 GHz at ff_cold, fmax at least 2.835 GHz at ss_hot), no k gives 5 MHz at all three corners. The best windows are near k = 0.956, with ss_hot at about 4 MHz just below the point where band search at -40 C keeps band 45, and near k = 0.975, with about 3 MHz at tt and 10 MHz at ss_hot and ff_cold. The fit came within 2 MHz of the bench's drift at tt and ss_hot, but placed a band change at ff_cold near k = 0.974 that the ff_cold runs below do not show. Note that the capacitor's scale is not the same for every band (at tt 0.956 at band 0 and 0.961 at band 63 for 11.27 um), which the fit takes from the tt run.
+
+The first tt run of the 11.27 um variant gave no figure, because the merge of main into the revised ring had dropped the node followers, ring_follower and the mode_in port from the ring and from the benches that place it, while ring_midlevel still used ring_follower. They were restored from the ring before the merge, which is the ring of the rv2w runs, and the runs below are on it.
+
+Ring testbench, schematic with estimated wire (``signoff sim signoff/solidquad.toml ring --corner C -j 2 --out build/<run>_C`` in the branch's worktree, and build/wt/rv2w/build/w_C for 10.95 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCL1, XCL2 (run)
+     - corner
+     - fmin_ghz
+     - fmax_ghz
+     - drift_margin_mhz
+     - tail_min_v
+     - swing_ratio
+     - lock band
+   * - 10.95 um, 180 fF (w_C)
+     - tt, ss_hot, ff_cold
+     - 1.6812, 1.2784, 2.2415 (2.5% of margin)
+     - 4.1757, 2.9659, 5.4328
+     - 0.34, 23.36, 21.10
+     - 0.3810, 0.3076, 0.4063
+     - 0.778, 0.732, 0.802
+     - 18, 43, 4
+   * - 11.27 um, 192 fF (k958_C)
+     - tt, ss_hot
+     - 1.6072, 1.2220
+     - 4.0113, 2.8462
+     - 12.22, -13.73 (missed)
+     - 0.3798, 0.3043
+     - 0.775, 0.729
+     - 21, 47
+   * - 11.14 by 11.13 um, 188 fF (k975_ff_cold)
+     - ff_cold
+     - 2.1855 (4.98% of margin)
+     - 5.3126
+     - 16.50
+     - 0.4063
+     - 0.800
+     - 5
+   * - 11.15 by 11.14 um, 188 fF (k974_C)
+     - tt, ss_hot, ff_cold
+     - 1.6355, 1.2439, 2.1825 (5.1% of margin)
+     - 4.0741, 2.8923 (7.1% of margin), 5.3067
+     - 5.71, 4.88, 13.16
+     - 0.3809, 0.3056, 0.4063
+     - 0.776, 0.731, 0.800
+     - 20, 45, 5
+
+At 11.27 um band search at -40 C keeps band 45 or 46 at ss_hot, since 2.5 GHz lies almost halfway between them (2.4867 and 2.5134 GHz), and band 45 at 125 C reaches only 2.4863 GHz. The scale near band 45 came out about 0.15% above the fit's aim, past the edge of the ss_hot window, so ff_cold was not run. At 11.14 by 11.13 um fmin at ff_cold was 2.1855 GHz, 0.5 MHz over the 2.185 GHz that 5% of margin allows, because the scale at band 0 came out 0.2% above the fit's. A run at 11.14 um a side was stopped at its start in favour of 11.15 by 11.14 um, the middle of the window between the fit's band changes at ss_hot and tt (about 0.9716 to 0.9762 of the 180 fF frequencies near the lock bands), where the ff_cold run had shown no band change.
+
+The ring that stands has XCL1 and XCL2 at 11.15 by 11.14 um (188 fF), the last row. It meets every ring row at the three corners, with both range rows at 5% of margin or more (fmin 2.1825 GHz at ff_cold, fmax 2.8923 GHz at ss_hot). Its overlap is 26.2, 15.8 and 48.8 MHz, lv_max 1.2168, 1.1599 and 1.2737 V and band_settle 9803, 10689 and 7728 ns at tt, ss_hot and ff_cold, and Kvco is 115.0 MHz/V at tt against 112.7 at 180 fF. The drift margin is 5.71, 4.88 and 13.16 MHz, so ss_hot stays 0.12 MHz under 5 MHz. Band 44, kept at -40 C 0.04% above 2.5 GHz, runs to only 2.5049 GHz at 125 C there.
+
+tt and ss_hot move against each other with k in this window (tt falls and ss_hot rises by about 2.6 MHz for each 0.1%), and they meet near 5.3 MHz at about 0.02% above this k, a change of about 3 nm in one side of the capacitors. 5 MHz at every corner with real room therefore cannot come from the delay capacitors alone. It needs a wider fine range at the hot end, a smaller band step or less fixed-code drift, and each of these moves the dac law or Kvco/f.
