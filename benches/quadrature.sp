@@ -25,7 +25,7 @@ Vband0 band0 0 {{{b0}}*vdd}
 Vring_en ring_en_source 0 PULSE({vdd} 0 20p 30p 30p {{kick}} 1)
 Rring_en ring_en_source ring_en 50
 Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd 0 ring
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc vdd 0 ring
 XCw_ph1p ph1p 0 cparasitic c=10f
 XCw_ph1n ph1n 0 cparasitic c=10f
 XCw_ph3p ph3p 0 cparasitic c=10f

@@ -211,7 +211,7 @@ def stress_nodes(netlist_text):
     """Terminal nodes of the ring's low-voltage MOS devices and of its npn13G2 (collector, emitter)."""
     cells = subcircuits(netlist_text)
     ring_nets = "vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp " \
-        "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc_ring vdd 0".split()
+        "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc_ring vdd 0".split()
     found = devices(cells, "ring", ring_nets, "xring.")
     lv = [nodes[:4] for model, nodes in found if model in LV_MODELS]
     npn = [nodes[0:3:2] for model, nodes in found if model in NPN_MODELS]

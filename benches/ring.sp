@@ -24,7 +24,7 @@ ren enable ring_en 50
 {{bias}}
 
 Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc_ring vdd 0 ring
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc_ring vdd 0 ring
 
 * pump reference diode, as in cp
 vicp icp icp_pin 0

@@ -1,14 +1,12 @@
 .subckt loop_filter vctrl vmid preset vcc vdd gnd
 
 * zero resistor and integrating capacitor
-XR vctrl zero gnd rppd w=1u l=132u b=0 ; 34 k at 260 ohm/sq with the contact resistance
-XC1A zero gnd cap_cmim w=68.26u l=68.26u ; four 7 pF plates make C1 = 28 pF
-XC1B zero gnd cap_cmim w=68.26u l=68.26u
-XC1C zero gnd cap_cmim w=68.26u l=68.26u
-XC1D zero gnd cap_cmim w=68.26u l=68.26u
+XR vctrl zero gnd rppd w=1u l=185.5u b=0 ; 48 k at 260 ohm/sq with the contact resistance
+XC1A zero gnd cap_cmim w=70.71u l=70.71u ; two 7.5 pF plates make C1 = 15 pF, which keeps peaking under 0.9 dB at a quarter less loop gain
+XC1B zero gnd cap_cmim w=70.71u l=70.71u
 
 * ripple capacitor
-XC2 vctrl gnd cap_cmim w=19.95u l=19.95u ; 0.6 pF, the vctrl wiring and the pump and ring inputs make up the rest of 0.7 pF
+XC2 vctrl gnd cap_cmim w=12.6u l=12.6u ; 0.24 pF, the switch, the resistor's end and the vctrl wire make up the rest of 0.31 pF
 
 * preset level shifter
 XPI1 preset_b preset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u

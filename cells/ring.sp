@@ -1,4 +1,4 @@
-.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en icp ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd
+.subckt ring vctrl vmid vswing iref band5 band4 band3 band2 band1 band0 ring_en icp ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc vdd gnd
 
 * stages, main from k-1 and auxiliary from k-2, crossed once on the wrap
 X0 s3n s3p s2n s2p s0p s0n im0 ia0 vload vcc gnd ring_stage
@@ -30,6 +30,16 @@ XP2 s2p s2n ph2p ph2n vload vbn vmid vcc gnd ring_tap
 XP3 s3p s3n ph3p ph3n vload vbn vmid vcc gnd ring_tap
 XM phmid vload vbn vmid vcc gnd ring_midlevel
 
+* node followers, s3p's feeds the mode chain and the rest load the other nodes alike
+XF0p s0p f0p vbn vmid vcc gnd ring_follower
+XF0n s0n f0n vbn vmid vcc gnd ring_follower
+XF1p s1p f1p vbn vmid vcc gnd ring_follower
+XF1n s1n f1n vbn vmid vcc gnd ring_follower
+XF2p s2p f2p vbn vmid vcc gnd ring_follower
+XF2n s2n f2n vbn vmid vcc gnd ring_follower
+XF3p s3p mode_in vbn vmid vcc gnd ring_follower
+XF3n s3n f3n vbn vmid vcc gnd ring_follower
+
 * start kick
 XI ring_enb ring_en vdd gnd sg13g2_inv_1
 XK0 s0n ring_enb gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20.1u ; 0.72 mA into one load of stage 0, whose tail is off, holds the ring still
@@ -46,6 +56,14 @@ XC1 vbn gnd cparasitic c=20f
 XC2 vload gnd cparasitic c=20f
 XC3 ring_enb gnd cparasitic c=2f
 XC4 icp gnd cparasitic c=10f
+XC5 f0p gnd cparasitic c=5f ; dummy follower outputs carry the wire of mode_in
+XC6 f0n gnd cparasitic c=5f
+XC7 f1p gnd cparasitic c=5f
+XC8 f1n gnd cparasitic c=5f
+XC9 f2p gnd cparasitic c=5f
+XC10 f2n gnd cparasitic c=5f
+XC11 f3n gnd cparasitic c=5f
+XC12 mode_in gnd cparasitic c=5f
 
 .ends ring
 
@@ -167,3 +185,9 @@ XCD level vcc cap_cmim w=10u l=10u
 XF level phmid vbn vmid vcc gnd ring_follower
 XCF phmid vcc cap_cmim w=10u l=10u ; holds phmid against the kick of the mode latch's clock pair
 .ends ring_midlevel
+
+.subckt ring_follower in out vbn vmid vcc gnd
+XQ vcc in out gnd npn13G2 Nx=1 ; single-ended, so a common-mode ring moves its output too
+XC out vmid n gnd sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.04p as=4.08p pd=13.4u ps=26.8u
+XS n vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four tail units, enough to drive one latch clock input at 2.5 GHz
+.ends ring_follower

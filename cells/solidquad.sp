@@ -13,7 +13,7 @@ Xbias iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 iref_mode
 
 * oscillator
 Xring vctrl vmid vswing iref_ring band5 band4 band3 band2 band1 band0 ring_en icp
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid vcc vdd gnd ring
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n phmid mode_in vcc vdd gnd ring
 XCw_ph1p ph1p gnd cparasitic c=10f ; tap to divider
 XCw_ph1n ph1n gnd cparasitic c=10f
 XCw_ph3p ph3p gnd cparasitic c=10f
