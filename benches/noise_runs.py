@@ -390,7 +390,7 @@ def bias_noise(corner, folder):
 def pump_on_time(folder, vdd):
     """Mean width (s) of the up and down pulses in the in-phase cycles of the model's own pump ladder run."""
     wave = ngspice.read_wrdata(pathlib.Path(folder) / "pump_offset.txt")
-    delays, measured = pump.ladder_schedule()
+    delays, measured = pump.saved_schedule(folder)
     edges = pump.FIRST_EDGE + pump.PERIOD * np.arange(len(delays))
     in_phase = edges[[index for index, delay in measured if delay == 0]]
     widths = []

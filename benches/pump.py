@@ -15,14 +15,15 @@ from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_filter import fit_filter  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
 from solidquad.measure_pump import (  # noqa: E402
-    charge_line, cycle_charges, mismatch_pct, pulses_from, static_offset, window_mean, worst)
+    charge_line, cycle_charges, filter_time_constant, mismatch_pct, pulses_from, remaining_excursion, static_offset,
+    window_mean, worst)
 import ring  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
 VMID = 1.4
 ENDS = (1.0, 1.8)
-PROCESSES = 3
+PROCESSES = 2
 PERIOD = 6.4e-9
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
@@ -31,9 +32,17 @@ EDGE = 50e-12
 LADDER_PS = [0.0, -40.0, -20.0, 0.0, 20.0, 40.0]
 REPEAT = 2
 IDLE_CYCLES = 2
-# The first in-phase cycle is measured five cycles after the enable. Two disabled drivers hold their diode
-# nodes at vcc and need three cycles to relax, and the filter's release settles with R C2 of about 24 ns.
-SETTLE_CYCLES = 5
+# The ladder starts once the enable's first charge has drained from C2 into C1, which the filter's own time
+# constant sets, and after the three cycles that the two disabled drivers need to relax their diode nodes.
+DRIVER_CYCLES = 3
+SETTLE_TIME_CONSTANTS = 8
+# The pump's own output capacitance lies beside C2 and lengthens the decay, so the check of vctrl takes the
+# filter's time constant 1.5 times longer. The in-phase charge moves by about 0.03 fC a millivolt of vctrl's
+# excursion, so 0.2 mV left is under 0.1 ps of offset.
+CHECK_TIME_CONSTANT = 1.5
+SETTLED_V = 0.2e-3
+# with cp_en low there is no enable step to wait out
+OFF_SETTLE = {"cycles": 5}
 MAX_STEP = 20e-12
 
 # None feeds ibias from the bias block, a number from a bench current source of that many uA
@@ -132,9 +141,30 @@ def square_wave(edges, high, vdd):
     return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
 
 
-def ladder_schedule():
+def settling(corner, folder):
+    """In-phase cycles after the enable before the ladder starts, and the decay ratio a cycle against which
+    vctrl's settling is checked, from the R, C1 and C2 fitted to the filter's impedance."""
+    values = filter_values(corner, folder)
+    tau = filter_time_constant(values["r_ohm"], values["c1_f"], values["c2_f"])
+    cycles = DRIVER_CYCLES + int(np.ceil(SETTLE_TIME_CONSTANTS * tau / PERIOD))
+    log(f"filter {1e-3 * values['r_ohm']:.1f} k, {1e12 * values['c1_f']:.2f} pF, {1e12 * values['c2_f']:.3f} pF: "
+        f"time constant {1e9 * tau:.1f} ns, ladder after {cycles} in-phase cycles")
+    return {"cycles": cycles, "ratio": float(np.exp(-PERIOD / (CHECK_TIME_CONSTANT * tau)))}
+
+
+def saved_schedule(folder):
+    """The schedule of the ladder run in folder, from the settling count it was run with."""
+    path = pathlib.Path(folder) / "settle_cycles.txt"
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} was not written")
+    return ladder_schedule(int(path.read_text()))
+
+
+def ladder_schedule(settle_cycles):
     """fb delay of every cycle, and the index of each measured cycle with its delay."""
-    delays = [0.0] * (IDLE_CYCLES + SETTLE_CYCLES)
+    if settle_cycles < DRIVER_CYCLES:
+        raise ValueError(f"{settle_cycles} cycles after the enable leave the drivers unsettled")
+    delays = [0.0] * (IDLE_CYCLES + settle_cycles)
     measured = [(len(delays) - 1, 0.0)]
     for delay in LADDER_PS:
         delays += [delay] * REPEAT
@@ -142,11 +172,11 @@ def ladder_schedule():
     return [1e-12 * d for d in delays], [(index, 1e-12 * d) for index, d in measured]
 
 
-def ladder_run(corner, vctrl, band, folder, enabled=True):
+def ladder_run(corner, vctrl, band, folder, settle, enabled=True):
     """The ladder deck at a control voltage, the pump enabled after the idle cycles or kept off, and its
     reference edges and measured cycles."""
     folder = pathlib.Path(folder)
-    delays, measured = ladder_schedule()
+    delays, measured = ladder_schedule(settle["cycles"])
     ref_edges = FIRST_EDGE + PERIOD * np.arange(len(delays))
     fb_edges = ref_edges + np.array(delays)
     release = ref_edges[IDLE_CYCLES - 1] + 0.5 * PERIOD
@@ -158,16 +188,17 @@ def ladder_run(corner, vctrl, band, folder, enabled=True):
                 enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}",
                 release=f"{release:.6e}", release_end=f"{release + EDGE:.6e}")
     ngspice.run(text, folder, "pump_offset", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    (folder / "settle_cycles.txt").write_text(f"{settle['cycles']}\n")
     wave = ngspice.read_wrdata(folder / "pump_offset.txt")
     if wave["time"][-1] < 0.999 * stop:
         raise ngspice.SimulationError(f"pump_offset stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s")
     return wave, ref_edges, measured
 
 
-def off_charge(corner, vctrl, band, folder):
+def off_charge(corner, vctrl, band, folder, settle):
     """Mean charge a cycle into vctrl with cp_en low and the pfd running through the ladder, and how far vctrl
     moved after the filter's release."""
-    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder, enabled=False)
+    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder, settle, enabled=False)
     time = wave["time"]
     indices = [index for index, _ in measured]
     charges = cycle_charges(time, wave["isense"], ref_edges[indices], PERIOD)
@@ -175,10 +206,21 @@ def off_charge(corner, vctrl, band, folder):
             "vctrl_drift_v": float(np.ptp(wave["v(vctrl)"][time > ref_edges[IDLE_CYCLES]]))}
 
 
-def ladder(corner, vctrl, band, folder):
-    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
-    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder)
+def ladder(corner, vctrl, band, folder, settle=None):
+    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths.
+    Without settle the filter is fitted in the run's own folder first."""
+    folder = pathlib.Path(folder)
+    settle = settle or settling(corner, folder / "filter")
+    wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder, settle)
     time = wave["time"]
+
+    # what is left of the enable step across R at the first ladder cycle, just ahead of its edges
+    first = measured[0][0]
+    samples = np.interp(ref_edges[first - 1:first + 1] - 0.1 * PERIOD, time, wave["v(vctrl)"] - wave["v(xlf.zero)"])
+    left = remaining_excursion(samples, settle["ratio"])
+    if abs(left) > SETTLED_V:
+        raise MeasurementError(f"vctrl at {vctrl:.1f} V has not settled from the enable after {settle['cycles']} "
+                               f"cycles: {1e3 * left:+.3f} mV left across R")
 
     indices = [index for index, _ in measured]
     offsets = np.array([delay for _, delay in measured])
@@ -203,13 +245,14 @@ def ladder(corner, vctrl, band, folder):
         "up_s": widths["up"],
         "dn_s": widths["dn"],
         "vctrl_drift_v": float(np.ptp(wave["v(vctrl)"][time > ref_edges[IDLE_CYCLES]])),
+        "excursion_v": left,
         "supply_a": window_mean(time, wave["ipump"], ref_edges[IDLE_CYCLES], ref_edges[-1]),
     }
 
 
-def charge_slope(corner, vctrl, band, folder):
+def charge_slope(corner, vctrl, band, folder, settle=None):
     """Charge slope of the pump at the in-lock width at this control voltage and band, in amperes."""
-    return ladder(corner, vctrl, band, folder)["slope_a"]
+    return ladder(corner, vctrl, band, folder, settle)["slope_a"]
 
 
 def main():
@@ -223,15 +266,17 @@ def main():
     folder = corner["dir"] / "pump"
 
     # the pump runs on the lock band's copy of the band current
-    band, _ = ring.lock_point(corner, folder / "lock_point")
+    band, _ = ring.lock_point(corner, folder / "lock_point", processes=PROCESSES)
     log(f"pump bias: {bias_lines(corner['netlist'].read_text(), band)[1]}")
     print(f"lock_band = {band}")
+
+    settle = settling(corner, folder / "filter")
 
     # every run side by side, PROCESSES ngspice processes at a time; the pump held off with the pfd running is
     # how the loop bench's probe runs have it, and the static currents at vmid are what the slope is read against
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-        ladders = {vctrl: pool.submit(ladder, corner, vctrl, band, folder / f"ladder_{vctrl:.1f}") for vctrl in ENDS}
-        offs = {vctrl: pool.submit(off_charge, corner, vctrl, band, folder / f"off_{vctrl:.1f}") for vctrl in ENDS}
+        ladders = {vctrl: pool.submit(ladder, corner, vctrl, band, folder / f"ladder_{vctrl:.1f}", settle) for vctrl in ENDS}
+        offs = {vctrl: pool.submit(off_charge, corner, vctrl, band, folder / f"off_{vctrl:.1f}", OFF_SETTLE) for vctrl in ENDS}
         static_job = pool.submit(pump_current, corner, VMID, band, folder / "static")
     results = {vctrl: job.result() for vctrl, job in ladders.items()}
     for vctrl, result in results.items():
@@ -241,6 +286,7 @@ def main():
         log(f"vctrl {vctrl:.1f} V: in phase {1e15 * result['in_phase_c']:+.3f} fC, slope {1e6 * result['slope_a']:.2f} uA, "
             f"largest residual {1e15 * result['residual_c']:.3f} fC, up {1e12 * result['up_s']:.0f} ps, "
             f"down {1e12 * result['dn_s']:.0f} ps, vctrl moved {1e3 * result['vctrl_drift_v']:.2f} mV, "
+            f"{1e3 * result['excursion_v']:+.3f} mV of the enable step left, "
             f"pump supply {1e6 * result['supply_a']:.0f} uA")
 
     low, high = results[ENDS[0]], results[ENDS[1]]

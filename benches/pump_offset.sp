@@ -35,8 +35,8 @@ XENBUF cp_en en_drive vdd 0 sg13g2_inv_1
 XPFD ref fb up upb dn dnb vdd 0 pfd
 XCP up upb dn dnb cp_en pump_out ibias pump_vcc pump_vdd 0 cp
 
-* The filter is preset to the end under test and released as the pump is enabled, and its 28 pF keeps
-* it there within a few millivolts.
+* The filter is preset to the end under test and released as the pump is enabled, and C1 keeps it there
+* within a few millivolts.
 vsense pump_out vctrl 0
 vstart start 0 {{vctrl}}
 vpreset preset_src 0 pwl(0 0 {{release}} 0 {{release_end}} {vdd})
@@ -48,6 +48,6 @@ XLF vctrl start preset vcc vdd 0 loop_filter
 tran {{step}} {{stop}}
 let isense = i(vsense)
 let ipump = -i(vpump_vcc) - i(vpump_vdd)
-wrdata pump_offset.txt isense ipump v(up) v(dn) v(vctrl)
+wrdata pump_offset.txt isense ipump v(up) v(dn) v(vctrl) v(xlf.zero)
 .endc
 .end

@@ -120,3 +120,22 @@ def static_offset(charge, slope):
         raise MeasurementError(f"charge slope {slope:.3g} A must be positive")
     return charge / slope
 
+
+
+def filter_time_constant(r, c1, c2):
+    """Time constant (s) with which a step on C2 of an R, C1, C2 loop filter drains into C1."""
+    values = np.array([r, c1, c2], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise MeasurementError(f"filter values {r}, {c1} and {c2} must be positive")
+    return float(r * c1 * c2 / (c1 + c2))
+
+
+def remaining_excursion(samples, ratio):
+    """What is left of a first-order decay at the last of its samples, from the change between the last two and
+    the decay ratio from one sample to the next. A waveform falling to its settled level gives a positive value."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 2 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("need at least two finite samples of the decay")
+    if not (np.isfinite(ratio) and 0 < ratio < 1):
+        raise MeasurementError(f"decay ratio {ratio} must lie between 0 and 1")
+    return float((samples[-2] - samples[-1]) * ratio / (1 - ratio))

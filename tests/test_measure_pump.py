@@ -3,8 +3,8 @@ import pytest
 
 from solidquad.measure import MeasurementError
 from solidquad.measure_pump import (
-    charge_line, crossings, cycle_charge, cycle_charges, mismatch_pct, pulse_widths, pulses_from, static_offset,
-    window_mean, worst)
+    charge_line, crossings, cycle_charge, cycle_charges, filter_time_constant, mismatch_pct, pulse_widths,
+    pulses_from, remaining_excursion, static_offset, window_mean, worst)
 
 TIME = np.linspace(0, 100e-9, 10001)
 
@@ -127,3 +127,31 @@ def test_pulses_from_gives_starts_and_widths():
     assert widths == pytest.approx([0.3e-9, 0.5e-9], abs=2e-11)
     with pytest.raises(MeasurementError):
         pulses_from(TIME, np.zeros_like(TIME), 0.6)
+
+
+def test_filter_time_constant():
+    assert filter_time_constant(48e3, 15e-12, 0.31e-12) == pytest.approx(14.58e-9, rel=1e-3)
+    assert filter_time_constant(48e3, 15e-12, 0.62e-12) == pytest.approx(28.58e-9, rel=1e-3)
+    for values in [(48e3, 15e-12, 0.0), (-48e3, 15e-12, 0.31e-12), (48e3, np.nan, 0.31e-12)]:
+        with pytest.raises(MeasurementError):
+            filter_time_constant(*values)
+
+
+def test_remaining_excursion_of_a_decay():
+    ratio = np.exp(-PERIOD / 15e-9)
+    cycles = np.arange(12)
+    falling = 1.4 + 40e-3 * ratio**cycles
+    assert remaining_excursion(falling, ratio) == pytest.approx(40e-3 * ratio**11, rel=1e-9)
+    rising = 1.4 - 10e-3 * ratio**cycles
+    assert remaining_excursion(rising, ratio) == pytest.approx(-10e-3 * ratio**11, rel=1e-9)
+    assert remaining_excursion(np.full(5, 1.4), ratio) == 0.0
+
+
+@pytest.mark.parametrize(
+    "samples, ratio",
+    [([1.4], 0.6), ([1.4, np.nan], 0.6), ([1.41, 1.40], 1.0), ([1.41, 1.40], 0.0), ([[1.41, 1.40]], 0.6)],
+    ids=["one sample", "nan", "no decay", "no ratio", "shape"],
+)
+def test_garbled_decays_fail(samples, ratio):
+    with pytest.raises(MeasurementError):
+        remaining_excursion(samples, ratio)
