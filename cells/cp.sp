@@ -119,7 +119,7 @@ XMdvOF o_dv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68
 XMdvB1 b_dv o_dv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvB2 b_dv o_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdvB3 gd_v b_dv gnd gnd sg13_hv_nmos w=1.75u l=0.45u ad=0.6p as=0.6p pd=4.18u ps=4.18u ; nmos gates rise ahead of their fall
-XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=10.25u l=0.45u ad=3.485p as=3.485p pd=21.18u ps=21.18u ; the down vctrl gate is skewed harder than the dump gate, which sets the in-phase balance
+XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=9.75u l=0.45u ad=3.315p as=3.315p pd=20.18u ps=20.18u ; the down vctrl gate is skewed harder than the dump gate, which sets the in-phase balance, and 9.75 um splits the settled offset between ss_hot and tt
 
 * down dump gate, from dnb
 XMddIN d_dd dnb s1_dd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u

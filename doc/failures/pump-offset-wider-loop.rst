@@ -230,3 +230,157 @@ The held and settled decks disagree by 1.38 fC at ss_hot's 1.8 V end, so the rip
 With vctrl held, the first change moves ss_hot's 1.8 V end from -16.6 to -22.8 ps and the second brings it back to -19.1 ps, so the balance that centres the testbench's reading is not the one that centres the held figures.
 The settled deck was run on the pump as found only.
 The follower's offset still moves with vctrl, and a follower whose input pair and loads see matched drain voltages would shrink the spread between the ends, as an ideal follower did in the earlier work (Static offset of the pump at the ends of vctrl, section Open points).
+
+Ladder read after the enable has settled
+----------------------------------------
+
+The testbench now waits out the enable step before its ladder.
+It fits R, C1 and C2 to the filter's impedance at the corner (the fit the loop bench's model uses) and holds ref and fb in phase for 3 + ceil(8 tau / T) cycles after cp_en rises, where tau = R C1 C2 / (C1 + C2) and T is the reference period.
+The three cycles are those the two disabled drivers need to relax their diode nodes.
+The voltage across R is sampled 0.64 ns ahead of the ref edges of the last waiting cycle and the first ladder cycle, and what is left of the step is taken from their difference with a decay ratio a cycle at 1.5 tau, because the pump's own output capacitance lies beside C2 and lengthens the decay (0.76 a cycle was measured at ss_hot against 0.70 for the filter alone).
+The testbench fails if more than 0.2 mV is left, which at about 0.03 fC a millivolt is under 0.1 ps of offset.
+On the first runs below the check would have found 18 mV (1.0 V) and 29 mV (1.8 V) left at the old fifth cycle, and it finds under 0.1 mV at the ladder.
+The runs with cp_en low keep the five-cycle wait, since they carry no enable step.
+The slope fit and the offset (mean in-phase charge over the slope, three in-phase cycles) are unchanged.
+The bench runs two ngspice processes at a time, and its time-out is 15 minutes, because the first ss_hot run reached the 10-minute time-out in its cp_en-low runs.
+
+The runs were made in a scratch export of commit 09bcdae (the revised ring with the wider loop's filter) carrying this branch's testbench and cp, with ``signoff sim signoff/solidquad.toml pump --corner C -j 2 --out build/<run>``.
+At the merge 7baf65f, cells/ring.sp places ring_follower in ring_midlevel without defining it and cells/loop_filter.sp is back at 34 k, 28 pF and 0.6 pF, so the pump testbench stops there with "the schematic of ring has no .subckt ring_follower".
+Every figure below is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pump
+     - corner, band
+     - fitted filter, wait
+     - offset_low_ps
+     - offset_high_ps
+     - slope_low_ua, slope_high_ua
+     - off_charge_fc
+     - run
+   * - changes 1 and 2 (XMdvB4 10.25 um)
+     - ss_hot, 42
+     - 53.6 k, 16.56 pF, 0.339 pF, 26 cycles
+     - +2.36
+     - -5.62
+     - 65.98, 61.62
+     - none, stopped at the 10-minute time-out
+     - build/settled_ss_hot
+   * - changes 1 and 2
+     - tt, 18
+     - 47.7 k, 15.06 pF, 0.309 pF, 22 cycles
+     - -7.40
+     - -11.73
+     - 48.94, 48.22
+     - 0.023
+     - build/settled_tt
+   * - changes 1 and 2
+     - ff_cold, 4
+     - 42.6 k, 13.55 pF, 0.280 pF, 18 cycles
+     - -4.56
+     - -0.75
+     - 44.58, 42.31
+     - 0.019
+     - build/settled_ff_cold
+
+Read after the decay, the pump of the two changes misses the static_offset row at tt's 1.8 V end (11.73 ps against 10), because the decaying reading had added up to 5.8 ps at every end (2.9 ps at tt's 1.8 V end).
+The two settled in-phase cycles agree within 0.002 fC at every end.
+The in-phase cycle inside the ladder, which follows the negative steps, reads 0.12 to 0.21 fC lower (-0.460 against -0.313 fC at tt's 1.0 V end), because those steps leave vctrl a few millivolts low, and the offset keeps it in its mean of three.
+
+Changes tried on the settled reading
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each change was run on copies of the testbench's own ladder decks of the runs above with only the cell changed (``ngspice -b pump_offset.sp`` in build/work/<change>_<corner>_<end>), which give the testbench's ladder figures exactly.
+dump less vctrl is its mean over the cycle ahead of the first ladder cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change on changes 1 and 2
+     - corner
+     - offset_low_ps
+     - offset_high_ps
+     - slope_low_ua, slope_high_ua
+     - dump less vctrl
+     - run
+   * - XMdvB4 back to 9.5 um
+     - tt
+     - -3.70
+     - -6.99
+     - 49.24, 48.03
+     - +5.86, -2.03 mV
+     - dv95_tt
+   * - XMdvB4 back to 9.5 um
+     - ss_hot
+     - +9.36
+     - +3.80
+     - 66.23, 61.32
+     - +5.70, -4.80 mV
+     - dv95_ss_hot
+   * - follower loads 48/3 um, m=2
+     - tt
+     - not run
+     - -12.19
+     - 48.48 at 1.8 V
+     - -2.00 mV at 1.8 V
+     - fla_tt
+   * - follower input pair 80/2 um
+     - tt
+     - not run
+     - -19.72
+     - 41.18 at 1.8 V
+     - -0.84 mV at 1.8 V
+     - fin_tt
+
+The gate skew moves both corners the same way, by 3.7 to 4.7 ps at tt and 7.0 to 9.4 ps at ss_hot for 0.75 um of XMdvB4, so no width puts both tt's 1.8 V end and ss_hot's 1.0 V end within 7 ps.
+Longer follower loads leave dump's offset at tt's 1.8 V end where it was and move the charge by -0.46 ps.
+A longer input pair brings dump within 0.84 mV of vctrl, but its gate adds capacitance to vctrl, which takes the in-phase charge 0.25 fC lower and the slope 15 % lower, so neither follower change is kept.
+The follower's offset is not what sets tt's 1.8 V end.
+
+XMdvB4 was set to 9.75 um, interpolated between 9.5 and 10.25 um so that ss_hot's 1.0 V end and tt's 1.8 V end share the skew's spread, leaning toward ss_hot, where the loop bench's settling run on the first loop showed a mean error of +15 ps.
+
+``XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=9.75u l=0.45u ad=3.315p as=3.315p pd=20.18u ps=20.18u``
+
+.. list-table::
+   :header-rows: 1
+
+   * - pump
+     - corner, band
+     - offset_low_ps
+     - offset_high_ps
+     - slope_low_ua, slope_high_ua
+     - off_charge_fc
+     - run
+   * - XMdvB4 9.75 um, follower loads m=2
+     - ss_hot, 42
+     - +7.02
+     - +0.65
+     - 66.15, 61.43
+     - 0.028
+     - build/dv975_ss_hot
+   * - XMdvB4 9.75 um, follower loads m=2
+     - tt, 18
+     - -4.50
+     - -8.61
+     - 49.15, 48.08
+     - 0.023
+     - build/dv975_tt
+   * - XMdvB4 9.75 um, follower loads m=2
+     - ff_cold, 4
+     - -4.52
+     - +0.88
+     - 44.67, 42.24
+     - 0.019
+     - build/dv975_ff_cold
+
+The remaining step across R was under 0.09 mV at every end.
+The static_offset row is met at the three corners, with its worst at tt's 1.8 V end (8.61 ps), and off_charge is unchanged.
+
+Open points on the settled reading
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The room of about 7 ps is not reached at tt's 1.8 V end (8.61 ps) and only just at ss_hot's 1.0 V end (7.02 ps).
+These two ends lie 15.6 ps apart, and the gate skew moves ss_hot about twice as far as tt, so the spread has to shrink in the pump itself.
+What remains to try is the current mismatch of the up source at the 1.0 V end (0.34 fC at ss_hot, from its 0.4 V more across source and cascode), through source cascodes or a matched drain voltage, and the corner dependence of the gate chain's skew.
+The loop bench's model takes its Icp from the same ladder, which now waits 18 to 26 cycles instead of 5, and the model bench was not run with it.
