@@ -244,8 +244,8 @@ The runs with cp_en low keep the five-cycle wait, since they carry no enable ste
 The slope fit and the offset (mean in-phase charge over the slope, three in-phase cycles) are unchanged.
 The bench runs two ngspice processes at a time, and its time-out is 15 minutes, because the first ss_hot run reached the 10-minute time-out in its cp_en-low runs.
 
-The runs were made in a scratch export of commit 09bcdae (the revised ring with the wider loop's filter) carrying this branch's testbench and cp, with ``signoff sim signoff/solidquad.toml pump --corner C -j 2 --out build/<run>``.
-At the merge 7baf65f, cells/ring.sp places ring_follower in ring_midlevel without defining it and cells/loop_filter.sp is back at 34 k, 28 pF and 0.6 pF, so the pump testbench stops there with "the schematic of ring has no .subckt ring_follower".
+The runs were made with ``signoff sim signoff/solidquad.toml pump --corner C -j 2 --out build/<run>`` in a scratch export of commit 09bcdae (the revised ring with the wider loop's filter) carrying the new testbench and the cp of each row.
+Its cells are those of commit c5984bd, which put the node followers and the wider filter back after the merge 7baf65f had dropped them (the pump testbench stops at 7baf65f with "the schematic of ring has no .subckt ring_follower").
 Every figure below is from the schematic.
 
 .. list-table::
