@@ -374,7 +374,7 @@ XMdvB4 was set to 9.75 um, interpolated between 9.5 and 10.25 um so that ss_hot'
      - 0.019
      - build/dv975_ff_cold
 
-The remaining step across R was under 0.09 mV at every end.
+The remaining step across R was under 0.09 mV at every end, and a run at tt in this branch's own tree (build/branch_tt) gave the same figures.
 The static_offset row is met at the three corners, with its worst at tt's 1.8 V end (8.61 ps), and off_charge is unchanged.
 
 Open points on the settled reading
