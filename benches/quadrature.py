@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -37,13 +38,15 @@ REF_DELAY = 1e-9
 RESET_END = 30e-9
 EDGE = 50e-12
 DUTY_SETTLE = 150e-9
-# Ten trials of four clk cycles (DECISION_CYCLES of pll_ctrl_trim and the deciding edge) from the edge that
-# samples start, and one more cycle because start may just miss an edge. The mean is applied one cycle later.
-TRIAL_CYCLES = 4
-SEARCH_CYCLES = 10 * TRIAL_CYCLES + 1
+# A search is six trials in each swap state. A trial lasts the DECISION_CYCLES that pll_ctrl gives its
+# pll_ctrl_trim, plus the deciding edge. The search may start one cycle late because start can just miss an
+# edge, and the mean is applied one cycle after the last decision.
+TRIM_BITS = 6
+TRIALS = 2 * TRIM_BITS
 AFTER_MEAN = 1.5e-9
 MEASURE = 4e-9
 STEP = 8e-12
+CPU_SECONDS_PER_NS = 8.5
 
 BUFFER = "X{name} {inp} {inn} {outp} {outn} {trim} clk {dc} 0 0 {ibias} vcc vdd 0 out_buffer"
 I_TRIM = "vdd 0 0 0 0 0"
@@ -51,14 +54,16 @@ Q_TRIM = "qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0"
 
 WRAPPER = """`timescale 1ns / 1ps
 
-module quadrature_trim (
+module quadrature_trim #(
+  parameter int DECISION_CYCLES = 16
+) (
   input  logic [3:0]  inputs,
-  output logic [22:0] outputs
+  output logic [26:0] outputs
 );
 
   logic clk, rst_n, start_level, qd_out, qd_sync, started, start;
   logic busy, done, swap, ended, applied;
-  logic [4:0] code, trim_low, trim_high, trim_mean;
+  logic [5:0] code, trim_low, trim_high, trim_mean;
 
   assign {clk, rst_n, start_level, qd_out} = inputs;
 
@@ -79,9 +84,9 @@ module quadrature_trim (
 
   pll_ctrl_sync qd_in (.clk(clk), .rst_n(rst_n), .in(qd_out), .out(qd_sync));
 
-  pll_ctrl_trim trim (
+  pll_ctrl_trim #(.DECISION_CYCLES(DECISION_CYCLES)) trim (
     .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .qd_sync(qd_sync),
-    .load(1'b0), .load_code(5'd0), .force_code(1'b0), .forced_code(5'd0),
+    .load(1'b0), .load_code(6'd0), .force_code(1'b0), .forced_code(6'd0),
     .busy(busy), .done(done), .code(code), .swap(swap),
     .trim_low(trim_low), .trim_high(trim_high), .trim_mean(trim_mean)
   );
@@ -94,8 +99,14 @@ endmodule
 
 CODES = {"qtrim_swap0": "lo", "qtrim_swap1": "hi", "qtrim_mean": "mean"}
 VECTORS = (["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(clk)", "v(qd_out)", "v(qd_swap)", "v(busy)", "v(applied)"]
-           + [f"v(qtrim{bit})" for bit in range(5)]
-           + [f"v({prefix}{bit})" for prefix in CODES.values() for bit in range(5)])
+           + [f"v(qtrim{bit})" for bit in range(TRIM_BITS)]
+           + [f"v({prefix}{bit})" for prefix in CODES.values() for bit in range(TRIM_BITS)])
+
+TRIAL_LENGTH = """module trial_length;
+  pll_ctrl dut ();
+  initial $display("decision_cycles %0d", dut.trim.DECISION_CYCLES);
+endmodule
+"""
 
 
 def log(*parts):
@@ -116,16 +127,38 @@ def buffers():
     ])
 
 
-def compile_logic(folder):
+def icarus(command):
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def decision_cycles(folder):
+    """DECISION_CYCLES of the pll_ctrl_trim inside pll_ctrl with its default parameters."""
+    source = folder / "trial_length.sv"
+    source.write_text(TRIAL_LENGTH)
+    image = folder / "trial_length.vvp"
+    icarus(["iverilog", "-g2012", "-s", "trial_length", "-o", str(image), str(source)]
+           + [str(RTL / name) for name in RTL_SOURCES])
+    return parse_decision_cycles(icarus(["vvp", "-n", str(image)]))
+
+
+def parse_decision_cycles(text):
+    found = re.findall(r"^decision_cycles (\d+)$", text, re.MULTILINE)
+    if len(found) != 1 or int(found[0]) < 1:
+        raise MeasurementError(f"no trial length in the output of Icarus: {text!r}")
+    return int(found[0])
+
+
+def compile_logic(folder, cycles):
     """The trim search of pll_ctrl behind one input and one output vector, compiled for d_cosim."""
     wrapper = folder / "quadrature_trim.sv"
     wrapper.write_text(WRAPPER)
     target = folder / "quadrature_trim.vvp"
-    command = ["iverilog", "-g2012", "-s", "quadrature_trim", "-o", str(target), str(wrapper)]
-    command += [str(RTL / name) for name in RTL_SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"iverilog failed: {result.stdout}{result.stderr}")
+    command = ["iverilog", "-g2012", "-s", "quadrature_trim", f"-Pquadrature_trim.DECISION_CYCLES={cycles}",
+               "-o", str(target), str(wrapper)]
+    icarus(command + [str(RTL / name) for name in RTL_SOURCES])
     return target
 
 
@@ -136,9 +169,14 @@ def lock_point(corner, folder):
     return band, min(vctrl + loop.PROBE_SHIFT, 1.8)
 
 
-def timing(start):
+def search_cycles(cycles):
+    """clk cycles from the start level to the latest edge that can apply the mean."""
+    return TRIALS * (cycles + 1) + 2
+
+
+def timing(start, cycles):
     """Stop time and measuring window for a start level raised at start."""
-    latest_mean = start + (SEARCH_CYCLES + 1) * T_CLK
+    latest_mean = start + search_cycles(cycles) * T_CLK
     stop = latest_mean + AFTER_MEAN + MEASURE
     return stop, (stop - MEASURE, stop)
 
@@ -157,9 +195,14 @@ def starting_state(corner, band, vctrl, folder):
     return state
 
 
-def simulate(corner, band, vctrl, state, vvp, folder):
+def run_timeout(stop):
+    """Seconds allowed to ngspice, twice the rate of the 14 ns rate runs and the operating point."""
+    return 1800 + 2 * CPU_SECONDS_PER_NS * stop * 1e9
+
+
+def simulate(corner, band, vctrl, state, vvp, cycles, folder):
     start = REF_DELAY + DUTY_SETTLE
-    stop, window = timing(start)
+    stop, window = timing(start, cycles)
     waves = folder / "quadrature.txt"
     values = {
         "header": corner["header"],
@@ -186,14 +229,17 @@ def simulate(corner, band, vctrl, state, vvp, folder):
     }
     (folder / "kitcells.sp").write_text(ngspice.kit_cells(KIT_CELLS, corner["netlist"].read_text()))
     before = children_cpu()
-    ngspice.run(ngspice.render(BENCHES / "quadrature.sp", values), folder, "quadrature", timeout=3 * 3600,
-                fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    ngspice.run(ngspice.render(BENCHES / "quadrature.sp", values), folder, "quadrature",
+                timeout=run_timeout(stop), fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     log(f"quadrature run: {(children_cpu() - before) / 60:.1f} CPU-minutes of ngspice")
     return loop.completed_waves(waves, stop), window
 
 
 def code(waves, prefix, at, vdd):
-    bits = [float(np.interp(at, waves["time"], waves[f"v({prefix}{bit})"])) for bit in range(5)]
+    missing = [f"v({prefix}{bit})" for bit in range(TRIM_BITS) if f"v({prefix}{bit})" not in waves]
+    if missing:
+        raise MeasurementError(f"no {' '.join(missing)} in the waves")
+    bits = [float(np.interp(at, waves["time"], waves[f"v({prefix}{bit})"])) for bit in range(TRIM_BITS)]
     if any(0.1 * vdd < level < 0.9 * vdd for level in bits):
         raise MeasurementError(f"{prefix} is between logic levels at {at * 1e9:.2f} ns")
     return sum(1 << bit for bit, level in enumerate(bits) if level > 0.5 * vdd)
@@ -208,7 +254,7 @@ def judge(corner, waves, window):
         raise MeasurementError(f"the search has not ended by {applied_at * 1e9:.2f} ns")
 
     figures = {name: code(waves, prefix, window[1], vdd) for name, prefix in CODES.items()}
-    pins = sum(1 << bit for bit in range(5) if np.interp(window[1], t, waves[f"v(qtrim{bit})"]) > level)
+    pins = code(waves, "qtrim", window[1], vdd)
     if pins != figures["qtrim_mean"]:
         raise MeasurementError(f"qtrim pins show {pins}, the logic's mean is {figures['qtrim_mean']}")
 
@@ -545,9 +591,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     band, vctrl = lock_point(corner, folder)
     log(f"quadrature at {corner['name']}: band {band}, vctrl {vctrl:.4f} V")
-    vvp = compile_logic(folder)
+    cycles = decision_cycles(folder)
+    log(f"quadrature: {cycles} clk cycles to each trim decision, search of {search_cycles(cycles)} cycles")
+    vvp = compile_logic(folder, cycles)
     state = starting_state(corner, band, vctrl, folder / "start")
-    waves, window = simulate(corner, band, vctrl, state, vvp, folder)
+    waves, window = simulate(corner, band, vctrl, state, vvp, cycles, folder)
     figures = judge(corner, waves, window)
     figures["quadrature_cpu_min"] = children_cpu() / 60
     print_figures(figures)

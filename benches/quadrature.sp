@@ -54,17 +54,17 @@ Xdetect i_p i_n q_p q_n qd_swap clk qd_out iref_detect vcc vdd 0 quad_detector
 .include $ROOT/benches/loop_lanes.sp
 
 * trim search in Icarus
-* d_cosim lists each vector from its top bit down: clk, rst_n, start, qd_out in, then qtrim[4:0], qd_swap,
+* d_cosim lists each vector from its top bit down: clk, rst_n, start, qd_out in, then qtrim[5:0], qd_swap,
 * busy, mean applied, the unswapped code, the swapped code and the mean out.
 Vrst_n rst_source 0 PWL(0 0 {{reset_end}} 0 {{reset_rise}} {vdd})
 Vstart start_source 0 PWL(0 0 {{start}} 0 {{start_rise}} {vdd})
 Ato_logic [clk rst_source start_source qd_out] [d_clk d_rst_n d_start d_qd] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 Atrim [d_clk d_rst_n d_start d_qd]
-+ [d_q4 d_q3 d_q2 d_q1 d_q0 d_swap d_busy d_applied d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0
-+ d_mean4 d_mean3 d_mean2 d_mean1 d_mean0] trim_logic
++ [d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_swap d_busy d_applied d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0
++ d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_mean5 d_mean4 d_mean3 d_mean2 d_mean1 d_mean0] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["{{vvp}}"] delay=100p
-Afrom_logic [d_q4 d_q3 d_q2 d_q1 d_q0 d_swap] [s_q4 s_q3 s_q2 s_q1 s_q0 s_swap] from_logic
+Afrom_logic [d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_swap] [s_q5 s_q4 s_q3 s_q2 s_q1 s_q0 s_swap] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * The flip-flops of pll_ctrl drive qtrim and qd_swap, so a kit buffer stands for each output stage.
@@ -84,20 +84,24 @@ XCw_q0 qtrim0 0 cparasitic c=10f
 XCw_swap qd_swap 0 cparasitic c=10f
 
 * read-back of the search state, outside the circuit
-Aread [d_busy d_applied d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_mean4 d_mean3 d_mean2 d_mean1 d_mean0]
-+ [busy applied lo4 lo3 lo2 lo1 lo0 hi4 hi3 hi2 hi1 hi0 mean4 mean3 mean2 mean1 mean0] from_logic
+Aread [d_busy d_applied d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0
++ d_mean5 d_mean4 d_mean3 d_mean2 d_mean1 d_mean0]
++ [busy applied lo5 lo4 lo3 lo2 lo1 lo0 hi5 hi4 hi3 hi2 hi1 hi0 mean5 mean4 mean3 mean2 mean1 mean0] from_logic
 Rbusy busy 0 1meg
 Rapplied applied 0 1meg
+Rlo5 lo5 0 1meg
 Rlo4 lo4 0 1meg
 Rlo3 lo3 0 1meg
 Rlo2 lo2 0 1meg
 Rlo1 lo1 0 1meg
 Rlo0 lo0 0 1meg
+Rhi5 hi5 0 1meg
 Rhi4 hi4 0 1meg
 Rhi3 hi3 0 1meg
 Rhi2 hi2 0 1meg
 Rhi1 hi1 0 1meg
 Rhi0 hi0 0 1meg
+Rmean5 mean5 0 1meg
 Rmean4 mean4 0 1meg
 Rmean3 mean3 0 1meg
 Rmean2 mean2 0 1meg
