@@ -61,7 +61,7 @@ full_loop: setup
 	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
 	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
 
-# The quadrature bench, six mismatch samples a corner of about 75 to 100 CPU-minutes each at tt, too long
+# The quadrature bench, six mismatch samples a corner of 5.1 to 5.4 CPU-hours each at tt, too long
 # for the sign-off run (benches/long.toml).
 QUADRATURE_CORNERS ?= tt
 quadrature: setup

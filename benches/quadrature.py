@@ -46,7 +46,7 @@ TRIALS = 2 * TRIM_BITS
 AFTER_MEAN = 1.5e-9
 MEASURE = 4e-9
 STEP = 8e-12
-CPU_SECONDS_PER_NS = 8.5
+CPU_SECONDS_PER_NS = 7
 
 BUFFER = "X{name} {inp} {inn} {outp} {outn} {trim} clk {dc} 0 0 {ibias} vcc vdd 0 out_buffer"
 I_TRIM = "vdd 0 0 0 0 0"
@@ -196,7 +196,7 @@ def starting_state(corner, band, vctrl, folder):
 
 
 def run_timeout(stop):
-    """Seconds allowed to ngspice, twice the rate of the 14 ns rate runs and the operating point."""
+    """Seconds allowed to ngspice, half an hour for the operating point and twice the transient's rate at tt."""
     return 1800 + 2 * CPU_SECONDS_PER_NS * stop * 1e9
 
 

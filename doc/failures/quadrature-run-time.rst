@@ -185,7 +185,38 @@ Estimate
 
 Attempt 8 spends about 119 CPU-seconds on the 14 ns transient, 8.5 s a nanosecond, and about 96 s on the operating point. Attempt 14 spends about 105 CPU-seconds on the transient, 7.5 s a nanosecond, and about 67 s on the operating point. A sample of 694 ns then costs 88 to 100 CPU-minutes on the machine as loaded for these runs. Scaled by the ratio of attempt 5 to attempt 1 it would be about 75 CPU-minutes on a quiet machine. All of these are over the 60 CPU-minutes below which a sample is run by hand, so no sample was run to the end.
 
+Six-bit trim and the first long sample
+--------------------------------------
+
+pll_ctrl's trim is now 6 bits with the mid code 32, and pll_ctrl gives its pll_ctrl_trim a DECISION_CYCLES of 16: 13 clk cycles for the duty settling of 160 ns (DUTY_SETTLE_NS) and the detector's 3 (TRIM_CYCLES). The testbench still drove the 5-bit ports with a trial of four cycles. It now compiles the wrapper at six bits, reads the trial length from pll_ctrl through Icarus and passes it to the wrapper. A search is then twelve trials of 17 cycles, and the mean is applied at most 206 clk cycles (2637 ns) after the start level rises. The stop time of a sample at tt grows from 694 ns to 2793 ns, and the 150 ns given to the duty correctors are now 5% of it.
+
+On the netlists of commit 7baf65f (the revised ring merged with the main line), ``signoff sim benches/long.toml quadrature --corner tt -j 1 --samples 2 --out build/q1_tt`` failed at once with "the schematic of ring has no .subckt ring_follower, which ring_midlevel uses". cells/ring.sp instantiates ring_follower in ring_midlevel without defining it, and the ring has lost its mode_in port while divider_mode, cells/solidquad.sp and the testbench deck still take mode_in. signoff takes no single sample (``--samples`` must be 0 or at least 2), so two were asked for and the run was stopped in the first.
+
+The sample below was therefore run on an export of the main line at abdb471 (build/main_tree, whose ring has no followers and whose deck feeds divider_mode from ph3 and phmid), with the testbench change applied, by the same command with its run folder build/q1_tt (sample 1, seed 1, tt with mismatch, schematic). It was stopped before the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - CPU time of ngspice when stopped
+     - 4737 s
+   * - simulated time reached
+     - 645.8 ns of 2793 ns
+   * - trials reached
+     - about 2.2 of 12, in the unswapped state
+   * - CPU time before the transient
+     - about 530 s
+   * - transient rate
+     - 6.4 CPU-seconds a nanosecond to 468 ns, 6.8 from there to 646 ns
+   * - whole run rate, operating point included
+     - 7.3 CPU-seconds a nanosecond
+   * - estimate of a whole sample
+     - 5.1 to 5.4 CPU-hours, with the operating point and the transient at those two rates
+
+The simulated times and the split between operating point and transient come from ngspice's progress lines in build/q1_tt/spec/quadrature/tt_sample_1/quadrature/quadrature.log, one for every quarter second of CPU time. The run gave no codes, no decisions and no error_deg, because no waves are written before the end of the transient.
+
 Status
 ------
 
-Open. The row quadrature has no figure yet. A sample is about 5 to 7 times the budget of 15 CPU-minutes and over the 30 minutes of a testbench run, so the testbench stays in benches/long.toml under ``make quadrature``. What is left inside the testbench is the 150 ns given to the duty correctors, 22% of a sample. A start that already holds the correctors' settled integrator voltages, taken from the duty testbench, would cut most of it, with the duty of I and Q checked before the search starts.
+Open. The row quadrature has no figure yet. A sample is about 20 times the budget of 15 CPU-minutes and far over the 30 minutes of a testbench run, so the testbench stays in benches/long.toml under ``make quadrature``, with 720 minutes a run. Most of a sample is the duty settling that pll_ctrl waits in each of the twelve trials. A start that already holds the correctors' settled integrator voltages, taken from the duty testbench, would only cut the 150 ns before the search.

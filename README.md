@@ -91,7 +91,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
-benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench in the sign-off form of the plan is not built. The older form (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's trim search through d_cosim) needed an estimated 75 to 100 CPU-minutes a sample at tt (doc/failures/quadrature-run-time.rst), was never run to the end, and still drives pll_ctrl's former 5-bit trim ports, so `make quadrature` does not run now. benches/long.toml holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
+benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench in the sign-off form of the plan is not built. The older form (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's 6-bit trim search through d_cosim, with the trial length that pll_ctrl gives it) needs about 5.1 to 5.4 CPU-hours a sample at tt and has never run to the end (doc/failures/quadrature-run-time.rst). On the present netlists `make quadrature` stops before its transient, because cells/ring.sp instantiates ring_follower without defining it and the ring no longer brings out the mode_in that divider_mode takes. benches/long.toml holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
 Closed-loop run time
 --------------------
