@@ -34,6 +34,8 @@ Rqtrim2 qtrim2 0 1k
 Rqtrim1 qtrim1 0 1k
 Rqtrim0 qtrim0 0 1k
 Rqd_swap qd_swap 0 1k
+Rdc_shift1 dc_shift1 0 1k
+Rdc_shift0 dc_shift0 0 1k
 
 * every port of the top on the net of its own name
 {{dut}}

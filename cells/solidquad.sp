@@ -1,5 +1,5 @@
 .subckt solidquad ref band5 band4 band3 band2 band1 band0 ring_en mode_en cp_en preset
-+ qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qd_swap
++ qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qd_swap dc_shift1 dc_shift0
 + i_p i_n q_p q_n fb mode qd_out dc_i dc_q clk vcc vdd gnd
 
 * reference buffer
@@ -30,8 +30,8 @@ Xcp up upb dn dnb cp_en vctrl icp vcc vdd gnd cp
 Xfilter vctrl vmid preset vcc vdd gnd loop_filter
 Xrefdiv refin clk vdd gnd refdiv
 
-* outputs, the I buffer's trim held at mid-code
-Xbufi ph0p ph0n i_p i_n vdd gnd gnd gnd gnd gnd clk dc_i gnd gnd iref_bufi vcc vdd gnd out_buffer
-Xbufq ph2p ph2n q_p q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 clk dc_q gnd gnd iref_bufq vcc vdd gnd out_buffer
+* outputs, the I buffer's trim held at mid-code, dc_shift0 up and dc_shift1 down
+Xbufi ph0p ph0n i_p i_n vdd gnd gnd gnd gnd gnd clk dc_i dc_shift0 dc_shift1 iref_bufi vcc vdd gnd out_buffer
+Xbufq ph2p ph2n q_p q_n qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 clk dc_q dc_shift0 dc_shift1 iref_bufq vcc vdd gnd out_buffer
 Xdetect i_p i_n q_p q_n qd_swap clk qd_out iref_detect vcc vdd gnd quad_detector
 .ends solidquad
