@@ -82,9 +82,9 @@ def simulate(corner, folder):
     return ngspice.read_wrdata(data), cpu
 
 
-# trim deck: both buffers settle at mid-code, then the Q trim steps to each end in turn and is held
-# until its corrector has settled, since the search reads the spacing that way
-TRIM_CODES = [32, 0, 63]
+# trim deck: both buffers settle at mid-code, then the Q trim steps to each end and to the code below the
+# middle in turn and is held until its corrector has settled, since the search reads the spacing that way
+TRIM_CODES = [32, 0, 63, 31]
 TRIM_SETTLE = 110e-9
 TRIM_SEGMENT = 80e-9
 TRIM_WINDOW = 10e-9
@@ -103,19 +103,25 @@ def trim_waves(vdd):
     return waves, starts
 
 
-def trim_figures(spacing, middle, low, high):
-    """Span (deg) from the middle code down to low and up to high, and the larger mean step of the two halves;
-    the spacing (deg, by code) must grow with the code."""
+def trim_figures(spacing, duties, middle, low, high, below):
+    """Span (deg) from the middle code down to low and up to high, the larger mean step of the two halves, the
+    step from the code below the middle, where every lower bit turns off, and the worst duty error (%) over the
+    codes. The spacing (deg, by code) must grow with the code. duties holds the outputs' duty cycles (%) by code."""
+    codes = (middle, low, high, below)
     try:
-        down = float(spacing[middle]) - float(spacing[low])
-        up = float(spacing[high]) - float(spacing[middle])
+        values = {code: float(spacing[code]) for code in codes}
+        errors = [measure_clock.duty_error_pct(duties[code]) for code in codes]
     except (KeyError, TypeError, ValueError) as error:
-        raise MeasurementError(f"no spacing for codes {low}, {middle} and {high}: {spacing!r}") from error
-    if not (np.isfinite(down) and np.isfinite(up)) or not low < middle < high:
+        raise MeasurementError(f"no spacing or duty for codes {codes}: {spacing!r}, {duties!r}") from error
+    if not all(np.isfinite(list(values.values()))) or not low < below < middle < high:
         raise MeasurementError("the spacings and codes must be finite and in order")
-    if down <= 0 or up <= 0:
-        raise MeasurementError(f"the spacing does not grow with the code ({down:.3g} and {up:.3g} degrees)")
-    return {"span_down_deg": down, "span_up_deg": up, "step_deg": max(down / (middle - low), up / (high - middle))}
+    down = values[middle] - values[low]
+    up = values[high] - values[middle]
+    carry = values[middle] - values[below]
+    if min(down, up, carry) <= 0:
+        raise MeasurementError(f"the spacing does not grow with the code ({down:.3g}, {up:.3g} and {carry:.3g} degrees)")
+    return {"span_down_deg": down, "span_up_deg": up, "step_deg": max(down / (middle - low), up / (high - middle)),
+            "carry_step_deg": carry / (middle - below), "duty_error_pct": max(errors)}
 
 
 def trim(run_folder, out):
@@ -134,11 +140,14 @@ def trim(run_folder, out):
     # end of every segment
     ends = starts[1:] + [stop]
     spacing = {}
+    duties = {}
     for code, end in zip(TRIM_CODES, ends):
         window = (end - TRIM_WINDOW, end - 0.5e-9)
         spacing[code] = measure_clock.edge_spacing_deg(t, wave["v(ip)"], wave["v(qp)"], level, window)
+        duties[code] = [measure_clock.duty_cycle_pct(t, wave[f"v({name})"], level, window) for name in ("ip", "in", "qp", "qn")]
         print(f"spacing_deg_{code} = {spacing[code]:.6g}")
-    print_figures(trim_figures(spacing, *TRIM_CODES))
+        print(f"duty_error_pct_{code} = {measure_clock.duty_error_pct(duties[code]):.6g}")
+    print_figures(trim_figures(spacing, duties, *TRIM_CODES))
 
 
 def main():

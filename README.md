@@ -87,7 +87,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, Icp Kvco at each of those points against the design's 7.5 uA GHz/V, lock_band, lock_vctrl_v, jitter_ps at tt with each source, fom_db on fom_power_mw from a 16 ns run of the whole deck, model_cpu_min |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
-| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions; `python3 benches/duty.py trim` gives the I-to-Q spacing at qtrim 0, 32 and 63 |
+| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions; `python3 benches/duty.py trim` gives the I-to-Q spacing and the outputs' duty error at qtrim 0, 31, 32 and 63 |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
