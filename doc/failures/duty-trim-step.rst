@@ -1,7 +1,7 @@
 Delay trim step
 ===============
 
-The Q out_buffer's delay trim loads p2 and n2 with binary groups of MOS gates whose channels end on the trim bits or on their inverses, so a high bit adds gate capacitance. The trim has 6 bits (trim5 to trim0), and the I buffer's trim is tied to code 32. The plan asks for at most 0.5 degree a code at ss_hot, the largest step, and at least plus and minus 6.5 degrees about code 32 at ff_cold, the smallest span (architecture, section Logic, step 4).
+The Q out_buffer's delay trim loads p2 and n2 with binary groups of PMOS gates whose channels end on the trim bits, so a high bit adds gate capacitance while the node is low. The trim has 6 bits (trim5 to trim0), and the I buffer's trim is tied to code 32. The plan asks for at most 0.5 degree a code at ss_hot, the largest step, and at least plus and minus 6.5 degrees about code 32 at ff_cold, the smallest span (architecture, section Logic, step 4).
 
 The trim deck (benches/duty_trim.sp) holds both buffers with their lane loads on ring tap stand-ins a quarter period apart. Both start at code 32 for 110 ns, and the Q trim then steps to code 0, to code 63 and to code 31 for 80 ns each, so that the corrector has settled when the spacing is taken, as in the trim search. The spacing from a rising edge of I to the next rising edge of Q is averaged over the last 10 ns of each segment, and the duty cycle of all four outputs is taken over the same window. Code 31 gives the step at the middle, where bit 5 turns on and every lower bit turns off, which is the step that the binary weights are most likely to spoil. It runs by hand from a finished duty run, for example ``python3 benches/duty.py trim build/bufwork/h1_tt/spec/duty/tt_sample_1 build/bufwork/trim_tt``.
 
