@@ -47,7 +47,7 @@ With a unit of 0.28 um, code 32 loads p2 and n2 with the same 9 um of gate as co
 
 The runs are ``python3 benches/duty.py trim build/bufwork/h1_C/spec/duty/C_sample_1 build/bufwork/trim_C`` in the buffer worktree, so each takes the netlist and mismatch of sample 1 of the duty run at that corner.
 
-The trim deck with code 31 and the duty errors (run build/trim0_tt of the h-trim worktree, the header of the same sample with the cells of this trim) gives the same spacings at tt to the last digit, a step of 0.139 degree from code 31 to 32, 1.7 times the mean step, and a duty error of at most 0.18% at any code.
+The trim deck with code 31 and the duty errors (run build/trim0_tt of the h-trim worktree, the header of the same sample with the cells of this trim) gives the same spacings at tt to the last digit, a step of 0.139 degree from code 31 to 32, 1.7 times the mean step, and a duty error of at most 0.18% at any code. At ss_hot (build/trim0_ss_hot, from build/bufwork/h1_ss_hot/spec/duty/ss_hot_sample_1 of the buffer worktree) the spacings are again the same, the step from code 31 to 32 is only 0.010 degree and the duty error at most 0.49%. The middle step is thus of the order of the corrector's residual ripple in the window, and it takes a finer reading than one 10 ns window to judge it.
 
 The span requirement was not met. The step stayed well within 0.5 degree at ss_hot, but the span about code 32 at ff_cold was only 2.35 degrees down and 1.73 up, against 6.5 each way. With the corrector settled the step changed little between corners (0.073 to 0.086 degree a code). A span of that size needs about four times that gate capacitance, and the trim must move both edges of p2 alike, so that the corrector does not take the step back.
 
