@@ -325,7 +325,7 @@ def settle(corner, params, folder):
     """The settling run: where fb lands with the pump off, then RUN from a stepped reference."""
     pre = settling_run(corner, params, 0.0, PUMP_ON + 3 * T_REF, folder / "pre", "pre")
     t = pre["time"]
-    fb = measure.edge_times(t, pre["v(fb)"], corner["vdd"] / 2, rising=True)
+    fb = measure.edge_times(t, pre["v(fbin)"], corner["vdd"] / 2, rising=True)
     later = fb[fb > PUMP_ON]
     if later.size == 0:
         raise MeasurementError("no fb edge after the pump is enabled in the settling run")
@@ -383,7 +383,7 @@ def judge_lock(params, t, ref_wave, fb_wave, vctrl_wave, ring_edges, vdd, ref_fi
 def judge_settling(corner, params, waves, ref_first, freq_error, folder):
     t = waves["time"]
     edges = loop_model.ring_edges(t, waves["v(phase)"])
-    return judge_lock(params, t, waves["v(refin)"], waves["v(fb)"], waves["v(vctrl)"], edges, corner["vdd"],
+    return judge_lock(params, t, waves["v(refin)"], waves["v(fbin)"], waves["v(vctrl)"], edges, corner["vdd"],
                       ref_first, freq_error, folder / "lock_transient.png", "settling run")
 
 
@@ -498,7 +498,8 @@ def start_states(corner, band, vctrl, folder):
     bias, currents = bias_point(corner, folder)
     # the ring group adds icp, its copy into the pump's pin, for the pump group
     off = cut_point(corner, band, vctrl, bias, currents, folder, 0)
-    # fb stays the dividers' value, because the pump group ties it low
+    # fb stays the dividers' value, because the pump group ties it low, while fbb and fbin keep the pump group's
+    # values, so a divider that starts fb high passes an edge to the pfd at once
     on = dict(off)
     pump_on = cut_point(corner, band, vctrl, bias, currents, folder, 1, groups=("pump",))
     pump_on.pop("fb", None)
@@ -566,7 +567,7 @@ def deck_run(corner, band, state, pump_level, ref_edges, stop, folder, name, tim
 
 
 def fb_edges(corner, waves):
-    return measure.edge_times(waves["time"], waves["v(fb)"], corner["vdd"] / 2, rising=True, start=FIRST_FB)
+    return measure.edge_times(waves["time"], waves["v(xdut.fbin)"], corner["vdd"] / 2, rising=True, start=FIRST_FB)
 
 
 def probe(corner, band, vctrl, folder):
@@ -673,7 +674,7 @@ def judge_transistors(corner, params, waves, ref_first, offset):
 def lead_edge(state, first, steady, offset, delay, vdd):
     """The reference edge ahead of the judged cycles, or None.
 
-    The pump group is solved with fb low, so when the dividers start fb high the pfd sees an fb edge at once, and
+    The pump group is solved with fb low, so when the dividers start fb high the pfd sees an fbin edge at once, and
     a reference edge at the start ends the down pulse that it begins. Otherwise the divider's first fb edge, when
     it comes more than half a cycle ahead of the steady ones, gets a reference edge of its own.
     """
@@ -736,7 +737,7 @@ def full_loop(corner, params, folder, stop):
     if stop < RUN:
         log(f"full transistor loop stopped at {stop * 1e9:g} ns, shorter than {RUN * 1e6:g} us, so lock is not judged")
         return
-    lock = judge_lock(params, t, waves["v(xdut.refin)"], waves["v(fb)"], waves["v(xdut.vctrl)"], ring_edges,
+    lock = judge_lock(params, t, waves["v(xdut.refin)"], waves["v(xdut.fbin)"], waves["v(xdut.vctrl)"], ring_edges,
                       corner["vdd"], ref_first, 0.0, folder / "lock_transient.png", "full transistor loop")
     for name in ("locked", "spur_dbc", "model_error_pct"):
         figure(name, lock[name], source)

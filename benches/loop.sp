@@ -46,8 +46,8 @@ Rqd_swap qd_swap 0 1k
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control
-save v(fb) v(xdut.ph1p) v(xdut.ph1n) v(xdut.refin) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
+save v(fb) v(xdut.fbin) v(xdut.ph1p) v(xdut.ph1n) v(xdut.refin) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
 run
-wrdata {{waves}} v(xdut.refin) v(fb) v(xdut.ph1p) v(xdut.ph1n) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
+wrdata {{waves}} v(xdut.refin) v(xdut.fbin) v(fb) v(xdut.ph1p) v(xdut.ph1n) v(xdut.vctrl) v(xdut.xfilter.zero) i(vcc) i(vdd)
 .endc
 .end

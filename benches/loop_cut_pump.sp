@@ -11,7 +11,10 @@ Rpreset preset 0 1k
 Xrefbuf1 refb ref vdd 0 sg13g2_inv_2
 Xrefbuf2 refin refb vdd 0 sg13g2_inv_4
 XCw_ref refin 0 cparasitic c=15f
-Xpfd refin fb up upb dn dnb vdd 0 pfd
+Xfbbuf1 fbb fb vdd 0 sg13g2_inv_2
+Xfbbuf2 fbin fbb vdd 0 sg13g2_inv_4
+XCw_fb fbin 0 cparasitic c=15f
+Xpfd refin fbin up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv

@@ -45,8 +45,13 @@ Xcopy icp vbn vmid vcc 0 ring_pump_copy
 Xphase vctrl vmid iref_main0 iref_main1 iref_main2 band5 band4 band3 band2 band1 band0 ring_en
 + fb phase vcc vdd 0 ring_divider_phase {{phase_fit}}
 
+* the top's feedback buffer
+Xfbbuf1 fbb fb vdd 0 sg13g2_inv_2
+Xfbbuf2 fbin fbb vdd 0 sg13g2_inv_4
+XCw_fb fbin 0 cparasitic c=15f
+
 * loop
-Xpfd refin fb up upb dn dnb vdd 0 pfd
+Xpfd refin fbin up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cp_en vctrl icp vcc vdd 0 cp
 Xfilter vctrl vmid preset vcc vdd 0 loop_filter
 Xrefdiv refin clk vdd 0 refdiv
@@ -60,8 +65,8 @@ Xrefdiv refin clk vdd 0 refdiv
 .tran {{step}} {{stop}} 0 {{max_step}}
 
 .control
-save v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
+save v(refin) v(fbin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
 run
-wrdata {{waves}} v(refin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
+wrdata {{waves}} v(refin) v(fbin) v(fb) v(phase) v(vctrl) v(vmid) v(xfilter.zero) v(up) v(dn) v(icp)
 .endc
 .end

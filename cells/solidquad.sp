@@ -24,8 +24,13 @@ Xdummy_ph3 ph3p ph3n vcc gnd cml_div2_dummy ; loads ph3 as the main divider load
 Xdivmain ph1p ph1n fb iref_main0 iref_main1 iref_main2 vcc vdd gnd divider_main
 Xdivmode mode_in phmid mode mode_en iref_mode0 iref_mode1 iref_mode2 vcc vdd gnd divider_mode
 
+* feedback buffer, the same as the reference's so that both pfd inputs see equal edges
+Xfbbuf1 fbb fb vdd gnd sg13g2_inv_2
+Xfbbuf2 fbin fbb vdd gnd sg13g2_inv_4
+XCw_fb fbin gnd cparasitic c=15f ; route to pfd
+
 * loop
-Xpfd refin fb up upb dn dnb vdd gnd pfd
+Xpfd refin fbin up upb dn dnb vdd gnd pfd
 Xcp up upb dn dnb cp_en vctrl icp vcc vdd gnd cp
 Xfilter vctrl vmid preset vcc vdd gnd loop_filter
 Xrefdiv refin clk vdd gnd refdiv
