@@ -8,8 +8,8 @@ The pump testbench drives both pfd inputs through that same inverter pair, so it
 What was seen
 -------------
 
-The settling run of the loop bench at tt (phase-domain ring and divider, transistor bias, pfd, cp, loop_filter and refdiv, with the down vctrl gate XMdvB4 of the cp at 10.25 um) settled with fb 16.5 to 21.1 ps ahead of the reference over the last 64 cycles (18.5 ps mean), outside the 20 ps lock window, so locked was 0 (run build/base_tt of the loop worktree, ``signoff sim signoff/solidquad.toml loop --corner tt -j 1``, model).
-For the same pump the pump testbench gives about +7 to +12 ps.
+The settling run of the loop bench at tt (phase-domain ring and divider, transistor bias, pfd, cp, loop_filter and refdiv, with the down vctrl gate XMdvB4 of the cp at 10.25 um) settled with fb 16.5 to 21.1 ps behind the reference over the last 64 cycles (ref-to-fb +18.5 ps mean), outside the 20 ps lock window, so locked was 0 (run build/base_tt of the loop worktree, ``signoff sim signoff/solidquad.toml loop --corner tt -j 1``).
+For the same pump the pump testbench predicts a static offset of about +7 to +12 ps.
 
 Cause
 -----
@@ -50,4 +50,28 @@ The divider delay that the phase-domain block takes is measured at the divider's
 Runs
 ----
 
-RESULTS
+The run below is ``signoff sim signoff/solidquad.toml loop --corner tt -j 1 --out build/fb_tt`` (settling run on the phase-domain ring and divider with every other block from the schematic, ten-cycle runs wholly from the schematic), with the cp of the present netlists (XMdvB4 at 9.75 um), so its pump differs from that of the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - settling run, ref-to-fb over the last 64 cycles (refin to fbin)
+     - +0.5 to +3.4 ps, mean +2.07 ps, 16 ring cycles each
+   * - locked
+     - 1
+   * - spur_dbc
+     - -75.9
+   * - model_error_pct
+     - 16.4
+   * - ten-cycle run, fb 30 ps ahead
+     - ref-to-fb -33.6 ps at the start and -17.2 ps after ten cycles, net pump charge -9.64 fC
+   * - ten-cycle run, fb 30 ps behind
+     - ref-to-fb +26.4 ps at the start and +8.5 ps after ten cycles, net pump charge +10.71 fC
+   * - power_mw (whole deck, fb 30 ps ahead)
+     - 34.7
+   * - loop_cpu_min
+     - 77.6
+
+In the whole deck's probe at 1.2029 V (build/fb_tt/spec/loop/tt/transistors/probe_1.2029) fb rises from 10 to 90% in 90 ps with the buffer as its load, fbin in 42 ps and refin in 44.5 ps, and the buffer delays fb by 78 ps at half of vdd.
