@@ -54,7 +54,7 @@ The model's Kvco at the lock point is 131.5 MHz/V at tt, 86.0 at ss_hot and 178.
 
 The ring draws 3.50 mA at tt's lock band, 5.09 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.57, 2.33 and 2.55% and its fine range 2.53, 2.29 and 2.87% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits out with five of 10 us. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
 
-The ring of the revised plan (node followers with the mode chain on one of them, the stop switch, the 20 kHz replica filter and twice the stage current) was designed and run at the three corners, with a jitter estimate of 5.21 ps at tt, but it is not in the netlists yet, because the pump's static offset at ss_hot then exceeds 10 ps (doc/failures/ring-revised-plan.rst).
+The netlists now hold the ring of the revised plan: a node follower on every ring node with the mode chain on s3p's, stage 0's tail switched off at its foot while ring_en is low, the replica's vload filter at about 20 kHz, twice the stage current at equal node voltages and 188 fF delay capacitors (doc/failures/ring-noise-current.rst, ring-stop.rst), with the 48 k, 15 pF and 0.24 pF loop filter and fb buffered like ref ahead of the pfd (doc/failures/loop-static-offset-fb-edge.rst). The table above still gives the first loop's figures until the sign-off run of these netlists is recorded. On the schematic the revised ring gave fmin 1.636, 1.244 and 2.183 GHz, fmax 4.074, 2.892 and 5.307 GHz and drift margins of 5.71, 4.88 and 13.16 MHz at tt, ss_hot and ff_cold (ring bench, scratch runs build/wt/h-ring/build/k974_C), and the loop bench at tt locked with the settling run's mean ref-to-fb error at +2.1 ps (scratch run build/wt/h-fbbuf/build/fb_tt).
 
 Sign-off
 --------
