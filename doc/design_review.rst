@@ -121,7 +121,7 @@ The first-cut transistor blocks were then reviewed by reading the netlists and b
      - Up and down overlapped for 470 to 670 ps, the up path had one more inverter and no cascode, and the net charge with ref and fb in phase was 0.6 fC at tt and 1.1 fC at ss_hot a cycle, a static offset of 20.7 ps at tt against the 20 ps lock window.
      - blocks lock
      - Up and down paths of equal depth, both sources cascoded, and a static offset within 10 ps at every corner and both ends of vctrl.
-     - pump bench figure offset_ps (project row static_offset, met at tt and ff_cold, 10.06 ps at ss_hot); loop bench rows lock_typical and lock
+     - pump bench figure offset_ps, read once vctrl has settled from the enable (project row static_offset); loop bench rows lock_typical and lock, with fb buffered like ref ahead of the pfd so that both inputs see equal edges (doc/failures/loop-static-offset-fb-edge.rst)
    * - F4
      - The ring and cell testbenches ran on a bench Vbe/R bias with an ideal vmid and 30 fF loads, and the divider testbench on ideal currents, so the whole deck ran 0.57% faster than the ring testbench's lock point and fb slipped 20 to 34 ps a cycle in the ten-cycle transistor run.
      - blocks lock on transistors, voids range and divider figures
@@ -210,8 +210,8 @@ The loop as it stood after locking at every corner was reviewed by reading the n
    * - N2
      - The ring's own nodes gave 6.35 ps, near the collector shot-noise limit of 0.39 mA tails, and 3.3 MHz of loop bandwidth left too much of it.
      - blocks jitter
-     - Twice the stage current at equal node voltages (tail units, pairs, delay capacitors and loads), the degeneration halved, and the loop filter at 48 k, 15 pF and 0.24 pF for about 4.4 MHz.
-     - model bench rows bandwidth, peaking and jitter; loop bench row power
+     - Twice the stage current at equal node voltages (tail units, pairs, delay capacitors and loads), the degeneration halved, and the loop filter at 48 k, 15 pF and 0.24 pF.
+     - model bench rows bandwidth, peaking and jitter; loop bench row power. The pump copy ratio was not raised, so the bandwidth at tt stays under the plan's 5 MHz (signoff/pending, review_v4_loop_width)
    * - N3
      - The estimate added the eight nodes' noise in power, while the two sides of a stage are correlated (rho -0.41 at the crossings).
      - understates jitter
@@ -261,17 +261,17 @@ The loop as it stood after locking at every corner was reviewed by reading the n
      - At four benches at a time half the cores idled until the loop started.
      - wastes CI time
      - More benches at a time once the quadrature and selftest benches are in.
-     - open (signoff/pending)
+     - open, still four benches at a time (signoff/pending)
    * - S3
      - The whole-deck probes and ten-cycle runs kept chgtol at 1e-16.
      - wastes CI time
      - chgtol 1e-14 with a recorded comparison, and one ten-cycle run whose reference steps halfway.
-     - open (signoff/pending)
+     - tried at tt and not kept: 1e-14 moved the lock point by 15 mV, and the stepped run's first half gave a charge of the wrong sign (doc/failures/loop-wall-time-merged.rst, signoff/pending)
    * - S4
      - The settling run's parameter runs went one at a time, and three fed no figure.
      - wastes CI time
      - Parameter runs side by side, and only those that feed a figure.
-     - open (signoff/pending)
+     - open; a side branch dropped four runs that feed no loop figure but kept them one at a time, because side by side they delayed the probes (doc/failures/loop-wall-time-merged.rst, signoff/pending)
    * - S5
      - The logic bench's model carried fits typed in a day earlier (Icp 142 uA at ss_hot against 77 uA measured).
      - logic bench tests another chip

@@ -37,5 +37,15 @@ Attempts
      - ``signoff sim signoff/solidquad.toml loop --corner ff_cold -j 1`` (build/loop2/loop_ff_cold), repaired ring and pump, ibias from the ring's copy (37.8 uA)
      - from 1.4288 V, the fitted ring's lock point in band 5, where it ran 0.44 MHz fast, reference 0.4 ns early
      - fb behind by 4.1 to 8.2 ps over the last 64 cycles (mean 6.4 ps), 16 ring cycles each, within the window; spur -69.1 dBc, model error 16.0 %
+   * - 6
+     - ``signoff sim signoff/solidquad.toml loop --corner tt -j 1`` (build/wt/h-loop/build/base_tt), revised ring, the 48 k, 15 pF and 0.24 pF filter, the cp's down vctrl gate at 10.25 um, ibias from the ring's copy (51.0 uA)
+     - from 1.4963 V, the fitted ring's lock point in band 18, where it ran 1.55 MHz fast, reference 0.4 ns early
+     - fb behind by 16.5 to 21.1 ps over the last 64 cycles (mean 18.5 ps), 16 ring cycles each, lock missed; spur -72.2 dBc, model error 10.3 %
+   * - 7
+     - as attempt 6 on the 188 fF delay capacitors, with the down vctrl gate at 9.75 um and fb buffered like ref ahead of the pfd, measured from refin to fbin (build/wt/h-fbbuf/build/fb_tt)
+     - from the fitted ring's lock point in band 20
+     - fb behind by 0.5 to 3.4 ps over the last 64 cycles (mean 2.1 ps), 16 ring cycles each, within the window; spur -75.9 dBc, model error 16.4 %
 
 The third attempt meets the lock window at tt with the present pump. Its margin rests on the pump's static offset at the lock point, which the pump's redesign is to bring within 10 ps at every corner and at both ends of vctrl. The second attempt showed that the static offset of the present pump depends on vctrl (about 20 ps at 1.455 V, about 33 ps near 1.37 V), and that a start away from the fitted ring's own 2.5 GHz point adds a frequency step whose tail, set by the filter zero at R C1 = 0.95 us, outlasts the run. The settling run now starts at the fitted ring's own lock point.
+
+The sixth attempt missed the window although the pump testbench, read once vctrl had settled, gave about +7 to +12 ps for that pump. fb reached the pfd straight from the divider's last flop with a 120 ps edge (and from the phase-domain block with its own 40 ps tanh edge), while the pump testbench drives both pfd inputs through the reference buffer, and the pfd's zero-charge point moves with the fb edge's shape (doc/failures/loop-static-offset-fb-edge.rst). With fb buffered like ref the seventh attempt settles at +2.1 ps at tt.
