@@ -90,15 +90,8 @@ def figure(name, value, source):
 
 
 def run(deck_text, folder, name, timeout=3600):
-    """ngspice.run with gmin stepping's singular-matrix warnings let through, each transient then checked by completed_waves."""
+    """ngspice.run with gmin stepping's singular-matrix warnings let through, each transient then checked by loaded_ring.completed."""
     return ngspice.run(deck_text, folder, name, timeout=timeout, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
-
-
-def completed_waves(path, stop):
-    waves = ngspice.read_wrdata(path)
-    if waves["time"][-1] < stop * (1 - 1e-4):
-        raise ngspice.SimulationError(f"{path.name} ends at {waves['time'][-1]:.4g} s of {stop:.4g} s")
-    return waves
 
 
 def kitcells(corner, folder):
@@ -318,7 +311,7 @@ def settling_run(corner, params, ref_delay, stop, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     waves = folder / f"{name}.txt"
     run(settling_deck(corner, params, ref_delay, stop, waves), folder, name)
-    return completed_waves(waves, stop)
+    return loaded_ring.completed(waves, stop)
 
 
 def settle(corner, params, folder):
@@ -559,7 +552,7 @@ def deck_run(corner, band, state, pump_level, ref_edges, stop, folder, name, tim
     for step in DECK_STEPS:
         try:
             run(ngspice.render(BENCHES / "loop.sp", values | {"max_step": f"{step:.3g}"}), folder, name, timeout)
-            return completed_waves(waves, stop)
+            return loaded_ring.completed(waves, stop)
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == DECK_STEPS[-1]:
                 raise

@@ -230,7 +230,7 @@ def simulate(corner, band, vctrl, state, vvp, cycles, folder):
     ngspice.run(ngspice.render(BENCHES / "quadrature.sp", values), folder, "quadrature",
                 timeout=run_timeout(stop), fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     log(f"quadrature run: {(children_cpu() - before) / 60:.1f} CPU-minutes of ngspice")
-    return loop.completed_waves(waves, stop), window
+    return loaded_ring.completed(waves, stop), window
 
 
 def code(waves, prefix, at, vdd):
