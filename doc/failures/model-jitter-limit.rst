@@ -93,3 +93,6 @@ The first two runs are of the same ring and bias. The second takes the replica's
    * - 10
      - clean-clone run of ``.ci/run`` at commit 6452fb1 (model bench at tt, schematic). The first loop's ring and filter, with the ring's share taken from differential and common-mode charge
      - jitter_ps 13.84 (replica 11.10, ring 6.73, bias 4.78 of which dac 3.55, iref 2.57, vswing 1.75, vmid 0.74, pump 0.30, filter 0.16, floors 0.09 each), missed. fom_db -202.6 on 28.6 mW of the whole deck. The ring's share rises from 6.35 ps with the correlation of the two sides counted
+   * - 11
+     - clean-clone run of ``.ci/run`` at commit 5ccfe4c (model bench at tt, schematic). The revised ring in the netlists (node followers, stop switch, 1 Mohm vload filter, twice the stage current, 188 fF delay capacitors, fold mirror 20/0.5 um) with the 48 k, 15 pF and 0.24 pF filter, bandwidth 4.13 MHz at the lock point
+     - jitter_ps 4.42 (ring 3.99, bias and dac 1.30, replica 1.30, pump 0.35, filter 0.16, floors 0.10 each), met. fom_db -211.8 on 34.2 mW of the whole deck
