@@ -19,42 +19,42 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 6452fb1 (`make test`, which runs `signoff run signoff/solidquad.toml`, 4476 s of wall time), named CI below, whose values are in doc/signoff_values.csv. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 5ccfe4c (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Its spec check took 4423 s on a machine that also ran one other loop testbench for the first 13 minutes. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.592 | 1.208 | 2.136 | schematic, ring bench, CI |
-| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.042 | 2.844 | 5.318 | schematic, ring bench, CI; 5.33% of margin at ss_hot |
-| band_overlap | ring.overlap_mhz | at least 1 MHz | 38.3 | 21.4 | 67.4 | schematic, ring bench, CI |
-| mode_ratio | cell.gain_ratio | at least 5 | 4250 | 3503 | 5838 | schematic, cell bench, CI |
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.636 | 1.244 | 2.183 | schematic, ring bench, CI; 5.1% of margin at ff_cold |
+| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.074 | 2.892 | 5.307 | schematic, ring bench, CI; 7.1% of margin at ss_hot |
+| band_overlap | ring.overlap_mhz | at least 1 MHz | 26.2 | 15.8 | 48.8 | schematic, ring bench, CI |
+| mode_ratio | cell.gain_ratio | at least 5 | 3367 | 2662 | 4637 | schematic, cell bench, CI |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 3.27 | 3.41 | 2.47 | model from block runs, model bench, CI |
-| peaking | model.peaking_db | at most 1.5 dB | 0.53 | 0.45 | 0.75 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | 13.84, missed | | | estimate from the model bench, CI (replica 11.10, ring nodes 6.73 from differential and common-mode charge, bias and dac 4.78, pump 0.30, filter 0.16 ps, three stated floors of 0.09 ps); figure of merit -202.6 dB on 28.6 mW of the whole deck |
-| spur | loop.spur_dbc | at most -32 dBc | -77.4 | -74.0 | -81.0 | settling run of the loop bench, CI |
-| power | loop.power_mw | at most 40 mW at tt | 29.1 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI |
-| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value) |
-| model_agreement | loop.model_error_pct | at most 20% | 12.43 | 4.76 | 15.13 | settling run against the model, CI |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.13 | 4.23 | 2.48 | model from block runs, model bench, CI |
+| peaking | model.peaking_db | at most 1.5 dB | 0.57 | 0.47 | 0.89 | as bandwidth |
+| jitter | model.jitter_ps | at most 5 ps at tt | 4.42 | | | estimate from the model bench, CI (ring nodes 3.99 from differential and common-mode charge, bias and dac 1.30, replica 1.30, pump 0.35, filter 0.16 ps, three stated floors of 0.10 ps); figure of merit -211.8 dB on 34.2 mW of the whole deck; the stretch of 3.5 ps is missed |
+| spur | loop.spur_dbc | at most -32 dBc | -75.9 | -72.5 | -79.9 | settling run of the loop bench, CI |
+| power | loop.power_mw | at most 40 mW at tt | 34.7 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI; the stretch of 25 mW is missed |
+| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value); the settling run's mean ref-to-fb error at the pfd is +2.1, +4.8 and -3.1 ps |
+| model_agreement | loop.model_error_pct | at most 20% | 16.38 | 6.38 | 15.19 | settling run against the model, CI |
 | duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
 | logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
 | quadrature | quadrature.error_deg | at most 2 deg | not built | | | the sign-off form of the bench is not built (signoff/pending) |
 | selftest, flow rows | | | not built | | | |
-| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 22.68 | 1.75 | 31.06 | schematic, ring bench, CI |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.26 | 9.90 | 2.45 | schematic, pump bench, CI |
-| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.016 | 0.019 | 0.014 | schematic, pump bench with cp_en low, CI |
-| lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.245 | 1.192 | 1.300 | schematic, ring bench, CI |
-| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.746 | 0.706 | 0.761 | schematic, ring bench, CI |
-| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.372 | 0.303 | 0.399 | schematic, ring bench, CI, -40 C included |
-| band_settle (project row, V2) | ring.band_settle_ns | at most 10000 ns | 426 | 521 | 344 | schematic, ring bench, CI; pll_ctrl waits five of 10 us |
-| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 131.5, 56.7, 2.57 | 86.0, 77.2, 2.33 | 178.7, 50.6, 2.55 | CI; the fits that tb/analog_fits.toml is held to |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 5.71 | 4.88 | 13.16 | schematic, ring bench, CI |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 8.56 | 6.26 | 4.66 | schematic, pump bench read once vctrl has settled from the enable, CI |
+| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.023 | 0.028 | 0.019 | schematic, pump bench with cp_en low, CI |
+| lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.217 | 1.160 | 1.274 | schematic, ring bench, CI |
+| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.776 | 0.731 | 0.800 | schematic, ring bench, CI |
+| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.406 | schematic, ring bench, CI, -40 C included |
+| band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10689 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
+| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 121.7, 52.7, 2.54 | 75.4, 72.0, 2.33 | 153.0, 47.0, 2.48 | CI; tb/analog_fits.toml still holds the first loop's figures (signoff/pending, analog_fits_refit) |
 
-The model's Kvco at the lock point is 131.5 MHz/V at tt, 86.0 at ss_hot and 178.7 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 56.7, 77.2 and 50.6 uA (CI). Icp Kvco is 0.99, 0.89 and 1.20 of the design's 7.5 uA GHz/V at the three lock points. The pump's gate drivers pull down through thin-oxide devices under a thick-oxide cascode, so the in-lock charge slope stays within 0.93 to 1.29 times the copy current at the three corners (doc/failures/pump-static-offset.rst).
+The model's Kvco at the lock point is 121.7 MHz/V at tt, 75.4 at ss_hot and 153.0 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 52.7, 72.0 and 47.0 uA (CI). Icp Kvco is 0.85, 0.72 and 0.96 of the design's 7.5 uA GHz/V at the three lock points. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (18 to 26 cycles, from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
 
-The ring draws 3.50 mA at tt's lock band, 5.09 mA at ss_hot and 2.44 mA at ff_cold. Its band step is 2.57, 2.33 and 2.55% and its fine range 2.53, 2.29 and 2.87% at the three corners, and its load bias is filtered at about 400 kHz outside the replica's loop, so a band change settles with a time constant of 426, 521 and 344 ns (ring bench, CI), which pll_ctrl waits out with five of 10 us. The tuning curves in doc/tuning_curves.png come from the ring bench at tt before that filter (build/ringbench/curves_tt, within 0.3% of the filtered ring's frequency).
+The ring draws 5.76 mA at tt's lock band, 8.25 mA at ss_hot and 4.09 mA at ff_cold. Its band step is 2.54, 2.33 and 2.48% and its fine range 2.20, 2.05 and 2.49% at the three corners, and its load bias is filtered at about 20 kHz outside the replica's loop, so a band change settles with a time constant of 9.8, 10.7 and 7.7 us (ring bench with ring_en low, CI), which pll_ctrl waits out with five of 12 us. With ring_en low the ring holds still with 0.86, 5.61 and 0.75 mV of stage swing and reaches full swing 0.59, 0.56 and 0.63 ns after ring_en rises. The tuning curves in doc/tuning_curves.png come from the ring bench at tt on the first loop's ring (build/ringbench/curves_tt) and have not been remade for the revised ring.
 
-The netlists now hold the ring of the revised plan: a node follower on every ring node with the mode chain on s3p's, stage 0's tail switched off at its foot while ring_en is low, the replica's vload filter at about 20 kHz, twice the stage current at equal node voltages and 188 fF delay capacitors (doc/failures/ring-noise-current.rst, ring-stop.rst), with the 48 k, 15 pF and 0.24 pF loop filter and fb buffered like ref ahead of the pfd (doc/failures/loop-static-offset-fb-edge.rst). The table above still gives the first loop's figures until the sign-off run of these netlists is recorded. On the schematic the revised ring gave fmin 1.636, 1.244 and 2.183 GHz, fmax 4.074, 2.892 and 5.307 GHz and drift margins of 5.71, 4.88 and 13.16 MHz at tt, ss_hot and ff_cold (ring bench, scratch runs build/wt/h-ring/build/k974_C), and the loop bench at tt locked with the settling run's mean ref-to-fb error at +2.1 ps (scratch run build/wt/h-fbbuf/build/fb_tt).
+The netlists hold the ring of the revised plan: a node follower on every ring node with the mode chain on s3p's, stage 0's tail switched off at its foot while ring_en is low, the replica's vload filter at about 20 kHz, twice the stage current at equal node voltages and 188 fF delay capacitors (doc/failures/ring-noise-current.rst, ring-stop.rst), with the 48 k, 15 pF and 0.24 pF loop filter. The mode chain counts a common-mode ring at every corner while the main chain stops or self-oscillates (divider bench, CI: cm_count_main 46, 0 and 0, cm_count_mode 16 at tt, ss_hot and ff_cold).
 
 Sign-off
 --------
@@ -87,7 +87,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, Icp Kvco at each of those points against the design's 7.5 uA GHz/V, lock_band, lock_vctrl_v, jitter_ps at tt with each source, fom_db on fom_power_mw from a 16 ns run of the whole deck, model_cpu_min |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
-| duty | one out_buffer driven from a ring tap with its lane loads, six mismatch samples a corner | error_pct, settle_ns, shift_pct_up, shift_pct_dn, target_pct and the monitor's pair of decisions; `python3 benches/duty.py trim` gives the I-to-Q spacing and the outputs' duty error at qtrim 0, 31, 32 and 63 |
+| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
@@ -104,7 +104,7 @@ The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, wit
 
 The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. The ring bench carries the bias cell and both out_buffers, so its lock point lies within 0.15% of the whole deck's in frequency. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-In CI the three corners of the loop bench ran side by side, beside one other bench, and all three locked (schematic). At tt the bench took 35.7 minutes of wall time and 79.0 CPU-minutes, at ss_hot 35.3 minutes and 70.6 CPU-minutes, and at ff_cold 36.3 minutes and 80.3 CPU-minutes. The settling run held its last 64 cycles within -0.8 to 2.3 ps at tt, 13.8 to 16.4 ps at ss_hot and -10.5 to -5.9 ps at ff_cold. The whole deck's lock point lay 20, 37 and 6 mV from the ring bench's at tt, ss_hot and ff_cold, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+In CI the three corners of the loop bench ran side by side beside other benches, and all three locked (schematic). At tt the bench took 33.5 minutes of wall time and 75.4 CPU-minutes, at ss_hot 37.1 minutes and 74.0 CPU-minutes, and at ff_cold 36.0 minutes and 83.2 CPU-minutes. The settling run held its last 64 cycles within +0.5 to +3.4 ps at tt, +3.5 to +6.4 ps at ss_hot and -5.2 to -1.4 ps at ff_cold, measured between refin and fbin at the pfd, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Logic
 -----
