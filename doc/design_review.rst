@@ -311,7 +311,7 @@ The plan as revised for N1 to S5 was read with the requirements and the netlists
      - The plan's loop values gave 5.97 MHz at rppd +11%, and the jitter budget summed to 4.96 ps.
      - risks bandwidth and jitter
      - Icp Kvco held near its tt value, the bandwidth under 5.7 MHz at every point, bias and DAC noise toward 1 ps.
-     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. The spread at ff_cold is 0.80 to 1.24 of it (signoff/pending)
+     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. On the revised ring it spans 0.77 to 0.85 of it at tt, 0.72 to 0.76 at ss_hot and 0.61 to 0.96 at ff_cold, and the jitter at tt is 4.42 ps with the bias and dac at 1.30 ps (signoff/pending)
    * - V5
      - A 5-bit trim sized for 0.5 degree a code at ss_hot spans only plus and minus 4.3 degrees at ff_cold.
      - blocks quadrature and the monitor
