@@ -218,7 +218,7 @@ tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signo
      - what it checks
      - design review
    * - normal_start_tt, normal_start_ss_hot, normal_start_ff_cold
-     - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error of at most one trim step, status, monitor bits, at least five of the slowest band-step time constants (and at least five of 10 us) between a band change and its count, the first ring_en at least the slowest bias settling after reset, and every trim code held for at least 12 cycles before the next change or duty read
+     - start at each corner's fit with 512- and 1024-cycle windows: nearest band, lock, residual quadrature error of at most one trim step, status, monitor bits, at least five of the slowest band-step time constants (and at least five of 12 us) between a band change and its count, the first ring_en at least the slowest bias settling after reset, and every trim code held for at least 12 cycles before the next change or duty read
      - D1, V2, Q2
    * - selftest_window
      - the same start with the window register at 8 cycles, and the mode check over within 0.3 us of ring_en rising (218 ns)

@@ -1,7 +1,7 @@
 Ring to the revised plan, first round
 =====================================
 
-The ring of the netlists is still the first loop's. This note records the round that built the revised plan's ring (node followers and the mode chain on them, the ring stop, the 20 kHz replica filter, the fold mirror at 2 um and twice the stage current) and why none of it is in the netlists yet. Every figure is from the schematic with estimated wire.
+This note records the first round that built the revised plan's ring (node followers and the mode chain on them, the ring stop, the 20 kHz replica filter, the fold mirror at 2 um and twice the stage current) and why it did not go into the netlists then. The second round put it in with 188 fF delay capacitors, the pump testbench read after the enable has settled and fb buffered ahead of the pfd (doc/failures/ring-noise-current.rst, pump-offset-wider-loop.rst, loop-static-offset-fb-edge.rst). Every figure is from the schematic with estimated wire.
 
 Node followers and the mode chain
 ---------------------------------
