@@ -103,3 +103,133 @@ Not kept
 --------
 
 The pump testbench's charge slope depends on the filter, because vctrl moves further during each pulse on the smaller C1. On this filter and the first loop's ring the slope at ss_hot fell from 77.2 to 64.6 uA on a copy of 76.2 uA, and the static offset rose from 9.90 to 10.28 ps, over the project's 10 ps row (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/pump_ss_hot``, schematic, scratch run in the worktree build/wt/safe). The offsets at tt and ff_cold were 5.10 and 6.24 ps. cells/loop_filter.sp therefore keeps R = 34 k, C1 = 28 pF and C2 = 0.7 pF until the pump's offset at ss_hot has room for the wider loop, and the figures above stand as the record of this attempt.
+
+Pump copy ratio
+---------------
+
+On the revised ring with this filter the model bench gave 4.13, 4.23 and 2.48 MHz at tt, ss_hot and ff_cold, because Icp Kvco at the lock point was 0.85, 0.72 and 0.96 of the design's 7.5 uA GHz/V (clean-clone run at 5ccfe4c, model bench). This attempt raises the ring's pump copy (ring_pump_copy) from three tail units to four (XI1 m=4). It was made on a side branch and is not in the main netlists. XI2, XI3 and XI4 keep their sizes, because at tt the copy's unit drains sit at 0.47 V on a vbn of 0.39 V and the fold node at 1.38 V (the copy deck of the run below), which leaves every device saturated.
+
+The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/m4_tt`` in the side branch's working tree build/wt/h-v4, schematic, 20.0 CPU-minutes and 9.6 minutes of wall time) found lock band 20 at vctrl 1.353 V, with the same Kvco as the clean-clone run.
+
+.. list-table:: Four tail units at tt (schematic, model of block runs, build/m4_tt)
+   :header-rows: 1
+
+   * - point
+     - vctrl (V)
+     - Kvco (MHz/V)
+     - Icp Kvco (uA GHz/V)
+     - ratio to the design value
+     - bandwidth (MHz)
+     - peaking (dB)
+   * - low
+     - 1.038
+     - 109.0
+     - 7.50
+     - 1.000
+     - 4.93
+     - 0.47
+   * - lock
+     - 1.353
+     - 121.7
+     - 8.38
+     - 1.117
+     - 5.56
+     - 0.43
+   * - high
+     - 1.752
+     - 112.6
+     - 7.76
+     - 1.034
+     - 5.11
+     - 0.46
+
+Icp is 68.9 uA against 52.7 uA with three units, on a copy of 69.4 uA. The printed figures are 5.56 MHz and 0.47 dB. Across the window Icp Kvco at tt moves from 0.77 to 0.85 of the design value to 1.00 to 1.12, because the copy ratio scales every point alike and leaves the spread as it was.
+
+.. list-table:: Jitter at tt, 10 kHz to 40 MHz (schematic, model bench estimate)
+   :header-rows: 1
+
+   * - source
+     - three units, clean-clone run (ps)
+     - four units, build/m4_tt (ps)
+   * - ring nodes
+     - 3.99
+     - 3.46
+   * - bias and band dac
+     - 1.30
+     - 1.10
+   * - replica
+     - 1.30
+     - 0.99
+   * - pump
+     - 0.35
+     - 0.33
+   * - filter
+     - 0.16
+     - 0.14
+   * - pfd, divider and reference floors, each
+     - 0.10
+     - 0.12
+   * - total
+     - 4.42
+     - 3.78
+
+The wider loop removes more of the ring's and the bias's noise than the larger pump adds, so the total falls by 0.64 ps and the pump's own share falls slightly, because its noise current grows more slowly than Icp. The figure of merit is -213.1 dB on 34.5 mW of the whole deck. The 3.5 ps stretch is still missed.
+
+The pump bench at ss_hot (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 2 --out build/p4_ss_hot``, schematic, 843 CPU-seconds) found lock band 45 at 1.422 V and misses the static_offset row.
+
+.. list-table:: Pump at ss_hot with four tail units (schematic, pump bench, build/p4_ss_hot)
+   :header-rows: 1
+
+   * - vctrl end
+     - in-phase charge (fC)
+     - slope (uA)
+     - offset (ps)
+   * - 1.0 V
+     - -1.456
+     - 89.58
+     - -16.25
+   * - 1.8 V
+     - -2.225
+     - 83.70
+     - -26.58
+
+The static currents are 97.7 uA up and 97.0 uA down, and off_charge_fc is 0.028. With three units the clean-clone run gave 6.26 ps at ss_hot's worst end, so the offset has grown about fourfold for a third more current. The in-phase charge grows far faster than the current, which points at a part of the cp that runs out of headroom or speed near 100 uA rather than at the static balance. The cp was left as it is, and this attempt did not look further into it.
+
+The model bench at ff_cold (``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/m4_ff_cold``, schematic, 8.5 CPU-minutes) found lock band 5 at vctrl 1.362 V. Icp is 58.3 uA against 47.0 uA with three units, on a copy of 49.9 uA. The printed figures are 5.13 MHz and 0.76 dB, against 2.48 MHz and 0.89 dB with three units.
+
+.. list-table:: Four tail units at ff_cold (schematic, model of block runs, build/m4_ff_cold)
+   :header-rows: 1
+
+   * - point
+     - vctrl (V)
+     - Kvco (MHz/V)
+     - Icp Kvco (uA GHz/V)
+     - ratio to the design value
+     - bandwidth (MHz)
+     - peaking (dB)
+   * - low
+     - 1.000
+     - 96.7
+     - 5.63
+     - 0.751
+     - 3.10
+     - 0.76
+   * - lock
+     - 1.362
+     - 153.0
+     - 8.91
+     - 1.189
+     - 5.13
+     - 0.53
+   * - high
+     - 1.765
+     - 143.8
+     - 8.38
+     - 1.117
+     - 4.78
+     - 0.56
+
+What it means
+^^^^^^^^^^^^^
+
+Four units bring the loop to 5.56 MHz at tt's lock point and 5.13 MHz at ff_cold's, both under the plan's 5.7 MHz but tt about 11% over its 5 MHz, with peaking under 0.8 dB at every point run and the jitter at tt down to 3.78 ps. ss_hot's model was not run. Scaling its clean-clone window (0.72 to 0.76 of the design value and at most 4.23 MHz on 72.0 uA) by the pump bench's slope there (86.6 uA) gives about 0.87 to 0.91 and at most 5.1 MHz, a calculation and not a run. The spread across the window is unchanged, so ff_cold's low end (0.75) still sets its peaking. The static_offset row fails at ss_hot by a wide margin (26.6 ps against 10), so the larger copy is not usable with the present cp. The attempt stays on its side branch, and the netlists of the main line keep three units. A copy ratio between three and four (for example seven half-width units) would aim tt at 5 MHz, but the cp must first carry about 100 uA at ss_hot without the growth of in-phase charge seen here.
