@@ -150,10 +150,11 @@ def division(corner, folder):
     return ratio, output_delay(taps, outputs)
 
 
-def pump_icp(corner, vctrl, band, folder):
+def pump_icp(corner, vctrl, band, folder, params):
     """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width, on the band's own
-    copy of the band current."""
-    return pump.charge_slope(corner, vctrl, band, folder)
+    copy of the band current, its ladder read once the filter already fitted in params has settled."""
+    settle = pump.settling(params["R"], params["C1"], params["C2"])
+    return pump.charge_slope(corner, vctrl, band, folder, settle)
 
 
 def tuning_fit(corner, band, folder):
@@ -245,7 +246,7 @@ def late_parameters(corner, params, tuning, folder, pool=None):
     pool = pool or InOrder()
     band, v_lock = params["band"], params["v_lock"]
     above = pool.submit(loaded_ring.frequency, corner, min(band + 1, 63), [VMID], folder / "above")
-    icp = pool.submit(pump_icp, corner, v_lock, band, folder / "pump")
+    icp = pool.submit(pump_icp, corner, v_lock, band, folder / "pump", params)
     window = gain_window(v_lock, *tuning, above.result()[0] * 1e9)
     kvco = [pool.submit(kvco_at, corner, band, v, folder) for v in window]
     return {"window": window, "kvco": [job.result() for job in kvco], "icp": icp.result()}

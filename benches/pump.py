@@ -140,13 +140,12 @@ def square_wave(edges, high, vdd):
     return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
 
 
-def settling(corner, folder):
+def settling(r, c1, c2):
     """In-phase cycles after the enable before the ladder starts, and the decay ratio a cycle against which
     vctrl's settling is checked, from the R, C1 and C2 fitted to the filter's impedance."""
-    values = filter_values(corner, folder)
-    tau = filter_time_constant(values["r_ohm"], values["c1_f"], values["c2_f"])
+    tau = filter_time_constant(r, c1, c2)
     cycles = DRIVER_CYCLES + int(np.ceil(SETTLE_TIME_CONSTANTS * tau / PERIOD))
-    log(f"filter {1e-3 * values['r_ohm']:.1f} k, {1e12 * values['c1_f']:.2f} pF, {1e12 * values['c2_f']:.3f} pF: "
+    log(f"filter {1e-3 * r:.1f} k, {1e12 * c1:.2f} pF, {1e12 * c2:.3f} pF: "
         f"time constant {1e9 * tau:.1f} ns, ladder after {cycles} in-phase cycles")
     return {"cycles": cycles, "ratio": float(np.exp(-PERIOD / (CHECK_TIME_CONSTANT * tau)))}
 
@@ -205,11 +204,9 @@ def off_charge(corner, vctrl, band, folder, settle):
             "vctrl_drift_v": float(np.ptp(wave["v(vctrl)"][time > ref_edges[IDLE_CYCLES]]))}
 
 
-def ladder(corner, vctrl, band, folder, settle=None):
-    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths.
-    Without settle the filter is fitted in the run's own folder first."""
+def ladder(corner, vctrl, band, folder, settle):
+    """Net pump charge a cycle against fb delay at a control voltage, with its line, offset and pulse widths."""
     folder = pathlib.Path(folder)
-    settle = settle or settling(corner, folder / "filter")
     wave, ref_edges, measured = ladder_run(corner, vctrl, band, folder, settle)
     time = wave["time"]
 
@@ -249,7 +246,7 @@ def ladder(corner, vctrl, band, folder, settle=None):
     }
 
 
-def charge_slope(corner, vctrl, band, folder, settle=None):
+def charge_slope(corner, vctrl, band, folder, settle):
     """Charge slope of the pump at the in-lock width at this control voltage and band, in amperes."""
     return ladder(corner, vctrl, band, folder, settle)["slope_a"]
 
@@ -269,7 +266,8 @@ def main():
     log(f"pump bias: {bias_lines(corner['netlist'].read_text(), band)[1]}")
     print(f"lock_band = {band}")
 
-    settle = settling(corner, folder / "filter")
+    values = filter_values(corner, folder / "filter")
+    settle = settling(values["r_ohm"], values["c1_f"], values["c2_f"])
 
     # every run side by side, PROCESSES ngspice processes at a time; the pump held off with the pfd running is
     # how the loop bench's probe runs have it, and the static currents at vmid are what the slope is read against
