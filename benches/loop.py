@@ -10,13 +10,11 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import divider_deck, loaded_ring, loop_model, measure, ngspice, noise, plots  # noqa: E402
+from solidquad import divider_deck, loaded_ring, loop_model, measure, ngspice, noise, noise_runs, plots  # noqa: E402
+from solidquad import pump_runs  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
-import noise_runs  # noqa: E402
-import pump  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 TOP = BENCHES.parent / "cells" / "solidquad.sp"
@@ -153,8 +151,8 @@ def division(corner, folder):
 def pump_icp(corner, vctrl, band, folder, params):
     """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width, on the band's own
     copy of the band current, its ladder read once the filter already fitted in params has settled."""
-    settle = pump.settling(params["R"], params["C1"], params["C2"])
-    return pump.charge_slope(corner, vctrl, band, folder, settle)
+    settle = pump_runs.settling(params["R"], params["C1"], params["C2"])
+    return pump_runs.charge_slope(corner, vctrl, band, folder, settle)
 
 
 def tuning_fit(corner, band, folder):
@@ -213,7 +211,7 @@ def early_parameters(corner, band, v_lock, folder, shape=None, pool=None):
     tuning = pool.submit(tuning_fit, corner, band, folder)
     division_job = pool.submit(division, corner, folder / "division")
     copy_job = pool.submit(copy_current, corner, band, folder / "copy")
-    filter_job = pool.submit(pump.filter_values, corner, folder / "filter")
+    filter_job = pool.submit(pump_runs.filter_values, corner, folder / "filter")
     try:
         volts, curve, fit = tuning.result()
     except Exception as error:

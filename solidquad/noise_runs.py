@@ -1,18 +1,15 @@
+"""The noise and impulse-sensitivity runs behind the model bench's jitter estimate."""
+
 import pathlib
 import re
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from solidquad import loaded_ring, measure, measure_ac, ngspice, noise, pump_runs
+from solidquad.measure import MeasurementError
+from solidquad.measure_pump import pulses_from
 
-from solidquad import loaded_ring, measure, measure_ac, ngspice, noise  # noqa: E402
-from solidquad.measure import MeasurementError  # noqa: E402
-from solidquad.measure_pump import pulses_from  # noqa: E402
-import pump  # noqa: E402
-
-BENCHES = pathlib.Path(__file__).resolve().parent
+BENCHES = ngspice.ROOT / "benches"
 F_OUT = 2.5e9
 F_REF = 156.25e6
 
@@ -357,7 +354,7 @@ def spectrum(path):
 def pump_noise(corner, band, vctrl, folder):
     """Output current noise (A^2/Hz) of the pump with both sources on at vctrl."""
     folder = pathlib.Path(folder)
-    ngspice.run(pump.deck("noise_pump.sp", corner, band, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
+    ngspice.run(pump_runs.deck("noise_pump.sp", corner, band, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
                 "noise_pump", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     return spectrum(folder / "noise_pump.txt")
 
@@ -365,7 +362,7 @@ def pump_noise(corner, band, vctrl, folder):
 def filter_noise(corner, vctrl, folder):
     """Open-circuit voltage noise (V^2/Hz) of loop_filter at vctrl."""
     folder = pathlib.Path(folder)
-    ngspice.run(pump.deck("noise_filter.sp", corner, None, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
+    ngspice.run(pump_runs.deck("noise_filter.sp", corner, None, vctrl=f"{vctrl:.4f}", sweep=NOISE_SWEEP), folder,
                 "noise_filter", fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     return spectrum(folder / "noise_filter.txt")
 
@@ -389,8 +386,8 @@ def bias_noise(corner, folder):
 def pump_on_time(folder, vdd):
     """Mean width (s) of the up and down pulses in the in-phase cycles of the model's own pump ladder run."""
     wave = ngspice.read_wrdata(pathlib.Path(folder) / "pump_offset.txt")
-    delays, measured = pump.saved_schedule(folder)
-    edges = pump.FIRST_EDGE + pump.PERIOD * np.arange(len(delays))
+    delays, measured = pump_runs.saved_schedule(folder)
+    edges = pump_runs.FIRST_EDGE + pump_runs.PERIOD * np.arange(len(delays))
     in_phase = edges[[index for index, delay in measured if delay == 0]]
     widths = []
     for name in ("up", "dn"):
