@@ -194,9 +194,7 @@ def gain_window(v_lock, volts, curve, above):
 
 
 def kvco_at(corner, band, v, folder):
-    v = float(np.clip(v, 1.05, 1.75))
-    pair = loaded_ring.frequency(corner, band, [v - 0.05, v + 0.05], folder / f"kvco_{v:.3f}")
-    return (pair[1] - pair[0]) * 1e9 / 0.1
+    return loaded_ring.kvco(corner, band, v, folder / f"kvco_{v:.3f}")
 
 
 def fit_shape(fit, band):

@@ -13,7 +13,8 @@ from solidquad import loaded_ring, measure_ac, measure_clock, measure_ring, ngsp
 from solidquad.measure_ac import MeasurementError  # noqa: E402
 
 LIMITS = ngspice.ROOT / "signoff" / "solidquad.limits.toml"
-KVCO_STEP = 0.1
+# the lock band's run, whose points bound the stress figures
+LOCK_STEP = 0.1
 
 # the ends and the pair around the major carry
 BANDS = [0, 1, 31, 32, 62, 63]
@@ -290,21 +291,22 @@ def bench():
     figures["range_low_margin_pct"], figures["range_high_margin_pct"] = measure_ring.range_margins_pct(
         figures["fmin_ghz"], figures["fmax_ghz"], *range_limits())
 
-    # kvco from vmid -+ KVCO_STEP in the band nearest the target at vmid, beside the band step
+    # kvco at vmid in the band nearest the target at vmid, beside the band step
     curve = vmid_curve(tuning, loaded_ring.dac_base(corner["netlist"].read_text()))
     band = nearest_band(curve, loaded_ring.TARGET_GHZ)
-    volts = [loaded_ring.VMID - KVCO_STEP, loaded_ring.VMID, loaded_ring.VMID + KVCO_STEP]
+    volts = [loaded_ring.VMID - LOCK_STEP, loaded_ring.VMID, loaded_ring.VMID + LOCK_STEP]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         lock_job = pool.submit(loaded_ring.simulate, corner, band, volts, folder / "lock")
         settle_job = pool.submit(band_settle, corner, folder / "band_step")
         stop_job = pool.submit(stop_and_start, corner, band, folder / "stop")
+        kvco_job = pool.submit(loaded_ring.kvco, corner, band, loaded_ring.VMID, folder / "kvco")
         lock = lock_job.result()
         figures["band_settle_ns"] = settle_job.result() * 1e9
         residual, started = stop_job.result()
         figures["stop_swing_mv"] = residual * 1e3
         figures["start_ns"] = started * 1e9
-    low, at_mid, high = lock
-    figures["kvco_mhz_v"] = (high["ghz"] - low["ghz"]) * 1e3 / (2 * KVCO_STEP)
+        figures["kvco_mhz_v"] = kvco_job.result() / 1e6
+    at_mid = lock[1]
     figures["ring_ma"] = at_mid["ring_ma"]
     figures["icp_ua"] = at_mid["icp_ua"]
 
@@ -365,7 +367,16 @@ def match(run_folder, folder, band, volts):
     print(f"match_pct = {max(deviations, key=abs):.4g}", flush=True)
 
 
-USAGE = "usage: ring.py [curves RUN_FOLDER OUT_FOLDER [PNG] | match RUN_FOLDER OUT_FOLDER BAND VCTRL...]"
+def lock_kvco(run_folder, folder, band, vctrl):
+    """Kvco of the ring bench's loaded ring at one band and control voltage, on a finished run's corner."""
+    corner = ngspice.corner_from(run_folder, folder)
+    slope = loaded_ring.kvco(corner, band, vctrl, corner["dir"])
+    log(f"band {band} at {vctrl:.4f} V: kvco {slope / 1e6:.2f} MHz/V, ngspice CPU {children_cpu():.0f} s")
+    print(f"kvco_mhz_v = {slope / 1e6:.5g}", flush=True)
+
+
+USAGE = ("usage: ring.py [curves RUN_FOLDER OUT_FOLDER [PNG] | match RUN_FOLDER OUT_FOLDER BAND VCTRL... | "
+         "kvco RUN_FOLDER OUT_FOLDER BAND VCTRL]")
 
 
 def main(arguments):
@@ -377,6 +388,8 @@ def main(arguments):
     elif arguments[0] == "match" and len(arguments) >= 5:
         match(pathlib.Path(arguments[1]), pathlib.Path(arguments[2]), int(arguments[3]),
               [float(v) for v in arguments[4:]])
+    elif arguments[0] == "kvco" and len(arguments) == 5:
+        lock_kvco(pathlib.Path(arguments[1]), pathlib.Path(arguments[2]), int(arguments[3]), float(arguments[4]))
     else:
         raise SystemExit(USAGE)
 

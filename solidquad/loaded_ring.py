@@ -31,6 +31,12 @@ MEASURE = 1.3e-9
 EDGE = 30e-12
 STEP = 8e-12
 
+# Within one run the frequency creeps up by 0.03 to 0.05% a window while the bias nodes leave their
+# operating point, and a window after a step of vctrl still carries part of the step's overshoot. Both
+# add to a slope taken across a step inside one run (121.7 against 106 MHz/V at tt for 0.1 V), so Kvco
+# takes its two points from two runs, each in its first window.
+KVCO_STEP = 0.1
+
 # half the tail current in each load drops about 0.11 V, where a balanced stage output sits below vcc
 BALANCED_BELOW_VCC = 0.11
 
@@ -470,6 +476,20 @@ def sweep(corner, plan, folder, processes=2):
 def frequency(corner, band, vctrl_values, folder):
     """Oscillation frequency (GHz) of the loaded ring in one band at each control voltage."""
     return [result["ghz"] for result in simulate(corner, band, list(vctrl_values), folder)]
+
+
+def kvco(corner, band, vctrl, folder, step=KVCO_STEP):
+    """Slope (Hz/V) of the loaded ring's frequency in one band at vctrl, from one run at each of vctrl -+ step,
+    each read in its first window. The point is moved inward where a side would leave VCTRL_RANGE."""
+    folder = pathlib.Path(folder)
+    centre = float(np.clip(vctrl, VCTRL_RANGE[0] + step, VCTRL_RANGE[1] - step))
+    low = frequency(corner, band, [centre - step], folder / "low")[0]
+    high = frequency(corner, band, [centre + step], folder / "high")[0]
+    slope = (high - low) * 1e9 / (2 * step)
+    if not np.isfinite(slope) or slope <= 0:
+        raise MeasurementError(f"band {band}: {low} GHz at {centre - step:.3f} V and {high} GHz at "
+                               f"{centre + step:.3f} V do not rise")
+    return slope
 
 
 def target_vctrl(vctrl_values, ghz, target_ghz):

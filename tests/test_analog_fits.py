@@ -9,9 +9,11 @@ import pll_model  # noqa: E402
 
 # figures that no row of the sign-off run carries: the ring fit and the filter come from the loop
 # bench's fit, the trim step and the corrector's settling from duty bench runs, the bias settling
-# from bias bench runs, each named in the table
-WITHOUT_ROW = {"funit_hz", "kt1", "kt2", "r_ohm", "c1_pf", "c2_pf", "trim_step_deg", "corrector_settle_ns",
-               "bias_settle_us"}
+# from bias bench runs, each named in the table. The run's kvco_lock row took both points of Kvco from
+# one ring run across a step of vctrl, so the table's Kvco comes from runs of its own and is held to
+# the ring fit's slope instead.
+WITHOUT_ROW = {"funit_hz", "kt1", "kt2", "kvco_mhz_v", "r_ohm", "c1_pf", "c2_pf", "trim_step_deg",
+               "corrector_settle_ns", "bias_settle_us"}
 
 
 def one_fit(tt, ss_hot, ff_cold, row="r"):
@@ -36,7 +38,7 @@ def test_fits_without_a_row_name_their_run():
 
 
 def test_ring_fit_slope_matches_kvco():
-    # the ring fit has no row, so its slope at the lock point is held to the run's Kvco
+    # the ring fit has no row, so its slope at the lock point is held to the table's Kvco
     kvco = analog_fits.load_fits()["kvco_mhz_v"]["values"]
     for corner in analog_fits.CORNERS:
         band = pll_model.nearest_band(corner)
@@ -48,12 +50,13 @@ def test_ring_fit_slope_matches_kvco():
 
 def test_model_takes_the_table():
     corner = pll_model.CORNERS["ss_hot"]
-    assert corner.icp == pytest.approx(77.2e-6)
-    assert corner.kvco == pytest.approx(86.0e6)
-    assert corner.settle_s == pytest.approx(521e-9)
+    assert corner.icp == pytest.approx(72.0e-6)
+    assert corner.kvco == pytest.approx(75.5e6)
+    assert corner.settle_s == pytest.approx(10689e-9)
+    assert corner.trim_step_deg == pytest.approx(0.086)
     assert corner.corrector_s == pytest.approx(104.5e-9)
     assert corner.bias_s == pytest.approx(87.9e-6)
-    for name, step in (("tt", 2.57), ("ss_hot", 2.33), ("ff_cold", 2.55)):
+    for name, step in (("tt", 2.54), ("ss_hot", 2.33), ("ff_cold", 2.48)):
         first = pll_model.ring_frequency(name, 1, pll_model.VMID) / pll_model.ring_frequency(name, 0, pll_model.VMID)
         assert 100 * (first - 1) == pytest.approx(step, rel=1e-9)
         # the lock band keeps the loop bench's frequency

@@ -125,3 +125,43 @@ def test_dac_base_is_the_base_leg_over_the_unit_leg():
     assert loaded_ring.dac_base(text.replace("m=1\n", "m=2\n")) == 18
     with pytest.raises(ngspice.SimulationError):
         loaded_ring.dac_base(text.replace("XL6", "XL5"))
+
+
+# kvco from one run a side
+
+def ring_runs(monkeypatch, curve):
+    """Stands in for the ring runs with frequency curve(v) in GHz, and records each run's control voltages."""
+    runs = []
+
+    def frequency(corner, band, volts, folder):
+        runs.append(list(volts))
+        return [curve(v) for v in volts]
+
+    monkeypatch.setattr(loaded_ring, "frequency", frequency)
+    return runs
+
+
+def test_kvco_is_the_slope_from_one_run_a_side(monkeypatch, tmp_path):
+    runs = ring_runs(monkeypatch, lambda v: 2.5 + 0.107 * (v - 1.35))
+    assert loaded_ring.kvco({}, 20, 1.35, tmp_path) == pytest.approx(107e6)
+    assert runs == [[pytest.approx(1.25)], [pytest.approx(1.45)]]
+
+
+def test_kvco_takes_the_local_slope_of_a_bent_curve(monkeypatch, tmp_path):
+    ring_runs(monkeypatch, lambda v: 2.5 + 0.15 * (v - 1.4) + 0.2 * (v - 1.4) ** 2)
+    assert loaded_ring.kvco({}, 5, 1.6, tmp_path) == pytest.approx(0.15e9 + 0.4e9 * 0.2)
+    assert loaded_ring.kvco({}, 5, 1.2, tmp_path) == pytest.approx(0.15e9 - 0.4e9 * 0.2)
+
+
+def test_kvco_moves_inward_at_the_ends(monkeypatch, tmp_path):
+    runs = ring_runs(monkeypatch, lambda v: 2.5 + 0.1 * v)
+    loaded_ring.kvco({}, 5, 1.0, tmp_path)
+    loaded_ring.kvco({}, 5, 1.78, tmp_path)
+    assert [volts[0] for volts in runs] == pytest.approx([1.0, 1.2, 1.6, 1.8])
+
+
+@pytest.mark.parametrize("curve", [lambda v: 2.5 - 0.1 * v, lambda v: 2.5, lambda v: float("nan")])
+def test_kvco_of_a_falling_flat_or_broken_curve_fails(monkeypatch, tmp_path, curve):
+    ring_runs(monkeypatch, curve)
+    with pytest.raises(MeasurementError):
+        loaded_ring.kvco({}, 20, 1.4, tmp_path)

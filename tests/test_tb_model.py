@@ -25,7 +25,7 @@ def rising(found):
 
 # fitted ring
 
-@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.50308), ("ss_hot", 47, 1.38651), ("ff_cold", 5, 1.42878)])
+@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.34718), ("ss_hot", 45, 1.41248), ("ff_cold", 5, 1.35746)])
 def test_lock_point_of_the_loop_bench(corner, band, vctrl):
     assert pll_model.nearest_band(corner) == band
     assert pll_model.lock_vctrl(corner, band) == pytest.approx(vctrl, abs=1e-4)
@@ -125,8 +125,8 @@ def test_detector_swap_inverts_error_not_offset():
 def test_trim_step_and_mid_code():
     scenario = Scenario(quadrature_deg=1.0)
     assert pll_model.quadrature_error(scenario, 32) == pytest.approx(1.0)
-    assert pll_model.quadrature_error(scenario, 42) == pytest.approx(1.0 + 10 * 0.183)
-    assert pll_model.quadrature_error(scenario, 22) == pytest.approx(1.0 - 10 * 0.183)
+    assert pll_model.quadrature_error(scenario, 42) == pytest.approx(1.0 + 10 * 0.082)
+    assert pll_model.quadrature_error(scenario, 22) == pytest.approx(1.0 - 10 * 0.082)
 
 
 def test_duty_threshold_moves_both_ways():
