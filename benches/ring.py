@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import loaded_ring, measure_ac, measure_clock, measure_ring, ngspice, plots  # noqa: E402
+from solidquad import loaded_ring, measure_ac, measure_clock, measure_ring, ngspice, plots, whole_deck  # noqa: E402
 from solidquad.measure_ac import MeasurementError  # noqa: E402
 
 LIMITS = ngspice.ROOT / "signoff" / "solidquad.limits.toml"
@@ -350,12 +350,10 @@ def curves(run_folder, folder, png):
 def match(run_folder, folder, band, volts):
     """Frequency of the ring bench against the whole deck's probe runs (pump off, loop bench) at one band and the
     mean vctrl that each probe held. run_folder is a finished loop or model run, whose netlist holds every cell."""
-    import loop
-
     corner = ngspice.corner_from(run_folder, folder)
 
     def compare(vctrl):
-        _, deck_hz, _, held = loop.probe(corner, band, vctrl, corner["dir"] / f"probe_{vctrl:.4f}")
+        _, deck_hz, _, held = whole_deck.probe(corner, band, vctrl, corner["dir"] / f"probe_{vctrl:.4f}")
         ghz = loaded_ring.frequency(corner, band, [held], corner["dir"] / f"ring_{vctrl:.4f}")[0]
         return held, deck_hz / 1e9, ghz
 

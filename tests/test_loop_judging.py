@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from solidquad import ngspice  # noqa: E402
+from solidquad import ngspice, whole_deck  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 
 F_REF = 156.25e6
@@ -73,31 +73,31 @@ Rpull a b 1k
 
 
 def test_top_ports_and_instances():
-    ports = loop.top_ports(TOP_TEXT)
+    ports = whole_deck.top_ports(TOP_TEXT)
     assert ports == ["ref", "band5", "ring_en", "cp_en", "fb", "vcc", "vdd", "gnd"]
-    assert loop.top_instances(TOP_TEXT) == {"xring", "xcw_ref"}
-    line = loop.dut_line(ports)
+    assert whole_deck.top_instances(TOP_TEXT) == {"xring", "xcw_ref"}
+    line = whole_deck.dut_line(ports)
     assert line.split()[0] == "Xdut" and line.split()[-1] == "solidquad"
     assert line.split()[-2] == "0" and "gnd" not in line
 
 
 def test_top_without_the_subcircuit_fails():
     with pytest.raises(Exception):
-        loop.top_ports(".subckt other a b\n.ends\n")
+        whole_deck.top_ports(".subckt other a b\n.ends\n")
 
 
 def test_cut_groups_carry_top_names():
-    known = loop.top_instances()
-    for group in loop.CUT_GROUPS:
-        assert loop.group_instances(group)
-        assert loop.group_instances(group) <= known
+    known = whole_deck.top_instances()
+    for group in whole_deck.CUT_GROUPS:
+        assert whole_deck.group_instances(group)
+        assert whole_deck.group_instances(group) <= known
 
 
 def test_merged_state_names():
     bias = {"xbias.core": 0.8, "vmid": 1.39, "vcc": 2.5}
     cut = {"vctrl": 1.45, "xring.s0p": 2.39, "fb": 0.0, "i_p": 1.2, "li1": 0.0, "cut_ph1p": 2.5, "vdd": 1.2,
            "cut_ph1p_source": 2.5}
-    state = loop.merged_state(bias, cut, 1.43, {"fb", "i_p", "vcc", "vdd"})
+    state = whole_deck.merged_state(bias, cut, 1.43, {"fb", "i_p", "vcc", "vdd"})
     assert state == {
         "xdut.xbias.core": 0.8, "xdut.vmid": 1.39, "xdut.vctrl": 1.43, "xdut.xring.s0p": 2.39, "fb": 0.0,
         "i_p": 1.2, "li1": 0.0, "xdut.xfilter.zero": 1.43,
@@ -124,9 +124,9 @@ def test_solution_missing_or_garbled_fails(tmp_path):
 
 
 def test_reference_edges_and_source():
-    edges = loop.reference_edges(1e-9, 7.5e-9, 30e-9)
+    edges = whole_deck.reference_edges(1e-9, 7.5e-9, 30e-9)
     assert np.allclose(edges, [1e-9, 7.5e-9, 13.9e-9, 20.3e-9, 26.7e-9])
-    points = loop.reference_pwl(edges, 30e-9).replace("\n+", " ").split()
+    points = whole_deck.reference_pwl(edges, 30e-9).replace("\n+", " ").split()
     times = np.array([float(value) for value in points[::2]])
     levels = points[1::2]
     assert np.all(np.diff(times) > 0)
@@ -138,6 +138,6 @@ def test_reference_edges_and_source():
 
 def test_reference_too_close_or_too_early_fails():
     with pytest.raises(MeasurementError):
-        loop.reference_pwl(np.array([1e-9, 3e-9]), 10e-9)
+        whole_deck.reference_pwl(np.array([1e-9, 3e-9]), 10e-9)
     with pytest.raises(MeasurementError):
-        loop.reference_pwl(np.array([0.0, 6.4e-9]), 10e-9)
+        whole_deck.reference_pwl(np.array([0.0, 6.4e-9]), 10e-9)
