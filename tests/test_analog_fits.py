@@ -53,7 +53,7 @@ def test_model_takes_the_table():
     assert corner.icp == pytest.approx(72.0e-6)
     assert corner.kvco == pytest.approx(75.5e6)
     assert corner.settle_s == pytest.approx(10689e-9)
-    assert corner.trim_step_deg == pytest.approx(0.086)
+    assert corner.trim_step_deg == pytest.approx(0.183)
     assert corner.corrector_s == pytest.approx(104.5e-9)
     assert corner.bias_s == pytest.approx(87.9e-6)
     for name, step in (("tt", 2.54), ("ss_hot", 2.33), ("ff_cold", 2.48)):

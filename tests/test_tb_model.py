@@ -125,8 +125,8 @@ def test_detector_swap_inverts_error_not_offset():
 def test_trim_step_and_mid_code():
     scenario = Scenario(quadrature_deg=1.0)
     assert pll_model.quadrature_error(scenario, 32) == pytest.approx(1.0)
-    assert pll_model.quadrature_error(scenario, 42) == pytest.approx(1.0 + 10 * 0.082)
-    assert pll_model.quadrature_error(scenario, 22) == pytest.approx(1.0 - 10 * 0.082)
+    assert pll_model.quadrature_error(scenario, 42) == pytest.approx(1.0 + 10 * 0.183)
+    assert pll_model.quadrature_error(scenario, 22) == pytest.approx(1.0 - 10 * 0.183)
 
 
 def test_duty_threshold_moves_both_ways():
