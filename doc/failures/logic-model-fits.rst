@@ -56,3 +56,10 @@ Kvco is now taken from two runs, one at each of vctrl - 0.1 V and vctrl + 0.1 V,
 The fit stays a quadratic over five points from 1.0 to 1.8 V, because the model runs the ring over the whole range (band search at vmid, drift, a loop driven to a rail). At ff_cold the tuning curve flattens below 1.2 V (112 MHz/V from 1.0 to 1.2 V against 142 to 148 MHz/V above), which a quadratic cannot follow, so the fit's slope at the lock point stays 6% under the local Kvco.
 
 With the new Kvco the model's bandwidth at the lock point falls from 4.13 to 3.54 MHz at tt and from 4.03 to 3.79 MHz at ff_cold (loop_model with the run's Icp and filter), further from the plan's 5 MHz at tt. The settling run's phase-domain ring follows the fit, so model_error_pct, which compared it with a model that took the row's Kvco, falls as well. The run's own settling waves, judged again by the loop bench's judge_settling with the new Kvco (build/kvco/agree_tt, agree_ss_hot and agree_ff_cold), give 12.4, 6.3 and 12.6% against the run's 16.4, 6.4 and 15.2%.
+
+Logic testbench on the refreshed table
+--------------------------------------
+
+The table now holds the run at 5ccfe4c with Kvco from one run a side. On it the logic testbench (``signoff sim signoff/solidquad.toml logic --corner tt -j 1 --out build/logic_tt2``, configured) passes 32 of its 33 cases. The case loss_of_lock_band_step fails with band 19 kept where band 18 is nearest. It moves the ring 3% fast after lock, so that one or two band steps relock it, and then expects the band nearest the target at vmid. Near band 20 a band step is 1.7% and the fitted ring reaches 1.7% below its frequency at vmid at 1.0 V, so band 19 relocks at 1.05 V, inside the control range, while band 18 lies nearer the target at vmid. With the ring moved 4% fast, band 19 would need 0.82 V and band 18 relocks at 1.23 V, and the case passes (the case alone through cocotb's runner on a copy of the testbench with that scale, build/tbcheck).
+
+The trim step stays the 5-bit figure of 0.183 degree a code. With the 0.28 um unit's 0.082, 0.086 and 0.073 degree (section PMOS unit of 0.28 um of Delay trim step) four cases failed (build/logic_tt), among them the start at ff_cold with 3.1 degrees of quadrature error, which needs 42 codes of 0.073 degree below code 32, where only 32 exist.
