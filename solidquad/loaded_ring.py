@@ -31,7 +31,7 @@ MEASURE = 1.3e-9
 EDGE = 30e-12
 STEP = 8e-12
 
-# Within one run the frequency creeps up by 0.03 to 0.05% a window while the bias nodes leave their
+# Within one run the frequency creeps up by 0.01 to 0.05% a window while the bias nodes leave their
 # operating point, and a window after a step of vctrl still carries part of the step's overshoot. Both
 # add to a slope taken across a step inside one run (121.7 against 106 MHz/V at tt for 0.1 V), so Kvco
 # takes its two points from two runs, each in its first window.
