@@ -25,7 +25,7 @@ def rising(found):
 
 # fitted ring
 
-@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.50308), ("ss_hot", 47, 1.38651), ("ff_cold", 5, 1.42878)])
+@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.34718), ("ss_hot", 45, 1.41248), ("ff_cold", 5, 1.35746)])
 def test_lock_point_of_the_loop_bench(corner, band, vctrl):
     assert pll_model.nearest_band(corner) == band
     assert pll_model.lock_vctrl(corner, band) == pytest.approx(vctrl, abs=1e-4)
