@@ -444,7 +444,7 @@ async def fb_stops_after_lock(dut):
 
 # lock
 
-async def lose_lock(dut, scale):
+async def lose_lock(dut, scale, band=None):
     analog = await start_and_lock(dut, Scenario())
     before = int(dut.band.value)
     analog.bands_seen.clear()
@@ -453,14 +453,19 @@ async def lose_lock(dut, scale):
     await Timer(1000, unit="ps")
     expect(int(dut.ready.value) == 0 and int(dut.locked.value) == 0, "loss of lock not seen")
     await wait_ready_or_fault(dut, 2 * START_LIMIT_US)
-    await check_locked(dut, analog)
+    await check_locked(dut, analog, band(before) if band else None)
     return before, analog
 
 
 @cocotb.test()
 async def loss_of_lock_band_step(dut):
-    # about 1.7 band steps fast: vctrl rails, one or two steps down relock it
-    before, analog = await lose_lock(dut, 1.03)
+    # About 1.7 band steps fast: vctrl rails, one or two steps down relock it. The sequencer stops at
+    # the first band that locks inside the window, which need not be the nearest at vmid.
+    def first_to_lock(before):
+        return next(band for band in (before - 1, before - 2)
+                    if pll_model.VCTRL_LOW <= (pll_model.lock_vctrl("tt", band, 1.03) or 0) <= pll_model.VCTRL_HIGH)
+
+    before, analog = await lose_lock(dut, 1.03, first_to_lock)
     after = int(dut.band.value)
     expect(1 <= before - after <= 2, f"band {before} to {after}")
     expect(32 not in analog.bands_seen and min(analog.bands_seen) >= after,

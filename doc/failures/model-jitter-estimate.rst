@@ -1,7 +1,7 @@
 Jitter estimate of the model bench
 ==================================
 
-The model testbench (``python3 benches/loop.py model``) estimates the integrated jitter at tt only, because the specification judges jitter at the typical corner alone. Every figure is an estimate: an ngspice transient is noiseless, so the ring's phase noise is built from its impulse sensitivity function and from .noise of its nodes at points of the cycle (Hajimiri and Lee, A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 1998), and each other block enters through its .noise spectrum. The decks are benches/noise_*.sp, run from benches/noise_runs.py, and the arithmetic is in solidquad/noise.py.
+The model testbench (``python3 benches/loop.py model``) estimates the integrated jitter at tt only, because the specification judges jitter at the typical corner alone. Every figure is an estimate: an ngspice transient is noiseless, so the ring's phase noise is built from its impulse sensitivity function and from .noise of its nodes at points of the cycle (Hajimiri and Lee, A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 1998), and each other block enters through its .noise spectrum. The decks are benches/noise_*.sp, run from solidquad/noise_runs.py, and the arithmetic is in solidquad/noise.py.
 
 Each source is shaped by the closed loop of the phase-domain model (solidquad/loop_model.py) with the corner's measured Icp, Kvco at the lock point, R, C1, C2 and N. Sources at the oscillator are high-passed by 1 - H, and sources referred to the reference are low-passed by N H. The output phase spectrum is integrated from 10 kHz to 40 MHz and divided by 2 pi times the ring frequency.
 
