@@ -82,7 +82,7 @@ XC4 ring_gate vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR9
 
 * outputs, 10 uA a unit, the ring's 4.5 uA ptat units
 * thick-oxide mirrors take the 1.9 V from vcc down to a 0.7 V pin at ff_cold
-XM20 iref_ring ring_gate vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=11 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM20 iref_ring ring_gate vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=22 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 100 uA, twice the former reference, halves the relative noise of the ring band current
 XM22 iref_main0 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM23 iref_main1 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM24 iref_main2 core_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u

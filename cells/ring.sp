@@ -102,28 +102,28 @@ XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=4
 
 * reference and unit legs
 XRP iref gref gnd rppd w=1u l=18u ; 4.7 k lifts the pin above 0.7 V
-XREF gref gref gnd gnd sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p pd=1.32u ps=1.32u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
-XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=36 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 36 units, the largest that keeps both corner ends of the range
-XL5 d5 gref gnd gnd sg13_lv_nmos w=0.306u l=4u m=32 ad=0.104p as=0.104p pd=1.29u ps=1.29u ; 2% over its weight lifts the top bands alone, where ss_hot needs it
-XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL2 d2 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL1 d1 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL0 d0 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XREF gref gref gnd gnd sg13_lv_nmos w=0.318u l=4u m=40 ad=0.108p as=0.108p pd=1.32u ps=1.32u ; 2.3 uA a leg unit, width trims the unit so both corner ends clear
+XL6 dsum gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=72 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; base of 36 units, the largest that keeps both corner ends of the range
+XL5 d5 gref gnd gnd sg13_lv_nmos w=0.306u l=4u m=64 ad=0.104p as=0.104p pd=1.29u ps=1.29u ; 2% over its weight lifts the top bands alone, where ss_hot needs it
+XL4 d4 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL3 d3 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL2 d2 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL1 d1 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL0 d0 gref gnd gnd sg13_lv_nmos w=0.3u l=4u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * band switches, widths follow the bit weight so every leg sees the same drop
-XW5 dsum band5 d5 gnd sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=5.44p pd=32.7u ps=32.7u
-XW4 dsum band4 d4 gnd sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.72p pd=16.7u ps=16.7u
-XW3 dsum band3 d3 gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=8.68u ps=8.68u
-XW2 dsum band2 d2 gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XW1 dsum band1 d1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW0 dsum band0 d0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW5 dsum band5 d5 gnd sg13_lv_nmos w=32u l=0.13u ng=16 ad=5.44p as=10.9p pd=64.7u ps=64.7u
+XW4 dsum band4 d4 gnd sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=5.44p pd=32.7u ps=32.7u
+XW3 dsum band3 d3 gnd sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.72p pd=16.7u ps=16.7u
+XW2 dsum band2 d2 gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=8.68u ps=8.68u
+XW1 dsum band1 d1 gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=4.68u ps=4.68u
+XW0 dsum band0 d0 gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=4.68u ps=4.68u
 
 * fold to the tail bias
-XDC dfold vmid dsum gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; keeps the dac and switches below 1 V
-XPD dfold dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; longer fold devices starved the top bands at ss_hot or moved the drift at tt
-XPM vbn dfold vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=20.7u ps=31.0u ; equal to XPD
-XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight tail units at the full dac current, so the mirror adds less relative noise
+XDC dfold vmid dsum gnd sg13_hv_nmos w=40u l=0.45u ng=8 ad=6.8p as=7.65p pd=43.4u ps=48.8u ; keeps the dac and switches below 1 V
+XPD dfold dfold vcc vcc sg13_hv_pmos w=240u l=2u ng=48 ad=40.8p as=42.5p pd=256u ps=267u ; 2 um for low flicker, twelve times the width so the top band keeps the fold's room at ss_hot
+XPM vbn dfold vcc vcc sg13_hv_pmos w=241u l=2u ng=48 ad=41.0p as=42.7p pd=257u ps=268u ; 0.4% over XPD restores the scale of the former 0.5 um mirror, whose output gained 1 to 3% by channel-length modulation
+XND vbn vbn gnd gnd sg13_lv_nmos w=4u l=1u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; sixteen tail units at the full dac current, so the mirror adds less relative noise
 XCB vbn gnd cap_cmim w=20u l=20u
 .ends ring_dac
 
