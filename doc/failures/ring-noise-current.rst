@@ -3,7 +3,7 @@ Ring noise and stage current
 
 The ring's own nodes are near the collector shot-noise limit of their tails, so their share of the jitter falls only with more current at the same swing. Every stage therefore runs at twice the current of the first loop at equal node voltages: twice the tail units (46 and 2 a stage, 16.6 uA a unit at band 24), switching pairs of Nx = 2, loads of twice the width (PMOS 12/0.13 um, rppd 0.7 kohm), delay capacitors of 180 fF, steering pairs and cascodes of twice the width and a steering degeneration of 35 kohm, which holds Kvco/f with the node followers' load. The start kick is doubled with the stage, so stage 0 is held as far apart as before. The pump copy keeps its three tail units, so the pump current stays at the first loop's level while its ratio to the band current halves. The replica and the taps are unchanged, because they set and carry the swing at their own current.
 
-The replica's vload filter is 1 Mohm of rhigh and 8 pF (about 20 kHz) outside the replica loop, and the band dac's fold mirror (XPD, XPM) is 40/2 um, eight times the first area.
+The replica's vload filter is 1 Mohm of rhigh and 8 pF (about 20 kHz) outside the replica loop. The band dac runs at twice its first current with a fold mirror (XPD, XPM) of 240/2 um, as the last section describes.
 
 Results
 -------
@@ -144,7 +144,7 @@ Three fold mirrors were then run at ss_hot on the doubled ring with the mode cha
      - 0.34, 23.36, 21.10
      - 0.3810, 0.3076, 0.4063
 
-The fold mirror at 2 um moves the drift at tt as well as the top bands at ss_hot, so it stays at 20/0.5 um, and the bias and dac share of the jitter keeps the former mirror's noise. The last row, with delay capacitors of 180 fF, is the ring that the next section starts from.
+The fold mirror at 2 um moved the drift at tt as well as the top bands at ss_hot, so this round kept it at 20/0.5 um, and the bias and dac share of the jitter kept the former mirror's noise. The last section finds the cause and replaces the mirror. The last row, with delay capacitors of 180 fF, is the ring that the next section starts from.
 
 Jitter
 ------
@@ -223,3 +223,134 @@ At 11.27 um band search at -40 C keeps band 45 or 46 at ss_hot, since 2.5 GHz li
 The ring that stands has XCL1 and XCL2 at 11.15 by 11.14 um (188 fF), the last row. It meets every ring row at the three corners, with both range rows at 5% of margin or more (fmin 2.1825 GHz at ff_cold, fmax 2.8923 GHz at ss_hot). Its overlap is 26.2, 15.8 and 48.8 MHz, lv_max 1.2168, 1.1599 and 1.2737 V and band_settle 9803, 10689 and 7728 ns at tt, ss_hot and ff_cold, and Kvco is 115.0 MHz/V at tt against 112.7 at 180 fF. The drift margin is 5.71, 4.88 and 13.16 MHz, so ss_hot stays 0.12 MHz under 5 MHz. Band 44, kept at -40 C 0.04% above 2.5 GHz, runs to only 2.5049 GHz at 125 C there.
 
 tt and ss_hot move against each other with k in this window (tt falls and ss_hot rises by about 2.6 MHz for each 0.1%), and they meet near 5.3 MHz at about 0.02% above this k, a change of about 3 nm in one side of the capacitors. 5 MHz at every corner with real room therefore cannot come from the delay capacitors alone. It needs a wider fine range at the hot end, a smaller band step or less fixed-code drift, and each of these moves the dac law or Kvco/f.
+
+Fold mirror at 2 um
+-------------------
+
+The longer fold mirror did not starve the dac of headroom. It lost the gain that the 20/0.5 um mirror draws from channel-length modulation, because XPM's drain sits at vbn (0.35 to 0.49 V) while XPD's sits at dfold, one source-gate voltage under vcc, so XPM runs with 0.7 to 1.35 V more drain voltage. That gain is 1 to 3.4% of the band current, largest at ff_cold (vcc 2.625 V) and at the low bands, smallest at ss_hot, and it falls by about 0.5% from -40 to 125 C. A 2 um mirror of any width gives up most of it, so every band runs slower and the fixed-code drift grows by about 0.5%, which moves the drift row at every corner. Only at 40/2 um was the headroom short as well (dfold 0.68 V and dsum 0.33 V at ss_hot and band 63, against 1.10 and 0.35 V for the 20/0.5 um mirror).
+
+Band current of a tail unit on vbn against that of the 20/0.5 um mirror, dac and bias cell alone at the corner's models and supply, schematic (scratch runs build/fold/dc_C_T of ``build/fold/dc.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fold mirror
+     - tt band 20, -40 and 125 C
+     - ss_hot band 44, -40 and 125 C
+     - ff_cold band 5, -40 and 125 C
+     - dfold at ss_hot, 125 C, band 63
+   * - 20/0.5 um
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 1.098 V
+   * - 40/2 um
+     -
+     - -2.92% at 125 C
+     -
+     - 0.684 V
+   * - 80/2 um
+     - -2.37%, -2.13%
+     - -1.62%, -1.65%
+     - -3.15%, -2.67%
+     - 1.009 V
+   * - 160/2 um
+     - -2.28%, -1.80%
+     - -1.51%, -1.01%
+     - -3.06%, -2.48%
+     - 1.244 V
+
+The noise of the unit current was then split by device (.noise of the same dac at tt, band 20, scratch runs build/fold/noise_tt_20 of ``build/fold/noise.py``). At 1 MHz, near the loop bandwidth where the bias share of the jitter is gathered, the 20/0.5 um mirror gives 0.55 pA/rtHz from each of XPD and XPM, the vbn diode XND 0.75, the reference diode XREF 0.60 and the bias cell's iref_ring 0.80, 1.52 pA/rtHz in all. The mirror's flicker falls with 2 um, but its thermal noise does not, and at 1 MHz the 160/2 um mirror takes the total only from 1.52 to 1.45 pA/rtHz. Every one of these sources is set by the current of the chain at a given overdrive, so the chain now runs at twice its current with every mirror ratio kept.
+
+Band dac at twice its current
+-----------------------------
+
+The bias cell's iref_ring has 22 units (100 uA at tt), XREF has 40 fingers, every dac leg and band switch twice its multiplier or width, the cascode XDC 40 um and the vbn diode XND 16 tail units. The fold mirror is 240/2 um (ng=48), which holds dfold 0.05 V above that of the 20/0.5 um mirror at ss_hot and band 63 (1.156 V, dsum 0.349 V). XPM is 241 um, 0.4% wider than XPD, which restores the scale of the former mirror at the lock bands. The 0.4% was chosen from the dc runs and the clean-clone ring runs at 5ccfe4c: every frequency of the kept bands was scaled by the band current ratio to the power 0.88 (the frequency step over the current step of one code near the lock bands), band search was repeated at both temperature ends on these frequencies, and the drift row was taken from the fine ranges of those runs. This predicted 4.9, 5.9 and 17.9 MHz at tt, ss_hot and ff_cold, with every ratio from 0.35 to 0.45% keeping all three above 1.7 MHz for powers from 0.80 to 0.95.
+
+The band current against the former ring at the lock bands is -1.96% and -1.60% at tt (band 21, -40 and 125 C), -1.21% and -0.92% at ss_hot (band 44) and -2.77% and -2.26% at ff_cold (band 5), and -2.95% at ff_cold band 0 and -0.73% at ss_hot band 63 (scratch runs build/fold/final_C_T of ``build/fold/final.py``, schematic). The dac and its fold mirror carry twice their current, about 0.26 mA more from vcc at tt's lock band (twice the 131 uA of band 21), and iref_ring 50 uA more.
+
+Ring testbench, schematic with estimated wire (``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/runs/a1_ring_C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - clean-clone run at 5ccfe4c
+   * - fmin_ghz (range_low margin)
+     - 1.5991
+     - 1.2227
+     - 2.1172 (7.9%)
+     - 1.6355, 1.2439, 2.1825 (5.1%)
+   * - fmax_ghz (range_high margin)
+     - 4.0326
+     - 2.8728 (6.4%)
+     - 5.2318
+     - 4.0741, 2.8923 (7.1%), 5.3067
+   * - overlap_mhz
+     - 26.81
+     - 15.47
+     - 48.17
+     - 26.17, 15.82, 48.82
+   * - drift_margin_mhz
+     - 5.35
+     - 4.50
+     - 7.19
+     - 5.71, 4.88, 13.16
+   * - swing_ratio
+     - 0.7749
+     - 0.7302
+     - 0.7986
+     - 0.776, 0.731, 0.800
+   * - tail_min_v
+     - 0.3814
+     - 0.3057
+     - 0.4071
+     - 0.3809, 0.3056, 0.4063
+   * - lv_max_v
+     - 1.2168
+     - 1.1599
+     - 1.2737
+     - 1.2168, 1.1599, 1.2737
+   * - band_settle_ns
+     - 9803
+     - 10689
+     - 7729
+     - 9803, 10689, 7728
+   * - band_step_pct
+     - 2.538
+     - 2.320
+     - 2.538
+     - 2.542, 2.326, 2.483
+   * - kvco_mhz_v
+     - 113.1
+     - 75.9
+     - 153.5
+     - 115.0, 79.8, 153.0
+   * - icp_ua
+     - 52.68
+     - 74.93
+     - 37.65
+     - 52.8, 75.0, 37.9
+   * - ring_ma
+     - 6.020
+     - 8.654
+     - 4.245
+     - 5.761, 8.250, 4.094
+   * - lock band
+     - 21
+     - 46
+     - 6
+     - 20, 45, 5
+
+Every ring row is met at the three corners. The lock bands are one code higher, because the band current is 1 to 3% lower, so ring_ma at the lock band rises by 0.15 to 0.4 mA. The drift row came out 0.4 to 1.4 MHz under the prediction at tt and ss_hot, and 10.7 MHz under it at ff_cold, where band search at 125 C keeps band 6 or band 7 and band 7 at -40 C starts 7.2 MHz under 2.5 GHz.
+
+The cell testbench gives gain_ratio 3373, 2683 and 4674 at tt, ss_hot and ff_cold against 3367, 2662 and 4637 in the clean-clone run (``signoff sim signoff/solidquad.toml cell --corner C -j 1 --out build/runs/a1_cell_C``, schematic).
+
+The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/a1_model_tt``, estimate from the model, schematic) gives the bias and dac share of the jitter as 1.04 ps against 1.30 ps in the clean-clone run. By source it is dac 0.63 ps (0.89), iref 0.52 ps (0.71), vmid 0.56 ps (0.56) and vswing 0.31 ps (0.30). The whole estimate is 4.36 ps against 4.42 ps, with the ring nodes at 4.00 ps and the replica at 1.31 ps. The lock point is band 21 at 1.392 V, Kvco 120.4 MHz/V, Icp 52.67 uA, bandwidth 4.09 MHz and peaking 0.57 dB.
+
+The dac and iref shares fell by the square root of two, as the doubled current gives, and vmid now sets the largest part of the bias share. A share of about 1 ps or less from here needs vmid's noise at the steering pair and the cascode gates to fall, which is outside the dac.
+
+The copy of the ring's reference that the bias cell's operating point is solved against in the ring and noise decks (the iref_ring receiver in the loaded ring's deck code) still has XREF's former 20 fingers. It runs the 100 uA at a higher pin voltage than the ring's own reference, which moves iref_ring by far less than 0.1% through XM20's 4 um channel, but it should follow XREF to 40 fingers.
