@@ -353,4 +353,4 @@ The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j
 
 The dac and iref shares fell by the square root of two, as the doubled current gives, and vmid now sets the largest part of the bias share. A share of about 1 ps or less from here needs vmid's noise at the steering pair and the cascode gates to fall, which is outside the dac.
 
-The copy of the ring's reference that the bias cell's operating point is solved against in the ring and noise decks (the iref_ring receiver in the loaded ring's deck code) still has XREF's former 20 fingers. It runs the 100 uA at a higher pin voltage than the ring's own reference, which moves iref_ring by far less than 0.1% through XM20's 4 um channel, but it should follow XREF to 40 fingers.
+The copy of the ring's reference that the bias cell's operating point is solved against in the ring and noise decks (the iref_ring receiver in the loaded ring's deck code) still has XREF's former 20 fingers. It holds the pin 0.18 to 0.27 V higher than the ring's own reference, which lowers iref_ring by 0.05, 0.14 and 0.03% at tt, ss_hot and ff_cold (bias cell alone on both references, scratch runs build/fold/copy), so the copy should follow XREF to 40 fingers.
