@@ -227,7 +227,7 @@ tt and ss_hot move against each other with k in this window (tt falls and ss_hot
 Fold mirror at 2 um
 -------------------
 
-The longer fold mirror did not starve the dac of headroom. It lost the gain that the 20/0.5 um mirror draws from channel-length modulation, because XPM's drain sits at vbn (0.35 to 0.49 V) while XPD's sits at dfold, one source-gate voltage under vcc, so XPM runs with 0.7 to 1.35 V more drain voltage. That gain is 1 to 3.4% of the band current, largest at ff_cold (vcc 2.625 V) and at the low bands, smallest at ss_hot, and it falls by about 0.5% from -40 to 125 C. A 2 um mirror of any width gives up most of it, so every band runs slower and the fixed-code drift grows by about 0.5%, which moves the drift row at every corner. Only at 40/2 um was the headroom short as well (dfold 0.68 V and dsum 0.33 V at ss_hot and band 63, against 1.10 and 0.35 V for the 20/0.5 um mirror).
+The longer fold mirror did not starve the dac of headroom. It lost the gain that the 20/0.5 um mirror draws from channel-length modulation, because XPM's drain sits at vbn (0.31 to 0.49 V) while XPD's sits at dfold, one source-gate voltage under vcc, so XPM runs with 0.6 to 1.4 V more drain voltage. That gain is about 1 to 3% of the band current, largest at ff_cold (vcc 2.625 V) and at the low bands, smallest at ss_hot, and it falls by about 0.5% from -40 to 125 C. A 2 um mirror of any width gives up most of it, so every band runs slower and the fixed-code drift grows by about 0.5%, which moves the drift row at every corner. Only at 40/2 um was the headroom short as well (dfold 0.68 V and dsum 0.33 V at ss_hot and band 63, against 1.10 and 0.35 V for the 20/0.5 um mirror).
 
 Band current of a tail unit on vbn against that of the 20/0.5 um mirror, dac and bias cell alone at the corner's models and supply, schematic (scratch runs build/fold/dc_C_T of ``build/fold/dc.py``):
 
@@ -260,7 +260,7 @@ Band current of a tail unit on vbn against that of the 20/0.5 um mirror, dac and
      - -3.06%, -2.48%
      - 1.244 V
 
-The noise of the unit current was then split by device (.noise of the same dac at tt, band 20, scratch runs build/fold/noise_tt_20 of ``build/fold/noise.py``). At 1 MHz, near the loop bandwidth where the bias share of the jitter is gathered, the 20/0.5 um mirror gives 0.55 pA/rtHz from each of XPD and XPM, the vbn diode XND 0.75, the reference diode XREF 0.60 and the bias cell's iref_ring 0.80, 1.52 pA/rtHz in all. The mirror's flicker falls with 2 um, but its thermal noise does not, and at 1 MHz the 160/2 um mirror takes the total only from 1.52 to 1.45 pA/rtHz. Every one of these sources is set by the current of the chain at a given overdrive, so the chain now runs at twice its current with every mirror ratio kept.
+The noise of the unit current was then split by device (.noise of the same dac at tt, band 20, scratch runs build/fold/noise_tt_20 of ``build/fold/noise.py``). At 1 MHz, near the loop bandwidth where the bias share of the jitter is gathered, the 20/0.5 um mirror gives 0.55 pA/rtHz from each of XPD and XPM, the vbn diode XND 0.75, the reference diode XREF 0.60 and the bias cell's iref_ring 0.80, 1.52 pA/rtHz in all. The mirror's flicker falls with 2 um, but its thermal noise does not, and at 1 MHz the 160/2 um mirror takes the dac's part (all but iref_ring) only from 1.29 to 1.22 pA/rtHz. Every one of these sources is set by the current of the chain at a given overdrive, so the chain now runs at twice its current with every mirror ratio kept.
 
 Band dac at twice its current
 -----------------------------
@@ -345,7 +345,7 @@ Ring testbench, schematic with estimated wire (``signoff sim signoff/solidquad.t
      - 6
      - 20, 45, 5
 
-Every ring row is met at the three corners. The lock bands are one code higher, because the band current is 1 to 3% lower, so ring_ma at the lock band rises by 0.15 to 0.4 mA. The drift row came out 0.4 to 1.4 MHz under the prediction at tt and ss_hot, and 10.7 MHz under it at ff_cold, where band search at 125 C keeps band 6 or band 7 and band 7 at -40 C starts 7.2 MHz under 2.5 GHz.
+Every ring row is met at the three corners. The lock bands are one code higher, because the band current is 1 to 3% lower, and ring_ma at the lock band rises by 0.15 to 0.40 mA with the dac's own added current. The drift row came out 0.4 to 1.4 MHz under the prediction at tt and ss_hot, and 10.7 MHz under it at ff_cold, where band search at 125 C keeps band 6 or band 7 and band 7 at -40 C starts 7.2 MHz under 2.5 GHz.
 
 The cell testbench gives gain_ratio 3373, 2683 and 4674 at tt, ss_hot and ff_cold against 3367, 2662 and 4637 in the clean-clone run (``signoff sim signoff/solidquad.toml cell --corner C -j 1 --out build/runs/a1_cell_C``, schematic).
 
@@ -353,4 +353,4 @@ The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j
 
 The dac and iref shares fell by the square root of two, as the doubled current gives, and vmid now sets the largest part of the bias share. A share of about 1 ps or less from here needs vmid's noise at the steering pair and the cascode gates to fall, which is outside the dac.
 
-The copy of the ring's reference that the bias cell's operating point is solved against in the ring and noise decks (the iref_ring receiver in the loaded ring's deck code) still has XREF's former 20 fingers. It holds the pin 0.18 to 0.27 V higher than the ring's own reference, which lowers iref_ring by 0.05, 0.14 and 0.03% at tt, ss_hot and ff_cold (bias cell alone on both references, scratch runs build/fold/copy), so the copy should follow XREF to 40 fingers.
+The copy of the ring's reference that the bias cell's operating point is solved against in the noise decks, and wherever the bias cell is solved alone (the iref_ring receiver in the loaded ring's deck code), still has XREF's former 20 fingers. It holds the pin 0.18 to 0.27 V higher than the ring's own reference, which lowers iref_ring by 0.05, 0.14 and 0.03% at tt, ss_hot and ff_cold (bias cell alone on both references, scratch runs build/fold/copy), so the copy should follow XREF to 40 fingers.
