@@ -77,7 +77,7 @@ XC3 vswing vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR8
 Xswing_wire vswing vcc cparasitic c=50f
 
 * ring reference filter
-XR9 ptat_p ring_gate gnd rhigh w=0.5u l=368u ; 1 Mohm
+XR9 ptat_p ring_gate gnd rhigh w=0.5u l=276u ; 0.75 Mohm, with the 22 mirror gates the same corner as 1 Mohm had with 11
 XC4 ring_gate vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR9
 
 * outputs, 10 uA a unit, the ring's 4.5 uA ptat units
