@@ -269,6 +269,8 @@ The bias cell's iref_ring has 22 units (100 uA at tt), XREF has 40 fingers, ever
 
 The band current against the former ring at the lock bands is -1.96% and -1.60% at tt (band 21, -40 and 125 C), -1.21% and -0.92% at ss_hot (band 44) and -2.77% and -2.26% at ff_cold (band 5), and -2.95% at ff_cold band 0 and -0.73% at ss_hot band 63 (scratch runs build/fold/final_C_T of ``build/fold/final.py``, schematic). The dac and its fold mirror carry twice their current, about 0.26 mA more from vcc at tt's lock band (twice the 131 uA of band 21), and iref_ring 50 uA more.
 
+The 22 units of XM20 double the gate area on the ring reference's filter node, which lowered the filter's corner from 11.9 to 9.5 kHz at ss_hot and lengthened the bias bench's ring_settle_us from 87.9 to 107.4 us, over pll_ctrl's BIAS_SETTLE_NS of 90 us (``signoff sim signoff/solidquad.toml bias --corner ss_hot -j 1``, folders build/headcopy/build/h_bias_ss_hot on a copy of f48008a and build/runs/a1_bias_ss_hot, schematic). The filter resistor XR9 is therefore 0.75 Mohm, which gives ring_settle_us of 81.3, 82.2 and 69.8 us and corners of 13.2, 12.8 and 15.8 kHz at tt, ss_hot and ff_cold (build/runs/a2_bias_C). It carries no dc current, so the ring runs below, made before this change, hold for it.
+
 Ring testbench, schematic with estimated wire (``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/runs/a1_ring_C``):
 
 .. list-table::
