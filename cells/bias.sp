@@ -77,8 +77,8 @@ XC3 vswing vcc cap_cmim w=73u l=73u ; 8 pF, 16 kHz with XR8
 Xswing_wire vswing vcc cparasitic c=50f
 
 * ring reference filter
-XR9 ptat_p ring_gate gnd rhigh w=0.5u l=276u ; 0.75 Mohm, with the 22 mirror gates the same corner as 1 Mohm had with 11
-XC4 ring_gate vcc cap_cmim w=73u l=73u ; 8 pF, 13 kHz at tt with XR9 and the mirror gates
+XR9 ptat_p ring_gate gnd rhigh w=0.5u l=368u ; 1 Mohm
+XC4 ring_gate vcc cap_cmim w=73u l=73u ; 8 pF, about 10 kHz at tt with XR9 and the 22 mirror gates
 
 * outputs, 10 uA a unit, the ring's 4.5 uA ptat units
 * thick-oxide mirrors take the 1.9 V from vcc down to a 0.7 V pin at ff_cold

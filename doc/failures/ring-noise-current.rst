@@ -269,7 +269,9 @@ The bias cell's iref_ring has 22 units (100 uA at tt), XREF has 40 fingers, ever
 
 The band current against the former ring at the lock bands is -1.96% and -1.60% at tt (band 21, -40 and 125 C), -1.21% and -0.92% at ss_hot (band 44) and -2.77% and -2.26% at ff_cold (band 5), and -2.95% at ff_cold band 0 and -0.73% at ss_hot band 63 (scratch runs build/fold/final_C_T of ``build/fold/final.py``, schematic). The dac and its fold mirror carry twice their current, about 0.26 mA more from vcc at tt's lock band (twice the 131 uA of band 21), and iref_ring 50 uA more.
 
-The 22 units of XM20 double the gate area on the ring reference's filter node, which lowered the filter's corner from 11.9 to 9.5 kHz at ss_hot and lengthened the bias bench's ring_settle_us from 87.9 to 107.4 us, over pll_ctrl's BIAS_SETTLE_NS of 90 us (``signoff sim signoff/solidquad.toml bias --corner ss_hot -j 1``, folders build/headcopy/build/h_bias_ss_hot on a copy of f48008a and build/runs/a1_bias_ss_hot, schematic). The filter resistor XR9 is therefore 0.75 Mohm, which gives ring_settle_us of 81.3, 82.2 and 69.8 us and corners of 13.2, 12.8 and 15.8 kHz at tt, ss_hot and ff_cold (build/runs/a2_bias_C). It carries no dc current, so the ring runs below, made before this change, hold for it, and a repeat at ss_hot with it (build/runs/a2_ring_ss_hot) gave every ring figure unchanged.
+The 22 units of XM20 double the gate area on the ring reference's filter node, which lowers the filter's corner from 11.9 to 9.5 kHz at ss_hot and lengthens the bias bench's ring_settle_us from 87.9 to 107.4 us (106.4 us at tt), over pll_ctrl's BIAS_SETTLE_NS of 90 us (``signoff sim signoff/solidquad.toml bias --corner C -j 1``, folders build/headcopy/build/h_bias_ss_hot on a copy of f48008a and build/runs/a1_bias_C, schematic). This is still open.
+
+With the filter resistor XR9 at 0.75 Mohm, ring_settle_us was 81.3, 82.2 and 69.8 us and the corner 13.2, 12.8 and 15.8 kHz at tt, ss_hot and ff_cold (build/runs/a2_bias_C), and the ring testbench gave every figure unchanged at tt and ss_hot (build/runs/a2_ring_tt, a2_ring_ss_hot). At ff_cold, however, the transient of band 63 stopped at 0.214 ns, as ring_en releases the ring, with a time step too small in the mode divider's transistor xmode.xqs6 (build/runs/a2_ring_ff_cold), so the bench gave no figure. The same deck from the same starting state runs to its end with 1 Mohm, and also with 0.8 and 0.9 Mohm (scratch runs build/fold/xr9_294 and xr9_330, that deck alone), so the stop is a numerical hazard of the mode divider at the ring's start and not a property of the bias. XR9 stays at 1 Mohm until a value has run through the ring testbench at every corner, or until BIAS_SETTLE_NS is raised to cover 107.4 us.
 
 Ring testbench, schematic with estimated wire (``signoff sim signoff/solidquad.toml ring --corner C -j 1 --out build/runs/a1_ring_C``):
 
@@ -351,7 +353,7 @@ Every ring row is met at the three corners. The lock bands are one code higher, 
 
 The cell testbench gives gain_ratio 3373, 2683 and 4674 at tt, ss_hot and ff_cold against 3367, 2662 and 4637 in the clean-clone run (``signoff sim signoff/solidquad.toml cell --corner C -j 1 --out build/runs/a1_cell_C``, schematic).
 
-The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/a2_model_tt``, estimate from the model, schematic, with XR9 at 0.75 Mohm) gives the bias and dac share of the jitter as 1.04 ps against 1.30 ps in the clean-clone run. By source it is dac 0.63 ps (0.89), iref 0.54 ps (0.71), vmid 0.55 ps (0.56) and vswing 0.31 ps (0.30). The whole estimate is 4.36 ps against 4.42 ps, with the ring nodes at 4.00 ps and the replica at 1.31 ps. The lock point is band 21 at 1.392 V, Kvco 120.4 MHz/V, Icp 52.67 uA, bandwidth 4.09 MHz and peaking 0.57 dB. The run before the XR9 change (build/runs/a1_model_tt) gave iref 0.52 ps and the same share to 0.01 ps, since the filter's higher corner lets a little more of the core's noise through.
+The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/a1_model_tt``, estimate from the model, schematic) gives the bias and dac share of the jitter as 1.04 ps (1.035) against 1.30 ps in the clean-clone run. By source it is dac 0.63 ps (0.89), iref 0.52 ps (0.71), vmid 0.56 ps (0.56) and vswing 0.31 ps (0.30). The whole estimate is 4.36 ps against 4.42 ps, with the ring nodes at 4.00 ps and the replica at 1.31 ps. The lock point is band 21 at 1.392 V, Kvco 120.4 MHz/V, Icp 52.67 uA, bandwidth 4.09 MHz and peaking 0.57 dB. With XR9 at 0.75 Mohm (build/runs/a2_model_tt) the share was 1.044 ps, iref 0.54 ps, since the filter's higher corner lets a little more of the core's noise through.
 
 The dac and iref shares fell by about the square root of two, as the doubled current gives, and vmid now sets the largest part of the bias share. A share of about 1 ps or less from here needs vmid's noise at the steering pair and the cascode gates to fall, which is outside the dac.
 
