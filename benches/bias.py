@@ -8,20 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from solidquad import ngspice  # noqa: E402
+from solidquad import deck_parts, ngspice  # noqa: E402
 
-OUTPUTS = {
-    "ring": 50,
-    "main0": 80,
-    "main1": 50,
-    "main2": 30,
-    "mode0": 80,
-    "mode1": 50,
-    "mode2": 30,
-    "bufi": 40,
-    "bufq": 40,
-    "detect": 50,
-}
+OUTPUTS = {pin.removeprefix("iref_"): microamps for pin, microamps in deck_parts.BIAS_CURRENTS_UA.items()}
 PORTS = " ".join(f"iref_{name}" for name in OUTPUTS) + " vmid vswing vcc 0"
 RAMP = 1e-6
 SETTLE = 200e-6

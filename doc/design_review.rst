@@ -221,7 +221,7 @@ The loop as it stood after locking at every corner was reviewed by reading the n
      - The band DAC's fold mirror (20/0.5 um) set vbn's noise, about 2.9 ps.
      - blocks jitter
      - Fold devices at 2 um length with the area raised.
-     - model bench jitter source bias and dac. At 40/2 and 80/2 um the fold mirror moved the top bands at ss_hot and the drift at tt, so it stays at 20/0.5 um (doc/failures/ring-revised-plan.rst, signoff/pending)
+     - model bench jitter source bias and dac; ring bench rows range_low, range_high, drift. The band DAC runs at twice its current with a 240/2 um fold mirror, the output side 0.4% wider to keep the short mirror's channel-length gain at the lock bands, and the bias and dac share is 1.04 ps at tt (model bench, schematic, doc/failures/ring-noise-current.rst)
    * - N5
      - With ring_en low the kick met stage 0's own tail current and the ring ran on at 45 mV.
      - blocks selftest

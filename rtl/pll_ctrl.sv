@@ -106,7 +106,7 @@ endmodule
 module pll_ctrl #(
   parameter int CLK_PERIOD_PS   = 12800,
   // ring_settle_us of the bias bench at its worst corner, 87.9 us at ss_hot, rounded up
-  parameter int BIAS_SETTLE_NS  = 90000,
+  parameter int BIAS_SETTLE_NS  = 110000,
   // worst band-step time constant, waited five times after a band change: 10.7 us at ss_hot
   // with the 1 Mohm, 8 pF replica filter, rounded up
   parameter int BAND_TAU_NS     = 12000,

@@ -7,6 +7,16 @@ from solidquad import ngspice
 
 CELLS = ngspice.ROOT / "cells"
 
+# nominal current of each bias pin, uA; every receiving block drops 0.1 V on its emitter or source resistor
+BIAS_CURRENTS_UA = {
+    "iref_ring": 100, "iref_main0": 80, "iref_main1": 50, "iref_main2": 30, "iref_mode0": 80, "iref_mode1": 50,
+    "iref_mode2": 30, "iref_bufi": 40, "iref_bufq": 40, "iref_detect": 50,
+}
+
+
+def receiver_ohms(pin):
+    return round(0.1 / (BIAS_CURRENTS_UA[pin] * 1e-6))
+
 
 def subcircuit_ports(text, name):
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^(?!\+)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)

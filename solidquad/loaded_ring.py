@@ -49,7 +49,7 @@ BIAS_PINS = "iref_ring iref_main0 iref_main1 iref_main2 iref_mode0 iref_mode1 ir
 # block is not in the deck
 RECEIVERS = {
     "iref_ring": ["XRload_{pin} {pin} ref_{pin} 0 rppd w=1u l=18u",
-                  "XNload_{pin} ref_{pin} ref_{pin} {foot} 0 sg13_lv_nmos w=0.318u l=4u m=20 ad=0.108p as=0.108p "
+                  "XNload_{pin} ref_{pin} ref_{pin} {foot} 0 sg13_lv_nmos w=0.318u l=4u m=40 ad=0.108p as=0.108p "
                   "pd=1.32u ps=1.32u"],
     "divider": ["XQload_{pin} {pin} {pin} e_{pin} 0 npn13G2 Nx=1", "XRload_{pin} e_{pin} {foot} 0 rppd w=1u l=4.5u"],
     "converter": ["XNload_{pin} {pin} {pin} s_{pin} 0 sg13_lv_nmos w=0.7u l=1u ad=0.238p as=0.238p pd=2.08u ps=2.08u",

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from solidquad import loaded_ring, measure, ngspice
+from solidquad import deck_parts, loaded_ring, measure, ngspice
 from solidquad.measure import MeasurementError
 
 BENCHES = ngspice.ROOT / "benches"
@@ -29,11 +29,7 @@ REF_EDGE = 40e-12
 ICP_PIN = 1.0
 
 # receiving diodes of the bias block's pins in its own operating point: emitter resistor of each
-BIAS_LOADS = {
-    "iref_ring": 2000, "iref_main0": 1250, "iref_main1": 2000, "iref_main2": 3333,
-    "iref_mode0": 1250, "iref_mode1": 2000, "iref_mode2": 3333, "iref_bufi": 2500, "iref_bufq": 2500,
-    "iref_detect": 2000,
-}
+BIAS_LOADS = {pin: deck_parts.receiver_ohms(pin) for pin in deck_parts.BIAS_CURRENTS_UA}
 
 # nets and instances of the lane loads, which sit outside the top cell
 LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")

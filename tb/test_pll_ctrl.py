@@ -31,9 +31,9 @@ RESET_VALUES = {"band": 32, "qtrim": 32, "ring_en": 0, "mode_en": 0, "cp_en": 0,
 CONTROLS = ("band", "qtrim", "ring_en", "mode_en", "cp_en", "preset", "qd_swap", "dc_shift")
 WAKE = ("state", "reg_we", "rst_n")
 
-# pll_ctrl's own waits: five band-step time constants of 12 us, and 90 us of bias settling
+# pll_ctrl's own waits: five band-step time constants of 12 us, and 110 us of bias settling
 BAND_SETTLE_S = 5 * 12e-6
-BIAS_SETTLE_S = 90e-6
+BIAS_SETTLE_S = 110e-6
 STOP_CYCLES = 4
 # a start or self-test and its three retries
 MAX_ATTEMPTS = 4
