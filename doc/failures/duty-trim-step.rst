@@ -107,3 +107,84 @@ At ff_cold the 0.7 um unit reaches 8.10 degrees below code 32 and 6.71 above it,
 At ss_hot the 0.7 um trim gave no figure ("no edge in the window"). Both buffers drop output edges from the start, the I buffer at its fixed code 32 as well. A 40 ns run at code 32 (build/short2_ss_hot) shows p1 swinging from 0.05 to 1.04 V but p2 only over about 0.5 V (0.08 to 0.57 V at 10 ns), so the p2 inverter (4 and 6 um) cannot drive 45 um of trim gate a node at mid-code, five times the load the corrector was tuned for. With that inverter doubled (build/short3_ss_hot) p2 swings about 0.6 V and p1 falls to 0.18 to 0.87 V, and edges are still dropped. The paired trim is therefore not in the netlist, and the 0.28 um PMOS trim stays.
 
 A trim that meets the span at ff_cold needs about 45 um of gate a node at mid-code, so the taper ahead of it (p1 and p2 with the ac-coupled first stage) must be scaled with it and the corrector tuned again for the heavier chain, or the trim moved to a node with a proportionally stronger driver. The NMOS group should then be wider than the PMOS group so that both edges move alike, and the step from code 31 to 32 must be checked at ss_hot, where the step is largest.
+
+Resistor ahead of the trim
+--------------------------
+
+A delay made of gate capacitance alone follows the drive strength of the stage ahead of it, so a trim that spans enough at ff_cold overloads that stage at ss_hot. The next trims therefore put a poly resistor (rhigh) between a taper stage and the next gate, with paired PMOS and NMOS units (l = 0.13 um, the NMOS channels on bits inverted by an sg13g2_inv_1 inside the buffer) on the far end. The added delay is then set mostly by that resistor and the trim capacitance, and rhigh's temperature coefficient of about -2300 ppm/K lowers it at ss_hot (0.99 of its typical value with the wcs sheet at 125 C, 0.87 with the bcs sheet at -40 C), which offsets the slower devices.
+
+The sizes were first set on a scratch deck of the chain alone (a 4/6 um inverter driven by a 2.5 GHz source, the stages of the buffer, 150 fF of output load, codes 0, 31, 32 and 63, corner models without mismatch), in build/rc of the s17-buf worktree. Its spans agree with the trim deck within about 0.4 degree where both were run (trim at p1 below, 9.07 and 7.65 degrees on the rising edge against 8.75 and 7.54), but it has no corrector and an ideal first stage.
+
+.. list-table:: Resistor-loaded trims, trim deck, schematic, mismatch sample 1
+   :header-rows: 1
+
+   * - node
+     - resistor
+     - unit (um)
+     - corner
+     - code 0 (deg)
+     - code 31 (deg)
+     - code 32 (deg)
+     - code 63 (deg)
+     - mean step (deg a code)
+     - step 31 to 32 (deg)
+     - worst duty error (%)
+     - run
+   * - p1 to p2
+     - 1 k
+     - 0.35
+     - ff_cold
+     - 80.67
+     - 89.14
+     - 89.41
+     - 96.96
+     - 0.273
+     - 0.273
+     - 0.46
+     - trimA_ff_cold
+   * - p1 to p2
+     - 1 k
+     - 0.35
+     - ss_hot
+     - no figure
+     -
+     -
+     -
+     -
+     -
+     -
+     - trimA_ss_hot
+   * - p3 to the output stage
+     - 210 ohm
+     - 1.1
+     - ff_cold
+     - 81.27
+     - 89.04
+     - 89.41
+     - 96.27
+     - 0.254
+     - 0.368
+     - 0.27
+     - trimC_ff_cold
+   * - p3 to the output stage
+     - 210 ohm
+     - 1.1
+     - ss_hot
+     - 82.99
+     - 86.83
+     - 86.47
+     - 97.56
+     - no figure
+     - no figure
+     - 26.0
+     - trimC_ss_hot
+
+Each run is ``python3 benches/duty.py trim build/srcX_C build/trimX_C`` in the s17-buf worktree, where build/srcX_C holds the header of sample 1 of the clean-clone duty run at 5ccfe4c at that corner and the cells with the trim under test (the resistors are rhigh 6 um wide, 4.26 um long for 1 k and 0.8 um for 210 ohm).
+
+Both trims meet the span at ff_cold (8.75 and 7.54 degrees about code 32 with the trim at p1, 8.14 and 6.87 with the trim after p3), and the step stays near a quarter of a degree. Neither works at ss_hot.
+
+With the trim between p1 and p2, both buffers dropped edges at ss_hot. A 40 ns run at code 32 (build/shortA_ss_hot) shows why. The first stage is driven through its coupling capacitor with gp swinging only 0.40 to 0.71 V, so p1 behaves as a linear amplifier whose swing falls with its load, and with the resistor and the trim behind it p1 swung only 0.3 to 0.8 V and p1t 0.42 to 0.70 V. Moving the trim behind p2, with p2 enlarged to 6 and 9 um and 0.7 um units behind 500 ohm, did the same (build/shortB_ss_hot, p1 0.15 to 0.90 V, p2t 0.29 to 0.70 V at 20 ns), because the larger p2 loads p1 in turn.
+
+With the trim after p3 (p3 at 12 and 18 um, which loads p2 with the 30 um of gate that p3 and the former trim gave it, so p1 and p2 see their former loads), every edge came through at ss_hot, but both correctors rang, the I buffer at its fixed code 32 as well. The complement output of the I buffer swung between 24 and 76% with a period near 40 ns to the end of the run, so no spacing or step can be read at ss_hot. The scratch deck shows the cause. The trim node does not settle within a half period at ss_hot (it swings 0.08 to 1.02 V with vdd at 1.14 V), so a duty change ahead of it returns as a shift of its mean and is amplified. A change of 2.5% at the input moved the output's mean by 3.0 times as much at ss_hot and 1.18 times at ff_cold, against 1.06 and 1.00 for the chain without the trim, and the corrector's loop gain rises by the same factor. A smaller resistor (about 95 ohm) still gave 1.97 at ss_hot.
+
+The trim after p3 is therefore not in the netlist, and the 0.28 um PMOS trim stays. A trim that meets the span needs a node that settles within a half period at ss_hot, with its duty gain there within about 1.3 of that at ff_cold. That asks for a stronger stage ahead of the trim and a first stage that can drive it (the coupled first stage is the limit today), or a corrector retuned for the larger and more variable gain, with its settling checked against the 150 ns at ff_cold.
