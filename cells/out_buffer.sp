@@ -83,8 +83,8 @@ XRhigh2 high gnd gnd rppd w=1u l=316.76u
 XRlow1 vdd low gnd rppd w=1u l=324.22u ; 1.5% of vdd below the target
 XRlow2 low gnd gnd rppd w=1u l=298.08u
 XCt target gnd cap_cmim w=26u l=26u
-XChigh high gnd cap_cmim w=45u l=45u ; 3 pF, so the comparator pair's gate charge moves the low tap little when thresh switches to it
-XClow low gnd cap_cmim w=45u l=45u
+XChigh high gnd cap_cmim w=26u l=26u
+XClow low gnd cap_cmim w=26u l=26u
 
 * threshold select, low on shift_dn and high otherwise
 * The corrector's target carries no switch, so no charge is injected on it when a shift starts.
@@ -156,10 +156,10 @@ XCfn ctln gnd cap_cmim w=3.7u l=3.7u
 XRkp avgp avgk gnd rhigh w=0.5u l=12.5u ; 40 k
 XCkp avgk gnd cap_cmim w=13u l=13u ; 0.25 pF
 XMk0 ktail nbias gnd gnd sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 8 uA
-XMk1 ka avgk ktail gnd sg13_lv_nmos w=36u l=1.5u ng=6 ad=3.6p as=4.8p pd=39.6u ps=52.8u ; weak inversion keeps the gain at ss_hot, 54 um2 for 0.75 mV of offset
-XMk2 kb thresh ktail gnd sg13_lv_nmos w=36u l=1.5u ng=6 ad=3.6p as=4.8p pd=39.6u ps=52.8u
-XRk1 vdd ka gnd rhigh w=2u l=130.8u ; 100 k, 0.4 V of drop, wide because its mismatch times n kT/q adds to the pair's offset
-XRk2 vdd kb gnd rhigh w=2u l=130.8u
+XMk1 ka avgk ktail gnd sg13_lv_nmos w=24u l=1.5u ng=4 ad=2.4p as=3.6p pd=26.4u ps=39.6u ; weak inversion keeps the gain at ss_hot, 36 um2 for about 0.9 mV of offset
+XMk2 kb thresh ktail gnd sg13_lv_nmos w=24u l=1.5u ng=4 ad=2.4p as=3.6p pd=26.4u ps=39.6u
+XRk1 vdd ka gnd rhigh w=0.5u l=30.7u ; 100 k, 0.4 V of drop and a pole near 4 ns
+XRk2 vdd kb gnd rhigh w=0.5u l=30.7u
 XCka ka gnd cparasitic c=5f
 XCkb kb gnd cparasitic c=5f
 
@@ -169,12 +169,12 @@ XCkg clkg clkb mid vdd gnd sg13g2_nor2_1
 
 * duty comparator, high when avgk is above thresh
 XMc0 ctail clkg gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMc1 cx1 kb ctail gnd sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 8 um2, offset divided by the preamplifier's gain
-XMc2 cx2 ka ctail gnd sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-XMc3 ca cb cx1 gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; latch, 4 um2 a device, which still decides well within the 6 ns the clock leaves
-XMc4 cb ca cx2 gnd sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMc5 ca cb vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XMc6 cb ca vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMc1 cx1 kb ctail gnd sg13_lv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2 um2, offset divided by the preamplifier's gain
+XMc2 cx2 ka ctail gnd sg13_lv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMc3 ca cb cx1 gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; latch, 1 um2 a device, since the clock leaves 6 ns to decide
+XMc4 cb ca cx2 gnd sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMc5 ca cb vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMc6 cb ca vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMc7 ca clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; reset
 XMc8 cb clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMc9 cx1 clkg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u

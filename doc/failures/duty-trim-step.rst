@@ -185,6 +185,6 @@ Both trims meet the span at ff_cold (8.75 and 7.54 degrees about code 32 with th
 
 With the trim between p1 and p2, both buffers dropped edges at ss_hot. A 40 ns run at code 32 (build/shortA_ss_hot) shows why. The first stage is driven through its coupling capacitor with gp swinging only 0.40 to 0.71 V, so p1 behaves as a linear amplifier whose swing falls with its load, and with the resistor and the trim behind it p1 swung only 0.3 to 0.8 V and p1t 0.42 to 0.70 V. Moving the trim behind p2, with p2 enlarged to 6 and 9 um and 0.7 um units behind 500 ohm, did the same (build/shortB_ss_hot, p1 0.15 to 0.90 V, p2t 0.29 to 0.70 V at 20 ns), because the larger p2 loads p1 in turn.
 
-With the trim after p3 (p3 at 12 and 18 um, which loads p2 with the 30 um of gate that p3 and the former trim gave it, so p1 and p2 see their former loads), every edge came through at ss_hot, but both correctors rang, the I buffer at its fixed code 32 as well. The complement output of the I buffer swung between 24 and 76% with a period near 40 ns to the end of the run, so no spacing or step can be read at ss_hot. The scratch deck shows the cause. The trim node does not settle within a half period at ss_hot (it swings 0.08 to 1.02 V with vdd at 1.14 V), so a duty change ahead of it returns as a shift of its mean and is amplified. A change of 2.5% at the input moved the output's mean by 3.0 times as much at ss_hot and 1.18 times at ff_cold, against 1.06 and 1.00 for the chain without the trim, and the corrector's loop gain rises by the same factor. A smaller resistor (about 95 ohm) still gave 1.97 at ss_hot.
+With the trim after p3 (p3 at 12 and 18 um, which loads p2 with the 30 um of gate that p3 and the former trim gave it, so p1 and p2 see their former loads), every edge came through at ss_hot, but both correctors rang, the I buffer at its fixed code 32 as well. The complement output of the I buffer swung between 24 and 76% with a period near 40 ns to the end of the run, so the spacings read at ss_hot are taken on ringing outputs and give no step. The scratch deck shows the cause. The trim node does not settle within a half period at ss_hot (it swings 0.08 to 1.02 V with vdd at 1.14 V), so a duty change ahead of it returns as a shift of its mean and is amplified. A change of 2.5% at the input moved the output's mean by 3.0 times as much at ss_hot and 1.18 times at ff_cold, against 1.06 and 1.00 for the chain without the trim, and the corrector's loop gain rises by the same factor. A smaller resistor (about 95 ohm) still gave 1.97 at ss_hot.
 
 The trim after p3 is therefore not in the netlist, and the 0.28 um PMOS trim stays. A trim that meets the span needs a node that settles within a half period at ss_hot, with its duty gain there within about 1.3 of that at ff_cold. That asks for a stronger stage ahead of the trim and a first stage that can drive it (the coupled first stage is the limit today), or a corrector retuned for the larger and more variable gain, with its settling checked against the 150 ns at ff_cold.
