@@ -50,10 +50,10 @@ def test_yosys_stops_a_parameter_too_large(name, value, field):
     assert field in run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("tau_ns, widths", [(10000, (12, 13, 5)), (20000, (13, 13, 5)), (400000, (18, 13, 5))])
+@pytest.mark.parametrize("tau_ns, widths", [(10000, (12, 14, 5)), (20000, (13, 14, 5)), (400000, (18, 14, 5))])
 def test_wait_timer_grows_with_its_parameter(tmp_path, tau_ns, widths):
     # five time constants of 10 us are 3907 cycles (12 bits), of 20 us 7813 (13 bits), of 400 us 156250
-    # (18 bits); the bias wait is 7032 cycles and a trim trial 16
+    # (18 bits); the bias wait is 8594 cycles (14 bits) and a trim trial 16
     bench = tmp_path / "widths.sv"
     bench.write_text(WIDTHS % tau_ns)
     image = tmp_path / "widths.vvp"
