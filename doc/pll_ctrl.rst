@@ -135,7 +135,7 @@ Start and stop cross with the same latency, so a count is exact within one count
 Start-up time
 -------------
 
-A start takes 90 us of bias wait, a band search of six or seven trials of 50 us wait and 6.6 us count each, a band-settle wait and at least one lock window before trim and monitor. In the logic testbench every normal start reaches ready 499.4 to 499.5 us after reset release at all three corners, and a search that ends on band 0 at 556.1 us (run build/logicwork/l3, see Verification). A search that ends on band 0 costs one more wait and window, each further lock window 13.3 us, and each retry a whole start-up without the bias wait.
+A start takes 110 us of bias wait, a band search of six or seven trials of 60 us wait and 6.6 us count each, a band-settle wait and at least one lock window before trim and monitor. In the logic testbench every normal start reaches ready 589.4 to 589.5 us after reset release, and a search that ends on band 0 at 656.1 us (``signoff sim signoff/solidquad.toml logic --corner tt``, run build/s17_logic2, see Verification). A search that ends on band 0 costs one more wait and window, each further lock window 13.3 us, and each retry a whole start-up without the bias wait.
 
 Registers
 ---------
