@@ -8,7 +8,7 @@ CONFIG := signoff/solidquad.toml
 JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all setup test unit signoff signoff_values pending loop full_loop quadrature plots crossings logic clean
+.PHONY: all setup test unit signoff signoff_values pending loop full_loop quadrature quadrature_start plots crossings logic clean
 
 all: loop
 
@@ -61,11 +61,19 @@ full_loop: setup
 	set -o pipefail; SOLIDQUAD_FULL_STOP=$(FULL_STOP) $(PYTHON) benches/loop.py full build/full_loop/model/spec/model/tt \
 	  build/full_loop/run 2>&1 | tee build/full_loop/full_loop.log
 
-# The quadrature bench, six mismatch samples a corner of 5.1 to 5.4 CPU-hours each at tt, too long
-# for the sign-off run (benches/long.toml).
+# The quadrature bench, six mismatch samples a corner, outside the sign-off run until its CPU time a sample
+# is within budget (doc/failures/quadrature-run-time.rst). Each sample runs up to two ngspice processes, so
+# three samples at a time fill six cores. quadrature_start gives the nominal corrector voltages that the
+# bench starts from, to be copied into benches/quadrature_start.toml after a change in the cells.
 QUADRATURE_CORNERS ?= tt
+QUADRATURE_SAMPLES ?= 6
 quadrature: setup
-	signoff sim benches/long.toml quadrature --corner $(QUADRATURE_CORNERS) -j 6 --out build/quadrature
+	signoff sim benches/long.toml quadrature --corner $(QUADRATURE_CORNERS) --samples $(QUADRATURE_SAMPLES) -j 3 \
+	  --out build/quadrature
+
+quadrature_start: setup
+	signoff sim benches/long.toml quadrature_start --corner $(QUADRATURE_CORNERS) --samples 0 -j 3 \
+	  --out build/quadrature_start
 
 # Each block's shortest bench at the four crossing corners of benches/crossings.toml, outside CI. The
 # results are recorded in doc/crossings.rst; a miss fails the target and is recorded too. The ring and pump

@@ -1,110 +1,77 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from solidquad import deck_parts, loaded_ring, measure, measure_clock, measure_detector, ngspice  # noqa: E402
+from solidquad import loaded_ring, measure_clock, measure_detector, ngspice, trim_search  # noqa: E402
+from solidquad import deck_parts, measure  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.report import print_figures  # noqa: E402
-import loop  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-RTL = BENCHES.parent / "rtl"
-RTL_SOURCES = ["pll_ctrl_sync.sv", "pll_ctrl_count.sv", "pll_ctrl.sv"]
-KIT_CELLS = ["sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1"]
+TEMPLATE = BENCHES / "quadrature.sp"
+START_TABLE = BENCHES / "quadrature_start.toml"
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_nor2_1", "sg13g2_nand2_1"]
 
 F_RING = 2.5e9
-T_CLK = 2 / loop.F_REF
-
-# Band and vctrl at which the whole transistor deck runs at 2.5 GHz, from the probe runs of the loop bench
-# (build/trio_tt, trio_ss_hot and trio2_ff_cold, schematic). Other corners take the ring bench's lock point
-# moved by the loop bench's probe shift.
-LOCK_POINTS = {"tt": (20, 1.6828), "ss_hot": (47, 1.6270), "ff_cold": (5, 1.5717)}
+F_REF = 156.25e6
+T_CLK = 2 / F_REF
 FREQUENCY_TOLERANCE = 0.02
 
-# timing of the run
-REF_DELAY = 1e-9
-# reset held over two clk edges, so the logic is reset whatever the state of refdiv
-RESET_END = 30e-9
-EDGE = 50e-12
-DUTY_SETTLE = 150e-9
-# A search is six trials in each swap state. A trial lasts the DECISION_CYCLES that pll_ctrl gives its
-# pll_ctrl_trim, plus the deciding edge. The search may start one cycle late because start can just miss an
-# edge, and the mean is applied one cycle after the last decision.
-TRIM_BITS = 6
-TRIALS = 2 * TRIM_BITS
-AFTER_MEAN = 1.5e-9
-MEASURE = 4e-9
-STEP = 8e-12
-CPU_SECONDS_PER_NS = 7
+# Band and vctrl at which the whole transistor deck runs at 2.5 GHz, from the loop bench's whole-deck probes in
+# the clean-clone sign-off run at 5ccfe4c (schematic). Other corners take the ring bench's lock point.
+LOCK_POINTS = {"tt": (20, 1.3247), "ss_hot": (45, 1.3735), "ff_cold": (5, 1.3482)}
 
-BUFFER = "X{name} {inp} {inn} {outp} {outn} {trim} clk {dc} 0 0 {ibias} vcc vdd 0 out_buffer"
-I_TRIM = "vdd 0 0 0 0 0"
-Q_TRIM = "qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0"
+# Decisions and spacings are recorded at the middle code, then at the end of each half in which a search
+# can end, from the middle's end state. A half that neither swap state's decision at the middle points to
+# decides as the middle throughout, so it is left out.
+RECORDED_CODES = (0, 32, 63)
+MIDDLE = 32
+PROCESSES = 2
 
-WRAPPER = """`timescale 1ns / 1ps
+# every run: clk edges every T_CLK from CLK_FIRST, swap low for two decisions, then high for two
+CLK_FIRST = 1e-9
+READS = 1
+SWAP_AFTER_EDGE = 0.5e-9
+DECISION_DELAY_RUN = 1.5e-9
+LEVEL_WINDOW = (1.2e-9, 0.2e-9)
+SPACING_WINDOW = 10e-9
+# settling before the first read: from the merged groups, from the middle code's end, and for the chosen code
+SETTLE_FIRST = 50e-9
+SETTLE_CODE = 30e-9
+SETTLE_FINAL = 25e-9
+# change of the spacing between the last two windows above which a run counts as unsettled
+RUN_SETTLED_DEG = 0.1
+# settling of the nominal table's runs
+START_SETTLE = 150e-9
 
-module quadrature_trim #(
-  parameter int DECISION_CYCLES = 16
-) (
-  input  logic [3:0]  inputs,
-  output logic [26:0] outputs
-);
+STEP = 2e-12
+MAX_STEP = 8e-12
+SHUNT = "1e12"
 
-  logic clk, rst_n, start_level, qd_out, qd_sync, started, start;
-  logic busy, done, swap, ended, applied;
-  logic [5:0] code, trim_low, trim_high, trim_mean;
+DECK_PINS = loaded_ring.DECK_PINS + ("iref_detect",)
+TAPS = {"i": ("ph0p", "ph0n", "vdd 0 0 0 0 0"), "q": ("ph2p", "ph2n", "qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0")}
+BUFFER_NODES = ("avgp", "avgn", "intp", "zerop", "ctlp", "intn", "zeron", "ctln")
+CORRECTOR_NODES = [f"x{name}buf.{node}" for name in TAPS for node in BUFFER_NODES]
+Q_CORRECTOR = [node for node in CORRECTOR_NODES if node.startswith("xqbuf.")]
 
-  assign {clk, rst_n, start_level, qd_out} = inputs;
+# nets that a source drives, which take no starting value
+DRIVEN = re.compile(r"0|vcc|vcc_ring|vdd|vlane|hold|band\d|enable|clk_source|sq\d|sswap|preset")
 
-  // one start pulse, as the sequencer gives
-  assign start = start_level && !started;
+# rhigh resistors whose drawn mismatch every run prints, early and late in the netlist
+DRAW_PROBES = ["xibuf.xra1", "xqbuf.xrbp", "xqbuf.xra1", "xdetect.xaverage.xr2y"]
+DRAW_PARAMETERS = ("nsmm_rsh", "nsmm_w", "nsmm_l")
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      started <= 1'b0;
-      ended   <= 1'b0;
-      applied <= 1'b0;
-    end else begin
-      started <= started | start_level;
-      ended   <= ended | done;
-      applied <= applied | ended;
-    end
-  end
-
-  pll_ctrl_sync qd_in (.clk(clk), .rst_n(rst_n), .in(qd_out), .out(qd_sync));
-
-  pll_ctrl_trim #(.DECISION_CYCLES(DECISION_CYCLES)) trim (
-    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .qd_sync(qd_sync),
-    .load(1'b0), .load_code(6'd0), .force_code(1'b0), .forced_code(6'd0),
-    .busy(busy), .done(done), .code(code), .swap(swap),
-    .trim_low(trim_low), .trim_high(trim_high), .trim_mean(trim_mean)
-  );
-
-  // the sequencer applies the mean one cycle after the search, with qd_swap low
-  assign outputs = {applied ? trim_mean : code, busy & swap, busy, applied, trim_low, trim_high, trim_mean};
-
-endmodule
-"""
-
-CODES = {"qtrim_swap0": "lo", "qtrim_swap1": "hi", "qtrim_mean": "mean"}
-VECTORS = (["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(clk)", "v(qd_out)", "v(qd_swap)", "v(busy)", "v(applied)"]
-           + [f"v(qtrim{bit})" for bit in range(TRIM_BITS)]
-           + [f"v({prefix}{bit})" for prefix in CODES.values() for bit in range(TRIM_BITS)])
-
-TRIAL_LENGTH = """module trial_length;
-  pll_ctrl dut ();
-  initial $display("decision_cycles %0d", dut.trim.DECISION_CYCLES);
-endmodule
-"""
+VECTORS = (["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(clk)", "v(qd_out)", "v(qd_swap)", "v(xdetect.fx)",
+            "v(xdetect.fy)", "v(vctrl)"] + [f"v({node})" for node in CORRECTOR_NODES])
 
 
 def log(*parts):
@@ -116,157 +83,229 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def clk_edge(k):
+    return CLK_FIRST + k * T_CLK
+
+
+def run_timing(settle):
+    """Read edges in each swap state, the swap time, the spacing windows and the stop time of a run that settles
+    for settle (s) before its first read. The first two windows end at the first read, so their difference shows
+    what is left of the settling, and the third ends at the last decision, with swap high."""
+    first = int(np.ceil((settle - CLK_FIRST) / T_CLK))
+    low = [clk_edge(first + k) for k in range(READS)]
+    swap = low[-1] + SWAP_AFTER_EDGE
+    high = [clk_edge(first + READS + k) for k in range(READS)]
+    stop = high[-1] + DECISION_DELAY_RUN + 0.5e-9
+    windows = [(low[0] - 2 * SPACING_WINDOW, low[0] - SPACING_WINDOW), (low[0] - SPACING_WINDOW, low[0]),
+               (high[-1] + DECISION_DELAY_RUN - SPACING_WINDOW, high[-1] + DECISION_DELAY_RUN)]
+    return {"low": low, "high": high, "swap": swap, "windows": windows, "stop": stop}
+
+
+def final_timing(settle):
+    """Two spacing windows, the first ending at settle and the second at the stop time, with no read."""
+    stop = settle + SPACING_WINDOW + 0.5e-9
+    windows = [(settle - SPACING_WINDOW, settle), (stop - SPACING_WINDOW - 0.2e-9, stop - 0.2e-9)]
+    return {"low": [], "high": [], "swap": stop, "windows": windows + windows[-1:], "stop": stop}
+
+
+def swap_pwl(swap, vdd):
+    return f"0 0 {swap:.6g} 0 {swap + 50e-12:.6g} {vdd:.4g}"
+
+
 def buffers():
-    return "\n".join([
-        BUFFER.format(name="bufi", inp="ph0p", inn="ph0n", outp="i_p", outn="i_n", trim=I_TRIM, dc="dc_i",
-                      ibias="iref_bufi"),
-        BUFFER.format(name="bufq", inp="ph2p", inn="ph2n", outp="q_p", outn="q_n", trim=Q_TRIM, dc="dc_q",
-                      ibias="iref_bufq"),
-    ])
+    """Both out_buffers with their lane loads, named as in the ring bench so that its operating points merge."""
+    lines = []
+    for name, (inp, inn, trim) in TAPS.items():
+        lines.append(f"X{name}buf {inp} {inn} {name}_p {name}_n {trim} clk dc_{name} 0 0 iref_buf{name} vcc vdd 0 "
+                     "out_buffer")
+        for side in ("p", "n"):
+            lines += [f"Xload_{name}{side}{k} lane_{name}{side}{k} {name}_{side} vlane 0 sg13g2_inv_4"
+                      for k in range(loaded_ring.LANE_LOADS)]
+            lines.append(f"XCw_{name}{side} {name}_{side} 0 cparasitic c=50f")
+    return "\n".join(lines)
 
 
-def icarus(command):
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"{command[0]} failed: {result.stdout}{result.stderr}")
-    return result.stdout
+def code_bits(code):
+    if not 0 <= int(code) < trim_search.CODES:
+        raise MeasurementError(f"code {code} out of range")
+    return {f"code{bit}": (int(code) >> bit) & 1 for bit in range(6)}
 
 
-def decision_cycles(folder):
-    """DECISION_CYCLES of the pll_ctrl_trim inside pll_ctrl with its default parameters."""
-    source = folder / "trial_length.sv"
-    source.write_text(TRIAL_LENGTH)
-    image = folder / "trial_length.vvp"
-    icarus(["iverilog", "-g2012", "-s", "trial_length", "-o", str(image), str(source)]
-           + [str(RTL / name) for name in RTL_SOURCES])
-    return parse_decision_cycles(icarus(["vvp", "-n", str(image)]))
+def draw_lines():
+    return "\n".join(f"print @n.{path}.nr1[{parameter}]" for path in DRAW_PROBES for parameter in DRAW_PARAMETERS)
 
 
-def parse_decision_cycles(text):
-    found = re.findall(r"^decision_cycles (\d+)$", text, re.MULTILINE)
-    if len(found) != 1 or int(found[0]) < 1:
-        raise MeasurementError(f"no trial length in the output of Icarus: {text!r}")
-    return int(found[0])
+def drawn(log_text):
+    """The mismatch parameters that a run printed, by name."""
+    found = {}
+    for match in re.finditer(r"^(@n\.\S+\[\w+\])\s*=\s*(\S+)", log_text, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    expected = len(DRAW_PROBES) * len(DRAW_PARAMETERS)
+    if len(found) != expected:
+        raise MeasurementError(f"{len(found)} drawn parameters in the log, not {expected}")
+    return found
 
 
-def compile_logic(folder, cycles):
-    """The trim search of pll_ctrl behind one input and one output vector, compiled for d_cosim."""
-    wrapper = folder / "quadrature_trim.sv"
-    wrapper.write_text(WRAPPER)
-    target = folder / "quadrature_trim.vvp"
-    command = ["iverilog", "-g2012", "-s", "quadrature_trim", f"-Pquadrature_trim.DECISION_CYCLES={cycles}",
-               "-o", str(target), str(wrapper)]
-    icarus(command + [str(RTL / name) for name in RTL_SOURCES])
-    return target
+def same_draws(draws):
+    """Checks that every run drew the same devices, and returns how many runs were compared."""
+    if len(draws) < 2:
+        raise MeasurementError("fewer than two runs to compare")
+    first = draws[0]
+    for k, other in enumerate(draws[1:], start=1):
+        if other != first:
+            changed = sorted(name for name in first if other.get(name) != first[name])
+            raise MeasurementError(f"run {k} drew other devices than the first run: {changed[:3]}")
+    return len(draws)
+
+
+def state_lines(state):
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
+    return "".join(".ic " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+
+
+def read_state(path):
+    """Node voltages of an .ic file that wrnodev wrote, less the nets held by sources."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} was not written")
+    state = {}
+    for match in re.finditer(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", path.read_text(), re.MULTILINE):
+        name = match.group(1).lower()
+        if "#" in name or DRIVEN.fullmatch(name):
+            continue
+        state[name] = float(match.group(2))
+    if not state:
+        raise ngspice.SimulationError(f"{path} holds no node voltage")
+    return state
+
+
+def interpolated(code, states):
+    """The state at the recorded code nearest code, with the Q corrector's nodes interpolated linearly between
+    the recorded codes that bracket it. states maps each recorded code to its end state."""
+    codes = sorted(states)
+    if not 0 <= code < trim_search.CODES or not codes:
+        raise MeasurementError(f"code {code} out of range, or no recorded state")
+    nearest = min(codes, key=lambda recorded: (abs(recorded - code), recorded))
+    state = dict(states[nearest])
+    for node in Q_CORRECTOR:
+        try:
+            values = [states[recorded][node] for recorded in codes]
+        except KeyError as error:
+            raise MeasurementError(f"no {node} in a recorded state") from error
+        state[node] = float(np.interp(code, codes, values))
+    return state
+
+
+def start_table(corner_name):
+    """Settled corrector voltages of the nominal corner by code, where the table has the corner."""
+    if not START_TABLE.exists():
+        return {}
+    table = tomllib.loads(START_TABLE.read_text()).get(corner_name, {})
+    return {int(code): {node: float(value) for node, value in nodes.items()} for code, nodes in table.items()}
 
 
 def lock_point(corner, folder):
     if corner["name"] in LOCK_POINTS:
         return LOCK_POINTS[corner["name"]]
-    band, vctrl = loaded_ring.lock_point(corner, folder / "lock_point")
-    return band, min(vctrl + loop.PROBE_SHIFT, 1.8)
+    return loaded_ring.lock_point(corner, folder / "lock_point")
 
 
-def search_cycles(cycles):
-    """clk cycles from the start level to the latest edge that can apply the mean."""
-    return TRIALS * (cycles + 1) + 2
-
-
-def timing(start, cycles):
-    """Stop time and measuring window for a start level raised at start."""
-    latest_mean = start + search_cycles(cycles) * T_CLK
-    stop = latest_mean + AFTER_MEAN + MEASURE
-    return stop, (stop - MEASURE, stop)
-
-
-def starting_state(corner, band, vctrl, folder):
-    """Node voltages merged from the bias and the ring, divider and output groups of the loop bench."""
-    bias, currents = loop.bias_point(corner, folder)
-    cut = loop.cut_point(corner, band, vctrl, bias, currents, folder, 0, groups=("ring", "dividers", "outputs"))
-    skipped = {"vcc", "vdd", "vlane", "0", "refsource"}
-    state = {name: value for name, value in bias.items() if name.startswith("xbias.") or name in ("vmid", "vswing")}
-    for name, value in cut.items():
-        if name in skipped or name.startswith("cut_") or name.endswith("_source") or name == "icp":
-            continue
-        state[name] = value
+def merged_start(corner, band, vctrl, kitcells, folder):
+    """Node voltages from the ring bench's bias, output and ring groups, solved alone."""
+    point = loaded_ring.bias_point(corner, folder, kitcells)
+    loads = loaded_ring.output_point(corner, folder, kitcells, point)
+    loaded_ring.with_shunts(folder, "ring_op", lambda shunt: loaded_ring.deck_text(
+        corner, band, [vctrl], kitcells, "", 0, folder, shunt=shunt, group=True))
+    ring = loaded_ring.solution(folder, "ring_op.txt")[0]
+    state = {}
+    for group in (loaded_ring.bias_state(point, DECK_PINS), loads, ring):
+        state.update({name: value for name, value in group.items()
+                      if not loaded_ring.HELD_NETS.fullmatch(name) and name != "clk"})
     state["vctrl"] = vctrl
+    state["xfilter.zero"] = vctrl
     return state
 
 
-def run_timeout(stop):
-    """Seconds allowed to ngspice, half an hour for the operating point and twice the transient's rate at tt."""
-    return 1800 + 2 * CPU_SECONDS_PER_NS * stop * 1e9
-
-
-def simulate(corner, band, vctrl, state, vvp, cycles, folder):
-    start = REF_DELAY + DUTY_SETTLE
-    stop, window = timing(start, cycles)
-    waves = folder / "quadrature.txt"
-    values = {
+def deck(corner, band, vctrl, kitcells, code, state, timing, folder, name, kick, swap):
+    start = folder / f"{name}_start.sp"
+    start.write_text(state_lines(state))
+    return ngspice.render(TEMPLATE, {
         "header": corner["header"],
         "netlist": corner["netlist"],
-        "kitcells": folder / "kitcells.sp",
+        "kitcells": kitcells,
         "vctrl": f"{vctrl:.5f}",
-        "kick": f"{loaded_ring.HOLD:.3g}",
-        "ref_delay": f"{REF_DELAY:.4g}",
-        "ref_high": f"{1 / loop.F_REF / 2 - 40e-12:.6e}",
-        "ref_period": f"{1 / loop.F_REF:.6e}",
-        "buffers": buffers(),
-        "reset_end": f"{RESET_END:.4g}",
-        "reset_rise": f"{RESET_END + EDGE:.4g}",
-        "start": f"{start:.6g}",
-        "start_rise": f"{start + EDGE:.6g}",
-        "vvp": vvp.name,
-        "initial": loop.write_initial(state, folder / "initial.sp"),
-        "step": "2p",
-        "stop": f"{stop:.6e}",
-        "max_step": f"{STEP:.3g}",
+        **loaded_ring.band_bits(corner, band),
+        "enable": f"pulse({{vdd}} 0 20p 30p 30p {loaded_ring.HOLD:.3g} 1)" if kick else "{vdd}",
+        "bias": loaded_ring.bias_cell(DECK_PINS),
+        "clk_delay": f"{CLK_FIRST:.4g}",
+        **code_bits(code),
+        "swap": swap_pwl(timing["swap"], corner["vdd"]) if swap else "0 0",
+        "outputs": buffers(),
+        "start": start.name,
+        "rshunt": SHUNT,
         "vectors": " ".join(VECTORS),
-        "waves": waves.name,
-        **loop.bits(band),
-    }
-    (folder / "kitcells.sp").write_text(ngspice.kit_cells(KIT_CELLS, corner["netlist"].read_text()))
-    before = children_cpu()
-    ngspice.run(ngspice.render(BENCHES / "quadrature.sp", values), folder, "quadrature",
-                timeout=run_timeout(stop), fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
-    log(f"quadrature run: {(children_cpu() - before) / 60:.1f} CPU-minutes of ngspice")
-    return loaded_ring.completed(waves, stop), window
+        "step": f"{STEP:.3g}",
+        "stop": f"{timing['stop']:.6e}",
+        "maxstep": f"{MAX_STEP:.3g}",
+        "waves": f"{name}.txt",
+        "state": f"{name}_end.ic",
+        "devices": draw_lines(),
+    })
 
 
-def code(waves, prefix, at, vdd):
-    missing = [f"v({prefix}{bit})" for bit in range(TRIM_BITS) if f"v({prefix}{bit})" not in waves]
-    if missing:
-        raise MeasurementError(f"no {' '.join(missing)} in the waves")
-    bits = [float(np.interp(at, waves["time"], waves[f"v({prefix}{bit})"])) for bit in range(TRIM_BITS)]
-    if any(0.1 * vdd < level < 0.9 * vdd for level in bits):
-        raise MeasurementError(f"{prefix} is between logic levels at {at * 1e9:.2f} ns")
-    return sum(1 << bit for bit, level in enumerate(bits) if level > 0.5 * vdd)
+def simulate(corner, band, vctrl, kitcells, code, state, settle, folder, name, kick=False, swap=True):
+    """One run at code from state; returns its waves, timing, end state and drawn parameters."""
+    timing = run_timing(settle) if swap else final_timing(settle)
+    text = ngspice.run(deck(corner, band, vctrl, kitcells, code, state, timing, folder, name, kick, swap), folder, name,
+                       timeout=3600, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    waves = loaded_ring.completed(folder / f"{name}.txt", timing["stop"])
+    spent = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
+    log(f"{name}: code {code}, {timing['stop'] * 1e9:.1f} ns in {float(spent[-1]) if spent else float('nan'):.0f} s")
+    return {"code": code, "waves": waves, "timing": timing, "end": read_state(folder / f"{name}_end.ic"),
+            "draws": drawn(text)}
 
 
-def judge(corner, waves, window):
+def record(corner, run, decisions=True):
+    """Spacings, detector levels and decisions of one run, and how far the spacing moved across its reads."""
+    waves, timing = run["waves"], run["timing"]
     t = waves["time"]
     vdd = corner["vdd"]
     level = 0.5 * vdd
-    applied_at = window[0] - AFTER_MEAN
-    if np.interp(applied_at, t, waves["v(applied)"]) < 0.9 * vdd:
-        raise MeasurementError(f"the search has not ended by {applied_at * 1e9:.2f} ns")
-
-    figures = {name: code(waves, prefix, window[1], vdd) for name, prefix in CODES.items()}
-    pins = code(waves, "qtrim", window[1], vdd)
-    if pins != figures["qtrim_mean"]:
-        raise MeasurementError(f"qtrim pins show {pins}, the logic's mean is {figures['qtrim_mean']}")
-
-    rising = measure.edge_times(t, waves["v(i_p)"], level, rising=True, start=window[0], stop=window[1])
-    figures["freq_ghz"] = (rising.size - 1) / (rising[-1] - rising[0]) / 1e9
-    if abs(figures["freq_ghz"] * 1e9 / F_RING - 1) > FREQUENCY_TOLERANCE:
-        raise MeasurementError(f"the ring runs at {figures['freq_ghz']:.4f} GHz, not within "
+    spacings = []
+    for window in timing["windows"]:
+        spacings.append([measure_clock.quadrature_error_deg(t, waves["v(i_p)"], waves["v(q_p)"], level, window),
+                         measure_clock.quadrature_error_deg(t, waves["v(i_n)"], waves["v(q_n)"], level, window)])
+    rising = measure.edge_times(t, waves["v(i_p)"], level, rising=True, start=timing["windows"][1][0],
+                                stop=timing["windows"][1][1])
+    difference = waves["v(xdetect.fx)"] - waves["v(xdetect.fy)"]
+    found = {"code": run["code"], "iq_deg": spacings[1][0], "ibqb_deg": spacings[1][1],
+             "iq_swapped_deg": spacings[2][0], "ibqb_swapped_deg": spacings[2][1],
+             "drift_deg": measure_clock.worse_magnitude(np.subtract(spacings[1], spacings[0])),
+             "freq_ghz": (rising.size - 1) / (rising[-1] - rising[0]) / 1e9}
+    for swap, edges in ((0, timing["low"]), (1, timing["high"])) if decisions else ():
+        window = (edges[0] - 0.3e-9, edges[-1] + DECISION_DELAY_RUN + 0.4e-9)
+        seen, decided = measure_clock.decisions_after_edges(t, waves["v(clk)"], waves["v(qd_out)"], vdd, window,
+                                                            DECISION_DELAY_RUN)
+        if seen.size != len(edges):
+            raise MeasurementError(f"code {run['code']}: {seen.size} clk edges in swap {swap}, not {len(edges)}")
+        found[f"levels{swap}"] = [window_mean(t, difference, edge - LEVEL_WINDOW[0], edge - LEVEL_WINDOW[1])
+                                  for edge in seen]
+        found[f"decisions{swap}"] = [int(value) for value in decided]
+    if abs(found["freq_ghz"] * 1e9 / F_RING - 1) > FREQUENCY_TOLERANCE:
+        raise MeasurementError(f"the ring runs at {found['freq_ghz']:.4f} GHz, not within "
                                f"{FREQUENCY_TOLERANCE:.0%} of {F_RING / 1e9:g} GHz")
-    iq = measure_clock.quadrature_error_deg(t, waves["v(i_p)"], waves["v(q_p)"], level, window)
-    ibqb = measure_clock.quadrature_error_deg(t, waves["v(i_n)"], waves["v(q_n)"], level, window)
-    figures["iq_error_deg"] = iq
-    figures["ibqb_error_deg"] = ibqb
-    figures["error_deg"] = measure_clock.worse_magnitude([iq, ibqb])
-    return figures
+    return found
+
+
+def with_table(state, table, code):
+    """state with the Q corrector moved by the nominal table's difference from the middle code to code."""
+    if code not in table or MIDDLE not in table:
+        return dict(state)
+    moved = dict(state)
+    for node in Q_CORRECTOR:
+        if node in table[code] and node in table[MIDDLE] and node in moved:
+            moved[node] += table[code][node] - table[MIDDLE][node]
+    return moved
 
 
 # detector alone
@@ -582,22 +621,128 @@ def detector_main():
     print(f"detector_cpu_min = {children_cpu() / 60:.6g}", flush=True)
 
 
+def kit_file(corner, folder):
+    netlist_text = corner["netlist"].read_text()
+    used = set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist_text, re.IGNORECASE | re.MULTILINE))
+    path = folder / "kitcells.spice"
+    path.write_text(ngspice.kit_cells(sorted(set(KIT_CELLS) | used), netlist_text))
+    return path.resolve()
+
+
+def prepare(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    band, vctrl = lock_point(corner, folder)
+    log(f"quadrature at {corner['name']}: band {band}, vctrl {vctrl:.4f} V, mismatch seed {corner['seed'] or 'none'}")
+    kitcells = kit_file(corner, folder)
+    return band, vctrl, kitcells, merged_start(corner, band, vctrl, kitcells, folder)
+
+
+def halves(middle):
+    """Recorded codes that the middle's record points the searches to. The logic undoes the detector's
+    inversion when swapped, and a decision of 1 clears the bit under trial, so the search looks below."""
+    codes = {MIDDLE}
+    for swap in (0, 1):
+        decided = middle[f"decisions{swap}"]
+        if len(set(decided)) != 1:
+            codes |= {RECORDED_CODES[0], RECORDED_CODES[-1]}
+        else:
+            codes.add(RECORDED_CODES[0] if decided[0] ^ swap else RECORDED_CODES[-1])
+    return sorted(codes)
+
+
+def recorded_runs(corner, band, vctrl, kitcells, state, folder, table, settle_first, settle_code, every=False):
+    """The middle code from state, then the other codes that the searches need from its end, two at a time."""
+    if MIDDLE in table:
+        state = dict(state) | {node: value for node, value in table[MIDDLE].items() if node in CORRECTOR_NODES}
+    middle = simulate(corner, band, vctrl, kitcells, MIDDLE, state, settle_first, folder, f"code{MIDDLE}",
+                      kick=True)
+    middle["record"] = record(corner, middle)
+    others = [code for code in (RECORDED_CODES if every else halves(middle["record"])) if code != MIDDLE]
+
+    def other(code):
+        run = simulate(corner, band, vctrl, kitcells, code, with_table(middle["end"], table, code), settle_code,
+                       folder, f"code{code}")
+        run["record"] = record(corner, run)
+        return run
+
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        runs = list(pool.map(other, others))
+    return sorted(runs + [middle], key=lambda run: run["code"])
+
+
 def main():
     began = time.monotonic()
     corner = ngspice.corner()
     folder = corner["dir"] / "quadrature"
-    folder.mkdir(parents=True, exist_ok=True)
-    band, vctrl = lock_point(corner, folder)
-    log(f"quadrature at {corner['name']}: band {band}, vctrl {vctrl:.4f} V")
-    cycles = decision_cycles(folder)
-    log(f"quadrature: {cycles} clk cycles to each trim decision, search of {search_cycles(cycles)} cycles")
-    vvp = compile_logic(folder, cycles)
-    state = starting_state(corner, band, vctrl, folder / "start")
-    waves, window = simulate(corner, band, vctrl, state, vvp, cycles, folder)
-    figures = judge(corner, waves, window)
-    figures["quadrature_cpu_min"] = children_cpu() / 60
+    band, vctrl, kitcells, state = prepare(corner, folder)
+    table = start_table(corner["name"])
+    if not table:
+        log(f"quadrature: no settled corrector voltages for {corner['name']} in {START_TABLE.name}")
+    runs = recorded_runs(corner, band, vctrl, kitcells, state, folder, table, SETTLE_FIRST, SETTLE_CODE)
+    records = [run["record"] for run in runs]
+    figures = {}
+    for found in records:
+        log(f"code {found['code']}: I to Q {found['iq_deg']:+.3f}, IB to QB {found['ibqb_deg']:+.3f} degrees, "
+            f"moved {found['drift_deg']:.3f}; swap 0 decisions {found['decisions0']} at "
+            f"{[round(level * 1e3, 3) for level in found['levels0']]} mV, swap 1 decisions {found['decisions1']} at "
+            f"{[round(level * 1e3, 3) for level in found['levels1']]} mV")
+        figures[f"iq_deg_code{found['code']}"] = found["iq_deg"]
+        figures[f"ibqb_deg_code{found['code']}"] = found["ibqb_deg"]
+    figures["record_drift_deg"] = measure_clock.worse_magnitude([found["drift_deg"] for found in records])
+    figures["recorded_codes"] = len(records)
+
+    # the search of pll_ctrl on the recorded decisions
+    codes = [found["code"] for found in records]
+    tables = []
+    for swap in (0, 1):
+        decided, trip, sense = measure_detector.decisions_over_codes(
+            codes, [found[f"levels{swap}"] for found in records], [found[f"decisions{swap}"] for found in records])
+        log(f"swap {swap}: trip {trip * 1e3:+.3f} mV, sense {sense:+d}, decisions by code "
+            f"{''.join(str(value) for value in decided)}")
+        tables.append(decided)
+    cycles = trim_search.decision_cycles(folder)
+    low, high, mean, _ = trim_search.run(tables[0], tables[1], cycles, folder)
+    limit = trim_search.at_limit(low, high)
+    log(f"search: swap 0 ends at {low}, swap 1 at {high}, mean {mean}" + (", at a code limit" if limit else ""))
+
+    # the chosen code after its corrector settles, swap low as the sequencer leaves it
+    final = simulate(corner, band, vctrl, kitcells, mean, interpolated(mean, {run["code"]: run["end"] for run in runs}),
+                     SETTLE_FINAL, folder, "final", swap=False)
+    chosen = record(corner, final, decisions=False)
+    figures.update({
+        "error_deg": measure_clock.worse_magnitude([chosen["iq_deg"], chosen["ibqb_deg"]]),
+        "iq_error_deg": chosen["iq_deg"],
+        "ibqb_error_deg": chosen["ibqb_deg"],
+        "final_drift_deg": chosen["drift_deg"],
+        "settled": int(max(chosen["drift_deg"], figures["record_drift_deg"]) <= RUN_SETTLED_DEG),
+        "qtrim_swap0": low,
+        "qtrim_swap1": high,
+        "qtrim_mean": mean,
+        "at_code_limit": limit,
+        "freq_ghz": chosen["freq_ghz"],
+        "same_draws_runs": same_draws([run["draws"] for run in runs + [final]]),
+        "quadrature_cpu_min": children_cpu() / 60,
+    })
     print_figures(figures)
     log(f"quadrature bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
+
+
+def start_main():
+    """Settled corrector voltages of the nominal corner at each recorded code, as a table for START_TABLE."""
+    corner = ngspice.corner()
+    folder = corner["dir"] / "quadrature_start"
+    band, vctrl, kitcells, state = prepare(corner, folder)
+    runs = recorded_runs(corner, band, vctrl, kitcells, state, folder, {}, START_SETTLE, START_SETTLE, every=True)
+    lines = [f"[{corner['name']}]"]
+    for run in runs:
+        found = run["record"]
+        log(f"code {run['code']}: I to Q {found['iq_deg']:+.3f} degrees, moved {found['drift_deg']:.3f}")
+        print(f"start_drift_deg_code{run['code']} = {found['drift_deg']:.6g}", flush=True)
+        values = ", ".join(f'"{node}" = {run["end"][node]:.6f}' for node in CORRECTOR_NODES)
+        lines.append(f"{run['code']} = {{ {values} }}")
+    (folder / "start_table.toml").write_text("\n".join(lines) + "\n")
+    log("\n".join(lines))
+    print(f"start_cpu_min = {children_cpu() / 60:.6g}", flush=True)
 
 
 if __name__ == "__main__":
@@ -608,6 +753,8 @@ if __name__ == "__main__":
             offset_main()
         elif sys.argv[1:2] == ["offset_summary"] and len(sys.argv) == 4:
             offset_summary(sys.argv[2], int(sys.argv[3]))
+        elif sys.argv[1:] == ["start"]:
+            start_main()
         else:
             main()
     except (ngspice.SimulationError, MeasurementError, ValueError) as error:

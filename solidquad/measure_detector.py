@@ -108,3 +108,48 @@ def sample_values(run_folder, figure, samples):
     if extra.exists():
         raise MeasurementError(f"{extra} exists, the run has more than {samples} samples")
     return values
+
+
+def decision_rule(levels, decisions):
+    """Trip level (V) and sense of a comparator from (averaged level, decision) pairs: sense is 1 when levels
+    above the trip decide 1, and -1 when they decide 0. The trip lies midway between the nearest levels of
+    opposite decisions. Pairs that all decide alike give the trip just past the outermost level, so every level
+    in their span decides alike. Pairs that no single trip separates fail."""
+    try:
+        levels = np.asarray(levels, dtype=float)
+        decisions = np.asarray(decisions, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"levels and decisions must be numbers: {levels!r}, {decisions!r}") from error
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size == 0:
+        raise MeasurementError("levels and decisions must be non-empty lists of equal length")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("levels must be finite and decisions 0 or 1")
+    ones, zeros = levels[decisions == 1], levels[decisions == 0]
+    if zeros.size == 0:
+        return float(np.min(levels)) - 1.0, 1
+    if ones.size == 0:
+        return float(np.max(levels)) + 1.0, 1
+    if np.min(ones) > np.max(zeros):
+        return float(np.min(ones) + np.max(zeros)) / 2, 1
+    if np.max(ones) < np.min(zeros):
+        return float(np.max(ones) + np.min(zeros)) / 2, -1
+    raise MeasurementError("no single trip level separates the decisions from their averaged levels")
+
+
+def decisions_over_codes(codes, levels, decisions, count=64):
+    """The comparator's decision at every code from 0 to count - 1, with the averaged level interpolated
+    linearly between the recorded codes and the trip taken from their decisions. levels and decisions hold one
+    list a recorded code, of the levels and decisions read at that code's clk edges. Codes beyond the recorded
+    ones take the level of the nearest recorded code."""
+    if len(codes) < 2 or len(codes) != len(levels) or len(codes) != len(decisions):
+        raise MeasurementError("at least two recorded codes, each with its levels and decisions")
+    if sorted(set(codes)) != list(codes) or codes[0] < 0 or codes[-1] > count - 1:
+        raise MeasurementError(f"recorded codes {codes} must rise within 0 to {count - 1}")
+    flat_levels = [level for group in levels for level in group]
+    flat_decisions = [decision for group in decisions for decision in group]
+    if any(len(a) != len(b) or not a for a, b in zip(levels, decisions)):
+        raise MeasurementError("every recorded code needs as many levels as decisions, and at least one")
+    trip, sense = decision_rule(flat_levels, flat_decisions)
+    means = [float(np.mean(group)) for group in levels]
+    interpolated = np.interp(np.arange(count), codes, means)
+    return [int(sense * (level - trip) > 0) for level in interpolated], trip, sense
