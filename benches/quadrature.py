@@ -26,9 +26,16 @@ F_REF = 156.25e6
 T_CLK = 2 / F_REF
 FREQUENCY_TOLERANCE = 0.02
 
-# Band and vctrl at which the whole transistor deck runs at 2.5 GHz, from the loop bench's whole-deck probes in
-# the clean-clone sign-off run at 5ccfe4c (schematic). Other corners take the ring bench's lock point.
-LOCK_POINTS = {"tt": (20, 1.3247), "ss_hot": (45, 1.3735), "ff_cold": (5, 1.3482)}
+# Band and vctrl at which the whole transistor deck runs at 2.5 GHz, its gain (Hz/V) there and the band step,
+# from the loop bench's whole-deck probes and the ring bench in the clean-clone sign-off run at 5ccfe4c
+# (schematic). Other corners take the ring bench's lock point and the tt gain and step.
+LOCK_POINTS = {"tt": (20, 1.3247, 107.0e6, 0.0254), "ss_hot": (45, 1.3735, 74.1e6, 0.0233),
+               "ff_cold": (5, 1.3482, 144.6e6, 0.0248)}
+VCTRL_RANGE = (1.0, 1.8)
+VMID = 1.4
+# Mismatch moves the ring by a few percent, so each sample is probed at the nominal point first and moved to
+# the band and vctrl that the loop would take, from the probe's frequency, the gain and the band step.
+PROBE_WINDOW = (5e-9, 10e-9)
 
 # Decisions and spacings are recorded at the middle code, then at the end of each half in which a search
 # can end, from the middle's end state. A half that neither swap state's decision at the middle points to
@@ -207,7 +214,30 @@ def start_table(corner_name):
 def lock_point(corner, folder):
     if corner["name"] in LOCK_POINTS:
         return LOCK_POINTS[corner["name"]]
-    return loaded_ring.lock_point(corner, folder / "lock_point")
+    band, vctrl = loaded_ring.lock_point(corner, folder / "lock_point")
+    return (band, vctrl) + LOCK_POINTS["tt"][2:]
+
+
+def sample_point(band, vctrl, gain, step, ghz):
+    """Band and vctrl that move a ring measured at ghz in band at vctrl to F_RING, vctrl nearest VMID."""
+    if not (np.isfinite(ghz) and ghz > 0 and gain > 0 and step > 0):
+        raise MeasurementError(f"no lock point from {ghz} GHz, gain {gain} and step {step}")
+    best = None
+    for shift in range(-4, 5):
+        if not 0 <= band + shift < trim_search.CODES:
+            continue
+        needed = F_RING / (ghz * 1e9 * (1 + step) ** shift)
+        volts = vctrl + (needed - 1) * F_RING / gain
+        if VCTRL_RANGE[0] <= volts <= VCTRL_RANGE[1] and (best is None or abs(volts - VMID) < abs(best[1] - VMID)):
+            best = (band + shift, volts)
+    if best is None:
+        raise MeasurementError(f"no band within four of {band} takes {ghz:.4f} GHz to {F_RING / 1e9:g} GHz")
+    return best
+
+
+def probe_timing():
+    return {"low": [], "high": [], "swap": PROBE_WINDOW[1], "windows": [PROBE_WINDOW] * 3,
+            "stop": PROBE_WINDOW[1] + 0.2e-9}
 
 
 def merged_start(corner, band, vctrl, kitcells, folder):
@@ -253,16 +283,16 @@ def deck(corner, band, vctrl, kitcells, code, state, timing, folder, name, kick,
     })
 
 
-def simulate(corner, band, vctrl, kitcells, code, state, settle, folder, name, kick=False, swap=True):
+def simulate(corner, band, vctrl, kitcells, code, state, settle, folder, name, kick=False, swap=True, timing=None):
     """One run at code from state; returns its waves, timing, end state and drawn parameters."""
-    timing = run_timing(settle) if swap else final_timing(settle)
+    timing = timing or (run_timing(settle) if swap else final_timing(settle))
     text = ngspice.run(deck(corner, band, vctrl, kitcells, code, state, timing, folder, name, kick, swap), folder, name,
                        timeout=3600, fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     waves = loaded_ring.completed(folder / f"{name}.txt", timing["stop"])
     spent = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     log(f"{name}: code {code}, {timing['stop'] * 1e9:.1f} ns in {float(spent[-1]) if spent else float('nan'):.0f} s")
-    return {"code": code, "waves": waves, "timing": timing, "end": read_state(folder / f"{name}_end.ic"),
-            "draws": drawn(text)}
+    return {"code": code, "band": band, "vctrl": vctrl, "waves": waves, "timing": timing,
+            "end": read_state(folder / f"{name}_end.ic"), "draws": drawn(text)}
 
 
 def record(corner, run, decisions=True):
@@ -275,13 +305,11 @@ def record(corner, run, decisions=True):
     for window in timing["windows"]:
         spacings.append([measure_clock.quadrature_error_deg(t, waves["v(i_p)"], waves["v(q_p)"], level, window),
                          measure_clock.quadrature_error_deg(t, waves["v(i_n)"], waves["v(q_n)"], level, window)])
-    rising = measure.edge_times(t, waves["v(i_p)"], level, rising=True, start=timing["windows"][1][0],
-                                stop=timing["windows"][1][1])
     difference = waves["v(xdetect.fx)"] - waves["v(xdetect.fy)"]
     found = {"code": run["code"], "iq_deg": spacings[1][0], "ibqb_deg": spacings[1][1],
              "iq_swapped_deg": spacings[2][0], "ibqb_swapped_deg": spacings[2][1],
              "drift_deg": measure_clock.worse_magnitude(np.subtract(spacings[1], spacings[0])),
-             "freq_ghz": (rising.size - 1) / (rising[-1] - rising[0]) / 1e9}
+             "freq_ghz": ring_ghz(corner, waves, timing["windows"][1])}
     for swap, edges in ((0, timing["low"]), (1, timing["high"])) if decisions else ():
         window = (edges[0] - 0.3e-9, edges[-1] + DECISION_DELAY_RUN + 0.4e-9)
         seen, decided = measure_clock.decisions_after_edges(t, waves["v(clk)"], waves["v(qd_out)"], vdd, window,
@@ -629,12 +657,29 @@ def kit_file(corner, folder):
     return path.resolve()
 
 
-def prepare(corner, folder):
+def prepare(corner, folder, probe=True):
+    """Lock point of the sample, kit cells, the merged start there, and the probe run when one was made."""
     folder.mkdir(parents=True, exist_ok=True)
-    band, vctrl = lock_point(corner, folder)
+    band, vctrl, gain, step = lock_point(corner, folder)
     log(f"quadrature at {corner['name']}: band {band}, vctrl {vctrl:.4f} V, mismatch seed {corner['seed'] or 'none'}")
     kitcells = kit_file(corner, folder)
-    return band, vctrl, kitcells, merged_start(corner, band, vctrl, kitcells, folder)
+    state = merged_start(corner, band, vctrl, kitcells, folder)
+    if not probe:
+        return band, vctrl, kitcells, state, []
+    run = simulate(corner, band, vctrl, kitcells, MIDDLE, state, 0, folder, "probe", kick=True, swap=False,
+                   timing=probe_timing())
+    ghz = ring_ghz(corner, run["waves"], PROBE_WINDOW)
+    band, vctrl = sample_point(band, vctrl, gain, step, ghz)
+    log(f"probe: {ghz:.4f} GHz, the sample runs in band {band} at {vctrl:.4f} V")
+    return band, vctrl, kitcells, merged_start(corner, band, vctrl, kitcells, folder), [run]
+
+
+def ring_ghz(corner, waves, window):
+    rising = measure.edge_times(waves["time"], waves["v(i_p)"], 0.5 * corner["vdd"], rising=True, start=window[0],
+                                stop=window[1])
+    if rising.size < 3:
+        raise MeasurementError(f"fewer than three rising edges of i_p from {window[0]:g} to {window[1]:g} s")
+    return (rising.size - 1) / (rising[-1] - rising[0]) / 1e9
 
 
 def halves(middle):
@@ -674,7 +719,7 @@ def main():
     began = time.monotonic()
     corner = ngspice.corner()
     folder = corner["dir"] / "quadrature"
-    band, vctrl, kitcells, state = prepare(corner, folder)
+    band, vctrl, kitcells, state, probes = prepare(corner, folder)
     table = start_table(corner["name"])
     if not table:
         log(f"quadrature: no settled corrector voltages for {corner['name']} in {START_TABLE.name}")
@@ -720,7 +765,9 @@ def main():
         "qtrim_mean": mean,
         "at_code_limit": limit,
         "freq_ghz": chosen["freq_ghz"],
-        "same_draws_runs": same_draws([run["draws"] for run in runs + [final]]),
+        "band": band,
+        "vctrl_v": vctrl,
+        "same_draws_runs": same_draws([run["draws"] for run in probes + runs + [final]]),
         "quadrature_cpu_min": children_cpu() / 60,
     })
     print_figures(figures)
@@ -731,7 +778,7 @@ def start_main():
     """Settled corrector voltages of the nominal corner at each recorded code, as a table for START_TABLE."""
     corner = ngspice.corner()
     folder = corner["dir"] / "quadrature_start"
-    band, vctrl, kitcells, state = prepare(corner, folder)
+    band, vctrl, kitcells, state, _ = prepare(corner, folder, probe=False)
     runs = recorded_runs(corner, band, vctrl, kitcells, state, folder, {}, START_SETTLE, START_SETTLE, every=True)
     lines = [f"[{corner['name']}]"]
     for run in runs:

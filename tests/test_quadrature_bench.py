@@ -238,3 +238,25 @@ def test_record_of_a_ring_off_frequency_fails():
     run["waves"]["time"] = run["waves"]["time"] * 1.1
     with pytest.raises(MeasurementError, match="GHz"):
         quadrature.record({"vdd": HIGH}, run, decisions=False)
+
+
+def test_table_moves_only_the_q_corrector_by_its_nominal_change():
+    table = {32: {node: 0.70 for node in quadrature.CORRECTOR_NODES},
+             0: {node: 0.75 for node in quadrature.CORRECTOR_NODES}}
+    state = {node: 0.60 for node in quadrature.CORRECTOR_NODES} | {"i_p": 0.3}
+    moved = quadrature.with_table(state, table, 0)
+    assert moved["xqbuf.intp"] == pytest.approx(0.65)
+    assert moved["xibuf.intp"] == pytest.approx(0.60) and moved["i_p"] == 0.3
+    assert quadrature.with_table(state, table, 63) == state
+
+
+def test_slow_or_fast_sample_moves_band_and_vctrl_toward_the_target():
+    band, volts = quadrature.sample_point(20, 1.3247, 107e6, 0.0254, 2.4186)
+    assert band == 21 and volts == pytest.approx(1.513, abs=1e-3)
+    band, volts = quadrature.sample_point(20, 1.3247, 107e6, 0.0254, 2.5814)
+    assert band == 19 and volts == pytest.approx(1.1627, abs=1e-3)
+    assert quadrature.sample_point(20, 1.3247, 107e6, 0.0254, 2.5) == (20, pytest.approx(1.3247))
+    with pytest.raises(MeasurementError):
+        quadrature.sample_point(20, 1.3247, 107e6, 0.0254, float("nan"))
+    with pytest.raises(MeasurementError):
+        quadrature.sample_point(20, 1.3247, 107e6, 0.0254, 1.5)
