@@ -52,7 +52,7 @@ DECISION_DELAY_RUN = 1.5e-9
 LEVEL_WINDOW = (1.2e-9, 0.2e-9)
 SPACING_WINDOW = 10e-9
 # settling before the first read: from the merged groups, from the middle code's end, and for the chosen code
-SETTLE_FIRST = 50e-9
+SETTLE_FIRST = 90e-9
 SETTLE_CODE = 30e-9
 SETTLE_FINAL = 25e-9
 # change of the spacing between the last two windows above which a run counts as unsettled
