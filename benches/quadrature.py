@@ -81,6 +81,12 @@ VECTORS = (["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(clk)", "v(qd_out)", "v(qd
             "v(xdetect.fy)", "v(vctrl)"] + [f"v({node})" for node in CORRECTOR_NODES])
 
 
+LEFT_TO_OTHERS = ("error_deg is measured at the code that pll_ctrl's search chose from recorded decisions. The "
+                  "search's live sequence is the logic bench's, the detector's decision at every clk edge is the "
+                  "detector testbench's, and decisions between the recorded codes are interpolated from the "
+                  "detector's averaged level.")
+
+
 def log(*parts):
     print(*parts, file=sys.stderr, flush=True)
 
@@ -771,6 +777,7 @@ def main():
         "quadrature_cpu_min": children_cpu() / 60,
     })
     print_figures(figures)
+    log(LEFT_TO_OTHERS)
     log(f"quadrature bench: {(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
 
