@@ -33,9 +33,12 @@ LOCK_POINTS = {"tt": (20, 1.3247, 107.0e6, 0.0254), "ss_hot": (45, 1.3735, 74.1e
                "ff_cold": (5, 1.3482, 144.6e6, 0.0248)}
 VCTRL_RANGE = (1.0, 1.8)
 VMID = 1.4
-# Mismatch moves the ring by a few percent, so each sample is probed at the nominal point first and moved to
-# the band and vctrl that the loop would take, from the probe's frequency, the gain and the band step.
+# Mismatch moves the ring by up to 10%, so each sample is probed at the nominal point and moved to the band and
+# vctrl that the loop would take, from the probe's frequency, the gain and the band step, and probed again
+# there, up to PROBES times.
 PROBE_WINDOW = (5e-9, 10e-9)
+PROBES = 3
+PROBE_TOLERANCE = 0.01
 
 # Decisions and spacings are recorded at the middle code, then at the end of each half in which a search
 # can end, from the middle's end state. A half that neither swap state's decision at the middle points to
@@ -672,12 +675,18 @@ def prepare(corner, folder, probe=True):
     state = merged_start(corner, band, vctrl, kitcells, folder)
     if not probe:
         return band, vctrl, kitcells, state, []
-    run = simulate(corner, band, vctrl, kitcells, MIDDLE, state, 0, folder, "probe", kick=True, swap=False,
-                   timing=probe_timing())
-    ghz = ring_ghz(corner, run["waves"], PROBE_WINDOW)
-    band, vctrl = sample_point(band, vctrl, gain, step, ghz)
-    log(f"probe: {ghz:.4f} GHz, the sample runs in band {band} at {vctrl:.4f} V")
-    return band, vctrl, kitcells, merged_start(corner, band, vctrl, kitcells, folder), [run]
+    probes = []
+    for attempt in range(PROBES):
+        run = simulate(corner, band, vctrl, kitcells, MIDDLE, state, 0, folder, f"probe{attempt}", kick=True,
+                       swap=False, timing=probe_timing())
+        probes.append(run)
+        ghz = ring_ghz(corner, run["waves"], PROBE_WINDOW)
+        if abs(ghz * 1e9 / F_RING - 1) <= PROBE_TOLERANCE:
+            break
+        band, vctrl = sample_point(band, vctrl, gain, step, ghz)
+        log(f"probe: {ghz:.4f} GHz, the sample moves to band {band} at {vctrl:.4f} V")
+        state = merged_start(corner, band, vctrl, kitcells, folder)
+    return band, vctrl, kitcells, state, probes
 
 
 def ring_ghz(corner, waves, window):

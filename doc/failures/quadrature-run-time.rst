@@ -1,9 +1,9 @@
 Quadrature testbench over its time limit
 ========================================
 
-The quadrature testbench (benches/quadrature.py, deck benches/quadrature.sp) runs one transient a sample. The ring is held open-loop at the point where the whole transistor deck runs at 2.5 GHz (band 20 at vctrl 1.6828 V at tt, band 47 at 1.6270 V at ss_hot and band 5 at 1.5717 V at ff_cold, from the probe runs of the loop testbench in build/trio_tt, trio_ss_hot and trio2_ff_cold, schematic). It runs on the real bias cell and drives both divider chains, with the mode divider off. Both out_buffers carry their lane loads, the quad_detector sits on the delivered outputs, and the logic clock comes from a 156.25 MHz source through 50 ohm, the reference buffer and refdiv. The trim search is pll_ctrl_trim with the detector's input synchroniser, compiled by Icarus and run through d_cosim. Kit buffers drive qtrim and qd_swap in place of the output flip-flops of pll_ctrl.
+The older form of the quadrature testbench ran one transient a sample. The ring was held open-loop at the point where the whole transistor deck runs at 2.5 GHz (band 20 at vctrl 1.6828 V at tt, band 47 at 1.6270 V at ss_hot and band 5 at 1.5717 V at ff_cold, from the probe runs of the loop testbench in build/trio_tt, trio_ss_hot and trio2_ff_cold, schematic). It ran on the real bias cell and drove both divider chains, with the mode divider off. Both out_buffers carried their lane loads, the quad_detector sat on the delivered outputs, and the logic clock came from a 156.25 MHz source through 50 ohm, the reference buffer and refdiv. The trim search was pll_ctrl_trim with the detector's input synchroniser, compiled by Icarus and run through d_cosim. Kit buffers drove qtrim and qd_swap in place of the output flip-flops of pll_ctrl.
 
-The deck starts from node voltages merged from the operating points of the bias cell and of the ring, divider and output groups of the loop testbench. The duty correctors get 150 ns, the search then starts at the next clk edge, and the mean code is applied one clk cycle after the last decision, as the sequencer does. The run stops 1.5 ns after the mean is applied plus a measuring window of 4 ns. error_deg is the worse of the I to Q and IB to QB rising-edge spacings against 90 degrees over that window.
+The deck started from node voltages merged from the operating points of the bias cell and of the ring, divider and output groups of the loop testbench. The duty correctors got 150 ns, the search then started at the next clk edge, and the mean code was applied one clk cycle after the last decision, as the sequencer does. The run stopped 1.5 ns after the mean was applied plus a measuring window of 4 ns. error_deg was the worse of the I to Q and IB to QB rising-edge spacings against 90 degrees over that window.
 
 What was seen
 -------------
@@ -216,7 +216,101 @@ The sample below was therefore run on an export of the main line at abdb471 (bui
 
 The simulated times and the split between operating point and transient come from ngspice's progress lines in build/q1_tt/spec/quadrature/tt_sample_1/quadrature/quadrature.log, one for every quarter second of CPU time. The run gave no codes, no decisions and no error_deg, because no waves are written before the end of the transient.
 
+Sign-off form in short runs
+---------------------------
+
+The testbench now records the detector and the true spacings at a few codes in short transistor runs and runs the trim search in the logic on those records. Each run is one ngspice process on one deck (benches/quadrature.sp), and only the code, the swap waveform, the stop time and the starting state change from run to run.
+
+The deck holds the bias cell, the ring, both out_buffers with their lane loads and the quad_detector on the delivered outputs. The ring is held at its lock point through the loop filter, fed from a source behind 100 k, so vctrl sees the filter's impedance. The taps carry what the dividers present: the main chain's first cml_div2 on ph1 and the mode chain's first cml_div2_direct on mode_in and phmid, with 20 fF for each next latch, and the dummy followers on ph3, as in the ring testbench. The clk of the duty comparators and the detector is a 78.125 MHz source behind 50 ohm and two kit inverters. qtrim and qd_swap come from kit buffers on static sources, in place of the flip-flops of pll_ctrl. Left out are the dividers beyond their first stage, the reference buffer and refdiv, pfd, cp and pll_ctrl itself.
+
+The lock point is the whole deck's at the nominal corner (band 20 at 1.3247 V at tt, band 45 at 1.3735 V at ss_hot, band 5 at 1.3482 V at ff_cold, from the loop testbench's whole-deck probes in the clean-clone sign-off run at 5ccfe4c, schematic). Mismatch moves the open ring by up to 10% (2.4244 GHz for seed 1 and 2.7533 GHz for seed 2 at tt), so each sample first runs a 10 ns probe there and moves to the band and vctrl that bring it to 2.5 GHz with vctrl nearest vmid, using the whole-deck gain and the band step of the corner. It probes again at each new point, up to three probes, until the ring is within 1% of 2.5 GHz. A record whose ring is more than 2% from 2.5 GHz fails.
+
+A sample runs as follows.
+
+#. The probe, from node voltages merged from the ring testbench's bias, output and ring groups, each solved alone, with the ring kicked by a short low pulse on ring_en.
+#. Code 32 from the merged start at the sample's lock point, with the correctors' nodes of both out_buffers set to the settled values of the nominal corner (benches/quadrature_start.toml, made by ``make quadrature_start``). After SETTLE_FIRST the detector's decision is read at a clk edge with swap low, swap rises 0.5 ns later, and a second decision is read at the next edge. The averaged detector level (fx less fy) is read before each edge, and the I to Q and IB to QB spacings over the 10 ns windows before the first read.
+#. The end of each half of the trim range in which a search can end (code 0 where a decision at code 32 points down, code 63 where it points up, both when the two swap states disagree), from the node voltages at the end of the code-32 run (wrnodev), with the Q corrector moved by the nominal table's change from code 32. These runs settle for SETTLE_CODE and read as above, two at a time.
+#. pll_ctrl_trim with its DECISION_CYCLES taken from pll_ctrl and the pll_ctrl_sync synchroniser runs in Icarus on a decision table for each swap state. The averaged level is interpolated linearly over the code between the recorded codes, and codes beyond them take the nearest recorded level. The comparator's trip lies midway between the nearest levels of opposite decisions.
+#. A last run at trim_mean with swap low, from the end state of the nearest recorded code with the Q corrector interpolated between the recorded end states. After SETTLE_FINAL, error_deg is the worse of the I to Q and IB to QB rising-edge spacings against 90 degrees over 10 ns.
+
+Every run prints the drawn mismatch (nsmm_rsh, nsmm_w and nsmm_l) of four rhigh resistors, in the I buffer, the Q buffer and the detector. The testbench fails unless every run of the sample printed the same values, and prints how many runs it compared (same_draws_runs). A sample ends at a code limit when either search ends at 0 or 63. It is printed as at_code_limit, and its error_deg counts like any other. A record or last run whose spacing moved by more than 0.1 degree between its last two windows gives settled = 0.
+
+What this form leaves to other testbenches is printed beside the figure. The search's live sequence (when a decision arrives inside a trial, the 13 cycles of duty settling that pll_ctrl waits, the sequencer's start and the application of the mean) is the logic testbench's. The detector's decision at every clk edge after each step and its settling are the detector testbench's. A decision at a code between the recorded ones is interpolated from the averaged level, not simulated, and the chosen code is measured in the last run.
+
+The runs below are ``signoff sim benches/long.toml quadrature --corner tt --samples 2 -j 1 --out FOLDER`` (schematic, with mismatch). The CPU time is that of every ngspice process of the sample. The machine was shared with other runs throughout.
+
+The nominal table at tt comes from ``signoff sim benches/long.toml quadrature_start --corner tt --samples 0 -j 1 --out build/qs_tt`` (schematic, no mismatch), which runs code 32 for 195 ns from the merged start and codes 0 and 63 for 195 ns each from its end. That run stopped on a read of the testbench as first written, after all three transients, so the table was taken from their end states (code0_end.ic, code32_end.ic and code63_end.ic). Its ring ran at 2.5002 GHz at band 20 and 1.3247 V. From the merged start the spacings came within 0.1 degree of their final values after about 50 ns. After the step from code 32 to code 0 or 63 with the correctors unmoved, I to Q went from -3.26 to -2.55 degrees (and +3.26 to +2.52) in about 50 to 60 ns. Between 100 and 160 ns the spacings held within 0.05 degree at -2.53, +0.05 and +2.52 degrees at codes 0, 32 and 63, a trim span of plus and minus 2.5 degrees at tt. The three runs took about 46 CPU-minutes. The table holds only tt, because the other corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - attempt 15, seed 1
+     - attempt 16, seed 1
+     - attempt 16, seed 2
+   * - SETTLE_FIRST, SETTLE_CODE, SETTLE_FINAL
+     - 50, 30, 25 ns
+     - 90, 30, 25 ns
+     - 90, 30, 25 ns
+   * - probe, band and vctrl of the sample
+     - 2.4244 GHz, band 21 at 1.4565 V
+     - 2.4244 GHz, band 21 at 1.4565 V
+     - 2.7533 GHz, band 16 at 1.4144 V
+   * - ring in the last run
+     - 2.4706 GHz
+     - 2.4708 GHz
+     - 2.6000 GHz at code 32, so the sample stopped there
+   * - code 32, I to Q and IB to QB
+     - +3.797, +1.137 degrees (moved 0.684)
+     - +3.957, +1.853 degrees (moved 0.044)
+     - none
+   * - other recorded codes
+     - code 0: +1.262, -0.450 degrees (moved 0.211)
+     - code 0: +1.301, -0.383 degrees (moved 0.162)
+     - none
+   * - decisions (averaged level) at code 32, swap low and high
+     - 1 (22.8 mV), 0 (-6.3 mV)
+     - 1 (22.6 mV), 0 (-5.8 mV)
+     - none
+   * - searches, mean
+     - 0 (code limit), 15, mean 8
+     - 0 (code limit), 15, mean 8
+     - none
+   * - error_deg (I to Q, IB to QB) at the chosen code
+     - 2.109 (+2.109, +0.297)
+     - 2.097 (+2.097, +0.322)
+     - none
+   * - spacing moved in the last run's last 10 ns
+     - 0.006 degree
+     - 0.021 degree
+     - none
+   * - runs that printed the same draws
+     - 4 of 4
+     - 4 of 4
+     - none
+   * - CPU time of the sample (probe, code 32, other codes, last run)
+     - 12.3 minutes (64, 302, 205, 150 s)
+     - 15.9 minutes (69, 441, 287, 177 s)
+     - (77, 500 s)
+   * - wall time of the sample
+     - 12.3 minutes
+     - 16.6 minutes
+     - none
+   * - run folder
+     - build/q_tt2/spec/quadrature/tt_sample_1
+     - build/q_tt3/spec/quadrature/tt_sample_1
+     - build/q_tt3/spec/quadrature/tt_sample_2
+
+Attempt 15 was stopped in its second sample. In attempt 16 the probe of seed 2 found the ring 10% fast, and the move of four bands down, from the nominal gain and band step, left it 4% fast, so the sample failed its frequency check after the code-32 run. The testbench now probes again at each new point, up to three times, until the ring is within 1% of 2.5 GHz. Its code-32 record had not settled: its IB to QB spacing rose from 1.14 to 2.09 degrees between the read with swap low and the one with swap high. With 90 ns the same record moved 0.044 degree, so SETTLE_FIRST is 90 ns. The correctors of a mismatch sample settle from the nominal table, not from their own values, which the table cannot hold. The code-0 record of seed 1 still moved 0.162 degree in its last 10 ns after 30 ns, so SETTLE_CODE is short by about 20 ns, and settled is 0 in both attempts.
+
+Every run of a sample printed the same draws, across both attempts of seed 1 too, while seed 1 and seed 2 differ (nsmm_rsh of the Q buffer's xrbp is 1.138 and -0.084).
+
+In seed 1 the detector's averaged level carries about 8 mV of offset common to both swap states (22.6 and -5.8 mV at code 32, 9.1 and 7.3 mV at code 0), about 1.2 degrees at its slope of about 6.5 mV a degree. The unswapped search therefore runs to code 0, while the swapped one ends at 15. I to Q and IB to QB differ by about 2 degrees at every code, which is a difference of about 0.55% between the duty cycles of Q and I. The trim moves both spacings alike, so that difference alone leaves 1 degree. At the chosen code 8, I to Q is 2.10 degrees, a miss of the 2-degree limit.
+
+
 Status
 ------
 
-Open. The row quadrature has no figure yet. A sample is about 20 times the budget of 15 CPU-minutes and far over the 30 minutes of a testbench run, so the testbench stays in benches/long.toml under ``make quadrature``, with 720 minutes a run. Most of a sample is the duty settling that pll_ctrl waits in each of the twelve trials. A start that already holds the correctors' settled integrator voltages, taken from the duty testbench, would only cut the 150 ns before the search.
+Open. The sign-off form runs, and at tt seed 1 gives error_deg = 2.10 degrees against the limit of 2, with its unswapped search at code 0 (attempt 16, build/q_tt3, schematic). The trim spans about plus and minus 2.5 degrees at tt, while seed 1 needs about 3 degrees down. A sample takes 15.9 CPU-minutes against the 12 of the plan, at 4.2 to 5.3 CPU-seconds a nanosecond on the shared machine over about 205 ns of simulated time and five operating points. The 90 ns in which a sample's correctors settle from the nominal table is the largest part. A sample whose swap states disagree at code 32 records both halves, about 5 CPU-minutes more, and each further probe adds about 1.3.
+
+The testbench stays in benches/long.toml (``make quadrature``) until these are done: the nominal tables of ss_hot and ff_cold (``make quadrature_start QUADRATURE_CORNERS=ss_hot,ff_cold``), without which those corners start their correctors from the merged operating points and print settled = 0; about 20 ns more of SETTLE_CODE; and a sample within 12 CPU-minutes.
