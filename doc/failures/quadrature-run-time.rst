@@ -301,7 +301,9 @@ The nominal table at tt comes from ``signoff sim benches/long.toml quadrature_st
      - build/q_tt3/spec/quadrature/tt_sample_1
      - build/q_tt3/spec/quadrature/tt_sample_2
 
-Attempt 15 was stopped in its second sample. In attempt 16 the probe of seed 2 found the ring 10% fast, and the move of four bands down, from the nominal gain and band step, left it 4% fast, so the sample failed its frequency check after the code-32 run. The testbench now probes again at each new point, up to three times, until the ring is within 1% of 2.5 GHz. Its code-32 record had not settled: its IB to QB spacing rose from 1.14 to 2.09 degrees between the read with swap low and the one with swap high. With 90 ns the same record moved 0.044 degree, so SETTLE_FIRST is 90 ns. The correctors of a mismatch sample settle from the nominal table, not from their own values, which the table cannot hold. The code-0 record of seed 1 still moved 0.162 degree in its last 10 ns after 30 ns, so SETTLE_CODE is short by about 20 ns, and settled is 0 in both attempts.
+Attempt 15 was stopped in its second sample. In attempt 16 the probe of seed 2 found the ring 10% fast, and the move of four bands down, from the nominal gain and band step, left it 4% fast, so the sample failed its frequency check after the code-32 run. The testbench now probes again at each new point, up to three times, until the ring is within 1% of 2.5 GHz.
+
+Attempt 17 ran seed 2 again by hand with the repeated probe (``python3 benches/quadrature.py`` with the environment of signoff and the header and netlist of build/q_tt3/spec/quadrature/tt_sample_2, in build/q_tt4/tt_sample_2, schematic). Its probes gave 2.7533 GHz in band 20, 2.6029 GHz in band 16 at 1.4144 V and 2.5421 GHz in band 14 at 1.6453 V, and the sample ran in band 14 at 1.2585 V, where its ring ran at 2.4940 GHz. At code 32 I to Q was +3.539 and IB to QB +1.857 degrees (moved 0.161), at code 0 +0.662 and -0.828 degrees (moved 0.138). The decisions at code 32 were 1 (15.5 mV) and 0 (-3.7 mV). The searches ended at 0 (a code limit) and 15, mean 8, and error_deg at code 8 is 1.550 degrees (I to Q +1.550, IB to QB -0.200, moved 0.031). All six runs printed the same draws. The sample took 18.0 CPU-minutes (three probes of 77 to 78 s, then 441, 238 and 143 s) and 18.1 minutes of wall time. Its code-32 record had not settled: its IB to QB spacing rose from 1.14 to 2.09 degrees between the read with swap low and the one with swap high. With 90 ns the same record moved 0.044 degree, so SETTLE_FIRST is 90 ns. The correctors of a mismatch sample settle from the nominal table, not from their own values, which the table cannot hold. The code-0 record of seed 1 still moved 0.162 degree in its last 10 ns after 30 ns, so SETTLE_CODE is short by about 20 ns, and settled is 0 in both attempts.
 
 Every run of a sample printed the same draws, across both attempts of seed 1 too, while seed 1 and seed 2 differ (nsmm_rsh of the Q buffer's xrbp is 1.138 and -0.084).
 
@@ -311,6 +313,6 @@ In seed 1 the detector's averaged level carries about 8 mV of offset common to b
 Status
 ------
 
-Open. The sign-off form runs, and at tt seed 1 gives error_deg = 2.10 degrees against the limit of 2, with its unswapped search at code 0 (attempt 16, build/q_tt3, schematic). The trim spans about plus and minus 2.5 degrees at tt, while seed 1 needs about 3 degrees down. A sample takes 15.9 CPU-minutes against the 12 of the plan, at 4.2 to 5.3 CPU-seconds a nanosecond on the shared machine over about 205 ns of simulated time and five operating points. The 90 ns in which a sample's correctors settle from the nominal table is the largest part. A sample whose swap states disagree at code 32 records both halves, about 5 CPU-minutes more, and each further probe adds about 1.3.
+Open. The sign-off form runs. At tt, seed 1 gives error_deg = 2.10 degrees against the limit of 2 (attempt 16, build/q_tt3) and seed 2 gives 1.55 degrees (attempt 17, build/q_tt4), both schematic and both with the unswapped search at code 0. The trim spans about plus and minus 2.5 degrees at tt, while both seeds need about 3 degrees down. A sample takes 15.9 and 18.0 CPU-minutes against the 12 of the plan, at 4.2 to 5.3 CPU-seconds a nanosecond on the shared machine over about 205 ns of simulated time and five to seven operating points. The 90 ns in which a sample's correctors settle from the nominal table is the largest part. A sample whose swap states disagree at code 32 records both halves, about 5 CPU-minutes more, and each further probe adds about 1.3.
 
 The testbench stays in benches/long.toml (``make quadrature``) until these are done: the nominal tables of ss_hot and ff_cold (``make quadrature_start QUADRATURE_CORNERS=ss_hot,ff_cold``), without which those corners start their correctors from the merged operating points and print settled = 0; about 20 ns more of SETTLE_CODE; and a sample within 12 CPU-minutes.
