@@ -39,7 +39,7 @@ Every figure comes from the schematic, with estimated wire loads (no block is dr
 | duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
 | logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
-| quadrature | quadrature.error_deg | at most 2 deg | not built | | | the sign-off form of the bench is not built (signoff/pending) |
+| quadrature | quadrature.error_deg | at most 2 deg | 2.10 | | | schematic, make quadrature on two mismatch samples at tt (2.10 and 1.55 degrees, build/q_tt3 and build/q_tt4 of the quadrature work); outside the sign-off run at 16 to 18 CPU-minutes a sample (signoff/pending) |
 | selftest, flow rows | | | not built | | | |
 | drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 5.71 | 4.88 | 13.16 | schematic, ring bench, CI |
 | static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 8.56 | 6.26 | 4.66 | schematic, pump bench read once vctrl has settled from the enable, CI |
@@ -93,7 +93,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 
 Decks that more than one bench runs are kept in the package: the loaded ring with its lock-point search (solidquad/loaded_ring.py), the divider chains driven from ring_tap cells (solidquad/divider_deck.py) and the bias cell's deck parts (solidquad/deck_parts.py).
 
-benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench in the sign-off form of the plan is not built. The older form (benches/quadrature.py: ring, both divider chains, out_buffers, quad_detector and pll_ctrl's 6-bit trim search through d_cosim, with the trial length that pll_ctrl gives it) needs about 5.1 to 5.4 CPU-hours a sample at tt and has never run to the end (doc/failures/quadrature-run-time.rst). benches/long.toml holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
+benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py, `make quadrature`) holds the ring at its lock point through the loop filter and drives both out_buffers with lane loads and the quad_detector. Each mismatch sample records the detector's decisions and the true I-to-Q spacings at code 32 and at the ends of the halves that the searches need, runs pll_ctrl's trim search in Icarus on them (solidquad/trim_search.py) and ends with a run at the chosen code. The duty correctors start from a table of settled voltages (benches/quadrature_start.toml, written by `make quadrature_start`). A sample takes 16 to 18 CPU-minutes at tt, over the sign-off run's 12, so the bench stays in benches/long.toml (doc/failures/quadrature-run-time.rst). benches/long.toml also holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
 Closed-loop run time
 --------------------
