@@ -16,7 +16,7 @@ XMPREFC pref pcas pref_s vcc sg13_hv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u
 XMUP up_s pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=10 ; up current, 1:1
 XMUPC tail_up pcas up_s vcc sg13_hv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 ; up cascode
 XMPC pcas pcas vcc vcc sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; narrow diode puts pcas below the mirror gate by a saturation voltage
-XMPF fref pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; 10 uA for the follower
+XMPF fref pref vcc vcc sg13_hv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; a fifth of the pump current for the follower
 XCPREF pref vcc cap_cmim w=10u l=10u ; 0.15 pF holds the mirror gate while the switches kick tail_up
 XCPCAS pcas vcc cap_cmim w=10u l=10u
 
@@ -28,7 +28,7 @@ XCNCAS ncas gnd cap_cmim w=10u l=10u
 
 * dump-node follower
 XMFD fref fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMFT ftail fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=6 ; 60 uA, more than a full pump current either way
+XMFT ftail fref gnd gnd sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=6 ; 1.2 times the pump current, more than a full pump current either way
 XMF1 fmir vctrl ftail gnd sg13_hv_nmos w=40u l=1u ad=13.6p as=13.6p pd=80.68u ps=80.68u ; weak inversion keeps ftail above 0.2 V at vctrl 1.0 V
 XMF2 dump dump ftail gnd sg13_hv_nmos w=40u l=1u ad=13.6p as=13.6p pd=80.68u ps=80.68u
 XMFL1 fmir fmir vcc vcc sg13_hv_pmos w=24u l=1.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u m=2 ; longer devices halve the follower's offset, which moved the pump's balance with vctrl, and two of them lift fmir so the input device keeps its drain voltage at vctrl 1.8 V
@@ -68,7 +68,7 @@ XENP2 en_hv enb_hv vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u p
 XMudIN d_ud up s1_ud gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input sets the shifter current, about 50 uA
 XMudEN s1_ud cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; held on while enabled
 XMudDI d_ud d_ud vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMudKA d_ud ibias gnd gnd sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a twelfth of ibias keeps the diode awake, so d starts every pulse from one level and settles within a cycle of the enable
+XMudKA d_ud ibias gnd gnd sg13_hv_nmos w=0.65u l=2u ad=0.221p as=0.221p pd=1.98u ps=1.98u ; keeps the diode awake, so d starts every pulse from one level and settles within a cycle of the enable. The mirror above copies it eight times against the pull-down and it scales with ibias, so a larger keep-alive shortens the up window as the pump current rises
 XMudDF d_ud gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMudPU d_ud en_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the mirror off with the pump off, small so that its load on d does not slow the enabled edges
 XMudMI o_ud d_ud vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pulls o up about as fast as the pull-down below takes it down
@@ -87,7 +87,7 @@ XMudB4 gu_d b_ud vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps
 XMuvIN d_uv upb s1_uv gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMuvEN s1_uv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMuvDI d_uv d_uv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMuvKA d_uv ibias gnd gnd sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuvKA d_uv ibias gnd gnd sg13_hv_nmos w=0.65u l=2u ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XMuvDF d_uv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMuvPU d_uv vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; load only
 XMuvMI o_uv d_uv vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -106,7 +106,7 @@ XMuvB4 gu_v b_uv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps
 XMdvIN d_dv dn s1_dv gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvEN s1_dv cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMdvDI d_dv d_dv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdvKA d_dv ibias gnd gnd sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdvKA d_dv ibias gnd gnd sg13_hv_nmos w=0.65u l=2u ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XMdvDF d_dv gnd gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMdvPU d_dv en_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvMI o_dv d_dv vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -119,13 +119,13 @@ XMdvOF o_dv cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68
 XMdvB1 b_dv o_dv gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdvB2 b_dv o_dv vcc vcc sg13_hv_pmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdvB3 gd_v b_dv gnd gnd sg13_hv_nmos w=1.75u l=0.45u ad=0.6p as=0.6p pd=4.18u ps=4.18u ; nmos gates rise ahead of their fall
-XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=9.75u l=0.45u ad=3.315p as=3.315p pd=20.18u ps=20.18u ; the down vctrl gate is skewed harder than the dump gate, which sets the in-phase balance, and 9.75 um splits the settled offset between ss_hot and tt
+XMdvB4 gd_v b_dv vcc vcc sg13_hv_pmos w=9.3u l=0.45u ad=3.162p as=3.162p pd=19.28u ps=19.28u ; the down vctrl gate is skewed harder than the dump gate, which sets the in-phase balance, and 9.3 um splits the settled offset between ss_hot and tt
 
 * down dump gate, from dnb
 XMddIN d_dd dnb s1_dd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMddEN s1_dd cp_en gnd gnd sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMddDI d_dd d_dd vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMddKA d_dd ibias gnd gnd sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMddKA d_dd ibias gnd gnd sg13_hv_nmos w=0.65u l=2u ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XMddDF d_dd cp_enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMddPU d_dd vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMddMI o_dd d_dd vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u

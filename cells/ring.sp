@@ -92,7 +92,7 @@ XCF foot gnd cparasitic c=5f
 .ends ring_tail_switch
 
 .subckt ring_pump_copy icp vbn vmid vcc gnd
-XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; three tail units, 50 uA at the lock band
+XI1 ni vbn gnd gnd sg13_lv_nmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four tail units, 69 uA at tt's lock band
 XI2 nfold vmid ni gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u ; keeps the unit drains below 1 V
 XI3 nfold nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
 XI4 icp nfold vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u ; the pin sits near 1 V on the pump's diode

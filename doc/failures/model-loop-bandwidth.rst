@@ -233,3 +233,36 @@ What it means
 ^^^^^^^^^^^^^
 
 Four units bring the loop to 5.56 MHz at tt's lock point and 5.13 MHz at ff_cold's, both under the plan's 5.7 MHz but tt about 11% over its 5 MHz, with peaking under 0.8 dB at every point run and the jitter at tt down to 3.78 ps. ss_hot's model was not run. Scaling its clean-clone window (0.72 to 0.76 of the design value and at most 4.23 MHz on 72.0 uA) by the pump bench's slope there (86.6 uA) gives about 0.87 to 0.91 and at most 5.1 MHz, a calculation and not a run. The spread across the window is unchanged, so ff_cold's low end (0.75) still sets its peaking. The static_offset row fails at ss_hot by a wide margin (26.6 ps against 10), so the larger copy is not usable with the present cp. The attempt stays on its side branch, and the netlists of the main line keep three units. A copy ratio between three and four (for example seven half-width units) would aim tt at 5 MHz, but the cp must first carry about 100 uA at ss_hot without the growth of in-phase charge seen here.
+
+Pump copy with the revised drivers
+----------------------------------
+
+The pump's drivers were revised so that it holds its static offset at about 100 uA (Pump offset at 100 uA).
+Their keep-alive devices are smaller, and the charge slope that the model takes as Icp is 1.2 % lower on the same copy than with the earlier drivers (68.0 against 68.9 uA at tt).
+The copy was first run at four tail units and then set by the fold ratio.
+
+The model bench at tt with four units (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/model_tt``, schematic, 21.4 CPU-minutes) found lock band 20 at vctrl 1.353 V, with the same Kvco as before.
+Icp is 68.0 uA on a copy of 69.4 uA.
+
+.. list-table:: Four tail units, revised drivers, tt (schematic, model of block runs, build/runs/model_tt)
+   :header-rows: 1
+
+   * - point
+     - Icp Kvco (uA GHz/V)
+     - ratio to the design value
+   * - low
+     - 7.41
+     - 0.988
+   * - lock
+     - 8.28
+     - 1.104
+   * - high
+     - 7.66
+     - 1.021
+
+The printed figures are 5.49 MHz and 0.47 dB, jitter_ps is 3.81 and the figure of merit -213.0 dB on 34.5 mW of the whole deck.
+tt's lock point lies 10 % over the plan's 5 MHz.
+A fold of XI3 at 22 um against XI4 at 20 um (3.64 units) scales every point's Icp by 0.909, which would give about 5.0 MHz there (a calculation from the run above).
+On that copy the pump testbench's ladders at ss_hot gave +12.30 ps at 1.0 V and +3.53 ps at 1.8 V, on slopes of 80.6 and 71.0 uA (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump_ss_hot``, schematic, stopped after its ladders and read from their waveforms with the testbench's own arithmetic), so ss_hot's 1.0 V end misses the static_offset row.
+The revised drivers are centred for four units, and at ss_hot the offset rises by about 0.55 ps for each microampere the pump current falls, because the drivers' edges still follow ibias (Pump offset at 100 uA, section Open points).
+The copy stays at four units (XI1 m=4, XI3 and XI4 at 20 um).
