@@ -244,23 +244,54 @@ The copy was first run at four tail units and then set by the fold ratio.
 The model bench at tt with four units (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/model_tt``, schematic, 21.4 CPU-minutes) found lock band 20 at vctrl 1.353 V, with the same Kvco as before.
 Icp is 68.0 uA on a copy of 69.4 uA.
 
-.. list-table:: Four tail units, revised drivers, tt (schematic, model of block runs, build/runs/model_tt)
+.. list-table:: Four tail units, revised drivers (schematic, model of block runs)
    :header-rows: 1
 
-   * - point
+   * - corner, point
+     - vctrl (V)
      - Icp Kvco (uA GHz/V)
      - ratio to the design value
-   * - low
+     - bandwidth (MHz)
+     - peaking (dB)
+   * - tt, low
+     - 1.038
      - 7.41
      - 0.988
-   * - lock
+     - 4.86
+     - 0.47
+   * - tt, lock
+     - 1.353
      - 8.28
      - 1.104
-   * - high
+     - 5.49
+     - 0.44
+   * - tt, high
+     - 1.752
      - 7.66
      - 1.021
+     - 5.04
+     - 0.46
+   * - ff_cold, low
+     - 1.000
+     - 5.53
+     - 0.737
+     - 3.04
+     - 0.77
+   * - ff_cold, lock
+     - 1.362
+     - 8.75
+     - 1.167
+     - 5.02
+     - 0.54
+   * - ff_cold, high
+     - 1.765
+     - 8.22
+     - 1.096
+     - 4.68
+     - 0.56
 
-The printed figures are 5.49 MHz and 0.47 dB, jitter_ps is 3.81 and the figure of merit -213.0 dB on 34.5 mW of the whole deck.
+At tt the printed figures are 5.49 MHz and 0.47 dB, jitter_ps is 3.81 and the figure of merit -213.0 dB on 34.5 mW of the whole deck (build/runs/model_tt).
+At ff_cold (``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/runs/model_ff_cold``, 8.7 CPU-minutes) the lock band is 5 at vctrl 1.362 V, Icp is 57.2 uA on a copy of 49.9 uA, and the printed figures are 5.02 MHz and 0.77 dB.
 tt's lock point lies 10 % over the plan's 5 MHz.
 A fold of XI3 at 22 um against XI4 at 20 um (3.64 units) scales every point's Icp by 0.909, which would give about 5.0 MHz there (a calculation from the run above).
 On that copy the pump testbench's ladders at ss_hot gave +12.30 ps at 1.0 V and +3.53 ps at 1.8 V, on slopes of 80.6 and 71.0 uA (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump_ss_hot``, schematic, stopped after its ladders and read from their waveforms with the testbench's own arithmetic), so ss_hot's 1.0 V end misses the static_offset row.

@@ -176,4 +176,28 @@ Open points
 
 ss_hot's 1.0 V end keeps most of its offset in the static currents, with the up source 1.3 % above the down sink, because the up source's cascode (XMUPC, 0.5 um) holds up_s poorly and up_s moves by 0.18 V over the two ends.
 A source whose current does not follow tail_up would take about 8 ps off that end and give the skew room to center tt.
-The drivers' edges still depend on ibias through the bleed devices and ncas.
+The drivers' edges still depend on ibias through the keep-alive, the bleed devices and ncas, so the balance is centred for one copy ratio.
+On a copy of 3.64 units (XI3 at 22 um) the testbench's ladders at ss_hot read +12.30 ps at 1.0 V and +3.53 ps at 1.8 V (build/runs/pump_ss_hot, stopped after its ladders), about 0.55 ps more for each microampere less of pump current.
+
+Testbench runs
+--------------
+
+The pump testbench at ss_hot on the kept pump and four units (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump4_ss_hot``, schematic) found lock band 45 and met both rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - offset_low_ps, offset_high_ps
+     - +7.30, -4.15
+   * - slope_low_ua, slope_high_ua
+     - 88.11, 76.99
+   * - static_up_ua, static_down_ua
+     - 97.69, 96.98
+   * - off_charge_fc
+     - 0.028
+
+The testbench was not run at tt or ff_cold on this pump.
+Their ladder figures above come from the scratch copies of the testbench's decks, which reproduced the ss_hot testbench run exactly.
+The off_charge row was 0.023 fC at tt and 0.019 fC at ff_cold before this change, against at most 0.5 fC, and at ss_hot it did not move (0.028 fC).
