@@ -271,6 +271,24 @@ Icp is 68.0 uA on a copy of 69.4 uA.
      - 1.021
      - 5.04
      - 0.46
+   * - ss_hot, low
+     - 1.118
+     - 7.05
+     - 0.940
+     - 5.30
+     - 0.39
+   * - ss_hot, lock
+     - 1.422
+     - 6.88
+     - 0.917
+     - 5.17
+     - 0.39
+   * - ss_hot, high
+     - 1.682
+     - 7.23
+     - 0.964
+     - 5.45
+     - 0.38
    * - ff_cold, low
      - 1.000
      - 5.53
@@ -292,6 +310,10 @@ Icp is 68.0 uA on a copy of 69.4 uA.
 
 At tt the printed figures are 5.49 MHz and 0.47 dB, jitter_ps is 3.81 and the figure of merit -213.0 dB on 34.5 mW of the whole deck (build/runs/model_tt).
 At ff_cold (``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/runs/model_ff_cold``, 8.7 CPU-minutes) the lock band is 5 at vctrl 1.362 V, Icp is 57.2 uA on a copy of 49.9 uA, and the printed figures are 5.02 MHz and 0.77 dB.
+At ss_hot (``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1 --out build/runs/model_ss_hot``, 15.7 CPU-minutes) the lock band is 45 at vctrl 1.422 V, Icp is 91.2 uA on a copy of 98.4 uA, and the printed figures are 5.45 MHz and 0.39 dB.
+Every point of the three corners lies under the plan's 5.7 MHz, with peaking under 0.8 dB.
+Icp Kvco across the window is 0.99 to 1.10 of the design value at tt, 0.92 to 0.96 at ss_hot and 0.74 to 1.17 at ff_cold, so ff_cold's spread is as wide as before and its low end still sets its peaking.
+The spread was not worked on.
 tt's lock point lies 10 % over the plan's 5 MHz.
 A fold of XI3 at 22 um against XI4 at 20 um (3.64 units) scales every point's Icp by 0.909, which would give about 5.0 MHz there (a calculation from the run above).
 On that copy the pump testbench's ladders at ss_hot gave +12.30 ps at 1.0 V and +3.53 ps at 1.8 V, on slopes of 80.6 and 71.0 uA (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump_ss_hot``, schematic, stopped after its ladders and read from their waveforms with the testbench's own arithmetic), so ss_hot's 1.0 V end misses the static_offset row.
