@@ -182,22 +182,31 @@ On a copy of 3.64 units (XI3 at 22 um) the testbench's ladders at ss_hot read +1
 Testbench runs
 --------------
 
-The pump testbench at ss_hot on the kept pump and four units (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump4_ss_hot``, schematic) found lock band 45 and met both rows.
+The pump testbench on the kept pump and four units met both rows at the three corners (``signoff sim signoff/solidquad.toml pump --corner C -j 1 --out build/runs/pump4_C``, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-   * - offset_low_ps, offset_high_ps
+   * - corner, band
+     - offset_low_ps, offset_high_ps
+     - slope_low_ua, slope_high_ua
+     - static_up_ua, static_down_ua
+     - off_charge_fc
+   * - ss_hot, 45
      - +7.30, -4.15
-   * - slope_low_ua, slope_high_ua
      - 88.11, 76.99
-   * - static_up_ua, static_down_ua
      - 97.69, 96.98
-   * - off_charge_fc
      - 0.028
+   * - tt, 20
+     - -3.81, -6.68
+     - 65.10, 64.28
+     - 69.49, 69.45
+     - 0.023
+   * - ff_cold, 5
+     - -5.39, -2.61
+     - 55.35, 54.21
+     - 49.90, 49.93
+     - 0.019
 
-The testbench was not run at tt or ff_cold on this pump.
-Their ladder figures above come from the scratch copies of the testbench's decks, which reproduced the ss_hot testbench run exactly.
-The off_charge row was 0.023 fC at tt and 0.019 fC at ff_cold before this change, against at most 0.5 fC, and at ss_hot it did not move (0.028 fC).
+The testbench's figures agree with the scratch runs v1 to 0.01 ps.
+
