@@ -233,3 +233,89 @@ What it means
 ^^^^^^^^^^^^^
 
 Four units bring the loop to 5.56 MHz at tt's lock point and 5.13 MHz at ff_cold's, both under the plan's 5.7 MHz but tt about 11% over its 5 MHz, with peaking under 0.8 dB at every point run and the jitter at tt down to 3.78 ps. ss_hot's model was not run. Scaling its clean-clone window (0.72 to 0.76 of the design value and at most 4.23 MHz on 72.0 uA) by the pump bench's slope there (86.6 uA) gives about 0.87 to 0.91 and at most 5.1 MHz, a calculation and not a run. The spread across the window is unchanged, so ff_cold's low end (0.75) still sets its peaking. The static_offset row fails at ss_hot by a wide margin (26.6 ps against 10), so the larger copy is not usable with the present cp. The attempt stays on its side branch, and the netlists of the main line keep three units. A copy ratio between three and four (for example seven half-width units) would aim tt at 5 MHz, but the cp must first carry about 100 uA at ss_hot without the growth of in-phase charge seen here.
+
+Pump copy with the revised drivers
+----------------------------------
+
+The pump's drivers were revised so that it holds its static offset at about 100 uA (Pump offset at 100 uA).
+Their keep-alive devices are smaller, and the charge slope that the model takes as Icp is 1.2 % lower on the same copy than with the earlier drivers (68.0 against 68.9 uA at tt).
+The copy was first run at four tail units and then set by the fold ratio.
+
+The model bench at tt with four units (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/runs/model_tt``, schematic, 21.4 CPU-minutes) found lock band 20 at vctrl 1.353 V, with the same Kvco as before.
+Icp is 68.0 uA on a copy of 69.4 uA.
+
+.. list-table:: Four tail units, revised drivers (schematic, model of block runs)
+   :header-rows: 1
+
+   * - corner, point
+     - vctrl (V)
+     - Icp Kvco (uA GHz/V)
+     - ratio to the design value
+     - bandwidth (MHz)
+     - peaking (dB)
+   * - tt, low
+     - 1.038
+     - 7.41
+     - 0.988
+     - 4.86
+     - 0.47
+   * - tt, lock
+     - 1.353
+     - 8.28
+     - 1.104
+     - 5.49
+     - 0.44
+   * - tt, high
+     - 1.752
+     - 7.66
+     - 1.021
+     - 5.04
+     - 0.46
+   * - ss_hot, low
+     - 1.118
+     - 7.05
+     - 0.940
+     - 5.30
+     - 0.39
+   * - ss_hot, lock
+     - 1.422
+     - 6.88
+     - 0.917
+     - 5.17
+     - 0.39
+   * - ss_hot, high
+     - 1.682
+     - 7.23
+     - 0.964
+     - 5.45
+     - 0.38
+   * - ff_cold, low
+     - 1.000
+     - 5.53
+     - 0.737
+     - 3.04
+     - 0.77
+   * - ff_cold, lock
+     - 1.362
+     - 8.75
+     - 1.167
+     - 5.02
+     - 0.54
+   * - ff_cold, high
+     - 1.765
+     - 8.22
+     - 1.096
+     - 4.68
+     - 0.56
+
+At tt the printed figures are 5.49 MHz and 0.47 dB, jitter_ps is 3.81 and the figure of merit -213.0 dB on 34.5 mW of the whole deck (build/runs/model_tt).
+At ff_cold (``signoff sim signoff/solidquad.toml model --corner ff_cold -j 1 --out build/runs/model_ff_cold``, 8.7 CPU-minutes) the lock band is 5 at vctrl 1.362 V, Icp is 57.2 uA on a copy of 49.9 uA, and the printed figures are 5.02 MHz and 0.77 dB.
+At ss_hot (``signoff sim signoff/solidquad.toml model --corner ss_hot -j 1 --out build/runs/model_ss_hot``, 15.7 CPU-minutes) the lock band is 45 at vctrl 1.422 V, Icp is 91.2 uA on a copy of 98.4 uA, and the printed figures are 5.45 MHz and 0.39 dB.
+Every point of the three corners lies under the plan's 5.7 MHz, with peaking under 0.8 dB.
+Icp Kvco across the window is 0.99 to 1.10 of the design value at tt, 0.92 to 0.96 at ss_hot and 0.74 to 1.17 at ff_cold, so ff_cold's spread is as wide as before and its low end still sets its peaking.
+The spread was not worked on.
+tt's lock point lies 10 % over the plan's 5 MHz.
+A fold of XI3 at 22 um against XI4 at 20 um (3.64 units) scales every point's Icp by 0.909, which would give about 5.0 MHz there (a calculation from the run above).
+On that copy the pump testbench's ladders at ss_hot gave +12.30 ps at 1.0 V and +3.53 ps at 1.8 V, on slopes of 80.6 and 71.0 uA (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump_ss_hot``, schematic, stopped after its ladders and read from their waveforms with the testbench's own arithmetic), so ss_hot's 1.0 V end misses the static_offset row.
+The revised drivers are centred for four units, and at ss_hot the offset rises by about 0.55 ps for each microampere the pump current falls, because the drivers' edges still follow ibias (Pump offset at 100 uA, section Open points).
+The copy stays at four units (XI1 m=4, XI3 and XI4 at 20 um).
