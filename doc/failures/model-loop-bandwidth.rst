@@ -319,3 +319,8 @@ A fold of XI3 at 22 um against XI4 at 20 um (3.64 units) scales every point's Ic
 On that copy the pump testbench's ladders at ss_hot gave +12.30 ps at 1.0 V and +3.53 ps at 1.8 V, on slopes of 80.6 and 71.0 uA (``signoff sim signoff/solidquad.toml pump --corner ss_hot -j 1 --out build/runs/pump_ss_hot``, schematic, stopped after its ladders and read from their waveforms with the testbench's own arithmetic), so ss_hot's 1.0 V end misses the static_offset row.
 The revised drivers are centred for four units, and at ss_hot the offset rises by about 0.55 ps for each microampere the pump current falls, because the drivers' edges still follow ibias (Pump offset at 100 uA, section Open points).
 The copy stays at four units (XI1 m=4, XI3 and XI4 at 20 um).
+
+Merged netlists at tt
+---------------------
+
+The pump copy of four tail units and the revised drivers were then merged with the band dac at twice its current and with the Kvco measure of one run a side (loaded_ring.kvco), which reads Kvco at tt's lock point about 12% lower than the measure of the runs above. The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/s17_model_tt``, schematic, 25.8 CPU-minutes) found lock band 21 at vctrl 1.381 V, Kvco 99.2, 106.8 and 110.4 MHz/V at the window's low end, lock point and high end, and Icp 68.0 uA. The bandwidth at the lock point is 4.93 MHz with 0.51 dB of peaking, and Icp Kvco is 0.90, 0.97 and 1.00 of the design's 7.5 uA GHz/V at the three points. The jitter estimate is 4.02 ps (ring nodes 3.72, replica 1.14, bias and dac 0.92, pump 0.31 ps) on 35.3 mW. ss_hot and ff_cold were not run on these netlists.
