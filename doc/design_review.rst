@@ -211,7 +211,7 @@ The loop as it stood after locking at every corner was reviewed by reading the n
      - The ring's own nodes gave 6.35 ps, near the collector shot-noise limit of 0.39 mA tails, and 3.3 MHz of loop bandwidth left too much of it.
      - blocks jitter
      - Twice the stage current at equal node voltages (tail units, pairs, delay capacitors and loads), the degeneration halved, and the loop filter at 48 k, 15 pF and 0.24 pF.
-     - model bench rows bandwidth, peaking and jitter; loop bench row power. The pump copy is four tail units and the pump's drivers hold its static offset at 98 uA (doc/failures/pump-offset-current.rst), so the bandwidth at tt is 4.93 MHz (model bench, schematic, build/s17_model_tt)
+     - model bench rows bandwidth, peaking and jitter; loop bench row power. The pump copy is four tail units and the pump's drivers hold its static offset at 98 uA (doc/failures/pump-offset-current.rst), so the bandwidth is 4.93, 5.14 and 4.82 MHz at tt, ss_hot and ff_cold (model bench, schematic, clean-clone CI run at 183b4f8)
    * - N3
      - The estimate added the eight nodes' noise in power, while the two sides of a stage are correlated (rho -0.41 at the crossings).
      - understates jitter
@@ -311,7 +311,7 @@ The plan as revised for N1 to S5 was read with the requirements and the netlists
      - The plan's loop values gave 5.97 MHz at rppd +11%, and the jitter budget summed to 4.96 ps.
      - risks bandwidth and jitter
      - Icp Kvco held near its tt value, the bandwidth under 5.7 MHz at every point, bias and DAC noise toward 1 ps.
-     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. With four tail units in the pump copy it spans 0.90 to 1.00 of it at tt (4.93 MHz at the lock point, jitter 4.02 ps with the bias and dac at 0.92 ps, build/s17_model_tt), and on the old Kvco measure 0.92 to 0.96 at ss_hot and 0.74 to 1.17 at ff_cold, whose low end stays open (signoff/pending)
+     - model bench rows bandwidth and peaking, Icp Kvco printed at each point against the design's 7.5 uA GHz/V; jitter sources. With four tail units in the pump copy it spans 0.90 to 1.00 of it at tt, 0.89 to 0.91 at ss_hot and 0.83 to 1.12 at ff_cold, whose spread stays open, the bandwidth is 4.93, 5.14 and 4.82 MHz and the jitter at tt 4.02 ps with the bias and dac at 0.92 ps (clean-clone CI run at 183b4f8, signoff/pending)
    * - V5
      - A 5-bit trim sized for 0.5 degree a code at ss_hot spans only plus and minus 4.3 degrees at ff_cold.
      - blocks quadrature and the monitor

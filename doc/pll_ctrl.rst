@@ -209,7 +209,7 @@ The logic testbench (tb/test_pll_ctrl.py, run by tb/run.py as bench logic) runs 
 
 The model advances one clk cycle a step and places each fb and mode edge at its modelled time within the step. During a wait of more than 64 cycles with no count running, the testbench steps the model without driving fb and mode edges, and it ends such a stretch at any change of a control output, the sequencer state, the reset or a register write. A bench run therefore takes 3.4 CPU-minutes (run build/logicwork/l3), although a start takes about 39,000 clk cycles. A case fails as soon as the ring has started more than four times since the last start or self-test, so a retry loop that never ends is caught without waiting for the case's time limit.
 
-tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signoff_values.csv, a copy of the values file of the sign-off run (build/signoff/solidquad/spec/values.csv, columns row, where, value, unit and netlist, copied by make signoff_values). The present copy is the values file of the clean-clone CI run at 5ccfe4c. Icp, the band step and the band-step time constant are held to its rows icp, band_step and band_settle. That run's kvco_lock row took both of its points from one ring run across a step of vctrl, so Kvco now comes from one run a side and is held to the slope of the loop testbench's ring fit until a sign-off run carries the new measure (doc/failures/logic-model-fits.rst). The ring fit, the loop filter, the trim step, the corrector settling and the bias settling have no figure in the sign-off run, and the table names the bench run of each.
+tests/test_analog_fits.py holds every fit that has a row within 10% of doc/signoff_values.csv, a copy of the values file of the sign-off run (build/signoff/solidquad/spec/values.csv, columns row, where, value, unit and netlist, copied by make signoff_values). The present copy is the values file of the clean-clone CI run at 183b4f8. Kvco, Icp, the band step and the band-step time constant are held to its rows kvco_lock, icp, band_step and band_settle, and the slope of the ring fit at the lock point is held to the table's Kvco. The ring fit, the loop filter, the trim step, the corrector settling and the bias settling have no figure in the sign-off run, and the table names the bench run of each.
 
 .. list-table::
    :header-rows: 1

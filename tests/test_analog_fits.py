@@ -12,7 +12,7 @@ import pll_model  # noqa: E402
 # from bias bench runs, each named in the table. The run's kvco_lock row took both points of Kvco from
 # one ring run across a step of vctrl, so the table's Kvco comes from runs of its own and is held to
 # the ring fit's slope instead.
-WITHOUT_ROW = {"funit_hz", "kt1", "kt2", "kvco_mhz_v", "r_ohm", "c1_pf", "c2_pf", "trim_step_deg",
+WITHOUT_ROW = {"funit_hz", "kt1", "kt2", "r_ohm", "c1_pf", "c2_pf", "trim_step_deg",
                "corrector_settle_ns", "bias_settle_us"}
 
 
@@ -50,13 +50,13 @@ def test_ring_fit_slope_matches_kvco():
 
 def test_model_takes_the_table():
     corner = pll_model.CORNERS["ss_hot"]
-    assert corner.icp == pytest.approx(72.0e-6)
-    assert corner.kvco == pytest.approx(75.5e6)
-    assert corner.settle_s == pytest.approx(10689e-9)
+    assert corner.icp == pytest.approx(91.5e-6)
+    assert corner.kvco == pytest.approx(74.9e6)
+    assert corner.settle_s == pytest.approx(10688e-9)
     assert corner.trim_step_deg == pytest.approx(0.183)
     assert corner.corrector_s == pytest.approx(104.5e-9)
     assert corner.bias_s == pytest.approx(107.4e-6)
-    for name, step in (("tt", 2.54), ("ss_hot", 2.33), ("ff_cold", 2.48)):
+    for name, step in (("tt", 2.54), ("ss_hot", 2.31), ("ff_cold", 2.54)):
         first = pll_model.ring_frequency(name, 1, pll_model.VMID) / pll_model.ring_frequency(name, 0, pll_model.VMID)
         assert 100 * (first - 1) == pytest.approx(step, rel=1e-9)
         # the lock band keeps the loop bench's frequency

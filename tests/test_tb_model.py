@@ -25,7 +25,7 @@ def rising(found):
 
 # fitted ring
 
-@pytest.mark.parametrize("corner, band, vctrl", [("tt", 20, 1.34718), ("ss_hot", 45, 1.41248), ("ff_cold", 5, 1.35746)])
+@pytest.mark.parametrize("corner, band, vctrl", [("tt", 21, 1.36847), ("ss_hot", 46, 1.39646), ("ff_cold", 6, 1.46421)])
 def test_lock_point_of_the_loop_bench(corner, band, vctrl):
     assert pll_model.nearest_band(corner) == band
     assert pll_model.lock_vctrl(corner, band) == pytest.approx(vctrl, abs=1e-4)

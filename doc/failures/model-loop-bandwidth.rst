@@ -324,3 +324,5 @@ Merged netlists at tt
 ---------------------
 
 The pump copy of four tail units and the revised drivers were then merged with the band dac at twice its current and with the Kvco measure of one run a side (loaded_ring.kvco), which reads Kvco at tt's lock point about 12% lower than the measure of the runs above. The model bench at tt (``signoff sim signoff/solidquad.toml model --corner tt -j 1 --out build/s17_model_tt``, schematic, 25.8 CPU-minutes) found lock band 21 at vctrl 1.381 V, Kvco 99.2, 106.8 and 110.4 MHz/V at the window's low end, lock point and high end, and Icp 68.0 uA. The bandwidth at the lock point is 4.93 MHz with 0.51 dB of peaking, and Icp Kvco is 0.90, 0.97 and 1.00 of the design's 7.5 uA GHz/V at the three points. The jitter estimate is 4.02 ps (ring nodes 3.72, replica 1.14, bias and dac 0.92, pump 0.31 ps) on 35.3 mW. ss_hot and ff_cold were not run on these netlists.
+
+The clean-clone CI run at 183b4f8 then ran the model bench on these netlists at every corner. Over the window's low end, lock point and high end the bandwidth is 4.37, 4.75 and 4.93 MHz at tt, 5.00, 5.15 and 5.06 MHz at ss_hot and 3.42, 4.82 and 4.56 MHz at ff_cold, with at most 0.70 dB of peaking. Icp Kvco is 0.90, 0.97 and 1.00 of the design's 7.5 uA GHz/V at tt, 0.89, 0.91 and 0.90 at ss_hot and 0.83, 1.12 and 1.07 at ff_cold. At ff_cold Kvco falls from 147.6 MHz/V at the lock point to 108.3 MHz/V at 1.0 V while Icp holds, so the spread there is set by the ring's tuning curve and not by the pump copy.

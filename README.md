@@ -19,42 +19,42 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit 5ccfe4c (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. Its spec check took 4423 s and the whole run 5753 s, on a machine that also ran one other loop testbench for its first 13 minutes and the tuning-curve run near its end. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 183b4f8 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. It ended SIGNOFF OPEN, with only pending items failing and the three planted faults caught. Its spec check took 4760 s, its faults check 1272 s and the whole run 6062 s, on a machine that also ran the logic testbench once for four minutes near its end. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.636 | 1.244 | 2.183 | schematic, ring bench, CI; 5.1% of margin at ff_cold |
-| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.074 | 2.892 | 5.307 | schematic, ring bench, CI; 7.1% of margin at ss_hot |
-| band_overlap | ring.overlap_mhz | at least 1 MHz | 26.2 | 15.8 | 48.8 | schematic, ring bench, CI |
-| mode_ratio | cell.gain_ratio | at least 5 | 3367 | 2662 | 4637 | schematic, cell bench, CI |
+| range_low | ring.fmin_ghz | at most 2.30 GHz | 1.600 | 1.224 | 2.118 | schematic, ring bench, CI; 7.9% of margin at ff_cold |
+| range_high | ring.fmax_ghz | at least 2.70 GHz | 4.034 | 2.874 | 5.233 | schematic, ring bench, CI; 6.4% of margin at ss_hot |
+| band_overlap | ring.overlap_mhz | at least 1 MHz | 26.4 | 15.3 | 48.1 | schematic, ring bench, CI |
+| mode_ratio | cell.gain_ratio | at least 5 | 3373 | 2683 | 4674 | schematic, cell bench, CI |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.13 | 4.23 | 2.48 | model from block runs, model bench, CI |
-| peaking | model.peaking_db | at most 1.5 dB | 0.57 | 0.47 | 0.89 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | 4.42 | | | estimate from the model bench, CI (ring nodes 3.99 from differential and common-mode charge, bias and dac 1.30, replica 1.30, pump 0.35, filter 0.16 ps, three stated floors of 0.10 ps); figure of merit -211.8 dB on 34.2 mW of the whole deck; the stretch of 3.5 ps is missed |
-| spur | loop.spur_dbc | at most -32 dBc | -75.9 | -72.5 | -79.9 | settling run of the loop bench, CI |
-| power | loop.power_mw | at most 40 mW at tt | 34.7 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI; the stretch of 25 mW is missed |
-| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value); the settling run's mean ref-to-fb error at the pfd is +2.1, +4.8 and -3.1 ps |
-| model_agreement | loop.model_error_pct | at most 20% | 16.38 | 6.38 | 15.19 | settling run against the model, CI |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.93 | 5.14 | 4.82 | model from block runs, model bench, CI |
+| peaking | model.peaking_db | at most 1.5 dB | 0.51 | 0.40 | 0.70 | as bandwidth |
+| jitter | model.jitter_ps | at most 5 ps at tt | 4.02 | | | estimate from the model bench, CI (ring nodes 3.72 from differential and common-mode charge, replica 1.14, bias and dac 0.92, pump 0.31, filter 0.13 ps, three stated floors of 0.11 ps); figure of merit -212.5 dB on 35.3 mW of the whole deck; the stretch of 3.5 ps is missed |
+| spur | loop.spur_dbc | at most -32 dBc | -73.6 | -68.4 | -73.7 | settling run of the loop bench, CI |
+| power | loop.power_mw | at most 40 mW at tt | 35.8 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI; the stretch of 25 mW is missed |
+| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value); the settling run's mean ref-to-fb error at the pfd is +2.3, +4.2 and +7.3 ps |
+| model_agreement | loop.model_error_pct | at most 20% | 13.25 | 8.08 | 9.32 | settling run against the model, CI |
 | duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
 | logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
 | quadrature | quadrature.error_deg | at most 2 deg | 2.10 | | | schematic, make quadrature on two mismatch samples at tt (2.10 and 1.55 degrees, build/q_tt3 and build/q_tt4 of the quadrature work); outside the sign-off run at 16 to 18 CPU-minutes a sample (signoff/pending) |
 | selftest, flow rows | | | not built | | | |
-| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 5.71 | 4.88 | 13.16 | schematic, ring bench, CI |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 8.56 | 6.26 | 4.66 | schematic, pump bench read once vctrl has settled from the enable, CI |
+| drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 6.24 | 6.09 | 6.61 | schematic, ring bench, CI |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 6.69 | 7.28 | 5.35 | schematic, pump bench read once vctrl has settled from the enable, CI |
 | off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.023 | 0.028 | 0.019 | schematic, pump bench with cp_en low, CI |
 | lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.217 | 1.160 | 1.274 | schematic, ring bench, CI |
-| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.776 | 0.731 | 0.800 | schematic, ring bench, CI |
-| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.406 | schematic, ring bench, CI, -40 C included |
-| band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10689 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
-| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 121.7, 52.7, 2.54 | 75.4, 72.0, 2.33 | 153.0, 47.0, 2.48 | CI; tb/analog_fits.toml still holds the first loop's figures (signoff/pending, analog_fits_refit) |
+| swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.775 | 0.730 | 0.798 | schematic, ring bench, CI |
+| steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.407 | schematic, ring bench, CI, -40 C included |
+| band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10688 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
+| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 106.8, 68.0, 2.54 | 74.9, 91.5, 2.31 | 147.6, 57.1, 2.54 | CI, Kvco from one ring run on each side of the lock point; tb/analog_fits.toml holds the run at 5ccfe4c (signoff/pending, analog_fits_refit) |
 
-The model's Kvco at the lock point is 121.7 MHz/V at tt, 75.4 at ss_hot and 153.0 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of the band current, is 52.7, 72.0 and 47.0 uA (CI). Icp Kvco is 0.85, 0.72 and 0.96 of the design's 7.5 uA GHz/V at the three lock points. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (18 to 26 cycles, from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
+The model's Kvco at the lock point, from one ring run 0.1 V on each side of it, is 106.8 MHz/V at tt, 74.9 at ss_hot and 147.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of four tail units, is 68.0, 91.5 and 57.1 uA (CI). Icp Kvco is 0.97, 0.91 and 1.12 of the design's 7.5 uA GHz/V at the three lock points, and across the band-search window 0.90 to 1.00 at tt, 0.89 to 0.91 at ss_hot and 0.83 to 1.12 at ff_cold. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
 
-The ring draws 5.76 mA at tt's lock band, 8.25 mA at ss_hot and 4.09 mA at ff_cold. Its band step is 2.54, 2.33 and 2.48% and its fine range 2.20, 2.05 and 2.49% at the three corners, and its load bias is filtered at about 20 kHz outside the replica's loop, so a band change settles with a time constant of 9.8, 10.7 and 7.7 us (ring bench with ring_en low, CI), which pll_ctrl waits out with five of 12 us. With ring_en low the ring holds still with 0.86, 5.61 and 0.75 mV of stage swing and reaches full swing 0.59, 0.56 and 0.63 ns after ring_en rises. The tuning curves in doc/tuning_curves.png (every eighth band at nine control voltages) come from `make plots` on the revised ring at tt (schematic, build/plots, generated by benches/ring.py curves).
+The ring draws 6.06 mA at tt's lock band, 8.71 mA at ss_hot and 4.27 mA at ff_cold. Its band step is 2.54, 2.31 and 2.54% and its fine range 2.23, 2.05 and 2.53% at the three corners, and its load bias is filtered at about 20 kHz outside the replica's loop, so a band change settles with a time constant of 9.8, 10.7 and 7.7 us (ring bench with ring_en low, CI), which pll_ctrl waits out with five of 12 us. With ring_en low the ring holds still with 0.86, 4.87 and 0.75 mV of stage swing and reaches full swing 1.58, 1.16 and 1.24 ns after ring_en rises. The tuning curves in doc/tuning_curves.png (every eighth band at nine control voltages) come from `make plots` on the revised ring at tt (schematic, build/plots, generated by benches/ring.py curves).
 
-The netlists hold the ring of the revised plan: a node follower on every ring node with the mode chain on s3p's, stage 0's tail switched off at its foot while ring_en is low, the replica's vload filter at about 20 kHz, twice the stage current at equal node voltages and 188 fF delay capacitors (doc/failures/ring-noise-current.rst, ring-stop.rst), with the 48 k, 15 pF and 0.24 pF loop filter. The mode chain counts a common-mode ring at every corner while the main chain stops or self-oscillates (divider bench, CI: cm_count_main 46, 0 and 0, cm_count_mode 16 at tt, ss_hot and ff_cold).
+The netlists hold the ring of the revised plan: a node follower on every ring node with the mode chain on s3p's, stage 0's tail switched off at its foot while ring_en is low, the replica's vload filter at about 20 kHz, twice the stage current at equal node voltages and 188 fF delay capacitors, and a band DAC at twice its current with a 240/2 um fold mirror (doc/failures/ring-noise-current.rst, ring-stop.rst), with the 48 k, 15 pF and 0.24 pF loop filter and a pump copy of four tail units (doc/failures/pump-offset-current.rst). The mode chain counts a common-mode ring at every corner while the main chain stops or self-oscillates (divider bench, CI: cm_count_main 46, 0 and 0, cm_count_mode 16 at tt, ss_hot and ff_cold).
 
 Sign-off
 --------
