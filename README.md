@@ -91,7 +91,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
-Decks that more than one bench runs are kept in the package: the loaded ring with its lock-point search (solidquad/loaded_ring.py), the divider chains driven from ring_tap cells (solidquad/divider_deck.py) and the bias cell's deck parts (solidquad/deck_parts.py).
+No bench imports another. Decks that more than one bench runs are kept in the package: the loaded ring with its lock-point search and Kvco (solidquad/loaded_ring.py), the divider chains driven from ring_tap cells (solidquad/divider_deck.py), the bias cell's deck parts and the one table of bias currents (solidquad/deck_parts.py), the pump's ladder runs (solidquad/pump_runs.py), the noise runs of the jitter estimate (solidquad/noise_runs.py), the whole transistor deck with its merged start and probes (solidquad/whole_deck.py) and pll_ctrl's trim search for the quadrature bench (solidquad/trim_search.py).
 
 benches/outputs.py is a block check of the output buffers and quadrature detector, run by hand. The quadrature bench (benches/quadrature.py, `make quadrature`) holds the ring at its lock point through the loop filter and drives both out_buffers with lane loads and the quad_detector. Each mismatch sample records the detector's decisions and the true I-to-Q spacings at code 32 and at the ends of the halves that the searches need, runs pll_ctrl's trim search in Icarus on them (solidquad/trim_search.py) and ends with a run at the chosen code. The duty correctors start from a table of settled voltages (benches/quadrature_start.toml, written by `make quadrature_start`). A sample takes 16 to 18 CPU-minutes at tt, over the sign-off run's 12, so the bench stays in benches/long.toml (doc/failures/quadrature-run-time.rst). benches/long.toml also holds the quad_detector's own testbench (bench quadrature_detector), whose decision holds at every clk edge at tt in both swap states, and the offset bench behind `make detector_offset`, which runs 40 mismatch seeds at tt in about 60 CPU-minutes and gives 0.61 and 0.74 degree of offset, one sigma, in the two swap states (doc/quadrature-detector-offset.rst, schematic). `make crossings` runs each block's shortest bench at the four crossing corners of benches/crossings.toml (slow and cold, fast and hot at low supply, and passives against transistors both ways). It has run once, on the ring and bias before this round's range and drift changes, and doc/crossings.rst records its misses and the runs that gave no figure.
 
