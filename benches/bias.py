@@ -132,16 +132,14 @@ def node_voltage(node, voltages, instance):
 
 def loads(forced=None):
     lines = []
-    for name, microamps in OUTPUTS.items():
+    for name in OUTPUTS:
         if name == forced:
             lines.append(f"Vsense_{name} iref_{name} 0 dc 1.0")
             continue
-        # 0.1 V across the emitter resistor at the nominal current, like the receiving blocks
-        ohms = 0.1 / (microamps * 1e-6)
         lines += [
             f"Vsense_{name} iref_{name} pin_{name} 0",
             f"XQload_{name} pin_{name} pin_{name} emitter_{name} 0 npn13G2 Nx=1",
-            f"Rload_{name} emitter_{name} 0 {ohms:.0f}",
+            f"Rload_{name} emitter_{name} 0 {deck_parts.receiver_ohms(f'iref_{name}')}",
         ]
     return "\n".join(lines)
 

@@ -16,8 +16,6 @@ from solidquad import pump_runs  # noqa: E402
 from solidquad.whole_deck import (  # noqa: E402
     F_REF, FB_STEADY, ICP_PIN, PROBE_REF, PROBE_STOP, RATIO, REF_EDGE, T_REF, branch_currents, bits, deck_run,
     fb_edges, kitcells, probe, reference_edges, run, start_states)
-# quadrature.py builds its decks on these
-from solidquad.whole_deck import bias_point, cut_point, write_initial  # noqa: E402, F401
 from solidquad.measure import MeasurementError  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 

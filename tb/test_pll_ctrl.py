@@ -444,7 +444,7 @@ async def fb_stops_after_lock(dut):
 
 # lock
 
-async def lose_lock(dut, scale, band=None):
+async def lose_lock(dut, scale, relock_band=None):
     analog = await start_and_lock(dut, Scenario())
     before = int(dut.band.value)
     analog.bands_seen.clear()
@@ -453,7 +453,7 @@ async def lose_lock(dut, scale, band=None):
     await Timer(1000, unit="ps")
     expect(int(dut.ready.value) == 0 and int(dut.locked.value) == 0, "loss of lock not seen")
     await wait_ready_or_fault(dut, 2 * START_LIMIT_US)
-    await check_locked(dut, analog, band(before) if band else None)
+    await check_locked(dut, analog, relock_band(before) if relock_band else None)
     return before, analog
 
 
