@@ -17,6 +17,7 @@ from solidquad.whole_deck import (  # noqa: E402
     F_REF, FB_STEADY, ICP_PIN, PROBE_REF, PROBE_STOP, RATIO, REF_EDGE, T_REF, branch_currents, bits, deck_run,
     fb_edges, kitcells, probe, reference_edges, run, start_states)
 from solidquad.measure import MeasurementError  # noqa: E402
+from solidquad.report import log  # noqa: E402
 from solidquad.measure_div import cycles_per_period, output_delay  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
@@ -47,10 +48,6 @@ OFFSETS = (30e-12, -30e-12)
 START_TOLERANCE = 10e-12
 
 FULL_TIMEOUT = 4 * 3600
-
-
-def log(*text):
-    print(*text, file=sys.stderr, flush=True)
 
 
 def children_cpu():

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from solidquad import loaded_ring, ngspice, pump_runs  # noqa: E402
 from solidquad.measure import MeasurementError  # noqa: E402
-from solidquad.report import print_figures  # noqa: E402
+from solidquad.report import log, print_figures  # noqa: E402
 from solidquad.measure_pump import cycle_charges, mismatch_pct, window_mean, worst  # noqa: E402
 from solidquad.pump_runs import (  # noqa: E402
     IDLE_CYCLES, PERIOD, VMID, bias_lines, deck, filter_values, ladder, ladder_run, settling)
@@ -20,10 +20,6 @@ ENDS = (1.0, 1.8)
 PROCESSES = 2
 # with cp_en low there is no enable step to wait out
 OFF_SETTLE = {"cycles": 5}
-
-
-def log(message):
-    print(message, file=sys.stderr)
 
 
 def children_cpu():

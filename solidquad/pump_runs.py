@@ -2,12 +2,12 @@
 
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 from solidquad import ngspice
 from solidquad.measure import MeasurementError
+from solidquad.report import log
 from solidquad.measure_filter import fit_filter
 from solidquad.measure_pump import (
     charge_line, cycle_charges, filter_time_constant, pulses_from, remaining_excursion, static_offset, window_mean)
@@ -36,10 +36,6 @@ MAX_STEP = 20e-12
 
 # None feeds ibias from the bias block, a number from a bench current source of that many uA
 BENCH_IBIAS_UA = None
-
-
-def log(message):
-    print(message, file=sys.stderr)
 
 
 def bias_is_stub(netlist_text):

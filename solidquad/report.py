@@ -1,5 +1,7 @@
 """Figures of a bench, printed as the sign-off reads them."""
 
+import sys
+
 import numpy as np
 
 from solidquad.measure import MeasurementError
@@ -15,3 +17,8 @@ def print_figures(figures):
         if not np.isfinite(number):
             raise MeasurementError(f"{name} is not finite")
         print(f"{name} = {number:.6g}", flush=True)
+
+
+def log(*text):
+    """Progress and reasons, on stderr, so that stdout holds the figures alone."""
+    print(*text, file=sys.stderr, flush=True)

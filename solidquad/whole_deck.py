@@ -3,12 +3,12 @@ and the probe runs that give the deck's frequency at a held vctrl."""
 
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 from solidquad import deck_parts, loaded_ring, measure, ngspice
 from solidquad.measure import MeasurementError
+from solidquad.report import log
 
 BENCHES = ngspice.ROOT / "benches"
 TOP = ngspice.ROOT / "cells" / "solidquad.sp"
@@ -37,10 +37,6 @@ LANE_NAMES = re.compile(r"l[iq]\d|xload_\w+|xcw_[iq][pn]")
 # groups of the starting state in merge order (a later group's value of a shared net wins, so fb comes
 # from the dividers)
 CUT_GROUPS = ("ring", "pump", "dividers", "outputs")
-
-
-def log(*text):
-    print(*text, file=sys.stderr, flush=True)
 
 
 def run(deck_text, folder, name, timeout=3600):
