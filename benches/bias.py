@@ -14,6 +14,9 @@ OUTPUTS = {pin.removeprefix("iref_"): microamps for pin, microamps in deck_parts
 PORTS = " ".join(f"iref_{name}" for name in OUTPUTS) + " vmid vswing vcc 0"
 RAMP = 1e-6
 SETTLE = 200e-6
+SLOW_RAMPS = (100e-6, 1e-3)
+SLOW_STEP = 200e-9
+BIAS_SETTLE_NS = 110000
 CLOSE = 10e-9
 FILTER_SIDE = 137
 PRESET_BAND = 5e-3
@@ -78,6 +81,62 @@ def settling_time(time, wave, final, band):
         return float(time[0])
     k = outside[-1]
     return float(time[k] + (error[k] - band) / (error[k] - error[k + 1]) * (time[k + 1] - time[k]))
+
+
+def value_at(time, wave, instant):
+    """The wave at instant, interpolated between the points on either side."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasurementError("time and wave must be equal vectors of two or more points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(wave)) or not np.all(np.diff(time) > 0):
+        raise MeasurementError("wave must be finite on a rising time axis")
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"no wave at {instant * 1e6:.3f} us, the run spans {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us")
+    return float(np.interp(instant, time, wave))
+
+
+def judge_at(wave, settled, instant):
+    """Every output current and vmid and vswing at instant against their operating point.
+
+    Returns the verdict, each current in percent of its operating point, each voltage's error in volts,
+    and the worst of each kind by distance from its operating point.
+    """
+    if "time" not in wave:
+        raise MeasurementError("the run has no time axis")
+    currents = {}
+    for name in OUTPUTS:
+        key = f"i(vsense_{name})"
+        if key not in wave or key not in settled:
+            raise MeasurementError(f"no iref_{name} in the run or at the operating point")
+        if not settled[key] > 0:
+            raise MeasurementError(f"iref_{name} has no current at the operating point")
+        currents[name] = value_at(wave["time"], wave[key], instant) / settled[key]
+    errors = {}
+    for name in ("vmid", "vswing"):
+        key = f"v({name})"
+        if key not in wave or key not in settled:
+            raise MeasurementError(f"no {name} in the run or at the operating point")
+        errors[name] = value_at(wave["time"], wave[key], instant) - settled[key]
+    worst_current = max(currents, key=lambda name: abs(currents[name] - 1))
+    worst_voltage = max(errors, key=lambda name: abs(errors[name]))
+    return {
+        "ok": abs(currents[worst_current] - 1) <= CURRENT_TOLERANCE and abs(errors[worst_voltage]) <= VOLTAGE_TOLERANCE,
+        "currents_pct": {name: ratio * 100 for name, ratio in currents.items()},
+        "errors_v": errors,
+        "worst_current": worst_current,
+        "worst_voltage": worst_voltage,
+    }
+
+
+def ramp_figures(verdicts):
+    """1 when every verdict holds, else 0, the lowest current in percent and the largest voltage error in mV."""
+    if not verdicts:
+        raise MeasurementError("no ramp was judged")
+    good = 1 if all(verdict["ok"] for verdict in verdicts) else 0
+    lowest = min(min(verdict["currents_pct"].values()) for verdict in verdicts)
+    largest = max(abs(error) for verdict in verdicts for error in verdict["errors_v"].values())
+    return good, lowest, largest * 1e3
 
 
 def device_lines(netlist_text, cell):
@@ -203,6 +262,22 @@ wrdata startup.dat {sensed} v(vmid) v(vswing) v(vcc)
     return ngspice.read_wrdata(pathlib.Path(folder) / "startup.dat")
 
 
+def slow_start(corner, folder, ramp):
+    """Start-up wave of a linear vcc ramp from 0 V, run to a little past BIAS_SETTLE_NS after the ramp ends."""
+    sensed = " ".join(f"i(vsense_{name})" for name in OUTPUTS)
+    supply = f"Vcc vcc 0 pwl(0 0 {ramp:g} {{vcc}})"
+    stop = ramp + BIAS_SETTLE_NS * 1e-9 + 5 * SLOW_STEP
+    # ngspice bounds its step by the print step unless tmax is given, so both are set here
+    analysis = f""".tran {SLOW_STEP:g} {stop:g} 0 {SLOW_STEP:g} uic
+.options method=trap
+.control
+run
+wrdata ramp.dat {sensed} v(vmid) v(vswing) v(vcc)
+.endc"""
+    ngspice.run(deck(corner, supply, analysis), folder, "ramp")
+    return ngspice.read_wrdata(pathlib.Path(folder) / "ramp.dat")
+
+
 def started(wave, settled):
     """1 when every output current and both voltages end within tolerance of their operating point."""
     good = True
@@ -300,6 +375,17 @@ def measure_bias(corner, folder):
     for name, label in (("main0", "startup_us"), ("ring", "ring_settle_us")):
         target = point[f"i(vsense_{name})"]
         results[label] = settling_time(wave["time"], wave[f"i(vsense_{name})"], target, CURRENT_TOLERANCE * target) * 1e6
+
+    # reset can be released as the supply ramp ends, and pll_ctrl then waits BIAS_SETTLE_NS for the bias
+    verdicts = []
+    for ramp in SLOW_RAMPS:
+        wave = slow_start(corner, folder / f"ramp_{ramp * 1e6:g}us", ramp)
+        verdict = judge_at(wave, point, ramp + BIAS_SETTLE_NS * 1e-9)
+        worst, pin = verdict["worst_voltage"], verdict["worst_current"]
+        log(f"{ramp * 1e6:g} us ramp: worst current iref_{pin} at {verdict['currents_pct'][pin]:.4g} %, "
+            f"worst voltage {worst} {verdict['errors_v'][worst] * 1e3:+.1f} mV, {BIAS_SETTLE_NS / 1e3:g} us after the ramp")
+        verdicts.append(verdict)
+    results["ramp_start_ok"], results["ramp_current_min_pct"], results["ramp_voltage_error_mv"] = ramp_figures(verdicts)
 
     vmid = point["v(vmid)"]
     results["preset_ns"] = max(preset(corner, folder / f"preset_{start}", start, vmid) for start in (1.0, 1.8)) * 1e9
@@ -410,6 +496,114 @@ def test_missing_node_or_cell_fails():
         device_lines(CELL, "ring")
     with pytest.raises(MeasurementError):
         largest_vce(device_lines(CELL.replace("npn13G2", "pnpMPA"), "bias"), {}, "x1")
+
+
+def settled_wave(time):
+    point = {f"i(vsense_{name})": microamps * 1e-6 for name, microamps in OUTPUTS.items()}
+    point["v(vmid)"], point["v(vswing)"] = 1.4, 2.21
+    wave = {"time": time} | {key: np.full_like(time, value) for key, value in point.items()}
+    return point, wave
+
+
+def test_value_at_interpolates_between_points():
+    import pytest
+    time = np.array([0.0, 1e-6, 2e-6])
+    assert value_at(time, np.array([0.0, 1.0, 3.0]), 1.75e-6) == pytest.approx(2.5)
+    assert value_at(time, np.array([0.0, 1.0, 3.0]), 2e-6) == pytest.approx(3.0)
+
+
+def test_judge_at_exponentials_either_side_of_the_instant():
+    import pytest
+    instant = 210e-6
+    time = np.arange(0, 215e-6, 0.7e-6)
+    point, _ = settled_wave(time)
+    ring, vmid, vswing = point["i(vsense_ring)"], point["v(vmid)"], point["v(vswing)"]
+    # each shape enters its tolerance 2 % of the instant before or after it
+    for crossing, inside in ((0.98 * instant, True), (1.02 * instant, False)):
+        current_tau = crossing / np.log(1 / CURRENT_TOLERANCE)
+        voltage_tau = crossing / np.log(0.2 / VOLTAGE_TOLERANCE)
+        shapes = {
+            "i(vsense_ring)": ring * (1 - np.exp(-time / current_tau)),
+            "i(vsense_bufq)": point["i(vsense_bufq)"] * (1 + np.exp(-time / current_tau)),
+            "v(vmid)": vmid - 0.2 * np.exp(-time / voltage_tau),
+            "v(vswing)": vswing + 0.2 * np.exp(-time / voltage_tau),
+        }
+        for key, shape in shapes.items():
+            _, wave = settled_wave(time)
+            wave[key] = shape
+            assert judge_at(wave, point, instant)["ok"] == inside, key
+
+        _, wave = settled_wave(time)
+        wave.update(shapes)
+        verdict = judge_at(wave, point, instant)
+        current_left = 100 * np.exp(-instant / current_tau)
+        voltage_left = 0.2 * np.exp(-instant / voltage_tau)
+        assert verdict["currents_pct"]["ring"] == pytest.approx(100 - current_left, abs=1e-3)
+        assert verdict["currents_pct"]["bufq"] == pytest.approx(100 + current_left, abs=1e-3)
+        assert verdict["errors_v"]["vmid"] == pytest.approx(-voltage_left, abs=1e-6)
+        assert verdict["errors_v"]["vswing"] == pytest.approx(voltage_left, abs=1e-6)
+
+
+def test_judge_at_picks_the_worst_in_either_order():
+    time = np.linspace(0, 10e-6, 11)
+    point, wave = settled_wave(time)
+    results = []
+    for low, high, vmid_error, vswing_error in (("ring", "bufi", -3e-3, 4e-3), ("bufi", "ring", 4e-3, -3e-3)):
+        skewed = dict(wave)
+        skewed[f"i(vsense_{low})"] = 0.97 * wave[f"i(vsense_{low})"]
+        skewed[f"i(vsense_{high})"] = 1.04 * wave[f"i(vsense_{high})"]
+        skewed["v(vmid)"] = wave["v(vmid)"] + vmid_error
+        skewed["v(vswing)"] = wave["v(vswing)"] + vswing_error
+        results.append(judge_at(skewed, point, 5e-6))
+    assert [result["worst_current"] for result in results] == ["bufi", "ring"]
+    assert [result["worst_voltage"] for result in results] == ["vswing", "vmid"]
+    assert not any(result["ok"] for result in results)
+
+    skewed = dict(wave)
+    skewed["v(vmid)"] = wave["v(vmid)"] - 6e-3
+    skewed["v(vswing)"] = wave["v(vswing)"] + 2e-3
+    assert judge_at(skewed, point, 5e-6)["worst_voltage"] == "vmid"
+
+
+def test_ramp_figures_take_the_worst_ramp_in_either_order():
+    import pytest
+    good = {"ok": True, "currents_pct": {"ring": 99.5, "main0": 100.4}, "errors_v": {"vmid": 1e-3, "vswing": -2e-3}}
+    bad = {"ok": False, "currents_pct": {"ring": 40.0, "main0": 100.0}, "errors_v": {"vmid": -30e-3, "vswing": 1e-3}}
+    for verdicts in ([good, bad], [bad, good]):
+        ok, lowest, largest = ramp_figures(verdicts)
+        assert ok == 0
+        assert lowest == pytest.approx(40.0)
+        assert largest == pytest.approx(30.0)
+    assert ramp_figures([good, good]) == (1, pytest.approx(99.5), pytest.approx(2.0))
+    with pytest.raises(MeasurementError):
+        ramp_figures([])
+
+
+def test_judge_at_fails_missing_or_garbled():
+    import pytest
+    time = np.linspace(0, 10e-6, 11)
+    point, wave = settled_wave(time)
+    backwards = dict(wave, time=time[[0, 2, 1, *range(3, 11)]])
+    garbled = dict(wave)
+    garbled["v(vswing)"] = np.where(time > 4e-6, np.nan, wave["v(vswing)"])
+    missing = {key: value for key, value in wave.items() if key != "i(vsense_detect)"}
+    for bad in (backwards, garbled, missing):
+        with pytest.raises(MeasurementError):
+            judge_at(bad, point, 5e-6)
+    with pytest.raises(MeasurementError):
+        judge_at(wave, point, 10.001e-6)
+    with pytest.raises(MeasurementError):
+        judge_at(wave, {key: value for key, value in point.items() if key != "v(vmid)"}, 5e-6)
+    with pytest.raises(MeasurementError):
+        judge_at(wave, dict(point, **{"i(vsense_ring)": 0.0}), 5e-6)
+    with pytest.raises(MeasurementError):
+        judge_at({key: value for key, value in wave.items() if key != "time"}, point, 5e-6)
+
+
+def test_bias_wait_matches_pll_ctrl():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "rtl/pll_ctrl.sv").read_text()
+    match = re.search(r"parameter\s+int\s+BIAS_SETTLE_NS\s*=\s*(\d+)", text)
+    assert match and int(match.group(1)) == BIAS_SETTLE_NS
 
 
 if __name__ == "__main__":
