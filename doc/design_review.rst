@@ -317,3 +317,23 @@ The plan as revised for N1 to S5 was read with the requirements and the netlists
      - blocks quadrature and the monitor
      - A 6-bit qtrim through the Q out_buffer, pll_ctrl and its register.
      - duty bench's trim deck (python3 benches/duty.py trim); the span at ff_cold is about plus and minus 2 degrees (signoff/pending, trim_step)
+
+Found in the benches
+--------------------
+
+A fault found later by running the design, not by a review, is kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - After a 100 us vcc ramp the PTAT core was still off 110 us later at tt and ff_cold, since the start-up sensed gate voltages.
+     - blocks start-up
+     - The stack senses copies of both core currents.
+     - bias bench row ramp_start

@@ -57,7 +57,7 @@ Start-up
 
 A start runs after every reset release and after every write of ctrl.start. All steps sit inside one retry loop. A step that fails turns the ring off (ring_en low, pump off, preset high, mode divider off), holds it off for 4 cycles (STOP_CYCLES, enough for the kick to hold it still), starts it again at band 32 and counts a retry. A retry waits neither for the bias nor for the band to settle. A failure with three retries already counted sets fault, and the status register keeps the step that failed. The step of the last failure stays in the status register after a successful retry as well.
 
-0. Bias. The first start after reset waits until 110 us have passed since reset release, so that the bias filters have charged. A start written through ctrl during that time waits for the rest of it.
+0. Bias. The first start after reset waits until 110 us have passed since reset release, so that the bias filters have charged. A start written through ctrl during that time waits for the rest of it. The bias testbench holds every bias output to its operating point 110 us after vcc ramps of 100 us and 1 ms end (row ramp_start).
 1. Mode check. ring_en and mode_en rise together and fb and mode are counted over the short window (window register, 64 cycles after reset). There is no settle wait, because both counts come from the same ring. The counts must agree within one count, and fb must lie between 7/8 and 9/2 counts a cycle, which covers the ring's range at every corner.
 2. Band search. With cp_en low and preset high, band[5:0] is searched bit by bit from the top over 512-cycle windows (target 1024 counts, 0.1% a count). A bit is dropped when its count is above the target. Band 0 is counted as well when every trial was too fast. The band whose count lies nearest the target is kept, which is the nearer of the last two bands.
 3. Calibration check. The search fails as a calibration fault when the kept band is 0 with a count above 1036, or 63 with a count below 1012. The margin of 12 counts (1.2%) is about half the smallest fine range.
@@ -89,7 +89,7 @@ Every wait is a parameter, converted to clk cycles rounded up. Each timer takes 
    * - BIAS_SETTLE_NS
      - 110000
      - 8594
-     - bias bench ring_settle_us with the ring reference at 100 uA, 106.4 us at tt and 107.4 us at ss_hot (signoff sim bias, runs build/runs/a1_bias_tt and a1_bias_ss_hot, schematic), rounded up; ff_cold not run on that netlist
+     - bias bench ring_settle_us after a 1 us vcc ramp, 106.1 us at tt, 107.1 us at ss_hot and 90.6 us at ff_cold (signoff sim bias, runs build/h_start/fixed_C, schematic), rounded up
    * - BAND_TAU_NS, waited five times
      - 12000
      - 4688

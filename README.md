@@ -48,6 +48,7 @@ Every figure comes from the schematic, with estimated wire loads (no block is dr
 | swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.775 | 0.730 | 0.798 | schematic, ring bench, CI |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.407 | schematic, ring bench, CI, -40 C included |
 | band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10688 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
+| ramp_start (project row) | bias.ramp_start_ok | 1 | 1 | 1 | 1 | schematic, bias bench, `signoff sim signoff/solidquad.toml bias --corner C -j 1` in build/h_start/fixed_C; 110 us after a 100 us or 1 ms vcc ramp the lowest output current is at 99.97, 99.97 and 99.996% of its operating point |
 | kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 106.8, 68.0, 2.54 | 74.9, 91.5, 2.31 | 147.6, 57.1, 2.54 | CI, Kvco from one ring run on each side of the lock point; tb/analog_fits.toml holds the run at 5ccfe4c (signoff/pending, analog_fits_refit) |
 
 The model's Kvco at the lock point, from one ring run 0.1 V on each side of it, is 106.8 MHz/V at tt, 74.9 at ss_hot and 147.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of four tail units, is 68.0, 91.5 and 57.1 uA (CI). Icp Kvco is 0.97, 0.91 and 1.12 of the design's 7.5 uA GHz/V at the three lock points, and across the band-search window 0.90 to 1.00 at tt, 0.89 to 0.91 at ss_hot and 0.83 to 1.12 at ff_cold. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
@@ -59,7 +60,7 @@ The netlists hold the ring of the revised plan: a node follower on every ring no
 Sign-off
 --------
 
-The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, off_charge, lv_max, swing, steering_tail, band_settle) at the end of signoff/solidquad.toml, where three stretch rows without a limit (kvco_lock, icp, band_step) carry the fits of the logic testbench's model into the run's values. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff` of this machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/solidquad.toml` runs every bench of signoff/solidquad.toml at the three locked corners (tt, ss_hot, ff_cold) and judges each figure against the specification's limits in signoff/solidquad.limits.toml, an exact copy of the locked file, and against the project's own rows (drift, static_offset, off_charge, lv_max, swing, steering_tail, band_settle, ramp_start) at the end of signoff/solidquad.toml, where three stretch rows without a limit (kvco_lock, icp, band_step) carry the fits of the logic testbench's model into the run's values. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set-up and use
 --------------
@@ -86,7 +87,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | pump | pfd, cp and loop_filter on the ring's own pump copy (bias cell, ring_dac, ring_pump_copy) at the corner's lock band, enabled and with cp_en low | offset_ps, offset_low_ps, offset_high_ps, slope_ua, slope_low_ua, slope_high_ua, overlap_ps, off_charge_fc, static_up_ua, static_down_ua, lock_band |
 | model | every block | bandwidth_mhz, peaking_db, Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, Icp Kvco at each of those points against the design's 7.5 uA GHz/V, lock_band, lock_vctrl_v, jitter_ps at tt with each source, fom_db on fom_power_mw from a 16 ns run of the whole deck, model_cpu_min |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
-| bias | bias | every output current, vmid_v, swing_v, filter corners, start-up |
+| bias | bias | every output current, vmid_v, swing_v, filter corners, start-up after a 1 us vcc ramp (startup_us, ring_settle_us) and every output 110 us after 100 us and 1 ms ramps (ramp_start_ok, ramp_current_min_pct, ramp_voltage_error_mv) |
 | duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
