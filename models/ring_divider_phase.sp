@@ -18,8 +18,12 @@ Bcode code gnd V = 32*u(v(band5,gnd)-v(vdd,gnd)/2) + 16*u(v(band4,gnd)-v(vdd,gnd
 + + 4*u(v(band2,gnd)-v(vdd,gnd)/2) + 2*u(v(band1,gnd)-v(vdd,gnd)/2) + u(v(band0,gnd)-v(vdd,gnd)/2)
 Ben enable gnd V = u(v(ring_en,gnd)-v(vdd,gnd)/2)
 Cvctrl vctrl gnd 30f
+
+* dv is clamped to 1 V either way, because gmin stepping from scratch passes through node voltages that
+* overflow the polynomial and ngspice then stops; vctrl itself works within 0.4 V of vmid
+Bdv dv gnd V = min(max(v(vctrl,vmid), -1), 1)
 Bfreq freq gnd V = v(enable,gnd) * funit * (base + v(code,gnd))
-+ * (1 + kt1*v(vctrl,vmid) + kt2*v(vctrl,vmid)*v(vctrl,vmid)) / fnom
++ * (1 + kt1*v(dv,gnd) + kt2*v(dv,gnd)*v(dv,gnd)) / fnom
 
 * excess phase in cycles
 * The 1 nF capacitor takes (f - fnom) x 1 nA/Hz, so it holds the phase gained on fnom, a few cycles at most,

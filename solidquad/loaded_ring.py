@@ -403,8 +403,19 @@ def run_deck(corner, band, vctrl_values, kitcells, vectors, stop, folder, **opti
     with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
                                                             folder, shunt=shunt, group=True, **options))
     merged_start([bias_state(point, DECK_PINS), loads, solution(folder, "ring_op.txt")[0]], folder / "ring_start.sp")
-    with_shunts(folder, "ring", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
-                                                         folder, shunt=shunt, **options))
+    step = options.pop("maxstep", STEP)
+    try:
+        with_shunts(folder, "ring", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
+                                                             folder, shunt=shunt, maxstep=step, **options))
+    except ngspice.SimulationError as error:
+        # the mode latch's npn can stall the step as the ring starts, and half the step passes it
+        failed = folder / "ring.log"
+        if not failed.exists() or not re.search(r"timestep too small", failed.read_text(), re.IGNORECASE):
+            raise
+        failed.rename(failed.with_name("ring_full_step.log"))
+        log(f"{folder.name}: {error}, retried with a largest step of {step / 2:.3g} s")
+        with_shunts(folder, "ring", lambda shunt: deck_text(corner, band, vctrl_values, kitcells, vectors, stop,
+                                                             folder, shunt=shunt, maxstep=step / 2, **options))
 
 
 def simulate(corner, band, vctrl_values, folder):
