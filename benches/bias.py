@@ -324,7 +324,9 @@ def compliance(corner, folder):
 dc vsense_main0 0.7 1.3 0.3
 wrdata compliance.dat i(vsense_main0)
 .endc"""
-    ngspice.run(deck(corner, "Vcc vcc 0 {vcc}", analysis, forced="main0"), folder, "compliance")
+    # the sweep's first point can pass through gmin stepping, whose singular-matrix notes are not fatal here
+    ngspice.run(deck(corner, "Vcc vcc 0 {vcc}", analysis, forced="main0"), folder, "compliance",
+                fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
     data = ngspice.read_wrdata(pathlib.Path(folder) / "compliance.dat")
     current = data["i(vsense_main0)"]
     if current.size != 3 or not np.all(current > 0):

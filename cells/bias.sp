@@ -36,17 +36,18 @@ XM7 ptat_p ptat_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u
 XM8 ptat_g ptat_p vcc vcc sg13_hv_pmos w=20u l=4u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * start-up
-* start stays high until both cores run, and XM11 and XM12 meanwhile pull their mirror gates off zero
-* the stack is driven by copies of both core currents, so it takes XR3's current only once both cores run
-XR3 vcc start gnd rhigh w=0.5u l=368u ; 1 Mohm, 2 uA once running
+* each start node stays high until a copy of its own core's current takes its resistor's current, and its kick
+* device meanwhile pulls that core's mirror gate off zero; a series stack of both copies left the kick on at 125 C
+XR3 vcc start_core gnd rhigh w=0.5u l=368u ; 1 Mohm, 2 uA once running
 XM31 core_sense core_p vcc vcc sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 uA copy of the vbe/R core
 XM32 core_sense core_sense gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM33 ptat_sense ptat_p vcc vcc sg13_hv_pmos w=7u l=4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 1.6 uA copy, balances the two release shares
+XM9 start_core core_sense gnd gnd sg13_hv_nmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; 2.25 times its diode, takes XR3's current from 0.3 to 0.6 of the core current
+XM11 core_p start_core gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only has to lift the mirror off zero
+XR10 vcc start_ptat gnd rhigh w=0.5u l=368u ; 1 Mohm
+XM33 ptat_sense ptat_p vcc vcc sg13_hv_pmos w=7u l=4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 1.6 uA copy of the ptat core
 XM34 ptat_sense ptat_sense gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9 start core_sense start_mid gnd sg13_hv_nmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; 2.25 times its diode, holds start near 0.2 V at 125 C
-XM10 start_mid ptat_sense gnd gnd sg13_hv_nmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XM11 core_p start gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only has to lift the mirror off zero
-XM12 ptat_p start gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM10 start_ptat ptat_sense gnd gnd sg13_hv_nmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; takes XR10's current from 0.35 to 0.7 of the core current
+XM12 ptat_p start_ptat gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vmid reference
 * 20 uA of vbe/R1 and 9 uA of ptat current into R4 give a flat 1.4 V, and every ratio uses rppd

@@ -335,5 +335,5 @@ A fault found later by running the design, not by a review, is kept here with th
    * - B1
      - After a 100 us vcc ramp the PTAT core was still off 110 us later at tt and ff_cold, since the start-up sensed gate voltages.
      - blocks start-up
-     - The stack senses copies of both core currents.
+     - Each core's start node is released by a copy of that core's current.
      - bias bench row ramp_start

@@ -89,7 +89,7 @@ Every wait is a parameter, converted to clk cycles rounded up. Each timer takes 
    * - BIAS_SETTLE_NS
      - 110000
      - 8594
-     - bias bench ring_settle_us after a 1 us vcc ramp, 106.1 us at tt, 107.1 us at ss_hot and 90.6 us at ff_cold (signoff sim bias, runs build/h_start/fixed_C, schematic), rounded up
+     - bias bench ring_settle_us after a 1 us vcc ramp, 106.3 us at tt, 107.4 us at ss_hot and 90.9 us at ff_cold (signoff sim bias, runs build/s18_bias2_tt, s18_bias3_ss_hot and s18_bias2_ff_cold, schematic), rounded up
    * - BAND_TAU_NS, waited five times
      - 12000
      - 4688

@@ -105,7 +105,7 @@ endmodule
 
 module pll_ctrl #(
   parameter int CLK_PERIOD_PS   = 12800,
-  // ring_settle_us of the bias bench at its worst corner, 107.1 us at ss_hot, rounded up
+  // ring_settle_us of the bias bench at its worst corner, 107.4 us at ss_hot, rounded up
   parameter int BIAS_SETTLE_NS  = 110000,
   // worst band-step time constant, waited five times after a band change: 10.7 us at ss_hot
   // with the 1 Mohm, 8 pF replica filter, rounded up

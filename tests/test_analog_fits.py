@@ -55,7 +55,7 @@ def test_model_takes_the_table():
     assert corner.settle_s == pytest.approx(10688e-9)
     assert corner.trim_step_deg == pytest.approx(0.183)
     assert corner.corrector_s == pytest.approx(104.5e-9)
-    assert corner.bias_s == pytest.approx(107.1e-6)
+    assert corner.bias_s == pytest.approx(107.4e-6)
     for name, step in (("tt", 2.54), ("ss_hot", 2.31), ("ff_cold", 2.54)):
         first = pll_model.ring_frequency(name, 1, pll_model.VMID) / pll_model.ring_frequency(name, 0, pll_model.VMID)
         assert 100 * (first - 1) == pytest.approx(step, rel=1e-9)

@@ -48,7 +48,7 @@ Every figure comes from the schematic, with estimated wire loads (no block is dr
 | swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.775 | 0.730 | 0.798 | schematic, ring bench, CI |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.407 | schematic, ring bench, CI, -40 C included |
 | band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10688 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
-| ramp_start (project row) | bias.ramp_start_ok | 1 | 1 | 1 | 1 | schematic, bias bench, `signoff sim signoff/solidquad.toml bias --corner C -j 1` in build/h_start/fixed_C; 110 us after a 100 us or 1 ms vcc ramp the lowest output current is at 99.97, 99.97 and 99.996% of its operating point |
+| ramp_start (project row) | bias.ramp_start_ok | 1 | 1 | 1 | 1 | schematic, bias bench, `signoff sim signoff/solidquad.toml bias --corner C -j 1` in build/s18_bias2_tt, s18_bias3_ss_hot and s18_bias2_ff_cold; 110 us after a 100 us or 1 ms vcc ramp the lowest output current is at 99.97, 99.97 and 99.996% of its operating point |
 | kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 106.8, 68.0, 2.54 | 74.9, 91.5, 2.31 | 147.6, 57.1, 2.54 | CI, Kvco from one ring run on each side of the lock point; tb/analog_fits.toml holds the run at 5ccfe4c (signoff/pending, analog_fits_refit) |
 
 The model's Kvco at the lock point, from one ring run 0.1 V on each side of it, is 106.8 MHz/V at tt, 74.9 at ss_hot and 147.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of four tail units, is 68.0, 91.5 and 57.1 uA (CI). Icp Kvco is 0.97, 0.91 and 1.12 of the design's 7.5 uA GHz/V at the three lock points, and across the band-search window 0.90 to 1.00 at tt, 0.89 to 0.91 at ss_hot and 0.83 to 1.12 at ff_cold. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
