@@ -19,7 +19,7 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 183b4f8 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. It ended SIGNOFF OPEN, with only pending items failing and the three planted faults caught. Its spec check took 4760 s, its faults check 1272 s and the whole run 6062 s, on a machine that also ran the logic testbench once for four minutes near its end. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 183b4f8 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. It ended SIGNOFF OPEN, with only pending items failing and the three planted faults caught. Its spec check took 4760 s, its faults check 1272 s and the whole run 6062 s, on a machine that also ran the logic testbench once for four minutes near its end. A second clean-clone run on 2026-12-22 at commit c912b93, with the bias cell's start node for each core, ended SIGNOFF OPEN in 2308 s on an otherwise idle machine (spec 1750 s, faults 546 s, three faults caught). Every figure of the table moved by under 2% of its value in it (the most, model agreement at ss_hot, from 8.08 to 8.22%), except the duty samples, whose mismatch draws moved with the bias cell's added devices (worst 0.39, 0.87 and 0.38%), and ramp_start was met at every corner. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
