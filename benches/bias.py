@@ -248,34 +248,29 @@ wrdata {name}.dat gain
     return corner_frequency(data["frequency"], data["gain"])
 
 
-def startup(corner, folder):
-    sensed = " ".join(f"i(vsense_{name})" for name in OUTPUTS)
-    supply = f"Vcc vcc 0 pwl(0 0 {RAMP:g} {{vcc}})"
-    # uic starts every node and filter capacitor at zero, so the core must leave its zero-current state
-    analysis = f""".tran 20n {SETTLE:g} uic
-.options method=trap maxstep=100n
+def supply_ramp(corner, folder, name, ramp, transient):
+    """Every output current, vmid and vswing after a linear vcc ramp from 0 V over ramp, run by transient."""
+    sensed = " ".join(f"i(vsense_{pin})" for pin in OUTPUTS)
+    supply = f"Vcc vcc 0 pwl(0 0 {ramp:g} {{vcc}})"
+    analysis = f"""{transient}
 .control
 run
-wrdata startup.dat {sensed} v(vmid) v(vswing) v(vcc)
+wrdata {name}.dat {sensed} v(vmid) v(vswing) v(vcc)
 .endc"""
-    ngspice.run(deck(corner, supply, analysis), folder, "startup")
-    return ngspice.read_wrdata(pathlib.Path(folder) / "startup.dat")
+    ngspice.run(deck(corner, supply, analysis), folder, name)
+    return ngspice.read_wrdata(pathlib.Path(folder) / f"{name}.dat")
+
+
+def startup(corner, folder):
+    # uic starts every node and filter capacitor at zero, so the core must leave its zero-current state
+    return supply_ramp(corner, folder, "startup", RAMP, f".tran 20n {SETTLE:g} uic\n.options method=trap maxstep=100n")
 
 
 def slow_start(corner, folder, ramp):
     """Start-up wave of a linear vcc ramp from 0 V, run to a little past BIAS_SETTLE_NS after the ramp ends."""
-    sensed = " ".join(f"i(vsense_{name})" for name in OUTPUTS)
-    supply = f"Vcc vcc 0 pwl(0 0 {ramp:g} {{vcc}})"
     stop = ramp + BIAS_SETTLE_NS * 1e-9 + 5 * SLOW_STEP
     # ngspice bounds its step by the print step unless tmax is given, so both are set here
-    analysis = f""".tran {SLOW_STEP:g} {stop:g} 0 {SLOW_STEP:g} uic
-.options method=trap
-.control
-run
-wrdata ramp.dat {sensed} v(vmid) v(vswing) v(vcc)
-.endc"""
-    ngspice.run(deck(corner, supply, analysis), folder, "ramp")
-    return ngspice.read_wrdata(pathlib.Path(folder) / "ramp.dat")
+    return supply_ramp(corner, folder, "ramp", ramp, f".tran {SLOW_STEP:g} {stop:g} 0 {SLOW_STEP:g} uic\n.options method=trap")
 
 
 def started(wave, settled):
