@@ -94,6 +94,16 @@ def copy_current(corner, band, folder):
     return current
 
 
+def vctrl_load(corner, band, v_lock, folder):
+    """Capacitance (F) that the ring, running in the lock band, and the enabled pump with the pfd idle put on
+    vctrl at v_lock."""
+    load = {"ring": loaded_ring.vctrl_load(corner, band, v_lock, folder),
+            "pump": pump_runs.output_capacitance(corner, band, v_lock, folder)}
+    log(f"load on vctrl at {v_lock:.4f} V, band {band}: ring {load['ring'] * 1e15:.1f} fF, pump "
+        f"{load['pump'] * 1e15:.1f} fF")
+    return load
+
+
 def division(corner, folder):
     """Ring cycles per fb cycle of the main chain driven balanced at 2.5 GHz, and fb's delay after a rising ph1 edge."""
     frequency = divider_deck.BALANCED_GHZ * 1e9
@@ -107,8 +117,9 @@ def division(corner, folder):
 
 def pump_icp(corner, vctrl, band, folder, params):
     """Icp (A) of the model at the lock point: the pump's charge slope at the in-lock width, on the band's own
-    copy of the band current, its ladder read once the filter already fitted in params has settled."""
-    settle = pump_runs.settling(params["R"], params["C1"], params["C2"])
+    copy of the band current, with the filter already fitted in params and the ring's measured load on vctrl,
+    its ladder read once they have settled."""
+    settle = pump_runs.settling(params["R"], params["C1"], params["C2_filter"], params["c_ring"])
     return pump_runs.charge_slope(corner, vctrl, band, folder, settle)
 
 
@@ -167,6 +178,7 @@ def early_parameters(corner, band, v_lock, folder, shape=None, pool=None):
     division_job = pool.submit(division, corner, folder / "division")
     copy_job = pool.submit(copy_current, corner, band, folder / "copy")
     filter_job = pool.submit(pump_runs.filter_values, corner, folder / "filter")
+    load_job = pool.submit(vctrl_load, corner, band, v_lock, folder / "load")
     try:
         volts, curve, fit = tuning.result()
     except Exception as error:
@@ -178,6 +190,7 @@ def early_parameters(corner, band, v_lock, folder, shape=None, pool=None):
     ratio, divider_delay = division_job.result()
     icp_copy = copy_job.result()
     filt = filter_job.result()
+    load = load_job.result()
     params = {
         "band": band,
         "v_lock": v_lock,
@@ -187,22 +200,28 @@ def early_parameters(corner, band, v_lock, folder, shape=None, pool=None):
         "N": ratio,
         "R": filt["r_ohm"],
         "C1": filt["c1_f"],
-        "C2": filt["c2_f"],
+        "C2_filter": filt["c2_f"],
+        "c_ring": load["ring"],
+        "c_pump": load["pump"],
+        "C2": filt["c2_f"] + load["ring"] + load["pump"],
         "icp_copy": icp_copy,
     }
     return params, (volts, curve)
 
 
 def late_parameters(corner, params, tuning, folder, pool=None):
-    """Kvco over the band-search window and Icp at the lock point, which the model needs and the settling run
-    does not."""
+    """Kvco and the load on vctrl over the band-search window, and Icp at the lock point, which the model needs
+    and the settling run does not."""
     pool = pool or InOrder()
     band, v_lock = params["band"], params["v_lock"]
     above = pool.submit(loaded_ring.frequency, corner, min(band + 1, 63), [VMID], folder / "above")
     icp = pool.submit(pump_icp, corner, v_lock, band, folder / "pump", params)
     window = gain_window(v_lock, *tuning, above.result()[0] * 1e9)
     kvco = [pool.submit(kvco_at, corner, band, v, folder) for v in window]
-    return {"window": window, "kvco": [job.result() for job in kvco], "icp": icp.result()}
+    ends = [pool.submit(vctrl_load, corner, band, v, folder / f"load_{v:.3f}") for v in window[::2]]
+    loads = [sum(job.result().values()) for job in ends]
+    return {"window": window, "kvco": [job.result() for job in kvco], "icp": icp.result(),
+            "c_window": [loads[0], params["c_ring"] + params["c_pump"], loads[1]]}
 
 
 def loop_parameters(corner, folder):
@@ -221,10 +240,11 @@ WINDOW_POINTS = ("low", "lock", "high")
 
 
 def model(params):
-    """Bandwidth and peaking at each Kvco of the window, and the worst of them."""
+    """Bandwidth and peaking at each Kvco of the window, with the load on vctrl there, and the worst of them."""
     results = [
-        loop_model.bandwidth_peaking(params["icp"], k, params["R"], params["C1"], params["C2"], params["N"])
-        for k in params["kvco"]
+        loop_model.bandwidth_peaking(params["icp"], k, params["R"], params["C1"], params["C2_filter"] + load,
+                                     params["N"])
+        for k, load in zip(params["kvco"], params["c_window"])
     ]
     bandwidths = [r["bandwidth_hz"] / 1e6 for r in results]
     peakings = [r["peaking_db"] for r in results]
@@ -238,7 +258,8 @@ def phase_fit(params):
     fit = params["fit"]
     delay = params["divider_delay"] - FB_ROUT * FB_COUT
     return (f"funit={fit['funit']:.9e} base={fit['base']} kt1={fit['kt1']:.6e} kt2={fit['kt2']:.6e} fnom={RATIO * F_REF:.9e} "
-            f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO}")
+            f"delay={delay:.4e} edge={FB_EDGE:.3g} rout={FB_ROUT} cout={FB_COUT:.3g} ratio={RATIO} "
+            f"cvctrl={params['c_ring']:.4e}")
 
 
 def settling_deck(corner, params, ref_delay, stop, waves, max_step=SETTLING_STEP):
@@ -512,9 +533,10 @@ def model_figures(corner, params):
     bandwidth, peaking, results = model(params)
     blocks = f"the model at {corner['name']} (ring, pump, filter and divider block runs)"
     products, ratios = loop_model.gain_spread(params["icp"], params["kvco"], DESIGN_ICP_KVCO)
-    for name, v, k, product, ratio, result in zip(WINDOW_POINTS, params["window"], params["kvco"], products, ratios,
-                                                  results):
-        log(f"{name} point, vctrl {v:.4f} V: Kvco {k / 1e6:.1f} MHz/V, Icp Kvco {product * 1e-3:.3f} uA GHz/V "
+    for name, v, k, load, product, ratio, result in zip(WINDOW_POINTS, params["window"], params["kvco"],
+                                                        params["c_window"], products, ratios, results):
+        log(f"{name} point, vctrl {v:.4f} V: Kvco {k / 1e6:.1f} MHz/V, load {load * 1e15:.1f} fF, Icp Kvco "
+            f"{product * 1e-3:.3f} uA GHz/V "
             f"({ratio:.3f} of the design's tt value), bandwidth {result.bandwidth_hz / 1e6:.3f} MHz, peaking "
             f"{result.peaking_db:.3f} dB, fc {result.unity_gain_hz / 1e6:.3f} MHz, margin {result.phase_margin_deg:.1f} deg")
     figure("bandwidth_mhz", bandwidth, blocks)
@@ -531,6 +553,9 @@ def model_figures(corner, params):
     figure("icp_copy_ua", params["icp_copy"] * 1e6, f"the ring's band DAC and pump copy at {corner['name']}")
     figure("lock_band", params["band"], f"the ring bench at {corner['name']}")
     figure("lock_vctrl_v", params["v_lock"], f"the ring bench at {corner['name']}")
+    load_source = f"an .ac run of the ring and of the pump at the lock point at {corner['name']}"
+    figure("vctrl_load_pf", (params["c_ring"] + params["c_pump"]) * 1e12, load_source)
+    figure("c2_pf", params["C2"] * 1e12, f"loop_filter's fitted C2 with the load of {load_source}")
 
 
 # jitter estimate, judged at tt alone

@@ -19,7 +19,7 @@ from solidquad.pump_runs import (  # noqa: E402
 ENDS = (1.0, 1.8)
 PROCESSES = 2
 # with cp_en low there is no enable step to wait out
-OFF_SETTLE = {"cycles": 5}
+OFF_CYCLES = 5
 
 
 def children_cpu():
@@ -67,13 +67,18 @@ def main():
     print(f"lock_band = {band}")
 
     values = filter_values(corner, folder / "filter")
-    settle = settling(values["r_ohm"], values["c1_f"], values["c2_f"])
+
+    # vctrl carries the running ring's steering gates beside the filter, measured at each end
+    loads = {vctrl: loaded_ring.vctrl_load(corner, band, vctrl, folder / f"load_{vctrl:.1f}") for vctrl in ENDS}
+    settle = {vctrl: settling(values["r_ohm"], values["c1_f"], values["c2_f"], loads[vctrl]) for vctrl in ENDS}
 
     # every run side by side, PROCESSES ngspice processes at a time; the pump held off with the pfd running is
     # how the loop bench's probe runs have it, and the static currents at vmid are what the slope is read against
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-        ladders = {vctrl: pool.submit(ladder, corner, vctrl, band, folder / f"ladder_{vctrl:.1f}", settle) for vctrl in ENDS}
-        offs = {vctrl: pool.submit(off_charge, corner, vctrl, band, folder / f"off_{vctrl:.1f}", OFF_SETTLE) for vctrl in ENDS}
+        ladders = {vctrl: pool.submit(ladder, corner, vctrl, band, folder / f"ladder_{vctrl:.1f}", settle[vctrl])
+                   for vctrl in ENDS}
+        offs = {vctrl: pool.submit(off_charge, corner, vctrl, band, folder / f"off_{vctrl:.1f}",
+                                   settle[vctrl] | {"cycles": OFF_CYCLES}) for vctrl in ENDS}
         static_job = pool.submit(pump_current, corner, VMID, band, folder / "static")
     results = {vctrl: job.result() for vctrl, job in ladders.items()}
     for vctrl, result in results.items():

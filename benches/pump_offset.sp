@@ -43,6 +43,8 @@ vpreset preset_src 0 pwl(0 0 {{release}} 0 {{release_end}} {vdd})
 rpreset preset_src preset_drive 50
 XPRESETBUF preset preset_drive vdd 0 sg13g2_inv_1
 XLF vctrl start preset vcc vdd 0 loop_filter
+* the running ring's steering gates on vctrl, measured by an .ac run of the ring at this band and vctrl
+XCRING vctrl 0 cparasitic c={{ring_load}}
 
 .control
 tran {{step}} {{stop}}

@@ -1,12 +1,13 @@
 .subckt loop_filter vctrl vmid preset vcc vdd gnd
 
 * zero resistor and integrating capacitor
-XR vctrl zero gnd rppd w=1u l=185.5u b=0 ; 48 k at 260 ohm/sq with the contact resistance
-XC1A zero gnd cap_cmim w=70.71u l=70.71u ; two 7.5 pF plates make C1 = 15 pF, which keeps peaking under 0.9 dB at a quarter less loop gain
-XC1B zero gnd cap_cmim w=70.71u l=70.71u
+XR vctrl zero gnd rppd w=1u l=170u b=0 ; 44 k at 260 ohm/sq with the contact resistance, the third pole (R with vctrl's 0.7 pF) near 5.3 MHz
+XC1A zero gnd cap_cmim w=81.65u l=81.65u ; two 10 pF plates make C1 = 20 pF, the zero at 181 kHz; a larger C1 lowers the loop gain below the zero, where the replica's and the bias's slow noise lies
+XC1B zero gnd cap_cmim w=81.65u l=81.65u
 
-* ripple capacitor
-XC2 vctrl gnd cap_cmim w=12.6u l=12.6u ; 0.24 pF, the switch, the resistor's end and the vctrl wire make up the rest of 0.31 pF
+* No ripple capacitor of its own: C2 is vctrl's own load, the ring's steering gates (about 0.58 pF), the
+* pump's output (0.07 pF), the switch, the resistor's end and the wire, 0.7 to 0.8 pF in all, which the
+* model bench measures at every corner. A capacitor here would only lower the third pole.
 
 * preset level shifter
 XPI1 preset_b preset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u

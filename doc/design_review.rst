@@ -337,3 +337,8 @@ A fault found later by running the design, not by a review, is kept here with th
      - blocks start-up
      - Each core's start node is released by a copy of that core's current.
      - bias bench row ramp_start
+   * - B2
+     - Ring and pump load vctrl with 0.63 to 0.80 pF, which the model left out; peaking reached 1.75 dB.
+     - blocks peaking and jitter
+     - Load measured at every window point; loop_filter 44 k, 20 pF, no ripple capacitor.
+     - model rows peaking, vctrl_load

@@ -6,7 +6,7 @@
 
 .subckt ring_divider_phase vctrl vmid iref_main0 iref_main1 iref_main2
 + band5 band4 band3 band2 band1 band0 ring_en fb phase vcc vdd gnd
-+ funit=50e6 base=36 kt1=0.06 kt2=0 fnom=2.5e9 delay=0 phase0=0 edge=40p rout=500 cout=10f ratio=16
++ funit=50e6 base=36 kt1=0.06 kt2=0 fnom=2.5e9 delay=0 phase0=0 edge=40p rout=500 cout=10f ratio=16 cvctrl=0.58p
 
 * bias pins, each near 1 V at its typical current
 Riref0 iref_main0 gnd 12.5k
@@ -17,7 +17,8 @@ Riref2 iref_main2 gnd 33k
 Bcode code gnd V = 32*u(v(band5,gnd)-v(vdd,gnd)/2) + 16*u(v(band4,gnd)-v(vdd,gnd)/2) + 8*u(v(band3,gnd)-v(vdd,gnd)/2)
 + + 4*u(v(band2,gnd)-v(vdd,gnd)/2) + 2*u(v(band1,gnd)-v(vdd,gnd)/2) + u(v(band0,gnd)-v(vdd,gnd)/2)
 Ben enable gnd V = u(v(ring_en,gnd)-v(vdd,gnd)/2)
-Cvctrl vctrl gnd 30f
+* the ring's own load on vctrl, its steering pairs' gates, which the loop bench measures at the corner
+Cvctrl vctrl gnd {cvctrl}
 
 * dv is clamped to 1 V either way, because gmin stepping from scratch passes through node voltages that
 * overflow the polynomial and ngspice then stops; vctrl itself works within 0.4 V of vmid

@@ -578,3 +578,34 @@ def dac_base(netlist_text):
             raise ngspice.SimulationError(f"the netlist has no ring_dac leg {name.upper()} with a multiplier")
         legs[name] = int(line.group(1))
     return legs["xl6"] / legs["xl0"]
+
+
+# The load on vctrl is read near the loop's crossover, where C2 sets the phase margin.
+LOAD_AT = 3e6
+
+
+def vctrl_load(corner, band, vctrl, folder):
+    """Capacitance (F) of the running ring on vctrl at this band and vctrl, from an .ac run that starts from
+    the ring group's operating point. The values at 1 and 10 MHz are logged beside it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells = kit_file(corner, folder)
+    point = bias_point(corner, folder, kitcells)
+    with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, [vctrl], kitcells, "", 0.0, folder,
+                                                            shunt=shunt, group=True))
+    state = {name: value for name, value in solution(folder, "ring_op.txt")[0].items() if not HELD_NETS.fullmatch(name)}
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
+    start = "".join(".nodeset " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
+
+    def render(shunt):
+        return ngspice.render(TEMPLATE.with_name("vctrl_load.sp"), {
+            "header": corner["header"], "netlist": corner["netlist"], "kitcells": kitcells, "vctrl": f"{vctrl:.5f}",
+            "bias": bias_sources(point, RING_PINS), "rshunt": shunt, "start": start, **band_bits(corner, band),
+        })
+
+    with_shunts(folder, "vctrl_load", render)
+    wave = ngspice.read_wrdata(folder / "vctrl_load.txt")
+    values = [measure_ac.capacitance_at(wave["frequency"], wave["c_ring"], f) for f in (LOAD_AT, 1e6, 10e6)]
+    log(f"ring on vctrl at {vctrl:.4f} V, band {band}: {values[0] * 1e15:.1f} fF at {LOAD_AT / 1e6:g} MHz, "
+        f"{values[1] * 1e15:.1f} and {values[2] * 1e15:.1f} fF at 1 and 10 MHz")
+    return values[0]

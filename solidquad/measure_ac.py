@@ -161,3 +161,19 @@ def drift_margin(ranges, target):
     if not ranges:
         raise MeasurementError("no tuning range")
     return min(tuning_margin(low, high, target) for low, high in ranges)
+
+
+def capacitance_at(frequency, capacitance, at_hz):
+    """Capacitance (F) of a swept .ac run at at_hz, interpolated against log frequency.
+
+    A value at or below zero is not a capacitance and fails.
+    """
+    frequency, values = _sweep(frequency, capacitance)
+    if np.any(np.abs(values.imag) > 0):
+        raise MeasurementError("a capacitance must be real")
+    values = values.real
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise MeasurementError(f"{at_hz:.3g} Hz lies outside the sweep, {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if np.any(values <= 0):
+        raise MeasurementError(f"capacitance at or below zero in the sweep ({values.min():.3g} F)")
+    return float(np.interp(np.log(at_hz), np.log(frequency), values))

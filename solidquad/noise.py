@@ -294,6 +294,15 @@ def shaping(offsets, Icp, Kvco, R, C1, C2, N):
     return np.abs(N * H) ** 2, np.abs(1 - H) ** 2
 
 
+def load_division(offsets, R, C1, C2, c_load):
+    """Power transfer of the filter's open-circuit noise voltage onto vctrl when c_load hangs on vctrl:
+    |1 / (1 + s c_load Z(s))|^2, Z the filter's own impedance."""
+    if not (np.isfinite(c_load) and c_load >= 0):
+        raise MeasurementError(f"the load on vctrl, {c_load!r} F, must be a number at or above zero")
+    s = 2j * np.pi * np.asarray(offsets, dtype=float)
+    return np.abs(1 / (1 + s * c_load * loop_model.impedance(s, R, C1, C2))) ** 2
+
+
 def integrated_jitter(offsets, phase_psd, f0, band=BAND):
     """rms jitter (s) of a phase spectrum integrated over band, log-linear between points."""
     offsets, phase_psd = _spectrum(offsets, phase_psd)

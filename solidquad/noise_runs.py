@@ -467,7 +467,9 @@ def estimate(corner, params, folder, ladder_folder, pool):
         "ring": stages_open,
         "replica": replica_open,
         "bias": noise.frequency_to_phase(offsets, bias_frequency),
-        "filter": noise.frequency_to_phase(offsets, kvco**2 * noise.at(offsets, filter_frequency, filter_psd)),
+        "filter": noise.frequency_to_phase(offsets, kvco**2 * noise.at(offsets, filter_frequency, filter_psd)
+                                           * noise.load_division(offsets, params["R"], params["C1"], params["C2_filter"],
+                                                                 params["c_ring"] + params["c_pump"])),
     }
     referred = {
         "pump": noise.current_to_phase(noise.at(offsets, pump_frequency, pump_psd), params["icp"],

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from solidquad import ngspice
+from solidquad import loaded_ring, measure_ac, ngspice
 from solidquad.measure import MeasurementError
 from solidquad.report import log
 from solidquad.measure_filter import fit_filter
@@ -107,14 +107,15 @@ def square_wave(edges, high, vdd):
     return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points)
 
 
-def settling(r, c1, c2):
+def settling(r, c1, c2, ring_load):
     """In-phase cycles after the enable before the ladder starts, and the decay ratio a cycle against which
-    vctrl's settling is checked, from the R, C1 and C2 fitted to the filter's impedance."""
-    tau = filter_time_constant(r, c1, c2)
+    vctrl's settling is checked, from the R, C1 and C2 fitted to the filter's impedance and the ring's load on
+    vctrl (F), which the ladder deck carries beside the filter."""
+    tau = filter_time_constant(r, c1, c2 + ring_load)
     cycles = DRIVER_CYCLES + int(np.ceil(SETTLE_TIME_CONSTANTS * tau / PERIOD))
-    log(f"filter {1e-3 * r:.1f} k, {1e12 * c1:.2f} pF, {1e12 * c2:.3f} pF: "
+    log(f"filter {1e-3 * r:.1f} k, {1e12 * c1:.2f} pF, {1e12 * c2:.3f} pF with the ring's {1e12 * ring_load:.3f} pF: "
         f"time constant {1e9 * tau:.1f} ns, ladder after {cycles} in-phase cycles")
-    return {"cycles": cycles, "ratio": float(np.exp(-PERIOD / (CHECK_TIME_CONSTANT * tau)))}
+    return {"cycles": cycles, "ratio": float(np.exp(-PERIOD / (CHECK_TIME_CONSTANT * tau))), "ring_load": ring_load}
 
 
 def saved_schedule(folder):
@@ -148,6 +149,7 @@ def ladder_run(corner, vctrl, band, folder, settle, enabled=True):
     stop = ref_edges[-1] + 0.75 * PERIOD
     enable = release if enabled else 2 * stop
     text = deck("pump_offset.sp", corner, band, vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=f"{MAX_STEP:.3e}",
+                ring_load=f"{settle['ring_load']:.4e}",
                 ref_pwl=square_wave(ref_edges, 0.5 * PERIOD, corner["vdd"]),
                 fb_pwl=square_wave(fb_edges, 0.5 * PERIOD, corner["vdd"]),
                 enable=f"{enable:.6e}", enable_end=f"{enable + EDGE:.6e}",
@@ -205,3 +207,13 @@ def ladder(corner, vctrl, band, folder, settle):
 def charge_slope(corner, vctrl, band, folder, settle):
     """Charge slope of the pump at the in-lock width at this control voltage and band, in amperes."""
     return ladder(corner, vctrl, band, folder, settle)["slope_a"]
+
+
+def output_capacitance(corner, band, vctrl, folder):
+    """Capacitance (F) of the enabled pump's output at vctrl with the pfd idle, on the band's copy of the band
+    current, from an .ac run."""
+    folder = pathlib.Path(folder)
+    ngspice.run(deck("vctrl_load_pump.sp", corner, band, vctrl=f"{vctrl:.5f}"), folder, "vctrl_load_pump",
+                fatal=ngspice.FATAL_AFTER_GMIN_STEPPING)
+    wave = ngspice.read_wrdata(folder / "vctrl_load_pump.txt")
+    return measure_ac.capacitance_at(wave["frequency"], wave["c_pump"], loaded_ring.LOAD_AT)

@@ -50,7 +50,7 @@ def test_ring_fit_slope_matches_kvco():
 
 def test_model_takes_the_table():
     corner = pll_model.CORNERS["ss_hot"]
-    assert corner.icp == pytest.approx(91.5e-6)
+    assert corner.icp == pytest.approx(98.2e-6)
     assert corner.kvco == pytest.approx(74.9e6)
     assert corner.settle_s == pytest.approx(10688e-9)
     assert corner.trim_step_deg == pytest.approx(0.183)

@@ -215,3 +215,31 @@ def test_dual_path_ring_needs_an_even_ring_and_equal_sweeps():
     with pytest.raises(MeasurementError):
         measure_ac.dual_path_loop_gains(F, single_pole(2.0, 1e9), single_pole(1.0, 1e9), cubic(0.3, 1e9),
                                         cubic(0.5, 2e9, F[:-1]))
+
+
+# capacitance of a swept .ac run
+
+LOAD_F = np.logspace(5, 8, 31)
+
+
+def test_capacitance_of_a_flat_sweep():
+    assert measure_ac.capacitance_at(LOAD_F, np.full(LOAD_F.size, 0.58e-12), 3e6) == pytest.approx(0.58e-12, rel=1e-9)
+
+
+def test_capacitance_is_interpolated_against_log_frequency():
+    # 1 pF at 1 MHz falling to 0.5 pF at 10 MHz, linear in log f, is 0.75 pF at the geometric middle
+    values = np.interp(np.log10(LOAD_F), [6, 7], [1e-12, 0.5e-12])
+    assert measure_ac.capacitance_at(LOAD_F, values, np.sqrt(1e6 * 1e7)) == pytest.approx(0.75e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("values, at_hz", [
+    (np.full(LOAD_F.size, 0.58e-12), 1e9),
+    (np.full(LOAD_F.size, -0.58e-12), 3e6),
+    (np.zeros(LOAD_F.size), 3e6),
+    (np.where(LOAD_F > 1e7, np.nan, 0.58e-12), 3e6),
+    (np.full(LOAD_F.size - 1, 0.58e-12), 3e6),
+    (np.full(LOAD_F.size, 0.58e-12) * (1 + 1j), 3e6),
+])
+def test_capacitance_refuses_a_garbled_sweep(values, at_hz):
+    with pytest.raises(MeasurementError):
+        measure_ac.capacitance_at(LOAD_F, values, at_hz)

@@ -254,6 +254,21 @@ def test_shaping_splits_reference_and_oscillator():
     assert noise.shaping(np.array([2e6]), *args)[1][0] == pytest.approx(abs(1 - H) ** 2)
 
 
+def test_load_division_of_the_filter_noise():
+    R, C1, C2 = 40e3, 30e-12, 0.3e-12
+    # no load passes the noise whole, and far above the zero the load and C2 share it as capacitors do
+    assert noise.load_division(np.array([1e6]), R, C1, C2, 0.0)[0] == pytest.approx(1.0)
+    far = noise.load_division(np.array([1e11]), R, C1, C2, 0.6e-12)[0]
+    assert far == pytest.approx((0.3 / 0.9) ** 2, rel=1e-3)
+    # with C1 a short and C2 negligible the filter is R, and the load halves the power at its RC corner
+    f = 1 / (2 * np.pi * R * 0.6e-12)
+    assert noise.load_division(np.array([f]), R, 1e-9, 1e-18, 0.6e-12)[0] == pytest.approx(0.5, rel=2e-3)
+    assert noise.load_division(np.array([f]), R, 1e-9, 1e-18, 0.3e-12)[0] == pytest.approx(0.8, rel=2e-3)
+    for bad in (-1e-12, np.nan):
+        with pytest.raises(MeasurementError):
+            noise.load_division(np.array([1e6]), R, C1, C2, bad)
+
+
 def test_fom():
     assert noise.fom_db(1e-12, 1e-3) == pytest.approx(-240.0)
     assert noise.fom_db(2e-12, 27.9e-3) == pytest.approx(10 * np.log10(4e-24 * 27.9))

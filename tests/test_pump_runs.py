@@ -43,15 +43,25 @@ def test_saved_schedule_reads_its_count_and_a_missing_one_fails(tmp_path):
 
 def test_settling_waits_time_constants_of_the_filter():
     # 48 k, 15 pF and 0.3 pF drain in 14.1 ns, so eight of them are 18 cycles of 6.4 ns
-    settle = pump_runs.settling(48e3, 15e-12, 0.3e-12)
+    settle = pump_runs.settling(48e3, 15e-12, 0.3e-12, 0.0)
     tau = 48e3 * 15e-12 * 0.3e-12 / 15.3e-12
     assert settle["cycles"] == pump_runs.DRIVER_CYCLES + math.ceil(pump_runs.SETTLE_TIME_CONSTANTS * tau / pump_runs.PERIOD)
     assert settle["cycles"] == 21
     assert settle["ratio"] == pytest.approx(math.exp(-pump_runs.PERIOD / (1.5 * tau)))
 
 
+def test_settling_counts_the_ring_beside_the_filter():
+    # 0.1 pF of the filter and 0.6 pF of the ring drain through 48 k in 32.3 ns: 44 cycles, and the deck carries it
+    settle = pump_runs.settling(48e3, 18e-12, 0.1e-12, 0.6e-12)
+    tau = 48e3 * 18e-12 * 0.7e-12 / 18.7e-12
+    assert settle["cycles"] == pump_runs.DRIVER_CYCLES + math.ceil(pump_runs.SETTLE_TIME_CONSTANTS * tau / pump_runs.PERIOD)
+    assert settle["cycles"] == 44
+    assert settle["ring_load"] == 0.6e-12
+    assert settle["cycles"] > pump_runs.settling(48e3, 18e-12, 0.1e-12, 0.0)["cycles"]
+
+
 def test_settling_grows_with_the_filter():
-    assert pump_runs.settling(96e3, 15e-12, 0.3e-12)["cycles"] > pump_runs.settling(48e3, 15e-12, 0.3e-12)["cycles"]
+    assert pump_runs.settling(96e3, 15e-12, 0.3e-12, 0.0)["cycles"] > pump_runs.settling(48e3, 15e-12, 0.3e-12, 0.0)["cycles"]
 
 
 # bias of the pump decks
