@@ -19,7 +19,7 @@ HBT and CML blocks run from vcc (2.5 V) and CMOS from vdd (1.2 V). Every analog 
 Results
 -------
 
-Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 183b4f8 (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below. It ended SIGNOFF OPEN, with only pending items failing and the three planted faults caught. Its spec check took 4760 s, its faults check 1272 s and the whole run 6062 s, on a machine that also ran the logic testbench once for four minutes near its end. A second clean-clone run on 2026-12-22 at commit c912b93, with the bias cell's start node for each core, ended SIGNOFF OPEN in 2308 s on an otherwise idle machine (spec 1750 s, faults 546 s, three faults caught). Every figure of the table moved by under 2% of its value in it (the most, model agreement at ss_hot, from 8.08 to 8.22%), except the duty samples, whose mismatch draws moved with the bias cell's added devices (worst 0.39, 0.87 and 0.38%), and ramp_start was met at every corner. The loop filter was resized after that run, once the model counted the ring's and the pump's load on vctrl (doc/failures/model-vctrl-load.rst); the model, loop and pump rows below come from `signoff sim signoff/solidquad.toml BENCH --corner C -j 1` on 2026-12-23 in build/s19/BENCH_c_C (schematic), named S19 below, and the logic bench passed on the refitted tb/analog_fits.toml in build/s19/logic. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
+Every figure comes from the schematic, with estimated wire loads (no block is drawn yet). Unless its row says otherwise, it comes from the clean-clone run of `.ci/run` on 2026-12-23 at commit 3425e8f (`make test`, which runs `signoff run signoff/solidquad.toml`), named CI below, with an empty HOME, CI=true and a read-only copy of the shared documents beside the clone, on an otherwise idle machine. It ended SIGNOFF OPEN with exit 0 in 2455 s (spec 1882 s, faults 559 s), with only pending items failing and the three planted faults caught. Its model, loop and pump figures equal those of `signoff sim signoff/solidquad.toml BENCH --corner C -j 1` in build/s19/BENCH_c_C of the same day, and the logic bench passed on the refitted tb/analog_fits.toml. It is the first run with the loop filter resized once the model counted the ring's and the pump's load on vctrl (doc/failures/model-vctrl-load.rst). Against the clean-clone run of 2026-12-22 at c912b93, the ring, cell, divider, duty and bias figures are unchanged to the printed digits; the loop, model and pump figures moved with the filter. Rows that are not met, and parts that are not built, stand in signoff/pending with their reasons and best figures.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|---|
@@ -29,30 +29,30 @@ Every figure comes from the schematic, with estimated wire loads (no block is dr
 | mode_ratio | cell.gain_ratio | at least 5 | 3373 | 2683 | 4674 | schematic, cell bench, CI |
 | divider_high | divider.fmax_ghz | at least 2.70 GHz | 4.5 | 4.5 | 4.5 | schematic, divider bench, top of its ladder, CI |
 | divider_low | divider.fmin_ghz | at most 2.30 GHz | 1.2 | 1.2 | 1.2 | schematic, divider bench, bottom of its ladder, CI |
-| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.77 | 4.79 | 4.82 | model from block runs with the load on vctrl, model bench, S19; the lowest over the window is 4.30, 4.64 and 3.58 MHz |
+| bandwidth | model.bandwidth_mhz | 1.5 to 6 MHz | 4.77 | 4.79 | 4.82 | model from block runs with the load on vctrl, model bench, CI; the lowest over the window is 4.30, 4.64 and 3.58 MHz |
 | peaking | model.peaking_db | at most 1.5 dB | 0.70 | 0.97 | 0.80 | as bandwidth |
-| jitter | model.jitter_ps | at most 5 ps at tt | 4.64 | | | estimate from the model bench, S19 (ring nodes 4.29 from differential and common-mode charge, replica 1.37, bias and dac 1.07, pump 0.29, filter 0.12 ps, three stated floors of 0.11 ps); figure of merit -211.2 dB on 35.3 mW of the whole deck; the stretch of 3.5 ps is missed |
-| spur | loop.spur_dbc | at most -32 dBc | -77.9 | -72.3 | -77.8 | settling run of the loop bench, S19 |
-| power | loop.power_mw | at most 40 mW at tt | 35.8 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, S19; the stretch of 25 mW is missed |
-| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, S19: settling run and both ten-cycle runs (lock_typical is the tt value); the settling run's mean ref-to-fb error at the pfd is +1.9, +4.8 and +9.2 ps |
-| model_agreement | loop.model_error_pct | at most 20% | 9.95 | 3.54 | 8.98 | settling run against the model, S19 |
-| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
+| jitter | model.jitter_ps | at most 5 ps at tt | 4.64 | | | estimate from the model bench, CI (ring nodes 4.29 from differential and common-mode charge, replica 1.37, bias and dac 1.07, pump 0.29, filter 0.12 ps, three stated floors of 0.11 ps); figure of merit -211.2 dB on 35.3 mW of the whole deck; the stretch of 3.5 ps is missed |
+| spur | loop.spur_dbc | at most -32 dBc | -77.9 | -72.3 | -77.8 | settling run of the loop bench, CI |
+| power | loop.power_mw | at most 40 mW at tt | 35.8 |  |  | ten-cycle run of the whole transistor deck with fb 30 ps ahead, CI; the stretch of 25 mW is missed |
+| lock | loop.locked | 1 | 1 | 1 | 1 | loop bench, CI: settling run and both ten-cycle runs (lock_typical is the tt value); the settling run's mean ref-to-fb error at the pfd is +1.9, +4.8 and +9.2 ps |
+| model_agreement | loop.model_error_pct | at most 20% | 9.95 | 3.54 | 8.98 | settling run against the model, CI |
+| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.39 | 0.87 | 0.38 | schematic, duty bench with mismatch, CI |
 | logic_bench | logic.failures | 0 | 0 |  |  | logic testbench (model of the analog part), CI |
 | logic_reset | reset.unknown_outputs | 0 | 0 |  |  | reset test in Icarus, CI |
 | quadrature | quadrature.error_deg | at most 2 deg | 2.10 | | | schematic, make quadrature on two mismatch samples at tt (2.10 and 1.55 degrees, build/q_tt3 and build/q_tt4 of the quadrature work); outside the sign-off run at 16 to 18 CPU-minutes a sample (signoff/pending) |
 | selftest, flow rows | | | not built | | | |
 | drift (project row, design review D5) | ring.drift_margin_mhz | at least 0 MHz | 6.24 | 6.09 | 6.61 | schematic, ring bench, CI |
-| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.51 | 9.87 | 5.20 | schematic, pump bench read once vctrl has settled from the enable, with the ring's measured load on vctrl beside the filter, S19; 0.13 ps to spare at ss_hot |
-| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.020 | 0.022 | 0.018 | schematic, pump bench with cp_en low, S19 |
+| static_offset (project row, F3) | pump.offset_ps | at most 10 ps | 9.51 | 9.87 | 5.20 | schematic, pump bench read once vctrl has settled from the enable, with the ring's measured load on vctrl beside the filter, CI; 0.13 ps to spare at ss_hot |
+| off_charge (project row) | pump.off_charge_fc | at most 0.5 fC | 0.020 | 0.022 | 0.018 | schematic, pump bench with cp_en low, CI |
 | lv_max (project row, F6) | ring.lv_max_v | at most 1.32 V | 1.217 | 1.160 | 1.274 | schematic, ring bench, CI |
 | swing (project row, F2) | ring.swing_ratio | at least 0.7 | 0.775 | 0.730 | 0.798 | schematic, ring bench, CI |
 | steering_tail (project row, P5) | ring.tail_min_v | at least 0.3 V | 0.381 | 0.306 | 0.407 | schematic, ring bench, CI, -40 C included |
 | band_settle (project row, V2) | ring.band_settle_ns | at most 12000 ns | 9803 | 10688 | 7728 | schematic, ring bench with ring_en low, CI; pll_ctrl waits five of 12 us |
-| ramp_start (project row) | bias.ramp_start_ok | 1 | 1 | 1 | 1 | schematic, bias bench, `signoff sim signoff/solidquad.toml bias --corner C -j 1` in build/s18_bias2_tt, s18_bias3_ss_hot and s18_bias2_ff_cold; 110 us after a 100 us or 1 ms vcc ramp the lowest output current is at 99.97, 99.97 and 99.996% of its operating point |
-| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 106.8, 72.0, 2.54 | 74.9, 98.2, 2.31 | 147.6, 60.3, 2.54 | Kvco and band step CI, from one ring run on each side of the lock point; Icp S19, read with the ring's load on vctrl; tb/analog_fits.toml names its runs (signoff/pending, analog_fits_refit) |
-| vctrl_load (project stretch row) | model.vctrl_load_pf | none | 0.654 | 0.648 | 0.658 | .ac runs of the running ring and the enabled pump at the lock point, S19; 0.63 to 0.80 pF over the band-search window |
+| ramp_start (project row) | bias.ramp_start_ok | 1 | 1 | 1 | 1 | schematic, bias bench, CI; 110 us after a 100 us or 1 ms vcc ramp the lowest output current is at 99.97, 99.97 and 99.996% of its operating point |
+| kvco_lock, icp, band_step (project stretch rows) | model.kvco_mhz_v, model.icp_ua, ring.band_step_pct | none | 106.8, 72.0, 2.54 | 74.9, 98.2, 2.31 | 147.6, 60.3, 2.54 | Kvco and band step CI, from one ring run on each side of the lock point; Icp read with the ring's load on vctrl; tb/analog_fits.toml names its runs (signoff/pending, analog_fits_refit) |
+| vctrl_load (project stretch row) | model.vctrl_load_pf | none | 0.654 | 0.648 | 0.658 | .ac runs of the running ring and the enabled pump at the lock point, CI; 0.63 to 0.80 pF over the band-search window |
 
-The model's Kvco at the lock point, from one ring run 0.1 V on each side of it, is 106.8 MHz/V at tt, 74.9 at ss_hot and 147.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of four tail units with the ring's load on vctrl, is 72.0, 98.2 and 60.3 uA (S19). Icp Kvco is 1.03, 0.98 and 1.19 of the design's 7.5 uA GHz/V at the three lock points, and across the band-search window 0.95 to 1.06 at tt, 0.95 to 0.98 at ss_hot and 0.87 to 1.19 at ff_cold. vctrl carries 0.63 to 0.80 pF of the ring's steering gates and the pump's output over the window; the model adds it to loop_filter's C2 at each point, and the settling run's phase-domain ring and the pump's ladder decks carry the ring's part. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
+The model's Kvco at the lock point, from one ring run 0.1 V on each side of it, is 106.8 MHz/V at tt, 74.9 at ss_hot and 147.6 at ff_cold, and its Icp, the pump's charge slope at the in-lock width on the ring's own copy of four tail units with the ring's load on vctrl, is 72.0, 98.2 and 60.3 uA (CI). Icp Kvco is 1.03, 0.98 and 1.19 of the design's 7.5 uA GHz/V at the three lock points, and across the band-search window 0.95 to 1.06 at tt, 0.95 to 0.98 at ss_hot and 0.87 to 1.19 at ff_cold. vctrl carries 0.63 to 0.80 pF of the ring's steering gates and the pump's output over the window; the model adds it to loop_filter's C2 at each point, and the settling run's phase-domain ring and the pump's ladder decks carry the ring's part. The pump testbench reads its charge ladder only once vctrl has settled from the enable step (from the filter fitted at the corner), and fb reaches the pfd through a copy of the reference buffer, so that both pfd inputs see equal edges and the pump testbench's offset is the one that the loop settles to (doc/failures/loop-static-offset-fb-edge.rst).
 
 The ring draws 6.06 mA at tt's lock band, 8.71 mA at ss_hot and 4.27 mA at ff_cold. Its band step is 2.54, 2.31 and 2.54% and its fine range 2.23, 2.05 and 2.53% at the three corners, and its load bias is filtered at about 20 kHz outside the replica's loop, so a band change settles with a time constant of 9.8, 10.7 and 7.7 us (ring bench with ring_en low, CI), which pll_ctrl waits out with five of 12 us. With ring_en low the ring holds still with 0.86, 4.87 and 0.75 mV of stage swing and reaches full swing 1.58, 1.16 and 1.24 ns after ring_en rises. The tuning curves in doc/tuning_curves.png (every eighth band at nine control voltages) come from `make plots` on the revised ring at tt (schematic, build/plots, generated by benches/ring.py curves).
 
@@ -89,7 +89,7 @@ Every bench is a Python command in benches/ that writes plain ngspice decks from
 | model | every block | bandwidth_mhz, peaking_db, vctrl_load_pf and c2_pf (the load of the ring and the pump on vctrl from .ac runs, and the loop's C2 with it), Kvco at the lock point and at vmid plus and minus one band step, icp_ua, icp_copy_ua, Icp Kvco at each of those points against the design's 7.5 uA GHz/V, lock_band, lock_vctrl_v, jitter_ps at tt with each source, fom_db on fom_power_mw from a 16 ns run of the whole deck, model_cpu_min |
 | loop | every block | locked, spur_dbc, power_mw, model_error_pct, loop_cpu_min |
 | bias | bias | every output current, vmid_v, swing_v, filter corners, start-up after a 1 us vcc ramp (startup_us, ring_settle_us) and every output 110 us after 100 us and 1 ms ramps (ramp_start_ok, ramp_current_min_pct, ramp_voltage_error_mv) |
-| duty | duty.error_pct | at most 1.5%, worst of 6 samples | 0.36 | 0.85 | 0.41 | schematic, duty bench with mismatch, CI |
+| duty | one out_buffer with its lane loads on the bias cell, its taps driven from stand-ins (signoff/pending, review_q5_duty_bench), six mismatch samples a corner | error_pct, duty_p_pct, duty_n_pct, loop_error_pct, residual_pct, settle_ns, settled, monitor_pass, shift_pct_up, shift_pct_dn, buffer_ma, buffer_vdd_mw, cpu_s |
 | logic | pll_ctrl in Icarus through cocotb against a model of the analog part (tb/), no corners | failures, with every failed case listed |
 | reset | pll_ctrl in Icarus with every input held at each value it can take, no corners | unknown_outputs |
 
@@ -106,7 +106,7 @@ The settling run keeps the transistor bias, pfd, cp, loop_filter and refdiv, wit
 
 The transistor run is the whole deck with its lane loads, started from node voltages merged from the operating points of four plain group decks (benches/loop_cut_*.sp), each solved at the run's own vctrl. Two 16 ns probe runs with the pump disabled, 0.15 V either side of the ring bench's lock point, give the deck's own lock point, and a third probe runs there when it lies outside them. The ring bench carries the bias cell and both out_buffers, so its lock point lies within 0.15% of the whole deck's in frequency. Two ten-cycle runs from there place fb 30 ps ahead of and behind the reference. Each must show 16 ring cycles in every reference cycle, a net pump charge of the correcting sign, and a start within 10 ps of where it was placed. The settling run and the whole-deck runs go side by side, and Kvco and Icp of the model are measured after whichever ends first, so that at most three ngspice processes run at a time.
 
-In CI the three corners of the loop bench ran side by side beside other benches, and all three locked (schematic). At tt the bench took 33.5 minutes of wall time and 75.4 CPU-minutes, at ss_hot 37.1 minutes and 74.0 CPU-minutes, and at ff_cold 36.0 minutes and 83.2 CPU-minutes. The settling run held its last 64 cycles within +0.5 to +3.4 ps at tt, +3.5 to +6.4 ps at ss_hot and -5.2 to -1.4 ps at ff_cold, measured between refin and fbin at the pfd, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. The wall time is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
+In CI the three corners of the loop bench ran side by side beside other benches, and all three locked (schematic). At tt the bench took 14.7 minutes of wall time and 33.3 CPU-minutes, at ss_hot 15.7 minutes and 31.2 CPU-minutes, and at ff_cold 14.8 minutes and 34.9 CPU-minutes. The settling run held its last 64 cycles within +0.8 to +3.0 ps at tt, +3.9 to +5.9 ps at ss_hot and +7.9 to +10.6 ps at ff_cold, measured between refin and fbin at the pfd, and both ten-cycle runs held 16 ring cycles in every reference cycle with a charge of the correcting sign at every corner. On a machine shared with other work the same bench took 33.5 to 37.1 minutes a corner (the clean-clone run at 183b4f8). That is over the plan's 25 minutes a corner, and the bench's time-out is 45 minutes until it is back under it (doc/failures/loop-wall-time-merged.rst). `make full_loop` runs the whole 1.5 us transistor loop, and has been tried only with a 30 ns stop (15.2 minutes, 20.8 CPU-minutes, on the first-cut ring and pump).
 
 Logic
 -----
@@ -116,7 +116,7 @@ pll_ctrl (rtl/, described in doc/pll_ctrl.rst) is the start-up sequencer, band s
 Jitter estimate
 ---------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function for the differential and the common-mode charge of each stage from small charge kicks in one transient, the noise of each stage's two sides with their cross density, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs (the filter's divided onto the load of the ring and pump on vctrl), shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt from the model bench of S19, and doc/lock_transient.png is the settling run of the loop bench of S19 at tt (doc/failures/model-jitter-estimate.rst has the method).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is an estimate. The model bench takes the ring's impulse sensitivity function for the differential and the common-mode charge of each stage from small charge kicks in one transient, the noise of each stage's two sides with their cross density, the replica, the band DAC and the bias from .noise at the cycle's bias points, and the pump and filter noise from their own .noise runs (the filter's divided onto the load of the ring and pump on vctrl), shapes each through the closed loop of the phase-domain model and integrates from 10 kHz to 40 MHz. The PFD, divider and reference buffer are a stated floor of -150 dBc/Hz each. doc/phase_noise.png shows each source at tt from the model bench run at tt in build/s19/model_c_tt, and doc/lock_transient.png is the settling run of the loop bench at tt in build/s19/loop_c_tt, whose figures CI gave again (doc/failures/model-jitter-estimate.rst has the method).
 
 Repository
 ----------
