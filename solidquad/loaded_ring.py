@@ -352,14 +352,15 @@ def deck_text(corner, band, vctrl_values, kitcells, vectors, stop, folder, enabl
     })
 
 
-def merged_start(groups, path):
-    """.ic lines from the operating points of the groups, a later group's value of a shared net winning."""
+def merged_start(groups, path, card=".ic"):
+    """Lines of card (.ic, or .nodeset for a small-signal run) from the operating points of the groups, a later
+    group's value of a shared net winning."""
     state = {}
     for group in groups:
         state.update({name: value for name, value in group.items() if not HELD_NETS.fullmatch(name)})
     items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
     text = "* starting state merged from the operating points of groups solved alone\n"
-    text += "".join(".ic " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
+    text += "".join(f"{card} " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
     pathlib.Path(path).write_text(text)
     return path
 
@@ -593,14 +594,13 @@ def vctrl_load(corner, band, vctrl, folder):
     point = bias_point(corner, folder, kitcells)
     with_shunts(folder, "ring_op", lambda shunt: deck_text(corner, band, [vctrl], kitcells, "", 0.0, folder,
                                                             shunt=shunt, group=True))
-    state = {name: value for name, value in solution(folder, "ring_op.txt")[0].items() if not HELD_NETS.fullmatch(name)}
-    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
-    start = "".join(".nodeset " + " ".join(items[k : k + 6]) + "\n" for k in range(0, len(items), 6))
+    start = merged_start([solution(folder, "ring_op.txt")[0]], folder / "vctrl_load_start.sp", card=".nodeset")
 
     def render(shunt):
         return ngspice.render(TEMPLATE.with_name("vctrl_load.sp"), {
             "header": corner["header"], "netlist": corner["netlist"], "kitcells": kitcells, "vctrl": f"{vctrl:.5f}",
-            "bias": bias_sources(point, RING_PINS), "rshunt": shunt, "start": start, **band_bits(corner, band),
+            "bias": bias_sources(point, RING_PINS), "rshunt": shunt, "start": f".include {start.resolve()}",
+            **band_bits(corner, band),
         })
 
     with_shunts(folder, "vctrl_load", render)

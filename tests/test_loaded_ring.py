@@ -78,6 +78,8 @@ def test_merged_start_takes_the_later_group_and_skips_held_nets(tmp_path):
                                     tmp_path / "start.sp")
     lines = path.read_text().splitlines()
     assert lines[1:] == [".ic v(a)=2 v(b)=0.5"]
+    nodeset = loaded_ring.merged_start([{"a": 1.0, "vcc": 2.5}], tmp_path / "nodeset.sp", card=".nodeset")
+    assert nodeset.read_text().splitlines()[1:] == [".nodeset v(a)=1"]
 
 
 def test_completed_fails_on_a_short_record(tmp_path):
